@@ -1,0 +1,130 @@
+"""The sc_hd row template: the one place where heights, tracks, rails, layers and rule values live.
+
+Every cell generator, LEF writer, Liberty writer and OpenROAD script reads this module
+(OpenROAD/Tcl reads it through `python -m yoboot.template --tcl`).
+Rule values come from PDKMaster's SKY130 technology (c4m-pdk-sky130); the GDS layer numbers
+are the kit's (sky130A), including the ones c4m-pdk-sky130's own GDS map lacks
+(tap 65/44, npc 95/20, VPB label 64/16-as-nwell pin, VNB 122/16, boundary 236/0).
+"""
+from __future__ import annotations
+
+import functools
+import sys
+
+# --- row geometry (um), as sky130_fd_sc_hd ---------------------------------------------
+ROW_HEIGHT = 2.72
+SITE = "unithd"
+SITE_WIDTH = 0.46
+RAIL_WIDTH = 0.48            # met1 VPWR/VGND, centred on y=0 and y=ROW_HEIGHT
+LI_RAIL_WIDTH = 0.17         # li1 VGND rail under the met1 rail
+GRID = 0.005
+
+# Well and implant edges exactly as sc_hd (read off the kit's inv_1/tap cells).
+NWELL_Y = (1.305, ROW_HEIGHT + 0.19)
+NWELL_X_OVERHANG = 0.19      # nwell sticks out 0.19 left and right, as in sc_hd
+NSDM_Y = (-0.19, 1.015)
+PSDM_Y = (1.355, ROW_HEIGHT + 0.19)
+
+# Routing tracks: li1/met1 vertical tracks at x = 0.23 + k*0.46; horizontal at y = 0.17 + k*0.34.
+TRACK_X_OFFSET = 0.23
+TRACK_X_PITCH = 0.46
+TRACK_Y_OFFSET = 0.17
+TRACK_Y_PITCH = 0.34
+
+# Power-clock pins: full-width met1 bars in the upper (nwell) half, so a met2 stripe that crosses
+# the cell anywhere can drop a via1 on them.  Names are the cell's own phases (relative).
+CLOCK_BAR_HEIGHT = 0.23      # mcon 0.17 + 0.03 met1 enclosure each side
+CLOCK_BAR_Y = {              # centres; spacing 0.14 to each other and to the VPWR rail
+    "phi3": 1.115,
+    "phi0": 1.485,
+    "phi2": 1.855,
+    "spare": 2.225,          # fourth bar position: phi1 for cells that need it
+}
+
+# --- kit GDS layers (sky130A layer names, datatypes) ------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "nwell.pin": (64, 16), "nwell.label": (64, 5),
+    "pwell.pin": (122, 16), "pwell.label": (64, 59),
+    "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon1": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5), "mcon": (67, 44),
+    "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5), "via": (68, 44),
+    "met2": (69, 20), "met2.pin": (69, 16), "met2.label": (69, 5),
+    "areaid.standardc": (81, 4), "boundary": (236, 0), "prBoundary": (235, 4),
+}
+
+
+@functools.lru_cache(maxsize=None)
+def rules() -> dict[str, float]:
+    """Design-rule values used by the generators, read from PDKMaster's sky130 technology."""
+    from c4m.pdk import sky130  # imported lazily: it takes a second
+
+    P = sky130.tech.primitives
+    licon, mcon, via = P["licon"], P["mcon"], P["via"]
+    nlvt = P["nfet_01v8_lvt"]
+    r = {
+        "diff.width": P["difftap"].min_width,
+        "diff.space": P["difftap"].min_space,
+        "poly.width": P["poly"].min_width,
+        "poly.space": P["poly"].min_space,
+        "poly.diff.space": sky130.tech.computed.min_space(P["difftap"], P["poly"]),
+        "poly.endcap": nlvt.computed.min_polyactive_extension,
+        "li.width": P["li"].min_width,
+        "li.space": P["li"].min_space,
+        "m1.width": P["m1"].min_width,
+        "m1.space": P["m1"].min_space,
+        "m1.area": P["m1"].min_area,
+        "m2.width": P["m2"].min_width,
+        "licon.width": licon.width,
+        "licon.space": licon.min_space,
+        "licon.diff.enc": licon.min_bottom_enclosure[0].min(),
+        "licon.diff.enc_end": licon.min_bottom_enclosure[0].max(),
+        "licon.poly.enc": licon.min_bottom_enclosure[1].min(),
+        "licon.poly.enc_end": licon.min_bottom_enclosure[1].max(),
+        "licon.li.enc_end": licon.min_top_enclosure[0].max(),
+        "licon.gate.space": nlvt.computed.min_contactgate_space,
+        "mcon.width": mcon.width,
+        "mcon.space": mcon.min_space,
+        "mcon.m1.enc": mcon.min_top_enclosure[0].min(),
+        "mcon.m1.enc_end": mcon.min_top_enclosure[0].max(),
+        "via.width": via.width,
+        "nwell.ndiff.space": nlvt.computed.min_active_substrate_enclosure.max(),
+        "implant.width": P["nsdm"].min_width,
+        "nfet.min_w": nlvt.computed.min_w,
+        "nfet.min_l": nlvt.computed.min_l,
+    }
+    # Kit rules PDKMaster does not carry as attributes (values from the sky130 periphery rules).
+    r.update({
+        "licon.poly.diff.space": 0.19,   # licon.14: poly licon to diff
+        "lvtn.gate.enc": 0.18,           # lvtn.4b: LVTN enclosure of gate (Magic's deck)
+        "lvtn.space": P["lvtn"].min_space,
+        "npc.licon.enc": 0.1,            # licon.15: npc enclosure of poly licon
+        "poly.licon.diff.space": 0.19,
+    })
+    return r
+
+
+def tcl() -> str:
+    """Template facts as Tcl `set` lines, for OpenROAD and Magic scripts."""
+    out = [
+        f"set yb_row_height {ROW_HEIGHT}",
+        f"set yb_site {SITE}",
+        f"set yb_site_width {SITE_WIDTH}",
+        f"set yb_rail_width {RAIL_WIDTH}",
+    ]
+    for name, y in CLOCK_BAR_Y.items():
+        out.append(f"set yb_clock_bar_y({name}) {y}")
+    return "\n".join(out) + "\n"
+
+
+def snap(v: float) -> float:
+    return round(round(v / GRID) * GRID, 4)
+
+
+if __name__ == "__main__":
+    if "--tcl" in sys.argv:
+        sys.stdout.write(tcl())
+    else:
+        for k, v in rules().items():
+            print(f"{k:24s} {v}")
