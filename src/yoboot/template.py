@@ -23,6 +23,9 @@ GRID = 0.005
 NWELL_Y = (1.305, ROW_HEIGHT + 0.19)
 NWELL_X_OVERHANG = 0.19      # nwell sticks out 0.19 left and right, as in sc_hd
 NSDM_Y = (-0.19, 1.015)
+# LVTN may not come within 0.19 (half lvtn.2) of the VGND edge, or a flipped row's LVTN is too close:
+# with the 0.18 gate enclosure, lvt diffusion starts at y=0.37 and (nsdm enclosure 0.125) ends at 0.89.
+LVT_DIFF_Y = (0.37, 0.89)
 PSDM_Y = (1.355, ROW_HEIGHT + 0.19)
 
 # Routing tracks: li1/met1 vertical tracks at x = 0.23 + k*0.46; horizontal at y = 0.17 + k*0.34.
@@ -34,12 +37,19 @@ TRACK_Y_PITCH = 0.34
 # Power-clock pins: full-width met1 bars in the upper (nwell) half, so a met2 stripe that crosses
 # the cell anywhere can drop a via1 on them.  Names are the cell's own phases (relative).
 CLOCK_BAR_HEIGHT = 0.23      # mcon 0.17 + 0.03 met1 enclosure each side
-CLOCK_BAR_Y = {              # centres; spacing 0.14 to each other and to the VPWR rail
-    "phi3": 1.115,
-    "phi0": 1.485,
-    "phi2": 1.855,
-    "spare": 2.225,          # fourth bar position: phi1 for cells that need it
+CLOCK_BAR_Y = {              # centres, pitch 0.37 (0.23 bar + 0.14 space), lowest clear of y=0.51 access
+    "phi3": 0.88,
+    "phi0": 1.25,
+    "phi2": 1.62,
+    "phi1": 1.99,            # fourth position: phi1 where a cell needs it, else an internal line
 }
+# met1 y=0.51 (the first sc_hd track above VGND) is kept for pin access: the router reaches li1
+# pins there with an mcon (its met1 landing, 0.23 tall, still clears the rail and the phi3 bar).
+PIN_ACCESS_Y = 0.51
+# li1 and poly must stay this far inside the top edge: the flipped row above has its li1/poly
+# VPWR-side shapes mirrored about y=ROW_HEIGHT (sc_hd li1 rail 2.635..2.805).
+LI_TOP_LIMIT = 2.465
+POLY_TOP_LIMIT = 2.615
 
 # --- kit GDS layers (sky130A layer names, datatypes) ------------------------------------------
 LAYERS = {

@@ -1,0 +1,218 @@
+"""A small sc_hd-row canvas for NMOS-only BNCRL cells, drawn with gdstk on the kit's layers.
+
+Why not c4m-flexcell: its ActiveColumnsCell assumes a static pull-up/pull-down column pair,
+li-only rails and in-cell taps; BN cells are NMOS chains with power clocks on met1 bars.
+Rule values come from PDKMaster (yoboot.template.rules()), row facts from yoboot.template.
+
+Devices sit in horizontal diffusion strips in the lower (p-substrate) half; poly gates run up
+into the upper half, where they meet li1 pads, and met1 bars carry the power clocks.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .. import template as T
+
+
+def _r(v: float) -> float:
+    return T.snap(v)
+
+
+@dataclass
+class Gate:
+    name: str
+    x0: float          # left edge of the poly gate
+    length: float
+    y0: float          # diffusion bottom
+    y1: float          # diffusion top
+
+    @property
+    def xc(self) -> float:
+        return _r(self.x0 + self.length / 2)
+
+    @property
+    def x1(self) -> float:
+        return _r(self.x0 + self.length)
+
+
+@dataclass
+class Column:
+    """A source/drain region of a strip; `net` is None for an uncontacted node."""
+    net: str | None
+    xc: float
+    y0: float
+    y1: float
+
+
+@dataclass
+class Strip:
+    gates: list[Gate] = field(default_factory=list)
+    columns: list[Column] = field(default_factory=list)
+    x0: float = 0.0
+    x1: float = 0.0
+
+
+class Canvas:
+    def __init__(self, name: str):
+        self.name = name
+        self.cell = gdstk.Cell(name)
+        self.rule = T.rules()
+        self.gates: dict[str, Gate] = {}
+        self.contacts: dict[str, list[Column]] = {}
+        self.strips: list[Strip] = []
+        self.width = 0.0
+
+    # -- primitives ----------------------------------------------------------------------
+    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        lay, dt = T.LAYERS[layer]
+        x0, x1 = sorted((_r(x0), _r(x1)))
+        y0, y1 = sorted((_r(y0), _r(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dt))
+
+    def label(self, layer: str, text: str, x: float, y: float) -> None:
+        lay, dt = T.LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (_r(x), _r(y)), layer=lay, texttype=dt))
+
+    def square(self, layer: str, xc: float, yc: float, size: float) -> None:
+        h = size / 2
+        self.rect(layer, xc - h, yc - h, xc + h, yc + h)
+
+    # -- devices -------------------------------------------------------------------------
+    def strip(self, x0: float, y0: float, width: float, items: list[tuple]) -> Strip:
+        """Lay a diffusion strip from x0. items: ("c", net) contacted S/D, ("n", net) uncontacted
+        S/D, ("g", name, L) gate. Returns the strip (right edge in .x1)."""
+        r = self.rule
+        lic = r["licon.width"]
+        y1 = _r(y0 + width)
+        s = Strip(x0=x0)
+        x = x0
+        prev = None
+        for it in items:
+            kind = it[0]
+            if kind == "c":
+                # a contact at a strip end sits 0.04 inside the diffusion, between gates 0.055 off each
+                x += r["licon.diff.enc"] if prev is None else r["licon.gate.space"]
+                col = Column(it[1], _r(x + lic / 2), y0, y1)
+                s.columns.append(col)
+                self.contacts.setdefault(it[1], []).append(col)
+                x += lic
+            elif kind == "n":
+                x += r["poly.space"]
+                s.columns.append(Column(None, _r(x - r["poly.space"] / 2), y0, y1))
+            elif kind == "g":
+                if prev == "c":
+                    x += r["licon.gate.space"]
+                g = Gate(it[1], _r(x), it[2], y0, y1)
+                s.gates.append(g)
+                self.gates[g.name] = g
+                x += it[2]
+            prev = kind
+        x += r["licon.diff.enc"]
+        s.x1 = _r(x)
+        self.rect("diff", x0, y0, s.x1, y1)
+        for g in s.gates:
+            self.rect("poly", g.x0, y0 - r["poly.endcap"], g.x1, y1)
+        for c in s.columns:
+            if c.net is not None:
+                self.diff_contacts(c)
+        self.strips.append(s)
+        return s
+
+    def diff_contacts(self, c: Column) -> None:
+        """As many licons as fit in the column, li1 over them 0.08 past the end ones (li.5),
+        kept 0.17 clear of the li1 VGND rail."""
+        r = self.rule
+        lic, sp = r["licon.width"], r["licon.space"]
+        enc = 0.06                      # licon.5c
+        li_end = r["licon.li.enc_end"]  # li.5
+        lo = max(c.y0 + enc, T.LI_RAIL_WIDTH / 2 + r["li.space"] + li_end)
+        hi = c.y1 - enc
+        n = max(1, int((hi - lo + sp) // (lic + sp)))
+        span = n * lic + (n - 1) * sp
+        ys = max(lo, c.y0 + (c.y1 - c.y0 - span) / 2)
+        if ys + span > hi + 1e-9:
+            raise SystemExit(f"{self.name}: contact column {c.net} at x={c.xc} does not fit")
+        for i in range(n):
+            yc = ys + lic / 2 + i * (lic + sp)
+            self.square("licon1", c.xc, yc, lic)
+        c.li_y0, c.li_y1 = _r(ys - li_end), _r(ys + span + li_end)
+        self.rect("li1", c.xc - lic / 2, c.li_y0, c.xc + lic / 2, c.li_y1)
+
+    # -- gate pads and poly routing ------------------------------------------------------
+    def poly_up(self, gate: Gate, y: float) -> None:
+        """Extend a gate's poly from the diffusion top up to y."""
+        self.rect("poly", gate.x0, gate.y1, gate.x1, y)
+
+    def poly_pad(self, xc: float, yc: float, li_dx: tuple[float, float] | None = None) -> None:
+        """licon on poly at (xc, yc) with poly, npc and li1 around it.
+        li_dx: li1 extent in x relative to xc (defaults to the 0.08 end enclosure both ways)."""
+        r = self.rule
+        lic = r["licon.width"]
+        h = lic / 2
+        pe = r["licon.poly.enc"]
+        pe_end = r["licon.poly.enc_end"]
+        self.square("licon1", xc, yc, lic)
+        self.rect("poly", xc - h - pe_end, yc - h - pe, xc + h + pe_end, yc + h + pe)
+        ne = r["npc.licon.enc"]
+        self.rect("npc", xc - h - ne, yc - h - ne, xc + h + ne, yc + h + ne)
+        le = r["licon.li.enc_end"]
+        dx0, dx1 = li_dx if li_dx else (-h - le, h + le)
+        self.rect("li1", xc + dx0, yc - h, xc + dx1, yc + h)
+
+    def mcon(self, xc: float, yc: float) -> None:
+        """mcon with its li1 landing (0.17 square) and met1 enclosure 0.06 along x, 0.03 along y."""
+        r = self.rule
+        m = r["mcon.width"]
+        h = m / 2
+        self.square("mcon", xc, yc, m)
+        self.square("li1", xc, yc, m)
+        self.rect("met1", xc - h - r["mcon.m1.enc_end"], yc - h - r["mcon.m1.enc"],
+                  xc + h + r["mcon.m1.enc_end"], yc + h + r["mcon.m1.enc"])
+
+    # -- row furniture ---------------------------------------------------------------------
+    def finish(self, n_sites: int, pins: dict[str, tuple[str, tuple[float, float]]],
+               bars: list[str], lvtn_box: tuple[float, float, float, float]) -> None:
+        """Rails, wells, implants, clock bars, markers and pin labels.
+        pins: name -> (layer, (x, y)) of a point on the pin's shape; bars: clock bar names."""
+        w = _r(n_sites * T.SITE_WIDTH)
+        self.width = w
+        H = T.ROW_HEIGHT
+        rw = T.RAIL_WIDTH / 2
+        self.rect("met1", 0, -rw, w, rw)
+        self.rect("met1", 0, H - rw, w, H + rw)
+        self.rect("li1", 0, -T.LI_RAIL_WIDTH / 2, w, T.LI_RAIL_WIDTH / 2)
+        for k in range(n_sites):
+            self.square("mcon", T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH, 0, self.rule["mcon.width"])
+        self.rect("nwell", -T.NWELL_X_OVERHANG, T.NWELL_Y[0], w + T.NWELL_X_OVERHANG, T.NWELL_Y[1])
+        self.rect("nsdm", 0, T.NSDM_Y[0], w, T.NSDM_Y[1])
+        self.rect("psdm", 0, T.PSDM_Y[0], w, T.PSDM_Y[1])
+        self.rect("lvtn", *lvtn_box)
+        bh = T.CLOCK_BAR_HEIGHT / 2
+        for b in bars:
+            y = T.CLOCK_BAR_Y[b]
+            self.rect("met1", 0, y - bh, w, y + bh)
+            self.rect("met1.pin", 0, y - bh, w, y + bh)
+            self.label("met1.label", b, w / 2, y)
+        self.rect("areaid.standardc", 0, 0, w, H)
+        self.rect("boundary", 0, 0, w, H)
+        # power pins as sc_hd: labels on the rails, VPB on nwell, VNB on the substrate
+        self.rect("met1.pin", 0, -rw, w, rw)
+        self.label("met1.label", "VGND", w / 2, 0)
+        self.rect("met1.pin", 0, H - rw, w, H + rw)
+        self.label("met1.label", "VPWR", w / 2, H)
+        self.rect("nwell.pin", 0.145, H - 0.085, 0.315, H + 0.085)
+        self.label("nwell.label", "VPB", 0.23, H)
+        self.rect("pwell.pin", 0.145, -0.085, 0.315, 0.085)
+        self.label("pwell.label", "VNB", 0.23, 0)
+        for name, (layer, (x, y)) in pins.items():
+            self.label(f"{layer}.label", name, x, y)
+
+    def pin_shape(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        self.rect(f"{layer}.pin", x0, y0, x1, y1)
+
+    def write(self, path: str) -> None:
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        lib.write_gds(path)

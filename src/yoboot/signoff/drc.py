@@ -1,0 +1,54 @@
+"""Magic full DRC and the kit's KLayout deck on a GDS top cell; both must report 0."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
+KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
+HERE = Path(__file__).parent
+
+
+def magic_drc(gds: Path, top: str, report: Path) -> int:
+    """Error count from Magic drc(full); raises if Magic did not check the cell."""
+    report.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(HERE / "magic_drc.tcl"),
+         str(Path(gds).resolve()), top, str(Path(report).resolve())],
+        capture_output=True, text=True, cwd=report.parent, timeout=1200)
+    m = re.search(r"YOBOOT_DRC_COUNT (\d+)", p.stdout)
+    if not m:
+        raise RuntimeError(f"Magic DRC of {top} did not run:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
+    return int(m.group(1))
+
+
+def klayout_drc(gds: Path, top: str, report: Path) -> int:
+    """Error count from the kit deck with feol, beol and offgrid switched on (all are off by default)."""
+    report.parent.mkdir(parents=True, exist_ok=True)
+    cmd = ["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+           "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+           "-rd", "thr=2"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+    if p.returncode != 0 or not report.exists():
+        raise RuntimeError(f"KLayout DRC of {top} failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
+    return count_lyrdb(report)
+
+
+def count_lyrdb(report: Path) -> int:
+    root = ET.parse(report).getroot()
+    items = root.find("items")
+    return 0 if items is None else len(items.findall("item"))
+
+
+def lyrdb_summary(report: Path) -> dict[str, int]:
+    root = ET.parse(report).getroot()
+    out: dict[str, int] = {}
+    items = root.find("items")
+    for it in ([] if items is None else items.findall("item")):
+        cat = it.findtext("category", "").strip("'")
+        out[cat] = out.get(cat, 0) + 1
+    return out

@@ -1,0 +1,110 @@
+"""Sign-off layouts: a cell between two kit taps, and an abutment array.
+
+The array has three rows alternately flipped in Y; in each row our cells sit side by side, one
+mirrored in X, between kit taps and next to real sky130_fd_sc_hd cells (instantiated from the
+kit's GDS, never copied into the repository). All cells of a run go into one GDS so KLayout starts once.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import template as T
+
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlxtp_1")
+DBU = 0.001
+
+
+class _Builder:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = DBU
+        self._kit = None
+
+    def kit_cell(self, name: str) -> db.Cell:
+        existing = self.ly.cell(name)
+        if existing is not None:
+            return existing
+        if self._kit is None:
+            self._kit = db.Layout()
+            self._kit.read(str(KIT_GDS))
+        src = self._kit.cell(name)
+        if src is None:
+            raise SystemExit(f"{KIT_GDS}: no cell {name}")
+        dst = self.ly.create_cell(name)
+        dst.copy_tree(src)
+        return dst
+
+    def our_cell(self, gds: Path) -> db.Cell:
+        name = gds.stem
+        existing = self.ly.cell(name)
+        if existing is not None:
+            return existing
+        src_ly = db.Layout()
+        src_ly.read(str(gds))
+        src = src_ly.cell(name)
+        if src is None:
+            raise SystemExit(f"{gds}: top cell must be named {name}")
+        dst = self.ly.create_cell(name)
+        dst.copy_tree(src)
+        return dst
+
+    @staticmethod
+    def width(cell: db.Cell) -> float:
+        lay = cell.layout()
+        li = lay.find_layer(*T.LAYERS["boundary"])
+        if li is None or cell.bbox_per_layer(li).empty():
+            li = lay.find_layer(*T.LAYERS["areaid.standardc"])
+        return cell.dbbox_per_layer(li).width()
+
+    def place_row(self, top: db.Cell, cells: list[tuple[db.Cell, bool]], y: float, flip_y: bool) -> float:
+        """Abut cells left to right in the row [y, y+H]; a flipped (MX) row has VPWR at y, VGND at y+H."""
+        x = 0.0
+        for cell, mirror_x in cells:
+            w = self.width(cell)
+            if flip_y:
+                t = db.DCplxTrans(1, 180, False, x + w, y + T.ROW_HEIGHT) if mirror_x \
+                    else db.DCplxTrans(1, 0, True, x, y + T.ROW_HEIGHT)
+            else:
+                t = db.DCplxTrans(1, 180, True, x + w, y) if mirror_x else db.DCplxTrans(1, 0, False, x, y)
+            top.insert(db.DCellInstArray(cell.cell_index(), t))
+            x += w
+        return x
+
+    def write(self, path: Path) -> Path:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.ly.write(str(path))
+        return path
+
+
+def tapped(gds: Path, out: Path) -> Path:
+    """TOP = tap | cell | tap, named <CELL>_tapped."""
+    b = _Builder()
+    cell = b.our_cell(gds)
+    tap = b.kit_cell(TAP)
+    top = b.ly.create_cell(f"{gds.stem}_tapped")
+    b.place_row(top, [(tap, False), (cell, False), (tap, False)], 0.0, False)
+    return b.write(out)
+
+
+def array(gds_files: list[Path], out: Path, rows: int = 3) -> Path:
+    """TOP = abut_array: `rows` rows flipped alternately in Y, each
+    tap | kit inv | A | A mirrored | tap | B | B mirrored | tap | ... | kit dlxtp | one of ours | tap."""
+    b = _Builder()
+    ours = [b.our_cell(g) for g in gds_files]
+    tap = b.kit_cell(TAP)
+    kits = [b.kit_cell(n) for n in KIT_NEIGHBOURS]
+    top = b.ly.create_cell("abut_array")
+    for r in range(rows):
+        # taps after every pair keep all diffusion within the 15 um latch-up reach (LU.2/LU.3),
+        # while our cells still abut each other, their mirror images and kit cells directly
+        row = [(tap, False), (kits[0], False)]
+        for c in ours:
+            row += [(c, False), (c, True), (tap, False)]
+        row += [(kits[1], False), (ours[r % len(ours)], r % 2 == 1), (tap, False)]
+        b.place_row(top, row, r * T.ROW_HEIGHT, r % 2 == 1)
+    return b.write(out)

@@ -1,0 +1,26 @@
+# Magic full DRC of one top cell from a GDS. Usage (batch):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_drc.tcl GDS TOP REPORT
+set gds [lindex $argv end-2]
+set top [lindex $argv end-1]
+set report [lindex $argv end]
+gds read $gds
+if {[lsearch [cellname list allcells] $top] < 0} {
+    puts "YOBOOT_ERROR top cell $top missing after gds read"
+    quit -noprompt
+}
+load $top
+select top cell
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set fh [open $report w]
+set total 0
+foreach {why boxes} [drc listall why] {
+    set n [llength $boxes]
+    incr total $n
+    puts $fh "$n\t$why\t[lrange $boxes 0 2]"
+}
+close $fh
+puts "YOBOOT_DRC_COUNT $total"
+quit -noprompt
