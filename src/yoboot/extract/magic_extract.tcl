@@ -1,0 +1,35 @@
+# Magic extraction of one cell from its GDS: an LVS netlist and a netlist with parasitic R and C.
+# Usage: magic -dnull -noconsole -rcfile sky130A.magicrc magic_extract.tcl GDS CELL OUTDIR
+set gds [lindex $argv end-2]
+set cell [lindex $argv end-1]
+set outdir [lindex $argv end]
+cd $outdir
+gds read $gds
+if {[lsearch [cellname list allcells] $cell] < 0} {
+    puts "YOBOOT_ERROR cell $cell missing after gds read"
+    quit -noprompt
+}
+load $cell
+select top cell
+# labels on pin purposes are ports (extract.py checks them against the schematic's pins);
+# labels on label purposes (A, B) only name internal nodes
+extract no all
+extract do local
+extract do capacitance
+extract do coupling
+extract do resistance
+extract do adjust
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+# parasitic extraction: lumped resistance network from extresist, all capacitance kept
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o $cell.pex.spice
+puts "YOBOOT_EXTRACT_DONE"
+quit -noprompt
