@@ -1,0 +1,299 @@
+"""ngspice characterisation bench for BNCRL cells.
+
+One ngspice process per corner: a single deck loads the models once and holds every requested
+(cell, frequency) bench side by side; one transient runs them all.  Each bench is
+  ideal phase-2 dual-rail LFSR pulses -> driver stage (phi3) -> DUT (phi0) -> load stage (phi1)
+  -> terminating stage (phi2),
+so the DUT is driven by a real BNCRL stage and loaded by the next stage's gates plus 3 fF wire per
+output.  Driver, load and terminating stages are always the library's schematic BN_BUF_1 (renamed
+REF_BUF), never the netlist under test, so a damaged DUT cannot be masked by a damaged driver.  The DUT has its own phase sources, so its energy per cycle can be integrated alone.
+Expected outputs come from the cell's Verilog model run in Icarus on the same bit sequence.
+"""
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .corners import CORNERS, model_lib
+from .model import expected_samples
+from .netlist import NetlistError, read_subckt
+from .stimulus import lfsr_bits, phase_pulse_pwl
+
+REPO = Path(__file__).resolve().parents[3]
+WIRE_CAP = "3f"
+REFERENCE_BUF = REPO / "cells" / "BN_BUF_1" / "BN_BUF_1.spice"
+REF_NAME = "REF_BUF"
+# logic thresholds for sampled levels: a '1' must reach 90 % of VDD, a '0' stay below 10 %
+HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
+REQUIRED_PORTS = ("IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB")
+# stage name -> (phase of its phi0, input net, output net)
+STAGES = (("drv", 3, "src", "drv"), ("dut", 0, "drv", "dut"), ("ld", 1, "dut", "ld"),
+          ("term", 2, "ld", "term"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _instance(name, subckt, nets):
+    by_port = {p.lower(): p for p in subckt.ports}
+    missing = [p for p in REQUIRED_PORTS if p.lower() not in by_port]
+    extra = [p for p in subckt.ports if p.lower() not in {r.lower() for r in REQUIRED_PORTS}]
+    if missing or extra:
+        raise NetlistError(f".subckt {subckt.name} ports {subckt.ports}: missing {missing}, "
+                           f"unexpected {extra}")
+    return f"X{name} " + " ".join(nets[p.lower()] for p in subckt.ports) + f" {subckt.name}\n"
+
+
+def _reference_buffer():
+    """Schematic BN_BUF_1 renamed REF_BUF: surrounding stages independent of the cell under test."""
+    text = REFERENCE_BUF.read_text()
+    renamed = re.sub(r"^(\.subckt\s+)BN_BUF_1\b", r"\g<1>" + REF_NAME, text, flags=re.M | re.I)
+    renamed = re.sub(r"^(\.ends)\s+BN_BUF_1\b", r"\1 " + REF_NAME, renamed, flags=re.M | re.I)
+    return renamed, read_subckt(REFERENCE_BUF, "BN_BUF_1")
+
+
+def _bench_deck(idx, subckt, ref, freq, bits, vdd):
+    period = 1.0 / freq
+    p = f"b{idx}"
+    clock_bits = [1] * (len(bits) + 1)
+    lines = [f"* bench {p}: {subckt.name} at {freq / 1e6:g} MHz\n"]
+    for k in range(4):
+        lines.append(f"V{p}p{k} {p}p{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd)})\n")
+    for k in (0, 2, 3):  # the DUT's own copies of the phases it uses, for its energy
+        lines.append(f"V{p}d{k} {p}d{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd)})\n")
+    lines.append(f"V{p}src {p}src 0 PWL({phase_pulse_pwl(bits, period, 2, vdd)})\n")
+    lines.append(f"V{p}srcb {p}srcb 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True)})\n")
+    for stage, phase, src, out in STAGES:
+        clk = "d" if stage == "dut" else "p"
+        nets = {"in": f"{p}{src}", "inb": f"{p}{src}b", "out": f"{p}{out}", "outb": f"{p}{out}b",
+                "phi0": f"{p}{clk}{phase}", "phi2": f"{p}{clk}{(phase + 2) % 4}",
+                "phi3": f"{p}{clk}{(phase + 3) % 4}", "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr",
+                "vnb": "0"}
+        cell = subckt if stage == "dut" else ref
+        inst = _instance(f"{p}{stage}", cell, nets)
+        if stage != "dut":
+            inst = inst.rsplit(" ", 1)[0] + f" {REF_NAME}\n"
+        lines.append(inst)
+        lines.append(f"C{p}{out} {p}{out} 0 {WIRE_CAP}\nC{p}{out}b {p}{out}b 0 {WIRE_CAP}\n")
+    return "".join(lines)
+
+
+def _dut_net(idx, subckt, net):
+    """Bench-level vector name of a net of the DUT subcircuit."""
+    port_nets = {"in": f"b{idx}drv", "inb": f"b{idx}drvb", "out": f"b{idx}dut", "outb": f"b{idx}dutb",
+                 "phi0": f"b{idx}d0", "phi2": f"b{idx}d2", "phi3": f"b{idx}d3", "vpwr": "vpwr",
+                 "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
+    net = net.lower()
+    for port in subckt.ports:
+        if port.lower() == net:
+            return port_nets[net]
+    return f"xb{idx}dut.{net}"
+
+
+def _vectors(idx, subckt):
+    nets = {"A": _dut_net(idx, subckt, "A"), "B": _dut_net(idx, subckt, "B"),
+            "OUT": f"b{idx}dut", "OUTB": f"b{idx}dutb"}
+    for dev in subckt.devices:
+        for term in (dev.drain, dev.gate, dev.source, dev.bulk):
+            nets.setdefault(term, _dut_net(idx, subckt, term))
+    return nets
+
+
+def run_corner(cells, corner, freqs, cycles, workdir):
+    """cells: list of (cell, netlist, verilog_model). Returns the result dict of this corner."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    cfg = CORNERS[corner]
+    vdd = cfg["vdd"]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bits = lfsr_bits(cycles)
+    ref_text, ref = _reference_buffer()
+    benches, body, includes = [], [], []
+    for cell, netlist, vmodel in cells:
+        subckt = read_subckt(netlist, cell)
+        expected = expected_samples(vmodel, cell, bits, workdir / f"{cell}_model")
+        if str(Path(netlist).resolve()) not in includes:
+            includes.append(str(Path(netlist).resolve()))
+        for freq in freqs:
+            idx = len(benches)
+            body.append(_bench_deck(idx, subckt, ref, freq, bits, vdd))
+            benches.append({"idx": idx, "cell": cell, "freq": freq, "subckt": subckt,
+                            "expected": expected, "vectors": _vectors(idx, subckt)})
+    tstop = (cycles + 1.5) / min(freqs)
+    tstep = 1.0 / max(freqs) / 200
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6",
+               f"tran {tstep:.4e} {tstop:.4e}"]
+    for b in benches:
+        vecs = sorted(set(b["vectors"].values()) - {"0"})
+        cur = [f"i(vb{b['idx']}d{k})" for k in (0, 2, 3)]
+        control.append(f"wrdata {workdir / ('bench%d.dat' % b['idx'])} " + " ".join(vecs + cur))
+    control.append("quit")
+    deck = (f"* yoboot characterisation, corner {cfg['name']}\n"
+            f".lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n"
+            + "".join(f".include {inc}\n" for inc in includes) + ref_text
+            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body)
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    deck_file = workdir / "bench.cir"
+    deck_file.write_text(deck)
+    log = workdir / "ngspice.log"
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT)
+    if proc.returncode:
+        raise BenchError(f"ngspice failed (exit {proc.returncode}); see {log}")
+    results = []
+    for b in benches:
+        data = workdir / f"bench{b['idx']}.dat"
+        if not data.is_file():
+            raise BenchError(f"ngspice wrote no {data}; see {log}")
+        results.append(_analyse(b, data, vdd))
+    return {"corner": cfg["name"], "vdd": vdd, "temp": cfg["temp"], "cycles": cycles,
+            "stimulus_bits": "".join(map(str, bits)), "deck": str(deck_file),
+            "model_lib_loads": deck.count(".lib "), "ngspice_processes": 1, "benches": results}
+
+
+def _load(path):
+    with open(path) as fh:
+        header = fh.readline().split()
+    raw = np.loadtxt(path, skiprows=1)
+    return {h.lower(): raw[:, i] for i, h in enumerate(header)}
+
+
+def _analyse(bench, path, vdd):
+    d = _load(path)
+    t = d["time"]
+    period = 1.0 / bench["freq"]
+    vec = bench["vectors"]
+
+    def wave(net):
+        return np.zeros_like(t) if vec.get(net, net) == "0" else d[vec.get(net, net).lower()]
+
+    def level(v):
+        return "1" if v >= HIGH_FRACTION * vdd else "0" if v <= LOW_FRACTION * vdd else "?"
+
+    out, outb, node_a, node_b = wave("OUT"), wave("OUTB"), wave("A"), wave("B")
+    mismatches, highs, lows, peaks, gains, checked = [], [], [], [], [], 0
+    for c, (e_out, e_outb) in enumerate(bench["expected"]):
+        if "x" in (e_out, e_outb):
+            continue  # model has no defined value yet (pipeline filling)
+        checked += 1
+        tm = c * period + 3 * period / 8
+        v_out, v_outb = np.interp(tm, t, out), np.interp(tm, t, outb)
+        got = (level(v_out), level(v_outb))
+        if got != (e_out, e_outb):
+            mismatches.append({"cycle": c, "expected": e_out + e_outb, "got": "".join(got),
+                               "OUT_V": round(float(v_out), 4), "OUTB_V": round(float(v_outb), 4)})
+        for e, v in ((e_out, v_out), (e_outb, v_outb)):
+            (highs if e == "1" else lows).append(float(v))
+        # the bootstrapped node is the one on the side that delivers the '1'
+        boot = node_a if e_out == "1" else node_b
+        win = (t >= c * period + period / 4) & (t <= c * period + period / 2)
+        if win.any():
+            peak = float(boot[win].max())
+            peaks.append(peak)
+            gains.append((peak - float(np.interp(c * period, t, boot))) / vdd)
+    if checked == 0:
+        raise BenchError("no cycle had a defined expected value; sequence too short")
+    stress = {"value": 0.0}
+    for dev in bench["subckt"].devices:
+        vg = wave(dev.gate)
+        for term, net in (("s", dev.source), ("d", dev.drain), ("b", dev.bulk)):
+            m = float(np.abs(vg - wave(net)).max())
+            if m > stress["value"]:
+                stress = {"value": m, "device": dev.name, "pair": "g" + term}
+    energy = {}
+    steady = (t >= 2 * period) & (t <= len(bench["expected"]) * period)
+    n_steady = len(bench["expected"]) - 2
+    for k, pin in ((0, "phi0"), (2, "phi2"), (3, "phi3")):
+        v = d[f"b{bench['idx']}d{k}"]
+        i = d[f"i(vb{bench['idx']}d{k})"]
+        # ngspice source current flows into the + node; power delivered by the source is -v*i
+        energy[pin] = float(np.trapezoid(-v[steady] * i[steady], t[steady]) / n_steady)
+    energy["total"] = sum(energy.values())
+    boot_ok = bool(peaks) and min(peaks) > vdd
+    return {
+        "cell": bench["cell"], "freq_MHz": bench["freq"] / 1e6, "cycles_checked": checked,
+        "function_pass": not mismatches, "mismatches": mismatches[:10],
+        "out_high_min_V": round(min(highs), 4) if highs else None,
+        "out_low_max_V": round(max(lows), 4) if lows else None,
+        "bootstrap_peak_min_V": round(min(peaks), 4) if peaks else None,
+        "bootstrap_peak_max_V": round(max(peaks), 4) if peaks else None,
+        "bootstrap_gain_min": round(min(gains), 4) if gains else None,
+        "bootstrap_pass": boot_ok,
+        "gate_oxide_max_V": round(stress["value"], 4), "gate_oxide_worst": stress,
+        "energy_per_cycle_fJ": {k: round(v * 1e15, 3) for k, v in energy.items()},
+        "pass": (not mismatches) and boot_ok,
+    }
+
+
+def max_frequency(results, cell):
+    """Highest frequency at which this cell and every lower tested frequency pass."""
+    best = None
+    for r in sorted((r for r in results if r["cell"] == cell), key=lambda r: r["freq_MHz"]):
+        if not r["pass"]:
+            break
+        best = r["freq_MHz"]
+    return best
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--netlist", action="append", required=True, help="netlist defining the cell")
+    ap.add_argument("--cell", action="append", required=True, help="cell name, one per --netlist")
+    ap.add_argument("--model", action="append", help="Verilog model (default cells/<cell>/<cell>.v)")
+    ap.add_argument("--corner", default="tt", help=f"one of {', '.join(CORNERS)}")
+    ap.add_argument("--freq", default="25,100", help="MHz, comma list; all must pass")
+    ap.add_argument("--fmax-search", default="",
+                    help="extra MHz steps for the maximum-frequency search; failures there are reported")
+    ap.add_argument("--cycles", type=int, default=24)
+    ap.add_argument("--out", required=True, help="JSON result file")
+    ap.add_argument("--workdir", help="scratch directory (default build/char/work/<corner>)")
+    args = ap.parse_args(argv)
+    try:
+        if len(args.netlist) != len(args.cell):
+            raise BenchError("give one --cell per --netlist")
+        models = args.model or [str(REPO / "cells" / c / f"{c}.v") for c in args.cell]
+        if len(models) != len(args.cell):
+            raise BenchError("give one --model per --cell, or none")
+        for m in models:
+            if not Path(m).is_file():
+                raise BenchError(f"Verilog model {m} not found")
+        required = [float(f) * 1e6 for f in args.freq.split(",") if f.strip()]
+        search = [float(f) * 1e6 for f in args.fmax_search.split(",") if f.strip()]
+        if not required or min(required + search) <= 0 or args.cycles < 8:
+            raise BenchError("need positive frequencies and at least 8 cycles")
+        freqs = sorted(set(required + search))
+        workdir = Path(args.workdir or REPO / "build" / "char" / "work" / args.corner)
+        result = run_corner(list(zip(args.cell, args.netlist, models)), args.corner, freqs,
+                            args.cycles, workdir)
+    except (BenchError, NetlistError, FileNotFoundError, RuntimeError) as exc:
+        print(f"bench: error: {exc}", file=sys.stderr)
+        return 2
+    result["fmax_MHz"] = {c: max_frequency(result["benches"], c) for c in args.cell}
+    failed = [r for r in result["benches"] if r["freq_MHz"] * 1e6 in required and not r["pass"]]
+    result["pass"] = not failed
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1))
+    for r in result["benches"]:
+        print(f"{r['cell']} {result['corner']} {r['freq_MHz']:g} MHz: "
+              f"{'PASS' if r['pass'] else 'FAIL'} function={'ok' if r['function_pass'] else 'MISMATCH'} "
+              f"high={r['out_high_min_V']} low={r['out_low_max_V']} boot={r['bootstrap_peak_min_V']} "
+              f"oxide={r['gate_oxide_max_V']} E={r['energy_per_cycle_fJ']['total']} fJ")
+    print(f"fmax: {result['fmax_MHz']}  -> {out}")
+    if failed:
+        for r in failed:
+            kind = "function mismatch" if not r["function_pass"] else "bootstrap peak not above VDD"
+            print(f"bench: FAIL {r['cell']} at {r['freq_MHz']:g} MHz: {kind} {r['mismatches'][:3]}",
+                  file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+"""Expected outputs from the cell's behavioural Verilog model, run in Icarus Verilog.
+
+The generated testbench mirrors the electrical bench: ideal stimulus on phase 2 -> driver stage
+on phi3 -> DUT on phi0 -> load stage on phi1, and prints DUT OUT/OUTB at mid phi0-high of each cycle.
+"""
+import shutil
+import subprocess
+from pathlib import Path
+
+TB_TEMPLATE = """`timescale 1ps/1ps
+module tb;
+  localparam integer T = {period_ps};
+  localparam integer N = {cycles};
+  reg p0 = 0, p1 = 0, p2 = 0, p3 = 0;
+  reg in_bits [0:N-1];
+  reg src = 0, srcb = 0;
+  wire drv, drvb, dut, dutb, ld, ldb;
+  integer n, m;
+  // digital view of power clock k: 1 during its rise and high plateau, starting at k*T/4
+  initial forever begin p0 = 1; #(T/2); p0 = 0; #(T/2); end
+  initial begin #(T/4);   forever begin p1 = 1; #(T/2); p1 = 0; #(T/2); end end
+  initial begin #(T/2);   forever begin p2 = 1; #(T/2); p2 = 0; #(T/2); end end
+  initial begin #(3*T/4); forever begin p3 = 1; #(T/2); p3 = 0; #(T/2); end end
+  {cell} driver_stage(.IN(src), .INB(srcb), .phi0(p3), .phi2(p1), .phi3(p2), .OUT(drv), .OUTB(drvb));
+  {cell} dut_stage(.IN(drv), .INB(drvb), .phi0(p0), .phi2(p2), .phi3(p3), .OUT(dut), .OUTB(dutb));
+  {cell} load_stage(.IN(dut), .INB(dutb), .phi0(p1), .phi2(p3), .phi3(p0), .OUT(ld), .OUTB(ldb));
+  // stimulus: bit n is a phase-2 pulse, valid (digitally) from nT + T/2 to nT + T
+  initial begin
+    $readmemb("{bits_file}", in_bits);
+    for (n = 0; n < N; n = n + 1) begin
+      #(T/2); src = in_bits[n]; srcb = ~in_bits[n];
+      #(T/2); src = 0; srcb = 0;
+    end
+  end
+  // sample the DUT at mid phi0-high of every cycle: nT + 3T/8
+  initial begin
+    #(3*T/8);
+    for (m = 0; m < N; m = m + 1) begin
+      $display("SAMPLE %0d %b %b", m, dut, dutb);
+      #(T);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def expected_samples(verilog_model, cell, bits, workdir, period_ps=40000):
+    """Run the Verilog model on `bits`; return per-cycle (OUT, OUTB) as '0'/'1'/'x' characters."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} not found on PATH; the Verilog reference model cannot run")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    bits_file = workdir / "stimulus.bits"
+    bits_file.write_text("".join(f"{b}\n" for b in bits))
+    tb = workdir / "tb.v"
+    tb.write_text(TB_TEMPLATE.format(period_ps=period_ps, cycles=len(bits), cell=cell,
+                                     bits_file=bits_file.as_posix()))
+    exe = workdir / "tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2005", "-o", str(exe), str(tb), str(verilog_model)],
+                              capture_output=True, text=True, check=False)
+    if compiled.returncode:
+        raise RuntimeError(f"iverilog failed on {verilog_model}:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True)
+    samples = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("SAMPLE"):
+            _, n, out, outb = line.split()
+            samples[int(n)] = (out.lower(), outb.lower())
+    if len(samples) != len(bits):
+        raise RuntimeError(f"Verilog model printed {len(samples)} samples, expected {len(bits)}")
+    return [samples[n] for n in range(len(bits))]
