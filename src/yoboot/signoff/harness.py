@@ -81,21 +81,16 @@ class _Builder:
         return path
 
 
-def tapped(gds: Path, out: Path) -> Path:
-    """TOP = tap | cell | tap, named <CELL>_tapped."""
-    b = _Builder()
-    cell = b.our_cell(gds)
+def _tapped(b: _Builder, cell: db.Cell) -> db.Cell:
     tap = b.kit_cell(TAP)
-    top = b.ly.create_cell(f"{gds.stem}_tapped")
+    top = b.ly.create_cell(f"{cell.name}_tapped")
     b.place_row(top, [(tap, False), (cell, False), (tap, False)], 0.0, False)
-    return b.write(out)
+    return top
 
 
-def array(gds_files: list[Path], out: Path, rows: int = 3) -> Path:
-    """TOP = abut_array: `rows` rows flipped alternately in Y, each
+def _array(b: _Builder, ours: list[db.Cell], rows: int = 3) -> db.Cell:
+    """abut_array: `rows` rows flipped alternately in Y, each
     tap | kit inv | A | A mirrored | tap | B | B mirrored | tap | ... | kit dlxtp | one of ours | tap."""
-    b = _Builder()
-    ours = [b.our_cell(g) for g in gds_files]
     tap = b.kit_cell(TAP)
     kits = [b.kit_cell(n) for n in KIT_NEIGHBOURS]
     top = b.ly.create_cell("abut_array")
@@ -107,4 +102,19 @@ def array(gds_files: list[Path], out: Path, rows: int = 3) -> Path:
             row += [(c, False), (c, True), (tap, False)]
         row += [(kits[1], False), (ours[r % len(ours)], r % 2 == 1), (tap, False)]
         b.place_row(top, row, r * T.ROW_HEIGHT, r % 2 == 1)
-    return b.write(out)
+    return top
+
+
+def signoff_layout(gds_files: list[Path], out: Path) -> tuple[Path, list[str]]:
+    """One GDS for the whole sign-off (KLayout's start-up dominates, so it runs once): a top cell
+    per `<CELL>_tapped`, `abut_array`, and `yoboot_signoff` holding them all apart.
+    Returns the path and the names of the tops to check one by one."""
+    b = _Builder()
+    ours = [b.our_cell(g) for g in gds_files]
+    tops = [_tapped(b, c) for c in ours] + [_array(b, ours)]
+    everything = b.ly.create_cell("yoboot_signoff")
+    y = 0.0
+    for t in tops:
+        everything.insert(db.DCellInstArray(t.cell_index(), db.DTrans(0, y)))
+        y += t.dbbox().height() + 10 * T.ROW_HEIGHT
+    return b.write(out), [t.name for t in tops]

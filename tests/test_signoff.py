@@ -1,0 +1,92 @@
+"""Sign-off checks of the library layouts, and damaged copies each check must catch.
+
+The damaged copies are made here from the good GDS: a li1 spacing cut below its rule (both DRC
+decks), IN/INB pin labels swapped (LVS), and the only contact between the node A and the pass
+gates removed (LVS).
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from yoboot import library, template as T
+from yoboot.extract.extract import extract
+from yoboot.layout.build import build
+from yoboot.signoff import drc, harness, run
+from yoboot.signoff.lvs import lvs
+
+CELL = "BN_BUF_1"
+
+
+@pytest.fixture(scope="module")
+def good_gds(tmp_path_factory) -> Path:
+    return build(CELL, out_dir=tmp_path_factory.mktemp("good"))
+
+
+def damaged(good: Path, out: Path, edit) -> Path:
+    lib = gdstk.read_gds(str(good))
+    top = lib.top_level()[0]
+    edit(top)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    return out
+
+
+def drc_counts(gds: Path, work: Path) -> tuple[int, int]:
+    combined, tops = harness.signoff_layout([gds], work / "signoff.gds")
+    magic = drc.magic_drc(combined, f"{CELL}_tapped", work / "magic.txt")
+    kl = drc.klayout_drc(combined, "yoboot_signoff", work / "kl.lyrdb")
+    return magic, kl
+
+
+def lvs_ok(gds: Path, work: Path) -> bool:
+    nets = extract(CELL, gds=gds, out_dir=work)
+    return lvs(CELL, nets["lvs"], library.schematic(CELL), work / "lvs.report")
+
+
+def test_library_signoff_clean():
+    """Every cell: Magic full DRC between taps and in the abutment array, kit KLayout deck, LVS."""
+    assert run.main([]) == 0
+    summary = json.loads((library.BUILD / "signoff" / "summary.json").read_text())
+    assert set(summary["cells"]) == set(library.cells())
+    for cell, r in summary["cells"].items():
+        assert (r["magic_drc_tapped"], r["magic_drc_array"], r["klayout_drc"], r["lvs"]) == (0, 0, 0, "match"), cell
+
+
+def test_good_cell_passes_both_decks_and_lvs(good_gds, tmp_path):
+    assert drc_counts(good_gds, tmp_path) == (0, 0)
+    assert lvs_ok(good_gds, tmp_path / "lvs")
+
+
+def test_li1_spacing_cut_fails_both_decks(good_gds, tmp_path):
+    li = T.LAYERS["li1"]
+    # a li1 island 0.08 um right of the INB stub (li.3 asks 0.17)
+    (stub_right,) = {round(p.bounding_box()[1][0], 3) for p in gdstk.read_gds(str(good_gds)).top_level()[0].polygons
+                     if (p.layer, p.datatype) == li and p.bounding_box()[1][0] < 0.4}
+    bad = damaged(good_gds, tmp_path / "bad" / f"{CELL}.gds", lambda c: c.add(
+        gdstk.rectangle((stub_right + 0.08, 1.35), (stub_right + 0.25, 1.6), layer=li[0], datatype=li[1])))
+    magic, kl = drc_counts(bad, tmp_path)
+    assert magic > 0 and kl > 0
+
+
+def test_swapped_in_inb_fails_lvs(good_gds, tmp_path):
+    def swap(c):
+        for lab in c.labels:
+            lab.text = {"IN": "INB", "INB": "IN"}.get(lab.text, lab.text)
+    assert not lvs_ok(damaged(good_gds, tmp_path / "swap" / f"{CELL}.gds", swap), tmp_path)
+
+
+def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
+    """The licon on the pass-gate bridge is A's only connection to M1A/M1B."""
+    licon = T.LAYERS["licon1"]
+    y_ab = T.CLOCK_BAR_Y["phi0"]
+
+    def cut(c):
+        hits = [p for p in c.polygons if (p.layer, p.datatype) == licon
+                and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_ab) < 1e-3]
+        assert len(hits) == 2  # the A and B bridge pads; A's is the left one
+        c.remove(min(hits, key=lambda p: p.bounding_box()[0][0]))
+    assert not lvs_ok(damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut), tmp_path)
