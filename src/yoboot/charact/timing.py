@@ -1,0 +1,281 @@
+"""Timing characterisation of a BN stage with ngspice: phi0->OUT/OUTB arcs and IN/INB setup/hold.
+
+One ngspice process per corner (models parsed once; grid points change `.param`s with
+`alterparam` + `reset`).  Bench: four trapezoidal power clocks, 90 degrees apart, each phase
+(rise, hold, fall, idle) one ramp time long, so the period is 4 x ramp; IN/INB are driven
+like the outputs of a phi3-phased previous stage (a pulse shaped like phi3).
+Measurements are taken in the third cycle, after start-up.
+
+    python -m yoboot.charact.timing cells/BN_BUF_1/BN_BUF_1.spice --corner tt_025C_1v80 \
+        -o build/charact/BN_BUF_1.tt_025C_1v80.json
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+CORNERS = {  # name: (model section, temperature C, VDD)
+    "tt_025C_1v80": ("tt", 25, 1.8),
+    "ss_100C_1v60": ("ss", 100, 1.6),
+}
+# phi0 ramp time (0-100 %) per corner: the L=1.0 pass devices need ns ramps for OUT to follow phi0
+# past 80 % and recover it to <20 % by the next cycle (at tt, 1 ns ramps leave OUT high at 5 fF).
+# ss needs the finer ramp steps: with 4/8/16 ns, cell_fall at 6 ns was 12 % off the table.
+RAMPS_NS = {"tt_025C_1v80": (2.0, 4.0, 8.0), "ss_100C_1v60": (4.0, 6.0, 8.0, 12.0, 16.0)}
+LOADS_PF = (0.002, 0.005, 0.010)  # load on OUT and on OUTB (a next stage's inputs are ~0.7 fF)
+CYCLE = 3                         # measured cycle (1-based): the first ones charge internal nodes
+# Liberty slews are 20-80 %; a linear ramp's 20-80 % time is 0.6 of its 0-100 % time.
+SLEW_PER_RAMP = 0.6
+# A late/short input "fails" when the output's peak drops >10 % or its delay grows >10 %.
+PASS_PEAK, PASS_DELAY = 0.9, 1.1
+
+BENCH_NODES = {  # cell port -> bench node
+    "IN": "in", "INB": "inb", "OUT": "out", "OUTB": "outb",
+    "PHI0": "p0", "PHI1": "p1", "PHI2": "p2", "PHI3": "p3",
+    "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0",
+}
+
+
+class CharactError(Exception):
+    pass
+
+
+def subckt_ports(netlist: Path) -> tuple[str, list[str]]:
+    """Name and port order of the first .subckt in `netlist` (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            return tok[1], [t for t in tok[2:] if "=" not in t]
+    raise CharactError(f"{netlist}: no .subckt")
+
+
+def bench_deck(netlist: Path, corner: str) -> str:
+    section, temp, vdd = CORNERS[corner]
+    name, ports = subckt_ports(netlist)
+    nodes = []
+    for p in ports:
+        if p.upper() not in BENCH_NODES:
+            raise CharactError(f"{netlist}: port {p} unknown to the bench")
+        nodes.append(BENCH_NODES[p.upper()])
+    tr = "{tr}"
+    clocks = "\n".join(
+        f"V{k} p{k} 0 PULSE(0 {{vdd}} {{{d}*tr}} {tr} {tr} {tr} {{4*tr}})"
+        for k, d in ((3, 0), (0, 1), (1, 2), (2, 3)))
+    return f"""* yoboot timing bench {name} {corner}
+.param vdd={vdd} tr=0.5n cl=0.002p tdin=0 pwin=0.5n vin={vdd} vinb=0
+.lib {MODEL_LIB} {section}
+.include {Path(netlist).resolve()}
+.temp {temp}
+.options savecurrents=0
+Vvdd vpwr 0 {{vdd}}
+{clocks}
+VI in 0 PULSE(0 {{vin}} {{tdin}} {tr} {tr} {{pwin}} {{4*tr}})
+VIB inb 0 PULSE(0 {{vinb}} {{tdin}} {tr} {tr} {{pwin}} {{4*tr}})
+XDUT {' '.join(nodes)} {name}
+CL1 out 0 {{cl}}
+CL2 outb 0 {{cl}}
+.end
+"""
+
+
+class Ngspice:
+    """An interactive ngspice (pipe mode) on one deck; commands are answered up to a marker line."""
+
+    MARK = "YB_CMD_DONE"
+
+    def __init__(self, deck: str, workdir: Path):
+        workdir.mkdir(parents=True, exist_ok=True)
+        self.deck_path = (workdir / "bench.spice").resolve()
+        self.deck_path.write_text(deck)
+        self.p = subprocess.Popen(["ngspice", "-p", str(self.deck_path)], stdin=subprocess.PIPE,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                  bufsize=1, cwd=workdir)
+        self.log: list[str] = []
+        self.cmd("echo started")
+
+    def cmd(self, *lines: str) -> str:
+        self.p.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+        self.p.stdin.flush()
+        out = []
+        while True:
+            line = self.p.stdout.readline()
+            if not line:
+                raise CharactError("ngspice exited:\n" + "".join(self.log[-40:] + out))
+            if line.strip() == self.MARK:
+                break
+            out.append(line)
+        self.log += out
+        return "".join(out)
+
+    def close(self):
+        if self.p.poll() is None:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.close()
+            self.p.wait(timeout=30)
+
+
+@dataclass
+class Point:
+    ramp_ns: float
+    load_pf: float
+    out: str = "OUT"           # which output switches (IN or INB driven high)
+    tdin_ns: float = 0.0       # input pulse delay (setup search)
+    hold_cut_ns: float = 0.0   # input pulse shortened by this (hold search)
+
+
+def _meas(text: str) -> dict[str, float | None]:
+    vals: dict[str, float | None] = {}
+    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", text, re.M):
+        vals[m.group(1)] = float(m.group(2))
+    for m in re.finditer(r"measure\s+(\w+)\s+\w+\(\w+\)\s*:", text):
+        vals.setdefault(m.group(1).lower(), None)
+    return vals
+
+
+def simulate(ng: Ngspice, vdd: float, pt: Point) -> dict[str, float | None]:
+    """One transient; returns delays/transitions (ns), output peak (V) and input charge (pC)."""
+    tr = pt.ramp_ns
+    drive = (vdd, 0.0) if pt.out == "OUT" else (0.0, vdd)
+    node = pt.out.lower()
+    src = "VI" if pt.out == "OUT" else "VIB"
+    per = 4 * tr
+    t0 = (CYCLE - 1) * per  # start of the measured cycle (phi3 starts rising)
+    t_hold = t0 + 2 * tr     # phi0 reaches its top; falls are counted from here
+    ng.cmd(f"alterparam tr={tr}n", f"alterparam cl={pt.load_pf}p", f"alterparam tdin={pt.tdin_ns}n",
+           f"alterparam pwin={tr - pt.hold_cut_ns}n", f"alterparam vin={drive[0]}",
+           f"alterparam vinb={drive[1]}", "reset")
+    out = ng.cmd(
+        f"tran {tr / 200}n {t0 + per * 1.2}n",
+        f"meas tran v0 find v({node}) at={t0}n",
+        f"meas tran dr trig v(p0) val={vdd / 2} rise=1 td={t0}n targ v({node}) val={vdd / 2} rise=1 td={t0}n",
+        f"meas tran trr trig v({node}) val={0.2 * vdd} rise=1 td={t0}n targ v({node}) val={0.8 * vdd} rise=1 td={t0}n",
+        f"meas tran df trig v(p0) val={vdd / 2} fall=1 td={t_hold}n targ v({node}) val={vdd / 2} fall=1 td={t_hold}n",
+        f"meas tran tff trig v({node}) val={0.8 * vdd} fall=1 td={t_hold}n targ v({node}) val={0.2 * vdd} fall=1 td={t_hold}n",
+        f"meas tran pk max v({node}) from={t0}n to={t0 + per}n",
+        f"meas tran qin integ i({src}) from={t0}n to={t0 + 2 * tr}n",
+    )
+    m = _meas(out)
+    res = {k: (m.get(v) * 1e9 if m.get(v) is not None else None)
+           for k, v in (("dr", "dr"), ("tr", "trr"), ("df", "df"), ("tf", "tff"))}
+    res["peak"] = m.get("pk")
+    # an output still high from the previous cycle has not recovered: its edges are not this cycle's
+    if m.get("v0") is None or m["v0"] > 0.2 * vdd:
+        res.update(dr=None, tr=None, df=None, tf=None)
+    res["qin_pc"] = -m["qin"] * 1e12 if m.get("qin") is not None else None
+    return res
+
+
+def _passes(r, nominal) -> bool:
+    return (r["peak"] is not None and r["peak"] >= PASS_PEAK * nominal["peak"]
+            and r["dr"] is not None and r["dr"] <= PASS_DELAY * nominal["dr"])
+
+
+def _bisect(fn, lo: float, hi: float, steps: int) -> float:
+    """Largest x in [lo, hi] with fn(x) true, given fn(lo) true (monotone)."""
+    if fn(hi):
+        return hi
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if fn(mid) else (lo, mid)
+    return lo
+
+
+def characterise(netlist: Path, corner: str, workdir: Path, ramps=None, loads=LOADS_PF,
+                 bisect_steps: int = 6) -> dict:
+    t_start = time.time()
+    ramps = ramps or RAMPS_NS[corner]
+    name, _ = subckt_ports(netlist)
+    vdd = CORNERS[corner][2]
+    ng = Ngspice(bench_deck(netlist, corner), workdir)
+    try:
+        arcs = {}
+        qin = {}
+        for out in ("OUT", "OUTB"):
+            tables = {k: [[0.0] * len(loads) for _ in ramps] for k in ("dr", "tr", "df", "tf")}
+            for i, ramp in enumerate(ramps):
+                for j, load in enumerate(loads):
+                    r = simulate(ng, vdd, Point(ramp, load, out))
+                    for k in tables:
+                        if r[k] is None:
+                            raise CharactError(f"{name} {corner} {out} ramp={ramp}n load={load}p: "
+                                               f"measurement {k} failed (peak {r['peak']} V)")
+                        tables[k][i][j] = round(r[k], 5)
+                    if i == 0 and j == 0:
+                        qin[out] = r["qin_pc"]
+            arcs[out] = {"cell_rise": tables["dr"], "rise_transition": tables["tr"],
+                         "cell_fall": tables["df"], "fall_transition": tables["tf"]}
+        # setup/hold at the middle grid point: data arrives (50 %) before / leaves after phi0 50 % rising
+        ramp, load = ramps[len(ramps) // 2], loads[len(loads) // 2]
+        constraints = {}
+        for inp, out in (("IN", "OUT"), ("INB", "OUTB")):
+            nominal = simulate(ng, vdd, Point(ramp, load, out))
+            if not _passes(nominal, nominal):
+                raise CharactError(f"{name} {corner}: nominal {out} run fails ({nominal})")
+            late = _bisect(lambda s: _passes(simulate(ng, vdd, Point(ramp, load, out, tdin_ns=s)), nominal),
+                           0.0, 2 * ramp, bisect_steps)
+            cut = _bisect(lambda c: _passes(simulate(ng, vdd, Point(ramp, load, out, hold_cut_ns=c)), nominal),
+                          0.0, ramp, bisect_steps)
+            # nominal: input 50 % rise at ramp/2, phi0 50 % rise at 1.5 ramp, input 50 % fall at 2.5 ramp
+            constraints[inp] = {"setup": round(ramp - late, 5), "hold": round(ramp - cut, 5),
+                                "at_ramp_ns": ramp, "at_load_pf": load}
+    finally:
+        ng.close()
+    return {
+        "cell": name, "corner": corner, "vdd": vdd, "temp": CORNERS[corner][1],
+        "netlist": str(netlist), "cycle": CYCLE,
+        "ramps_ns": list(ramps), "slews_ns": [round(SLEW_PER_RAMP * r, 5) for r in ramps],
+        "loads_pf": list(loads), "arcs": arcs, "constraints": constraints,
+        "input_cap_pf": {"IN": round(qin["OUT"] / vdd, 6), "INB": round(qin["OUTB"] / vdd, 6)},
+        "runtime_s": round(time.time() - t_start, 1),
+    }
+
+
+def measure_point(netlist: Path, corner: str, workdir: Path, ramp_ns: float, load_pf: float,
+                  out: str = "OUT") -> dict:
+    """One off-grid arc measurement, in the Liberty's terms (ns)."""
+    ng = Ngspice(bench_deck(netlist, corner), workdir)
+    try:
+        r = simulate(ng, CORNERS[corner][2], Point(ramp_ns, load_pf, out))
+    finally:
+        ng.close()
+    return {"cell_rise": r["dr"], "rise_transition": r["tr"], "cell_fall": r["df"], "fall_transition": r["tf"]}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("netlist", type=Path)
+    ap.add_argument("--corner", choices=sorted(CORNERS), action="append")
+    ap.add_argument("-o", "--output", type=Path, help="JSON (one corner) or directory (several)")
+    a = ap.parse_args(argv)
+    corners = a.corner or sorted(CORNERS)
+    name, _ = subckt_ports(a.netlist)
+    # one ngspice per corner, run side by side
+    with ThreadPoolExecutor(len(corners)) as pool:
+        jobs = {c: pool.submit(characterise, a.netlist, c, Path("build/charact") / f"{name}.{c}") for c in corners}
+    for corner, job in jobs.items():
+        try:
+            res = job.result()
+        except CharactError as e:
+            print("CHARACT ERROR:", e, file=sys.stderr)
+            return 1
+        out = a.output if (a.output and len(corners) == 1) else (a.output or Path("build/charact")) / f"{name}.{corner}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(res, indent=1) + "\n")
+        print(f"wrote {out} ({res['runtime_s']} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

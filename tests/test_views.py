@@ -1,0 +1,122 @@
+"""Views: LEF from GDS (and its pin check), Liberty from ngspice characterisation, OpenSTA read-back."""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from yoboot.charact import timing
+from yoboot.views import lef, liberty, sta_check
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "tests" / "cases"))
+import lef_case_gds  # noqa: E402
+
+NETLIST = REPO / "cells" / "BN_BUF_1" / "BN_BUF_1.spice"
+CORNER = "tt_025C_1v80"
+OFF_GRID = {"ramp_ns": 3.0, "load_pf": 0.0035, "out": "OUT"}  # between the tt grid points
+
+
+# --- LEF ----------------------------------------------------------------------------------
+
+def test_lef_pins_match_case_gds(tmp_path):
+    gds_dir = tmp_path / "gds"
+    lef_case_gds.make(gds_dir / "BN_BUF_1.gds")
+    text = lef.library(lef.CELL_DIRECTIONS, gds_dir)
+    (tmp_path / "case.lef").write_text(text)
+    assert lef.check(tmp_path / "case.lef", gds_dir) == []
+    pins = lef.parse_pins(text)["BN_BUF_1"]
+    assert set(pins) == {"IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB"}
+    assert "USE CLOCK" in text.split("PIN phi0")[1].split("END phi0")[0]
+    assert "LAYER pwell" in text.split("PIN VNB")[1].split("END VNB")[0]
+    assert "OBS" in text  # the internal li1 strap and li1 rails
+
+
+def test_lef_check_catches_moved_pin(tmp_path):
+    good, moved = tmp_path / "good", tmp_path / "moved"
+    lef_case_gds.make(good / "BN_BUF_1.gds")
+    lef_case_gds.make(moved / "BN_BUF_1.gds", move_in_pin_by=lef.T.SITE_WIDTH)
+    (tmp_path / "good.lef").write_text(lef.library(lef.CELL_DIRECTIONS, good))
+    problems = lef.check(tmp_path / "good.lef", moved)
+    assert problems and all("BN_BUF_1/IN " in p for p in problems), problems
+
+
+def test_lef_rejects_unlabelled_pin_shape(tmp_path):
+    import gdstk
+    path = lef_case_gds.make(tmp_path / "BN_BUF_1.gds")
+    lib = gdstk.read_gds(str(path))
+    ld = lef.T.LAYERS["li1.pin"]
+    lib.cells[0].add(gdstk.rectangle((2.3, 2.0), (2.47, 2.3), layer=ld[0], datatype=ld[1]))
+    lib.write_gds(str(path))
+    with pytest.raises(lef.LefError, match="without a label"):
+        lef.macro("BN_BUF_1", path, lef.CELL_DIRECTIONS["BN_BUF_1"])
+
+
+@pytest.mark.skipif(not (lef.GDS_DIR / "BN_BUF_1.gds").exists(), reason="no build/gds (run `make gds`)")
+def test_committed_lef_is_regenerated():
+    assert lef.COMMITTED_LEF.read_text() == lef.library(lef.CELL_DIRECTIONS, lef.GDS_DIR)
+    assert lef.check(lef.COMMITTED_LEF, lef.GDS_DIR) == []
+
+
+# --- Liberty ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tt_lib(tmp_path_factory):
+    work = tmp_path_factory.mktemp("charact")
+    # setup/hold bisection kept short here: this fixture is about the arcs
+    char = timing.characterise(NETLIST, CORNER, work / "ng", bisect_steps=2)
+    lib = work / f"yoboot__{CORNER}.lib"
+    lib.write_text(liberty.write_library([char], {"BN_BUF_1": liberty.lef_area(lef.COMMITTED_LEF, "BN_BUF_1")}))
+    return lib
+
+
+def test_liberty_structure(tt_lib):
+    text = tt_lib.read_text()
+    assert 'enable : "phi0"' in text and 'data_in : "IN"' in text
+    assert 'function : "IQ"' in text and 'function : "IQN"' in text
+    for clk in ("phi0", "phi2", "phi3"):
+        assert re.search(rf"pin \({clk}\) \{{\s*direction : input;\s*clock : true;", text)
+    assert text.count("setup_rising") == 2 and text.count("hold_rising") == 2
+
+
+def test_liberty_off_grid_point_within_10pct(tt_lib, tmp_path):
+    res = liberty.check_arc(NETLIST, tt_lib, OFF_GRID, tmp_path)
+    assert res["ok"], res
+
+
+def test_liberty_halved_delay_is_caught(tt_lib, tmp_path):
+    text = tt_lib.read_text()
+
+    def halve(m):
+        vals = re.sub(r"\d+\.\d+", lambda v: f"{float(v.group()) / 2:.5f}", m.group(2))
+        return m.group(1) + vals
+    bad = re.sub(r"(cell_rise\(delay_template\) \{\s*values\()(.*?\))", halve, text, flags=re.S)
+    assert bad != text
+    (tmp_path / "halved.lib").write_text(bad)
+    res = liberty.check_arc(NETLIST, tmp_path / "halved.lib", OFF_GRID, tmp_path)
+    assert not res["ok"] and res["cell_rise"]["error"] > liberty.TOLERANCE
+
+
+# --- OpenSTA ------------------------------------------------------------------------------
+
+def test_sta_reports_path_through_cell(tt_lib, tmp_path):
+    out = sta_check.run(tt_lib, ramp=4.0, workdir=tmp_path)
+    assert re.search(r"\^ s0/OUT \(BN_BUF_1\)", out)
+
+
+def test_sta_fails_without_arcs(tt_lib, tmp_path):
+    # phi0 -> OUT/OUTB arcs removed: STA runs but finds no path through the cell
+    text = re.sub(r'      timing \(\) \{\n        related_pin : "phi0";\n        timing_type : (rising|falling)_edge;'
+                  r'.*?\n      \}\n', "", tt_lib.read_text(), flags=re.S)
+    assert "rising_edge" not in text
+    (tmp_path / "noarc.lib").write_text(text)
+    with pytest.raises(sta_check.StaError, match="no path"):
+        sta_check.run(tmp_path / "noarc.lib", ramp=4.0, workdir=tmp_path)
+
+
+def test_sta_fails_on_unlinkable_liberty(tt_lib, tmp_path):
+    (tmp_path / "renamed.lib").write_text(tt_lib.read_text().replace("cell (BN_BUF_1)", "cell (BN_BUF_X)"))
+    with pytest.raises(sta_check.StaError, match="failed or warned"):
+        sta_check.run(tmp_path / "renamed.lib", ramp=4.0, workdir=tmp_path)
