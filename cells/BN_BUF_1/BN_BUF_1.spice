@@ -1,15 +1,17 @@
 * BN_BUF_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) buffer, hand-written schematic.
 * After Yoo & Kang, Fig. 2: OUT = IN, OUTB = INB, evaluated on phi0; precharge/isolation on phi2/phi3.
-* Pass devices M1/M6 are two parallel fingers (XM1A/XM1B, XM6A/XM6B), W=0.52 L=1.25 each:
-* a single 0.65x1.0 finger bootstraps A by only ~87% of the phi0 swing (levels collapse by stage 8
-* at ss/1.8 V); two fingers give ~92% at tt and ss/1.8 V in a chain of 8 (see reports/BN_BUF_1 sizing).
+* Pass devices M1/M6 are two parallel fingers each (XM1A/B, XM6A/B), W=1.36 L=1.0, standing in the
+* p-substrate notch of the upper half. The bootstrap needs gate area *and* drive: with ~2 fF of
+* wiring on A (measured after extraction) two 0.52x1.25 fingers reached only 1.35 V on OUT; longer L
+* does not help (OUT lags phi0), wider fingers do. 2x 1.36/1.0 passes tt and ss(1.8 V) with 2.5 fF
+* on A in the schematic bench.
 * Control devices M2-M5, M7-M10 minimum size (0.42/0.15) to keep the parasitic load on A/B small.
 .subckt BN_BUF_1 IN INB OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
 * pass (bootstrapped) devices
-XM1A phi0 A OUT VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=1.25
-XM1B phi0 A OUT VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=1.25
-XM6A phi0 B OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=1.25
-XM6B phi0 B OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=1.25
+XM1A phi0 A OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+XM1B phi0 A OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+XM6A phi0 B OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+XM6B phi0 B OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
 * A side: precharge from phi3 when IN, isolation by phi2, discharge when INB
 XM3 phi3 IN n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XM2 n1 phi2 A VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15

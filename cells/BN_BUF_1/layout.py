@@ -1,30 +1,36 @@
-"""BN_BUF_1 layout: three diffusion strips in the lower half, routing in the upper half.
+"""BN_BUF_1 layout.
 
-    [VGND M5 . M4 A M2 . M3 phi3] [OUT M1A phi0 M1B OUT] [OUTB M6A phi0 M6B OUTB] [VGND M10 . M9 B M7 . M8 phi3]
-         INB  phi2  phi2 IN              A         A             B         B              IN  phi2  phi2 INB
+    lower half:  [VGND M5 . M4 A M2 . M3 phi3]            [VGND M10 . M9 B M7 . M8 phi3]
+                      INB  phi2  phi2 IN                         IN  phi2  phi2 INB
+    both halves:            [phi0 M1A OUT M1B phi0 M6A OUTB M6B phi0]
 
-Each pass device is two fingers bridged in poly over its phi0 contact; A and B leave on li1 at
-the A/B level to a pad on the outer end of that bridge. The two OUT (OUTB) contacts are joined
-by met1 on the y=0.51 access track, which is part of the pin. M2/M4 (M7/M9) are bridged in
-poly above A (B) with the phi2 contact on the bridge; IN runs on a met1 line on the fourth bar
-track; INB runs on li1 along the top and comes down the left edge (pin, reachable on met1
-y=0.51). Sizes come from the schematic.
+The control chains sit in the lower half. The pass devices need far more gate than the lower
+half's 0.52 um of lvt diffusion allows, so they stand in one tall strip (0.37..1.73) in the
+p-substrate notch that the nwell leaves open in the upper half (template.NWELL_STUB_INNER_X);
+the nwell keeps the sc_hd profile at both cell edges and along VPWR.
+
+Routing: A (B) leaves its contact on li1 at the phi0-bar level, climbs in the gap beside the
+pass strip and lands on a poly bridge over its two fingers; M2/M4 (M7/M9) are bridged in poly
+above A (B) with the phi2 contact on the bridge; IN runs on met1 on the fourth bar track; INB on
+li1 along the top, down the left edge to its pin. Device sizes come from the schematic.
 """
 from __future__ import annotations
 
 import math
+import re
 
 from yoboot import template as T
 from yoboot.layout.canvas import Canvas
 from yoboot.layout.sizes import device_sizes
 
 CELL = "BN_BUF_1"
-LEVEL_AB = T.CLOCK_BAR_Y["phi0"]      # li1 level of the A/B wires and pass-gate pads
+LEVEL_AB = T.CLOCK_BAR_Y["phi0"]      # li1 level where A/B leave the chains
 LEVEL_PHI2 = T.CLOCK_BAR_Y["phi2"]    # phi2 bridge contacts, straight onto the phi2 bar
 LEVEL_IN = T.CLOCK_BAR_Y["phi1"]      # IN pads under the IN met1 line
+LEVEL_BRIDGE = 2.04                   # pass-finger bridges: licon 0.19 above the tall strip
 LEVEL_INB = 2.38                      # INB li1 trunk, just inside LI_TOP_LIMIT
-DIFF_Y0 = T.LVT_DIFF_Y[0]
 STUB_X = (0.17, 0.34)                 # INB li1 stub at the left edge (0.17 off the boundary)
+PAD_OFFSET = 0.09                     # IN/INB pads pushed off-centre, away from the phi2 bridges
 
 
 def draw(schematic) -> Canvas:
@@ -33,6 +39,9 @@ def draw(schematic) -> Canvas:
     r = c.rule
     lic = r["licon.width"]
     h = lic / 2
+    le = r["licon.li.enc_end"]
+    pe = r["licon.poly.enc"]
+    li_w, li_s = r["li.width"], r["li.space"]
 
     def width(*names):
         ws = {dev[n][1] for n in names}
@@ -43,49 +52,61 @@ def draw(schematic) -> Canvas:
     def L(n):
         return dev[n][2]
 
-    a_side = ("M5", "M4", "M2", "M3")
-    b_side = ("M10", "M9", "M7", "M8")
-    sa = c.strip(0.47, DIFF_Y0, width(*a_side),
+    fingers_a = sorted(n for n in dev if re.fullmatch(r"M1[A-Z]", n))
+    fingers_b = sorted(n for n in dev if re.fullmatch(r"M6[A-Z]", n))
+    if len(fingers_a) != 2 or len(fingers_b) != 2:
+        raise SystemExit(f"{CELL}: the pass strip is drawn for two fingers per pass device")
+    if width(*fingers_a, *fingers_b) > T.NOTCH_DIFF_Y[1] - T.NOTCH_DIFF_Y[0] + 1e-9:
+        raise SystemExit(f"{CELL}: pass fingers wider than the notch strip allows")
+
+    sa = c.strip(0.47, T.LVT_DIFF_Y[0], width("M5", "M4", "M2", "M3"),
                  [("c", "VGND"), ("g", "M5", L("M5")), ("n", "n2"), ("g", "M4", L("M4")),
                   ("c", "A"), ("g", "M2", L("M2")), ("n", "n1"), ("g", "M3", L("M3")),
                   ("c", "phi3")])
-    pa = c.strip(sa.x1 + r["diff.space"], DIFF_Y0, width("M1A", "M1B"),
-                 [("c", "OUT"), ("g", "M1A", L("M1A")), ("c", "phi0"), ("g", "M1B", L("M1B")),
-                  ("c", "OUT")])
-    pb = c.strip(pa.x1 + r["diff.space"], DIFF_Y0, width("M6A", "M6B"),
-                 [("c", "OUTB"), ("g", "M6A", L("M6A")), ("c", "phi0"), ("g", "M6B", L("M6B")),
-                  ("c", "OUTB")])
-    sb = c.strip(pb.x1 + r["diff.space"], DIFF_Y0, width(*b_side),
+    # The IN pad on M3 (last gate of the A chain) sits PAD_OFFSET right; the A riser must clear it
+    # by li.space and clear the pass strip's end column by li.space: that sets the gap.
+    in_pad_edge = c.gates["M3"].xc + PAD_OFFSET + h + le
+    riser_gap = max(r["diff.space"], in_pad_edge + 2 * li_s + li_w - r["licon.diff.enc"] - sa.x1)
+    sp = c.strip(sa.x1 + riser_gap, T.NOTCH_DIFF_Y[0], width(*fingers_a),
+                 [("c", "phi0"), ("g", fingers_a[0], L(fingers_a[0])), ("c", "OUT"),
+                  ("g", fingers_a[1], L(fingers_a[1])), ("c", "phi0"),
+                  ("g", fingers_b[0], L(fingers_b[0])), ("c", "OUTB"),
+                  ("g", fingers_b[1], L(fingers_b[1])), ("c", "phi0")])
+    sb = c.strip(sp.x1 + riser_gap, T.LVT_DIFF_Y[0], width("M10", "M9", "M7", "M8"),
                  [("c", "VGND"), ("g", "M10", L("M10")), ("n", "n4"), ("g", "M9", L("M9")),
                   ("c", "B"), ("g", "M7", L("M7")), ("n", "n3"), ("g", "M8", L("M8")),
                   ("c", "phi3")])
     g = c.gates
-    col = {net: cols for net, cols in c.contacts.items()}
+    col = c.contacts
+    assert abs((g["M10"].xc - sb.x0) - (sa.x1 - g["M3"].xc)) < 1e-6, "chains must mirror"
 
     # VGND: li1 down to the rail
     for cl in col["VGND"]:
         c.rect("li1", cl.xc - h, 0, cl.xc + h, cl.li_y1)
-    # phi3 / phi0: li1 up onto their bars
+    # phi3 / phi0: li1 onto their bars
     for net in ("phi3", "phi0"):
         y = T.CLOCK_BAR_Y[net]
         for cl in col[net]:
-            c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, y + h)
+            c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, max(cl.li_y1, y + h))
             c.mcon(cl.xc, y)
 
-    # A and B: li1 up to LEVEL_AB, across to a pad on the outer end of the pass-finger bridge
-    le = r["licon.li.enc_end"]
-    pe = r["licon.poly.enc"]
-    for node, (f0, f1), side in (("A", ("M1A", "M1B"), +1), ("B", ("M6A", "M6B"), -1)):
+    # A and B: out of the chain at LEVEL_AB, up a riser beside the pass strip, onto the bridge
+    for node, fingers, side in (("A", fingers_a, +1), ("B", fingers_b, -1)):
         cl = col[node][0]
-        for f in (f0, f1):
-            c.poly_up(g[f], LEVEL_AB + h + pe)
-        c.rect("poly", g[f0].x0, LEVEL_AB - h - pe, g[f1].x1, LEVEL_AB + h + pe)
-        px = g[f0].x0 + 0.165 if side > 0 else g[f1].x1 - 0.165
+        for f in fingers:
+            c.poly_up(g[f], LEVEL_BRIDGE + h + pe)
+        c.rect("poly", g[fingers[0]].x0, LEVEL_BRIDGE - h - pe, g[fingers[1]].x1, LEVEL_BRIDGE + h + pe)
+        end = sp.x0 + r["licon.diff.enc"] if side > 0 else sp.x1 - r["licon.diff.enc"]
+        riser = (end - li_s - li_w, end - li_s) if side > 0 else (end + li_s, end + li_s + li_w)
         c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, LEVEL_AB + h)
+        c.rect("li1", min(cl.xc - h, riser[0]), LEVEL_AB - h, max(cl.xc + h, riser[1]), LEVEL_AB + h)
+        c.rect("li1", riser[0], LEVEL_AB - h, riser[1], LEVEL_BRIDGE + h)
+        pad_gate = g[fingers[0]] if side > 0 else g[fingers[1]]
+        px = pad_gate.xc
         if side > 0:
-            c.poly_pad(px, LEVEL_AB, li_dx=(cl.xc - h - px, h + le))
+            c.poly_pad(px, LEVEL_BRIDGE, li_dx=(riser[0] - px, h + le))
         else:
-            c.poly_pad(px, LEVEL_AB, li_dx=(-h - le, cl.xc + h - px))
+            c.poly_pad(px, LEVEL_BRIDGE, li_dx=(-h - le, riser[1] - px))
         c.label("li1.label", node, cl.xc, LEVEL_AB)
 
     # phi2: bridge each isolation pair in poly above its bootstrap node, contact onto the bar
@@ -97,46 +118,44 @@ def draw(schematic) -> Canvas:
         c.poly_pad(xc, LEVEL_PHI2)
         c.mcon(xc, LEVEL_PHI2)
 
-    # IN: pads offset away from the phi2 bridges, joined by a met1 line
-    pad_off = lambda gate, side: g[gate].xc + side * (0.165 - g[gate].length / 2)
-    in_pads = [pad_off("M3", +1), pad_off("M10", -1)]
+    # IN: pads pushed away from the phi2 bridges, joined by a met1 line on the fourth bar track
+    in_pads = [g["M3"].xc + PAD_OFFSET, g["M10"].xc - PAD_OFFSET]
     for gate, px in zip(("M3", "M10"), in_pads):
         c.poly_up(g[gate], LEVEL_IN + h + pe)
         c.poly_pad(px, LEVEL_IN)
         c.mcon(px, LEVEL_IN)
     bh = T.CLOCK_BAR_HEIGHT / 2
-    c.rect("met1", in_pads[0] - 0.145, LEVEL_IN - bh, in_pads[1] + 0.145, LEVEL_IN + bh)
-    c.pin_shape("met1", in_pads[0] - 0.145, LEVEL_IN - bh, in_pads[1] + 0.145, LEVEL_IN + bh)
+    in_line = (in_pads[0] - 0.145, LEVEL_IN - bh, in_pads[1] + 0.145, LEVEL_IN + bh)
+    c.rect("met1", *in_line)
+    c.pin_shape("met1", *in_line)
 
     # INB: pads on the outer gates, li1 trunk along the top, stub down the left edge
-    inb_pads = [pad_off("M5", -1), pad_off("M8", +1)]
+    inb_pads = [g["M5"].xc - PAD_OFFSET, g["M8"].xc + PAD_OFFSET]
     for gate, px in zip(("M5", "M8"), inb_pads):
         c.poly_up(g[gate], LEVEL_INB + h + pe)
         c.poly_pad(px, LEVEL_INB)
     c.rect("li1", STUB_X[0], LEVEL_INB - h, inb_pads[1] + h + le, LEVEL_INB + h)
-    stub_y0 = T.PIN_ACCESS_Y - 0.11
-    c.rect("li1", STUB_X[0], stub_y0, STUB_X[1], LEVEL_INB + h)
-    c.pin_shape("li1", STUB_X[0], stub_y0, STUB_X[1], LEVEL_INB + h)
+    stub = (STUB_X[0], T.PIN_ACCESS_Y - 0.11, STUB_X[1], LEVEL_INB + h)
+    c.rect("li1", *stub)
+    c.pin_shape("li1", *stub)
 
-    # OUT/OUTB: the two end contacts of each pass strip joined on met1 at the access track
+    # OUT/OUTB: the pass strip's middle columns, reached by the router on the y=0.51 track
     for net in ("OUT", "OUTB"):
-        ends = col[net]
-        for cl in ends:
-            c.mcon(cl.xc, T.PIN_ACCESS_Y)
-            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
-        x0, x1 = ends[0].xc - 0.145, ends[-1].xc + 0.145
-        c.rect("met1", x0, T.PIN_ACCESS_Y - bh, x1, T.PIN_ACCESS_Y + bh)
-        c.pin_shape("met1", x0, T.PIN_ACCESS_Y - bh, x1, T.PIN_ACCESS_Y + bh)
+        cl = col[net][0]
+        c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
 
+    # the pass strip's implants reach up into the notch
+    enc = r["lvtn.gate.enc"]
+    c.rect("nsdm", sp.x0 - 0.125, T.NSDM_Y[1] - 0.1, sp.x1 + 0.125, T.NOTCH_DIFF_Y[1] + 0.125)
     margin = 0.37  # lvtn 0.18 past the diffusion and 0.19 (half its spacing) inside the edge
     n_sites = math.ceil((sb.x1 + margin) / T.SITE_WIDTH - 1e-9)
-    lvtn = (sa.x0 - r["lvtn.gate.enc"], DIFF_Y0 - r["lvtn.gate.enc"],
-            sb.x1 + r["lvtn.gate.enc"], T.LVT_DIFF_Y[1] + r["lvtn.gate.enc"])
+    lvtn = [(sa.x0 - enc, T.LVT_DIFF_Y[0] - enc, sb.x1 + enc, T.LVT_DIFF_Y[0] + width("M5") + enc),
+            (sp.x0 - enc, T.NOTCH_DIFF_Y[0] - enc, sp.x1 + enc, T.NOTCH_DIFF_Y[1] + enc)]
     pins = {
         "IN": ("met1", (sum(in_pads) / 2, LEVEL_IN)),
         "INB": ("li1", (sum(STUB_X) / 2, T.PIN_ACCESS_Y)),
-        "OUT": ("met1", (col["OUT"][0].xc, T.PIN_ACCESS_Y)),
-        "OUTB": ("met1", (col["OUTB"][0].xc, T.PIN_ACCESS_Y)),
+        "OUT": ("li1", (col["OUT"][0].xc, T.PIN_ACCESS_Y)),
+        "OUTB": ("li1", (col["OUTB"][0].xc, T.PIN_ACCESS_Y)),
     }
-    c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"], lvtn_box=lvtn)
+    c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"], lvtn_boxes=lvtn, notch=True)
     return c

@@ -26,6 +26,12 @@ NSDM_Y = (-0.19, 1.015)
 # LVTN may not come within 0.19 (half lvtn.2) of the VGND edge, or a flipped row's LVTN is too close:
 # with the 0.18 gate enclosure, lvt diffusion starts at y=0.37 and (nsdm enclosure 0.125) ends at 0.89.
 LVT_DIFF_Y = (0.37, 0.89)
+# Where a cell needs NMOS in the upper half (the bootstrapped pass devices), the nwell keeps the sc_hd
+# profile at both cell edges (stubs 0.84 wide, -0.19..0.65 from the edge) and along VPWR (a strip
+# 0.84 tall), and opens a p-substrate notch between them; diffusion there stays 0.34 off the nwell.
+NWELL_STUB_INNER_X = 0.65
+NWELL_STRIP_Y0 = ROW_HEIGHT + 0.19 - 0.84     # 2.07
+NOTCH_DIFF_Y = (0.37, NWELL_STRIP_Y0 - 0.34)  # (0.37, 1.73)
 PSDM_Y = (1.355, ROW_HEIGHT + 0.19)
 
 # Routing tracks: li1/met1 vertical tracks at x = 0.23 + k*0.46; horizontal at y = 0.17 + k*0.34.

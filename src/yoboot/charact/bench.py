@@ -131,8 +131,15 @@ def run_corner(cells, corner, freqs, cycles, workdir):
                f"tran {tstep:.4e} {tstop:.4e}"]
     for b in benches:
         vecs = sorted(set(b["vectors"].values()) - {"0"})
+        # the clock voltages are needed for energy even when no device terminal names them
+        # (an extracted netlist reaches its ports through resistors)
+        vecs = sorted(set(vecs) | {f"b{b['idx']}d{k}" for k in (0, 2, 3)})
         cur = [f"i(vb{b['idx']}d{k})" for k in (0, 2, 3)]
-        control.append(f"wrdata {workdir / ('bench%d.dat' % b['idx'])} " + " ".join(vecs + cur))
+        # ngspice cuts long control lines: an extracted netlist has many nodes, so write in chunks
+        allv = vecs + cur
+        for j in range(0, len(allv), 16):
+            control.append(f"wrdata {workdir / ('bench%d_%d.dat' % (b['idx'], j // 16))} "
+                           + " ".join(allv[j:j + 16]))
     control.append("quit")
     deck = (f"* yoboot characterisation, corner {cfg['name']}\n"
             f".lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n"
@@ -148,20 +155,23 @@ def run_corner(cells, corner, freqs, cycles, workdir):
         raise BenchError(f"ngspice failed (exit {proc.returncode}); see {log}")
     results = []
     for b in benches:
-        data = workdir / f"bench{b['idx']}.dat"
-        if not data.is_file():
-            raise BenchError(f"ngspice wrote no {data}; see {log}")
+        data = sorted(workdir.glob(f"bench{b['idx']}_*.dat"))
+        if not data:
+            raise BenchError(f"ngspice wrote no bench{b['idx']}_*.dat; see {log}")
         results.append(_analyse(b, data, vdd))
     return {"corner": cfg["name"], "vdd": vdd, "temp": cfg["temp"], "cycles": cycles,
             "stimulus_bits": "".join(map(str, bits)), "deck": str(deck_file),
             "model_lib_loads": deck.count(".lib "), "ngspice_processes": 1, "benches": results}
 
 
-def _load(path):
-    with open(path) as fh:
-        header = fh.readline().split()
-    raw = np.loadtxt(path, skiprows=1)
-    return {h.lower(): raw[:, i] for i, h in enumerate(header)}
+def _load(paths):
+    out = {}
+    for path in paths:
+        with open(path) as fh:
+            header = fh.readline().split()
+        raw = np.loadtxt(path, skiprows=1)
+        out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
+    return out
 
 
 def _analyse(bench, path, vdd):

@@ -13,23 +13,23 @@ load $cell
 select top cell
 # labels on pin purposes are ports (extract.py checks them against the schematic's pins);
 # labels on label purposes (A, B) only name internal nodes
-extract no all
-extract do local
-extract do capacitance
-extract do coupling
+# default extract options plus resistance classes; `extract no all` + `do ...` scaled the
+# capacitances wrongly (inv_1 A-to-substrate 20 fF instead of 0.16 fF)
 extract do resistance
-extract do adjust
 extract all
-ext2spice lvs
-ext2spice -o $cell.lvs.spice
-# parasitic extraction: lumped resistance network from extresist, all capacitance kept
+# parasitic netlist first, then the LVS one (`ext2spice lvs` changes many ext2spice settings)
 ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
-ext2spice lvs
+ext2spice format ngspice
+ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o $cell.pex.spice
+# LVS netlist: devices and connectivity only
+ext2spice extresist off
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
 puts "YOBOOT_EXTRACT_DONE"
 quit -noprompt

@@ -173,9 +173,11 @@ class Canvas:
 
     # -- row furniture ---------------------------------------------------------------------
     def finish(self, n_sites: int, pins: dict[str, tuple[str, tuple[float, float]]],
-               bars: list[str], lvtn_box: tuple[float, float, float, float]) -> None:
+               bars: list[str], lvtn_boxes: list[tuple[float, float, float, float]],
+               notch: bool = False) -> None:
         """Rails, wells, implants, clock bars, markers and pin labels.
-        pins: name -> (layer, (x, y)) of a point on the pin's shape; bars: clock bar names."""
+        pins: name -> (layer, (x, y)) of a point on the pin's shape; bars: clock bar names;
+        notch: open the p-substrate notch in the upper half (see template.NWELL_STUB_INNER_X)."""
         w = _r(n_sites * T.SITE_WIDTH)
         self.width = w
         H = T.ROW_HEIGHT
@@ -185,10 +187,20 @@ class Canvas:
         self.rect("li1", 0, -T.LI_RAIL_WIDTH / 2, w, T.LI_RAIL_WIDTH / 2)
         for k in range(n_sites):
             self.square("mcon", T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH, 0, self.rule["mcon.width"])
-        self.rect("nwell", -T.NWELL_X_OVERHANG, T.NWELL_Y[0], w + T.NWELL_X_OVERHANG, T.NWELL_Y[1])
+        ov, top = T.NWELL_X_OVERHANG, T.NWELL_Y[1]
         self.rect("nsdm", 0, T.NSDM_Y[0], w, T.NSDM_Y[1])
-        self.rect("psdm", 0, T.PSDM_Y[0], w, T.PSDM_Y[1])
-        self.rect("lvtn", *lvtn_box)
+        if notch:
+            xs = T.NWELL_STUB_INNER_X
+            for x0, x1 in ((-ov, xs), (w - xs, w + ov)):
+                self.rect("nwell", x0, T.NWELL_Y[0], x1, top)
+                self.rect("psdm", max(x0, 0), T.PSDM_Y[0], min(x1, w), top)
+            self.rect("nwell", -ov, T.NWELL_STRIP_Y0, w + ov, top)
+            self.rect("psdm", 0, T.NWELL_STRIP_Y0, w, top)
+        else:
+            self.rect("nwell", -ov, T.NWELL_Y[0], w + ov, top)
+            self.rect("psdm", 0, T.PSDM_Y[0], w, top)
+        for box in lvtn_boxes:
+            self.rect("lvtn", *box)
         bh = T.CLOCK_BAR_HEIGHT / 2
         for b in bars:
             y = T.CLOCK_BAR_Y[b]
