@@ -14,7 +14,7 @@ import pytest
 
 from yoboot import library, template as T
 from yoboot.extract.extract import extract
-from yoboot.layout.build import build
+from yoboot.layout.build import build, load_cell_module
 from yoboot.signoff import drc, harness, run
 from yoboot.signoff.lvs import lvs
 
@@ -82,7 +82,7 @@ def test_swapped_in_inb_fails_lvs(good_gds, tmp_path):
 def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
     """The licon on the pass-gate bridge is A's only connection to M1A/M1B."""
     licon = T.LAYERS["licon1"]
-    y_ab = T.CLOCK_BAR_Y["phi0"]
+    y_ab = load_cell_module(CELL).LEVEL_BRIDGE
 
     def cut(c):
         hits = [p for p in c.polygons if (p.layer, p.datatype) == licon

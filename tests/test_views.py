@@ -7,16 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from yoboot.charact import timing
 from yoboot.views import lef, liberty, sta_check
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "tests" / "cases"))
 import lef_case_gds  # noqa: E402
 
-NETLIST = REPO / "cells" / "BN_BUF_1" / "BN_BUF_1.spice"
+NETLIST = REPO / "build" / "ext" / "BN_BUF_1.pex.spice"   # extracted with parasitics
 CORNER = "tt_025C_1v80"
-OFF_GRID = {"ramp_ns": 3.0, "load_pf": 0.0035, "out": "OUT"}  # between the tt grid points
+OFF_GRID = {"ramp_ns": 10.0, "load_pf": 0.0035, "out": "OUT"}  # between the tt grid points
 
 
 # --- LEF ----------------------------------------------------------------------------------
@@ -24,7 +23,7 @@ OFF_GRID = {"ramp_ns": 3.0, "load_pf": 0.0035, "out": "OUT"}  # between the tt g
 def test_lef_pins_match_case_gds(tmp_path):
     gds_dir = tmp_path / "gds"
     lef_case_gds.make(gds_dir / "BN_BUF_1.gds")
-    text = lef.library(lef.CELL_DIRECTIONS, gds_dir)
+    text = lef.library(lef.cell_directions(), gds_dir)
     (tmp_path / "case.lef").write_text(text)
     assert lef.check(tmp_path / "case.lef", gds_dir) == []
     pins = lef.parse_pins(text)["BN_BUF_1"]
@@ -38,7 +37,7 @@ def test_lef_check_catches_moved_pin(tmp_path):
     good, moved = tmp_path / "good", tmp_path / "moved"
     lef_case_gds.make(good / "BN_BUF_1.gds")
     lef_case_gds.make(moved / "BN_BUF_1.gds", move_in_pin_by=lef.T.SITE_WIDTH)
-    (tmp_path / "good.lef").write_text(lef.library(lef.CELL_DIRECTIONS, good))
+    (tmp_path / "good.lef").write_text(lef.library(lef.cell_directions(), good))
     problems = lef.check(tmp_path / "good.lef", moved)
     assert problems and all("BN_BUF_1/IN " in p for p in problems), problems
 
@@ -51,25 +50,22 @@ def test_lef_rejects_unlabelled_pin_shape(tmp_path):
     lib.cells[0].add(gdstk.rectangle((2.3, 2.0), (2.47, 2.3), layer=ld[0], datatype=ld[1]))
     lib.write_gds(str(path))
     with pytest.raises(lef.LefError, match="without a label"):
-        lef.macro("BN_BUF_1", path, lef.CELL_DIRECTIONS["BN_BUF_1"])
+        lef.macro("BN_BUF_1", path, lef.cell_directions()["BN_BUF_1"])
 
 
 @pytest.mark.skipif(not (lef.GDS_DIR / "BN_BUF_1.gds").exists(), reason="no build/gds (run `make gds`)")
 def test_committed_lef_is_regenerated():
-    assert lef.COMMITTED_LEF.read_text() == lef.library(lef.CELL_DIRECTIONS, lef.GDS_DIR)
+    assert lef.COMMITTED_LEF.read_text() == lef.library(lef.cell_directions(), lef.GDS_DIR)
     assert lef.check(lef.COMMITTED_LEF, lef.GDS_DIR) == []
 
 
 # --- Liberty ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def tt_lib(tmp_path_factory):
-    work = tmp_path_factory.mktemp("charact")
-    # setup/hold bisection kept short here: this fixture is about the arcs
-    char = timing.characterise(NETLIST, CORNER, work / "ng", bisect_steps=2)
-    lib = work / f"yoboot__{CORNER}.lib"
-    lib.write_text(liberty.write_library([char], {"BN_BUF_1": liberty.lef_area(lef.COMMITTED_LEF, "BN_BUF_1")}))
-    return lib
+def tt_lib():
+    """The committed tt Liberty (the build regenerates it from the extracted netlist and
+    test_committed_views_equal_build holds the two equal)."""
+    return REPO / "lib" / f"yoboot__{CORNER}.lib"
 
 
 def test_liberty_structure(tt_lib):
@@ -102,7 +98,7 @@ def test_liberty_halved_delay_is_caught(tt_lib, tmp_path):
 # --- OpenSTA ------------------------------------------------------------------------------
 
 def test_sta_reports_path_through_cell(tt_lib, tmp_path):
-    out = sta_check.run(tt_lib, ramp=4.0, workdir=tmp_path)
+    out = sta_check.run(tt_lib, ramp=10.0, workdir=tmp_path)
     assert re.search(r"\^ s0/OUT \(BN_BUF_1\)", out)
 
 
@@ -113,10 +109,27 @@ def test_sta_fails_without_arcs(tt_lib, tmp_path):
     assert "rising_edge" not in text
     (tmp_path / "noarc.lib").write_text(text)
     with pytest.raises(sta_check.StaError, match="no path"):
-        sta_check.run(tmp_path / "noarc.lib", ramp=4.0, workdir=tmp_path)
+        sta_check.run(tmp_path / "noarc.lib", ramp=10.0, workdir=tmp_path)
 
 
 def test_sta_fails_on_unlinkable_liberty(tt_lib, tmp_path):
     (tmp_path / "renamed.lib").write_text(tt_lib.read_text().replace("cell (BN_BUF_1)", "cell (BN_BUF_X)"))
     with pytest.raises(sta_check.StaError, match="failed or warned"):
-        sta_check.run(tmp_path / "renamed.lib", ramp=4.0, workdir=tmp_path)
+        sta_check.run(tmp_path / "renamed.lib", ramp=10.0, workdir=tmp_path)
+
+
+def test_committed_views_equal_build():
+    from yoboot.views import build as views
+    assert views.compare() == []
+
+
+def test_changed_number_in_committed_view_is_caught(tmp_path, monkeypatch):
+    from yoboot.views import build as views
+    changed = tmp_path / "lib"
+    changed.mkdir()
+    for _, committed in views.committed_pairs():
+        (changed / committed.name).write_text(committed.read_text())
+    lib = changed / f"yoboot__{CORNER}.lib"
+    lib.write_text(lib.read_text().replace("area : ", "area : 1", 1))
+    monkeypatch.setattr(views, "COMMITTED", changed)
+    assert views.compare() == [lib.name]

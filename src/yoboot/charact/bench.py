@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import CORNERS, model_lib
+from .corners import CORNERS, corner as corner_cfg, model_lib
 from .model import expected_samples
 from .netlist import NetlistError, read_subckt
 from .stimulus import lfsr_bits, phase_pulse_pwl
@@ -106,9 +106,10 @@ def _vectors(idx, subckt):
 
 def run_corner(cells, corner, freqs, cycles, workdir):
     """cells: list of (cell, netlist, verilog_model). Returns the result dict of this corner."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-    cfg = CORNERS[corner]
+    try:
+        cfg = corner_cfg(corner)
+    except KeyError as e:
+        raise BenchError(str(e)) from None
     vdd = cfg["vdd"]
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)

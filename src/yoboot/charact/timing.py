@@ -22,17 +22,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODEL_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+from .corners import CORNERS as ALL_CORNERS, LIBERTY_CORNERS, model_lib
 
-CORNERS = {  # name: (model section, temperature C, VDD)
-    "tt_025C_1v80": ("tt", 25, 1.8),
-    "ss_100C_1v60": ("ss", 100, 1.6),
-}
-# phi0 ramp time (0-100 %) per corner: the L=1.0 pass devices need ns ramps for OUT to follow phi0
-# past 80 % and recover it to <20 % by the next cycle (at tt, 1 ns ramps leave OUT high at 5 fF).
-# ss needs the finer ramp steps: with 4/8/16 ns, cell_fall at 6 ns was 12 % off the table.
-RAMPS_NS = {"tt_025C_1v80": (2.0, 4.0, 8.0), "ss_100C_1v60": (4.0, 6.0, 8.0, 12.0, 16.0)}
+# name: (model section, temperature C, VDD), from the one corner table
+CORNERS = {n: (c["section"], c["temp"], c["vdd"]) for n, c in ALL_CORNERS.items() if n in LIBERTY_CORNERS}
+# phi0 ramp time (0-100 %) per corner, the period being 4 ramps: the grid stays inside the
+# frequency range where the extracted cell passes the function bench (tt up to 35 MHz -> ramps of
+# 7.1 ns and more; ss_100C_1v80 up to 25 MHz -> 10 ns and more).
+RAMPS_NS = {"tt_025C_1v80": (8.0, 12.0, 16.0), "ss_100C_1v80": (10.0, 14.0, 20.0)}
 LOADS_PF = (0.002, 0.005, 0.010)  # load on OUT and on OUTB (a next stage's inputs are ~0.7 fF)
 CYCLE = 3                         # measured cycle (1-based): the first ones charge internal nodes
 # Liberty slews are 20-80 %; a linear ramp's 20-80 % time is 0.6 of its 0-100 % time.
@@ -75,7 +72,7 @@ def bench_deck(netlist: Path, corner: str) -> str:
         for k, d in ((3, 0), (0, 1), (1, 2), (2, 3)))
     return f"""* yoboot timing bench {name} {corner}
 .param vdd={vdd} tr=0.5n cl=0.002p tdin=0 pwin=0.5n vin={vdd} vinb=0
-.lib {MODEL_LIB} {section}
+.lib {model_lib()} {section}
 .include {Path(netlist).resolve()}
 .temp {temp}
 .options savecurrents=0

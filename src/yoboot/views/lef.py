@@ -20,12 +20,14 @@ from yoboot import template as T
 REPO = Path(__file__).resolve().parents[3]
 GDS_DIR = REPO / "build" / "gds"
 LEF_DIR = REPO / "build" / "lef"
-COMMITTED_LEF = Path(__file__).with_name("yoboot.lef")
+COMMITTED_LEF = REPO / "lib" / "yoboot.lef"
 
-# Signal directions per cell; power and phi* pins are classified by name.
-CELL_DIRECTIONS: dict[str, dict[str, str]] = {
-    "BN_BUF_1": {"IN": "INPUT", "INB": "INPUT", "OUT": "OUTPUT", "OUTB": "OUTPUT"},
-}
+
+def cell_directions() -> dict[str, dict[str, str]]:
+    """Signal directions per cell from each cell's cell.toml; power and phi* pins go by name."""
+    from yoboot import library
+    return {c: {p: f["direction"].upper() for p, f in library.facts(c)["pins"].items()
+                if f["use"] == "signal"} for c in library.cells()}
 
 # (LEF layer, pin-shape layer, label layers, drawing layer for OBS or None)
 PIN_LAYERS = [
@@ -260,8 +262,8 @@ def main(argv=None) -> int:
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--gds", type=Path)
     ap.add_argument("--gds-dir", type=Path, default=GDS_DIR)
-    ap.add_argument("--library", action="store_true", help="all cells of CELL_DIRECTIONS -> yoboot.lef")
-    ap.add_argument("--commit-copy", action="store_true", help="also write src/yoboot/views/yoboot.lef")
+    ap.add_argument("--library", action="store_true", help="all library cells -> yoboot.lef")
+    ap.add_argument("--commit-copy", action="store_true", help="also write lib/yoboot.lef")
     ap.add_argument("--check", type=Path, metavar="LEF")
     ap.add_argument("-o", "--output", type=Path)
     a = ap.parse_args(argv)
@@ -274,10 +276,10 @@ def main(argv=None) -> int:
                 print(f"{a.check}: all pins match the GDS")
             return 1 if problems else 0
         if a.library:
-            text = library(CELL_DIRECTIONS, a.gds_dir)
+            text = library(cell_directions(), a.gds_dir)
             out = a.output or LEF_DIR / "yoboot.lef"
         elif a.cell:
-            text = macro(a.cell, a.gds or a.gds_dir / f"{a.cell}.gds", CELL_DIRECTIONS.get(a.cell, {}))
+            text = macro(a.cell, a.gds or a.gds_dir / f"{a.cell}.gds", cell_directions().get(a.cell, {}))
             out = a.output or LEF_DIR / f"{a.cell}.lef"
         else:
             ap.error("give a CELL, --library or --check")

@@ -1,0 +1,46 @@
+# Yoboot: BNCRL standard cells for SKY130 sc_hd rows.
+#   make        build the library: venv, every cell, every view, reports (build/)
+#   make test   run the tests (builds first)
+# The flow: cells/<CELL> sources -> layout (GDS, PNG) -> sign-off (DRC, LVS) -> extraction ->
+# characterisation (ngspice on the extracted netlists) -> views (LEF, Liberty, STA) -> reports.
+
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+
+.PHONY: all venv signoff charact views reports commit test clean
+all: reports
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+venv: $(STAMP)
+
+# layout, extraction, LVS, Magic DRC (tapped and abutment array), kit KLayout deck
+signoff: $(STAMP)
+	$(PY) -m yoboot.signoff.run
+
+# function benches at every corner and timing tables, on the extracted netlists
+charact: signoff
+	$(PY) -m yoboot.charact.run
+
+# LEF, Liberty per corner, OpenSTA read-back; fails when lib/ differs from the regenerated views
+views: charact
+	$(PY) -m yoboot.views.build --compare
+
+reports: views
+	$(PY) -m yoboot.reports
+
+# after a deliberate change: copy regenerated views, reports, datasheets and pictures into the tree
+commit: charact
+	$(PY) -m yoboot.views.build --commit
+	$(PY) -m yoboot.reports --commit
+
+test: all
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,104 @@
+"""Characterise every cell on its Magic-extracted netlist (parasitic R and C):
+
+* the function bench at every corner, one ngspice session per corner for all cells, with a
+  maximum-frequency search (FUNCTION_CORNERS must pass at 25 MHz; ss_100C_1v60 is reported);
+* the timing tables for the Liberty corners.
+
+    python -m yoboot.charact.run [CELL ...] [--jobs N]
+
+Writes build/char/<corner>.json and build/charact/<CELL>.<corner>.json; exits non-zero when a
+cell fails its function check at a sign-off corner.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import library
+from . import bench, timing
+from .corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
+
+REQUIRED_MHZ = 25.0
+SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
+CYCLES = 24
+CHAR = library.BUILD / "char"
+CHARACT = library.BUILD / "charact"
+
+
+def log(msg: str) -> None:
+    print(f"[charact {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def extracted(cell: str) -> Path:
+    p = library.BUILD / "ext" / f"{cell}.pex.spice"
+    if not p.exists():
+        raise SystemExit(f"no extracted netlist {p}: run `make signoff` first")
+    return p
+
+
+def function_corner(corner: str, cells: list[str]) -> dict:
+    t0 = time.time()
+    jobs = [(c, str(extracted(c)), str(library.cell_dir(c) / f"{c}.v")) for c in cells]
+    freqs = sorted({REQUIRED_MHZ * 1e6, *(f * 1e6 for f in SEARCH_MHZ)})
+    res = bench.run_corner(jobs, corner, freqs, CYCLES, CHAR / "work" / corner)
+    res["fmax_MHz"] = {c: bench.max_frequency(res["benches"], c) for c in cells}
+    res["required_MHz"] = REQUIRED_MHZ
+    res["signoff"] = corner in FUNCTION_CORNERS
+    res["seconds"] = round(time.time() - t0, 1)
+    for b in res["benches"]:
+        b.pop("subckt", None)
+    (CHAR / f"{corner}.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def timing_corner(cell: str, corner: str) -> dict:
+    res = timing.characterise(extracted(cell), corner, CHARACT / f"{cell}.{corner}")
+    (CHARACT / f"{cell}.{corner}.json").write_text(json.dumps(res, indent=1) + "\n")
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    a = ap.parse_args(argv)
+    cells = a.cells or library.cells()
+    CHAR.mkdir(parents=True, exist_ok=True)
+    CHARACT.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    with ThreadPoolExecutor(a.jobs) as pool:
+        fn = {c: pool.submit(function_corner, c, cells) for c in CORNERS}
+        tm = {(cell, c): pool.submit(timing_corner, cell, c) for cell in cells for c in LIBERTY_CORNERS}
+        log(f"{len(fn)} function corners and {len(tm)} timing jobs for {len(cells)} cell(s) started")
+        failed = []
+        for i, (corner, f) in enumerate(fn.items(), 1):
+            res = f.result()
+            for cell in cells:
+                at_req = [b for b in res["benches"] if b["cell"] == cell and b["freq_MHz"] == REQUIRED_MHZ]
+                ok = all(b["pass"] for b in at_req)
+                if res["signoff"] and not ok:
+                    failed.append(f"{cell}@{corner}")
+                b = at_req[0]
+                log(f"function {corner} ({i}/{len(fn)}) {cell}: {'PASS' if ok else 'FAIL'} at 25 MHz, "
+                    f"fmax {res['fmax_MHz'][cell]} MHz, high {b['out_high_min_V']} V, "
+                    f"boot {b['bootstrap_peak_min_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle"
+                    f"{'' if res['signoff'] else ' (reported, not a sign-off corner)'}")
+        for i, ((cell, corner), f) in enumerate(tm.items(), 1):
+            try:
+                r = f.result()
+                log(f"timing {cell} {corner} ({i}/{len(tm)}) in {r['runtime_s']} s")
+            except timing.CharactError as e:
+                failed.append(f"{cell} timing {corner}: {e}")
+                log(f"timing {cell} {corner} FAILED: {e}")
+    log(f"{'FAILED: ' + '; '.join(failed) if failed else 'all sign-off corners pass'} "
+        f"in {time.time() - t0:.0f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

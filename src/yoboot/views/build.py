@@ -1,0 +1,91 @@
+"""All library views from the build: LEF from the GDS, Liberty per corner from the extracted-netlist
+characterisation, OpenSTA read-back; and the comparison of the committed copies in lib/.
+
+    python -m yoboot.views.build            # build/lef, build/lib, STA check
+    python -m yoboot.views.build --commit   # ... and copy them into lib/
+    python -m yoboot.views.build --compare  # committed lib/ files must equal the regenerated ones
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+from pathlib import Path
+
+from .. import library
+from ..charact.corners import LIBERTY_CORNERS
+from . import lef, liberty, sta_check
+
+COMMITTED = library.ROOT / "lib"
+BUILT_LEF = library.BUILD / "lef" / "yoboot.lef"
+BUILT_LIB = library.BUILD / "lib"
+CHARACT = library.BUILD / "charact"
+
+
+def lib_name(corner: str) -> str:
+    return f"yoboot__{corner}.lib"
+
+
+def build() -> list[Path]:
+    BUILT_LEF.parent.mkdir(parents=True, exist_ok=True)
+    BUILT_LEF.write_text(lef.library(lef.cell_directions(), lef.GDS_DIR))
+    problems = lef.check(BUILT_LEF, lef.GDS_DIR)
+    if problems:
+        raise SystemExit("LEF does not match the GDS:\n  " + "\n  ".join(problems))
+    out = [BUILT_LEF]
+    BUILT_LIB.mkdir(parents=True, exist_ok=True)
+    for corner in LIBERTY_CORNERS:
+        chars = []
+        for cell in library.cells():
+            f = CHARACT / f"{cell}.{corner}.json"
+            if not f.exists():
+                raise SystemExit(f"no characterisation {f}: run `make charact` first")
+            chars.append(json.loads(f.read_text()))
+        text = liberty.write_library(chars, {c["cell"]: liberty.lef_area(BUILT_LEF, c["cell"]) for c in chars})
+        path = BUILT_LIB / lib_name(corner)
+        path.write_text(text)
+        ramp = min(chars[0]["slews_ns"]) / 0.6 * 1.25   # a phase a little slower than the grid's fastest
+        sta_check.run(path, ramp, cell=library.cells()[0], workdir=library.BUILD / "sta" / corner)
+        out.append(path)
+        print(f"wrote {path}; OpenSTA reads it and reports a path")
+    return out
+
+
+def committed_pairs() -> list[tuple[Path, Path]]:
+    return [(BUILT_LEF, COMMITTED / "yoboot.lef")] + \
+           [(BUILT_LIB / lib_name(c), COMMITTED / lib_name(c)) for c in LIBERTY_CORNERS]
+
+
+def compare() -> list[str]:
+    """Names of committed views that differ from (or lack) their regenerated twin."""
+    bad = []
+    for built, committed in committed_pairs():
+        if not committed.exists() or not built.exists() or committed.read_text() != built.read_text():
+            bad.append(committed.name)
+    return bad
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--commit", action="store_true", help="copy the regenerated views into lib/")
+    ap.add_argument("--compare", action="store_true", help="fail when lib/ differs from the build")
+    a = ap.parse_args(argv)
+    build()
+    if a.commit:
+        COMMITTED.mkdir(exist_ok=True)
+        for built, committed in committed_pairs():
+            shutil.copyfile(built, committed)
+            print(f"committed copy {committed}")
+    if a.compare:
+        bad = compare()
+        if bad:
+            print(f"committed views differ from the regenerated ones: {', '.join(bad)} "
+                  f"(run `make views-commit` and review the diff)", file=sys.stderr)
+            return 1
+        print("committed views equal the regenerated ones")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
