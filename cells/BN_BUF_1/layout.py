@@ -1,6 +1,6 @@
 """BN_BUF_1 layout.
 
-    lower half:  [VGND M5 . M4 A M2 . M3 phi3]            [VGND M10 . M9 B M7 . M8 phi3]
+    lower half:  [VGND M5 . M4 BOOT M2 . M3 phi3]          [VGND M10 . M9 BOOTB M7 . M8 phi3]
                       INB  phi2  phi2 IN                         IN  phi2  phi2 INB
     both halves:            [phi0 M1A OUT M1B phi0 M6A OUTB M6B phi0]
 
@@ -9,9 +9,9 @@ half's 0.52 um of lvt diffusion allows, so they stand in one tall strip (0.37..1
 p-substrate notch that the nwell leaves open in the upper half (template.NWELL_STUB_INNER_X);
 the nwell keeps the sc_hd profile at both cell edges and along VPWR.
 
-Routing: A (B) leaves its contact on li1 at the phi0-bar level, climbs in the gap beside the
+Routing: the bootstrap node BOOT (BOOTB) leaves its contact on li1 at the phi0-bar level, climbs in the gap beside the
 pass strip and lands on a poly bridge over its two fingers; M2/M4 (M7/M9) are bridged in poly
-above A (B) with the phi2 contact on the bridge; IN runs on met1 on the fourth bar track; INB on
+above BOOT (BOOTB) with the phi2 contact on the bridge; IN runs on met1 on the fourth bar track; INB on
 li1 along the top, down the left edge to its pin. Device sizes come from the schematic.
 """
 from __future__ import annotations
@@ -24,7 +24,7 @@ from yoboot.layout.canvas import Canvas
 from yoboot.layout.sizes import device_sizes
 
 CELL = "BN_BUF_1"
-LEVEL_AB = T.CLOCK_BAR_Y["phi0"]      # li1 level where A/B leave the chains
+LEVEL_AB = T.CLOCK_BAR_Y["phi0"]      # li1 level where BOOT/BOOTB leave the chains
 LEVEL_PHI2 = T.CLOCK_BAR_Y["phi2"]    # phi2 bridge contacts, straight onto the phi2 bar
 LEVEL_IN = T.CLOCK_BAR_Y["phi1"]      # IN pads under the IN met1 line
 LEVEL_BRIDGE = 2.04                   # pass-finger bridges: licon 0.19 above the tall strip
@@ -61,9 +61,9 @@ def draw(schematic) -> Canvas:
 
     sa = c.strip(0.47, T.LVT_DIFF_Y[0], width("M5", "M4", "M2", "M3"),
                  [("c", "VGND"), ("g", "M5", L("M5")), ("n", "n2"), ("g", "M4", L("M4")),
-                  ("c", "A"), ("g", "M2", L("M2")), ("n", "n1"), ("g", "M3", L("M3")),
+                  ("c", "BOOT"), ("g", "M2", L("M2")), ("n", "n1"), ("g", "M3", L("M3")),
                   ("c", "phi3")])
-    # The IN pad on M3 (last gate of the A chain) sits PAD_OFFSET right; the A riser must clear it
+    # The IN pad on M3 (last gate of the A chain) sits PAD_OFFSET right; the BOOT riser must clear it
     # by li.space and clear the pass strip's end column by li.space: that sets the gap.
     in_pad_edge = c.gates["M3"].xc + PAD_OFFSET + h + le
     riser_gap = max(r["diff.space"], in_pad_edge + 2 * li_s + li_w - r["licon.diff.enc"] - sa.x1)
@@ -74,7 +74,7 @@ def draw(schematic) -> Canvas:
                   ("g", fingers_b[1], L(fingers_b[1])), ("c", "phi0")])
     sb = c.strip(sp.x1 + riser_gap, T.LVT_DIFF_Y[0], width("M10", "M9", "M7", "M8"),
                  [("c", "VGND"), ("g", "M10", L("M10")), ("n", "n4"), ("g", "M9", L("M9")),
-                  ("c", "B"), ("g", "M7", L("M7")), ("n", "n3"), ("g", "M8", L("M8")),
+                  ("c", "BOOTB"), ("g", "M7", L("M7")), ("n", "n3"), ("g", "M8", L("M8")),
                   ("c", "phi3")])
     g = c.gates
     col = c.contacts
@@ -90,8 +90,8 @@ def draw(schematic) -> Canvas:
             c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, max(cl.li_y1, y + h))
             c.mcon(cl.xc, y)
 
-    # A and B: out of the chain at LEVEL_AB, up a riser beside the pass strip, onto the bridge
-    for node, fingers, side in (("A", fingers_a, +1), ("B", fingers_b, -1)):
+    # BOOT and BOOTB: out of the chain at LEVEL_AB, up a riser beside the pass strip, onto the bridge
+    for node, fingers, side in (("BOOT", fingers_a, +1), ("BOOTB", fingers_b, -1)):
         cl = col[node][0]
         for f in fingers:
             c.poly_up(g[f], LEVEL_BRIDGE + h + pe)
@@ -110,7 +110,7 @@ def draw(schematic) -> Canvas:
         c.label("li1.label", node, cl.xc, LEVEL_AB)
 
     # phi2: bridge each isolation pair in poly above its bootstrap node, contact onto the bar
-    for left, right, node in (("M4", "M2", "A"), ("M9", "M7", "B")):
+    for left, right, node in (("M4", "M2", "BOOT"), ("M9", "M7", "BOOTB")):
         for gn in (left, right):
             c.poly_up(g[gn], LEVEL_PHI2 + h + pe)
         c.rect("poly", g[left].x0, LEVEL_PHI2 - h - pe, g[right].x1, LEVEL_PHI2 + h + pe)

@@ -96,7 +96,8 @@ def _dut_net(idx, subckt, net):
 
 
 def _vectors(idx, subckt):
-    nets = {"A": _dut_net(idx, subckt, "A"), "B": _dut_net(idx, subckt, "B"),
+    # the bootstrap nodes are labelled BOOT/BOOTB in every cell (cells/<CELL>/cell.toml)
+    nets = {"A": _dut_net(idx, subckt, "BOOT"), "B": _dut_net(idx, subckt, "BOOTB"),
             "OUT": f"b{idx}dut", "OUTB": f"b{idx}dutb"}
     for dev in subckt.devices:
         for term in (dev.drain, dev.gate, dev.source, dev.bulk):

@@ -6,7 +6,7 @@ BNCRL buffer/inverter stage: OUT = IN, OUTB = INB, latched on the cell's phi0
 
 Size 11.04 x 2.72 um (24 unithd sites), area 30.03 um2.
 
-Upper (nwell) half: the two pass devices (M1A/B, M6A/B: 1.36/1.0 fingers) in a p-substrate notch; the nwell stays as 0.84 um stubs at both cell edges (the sc_hd profile a neighbour sees) and a 0.84 um strip under VPWR (continuous along the row, tied to VPB by the row's taps); above the devices run the poly/li1 routing of A, B, IN, INB and phi2 and the met1 power-clock bars.
+Upper (nwell) half: the two pass devices (M1A/B, M6A/B: 1.36/1.0 fingers) in a p-substrate notch; the nwell stays as 0.84 um stubs at both cell edges (the sc_hd profile a neighbour sees) and a 0.84 um strip under VPWR (continuous along the row, tied to VPB by the row's taps); above the devices run the poly/li1 routing of BOOT, BOOTB, IN, INB and phi2 and the met1 power-clock bars.
 
 ## Pins
 
