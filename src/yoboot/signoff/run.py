@@ -1,9 +1,9 @@
 """Per-cell sign-off for the library: GDS, picture, extraction, LVS, Magic DRC between taps, and
 once for all cells the abutment array (Magic) and the kit KLayout deck over one combined GDS.
 
-    python -m yoboot.signoff.run [CELL ...] [--jobs N]
+    python -m yoboot.signoff.run [CELL ...] [--jobs N] [--out DIR]
 
-Writes build/signoff/summary.json and exits non-zero when any check fails.
+Writes DIR/summary.json (default build/signoff) and exits non-zero when any check fails.
 """
 from __future__ import annotations
 
@@ -38,11 +38,11 @@ def cell_width(gds: Path) -> float:
     return round(top.dbbox_per_layer(li).width(), 3)
 
 
-def per_cell(cell: str) -> dict:
+def per_cell(cell: str, out: Path = OUT) -> dict:
     g = build(cell)
     render(g, library.BUILD / "png" / f"{cell}.png")
     nets = extract(cell)
-    ok = lvs(cell, nets["lvs"], library.schematic(cell), OUT / f"{cell}.lvs.report")
+    ok = lvs(cell, nets["lvs"], library.schematic(cell), out / f"{cell}.lvs.report")
     w = cell_width(g)
     return {"gds": str(g), "lvs": "match" if ok else "MISMATCH", "width_um": w,
             "area_um2": round(w * T.ROW_HEIGHT, 3), "sites": round(w / T.SITE_WIDTH)}
@@ -52,32 +52,34 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cells to sign off (default: all)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--out", type=Path, default=OUT, help="report directory (default build/signoff)")
     args = ap.parse_args(argv)
+    out = args.out
     cells = args.cells or library.cells()
     for c in cells:
         library.cell_dir(c)
-    OUT.mkdir(parents=True, exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     results: dict[str, dict] = {}
     with ThreadPoolExecutor(args.jobs) as pool:
-        futures = {c: pool.submit(per_cell, c) for c in cells}
+        futures = {c: pool.submit(per_cell, c, out) for c in cells}
         for i, (c, f) in enumerate(futures.items(), 1):
             results[c] = f.result()
             log(f"{c}: layout, extraction, LVS {results[c]['lvs']} ({i}/{len(cells)})")
         gds_files = [Path(results[c]["gds"]) for c in cells]
-        combined, tops = harness.signoff_layout(gds_files, OUT / "yoboot_signoff.gds")
+        combined, tops = harness.signoff_layout(gds_files, out / "yoboot_signoff.gds")
         log(f"Magic drc(full) on {len(tops)} layouts, KLayout deck once on all of them")
-        kl = pool.submit(drc.klayout_drc, combined, "yoboot_signoff", OUT / "yoboot_signoff.lyrdb")
-        magic = {t: pool.submit(drc.magic_drc, combined, t, OUT / f"{t}.magic.txt") for t in tops}
+        kl = pool.submit(drc.klayout_drc, combined, "yoboot_signoff", out / "yoboot_signoff.lyrdb")
+        magic = {t: pool.submit(drc.magic_drc, combined, t, out / f"{t}.magic.txt") for t in tops}
         magic_counts = {t: f.result() for t, f in magic.items()}
         kl_count = kl.result()
-    kl_cats = drc.lyrdb_summary(OUT / "yoboot_signoff.lyrdb")
+    kl_cats = drc.lyrdb_summary(out / "yoboot_signoff.lyrdb")
     for c in cells:
         results[c]["magic_drc_tapped"] = magic_counts[f"{c}_tapped"]
         results[c]["magic_drc_array"] = magic_counts["abut_array"]
         results[c]["klayout_drc"] = kl_count
     summary = {"cells": results, "klayout_categories": kl_cats, "seconds": round(time.time() - t0, 1)}
-    (OUT / "summary.json").write_text(json.dumps(summary, indent=1))
+    (out / "summary.json").write_text(json.dumps(summary, indent=1))
     bad = [c for c, r in results.items()
            if r["lvs"] != "match" or r["magic_drc_tapped"] or r["magic_drc_array"] or r["klayout_drc"]]
     log("cell           width  Magic(tapped/array)  KLayout  LVS")
