@@ -28,6 +28,7 @@ def magic_drc(gds: Path, top: str, report: Path) -> int:
 
 def klayout_drc(gds: Path, top: str, report: Path) -> int:
     """Error count from the kit deck with feol, beol and offgrid switched on (all are off by default)."""
+    gds, report = Path(gds).resolve(), Path(report).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
     cmd = ["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",

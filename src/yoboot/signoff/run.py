@@ -54,7 +54,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", type=Path, default=OUT, help="report directory (default build/signoff)")
     args = ap.parse_args(argv)
-    out = args.out
+    out = args.out.resolve()
     cells = args.cells or library.cells()
     for c in cells:
         library.cell_dir(c)
