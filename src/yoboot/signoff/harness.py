@@ -90,17 +90,18 @@ def _tapped(b: _Builder, cell: db.Cell) -> db.Cell:
 
 def _array(b: _Builder, ours: list[db.Cell], rows: int = 3) -> db.Cell:
     """abut_array: `rows` rows flipped alternately in Y, each
-    tap | kit inv | A | A mirrored | tap | B | B mirrored | tap | ... | kit dlxtp | one of ours | tap."""
+    tap | A | A mirrored | tap | B | B mirrored | tap | ... | kit inv | one of ours | kit dlxtp | tap."""
     tap = b.kit_cell(TAP)
     kits = [b.kit_cell(n) for n in KIT_NEIGHBOURS]
     top = b.ly.create_cell("abut_array")
     for r in range(rows):
-        # taps after every pair keep all diffusion within the 15 um latch-up reach (LU.2/LU.3),
-        # while our cells still abut each other, their mirror images and kit cells directly
-        row = [(tap, False), (kits[0], False)]
+        # a tap after every pair keeps all diffusion within the 15 um latch-up reach (LU.2/LU.3)
+        # while our cells abut each other and their mirror images directly; one of ours sits
+        # between two kit cells
+        row = [(tap, False)]
         for c in ours:
             row += [(c, False), (c, True), (tap, False)]
-        row += [(kits[1], False), (ours[r % len(ours)], r % 2 == 1), (tap, False)]
+        row += [(kits[0], False), (ours[r % len(ours)], r % 2 == 1), (kits[1], False), (tap, False)]
         b.place_row(top, row, r * T.ROW_HEIGHT, r % 2 == 1)
     return top
 
