@@ -176,6 +176,11 @@ def _move_first_rect(text: str, cell: str, pin: str, dx: float) -> str:
     raise ValueError(f"no RECT for {cell}/{pin}")
 
 
+def _lef_cell(text: str) -> str:
+    """The first macro of the LEF text that has a built GDS."""
+    return next(c for c in sorted(lef.parse_pins(text)) if c in BUILT)
+
+
 @needs_build
 def test_library_lef_matches_built_gds():
     assert lef.check(_library_lef(), GDS_DIR) == []
@@ -184,8 +189,8 @@ def test_library_lef_matches_built_gds():
 @needs_build
 @pytest.mark.parametrize("pin", ["IN", "OUT", "phi0", "VGND"])
 def test_lef_check_catches_pin_moved_off_its_shape(tmp_path, pin):
-    cell = BUILT[0]
     text = _library_lef().read_text()
+    cell = _lef_cell(text)
     if pin not in lef.parse_pins(text).get(cell, {}):
         pytest.skip(f"{cell} has no pin {pin}")
     damaged = tmp_path / "damaged.lef"
@@ -196,8 +201,8 @@ def test_lef_check_catches_pin_moved_off_its_shape(tmp_path, pin):
 
 @needs_build
 def test_lef_check_catches_missing_pin(tmp_path):
-    cell = BUILT[0]
     text = _library_lef().read_text()
+    cell = _lef_cell(text)
     damaged = tmp_path / "damaged.lef"
     # rename the pin in the LEF: the GDS pin is then missing from the LEF and vice versa
     damaged.write_text(text.replace("PIN OUTB", "PIN OUTX").replace("END OUTB", "END OUTX"))
