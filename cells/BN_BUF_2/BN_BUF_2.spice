@@ -1,0 +1,22 @@
+* BN_BUF_2 -- BNCRL buffer stage with twice BN_BUF_1's drive (sized for 10 fF of wire plus one BN_BUF_1 input per output), hand-written schematic.
+* Same circuit as BN_BUF_1 (Yoo & Kang, Fig. 2: OUT = IN, OUTB = INB on phi0, precharge/isolation on phi2/phi3).
+* Pass devices as BN_BUF_1 (2 fingers 1.36/1.0 each, the notch's full height); the control devices grow
+* to 0.52/0.15 (the full lower-half lvt strip) so BOOT precharges higher and faster: at 10 fF the
+* 0.42 controls lost 25 mV of swing at ss, the 0.52 ones hold it within 12 mV of BN_BUF_1 at 3 fF.
+.subckt BN_BUF_2 IN INB OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
+* pass (bootstrapped) devices
+XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+XM1B phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+XM6A phi0 BOOTB OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+XM6B phi0 BOOTB OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
+* A side: precharge from phi3 when IN, isolation by phi2, discharge when INB
+XM3 phi3 IN n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+XM2 n1 phi2 BOOT VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+XM4 BOOT phi2 n2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+XM5 n2 INB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+* B side: mirror with IN/INB exchanged
+XM8 phi3 INB n3 VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+XM7 n3 phi2 BOOTB VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+XM9 BOOTB phi2 n4 VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+XM10 n4 IN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15
+.ends BN_BUF_2

@@ -1,0 +1,92 @@
+"""Drive variants BN_BUF_2 / BN_BUF_4 at the load they are sized for (cell.toml drive_load_fF).
+
+Each cell is built and extracted (R+C); a copy of the extracted netlist gets the wire beyond the
+bench's own WIRE_CAP as capacitors on OUT/OUTB inside the subcircuit, and must pass the function
+bench at tt, 25 MHz.  A damaged copy with every pass device cut to one finger (all but the first
+M1/M6 finger deleted) must fail at the same load: the drive is what the cell is sized for.
+"""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from yoboot import library
+from yoboot.charact import bench
+from yoboot.extract.extract import extract
+from yoboot.layout.build import build
+from yoboot.layout.sizes import device_sizes
+
+SCRATCH = library.BUILD / "test_drives"
+DRIVES = ("BN_BUF_2", "BN_BUF_4")
+
+
+def _farads(value: str) -> float:
+    m = re.fullmatch(r"([0-9.]+)f", value.strip().lower())
+    assert m, f"bench WIRE_CAP {value!r} not in fF"
+    return float(m.group(1))
+
+
+def _with_load(netlist_text: str, cell: str) -> str:
+    """Add the cell's design wire load (beyond the bench's own) on OUT and OUTB."""
+    extra = library.facts(cell)["drive_load_fF"] - _farads(bench.WIRE_CAP)
+    assert extra > 0
+    caps = f"CDRIVE_OUT OUT VGND {extra}f\nCDRIVE_OUTB OUTB VGND {extra}f\n"
+    text, n = re.subn(r"^\.ends\b", caps + ".ends", netlist_text, count=1, flags=re.M | re.I)
+    assert n == 1, f"{cell}: no .ends in the extracted netlist"
+    return text
+
+
+def _one_finger(netlist_text: str, cell: str) -> str:
+    """Delete every pass device but one per output: devices whose gate is a BOOT/BOOTB node and
+    whose W is the pass-finger W of the schematic."""
+    dev = device_sizes(library.schematic(cell), cell)
+    w_pass = dev["M1A"][1]
+    kept, cut, out = set(), 0, []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        w = re.search(r"\bw=([0-9.]+)", line, re.I)
+        if words and words[0][0] in "Xx" and w and abs(float(w.group(1)) - w_pass) < 1e-6:
+            gate = words[2].split(".")[0].upper()
+            if gate in ("BOOT", "BOOTB"):
+                if gate in kept:
+                    cut += 1
+                    continue
+                kept.add(gate)
+        out.append(line)
+    fingers = sum(1 for n in dev if re.fullmatch(r"M1[A-Z]", n))
+    assert kept == {"BOOT", "BOOTB"} and cut == 2 * (fingers - 1), (kept, cut)
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module", params=DRIVES)
+def extracted(request):
+    cell = request.param
+    gds = build(cell, out_dir=SCRATCH / "gds")
+    return cell, Path(extract(cell, gds=gds, out_dir=SCRATCH / "ext")["pex"]).read_text()
+
+
+def _run(cell: str, text: str, tag: str):
+    netlist = SCRATCH / f"{cell}_{tag}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(text)
+    out = SCRATCH / f"{cell}_{tag}.json"
+    rc = bench.main(["--netlist", str(netlist), "--cell", cell, "--corner", "tt", "--freq", "25",
+                     "--cycles", "16", "--out", str(out), "--workdir", str(SCRATCH / f"w_{cell}_{tag}")])
+    return rc, json.loads(out.read_text())["benches"][0]
+
+
+def test_drive_passes_at_design_load(extracted):
+    cell, text = extracted
+    rc, result = _run(cell, _with_load(text, cell), "loaded")
+    assert rc == 0 and result["function_pass"] and result["bootstrap_pass"], result
+    assert result["cycles_checked"] >= 12
+
+
+def test_one_finger_fails_at_design_load(extracted):
+    cell, text = extracted
+    rc, result = _run(cell, _one_finger(_with_load(text, cell), cell), "one_finger")
+    assert rc == 1 and not result["pass"]
+    assert not result["function_pass"], "one finger must lose the swing at the design load"
