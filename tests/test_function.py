@@ -7,6 +7,7 @@ nothing; the damage is made in the device lines.
 """
 import json
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -57,3 +58,67 @@ def test_missing_subckt_is_rejected(tmp_path):
     bogus.write_text("* no subckt here\n")
     assert main(["--netlist", str(bogus), "--cell", "BN_BUF_1", "--out",
                  str(tmp_path / "x.json")]) == 2
+
+
+# --- a multi-input cell from outside cells/ (facts passed explicitly) -----------------------
+
+AND2_CASE = REPO / "tests" / "cases" / "BNT_AND2"
+
+
+def _run_and2(netlist, tag):
+    out = SCRATCH / f"and2_{tag}.json"
+    rc = main(["--netlist", str(netlist), "--cell", "BNT_AND2", "--model", str(AND2_CASE / "BNT_AND2.v"),
+               "--facts", str(AND2_CASE / "cell.toml"), "--corner", "tt", "--freq", "25",
+               "--cycles", "24", "--out", str(out), "--workdir", str(SCRATCH / f"and2_{tag}")])
+    return rc, json.loads(out.read_text())
+
+
+def test_and2_case_passes():
+    rc, result = _run_and2(AND2_CASE / "BNT_AND2.spice", "good")
+    bench = result["benches"][0]
+    assert rc == 0, bench["mismatches"]
+    assert bench["function_pass"] and bench["bootstrap_peak_min_V"] > result["vdd"]
+    stim = result["stimulus"]["BNT_AND2"]
+    assert stim["inputs"] == ["A", "B"] and stim["input_combinations"] == 4 and stim["output_pairs"] == 4
+
+
+def test_and2_case_with_b_ignored_fails():
+    """Both series precharge devices of BOOT gated by A: BOOT is precharged for A=1, B=0 while
+    AN||BN discharges it, and is left between the rails."""
+    text = (AND2_CASE / "BNT_AND2.spice").read_text()
+    damaged_text = re.sub(r"^(XPB n1 )B( n2 )", r"\1A\2", text, flags=re.M)
+    assert damaged_text != text
+    damaged = SCRATCH / "BNT_AND2_b_ignored.spice"
+    damaged.parent.mkdir(parents=True, exist_ok=True)
+    damaged.write_text(damaged_text)
+    rc, result = _run_and2(damaged, "b_ignored")
+    bench = result["benches"][0]
+    assert rc == 1
+    assert not bench["function_pass"] and bench["mismatches"]
+
+
+def test_stimulus_coverage_is_enforced():
+    from yoboot.charact import cellspec
+    from yoboot.charact.bench import BenchError, cycles_covering
+    spec = cellspec.from_facts("OR2", {**tomllib.loads((AND2_CASE / "cell.toml").read_text()), "logic": "A|B"})
+    assert cycles_covering([spec]) == 32          # 24 cycles never show OUT 0 -> 0 for A|B
+    with pytest.raises(BenchError, match="covers"):
+        cycles_covering([spec], candidates=(24,))
+    from yoboot.charact.stimulus import CoverageError, require_coverage
+    vectors = [(0, 0), (0, 1), (1, 0), (0, 0), (1, 0)]
+    and_out = [a & b for a, b in vectors]
+    with pytest.raises(CoverageError, match=r"\(1, 1\)"):   # A=B=1 never applied, OUT never 1
+        require_coverage(vectors, and_out, 2)
+    full = vectors + [(1, 1), (1, 1), (0, 0)]
+    require_coverage(full, [a & b for a, b in full], 2)
+
+
+def test_logic_expressions():
+    from yoboot.charact.cellspec import CellSpecError, evaluate
+    v = {"A": 1, "B": 0, "C": 1}
+    assert evaluate("(A&B)|C", v) == 1 and evaluate("A&B|C", v) == 1 and evaluate("A^B^C", v) == 0
+    assert evaluate("!A|B", v) == 0 and evaluate("!(A&B)", v) == 1
+    with pytest.raises(CellSpecError):
+        evaluate("A&D", v)
+    with pytest.raises(CellSpecError):
+        evaluate("A&&B", v)

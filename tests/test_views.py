@@ -133,3 +133,54 @@ def test_changed_number_in_committed_view_is_caught(tmp_path, monkeypatch):
     lib.write_text(lib.read_text().replace("area : ", "area : 1", 1))
     monkeypatch.setattr(views, "COMMITTED", changed)
     assert views.compare() == [lib.name]
+
+
+# --- Liberty of a multi-input cell from outside cells/ (facts passed explicitly) -------------
+
+AND2_CASE = REPO / "tests" / "cases" / "BNT_AND2"
+AND2_GRID = {"ramps": (8.0, 16.0), "loads": (0.002, 0.010)}
+AND2_OFF_GRID = {"ramp_ns": 12.0, "load_pf": 0.005, "out": "OUT"}
+
+
+@pytest.fixture(scope="module")
+def and2_lib(tmp_path_factory):
+    import tomllib
+    from yoboot.charact import timing
+    work = tmp_path_factory.mktemp("and2")
+    facts = tomllib.loads((AND2_CASE / "cell.toml").read_text())
+    char = timing.characterise(AND2_CASE / "BNT_AND2.spice", CORNER, work / "char", bisect_steps=3,
+                               facts=facts, **AND2_GRID)
+    lib = work / "and2.lib"
+    lib.write_text(liberty.write_library([char], {"BNT_AND2": 1.0}))
+    return char, lib, facts
+
+
+def test_liberty_multi_input_cell(and2_lib):
+    char, lib, _ = and2_lib
+    text = lib.read_text()
+    assert 'data_in : "A&B"' in text
+    assert text.count("setup_rising") == 4 and text.count("hold_rising") == 4
+    for pin in ("A", "AN", "B", "BN"):
+        cap = float(re.search(rf"pin \({pin}\) \{{\s*direction : input;\s*capacitance : ([\d.]+);", text).group(1))
+        assert cap > 0, pin
+    # each input is measured with the other one sensitising (B = 1 for A, A = 1 for B)
+    assert char["constraints"]["A"]["vector"] == {"A": 1, "B": 1}
+    assert char["constraints"]["AN"]["vector"] == {"A": 0, "B": 1}
+    assert char["constraints"]["BN"]["vector"] == {"A": 1, "B": 0}
+    assert char["constraints"]["A"]["output"] == "OUT" and char["constraints"]["BN"]["output"] == "OUTB"
+    assert char["arc_vectors"] == {"OUT": {"A": 1, "B": 1}, "OUTB": {"A": 0, "B": 0}}
+
+
+def test_liberty_multi_input_off_grid_and_damage(and2_lib, tmp_path):
+    _, lib, facts = and2_lib
+    res = liberty.check_arc(AND2_CASE / "BNT_AND2.spice", lib, AND2_OFF_GRID, tmp_path / "ok", facts=facts)
+    assert res["ok"], res
+    text = lib.read_text()
+    bad = re.sub(r"(cell_rise\(delay_template\) \{\s*values\()(.*?\))",
+                 lambda m: m.group(1) + re.sub(r"\d+\.\d+", lambda v: f"{float(v.group()) * 1.5:.5f}", m.group(2)),
+                 text, flags=re.S)
+    assert bad != text
+    (tmp_path / "slow.lib").write_text(bad)
+    res = liberty.check_arc(AND2_CASE / "BNT_AND2.spice", tmp_path / "slow.lib", AND2_OFF_GRID, tmp_path / "bad",
+                            facts=facts)
+    assert not res["ok"] and res["cell_rise"]["error"] > liberty.TOLERANCE

@@ -2,26 +2,35 @@
 
 One ngspice process per corner: a single deck loads the models once and holds every requested
 (cell, frequency) bench side by side; one transient runs them all.  Each bench is
-  ideal phase-2 dual-rail LFSR pulses -> driver stage (phi3) -> DUT (phi0) -> load stage (phi1)
-  -> terminating stage (phi2),
-so the DUT is driven by a real BNCRL stage and loaded by the next stage's gates plus 3 fF wire per
+  per dual-rail input: ideal phase-2 LFSR pulses -> its own driver stage (phi3);
+  all drivers -> DUT (phi0) -> load stage (phi1) -> terminating stage (phi2),
+so the DUT is driven by real BNCRL stages and loaded by the next stage's gates plus 3 fF wire per
 output.  Driver, load and terminating stages are always the library's schematic BN_BUF_1 (renamed
-REF_BUF), never the netlist under test, so a damaged DUT cannot be masked by a damaged driver.  The DUT has its own phase sources, so its energy per cycle can be integrated alone.
-Expected outputs come from the cell's Verilog model run in Icarus on the same bit sequence.
+REF_BUF), never the netlist under test, so a damaged DUT cannot be masked by a damaged driver.
+The DUT has its own phase sources, so its energy per cycle can be integrated alone.
+Pins, logic and bootstrap nodes come from the cell's facts (cellspec.py).  Expected outputs come
+from the cell's Verilog model run in Icarus on the same vectors; the model must agree with the
+cell's logic, and the sequence must cover every input combination and every previous/new output
+pair (00 01 10 11) on checked cycles, or the bench refuses to run.
+A cycle passes its function check when OUT/OUTB sampled mid phi0-plateau read the model's levels
+(>= 90 % / <= 10 % of VDD) and the bootstrap node of the side delivering '0' is at a '0' level
+(<= 10 % VDD) when phi0 starts rising (its pass device firmly off, no fight between networks).
 """
 import argparse
 import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .corners import CORNERS, corner as corner_cfg, model_lib
+from . import cellspec
 from .model import expected_samples
 from .netlist import NetlistError, read_subckt
-from .stimulus import lfsr_bits, phase_pulse_pwl
+from .stimulus import CoverageError, input_vectors, phase_pulse_pwl, require_coverage
 
 REPO = Path(__file__).resolve().parents[3]
 WIRE_CAP = "3f"
@@ -29,24 +38,22 @@ REFERENCE_BUF = REPO / "cells" / "BN_BUF_1" / "BN_BUF_1.spice"
 REF_NAME = "REF_BUF"
 # logic thresholds for sampled levels: a '1' must reach 90 % of VDD, a '0' stay below 10 %
 HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
-REQUIRED_PORTS = ("IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB")
-# stage name -> (phase of its phi0, input net, output net)
-STAGES = (("drv", 3, "src", "drv"), ("dut", 0, "drv", "dut"), ("ld", 1, "dut", "ld"),
-          ("term", 2, "ld", "term"))
+REF_PORTS = ("IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def _instance(name, subckt, nets):
+def _instance(name, subckt, nets, required, model=None):
+    """X-line of `subckt` with its ports connected by name (case-insensitive) to `nets`."""
     by_port = {p.lower(): p for p in subckt.ports}
-    missing = [p for p in REQUIRED_PORTS if p.lower() not in by_port]
-    extra = [p for p in subckt.ports if p.lower() not in {r.lower() for r in REQUIRED_PORTS}]
+    missing = [p for p in required if p.lower() not in by_port]
+    extra = [p for p in subckt.ports if p.lower() not in {r.lower() for r in required}]
     if missing or extra:
         raise NetlistError(f".subckt {subckt.name} ports {subckt.ports}: missing {missing}, "
                            f"unexpected {extra}")
-    return f"X{name} " + " ".join(nets[p.lower()] for p in subckt.ports) + f" {subckt.name}\n"
+    return f"X{name} " + " ".join(nets[p.lower()] for p in subckt.ports) + f" {model or subckt.name}\n"
 
 
 def _reference_buffer():
@@ -57,56 +64,122 @@ def _reference_buffer():
     return renamed, read_subckt(REFERENCE_BUF, "BN_BUF_1")
 
 
-def _bench_deck(idx, subckt, ref, freq, bits, vdd):
+def _ref_stage(name, ref, phase, clk, inp, inpb, out, outb):
+    nets = {"in": inp, "inb": inpb, "out": out, "outb": outb, "phi0": f"{clk}{phase}",
+            "phi2": f"{clk}{(phase + 2) % 4}", "phi3": f"{clk}{(phase + 3) % 4}", "vpwr": "vpwr",
+            "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
+    return _instance(name, ref, nets, REF_PORTS, REF_NAME)
+
+
+def _dut_port_nets(idx, spec):
+    """DUT port (lower case) -> bench net."""
+    p = f"b{idx}"
+    nets = {"out": f"{p}dut", "outb": f"{p}dutb", "phi0": f"{p}d0", "phi2": f"{p}d2", "phi3": f"{p}d3",
+            "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
+    for i, (true, comp) in enumerate(spec.pairs):
+        nets[true.lower()], nets[comp.lower()] = f"{p}drv{i}", f"{p}drv{i}b"
+    return nets
+
+
+def _bench_deck(idx, subckt, spec, ref, freq, vectors, vdd):
     period = 1.0 / freq
     p = f"b{idx}"
-    clock_bits = [1] * (len(bits) + 1)
+    clock_bits = [1] * (len(vectors) + 1)
     lines = [f"* bench {p}: {subckt.name} at {freq / 1e6:g} MHz\n"]
     for k in range(4):
         lines.append(f"V{p}p{k} {p}p{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd)})\n")
     for k in (0, 2, 3):  # the DUT's own copies of the phases it uses, for its energy
         lines.append(f"V{p}d{k} {p}d{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd)})\n")
-    lines.append(f"V{p}src {p}src 0 PWL({phase_pulse_pwl(bits, period, 2, vdd)})\n")
-    lines.append(f"V{p}srcb {p}srcb 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True)})\n")
-    for stage, phase, src, out in STAGES:
-        clk = "d" if stage == "dut" else "p"
-        nets = {"in": f"{p}{src}", "inb": f"{p}{src}b", "out": f"{p}{out}", "outb": f"{p}{out}b",
-                "phi0": f"{p}{clk}{phase}", "phi2": f"{p}{clk}{(phase + 2) % 4}",
-                "phi3": f"{p}{clk}{(phase + 3) % 4}", "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr",
-                "vnb": "0"}
-        cell = subckt if stage == "dut" else ref
-        inst = _instance(f"{p}{stage}", cell, nets)
-        if stage != "dut":
-            inst = inst.rsplit(" ", 1)[0] + f" {REF_NAME}\n"
-        lines.append(inst)
+    # one ideal phase-2 source and one reference driver stage (phi3) per dual-rail input
+    for i, _ in enumerate(spec.pairs):
+        bits = [v[i] for v in vectors]
+        lines.append(f"V{p}s{i} {p}s{i} 0 PWL({phase_pulse_pwl(bits, period, 2, vdd)})\n")
+        lines.append(f"V{p}s{i}b {p}s{i}b 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True)})\n")
+        lines.append(_ref_stage(f"{p}drv{i}", ref, 3, f"{p}p", f"{p}s{i}", f"{p}s{i}b",
+                                f"{p}drv{i}", f"{p}drv{i}b"))
+        lines.append(f"C{p}drv{i} {p}drv{i} 0 {WIRE_CAP}\nC{p}drv{i}b {p}drv{i}b 0 {WIRE_CAP}\n")
+    lines.append(_instance(f"{p}dut", subckt, _dut_port_nets(idx, spec), spec.pins))
+    lines.append(f"C{p}dut {p}dut 0 {WIRE_CAP}\nC{p}dutb {p}dutb 0 {WIRE_CAP}\n")
+    # load on OUT/OUTB: a reference stage on phi1, itself terminated by one on phi2
+    for stage, phase, src, out in (("ld", 1, "dut", "ld"), ("term", 2, "ld", "term")):
+        lines.append(_ref_stage(f"{p}{stage}", ref, phase, f"{p}p", f"{p}{src}", f"{p}{src}b",
+                                f"{p}{out}", f"{p}{out}b"))
         lines.append(f"C{p}{out} {p}{out} 0 {WIRE_CAP}\nC{p}{out}b {p}{out}b 0 {WIRE_CAP}\n")
     return "".join(lines)
 
 
-def _dut_net(idx, subckt, net):
+def _dut_net(idx, spec, subckt, net):
     """Bench-level vector name of a net of the DUT subcircuit."""
-    port_nets = {"in": f"b{idx}drv", "inb": f"b{idx}drvb", "out": f"b{idx}dut", "outb": f"b{idx}dutb",
-                 "phi0": f"b{idx}d0", "phi2": f"b{idx}d2", "phi3": f"b{idx}d3", "vpwr": "vpwr",
-                 "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
+    port_nets = _dut_port_nets(idx, spec)
     net = net.lower()
-    for port in subckt.ports:
-        if port.lower() == net:
-            return port_nets[net]
+    if net in {p.lower() for p in subckt.ports}:
+        return port_nets[net]
     return f"xb{idx}dut.{net}"
 
 
-def _vectors(idx, subckt):
-    # the bootstrap nodes are labelled BOOT/BOOTB in every cell (cells/<CELL>/cell.toml)
-    nets = {"A": _dut_net(idx, subckt, "BOOT"), "B": _dut_net(idx, subckt, "BOOTB"),
+def _vectors(idx, spec, subckt):
+    # the bootstrap nodes (cell facts `bootstrap_nodes`: OUT's side, OUTB's side)
+    boot, bootb = spec.bootstrap_nodes
+    nets = {"BOOT_OUT": _dut_net(idx, spec, subckt, boot), "BOOT_OUTB": _dut_net(idx, spec, subckt, bootb),
             "OUT": f"b{idx}dut", "OUTB": f"b{idx}dutb"}
     for dev in subckt.devices:
         for term in (dev.drain, dev.gate, dev.source, dev.bulk):
-            nets.setdefault(term, _dut_net(idx, subckt, term))
+            nets.setdefault(term, _dut_net(idx, spec, subckt, term))
     return nets
 
 
+def check_expected(spec, vectors, expected):
+    """The Verilog model must agree with the cell's logic (sample c shows the vector of cycle c-1),
+    and the sequence must cover every input combination and output transition (stimulus.py)."""
+    aligned_vectors, aligned_out = [], []
+    for c, (e_out, e_outb) in enumerate(expected):
+        if c == 0 or "x" in (e_out, e_outb):
+            aligned_vectors.append(None)
+            aligned_out.append(None)
+            continue
+        vec = vectors[c - 1]
+        f = spec.evaluate(dict(zip(spec.inputs, vec)))
+        if (e_out, e_outb) != (str(f), str(1 - f)):
+            raise BenchError(f"{spec.name}: Verilog model gives OUT/OUTB={e_out}{e_outb} in cycle {c} for "
+                             f"{dict(zip(spec.inputs, vec))}, logic {spec.logic!r} gives {f}")
+        aligned_vectors.append(vec)
+        aligned_out.append(f)
+    try:
+        return require_coverage(aligned_vectors, aligned_out, len(spec.pairs), f"{spec.name}: ")
+    except CoverageError as e:
+        raise BenchError(str(e)) from None
+
+
+def cycles_covering(specs, candidates=(24, 32, 48, 64, 96, 128)):
+    """Fewest cycles (from `candidates`) whose stimulus covers every cell (checked again on the
+    Verilog model by run_corner); the model's first two samples are pipeline filling."""
+    for n in candidates:
+        ok = True
+        for s in specs:
+            vecs = input_vectors(n, len(s.pairs))
+            outs = [None, None] + [s.evaluate(dict(zip(s.inputs, v))) for v in vecs[1:n - 1]]
+            try:
+                require_coverage([None] + vecs[:n - 1], outs, len(s.pairs))
+            except CoverageError:
+                ok = False
+                break
+        if ok:
+            return n
+    raise BenchError(f"no stimulus length up to {candidates[-1]} cycles covers every cell")
+
+
+def _job(job):
+    """(cell, netlist, verilog_model[, facts]) -> (cell, netlist, model, CellSpec)."""
+    cell, netlist, vmodel, *rest = job
+    try:
+        return cell, netlist, vmodel, cellspec.spec(cell, rest[0] if rest else None)
+    except cellspec.CellSpecError as e:
+        raise BenchError(str(e)) from None
+
+
 def run_corner(cells, corner, freqs, cycles, workdir):
-    """cells: list of (cell, netlist, verilog_model). Returns the result dict of this corner."""
+    """cells: list of (cell, netlist, verilog_model[, facts dict]); facts default to the library's
+    cells/<cell>/cell.toml.  Returns the result dict of this corner."""
     try:
         cfg = corner_cfg(corner)
     except KeyError as e:
@@ -114,19 +187,22 @@ def run_corner(cells, corner, freqs, cycles, workdir):
     vdd = cfg["vdd"]
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    bits = lfsr_bits(cycles)
     ref_text, ref = _reference_buffer()
-    benches, body, includes = [], [], []
-    for cell, netlist, vmodel in cells:
+    benches, body, includes, stimuli = [], [], [], {}
+    for cell, netlist, vmodel, spec in map(_job, cells):
         subckt = read_subckt(netlist, cell)
-        expected = expected_samples(vmodel, cell, bits, workdir / f"{cell}_model")
+        vectors = input_vectors(cycles, len(spec.pairs))
+        expected = expected_samples(vmodel, spec, vectors, workdir / f"{cell}_model")
+        combos, pairs = check_expected(spec, vectors, expected)
+        stimuli[cell] = {"inputs": spec.inputs, "vectors": ["".join(map(str, v)) for v in vectors],
+                         "input_combinations": len(combos), "output_pairs": len(pairs)}
         if str(Path(netlist).resolve()) not in includes:
             includes.append(str(Path(netlist).resolve()))
         for freq in freqs:
             idx = len(benches)
-            body.append(_bench_deck(idx, subckt, ref, freq, bits, vdd))
+            body.append(_bench_deck(idx, subckt, spec, ref, freq, vectors, vdd))
             benches.append({"idx": idx, "cell": cell, "freq": freq, "subckt": subckt,
-                            "expected": expected, "vectors": _vectors(idx, subckt)})
+                            "expected": expected, "vectors": _vectors(idx, spec, subckt)})
     tstop = (cycles + 1.5) / min(freqs)
     tstep = 1.0 / max(freqs) / 200
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6",
@@ -150,6 +226,8 @@ def run_corner(cells, corner, freqs, cycles, workdir):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck_file = workdir / "bench.cir"
     deck_file.write_text(deck)
+    for old in workdir.glob("bench*_*.dat"):
+        old.unlink()
     log = workdir / "ngspice.log"
     with open(log, "w") as fh:
         proc = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT)
@@ -162,7 +240,7 @@ def run_corner(cells, corner, freqs, cycles, workdir):
             raise BenchError(f"ngspice wrote no bench{b['idx']}_*.dat; see {log}")
         results.append(_analyse(b, data, vdd))
     return {"corner": cfg["name"], "vdd": vdd, "temp": cfg["temp"], "cycles": cycles,
-            "stimulus_bits": "".join(map(str, bits)), "deck": str(deck_file),
+            "stimulus": stimuli, "deck": str(deck_file),
             "model_lib_loads": deck.count(".lib "), "ngspice_processes": 1, "benches": results}
 
 
@@ -188,8 +266,8 @@ def _analyse(bench, path, vdd):
     def level(v):
         return "1" if v >= HIGH_FRACTION * vdd else "0" if v <= LOW_FRACTION * vdd else "?"
 
-    out, outb, node_a, node_b = wave("OUT"), wave("OUTB"), wave("A"), wave("B")
-    mismatches, highs, lows, peaks, gains, checked = [], [], [], [], [], 0
+    out, outb, node_a, node_b = wave("OUT"), wave("OUTB"), wave("BOOT_OUT"), wave("BOOT_OUTB")
+    mismatches, highs, lows, peaks, gains, offs, checked = [], [], [], [], [], [], 0
     for c, (e_out, e_outb) in enumerate(bench["expected"]):
         if "x" in (e_out, e_outb):
             continue  # model has no defined value yet (pipeline filling)
@@ -204,6 +282,16 @@ def _analyse(bench, path, vdd):
             (highs if e == "1" else lows).append(float(v))
         # the bootstrapped node is the one on the side that delivers the '1'
         boot = node_a if e_out == "1" else node_b
+        # the other side's node must be discharged like a logic '0' when phi0 starts to rise, so its
+        # pass device is firmly off; a node left between the rails means its precharge and
+        # discharge networks conducted together (a wrong literal in a network), even where the
+        # output happens to read right
+        off = float(np.interp(c * period, t, node_b if e_out == "1" else node_a))
+        offs.append(off)
+        if level(off) != "0" and not any(m["cycle"] == c for m in mismatches):
+            mismatches.append({"cycle": c, "expected": e_out + e_outb, "got": "".join(got),
+                               "off_side_boot_V": round(off, 4),
+                               "why": "bootstrap node of the '0' side not discharged at phi0 rise"})
         win = (t >= c * period + period / 4) & (t <= c * period + period / 2)
         if win.any():
             peak = float(boot[win].max())
@@ -236,6 +324,7 @@ def _analyse(bench, path, vdd):
         "bootstrap_peak_min_V": round(min(peaks), 4) if peaks else None,
         "bootstrap_peak_max_V": round(max(peaks), 4) if peaks else None,
         "bootstrap_gain_min": round(min(gains), 4) if gains else None,
+        "off_side_boot_max_V": round(max(offs), 4) if offs else None,
         "bootstrap_pass": boot_ok,
         "gate_oxide_max_V": round(stress["value"], 4), "gate_oxide_worst": stress,
         "energy_per_cycle_fJ": {k: round(v * 1e15, 3) for k, v in energy.items()},
@@ -258,6 +347,8 @@ def main(argv=None):
     ap.add_argument("--netlist", action="append", required=True, help="netlist defining the cell")
     ap.add_argument("--cell", action="append", required=True, help="cell name, one per --netlist")
     ap.add_argument("--model", action="append", help="Verilog model (default cells/<cell>/<cell>.v)")
+    ap.add_argument("--facts", action="append",
+                    help="cell.toml-like facts file, one per --cell (default cells/<cell>/cell.toml)")
     ap.add_argument("--corner", default="tt", help=f"one of {', '.join(CORNERS)}")
     ap.add_argument("--freq", default="25,100", help="MHz, comma list; all must pass")
     ap.add_argument("--fmax-search", default="",
@@ -275,15 +366,20 @@ def main(argv=None):
         for m in models:
             if not Path(m).is_file():
                 raise BenchError(f"Verilog model {m} not found")
+        if args.facts and len(args.facts) != len(args.cell):
+            raise BenchError("give one --facts per --cell, or none")
+        facts = [tomllib.loads(Path(f).read_text()) for f in args.facts] if args.facts else None
         required = [float(f) * 1e6 for f in args.freq.split(",") if f.strip()]
         search = [float(f) * 1e6 for f in args.fmax_search.split(",") if f.strip()]
         if not required or min(required + search) <= 0 or args.cycles < 8:
             raise BenchError("need positive frequencies and at least 8 cycles")
         freqs = sorted(set(required + search))
         workdir = Path(args.workdir or REPO / "build" / "char" / "work" / args.corner)
-        result = run_corner(list(zip(args.cell, args.netlist, models)), args.corner, freqs,
+        jobs = [(c, n, m, facts[i]) if facts else (c, n, m)
+                for i, (c, n, m) in enumerate(zip(args.cell, args.netlist, models))]
+        result = run_corner(jobs, args.corner, freqs,
                             args.cycles, workdir)
-    except (BenchError, NetlistError, FileNotFoundError, RuntimeError) as exc:
+    except (BenchError, NetlistError, FileNotFoundError, RuntimeError, SystemExit) as exc:
         print(f"bench: error: {exc}", file=sys.stderr)
         return 2
     result["fmax_MHz"] = {c: max_frequency(result["benches"], c) for c in args.cell}

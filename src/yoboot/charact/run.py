@@ -4,10 +4,14 @@
   maximum-frequency search (FUNCTION_CORNERS must pass at 25 MHz; ss_100C_1v60 is reported);
 * the timing tables for the Liberty corners.
 
-    python -m yoboot.charact.run [CELL ...] [--jobs N]
+    python -m yoboot.charact.run [CELL ...] [--jobs N] [--out DIR] [--workdir DIR]
+                                 [--corner C ...] [--no-timing]
 
-Writes build/char/<corner>.json and build/charact/<CELL>.<corner>.json; exits non-zero when a
-cell fails its function check at a sign-off corner.
+Writes <out>/char/<corner>.json and <out>/charact/<CELL>.<corner>.json (default out: build, i.e.
+build/char and build/charact), scratch under <workdir> (default <out>/char/work and
+<out>/charact); exits non-zero when a cell fails its function check at a sign-off corner.
+Give a helper's own --out (e.g. build/char-BN_AND2_1) so parallel runs do not clobber the shared
+results.  The stimulus length is the shortest (24 cycles or more) that covers every cell.
 """
 from __future__ import annotations
 
@@ -20,12 +24,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import library
-from . import bench, timing
+from . import bench, cellspec, timing
 from .corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 
 REQUIRED_MHZ = 25.0
 SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
-CYCLES = 24
+MIN_CYCLES = 24
 CHAR = library.BUILD / "char"
 CHARACT = library.BUILD / "charact"
 
@@ -41,24 +45,26 @@ def extracted(cell: str) -> Path:
     return p
 
 
-def function_corner(corner: str, cells: list[str]) -> dict:
+def function_corner(corner: str, cells: list[str], char_dir: Path = CHAR, workdir: Path | None = None) -> dict:
     t0 = time.time()
     jobs = [(c, str(extracted(c)), str(library.cell_dir(c) / f"{c}.v")) for c in cells]
+    specs = [cellspec.spec(c) for c in cells]
+    cycles = bench.cycles_covering(specs, tuple(n for n in (24, 32, 48, 64, 96, 128) if n >= MIN_CYCLES))
     freqs = sorted({REQUIRED_MHZ * 1e6, *(f * 1e6 for f in SEARCH_MHZ)})
-    res = bench.run_corner(jobs, corner, freqs, CYCLES, CHAR / "work" / corner)
+    res = bench.run_corner(jobs, corner, freqs, cycles, Path(workdir or char_dir / "work") / corner)
     res["fmax_MHz"] = {c: bench.max_frequency(res["benches"], c) for c in cells}
     res["required_MHz"] = REQUIRED_MHZ
     res["signoff"] = corner in FUNCTION_CORNERS
     res["seconds"] = round(time.time() - t0, 1)
     for b in res["benches"]:
         b.pop("subckt", None)
-    (CHAR / f"{corner}.json").write_text(json.dumps(res, indent=1))
+    (char_dir / f"{corner}.json").write_text(json.dumps(res, indent=1))
     return res
 
 
-def timing_corner(cell: str, corner: str) -> dict:
-    res = timing.characterise(extracted(cell), corner, CHARACT / f"{cell}.{corner}")
-    (CHARACT / f"{cell}.{corner}.json").write_text(json.dumps(res, indent=1) + "\n")
+def timing_corner(cell: str, corner: str, charact_dir: Path = CHARACT, workdir: Path | None = None) -> dict:
+    res = timing.characterise(extracted(cell), corner, Path(workdir or charact_dir) / f"{cell}.{corner}")
+    (charact_dir / f"{cell}.{corner}.json").write_text(json.dumps(res, indent=1) + "\n")
     return res
 
 
@@ -66,25 +72,45 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--out", type=Path, default=library.BUILD,
+                    help="results go to OUT/char and OUT/charact (default build)")
+    ap.add_argument("--workdir", type=Path, help="scratch directory (default under OUT)")
+    ap.add_argument("--corner", action="append", choices=list(CORNERS),
+                    help="function corners to run (default all); timing runs for the Liberty ones among them")
+    ap.add_argument("--no-timing", action="store_true", help="function benches only")
     a = ap.parse_args(argv)
     cells = a.cells or library.cells()
-    CHAR.mkdir(parents=True, exist_ok=True)
-    CHARACT.mkdir(parents=True, exist_ok=True)
+    for c in cells:
+        library.cell_dir(c)
+    corners = a.corner or list(CORNERS)
+    char_dir, charact_dir = a.out / "char", a.out / "charact"
+    char_dir.mkdir(parents=True, exist_ok=True)
+    charact_dir.mkdir(parents=True, exist_ok=True)
+    fn_work = a.workdir / "char" if a.workdir else None
+    tm_work = a.workdir / "charact" if a.workdir else None
     t0 = time.time()
     with ThreadPoolExecutor(a.jobs) as pool:
-        fn = {c: pool.submit(function_corner, c, cells) for c in CORNERS}
-        tm = {(cell, c): pool.submit(timing_corner, cell, c) for cell in cells for c in LIBERTY_CORNERS}
+        fn = {c: pool.submit(function_corner, c, cells, char_dir, fn_work) for c in corners}
+        tm = {} if a.no_timing else {
+            (cell, c): pool.submit(timing_corner, cell, c, charact_dir, tm_work)
+            for cell in cells for c in LIBERTY_CORNERS if c in corners}
         log(f"{len(fn)} function corners and {len(tm)} timing jobs for {len(cells)} cell(s) started")
         failed = []
         for i, (corner, f) in enumerate(fn.items(), 1):
-            res = f.result()
+            try:
+                res = f.result()
+            except (bench.BenchError, RuntimeError) as e:
+                failed.append(f"function {corner}: {e}")
+                log(f"function {corner} FAILED: {e}")
+                continue
             for cell in cells:
                 at_req = [b for b in res["benches"] if b["cell"] == cell and b["freq_MHz"] == REQUIRED_MHZ]
                 ok = all(b["pass"] for b in at_req)
                 if res["signoff"] and not ok:
                     failed.append(f"{cell}@{corner}")
                 b = at_req[0]
-                log(f"function {corner} ({i}/{len(fn)}) {cell}: {'PASS' if ok else 'FAIL'} at 25 MHz, "
+                log(f"function {corner} ({i}/{len(fn)}, {res['seconds']} s, {res['cycles']} cycles) {cell}: "
+                    f"{'PASS' if ok else 'FAIL'} at 25 MHz, "
                     f"fmax {res['fmax_MHz'][cell]} MHz, high {b['out_high_min_V']} V, "
                     f"boot {b['bootstrap_peak_min_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle"
                     f"{'' if res['signoff'] else ' (reported, not a sign-off corner)'}")

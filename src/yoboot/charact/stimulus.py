@@ -1,4 +1,5 @@
-"""Pseudo-random dual-rail stimulus: a 7-bit maximal-length LFSR (x^7 + x^6 + 1)."""
+"""Pseudo-random dual-rail stimulus: a 7-bit maximal-length LFSR (x^7 + x^6 + 1), cut into k-bit
+input vectors for a k-input cell, and the coverage rule every bench sequence must meet."""
 
 
 def lfsr_bits(count, seed=0x5A):
@@ -27,3 +28,43 @@ def phase_pulse_pwl(bits, period, phase, vhigh, invert=False):
     if points[0][0] > 0:
         points.insert(0, (0.0, 0.0))
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def input_vectors(count, width, seed=0x5A):
+    """Per-cycle input vectors of `width` bits: successive chunks of the LFSR stream.
+
+    width 1 is the plain LFSR sequence (the buffer's stimulus)."""
+    stream = lfsr_bits(count * width, seed)
+    return [tuple(stream[n * width:(n + 1) * width]) for n in range(count)]
+
+
+class CoverageError(RuntimeError):
+    pass
+
+
+def coverage(vectors, outputs):
+    """What a sequence exercises. vectors[n] drives the output sample outputs[n] (already aligned);
+    samples None are not checked (pipeline filling).  Returns (input combinations seen,
+    (previous, new) output pairs seen) over checked samples."""
+    combos, pairs, prev = set(), set(), None
+    for vec, out in zip(vectors, outputs):
+        if out is None:
+            prev = None
+            continue
+        combos.add(tuple(vec))
+        if prev is not None:
+            pairs.add((prev, out))
+        prev = out
+    return combos, pairs
+
+
+def require_coverage(vectors, outputs, width, what=""):
+    """Raise unless every input combination and every previous/new output pair 00 01 10 11 occurs."""
+    combos, pairs = coverage(vectors, outputs)
+    want_combos = {tuple((n >> (width - 1 - i)) & 1 for i in range(width)) for n in range(2 ** width)}
+    want_pairs = {(a, b) for a in (0, 1) for b in (0, 1)}
+    missing = sorted(want_combos - combos), sorted(want_pairs - pairs)
+    if missing[0] or missing[1]:
+        raise CoverageError(f"{what}stimulus of {len(vectors)} cycles misses input combinations "
+                            f"{missing[0]} and output transitions {missing[1]}; use more cycles")
+    return combos, pairs

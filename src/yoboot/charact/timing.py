@@ -1,9 +1,12 @@
-"""Timing characterisation of a BN stage with ngspice: phi0->OUT/OUTB arcs and IN/INB setup/hold.
+"""Timing characterisation of a BN stage with ngspice: phi0->OUT/OUTB arcs, setup/hold of every
+input rail and input capacitances, for any cell (pins and logic from the cell's facts).
 
 One ngspice process per corner (models parsed once; grid points change `.param`s with
 `alterparam` + `reset`).  Bench: four trapezoidal power clocks, 90 degrees apart, each phase
-(rise, hold, fall, idle) one ramp time long, so the period is 4 x ramp; IN/INB are driven
-like the outputs of a phi3-phased previous stage (a pulse shaped like phi3).
+(rise, hold, fall, idle) one ramp time long, so the period is 4 x ramp; every input rail is driven
+like the output of a phi3-phased previous stage (a pulse shaped like phi3, or held low).  An arc
+uses the first input vector giving its output; a setup/hold search moves one rail's pulse with
+the other inputs set so that the output follows that input (cellspec.sensitising).
 Measurements are taken in the third cycle, after start-up.
 
     python -m yoboot.charact.timing cells/BN_BUF_1/BN_BUF_1.spice --corner tt_025C_1v80 \
@@ -18,10 +21,12 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+from . import cellspec
 from .corners import CORNERS as ALL_CORNERS, LIBERTY_CORNERS, model_lib
 
 # name: (model section, temperature C, VDD), from the one corner table
@@ -37,11 +42,18 @@ SLEW_PER_RAMP = 0.6
 # A late/short input "fails" when the output's peak drops >10 % or its delay grows >10 %.
 PASS_PEAK, PASS_DELAY = 0.9, 1.1
 
-BENCH_NODES = {  # cell port -> bench node
-    "IN": "in", "INB": "inb", "OUT": "out", "OUTB": "outb",
-    "PHI0": "p0", "PHI1": "p1", "PHI2": "p2", "PHI3": "p3",
-    "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0",
-}
+SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+
+
+def _node(pin: str) -> str:
+    """Bench node of a cell port."""
+    if pin.upper() in SUPPLY_NODES:
+        return SUPPLY_NODES[pin.upper()]
+    if pin.lower().startswith("phi"):
+        return "p" + pin[3:]
+    if pin.upper() in ("OUT", "OUTB"):
+        return pin.lower()
+    return "i_" + pin.lower()
 
 
 class CharactError(Exception):
@@ -58,28 +70,32 @@ def subckt_ports(netlist: Path) -> tuple[str, list[str]]:
     raise CharactError(f"{netlist}: no .subckt")
 
 
-def bench_deck(netlist: Path, corner: str) -> str:
+def bench_deck(netlist: Path, corner: str, spec: cellspec.CellSpec) -> str:
     section, temp, vdd = CORNERS[corner]
     name, ports = subckt_ports(netlist)
-    nodes = []
-    for p in ports:
-        if p.upper() not in BENCH_NODES:
-            raise CharactError(f"{netlist}: port {p} unknown to the bench")
-        nodes.append(BENCH_NODES[p.upper()])
+    if {p.lower() for p in ports} != {p.lower() for p in spec.pins}:
+        raise CharactError(f"{netlist}: ports {ports} are not the cell's pins {spec.pins}")
+    nodes = [_node(p) for p in ports]
     tr = "{tr}"
     clocks = "\n".join(
         f"V{k} p{k} 0 PULSE(0 {{vdd}} {{{d}*tr}} {tr} {tr} {tr} {{4*tr}})"
         for k, d in ((3, 0), (0, 1), (1, 2), (2, 3)))
+    # every input rail is a pulse shaped like phi3 (a previous stage's output), of height vin_<pin>,
+    # delayed by tdin_<pin> and lasting pwin_<pin> at its top
+    params, inputs = [], []
+    for pin in spec.input_pins:
+        q = pin.lower()
+        params.append(f"vin_{q}=0 tdin_{q}=0 pwin_{q}=0.5n")
+        inputs.append(f"VI_{q} {_node(pin)} 0 PULSE(0 {{vin_{q}}} {{tdin_{q}}} {tr} {tr} {{pwin_{q}}} {{4*tr}})")
     return f"""* yoboot timing bench {name} {corner}
-.param vdd={vdd} tr=0.5n cl=0.002p tdin=0 pwin=0.5n vin={vdd} vinb=0
+.param vdd={vdd} tr=0.5n cl=0.002p {' '.join(params)}
 .lib {model_lib()} {section}
 .include {Path(netlist).resolve()}
 .temp {temp}
 .options savecurrents=0
 Vvdd vpwr 0 {{vdd}}
 {clocks}
-VI in 0 PULSE(0 {{vin}} {{tdin}} {tr} {tr} {{pwin}} {{4*tr}})
-VIB inb 0 PULSE(0 {{vinb}} {{tdin}} {tr} {tr} {{pwin}} {{4*tr}})
+{chr(10).join(inputs)}
 XDUT {' '.join(nodes)} {name}
 CL1 out 0 {{cl}}
 CL2 outb 0 {{cl}}
@@ -123,13 +139,15 @@ class Ngspice:
             self.p.wait(timeout=30)
 
 
-@dataclass
+@dataclass(frozen=True)
 class Point:
     ramp_ns: float
     load_pf: float
-    out: str = "OUT"           # which output switches (IN or INB driven high)
-    tdin_ns: float = 0.0       # input pulse delay (setup search)
-    hold_cut_ns: float = 0.0   # input pulse shortened by this (hold search)
+    out: str                   # the output that goes high: OUT (F = 1) or OUTB (F = 0)
+    vector: tuple              # ((true input, 0/1), ...): the dual-rail input values
+    pin: str | None = None     # the input rail whose pulse is delayed / shortened
+    tdin_ns: float = 0.0       # its pulse delay (setup search)
+    hold_cut_ns: float = 0.0   # its pulse shortened by this (hold search)
 
 
 def _meas(text: str) -> dict[str, float | None]:
@@ -141,18 +159,24 @@ def _meas(text: str) -> dict[str, float | None]:
     return vals
 
 
-def simulate(ng: Ngspice, vdd: float, pt: Point) -> dict[str, float | None]:
-    """One transient; returns delays/transitions (ns), output peak (V) and input charge (pC)."""
+def simulate(ng: Ngspice, vdd: float, pt: Point, spec: cellspec.CellSpec) -> dict:
+    """One transient; returns delays/transitions (ns), output peak (V) and, per input pin, the
+    charge its source delivers over the rise and plateau (pC)."""
     tr = pt.ramp_ns
-    drive = (vdd, 0.0) if pt.out == "OUT" else (0.0, vdd)
+    values = dict(pt.vector)
     node = pt.out.lower()
-    src = "VI" if pt.out == "OUT" else "VIB"
     per = 4 * tr
     t0 = (CYCLE - 1) * per  # start of the measured cycle (phi3 starts rising)
     t_hold = t0 + 2 * tr     # phi0 reaches its top; falls are counted from here
-    ng.cmd(f"alterparam tr={tr}n", f"alterparam cl={pt.load_pf}p", f"alterparam tdin={pt.tdin_ns}n",
-           f"alterparam pwin={tr - pt.hold_cut_ns}n", f"alterparam vin={drive[0]}",
-           f"alterparam vinb={drive[1]}", "reset")
+    alters = [f"alterparam tr={tr}n", f"alterparam cl={pt.load_pf}p"]
+    for true, comp in spec.pairs:
+        for pin, high in ((true, values[true]), (comp, 1 - values[true])):
+            q = pin.lower()
+            delayed = pin == pt.pin
+            alters += [f"alterparam vin_{q}={vdd if high else 0.0}",
+                       f"alterparam tdin_{q}={pt.tdin_ns if delayed else 0.0}n",
+                       f"alterparam pwin_{q}={tr - (pt.hold_cut_ns if delayed else 0.0)}n"]
+    ng.cmd(*alters, "reset")
     out = ng.cmd(
         f"tran {tr / 200}n {t0 + per * 1.2}n",
         f"meas tran v0 find v({node}) at={t0}n",
@@ -161,7 +185,7 @@ def simulate(ng: Ngspice, vdd: float, pt: Point) -> dict[str, float | None]:
         f"meas tran df trig v(p0) val={vdd / 2} fall=1 td={t_hold}n targ v({node}) val={vdd / 2} fall=1 td={t_hold}n",
         f"meas tran tff trig v({node}) val={0.8 * vdd} fall=1 td={t_hold}n targ v({node}) val={0.2 * vdd} fall=1 td={t_hold}n",
         f"meas tran pk max v({node}) from={t0}n to={t0 + per}n",
-        f"meas tran qin integ i({src}) from={t0}n to={t0 + 2 * tr}n",
+        *(f"meas tran q_{p.lower()} integ i(VI_{p.lower()}) from={t0}n to={t0 + 2 * tr}n" for p in spec.input_pins),
     )
     m = _meas(out)
     res = {k: (m.get(v) * 1e9 if m.get(v) is not None else None)
@@ -170,8 +194,25 @@ def simulate(ng: Ngspice, vdd: float, pt: Point) -> dict[str, float | None]:
     # an output still high from the previous cycle has not recovered: its edges are not this cycle's
     if m.get("v0") is None or m["v0"] > 0.2 * vdd:
         res.update(dr=None, tr=None, df=None, tf=None)
-    res["qin_pc"] = -m["qin"] * 1e12 if m.get("qin") is not None else None
+    res["qin_pc"] = {p: (-m[f"q_{p.lower()}"] * 1e12 if m.get(f"q_{p.lower()}") is not None else None)
+                     for p in spec.input_pins}
     return res
+
+
+def arc_point(spec: cellspec.CellSpec, ramp_ns: float, load_pf: float, out: str) -> Point:
+    """phi0 -> `out` arc: the first input vector whose F makes `out` the output that goes high."""
+    vec = spec.vector_with_output(1 if out == "OUT" else 0)
+    return Point(ramp_ns, load_pf, out, tuple(vec.items()))
+
+
+def constraint_point(spec: cellspec.CellSpec, pin: str, ramp_ns: float, load_pf: float) -> Point:
+    """`pin`'s rail high (its true input 1 for the true rail, 0 for the complement), the other
+    inputs set so that F follows this input; the output that goes high is the one it selects."""
+    true = next(t for t, c in spec.pairs if pin in (t, c))
+    vec = {**spec.sensitising(true), true: 1 if pin == true else 0}
+    vec = {t: vec[t] for t in spec.inputs}
+    out = "OUT" if spec.evaluate(vec) else "OUTB"
+    return Point(ramp_ns, load_pf, out, tuple(vec.items()), pin)
 
 
 def _passes(r, nominal) -> bool:
@@ -190,61 +231,85 @@ def _bisect(fn, lo: float, hi: float, steps: int) -> float:
 
 
 def characterise(netlist: Path, corner: str, workdir: Path, ramps=None, loads=LOADS_PF,
-                 bisect_steps: int = 6) -> dict:
+                 bisect_steps: int = 6, facts: dict | None = None) -> dict:
+    """Arc tables, setup/hold and input capacitance of the cell in `netlist`; its pins and logic
+    come from `facts` (default: the library's cells/<cell>/cell.toml)."""
     t_start = time.time()
     ramps = ramps or RAMPS_NS[corner]
     name, _ = subckt_ports(netlist)
+    spec = _spec(name, facts)
     vdd = CORNERS[corner][2]
-    ng = Ngspice(bench_deck(netlist, corner), workdir)
+    ng = Ngspice(bench_deck(netlist, corner, spec), workdir)
+    cache: dict[Point, dict] = {}
+
+    def sim(pt: Point) -> dict:
+        # the rail named in `pin` matters only when its pulse is moved
+        if pt.tdin_ns == 0 and pt.hold_cut_ns == 0:
+            pt = Point(pt.ramp_ns, pt.load_pf, pt.out, pt.vector)
+        if pt not in cache:
+            cache[pt] = simulate(ng, vdd, pt, spec)
+        return cache[pt]
+
     try:
-        arcs = {}
-        qin = {}
+        arcs, arc_vectors = {}, {}
         for out in ("OUT", "OUTB"):
             tables = {k: [[0.0] * len(loads) for _ in ramps] for k in ("dr", "tr", "df", "tf")}
+            arc_vectors[out] = dict(arc_point(spec, 0, 0, out).vector)
             for i, ramp in enumerate(ramps):
                 for j, load in enumerate(loads):
-                    r = simulate(ng, vdd, Point(ramp, load, out))
+                    r = sim(arc_point(spec, ramp, load, out))
                     for k in tables:
                         if r[k] is None:
                             raise CharactError(f"{name} {corner} {out} ramp={ramp}n load={load}p: "
                                                f"measurement {k} failed (peak {r['peak']} V)")
                         tables[k][i][j] = round(r[k], 5)
-                    if i == 0 and j == 0:
-                        qin[out] = r["qin_pc"]
             arcs[out] = {"cell_rise": tables["dr"], "rise_transition": tables["tr"],
                          "cell_fall": tables["df"], "fall_transition": tables["tf"]}
         # setup/hold at the middle grid point: data arrives (50 %) before / leaves after phi0 50 % rising
         ramp, load = ramps[len(ramps) // 2], loads[len(loads) // 2]
-        constraints = {}
-        for inp, out in (("IN", "OUT"), ("INB", "OUTB")):
-            nominal = simulate(ng, vdd, Point(ramp, load, out))
+        constraints, input_cap = {}, {}
+        for pin in spec.input_pins:
+            base = constraint_point(spec, pin, ramp, load)
+            nominal = sim(base)
             if not _passes(nominal, nominal):
-                raise CharactError(f"{name} {corner}: nominal {out} run fails ({nominal})")
-            late = _bisect(lambda s: _passes(simulate(ng, vdd, Point(ramp, load, out, tdin_ns=s)), nominal),
-                           0.0, 2 * ramp, bisect_steps)
-            cut = _bisect(lambda c: _passes(simulate(ng, vdd, Point(ramp, load, out, hold_cut_ns=c)), nominal),
-                          0.0, ramp, bisect_steps)
+                raise CharactError(f"{name} {corner}: nominal {pin} -> {base.out} run fails ({nominal})")
+            late = _bisect(lambda s: _passes(sim(replace(base, tdin_ns=s)), nominal), 0.0, 2 * ramp, bisect_steps)
+            cut = _bisect(lambda c: _passes(sim(replace(base, hold_cut_ns=c)), nominal), 0.0, ramp, bisect_steps)
             # nominal: input 50 % rise at ramp/2, phi0 50 % rise at 1.5 ramp, input 50 % fall at 2.5 ramp
-            constraints[inp] = {"setup": round(ramp - late, 5), "hold": round(ramp - cut, 5),
-                                "at_ramp_ns": ramp, "at_load_pf": load}
+            constraints[pin] = {"setup": round(ramp - late, 5), "hold": round(ramp - cut, 5),
+                                "at_ramp_ns": ramp, "at_load_pf": load, "output": base.out,
+                                "vector": dict(base.vector)}
+            # input capacitance: charge into the rail over its rise and plateau, at the fastest,
+            # lightest grid point, with the rail high and sensitising the output
+            q = sim(constraint_point(spec, pin, ramps[0], loads[0]))["qin_pc"][pin]
+            input_cap[pin] = round(q / vdd, 6)
     finally:
         ng.close()
     return {
         "cell": name, "corner": corner, "vdd": vdd, "temp": CORNERS[corner][1],
-        "netlist": str(netlist), "cycle": CYCLE,
+        "netlist": str(netlist), "cycle": CYCLE, "logic": spec.logic, "input_pins": spec.input_pins,
         "ramps_ns": list(ramps), "slews_ns": [round(SLEW_PER_RAMP * r, 5) for r in ramps],
-        "loads_pf": list(loads), "arcs": arcs, "constraints": constraints,
-        "input_cap_pf": {"IN": round(qin["OUT"] / vdd, 6), "INB": round(qin["OUTB"] / vdd, 6)},
+        "loads_pf": list(loads), "arcs": arcs, "arc_vectors": arc_vectors, "constraints": constraints,
+        "input_cap_pf": input_cap,
         "runtime_s": round(time.time() - t_start, 1),
     }
 
 
-def measure_point(netlist: Path, corner: str, workdir: Path, ramp_ns: float, load_pf: float,
-                  out: str = "OUT") -> dict:
-    """One off-grid arc measurement, in the Liberty's terms (ns)."""
-    ng = Ngspice(bench_deck(netlist, corner), workdir)
+def _spec(name: str, facts: dict | None) -> cellspec.CellSpec:
     try:
-        r = simulate(ng, CORNERS[corner][2], Point(ramp_ns, load_pf, out))
+        return cellspec.spec(name, facts)
+    except cellspec.CellSpecError as e:
+        raise CharactError(str(e)) from None
+
+
+def measure_point(netlist: Path, corner: str, workdir: Path, ramp_ns: float, load_pf: float,
+                  out: str = "OUT", facts: dict | None = None) -> dict:
+    """One off-grid arc measurement, in the Liberty's terms (ns), with the arcs' input vector."""
+    name, _ = subckt_ports(netlist)
+    spec = _spec(name, facts)
+    ng = Ngspice(bench_deck(netlist, corner, spec), workdir)
+    try:
+        r = simulate(ng, CORNERS[corner][2], arc_point(spec, ramp_ns, load_pf, out), spec)
     finally:
         ng.close()
     return {"cell_rise": r["dr"], "rise_transition": r["tr"], "cell_fall": r["df"], "fall_transition": r["tf"]}
@@ -255,12 +320,14 @@ def main(argv=None) -> int:
     ap.add_argument("netlist", type=Path)
     ap.add_argument("--corner", choices=sorted(CORNERS), action="append")
     ap.add_argument("-o", "--output", type=Path, help="JSON (one corner) or directory (several)")
+    ap.add_argument("--facts", type=Path, help="cell.toml-like facts (default cells/<cell>/cell.toml)")
     a = ap.parse_args(argv)
+    facts = tomllib.loads(a.facts.read_text()) if a.facts else None
     corners = a.corner or sorted(CORNERS)
     name, _ = subckt_ports(a.netlist)
     # one ngspice per corner, run side by side
     with ThreadPoolExecutor(len(corners)) as pool:
-        jobs = {c: pool.submit(characterise, a.netlist, c, Path("build/charact") / f"{name}.{c}") for c in corners}
+        jobs = {c: pool.submit(characterise, a.netlist, c, Path("build/charact") / f"{name}.{c}", facts=facts) for c in corners}
     for corner, job in jobs.items():
         try:
             res = job.result()

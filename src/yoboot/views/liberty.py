@@ -2,11 +2,12 @@
 
 A BN stage is modelled as a latch enabled by its phi0 power clock: OUT = IQ, OUTB = IQN.
 Arcs: phi0 rising -> OUT/OUTB rising (evaluate), phi0 falling -> OUT/OUTB falling (recover),
-indexed by phi0 slew (20-80 %) x output load; IN/INB setup/hold against phi0 rising.
+indexed by phi0 slew (20-80 %) x output load; setup/hold of every input rail against phi0 rising.
+The latch's data_in is the cell's logic over its true inputs (Liberty syntax & | ^ !).
 
     python -m yoboot.views.liberty build/charact/BN_BUF_1.tt_025C_1v80.json [...] --lef build/lef/yoboot.lef \
         -o build/lib/yoboot__tt_025C_1v80.lib
-    python -m yoboot.views.liberty --check-arc NETLIST LIB --ramp 0.7 --load 0.015 [--out OUT]
+    python -m yoboot.views.liberty --check-arc NETLIST LIB --ramp 0.7 --load 0.015 [--out OUT] [--facts TOML]
 """
 from __future__ import annotations
 
@@ -82,7 +83,8 @@ def _cell(c: dict, area: float) -> str:
     o = [f"  cell ({c['cell']}) {{\n    area : {area:.4f};\n"]
     for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
         o.append(f"    pg_pin ({pg}) {{\n      voltage_name : {pg};\n      pg_type : {typ};\n    }}\n")
-    o.append('    latch (IQ, IQN) {\n      enable : "phi0";\n      data_in : "IN";\n    }\n')
+    # the stage latches F(inputs) while phi0 rises; `logic` is already a Liberty expression
+    o.append(f'    latch (IQ, IQN) {{\n      enable : "phi0";\n      data_in : "{c["logic"]}";\n    }}\n')
     for clk in CLOCK_PINS:
         o.append(f"    pin ({clk}) {{\n      direction : input;\n      clock : true;\n"
                  '      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n    }\n')
@@ -141,8 +143,11 @@ def interpolate(xs, ys, table, x, y) -> float:
             + (1 - fx) * fy * table[i][j + 1] + fx * fy * table[i + 1][j + 1])
 
 
-def check_arc(netlist: Path, lib: Path, point: dict, workdir: Path = Path("build/charact/check")) -> dict:
+def check_arc(netlist: Path, lib: Path, point: dict, workdir: Path = Path("build/charact/check"),
+              facts: dict | None = None) -> dict:
     """Re-simulate one point (ramp_ns, load_pf, out) and compare with the Liberty's interpolated tables.
+    The cell's pins and logic come from `facts` (default: its cells/<cell>/cell.toml); the arc is
+    re-simulated with the same input vector the characterisation used.
 
     Returns {table: {'measured', 'liberty', 'error'}} plus 'ok' (all within TOLERANCE)."""
     text = Path(lib).read_text()
@@ -153,7 +158,7 @@ def check_arc(netlist: Path, lib: Path, point: dict, workdir: Path = Path("build
     slew = timing.SLEW_PER_RAMP * point["ramp_ns"]
     if any(abs(slew - s) < 1e-9 for s in tabs["slews"]) and any(abs(point["load_pf"] - l) < 1e-12 for l in tabs["loads"]):
         raise ValueError("check point lies on the grid; pick one between grid points")
-    meas = timing.measure_point(netlist, corner, workdir, point["ramp_ns"], point["load_pf"], out)
+    meas = timing.measure_point(netlist, corner, workdir, point["ramp_ns"], point["load_pf"], out, facts)
     res: dict = {"ok": True}
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         lib_v = interpolate(tabs["slews"], tabs["loads"], tabs[name], slew, point["load_pf"])
@@ -173,9 +178,13 @@ def main(argv=None) -> int:
     ap.add_argument("--ramp", type=float)
     ap.add_argument("--load", type=float)
     ap.add_argument("--out", default="OUT")
+    ap.add_argument("--facts", type=Path, help="cell.toml-like facts for --check-arc (default cells/<cell>/cell.toml)")
     a = ap.parse_args(argv)
     if a.check_arc:
-        res = check_arc(a.check_arc[0], a.check_arc[1], {"ramp_ns": a.ramp, "load_pf": a.load, "out": a.out})
+        import tomllib
+        facts = tomllib.loads(a.facts.read_text()) if a.facts else None
+        res = check_arc(a.check_arc[0], a.check_arc[1], {"ramp_ns": a.ramp, "load_pf": a.load, "out": a.out},
+                        facts=facts)
         for k, v in res.items():
             if k != "ok":
                 print(f"{k:16s} measured {v['measured']:.5f} ns  liberty {v['liberty']:.5f} ns  error {v['error']:.1%}")
