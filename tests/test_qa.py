@@ -22,8 +22,6 @@ GDS_DIR = REPO / "build" / "gds"
 BUILT = sorted(p.stem for p in GDS_DIR.glob("*.gds"))
 KIT_GDS = kit_xor.kit_gds_path()
 KIT_INV = kit_xor.KIT_PREFIX + "inv_1"
-needs_kit = pytest.mark.skipif(not KIT_GDS.exists(), reason=f"no kit GDS {KIT_GDS}")
-needs_build = pytest.mark.skipif(not BUILT, reason="no build/gds (run `make`)")
 
 
 @pytest.fixture(scope="module")
@@ -48,14 +46,12 @@ def _kit_copy(path: Path, kit_cell: str, new_name: str, edit=None) -> Path:
 
 # --- kit XOR -----------------------------------------------------------------------------
 
-@needs_kit
 def test_kit_xor_finds_renamed_kit_cell(tmp_path, kit):
     _kit_copy(tmp_path / "QA_COPY.gds", KIT_INV, "QA_COPY")
     [r] = kit_xor.check(["QA_COPY"], tmp_path, KIT_GDS)
     assert r.equal == [KIT_INV] and not r.all_widths and r.compared == r.same_width > 1
 
 
-@needs_kit
 def test_kit_xor_finds_moved_renamed_kit_cell(tmp_path, kit):
     def move(layout, cell):
         cell.transform(kdb.Trans(kdb.Vector(5000, -3000)))
@@ -64,7 +60,6 @@ def test_kit_xor_finds_moved_renamed_kit_cell(tmp_path, kit):
     assert r.equal == [KIT_INV]
 
 
-@needs_kit
 @pytest.mark.parametrize("layer", kit_xor.XOR_LAYERS)
 def test_kit_xor_one_extra_shape_is_not_equal(tmp_path, kit, layer):
     def add(layout, cell):
@@ -79,7 +74,6 @@ def test_kit_xor_one_extra_shape_is_not_equal(tmp_path, kit, layer):
     assert r.equal == [] and r.closest[0] == KIT_INV
 
 
-@needs_kit
 def test_kit_xor_width_without_kit_counterpart_compares_every_width(tmp_path, kit):
     widths = {k.width for k in kit}
     sites = next(n for n in range(1, 1000) if round(n * T.SITE_WIDTH * 1000) not in widths)
@@ -95,8 +89,6 @@ def test_kit_xor_width_without_kit_counterpart_compares_every_width(tmp_path, ki
     assert r.equal == [KIT_INV]  # same shapes at the origin: still caught
 
 
-@needs_kit
-@needs_build
 def test_no_built_cell_equals_a_kit_cell(kit):
     for cell in BUILT:
         r = kit_xor.compare(kit_xor.load(GDS_DIR / f"{cell}.gds", [cell])[0], kit)
@@ -118,14 +110,12 @@ def test_abutment_catches_damage(tmp_path, damage):
     assert res[abutment_case_gds.DAMAGES[damage]], res
 
 
-@needs_build
 @pytest.mark.parametrize("cell", BUILT)
 def test_built_cell_abutment(cell):
     res = abutment.check_cell(GDS_DIR / f"{cell}.gds", cell)
     assert not any(res.values()), res
 
 
-@needs_build
 def test_built_cell_with_thin_rail_fails(tmp_path):
     """The first built cell with its VGND met1 rail cut to 0.40 tall (0.04 off each side)."""
     cell = BUILT[0]
@@ -181,25 +171,20 @@ def _lef_cell(text: str) -> str:
     return next(c for c in sorted(lef.parse_pins(text)) if c in BUILT)
 
 
-@needs_build
 def test_library_lef_matches_built_gds():
     assert lef.check(_library_lef(), GDS_DIR) == []
 
 
-@needs_build
-@pytest.mark.parametrize("pin", ["IN", "OUT", "phi0", "VGND"])
+@pytest.mark.parametrize("pin", ["OUT", "OUTB", "phi0", "VGND"])  # pins every BN cell has
 def test_lef_check_catches_pin_moved_off_its_shape(tmp_path, pin):
     text = _library_lef().read_text()
     cell = _lef_cell(text)
-    if pin not in lef.parse_pins(text).get(cell, {}):
-        pytest.skip(f"{cell} has no pin {pin}")
     damaged = tmp_path / "damaged.lef"
     damaged.write_text(_move_first_rect(text, cell, pin, T.SITE_WIDTH))
     problems = lef.check(damaged, GDS_DIR)
     assert problems and all(p.startswith(f"{cell}/{pin} ") for p in problems), problems
 
 
-@needs_build
 def test_lef_check_catches_missing_pin(tmp_path):
     text = _library_lef().read_text()
     cell = _lef_cell(text)

@@ -19,11 +19,15 @@ OFF_GRID = {"ramp_ns": 10.0, "load_pf": 0.0035, "out": "OUT"}  # between the tt 
 
 
 # --- LEF ----------------------------------------------------------------------------------
+# the case GDS stands in for BN_BUF_1 only (the committed LEF of the whole library is held equal
+# to the build by test_committed_views_equal_build)
+CASE_DIRECTIONS = {"BN_BUF_1": lef.cell_directions()["BN_BUF_1"]}
+
 
 def test_lef_pins_match_case_gds(tmp_path):
     gds_dir = tmp_path / "gds"
     lef_case_gds.make(gds_dir / "BN_BUF_1.gds")
-    text = lef.library(lef.cell_directions(), gds_dir)
+    text = lef.library(CASE_DIRECTIONS, gds_dir)
     (tmp_path / "case.lef").write_text(text)
     assert lef.check(tmp_path / "case.lef", gds_dir) == []
     pins = lef.parse_pins(text)["BN_BUF_1"]
@@ -37,7 +41,7 @@ def test_lef_check_catches_moved_pin(tmp_path):
     good, moved = tmp_path / "good", tmp_path / "moved"
     lef_case_gds.make(good / "BN_BUF_1.gds")
     lef_case_gds.make(moved / "BN_BUF_1.gds", move_in_pin_by=lef.T.SITE_WIDTH)
-    (tmp_path / "good.lef").write_text(lef.library(lef.cell_directions(), good))
+    (tmp_path / "good.lef").write_text(lef.library(CASE_DIRECTIONS, good))
     problems = lef.check(tmp_path / "good.lef", moved)
     assert problems and all("BN_BUF_1/IN " in p for p in problems), problems
 
@@ -53,12 +57,6 @@ def test_lef_rejects_unlabelled_pin_shape(tmp_path):
         lef.macro("BN_BUF_1", path, lef.cell_directions()["BN_BUF_1"])
 
 
-@pytest.mark.skipif(not (lef.GDS_DIR / "BN_BUF_1.gds").exists(), reason="no build/gds (run `make gds`)")
-def test_committed_lef_is_regenerated():
-    assert lef.COMMITTED_LEF.read_text() == lef.library(lef.cell_directions(), lef.GDS_DIR)
-    assert lef.check(lef.COMMITTED_LEF, lef.GDS_DIR) == []
-
-
 # --- Liberty ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -69,7 +67,7 @@ def tt_lib():
 
 
 def test_liberty_structure(tt_lib):
-    text = tt_lib.read_text()
+    text = tt_lib.read_text().split("cell (BN_BUF_1)")[1].split("\n  cell (")[0]
     assert 'enable : "phi0"' in text and 'data_in : "IN"' in text
     assert 'function : "IQ"' in text and 'function : "IQN"' in text
     for clk in ("phi0", "phi2", "phi3"):

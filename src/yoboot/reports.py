@@ -117,7 +117,8 @@ def datasheet(cell: str, d: dict) -> str:
               f"The cell exceeds it by {worst - OXIDE_LIMIT_V:.2f} V: a reliability risk to be qualified, "
               "not hidden.", ""]
     lines += ["## Timing (Liberty, latch enabled by phi0)", "",
-              "| corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup IN | hold IN |",
+              "| corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | "
+              "hold (worst input) |",
               "|---|---|---|---|---|---|"]
     for c in LIBERTY_CORNERS:
         t = d["timing"][c]
@@ -137,14 +138,35 @@ def _constraint(cons: dict, kind: str) -> str:
     return f"{max(c[kind] for c in cons.values()):.3f} ns"
 
 
+def library_table(data: dict[str, dict]) -> str:
+    rows = ["# Yoboot library summary", "",
+            "Areas beside the kit counterpart and beside counterpart + latch (a BN stage is also a "
+            "pipeline latch); function on the extracted netlist at 25 MHz.", "",
+            "| cell | width um | area um2 | kit cell | x kit | x (kit + latch) | Magic tap/array | KLayout | LVS "
+            "| tt | ss_100C_1v80 | fmax tt/ss | energy tt fJ/cycle |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, d in data.items():
+        so, f = d["signoff"], d["facts"]
+        kit, latch = f["kit_counterparts"][0], f["kit_latch"]
+        tt, ss = (bench_at(d["function"][c], cell, 25.0) for c in FUNCTION_CORNERS)
+        fm = [d["function"][c]["fmax_MHz"][cell] for c in FUNCTION_CORNERS]
+        rows.append(f"| {cell} | {so['width_um']} | {so['area_um2']:.2f} | {kit.split('__')[1]} | "
+                    f"{so['area_um2'] / kit_area(kit):.1f} | {so['area_um2'] / (kit_area(kit) + kit_area(latch)):.2f} | "
+                    f"{so['magic_drc_tapped']}/{so['magic_drc_array']} | {so['klayout_drc']} | {so['lvs']} | "
+                    f"{'pass' if tt['pass'] else 'FAIL'} | {'pass' if ss['pass'] else 'FAIL'} | "
+                    f"{'/'.join(_mhz(x) for x in fm)} | {tt['energy_per_cycle_fJ']['total']} |")
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--commit", action="store_true", help="copy into reports/ and the cell folders")
     a = ap.parse_args(argv)
     OUT_REPORTS.mkdir(parents=True, exist_ok=True)
     OUT_SHEETS.mkdir(parents=True, exist_ok=True)
+    data = {}
     for cell in library.cells():
-        d = gather(cell)
+        d = data[cell] = gather(cell)
         (OUT_REPORTS / f"{cell}.md").write_text(report(cell, d))
         (OUT_SHEETS / f"{cell}.md").write_text(datasheet(cell, d))
         print(f"wrote {OUT_REPORTS / f'{cell}.md'} and {OUT_SHEETS / f'{cell}.md'}")
@@ -153,6 +175,9 @@ def main(argv=None) -> int:
             shutil.copyfile(OUT_REPORTS / f"{cell}.md", library.ROOT / "reports" / f"{cell}.md")
             shutil.copyfile(OUT_SHEETS / f"{cell}.md", library.cell_dir(cell) / "datasheet.md")
             shutil.copyfile(library.BUILD / "png" / f"{cell}.png", library.cell_dir(cell) / "layout.png")
+    (OUT_REPORTS / "library.md").write_text(library_table(data))
+    if a.commit:
+        shutil.copyfile(OUT_REPORTS / "library.md", library.ROOT / "reports" / "library.md")
     return 0
 
 

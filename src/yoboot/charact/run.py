@@ -1,7 +1,9 @@
 """Characterise every cell on its Magic-extracted netlist (parasitic R and C):
 
-* the function bench at every corner, one ngspice session per corner for all cells, with a
-  maximum-frequency search (FUNCTION_CORNERS must pass at 25 MHz; ss_100C_1v60 is reported);
+* the function bench at every corner for all cells, one ngspice session per corner and
+  frequency (a session's time step follows its frequency, so mixing 25 and 100 MHz benches in one
+  transient made the 25 MHz ones take 100 MHz steps: 22 min instead of minutes for four cells);
+  the sign-off corners search the maximum frequency, ss_100C_1v60 is run at 25 MHz and reported;
 * the timing tables for the Liberty corners.
 
     python -m yoboot.charact.run [CELL ...] [--jobs N] [--out DIR] [--workdir DIR]
@@ -45,17 +47,30 @@ def extracted(cell: str) -> Path:
     return p
 
 
-def function_corner(corner: str, cells: list[str], char_dir: Path = CHAR, workdir: Path | None = None) -> dict:
+def corner_freqs(corner: str) -> list[float]:
+    search = SEARCH_MHZ if corner in FUNCTION_CORNERS else ()
+    return sorted({REQUIRED_MHZ, *search})
+
+
+def function_session(corner: str, mhz: float, cells: list[str], workdir: Path) -> dict:
+    """One ngspice process: every cell's bench at one corner and one frequency."""
     t0 = time.time()
     jobs = [(c, str(extracted(c)), str(library.cell_dir(c) / f"{c}.v")) for c in cells]
     specs = [cellspec.spec(c) for c in cells]
     cycles = bench.cycles_covering(specs, tuple(n for n in (24, 32, 48, 64, 96, 128) if n >= MIN_CYCLES))
-    freqs = sorted({REQUIRED_MHZ * 1e6, *(f * 1e6 for f in SEARCH_MHZ)})
-    res = bench.run_corner(jobs, corner, freqs, cycles, Path(workdir or char_dir / "work") / corner)
+    res = bench.run_corner(jobs, corner, [mhz * 1e6], cycles, workdir / corner / f"{mhz:g}MHz")
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def merge_corner(corner: str, cells: list[str], sessions: list[dict], char_dir: Path) -> dict:
+    res = dict(sessions[0])
+    res["benches"] = [b for s in sessions for b in s["benches"]]
+    res["sessions"] = [{"deck": s["deck"], "seconds": s["seconds"]} for s in sessions]
+    res["seconds"] = round(sum(s["seconds"] for s in sessions), 1)
     res["fmax_MHz"] = {c: bench.max_frequency(res["benches"], c) for c in cells}
     res["required_MHz"] = REQUIRED_MHZ
     res["signoff"] = corner in FUNCTION_CORNERS
-    res["seconds"] = round(time.time() - t0, 1)
     for b in res["benches"]:
         b.pop("subckt", None)
     (char_dir / f"{corner}.json").write_text(json.dumps(res, indent=1))
@@ -89,16 +104,20 @@ def main(argv=None) -> int:
     fn_work = a.workdir / "char" if a.workdir else None
     tm_work = a.workdir / "charact" if a.workdir else None
     t0 = time.time()
+    fn_work = fn_work or char_dir / "work"
     with ThreadPoolExecutor(a.jobs) as pool:
-        fn = {c: pool.submit(function_corner, c, cells, char_dir, fn_work) for c in corners}
+        # timing jobs first: they are the longest single jobs
         tm = {} if a.no_timing else {
             (cell, c): pool.submit(timing_corner, cell, c, charact_dir, tm_work)
             for cell in cells for c in LIBERTY_CORNERS if c in corners}
-        log(f"{len(fn)} function corners and {len(tm)} timing jobs for {len(cells)} cell(s) started")
+        fn = {c: [pool.submit(function_session, c, f, cells, fn_work) for f in corner_freqs(c)]
+              for c in corners}
+        log(f"{sum(map(len, fn.values()))} function sessions ({len(fn)} corners) and {len(tm)} timing "
+            f"jobs for {len(cells)} cell(s) started")
         failed = []
-        for i, (corner, f) in enumerate(fn.items(), 1):
+        for i, (corner, fs) in enumerate(fn.items(), 1):
             try:
-                res = f.result()
+                res = merge_corner(corner, cells, [f.result() for f in fs], char_dir)
             except (bench.BenchError, RuntimeError) as e:
                 failed.append(f"function {corner}: {e}")
                 log(f"function {corner} FAILED: {e}")
@@ -109,9 +128,10 @@ def main(argv=None) -> int:
                 if res["signoff"] and not ok:
                     failed.append(f"{cell}@{corner}")
                 b = at_req[0]
-                log(f"function {corner} ({i}/{len(fn)}, {res['seconds']} s, {res['cycles']} cycles) {cell}: "
+                log(f"function {corner} ({i}/{len(fn)}, {res['seconds']} s in {len(fs)} sessions, "
+                    f"{res['cycles']} cycles) {cell}: "
                     f"{'PASS' if ok else 'FAIL'} at 25 MHz, "
-                    f"fmax {res['fmax_MHz'][cell]} MHz, high {b['out_high_min_V']} V, "
+                    f"fmax {res['fmax_MHz'][cell]} MHz (searched to {max(corner_freqs(corner)):g}), high {b['out_high_min_V']} V, "
                     f"boot {b['bootstrap_peak_min_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle"
                     f"{'' if res['signoff'] else ' (reported, not a sign-off corner)'}")
         for i, ((cell, corner), f) in enumerate(tm.items(), 1):

@@ -21,6 +21,7 @@ COMMITTED = library.ROOT / "lib"
 BUILT_LEF = library.BUILD / "lef" / "yoboot.lef"
 BUILT_LIB = library.BUILD / "lib"
 CHARACT = library.BUILD / "charact"
+STA_CHAIN_CELL = "BN_BUF_1"
 
 
 def lib_name(corner: str) -> str:
@@ -46,7 +47,9 @@ def build() -> list[Path]:
         path = BUILT_LIB / lib_name(corner)
         path.write_text(text)
         ramp = min(chars[0]["slews_ns"]) / 0.6 * 1.25   # a phase a little slower than the grid's fastest
-        sta_check.run(path, ramp, cell=library.cells()[0], workdir=library.BUILD / "sta" / corner)
+        # the STA chain is two buffer stages (sta_check wires IN/INB); every cell of the Liberty
+        # is parsed and linked-checked when OpenSTA reads the library
+        sta_check.run(path, ramp, cell=STA_CHAIN_CELL, workdir=library.BUILD / "sta" / corner)
         out.append(path)
         print(f"wrote {path}; OpenSTA reads it and reports a path")
     return out
@@ -81,7 +84,7 @@ def main(argv=None) -> int:
         bad = compare()
         if bad:
             print(f"committed views differ from the regenerated ones: {', '.join(bad)} "
-                  f"(run `make views-commit` and review the diff)", file=sys.stderr)
+                  f"(run `make commit` and review the diff)", file=sys.stderr)
             return 1
         print("committed views equal the regenerated ones")
     return 0
