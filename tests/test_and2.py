@@ -1,9 +1,6 @@
 """BN_AND2_1: the good layout passes DRC (both decks) and LVS; a damaged copy made here from the
 good GDS, with the bootstrap node BOOT cut from the gates of its pass device M1A/M1B (the licon on
-the finger bridge removed), must fail LVS.
-
-The function/bootstrap check of the damaged copy's extracted netlist waits for the multi-input
-function bench (src/yoboot/charact/bench.py); see the cell's report.
+the finger bridge removed), must fail LVS and, extracted with parasitics, the function bench.
 """
 from __future__ import annotations
 
@@ -12,11 +9,11 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from yoboot import library, template as T
-from yoboot.extract.extract import extract
+from yoboot import template as T
 from yoboot.layout.build import build, load_cell_module
 from yoboot.signoff import drc, harness
-from yoboot.signoff.lvs import lvs
+
+from damage import damaged, drc_counts, lvs_ok
 
 CELL = "BN_AND2_1"
 
@@ -26,17 +23,8 @@ def good_gds(tmp_path_factory) -> Path:
     return build(CELL, out_dir=tmp_path_factory.mktemp("good"))
 
 
-def damaged(good: Path, out: Path, edit) -> Path:
-    lib = gdstk.read_gds(str(good))
-    edit(lib.top_level()[0])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    return out
 
 
-def lvs_ok(gds: Path, work: Path) -> bool:
-    nets = extract(CELL, gds=gds, out_dir=work)
-    return lvs(CELL, nets["lvs"], library.schematic(CELL), work / "lvs.report")
 
 
 def cut_boot_from_pass_gate(cell: gdstk.Cell) -> None:
@@ -53,9 +41,25 @@ def test_good_cell_drc_and_lvs(good_gds, tmp_path):
     combined, _ = harness.signoff_layout([good_gds], tmp_path / "signoff.gds")
     assert drc.magic_drc(combined, f"{CELL}_tapped", tmp_path / "magic.txt") == 0
     assert drc.klayout_drc(combined, "yoboot_signoff", tmp_path / "kl.lyrdb") == 0
-    assert lvs_ok(good_gds, tmp_path / "lvs")
+    assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
 def test_boot_cut_from_pass_gate_fails_lvs(good_gds, tmp_path):
     bad = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_boot_from_pass_gate)
-    assert not lvs_ok(bad, tmp_path / "cut")
+    assert not lvs_ok(CELL, bad, tmp_path / "cut")
+
+
+def function_rc(netlist: Path, work: Path) -> int:
+    """Exit code of the function bench (tt, 25 MHz) on an extracted netlist: 0 pass, 1 fail."""
+    from yoboot.charact.bench import main
+    return main(["--netlist", str(netlist), "--cell", CELL, "--corner", "tt", "--freq", "25",
+                 "--out", str(work / "bench.json"), "--workdir", str(work / "bench")])
+
+
+def test_boot_cut_from_pass_gate_fails_function(good_gds, tmp_path):
+    from yoboot.extract.extract import extract
+    good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
+    assert function_rc(good["pex"], tmp_path / "good") == 0
+    bad_gds = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_boot_from_pass_gate)
+    bad = extract(CELL, gds=bad_gds, out_dir=tmp_path / "cut")
+    assert function_rc(bad["pex"], tmp_path / "cut") == 1

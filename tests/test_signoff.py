@@ -13,10 +13,10 @@ import gdstk
 import pytest
 
 from yoboot import library, template as T
-from yoboot.extract.extract import extract
 from yoboot.layout.build import build, load_cell_module
-from yoboot.signoff import drc, harness, run
-from yoboot.signoff.lvs import lvs
+from yoboot.signoff import run
+
+from damage import damaged, drc_counts, lvs_ok
 
 CELL = "BN_BUF_1"
 
@@ -26,25 +26,10 @@ def good_gds(tmp_path_factory) -> Path:
     return build(CELL, out_dir=tmp_path_factory.mktemp("good"))
 
 
-def damaged(good: Path, out: Path, edit) -> Path:
-    lib = gdstk.read_gds(str(good))
-    top = lib.top_level()[0]
-    edit(top)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    return out
 
 
-def drc_counts(gds: Path, work: Path) -> tuple[int, int]:
-    combined, tops = harness.signoff_layout([gds], work / "signoff.gds")
-    magic = drc.magic_drc(combined, f"{CELL}_tapped", work / "magic.txt")
-    kl = drc.klayout_drc(combined, "yoboot_signoff", work / "kl.lyrdb")
-    return magic, kl
 
 
-def lvs_ok(gds: Path, work: Path) -> bool:
-    nets = extract(CELL, gds=gds, out_dir=work)
-    return lvs(CELL, nets["lvs"], library.schematic(CELL), work / "lvs.report")
 
 
 def test_library_signoff_clean():
@@ -57,8 +42,8 @@ def test_library_signoff_clean():
 
 
 def test_good_cell_passes_both_decks_and_lvs(good_gds, tmp_path):
-    assert drc_counts(good_gds, tmp_path) == (0, 0)
-    assert lvs_ok(good_gds, tmp_path / "lvs")
+    assert drc_counts(CELL, good_gds, tmp_path) == (0, 0)
+    assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
 def test_li1_spacing_cut_fails_both_decks(good_gds, tmp_path):
@@ -68,7 +53,7 @@ def test_li1_spacing_cut_fails_both_decks(good_gds, tmp_path):
                      if (p.layer, p.datatype) == li and p.bounding_box()[1][0] < 0.4}
     bad = damaged(good_gds, tmp_path / "bad" / f"{CELL}.gds", lambda c: c.add(
         gdstk.rectangle((stub_right + 0.08, 1.35), (stub_right + 0.25, 1.6), layer=li[0], datatype=li[1])))
-    magic, kl = drc_counts(bad, tmp_path)
+    magic, kl = drc_counts(CELL, bad, tmp_path)
     assert magic > 0 and kl > 0
 
 
@@ -76,7 +61,7 @@ def test_swapped_in_inb_fails_lvs(good_gds, tmp_path):
     def swap(c):
         for lab in c.labels:
             lab.text = {"IN": "INB", "INB": "IN"}.get(lab.text, lab.text)
-    assert not lvs_ok(damaged(good_gds, tmp_path / "swap" / f"{CELL}.gds", swap), tmp_path)
+    assert not lvs_ok(CELL, damaged(good_gds, tmp_path / "swap" / f"{CELL}.gds", swap), tmp_path)
 
 
 def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
@@ -89,4 +74,4 @@ def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
                 and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_ab) < 1e-3]
         assert len(hits) == 2  # the A and B bridge pads; A's is the left one
         c.remove(min(hits, key=lambda p: p.bounding_box()[0][0]))
-    assert not lvs_ok(damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut), tmp_path)
+    assert not lvs_ok(CELL, damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut), tmp_path)
