@@ -86,7 +86,7 @@ def timing_corner(cell: str, corner: str, charact_dir: Path = CHARACT, workdir: 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--out", type=Path, default=library.BUILD,
                     help="results go to OUT/char and OUT/charact (default build)")
     ap.add_argument("--workdir", type=Path, help="scratch directory (default under OUT)")

@@ -51,7 +51,7 @@ def per_cell(cell: str, out: Path = OUT) -> dict:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cells to sign off (default: all)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--out", type=Path, default=OUT, help="report directory (default build/signoff)")
     args = ap.parse_args(argv)
     out = args.out.resolve()
