@@ -166,12 +166,7 @@ def draw(schematic) -> Canvas:
 
     # phi2: bridge each isolation pair in poly above its bootstrap node, contact onto the bar
     for a, b, node in (("M2", "M4", "BOOT"), ("M7", "M9", "BOOTB")):
-        for gn in (a, b):
-            c.poly_up(g[gn], LEVEL_PHI2 + h + pe)
-        c.rect("poly", g[a].x0, LEVEL_PHI2 - h - pe, g[b].x1, LEVEL_PHI2 + h + pe)
-        xc = col[node][0].xc
-        c.poly_pad(xc, LEVEL_PHI2)
-        c.mcon(xc, LEVEL_PHI2)
+        c.gate_bridge(g[a], g[b], LEVEL_PHI2, col[node][0].xc)
 
     # BN and AN: poly bridges between the chains, li1 drops to the access track
     for gl, gr, level, drop, name in (("MDB", "MPBN", LEVEL_BN, drop_bn, "BN"),

@@ -129,12 +129,7 @@ def draw(schematic, cell: str) -> Canvas:
 
     # phi2: bridge each isolation pair in poly above its bootstrap node, contact onto the bar
     for left, right, node in (("M4", "M2", "BOOT"), ("M9", "M7", "BOOTB")):
-        for gn in (left, right):
-            c.poly_up(g[gn], LEVEL_PHI2 + h + pe)
-        c.rect("poly", g[left].x0, LEVEL_PHI2 - h - pe, g[right].x1, LEVEL_PHI2 + h + pe)
-        xc = col[node][0].xc
-        c.poly_pad(xc, LEVEL_PHI2)
-        c.mcon(xc, LEVEL_PHI2)
+        c.gate_bridge(g[left], g[right], LEVEL_PHI2, col[node][0].xc)
 
     # IN: pads pushed away from the phi2 bridges, joined by a met1 line on the fourth bar track
     in_pads = [g["M3"].xc + PAD_OFFSET, g["M10"].xc - PAD_OFFSET]

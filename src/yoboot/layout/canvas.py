@@ -161,6 +161,17 @@ class Canvas:
         dx0, dx1 = li_dx if li_dx else (-h - le, h + le)
         self.rect("li1", xc + dx0, yc - h, xc + dx1, yc + h)
 
+    def gate_bridge(self, left: Gate, right: Gate, y: float, contact_x: float) -> None:
+        """Join two gates in poly at height y (over whatever lies between them) and land a
+        licon+mcon on the bridge at contact_x, onto the met1 bar or line at y."""
+        r = self.rule
+        h, pe = r["licon.width"] / 2, r["licon.poly.enc"]
+        for gate in (left, right):
+            self.poly_up(gate, y + h + pe)
+        self.rect("poly", left.x0, y - h - pe, right.x1, y + h + pe)
+        self.poly_pad(contact_x, y)
+        self.mcon(contact_x, y)
+
     def mcon(self, xc: float, yc: float) -> None:
         """mcon with its li1 landing (0.17 square) and met1 enclosure 0.06 along x, 0.03 along y."""
         r = self.rule
