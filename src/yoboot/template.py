@@ -40,8 +40,9 @@ TRACK_X_PITCH = 0.46
 TRACK_Y_OFFSET = 0.17
 TRACK_Y_PITCH = 0.34
 
-# Power-clock pins: full-width met1 bars in the upper (nwell) half, so a met2 stripe that crosses
-# the cell anywhere can drop a via1 on them.  Names are the cell's own phases (relative).
+# Power-clock pins: met1 bars on fixed tracks, full width where the cell can afford it (a met2 stripe
+# that crosses the cell anywhere drops a via1 on them), else a segment over the devices that need it,
+# freeing the rest of the track for the cell's own routing.  Names are the cell's own phases (relative).
 CLOCK_BAR_HEIGHT = 0.23      # mcon 0.17 + 0.03 met1 enclosure each side
 CLOCK_BAR_Y = {              # centres, pitch 0.37 (0.23 bar + 0.14 space), lowest clear of y=0.51 access
     "phi3": 0.88,

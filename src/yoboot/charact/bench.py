@@ -27,7 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from .corners import CORNERS, corner as corner_cfg, model_lib
-from . import cellspec
+from . import cellspec, ngspice_env
 from .model import expected_samples
 from .netlist import NetlistError, read_subckt
 from .stimulus import CoverageError, input_vectors, phase_pulse_pwl, require_coverage
@@ -230,7 +230,8 @@ def run_corner(cells, corner, freqs, cycles, workdir):
         old.unlink()
     log = workdir / "ngspice.log"
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT)
+        proc = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT,
+                              env=ngspice_env.env())
     if proc.returncode:
         raise BenchError(f"ngspice failed (exit {proc.returncode}); see {log}")
     results = []

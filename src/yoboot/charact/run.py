@@ -19,14 +19,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import library
-from . import bench, cellspec, timing
+from . import bench, cellspec, ngspice_env, timing
 from .corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 
 REQUIRED_MHZ = 25.0
@@ -86,7 +85,8 @@ def timing_corner(cell: str, corner: str, charact_dir: Path = CHARACT, workdir: 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
-    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--jobs", type=int, default=ngspice_env.jobs(),
+                    help="ngspice processes at once (default: CPUs, at most %d)" % ngspice_env.MAX_PARALLEL)
     ap.add_argument("--out", type=Path, default=library.BUILD,
                     help="results go to OUT/char and OUT/charact (default build)")
     ap.add_argument("--workdir", type=Path, help="scratch directory (default under OUT)")

@@ -26,7 +26,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cellspec
+from . import cellspec, ngspice_env
 from .corners import CORNERS as ALL_CORNERS, LIBERTY_CORNERS, model_lib
 
 # name: (model section, temperature C, VDD), from the one corner table
@@ -114,7 +114,7 @@ class Ngspice:
         self.deck_path.write_text(deck)
         self.p = subprocess.Popen(["ngspice", "-p", str(self.deck_path)], stdin=subprocess.PIPE,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                  bufsize=1, cwd=workdir)
+                                  bufsize=1, cwd=workdir, env=ngspice_env.env())
         self.log: list[str] = []
         self.cmd("echo started")
 

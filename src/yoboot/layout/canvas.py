@@ -187,7 +187,8 @@ class Canvas:
                bars: list[str], lvtn_boxes: list[tuple[float, float, float, float]],
                notch: bool = False) -> None:
         """Rails, wells, implants, clock bars, markers and pin labels.
-        pins: name -> (layer, (x, y)) of a point on the pin's shape; bars: clock bar names;
+        pins: name -> (layer, (x, y)) of a point on the pin's shape; bars: clock bar names (full
+        width) or (name, x0, x1) segments;
         notch: open the p-substrate notch in the upper half (see template.NWELL_STUB_INNER_X)."""
         w = _r(n_sites * T.SITE_WIDTH)
         self.width = w
@@ -214,10 +215,15 @@ class Canvas:
             self.rect("lvtn", *box)
         bh = T.CLOCK_BAR_HEIGHT / 2
         for b in bars:
-            y = T.CLOCK_BAR_Y[b]
-            self.rect("met1", 0, y - bh, w, y + bh)
-            self.rect("met1.pin", 0, y - bh, w, y + bh)
-            self.label("met1.label", b, w / 2, y)
+            # a bar is full width, or (name, x0, x1): a segment that leaves met1 on its track free
+            # for the cell's own routing beside it (the router reaches the pin from its stripe)
+            name, x0, x1 = (b, 0, w) if isinstance(b, str) else b
+            if not 0 <= x0 < x1 <= w:
+                raise SystemExit(f"{self.name}: clock bar {name} span {x0}..{x1} is outside 0..{w}")
+            y = T.CLOCK_BAR_Y[name]
+            self.rect("met1", x0, y - bh, x1, y + bh)
+            self.rect("met1.pin", x0, y - bh, x1, y + bh)
+            self.label("met1.label", name, (x0 + x1) / 2, y)
         self.rect("areaid.standardc", 0, 0, w, H)
         self.rect("boundary", 0, 0, w, H)
         # power pins as sc_hd: labels on the rails, VPB on nwell, VNB on the substrate

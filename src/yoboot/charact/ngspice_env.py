@@ -1,0 +1,21 @@
+"""How ngspice processes are started: one place for their environment and how many run at once.
+
+Measured on the 8-vCPU chip machine with a BN_AND2_1 timing transient (0.6-1.6 s alone): 4 at once
+took ~1 s each, 6 at once ~6 s, 8 at once ~16 s (and user time grew alike), so past 4 processes the
+throughput falls instead of rising.  ngspice is built with OpenMP; its threads only add to that, so
+each process runs one.
+"""
+from __future__ import annotations
+
+import os
+
+MAX_PARALLEL = 4
+
+
+def jobs() -> int:
+    """ngspice processes to run side by side: the CPUs this process may use, at most MAX_PARALLEL."""
+    return max(1, min(len(os.sched_getaffinity(0)), MAX_PARALLEL))
+
+
+def env() -> dict[str, str]:
+    return {**os.environ, "OMP_NUM_THREADS": "1"}
