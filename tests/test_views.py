@@ -80,6 +80,21 @@ def test_liberty_off_grid_point_within_10pct(tt_lib, tmp_path):
     assert res["ok"], res
 
 
+def _bn_stages():
+    from yoboot import library
+    return [c for c in library.cells() if "bootstrap_nodes" in library.facts(c)]
+
+
+@pytest.mark.parametrize("cell", _bn_stages())
+def test_every_cell_off_grid_arc_within_10pct(cell, tt_lib, tmp_path):
+    """One arc per cell, re-simulated on its extracted netlist between the tt grid points."""
+    from yoboot.charact import timing
+    ramps, loads = timing.RAMPS_NS[CORNER], timing.LOADS_PF
+    point = {"ramp_ns": (ramps[0] + ramps[1]) / 2, "load_pf": round((loads[0] + loads[1]) / 2, 6), "out": "OUTB"}
+    res = liberty.check_arc(REPO / "build" / "ext" / f"{cell}.pex.spice", tt_lib, point, tmp_path)
+    assert res["ok"], res
+
+
 def test_liberty_halved_delay_is_caught(tt_lib, tmp_path):
     text = tt_lib.read_text()
 
