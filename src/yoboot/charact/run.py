@@ -1,7 +1,7 @@
 """Characterise every cell on its Magic-extracted netlist (parasitic R and C):
 
 * the function bench at every corner for all cells, one ngspice session per corner and
-  frequency (a session's time step follows its frequency, so mixing 25 and 100 MHz benches in one
+  frequency, frequencies climbing until no cell passes (a session's time step follows its frequency, so mixing 25 and 100 MHz benches in one
   transient made the 25 MHz ones take 100 MHz steps: 22 min instead of minutes for four cells);
   the sign-off corners search the maximum frequency, ss_100C_1v60 is run at 25 MHz and reported;
 * the timing tables for the Liberty corners.
@@ -62,6 +62,20 @@ def function_session(corner: str, mhz: float, cells: list[str], workdir: Path) -
     return res
 
 
+def corner_chain(corner: str, cells: list[str], workdir: Path) -> list[dict]:
+    """A corner's function sessions, frequency by frequency upwards; each next frequency runs only
+    the cells that passed the one below (fmax needs every lower frequency to pass), and the chain
+    stops when none is left: a cell that fails at 35 MHz costs no 50/70/100 MHz benches."""
+    sessions, alive = [], list(cells)
+    for mhz in corner_freqs(corner):
+        if not alive:
+            break
+        s = function_session(corner, mhz, alive, workdir)
+        sessions.append(s)
+        alive = [b["cell"] for b in s["benches"] if b["pass"]]
+    return sessions
+
+
 def merge_corner(corner: str, cells: list[str], sessions: list[dict], char_dir: Path) -> dict:
     res = dict(sessions[0])
     res["benches"] = [b for s in sessions for b in s["benches"]]
@@ -110,14 +124,14 @@ def main(argv=None) -> int:
         tm = {} if a.no_timing else {
             (cell, c): pool.submit(timing_corner, cell, c, charact_dir, tm_work)
             for cell in cells for c in LIBERTY_CORNERS if c in corners}
-        fn = {c: [pool.submit(function_session, c, f, cells, fn_work) for f in corner_freqs(c)]
-              for c in corners}
-        log(f"{sum(map(len, fn.values()))} function sessions ({len(fn)} corners) and {len(tm)} timing "
-            f"jobs for {len(cells)} cell(s) started")
+        fn = {c: pool.submit(corner_chain, c, cells, fn_work) for c in corners}
+        log(f"{len(fn)} corners of function sessions (up to {max(len(corner_freqs(c)) for c in corners)} "
+            f"frequencies each) and {len(tm)} timing jobs for {len(cells)} cell(s) started")
         failed = []
-        for i, (corner, fs) in enumerate(fn.items(), 1):
+        for i, (corner, chain) in enumerate(fn.items(), 1):
             try:
-                res = merge_corner(corner, cells, [f.result() for f in fs], char_dir)
+                fs = chain.result()
+                res = merge_corner(corner, cells, fs, char_dir)
             except (bench.BenchError, RuntimeError) as e:
                 failed.append(f"function {corner}: {e}")
                 log(f"function {corner} FAILED: {e}")
@@ -131,7 +145,7 @@ def main(argv=None) -> int:
                 log(f"function {corner} ({i}/{len(fn)}, {res['seconds']} s in {len(fs)} sessions, "
                     f"{res['cycles']} cycles) {cell}: "
                     f"{'PASS' if ok else 'FAIL'} at 25 MHz, "
-                    f"fmax {res['fmax_MHz'][cell]} MHz (searched to {max(corner_freqs(corner)):g}), high {b['out_high_min_V']} V, "
+                    f"fmax {res['fmax_MHz'][cell]} MHz (tried up to {max(b['freq_MHz'] for b in res['benches'] if b['cell'] == cell):g}), high {b['out_high_min_V']} V, "
                     f"boot {b['bootstrap_peak_min_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle"
                     f"{'' if res['signoff'] else ' (reported, not a sign-off corner)'}")
         for i, ((cell, corner), f) in enumerate(tm.items(), 1):

@@ -178,7 +178,7 @@ def simulate(ng: Ngspice, vdd: float, pt: Point, spec: cellspec.CellSpec) -> dic
                        f"alterparam pwin_{q}={tr - (pt.hold_cut_ns if delayed else 0.0)}n"]
     ng.cmd(*alters, "reset")
     out = ng.cmd(
-        f"tran {tr / 200}n {t0 + per * 1.2}n",
+        f"tran {tr / 50}n {t0 + per * 1.2}n",  # tr/200 gave the same delays to 0.0002 ns, 30 % slower
         f"meas tran v0 find v({node}) at={t0}n",
         f"meas tran dr trig v(p0) val={vdd / 2} rise=1 td={t0}n targ v({node}) val={vdd / 2} rise=1 td={t0}n",
         f"meas tran trr trig v({node}) val={0.2 * vdd} rise=1 td={t0}n targ v({node}) val={0.8 * vdd} rise=1 td={t0}n",
