@@ -34,10 +34,12 @@ def render(gds: Path, png: Path, px_per_um: int = 120) -> Path:
         p = lay.LayerProperties(); p.source = f"{l}/{d}@1"; p.frame_color = 0x000000
         view.insert_layer(view.end_layers(), p)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    # the picture is the cell's own extent (plus a margin), not the view's square default
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.3, 0.3)
     w = int(box.width() * px_per_um)
     h = int(box.height() * px_per_um)
+    view.resize(w, h)
+    view.zoom_box(box)
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), w, h)
     return png
