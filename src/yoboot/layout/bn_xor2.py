@@ -1,0 +1,234 @@
+"""BNCRL 2-input XOR stage layout shared by BN_XOR2_1/_2, parametrised by the schematic's pass fingers.
+
+    [phi0 M1A OUT M1B ..]  [BOOT M2 p MPB x MXA phi3 MYN y MPN p]  [q MQB x MXN VGND MYA y MQN q M7 BOOTB]  [.. M6A OUTB M6B phi0]
+                                 phi2   BN      A        AN     B        B      AN        A      BN   phi2
+
+The pass strips stand at the two cell ends (in the p-substrate notch), the two control strips meet
+in the middle as in BN_AND2_1. The strips are two Euler paths of the control graph chosen so that
+their gates mirror about the middle (B, AN, A, BN outward, phi2 at the ends): every input then
+joins its two gates with one poly bridge, nested in the upper half
+  B   innermost, just above the chain diffusion,   pad and li1 drop (pin) in the middle gap,
+  AN  above it,                                     pad and li1 drop in the middle gap,
+  A   above that,                                   pad and li1 drop in the middle gap,
+  BN  outermost, along the top,                     pad on the right leg, met1 pin on the fourth track;
+each bridge clears the pad under it by poly.space.
+The price of mirrored gates is that x and y cross (x: left 3rd column to right 2nd, y: left 5th to
+right 4th): x runs on met1 on the fourth track (li1 risers), y on met1 on the phi3 track, so the
+phi3 bar is only a segment over the one phi3 contact. Each strip needs its p (q) node at both of
+its ends; the two contacts are strapped on met1 along y=0.51 under everything else. The phi2
+gates at the strips' outer ends land straight on the phi2 bar through a pad on their leg;
+BOOT (BOOTB) leaves its column along the chain, climbs beside the pass strip and lands on the
+bridge over its pass fingers. Device sizes come from the schematic.
+"""
+from __future__ import annotations
+
+import math
+import re
+
+from yoboot import template as T
+from yoboot.layout.canvas import Canvas
+from yoboot.layout.sizes import device_sizes
+
+LEVEL_Y = T.CLOCK_BAR_Y["phi3"]       # y strap: met1 on the phi3 track
+LEVEL_X = T.CLOCK_BAR_Y["phi1"]       # x strap and the BN pin: met1 on the fourth track
+LEVEL_PHI2 = T.CLOCK_BAR_Y["phi2"]    # phi2 pads straight onto the phi2 bar
+LEVEL_BRIDGE = 2.04                   # pass-finger bridges: licon 0.19 above the tall strip
+PIN_BOTTOM = T.PIN_ACCESS_Y - 0.11    # li1 drops reach below the access track
+
+# mirrored strips, left one left to right, right one left to right
+LEFT = [("c", "BOOT"), "M2", ("c", "p"), "MPB", ("c", "x"), "MXA", ("c", "phi3"), "MYN",
+        ("c", "y"), "MPN", ("c", "p")]
+RIGHT = [("c", "q"), "MQB", ("c", "x"), "MXN", ("c", "VGND"), "MYA", ("c", "y"), "MQN",
+         ("c", "q"), "M7", ("c", "BOOTB")]
+# input bridges, innermost first: (input, left gate, right gate)
+BRIDGES = [("B", "MPN", "MQB"), ("AN", "MYN", "MXN"), ("A", "MXA", "MYA"), ("BN", "MPB", "MQN")]
+
+
+def pass_items(fingers, out, L, outer_first):
+    """A pass strip: contacts alternate phi0/out starting with phi0 at the cell edge."""
+    items = []
+    for k, f in enumerate(fingers):
+        items.append(("c", "phi0" if k % 2 == 0 else out))
+        items.append(("g", f, L(f)))
+    items.append(("c", "phi0" if len(fingers) % 2 == 0 else out))
+    return items if outer_first else items[::-1]
+
+
+def draw(schematic, cell: str) -> Canvas:
+    dev = device_sizes(schematic, cell)
+    c = Canvas(cell)
+    r = c.rule
+    lic = r["licon.width"]
+    h = lic / 2
+    le = r["licon.li.enc_end"]
+    pe, pe_end = r["licon.poly.enc"], r["licon.poly.enc_end"]
+    li_w, li_s = r["li.width"], r["li.space"]
+    enc = r["licon.diff.enc"]
+    me = r["mcon.m1.enc_end"]
+    bh = T.CLOCK_BAR_HEIGHT / 2
+    npc_h = h + r["npc.licon.enc"]
+
+    def width(*names):
+        ws = {dev[n][1] for n in names}
+        if len(ws) != 1:
+            raise SystemExit(f"{cell}: devices {names} share a strip and need one W, got {ws}")
+        return ws.pop()
+
+    def L(n):
+        return dev[n][2]
+
+    def items(spec):
+        return [s if isinstance(s, tuple) else ("g", s, L(s)) for s in spec]
+
+    fingers_a = sorted(n for n in dev if re.fullmatch(r"M1[A-Z]", n))
+    fingers_b = sorted(n for n in dev if re.fullmatch(r"M6[A-Z]", n))
+    if len(fingers_a) != len(fingers_b) or len(fingers_a) < 2:
+        raise SystemExit(f"{cell}: the pass strips need the same number (>= 2) of M1* and M6* fingers")
+    wp = width(*fingers_a, *fingers_b)
+    if wp > T.NOTCH_DIFF_Y[1] - T.NOTCH_DIFF_Y[0] + 1e-9:
+        raise SystemExit(f"{cell}: pass fingers wider than the notch strip allows")
+    left_gates = [s for s in LEFT if isinstance(s, str)]
+    right_gates = [s for s in RIGHT if isinstance(s, str)]
+    w_ctrl = width(*left_gates, *right_gates)
+    if w_ctrl > T.LVT_DIFF_Y[1] - T.LVT_DIFF_Y[0] + 1e-9:
+        raise SystemExit(f"{cell}: control devices wider than the lower half's lvt strip")
+    diff_top = T.LVT_DIFF_Y[0] + w_ctrl
+
+    notch_x0 = T.NWELL_STUB_INNER_X + r["nwell.ndiff.space"]
+    pl = c.strip(notch_x0, T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_a, "OUT", L, True))
+    sl = c.strip(pl.x1 + r["diff.space"], T.LVT_DIFF_Y[0], w_ctrl, items(LEFT))
+    # middle gap: the three li1 drops at the pitch of the router's met1 landings on y=0.51,
+    # one landing pitch off the p and q straps' landings
+    pitch = lic + 2 * me + r["m1.space"]
+    p_inner = sl.columns[-1].xc
+    drops = [p_inner + (k + 1) * pitch for k in range(3)]
+    sr = c.strip(drops[-1] + pitch - h - enc, T.LVT_DIFF_Y[0], w_ctrl, items(RIGHT))
+    pr = c.strip(sr.x1 + r["diff.space"], T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_b, "OUTB", L, False))
+    g = c.gates
+    col = c.contacts
+    lcol, rcol = sl.columns, sr.columns
+
+    # VGND: li1 down to the rail
+    for cl in col["VGND"]:
+        c.rect("li1", cl.xc - h, 0, cl.xc + h, cl.li_y1)
+    # phi0: li1 onto the bar; phi3: li1 onto its bar segment
+    for net in ("phi0", "phi3"):
+        y = T.CLOCK_BAR_Y[net]
+        for cl in col[net]:
+            c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, max(cl.li_y1, y + h))
+            c.mcon(cl.xc, y)
+
+    def strap(a, b, y):
+        """met1 between mcons on two li1 columns at height y."""
+        for cl in (a, b):
+            c.rect("li1", cl.xc - h, min(cl.li_y0, y - h), cl.xc + h, max(cl.li_y1, y + h))
+            c.mcon(cl.xc, y)
+        c.rect("met1", a.xc - h - me, y - bh, b.xc + h + me, y + bh)
+
+    strap(lcol[1], lcol[5], T.PIN_ACCESS_Y)   # p
+    strap(rcol[0], rcol[4], T.PIN_ACCESS_Y)   # q
+    strap(lcol[2], rcol[1], LEVEL_X)          # x
+    strap(lcol[4], rcol[3], LEVEL_Y)          # y
+    for cl in (lcol[2], rcol[1]):
+        c.label("li1.label", "x", cl.xc, LEVEL_X)
+
+    # BOOT / BOOTB: along the chain out of the end column, up a riser li.space off the pass
+    # strip's end column, onto the pad over the fingers
+    for node, strip, fingers, side in (("BOOT", pl, fingers_a, -1), ("BOOTB", pr, fingers_b, +1)):
+        cl = col[node][0]
+        for f in fingers:
+            c.poly_up(g[f], LEVEL_BRIDGE + h + pe)
+        c.rect("poly", g[fingers[0]].x0, LEVEL_BRIDGE - h - pe, g[fingers[-1]].x1, LEVEL_BRIDGE + h + pe)
+        if side < 0:
+            end = strip.x1 - enc
+            riser = (end + li_s, end + li_s + li_w)
+            px = g[fingers[-1]].xc
+            c.poly_pad(px, LEVEL_BRIDGE, li_dx=(-h - le, riser[1] - px))
+        else:
+            end = strip.x0 + enc
+            riser = (end - li_s - li_w, end - li_s)
+            px = g[fingers[0]].xc
+            c.poly_pad(px, LEVEL_BRIDGE, li_dx=(riser[0] - px, h + le))
+        c.rect("li1", min(cl.xc - h, riser[0]), cl.li_y0, max(cl.xc + h, riser[1]), cl.li_y1)
+        c.rect("li1", riser[0], cl.li_y0, riser[1], LEVEL_BRIDGE + h)
+        c.label("li1.label", node, cl.xc, (cl.li_y0 + cl.li_y1) / 2)
+
+    def upright_pad(gate, y):
+        """licon on a gate's own poly leg, enclosures end-on along y to stay narrow."""
+        c.poly_up(g[gate], y + h + pe_end)
+        c.square("licon1", g[gate].xc, y, lic)
+        c.rect("poly", g[gate].xc - h - pe, y - h - pe_end, g[gate].xc + h + pe, y + h + pe_end)
+        c.rect("li1", g[gate].xc - h, y - h - le, g[gate].xc + h, y + h + le)
+
+    # phi2: a pad on each isolation gate's leg, straight onto the phi2 bar
+    for gate in ("M2", "M7"):
+        upright_pad(gate, LEVEL_PHI2)
+        c.mcon(g[gate].xc, LEVEL_PHI2)
+
+    # input bridges, nested: each clears the pad under it by poly.space
+    bridge_h = r["poly.width"] / 2
+    level = diff_top + r["licon.poly.diff.space"] + h
+    levels = {}
+    for name, gl, gr in BRIDGES:
+        levels[name] = level
+        for gn in (gl, gr):
+            c.poly_up(g[gn], level + bridge_h)
+        c.rect("poly", g[gl].x0, level - bridge_h, g[gr].x1, level + bridge_h)
+        # the next bridge clears this one's pad, its own pad clears this bridge, by poly.space;
+        # neighbouring pads (one drop pitch apart) clear each other corner to corner
+        dx = pitch - 2 * (h + pe_end)
+        corner = math.sqrt(max(0.0, r["poly.space"] ** 2 - dx ** 2)) + 2 * (h + pe)
+        step = max(h + pe + r["poly.space"] + bridge_h, corner)
+        level = T.snap(level + math.ceil(step / T.GRID - 1e-6) * T.GRID)
+    if levels["BN"] + bridge_h > T.POLY_TOP_LIMIT + 1e-9:
+        raise SystemExit(f"{cell}: input bridges do not fit under the top edge")
+    pins = {}
+    for (name, _, _), px in zip(BRIDGES[:3], drops):
+        y = levels[name]
+        c.poly_pad(px, y, li_dx=(-h, h))
+        shape = (px - h, PIN_BOTTOM, px + h, y + h + le)
+        c.rect("li1", *shape)
+        c.pin_shape("li1", *shape)
+        pins[name] = ("li1", (px, T.PIN_ACCESS_Y))
+    c.rect("npc", drops[0] - npc_h, levels["B"] - npc_h, drops[-1] + npc_h, levels["A"] + npc_h)
+    # BN: a pad on its right leg, above the phi2 pad beside it, down to a met1 pin on the fourth track
+    bn_gate = BRIDGES[3][2]
+    bn_y = LEVEL_PHI2 + h + pe_end + r["poly.space"] + h + pe_end
+    if bn_y + h + pe_end > levels["BN"] + bridge_h + 1e-9:
+        raise SystemExit(f"{cell}: BN pad does not fit under the BN bridge")
+    upright_pad(bn_gate, bn_y)
+    # fill the notch between the pad and the bridge above it
+    c.rect("poly", g[bn_gate].xc - h - pe, bn_y, g[bn_gate].xc + h + pe, levels["BN"])
+    bx = g[bn_gate].xc
+    c.rect("li1", bx - h, LEVEL_X - h, bx + h, bn_y)
+    c.mcon(bx, LEVEL_X)
+    half = max(h + me, r["m1.area"] / T.CLOCK_BAR_HEIGHT / 2 + 0.005)
+    bn_pin = (bx - h - me, LEVEL_X - bh, bx - h - me + 2 * half, LEVEL_X + bh)
+    c.rect("met1", *bn_pin)
+    c.pin_shape("met1", *bn_pin)
+    pins["BN"] = ("met1", ((bn_pin[0] + bn_pin[2]) / 2, LEVEL_X))
+    # npc: single pads, the BN pad merged with the phi2 pad beside it
+    m2 = g["M2"].xc
+    c.rect("npc", m2 - npc_h, LEVEL_PHI2 - npc_h, m2 + npc_h, LEVEL_PHI2 + npc_h)
+    m7 = g["M7"].xc
+    c.rect("npc", min(m7, bx) - npc_h, LEVEL_PHI2 - npc_h, max(m7, bx) + npc_h, bn_y + npc_h)
+
+    # phi3: a bar segment over its one contact, ending m1.space before the y strap
+    ph3 = col["phi3"][0].xc
+    seg_x1 = ph3 + h + me
+    seg_x0 = seg_x1 - 2 * half
+
+    # OUT/OUTB: the pass strips' middle columns, reached by the router on the y=0.51 track
+    for net in ("OUT", "OUTB"):
+        cl = col[net][0]
+        c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
+        pins[net] = ("li1", (cl.xc, T.PIN_ACCESS_Y))
+
+    genc = r["lvtn.gate.enc"]
+    for s in (pl, pr):
+        c.rect("nsdm", s.x0 - 0.125, T.NSDM_Y[1] - 0.1, s.x1 + 0.125, T.NOTCH_DIFF_Y[1] + 0.125)
+    n_sites = math.ceil((pr.x1 + notch_x0) / T.SITE_WIDTH - 1e-9)
+    lvtn = [(pl.x0 - genc, T.LVT_DIFF_Y[0] - genc, pr.x1 + genc, diff_top + genc)]
+    lvtn += [(s.x0 - genc, T.NOTCH_DIFF_Y[0] - genc, s.x1 + genc, T.NOTCH_DIFF_Y[1] + genc) for s in (pl, pr)]
+    c.finish(n_sites, pins, bars=[("phi3", seg_x0, seg_x1), "phi0", "phi2"], lvtn_boxes=lvtn, notch=True)
+    return c
