@@ -1,4 +1,4 @@
-"""Drive variants BN_BUF_2 / BN_BUF_4 at the load they are sized for (cell.toml drive_load_fF).
+"""Drive variants BN_BUF_2 / BN_BUF_4 / BN_AND2_2 at the load they are sized for (cell.toml drive_load_fF).
 
 Each cell is built and extracted (R+C); a copy of the extracted netlist gets the wire beyond the
 bench's own WIRE_CAP as capacitors on OUT/OUTB inside the subcircuit, and must pass the function
@@ -20,7 +20,7 @@ from yoboot.layout.build import build
 from yoboot.layout.sizes import device_sizes
 
 SCRATCH = library.BUILD / "test_drives"
-DRIVES = ("BN_BUF_2", "BN_BUF_4")
+DRIVES = ("BN_BUF_2", "BN_BUF_4", "BN_AND2_2")
 
 
 def _farads(value: str) -> float:
