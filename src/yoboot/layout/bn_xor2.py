@@ -18,7 +18,11 @@ phi3 bar is only a segment over the one phi3 contact. Each strip needs its p (q)
 its ends; the two contacts are strapped on met1 along y=0.51 under everything else. The phi2
 gates at the strips' outer ends land straight on the phi2 bar through a pad on their leg;
 BOOT (BOOTB) leaves its column along the chain, climbs beside the pass strip and lands on the
-bridge over its pass fingers. Device sizes come from the schematic.
+bridge over its pass fingers. Device sizes come from the schematic: the pass-finger count and L,
+and each control device's W. Control devices wider than the innermost pair (BN_XOR2_2's selectors)
+stand in runs whose diffusion rises from the lower half into the notch (the whole middle of the
+cell is notch); where W changes, the shared contact column widens (by poly.diff.space +
+licon.diff.enc - licon.gate.space) so the narrower gate clears the wider diffusion.
 """
 from __future__ import annotations
 
@@ -87,26 +91,66 @@ def draw(schematic, cell: str) -> Canvas:
     wp = width(*fingers_a, *fingers_b)
     if wp > T.NOTCH_DIFF_Y[1] - T.NOTCH_DIFF_Y[0] + 1e-9:
         raise SystemExit(f"{cell}: pass fingers wider than the notch strip allows")
-    left_gates = [s for s in LEFT if isinstance(s, str)]
-    right_gates = [s for s in RIGHT if isinstance(s, str)]
-    w_ctrl = width(*left_gates, *right_gates)
-    if w_ctrl > T.LVT_DIFF_Y[1] - T.LVT_DIFF_Y[0] + 1e-9:
-        raise SystemExit(f"{cell}: control devices wider than the lower half's lvt strip")
-    diff_top = T.LVT_DIFF_Y[0] + w_ctrl
+    # the innermost gates (under the lowest bridge) set the height the bridges start from
+    inner = [BRIDGES[0][1], BRIDGES[0][2]]
+    w_inner = width(*inner)
+    if w_inner > T.LVT_DIFF_Y[1] - T.LVT_DIFF_Y[0] + 1e-9:
+        raise SystemExit(f"{cell}: innermost control devices wider than the lower half's lvt strip")
+    diff_top = T.LVT_DIFF_Y[0] + w_inner
+    tall_runs = []
+
+    def chain(x0, spec):
+        """A control strip from x0 as runs of equal-W gates, one c.strip each. Where W changes,
+        the contact column between belongs to the wider run, the narrower gate stands
+        poly.diff.space off the wider diffusion (which so reaches poly.7 past its own gate) and
+        the narrower run's diffusion runs on under the wider one.
+        Returns (right edge, contacted columns in order)."""
+        its = items(spec)
+        runs = []                          # [W, items]
+        for it in its:
+            if it[0] == "g":
+                w = dev[it[1]][1]
+                if not runs:
+                    runs.append([w, pending])
+                elif abs(w - runs[-1][0]) > 1e-9:
+                    prev = runs[-1]
+                    if w > prev[0]:        # the shared column moves into the wider run
+                        shared = prev[1].pop()
+                        prev[1].append(("n", None))
+                        runs.append([w, [shared]])
+                    else:
+                        runs.append([w, [("n", None)]])
+                runs[-1][1].append(it)
+            elif runs:
+                runs[-1][1].append(it)
+            else:
+                pending = [it]
+        cols, x, prev = [], x0, None
+        for w, run in runs:
+            if prev is not None:
+                if w > prev[0]:
+                    x = prev[1].gates[-1].x1 + r["poly.diff.space"]
+                else:
+                    x = prev[1].x1 + r["poly.diff.space"] - r["poly.space"]
+            s = c.strip(x, T.LVT_DIFF_Y[0], w, run)
+            cols += [k for k in s.columns if k.net is not None]
+            if w > w_inner + 1e-9:
+                tall_runs.append(s)
+            prev = (w, s)
+        return s.x1, cols
 
     notch_x0 = T.NWELL_STUB_INNER_X + r["nwell.ndiff.space"]
     pl = c.strip(notch_x0, T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_a, "OUT", L, True))
-    sl = c.strip(pl.x1 + r["diff.space"], T.LVT_DIFF_Y[0], w_ctrl, items(LEFT))
+    sl_x1, lcol = chain(pl.x1 + r["diff.space"], LEFT)
     # middle gap: the three li1 drops at the pitch of the router's met1 landings on y=0.51,
     # one landing pitch off the p and q straps' landings
     pitch = lic + 2 * me + r["m1.space"]
-    p_inner = sl.columns[-1].xc
+    p_inner = lcol[-1].xc
     drops = [p_inner + (k + 1) * pitch for k in range(3)]
-    sr = c.strip(drops[-1] + pitch - h - enc, T.LVT_DIFF_Y[0], w_ctrl, items(RIGHT))
-    pr = c.strip(sr.x1 + r["diff.space"], T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_b, "OUTB", L, False))
+    sr_x1, rcol = chain(drops[-1] + pitch - h - enc, RIGHT)
+    pr = c.strip(sr_x1 + r["diff.space"], T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_b, "OUTB", L, False))
     g = c.gates
     col = c.contacts
-    lcol, rcol = sl.columns, sr.columns
 
     # VGND: li1 down to the rail
     for cl in col["VGND"]:
@@ -218,17 +262,37 @@ def draw(schematic, cell: str) -> Canvas:
     seg_x1 = ph3 + h + me
     seg_x0 = seg_x1 - 2 * half
 
-    # OUT/OUTB: the pass strips' middle columns, reached by the router on the y=0.51 track
+    # OUT/OUTB: one column is itself the li1 pin, reached by the router on the y=0.51 track;
+    # several columns (odd finger counts) are strapped by a met1 pin on that track
     for net in ("OUT", "OUTB"):
-        cl = col[net][0]
-        c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
-        pins[net] = ("li1", (cl.xc, T.PIN_ACCESS_Y))
+        cols = col[net]
+        if len(cols) == 1:
+            cl = cols[0]
+            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
+            pins[net] = ("li1", (cl.xc, T.PIN_ACCESS_Y))
+        else:
+            cols = sorted(cols, key=lambda k: k.xc)
+            for cl in cols:
+                c.mcon(cl.xc, T.PIN_ACCESS_Y)
+            out_strap = (cols[0].xc - h - me, T.PIN_ACCESS_Y - bh, cols[-1].xc + h + me, T.PIN_ACCESS_Y + bh)
+            c.rect("met1", *out_strap)
+            c.pin_shape("met1", *out_strap)
+            pins[net] = ("met1", ((cols[0].xc + cols[-1].xc) / 2, T.PIN_ACCESS_Y))
 
     genc = r["lvtn.gate.enc"]
+    # wider selector runs rise into the notch: below the AN bridge, licon.poly.diff.space under
+    # the phi2 pads; implants follow them up
+    for s in tall_runs:
+        top = s.gates[0].y1
+        if top > min(levels["AN"] - bridge_h - r["poly.diff.space"],
+                     LEVEL_PHI2 - h - r["licon.poly.diff.space"]) + 1e-9:
+            raise SystemExit(f"{cell}: selector devices of W={top - T.LVT_DIFF_Y[0]:.2f} reach the pads/bridges above")
+        c.rect("nsdm", s.x0 - 0.125, T.NSDM_Y[1] - 0.1, s.x1 + 0.125, top + 0.125)
     for s in (pl, pr):
         c.rect("nsdm", s.x0 - 0.125, T.NSDM_Y[1] - 0.1, s.x1 + 0.125, T.NOTCH_DIFF_Y[1] + 0.125)
     n_sites = math.ceil((pr.x1 + notch_x0) / T.SITE_WIDTH - 1e-9)
     lvtn = [(pl.x0 - genc, T.LVT_DIFF_Y[0] - genc, pr.x1 + genc, diff_top + genc)]
     lvtn += [(s.x0 - genc, T.NOTCH_DIFF_Y[0] - genc, s.x1 + genc, T.NOTCH_DIFF_Y[1] + genc) for s in (pl, pr)]
+    lvtn += [(s.x0 - genc, T.LVT_DIFF_Y[0] - genc, s.x1 + genc, s.gates[0].y1 + genc) for s in tall_runs]
     c.finish(n_sites, pins, bars=[("phi3", seg_x0, seg_x1), "phi0", "phi2"], lvtn_boxes=lvtn, notch=True)
     return c
