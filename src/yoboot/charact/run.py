@@ -25,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import library
-from . import bench, cellspec, ngspice_env, timing
+from . import bench, cellspec, ngspice_env, static_bench, timing
 from .corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 
 REQUIRED_MHZ = 25.0
@@ -112,6 +112,14 @@ def main(argv=None) -> int:
     for c in cells:
         library.cell_dir(c)
     corners = a.corner or list(CORNERS)
+    # static interface cells (facts kind = "static") have their own benches: charact.static_bench
+    static = [c for c in cells if library.facts(c).get("kind") == "static"]
+    cells = [c for c in cells if c not in static]
+    static_failed = static_bench.run_cells(static, corners, a.out, min(a.jobs, 2), not a.no_timing, log) \
+        if static else []
+    if not cells:
+        log(f"{'FAILED: ' + '; '.join(static_failed) if static_failed else 'all sign-off corners pass'}")
+        return 1 if static_failed else 0
     char_dir, charact_dir = a.out / "char", a.out / "charact"
     char_dir.mkdir(parents=True, exist_ok=True)
     charact_dir.mkdir(parents=True, exist_ok=True)
@@ -155,6 +163,7 @@ def main(argv=None) -> int:
             except timing.CharactError as e:
                 failed.append(f"{cell} timing {corner}: {e}")
                 log(f"timing {cell} {corner} FAILED: {e}")
+    failed += static_failed
     log(f"{'FAILED: ' + '; '.join(failed) if failed else 'all sign-off corners pass'} "
         f"in {time.time() - t0:.0f} s")
     return 1 if failed else 0

@@ -15,12 +15,13 @@ from pathlib import Path
 
 from .. import library
 from ..charact.corners import LIBERTY_CORNERS
-from . import lef, liberty, sta_check
+from . import lef, liberty, liberty_static, sta_check
 
 COMMITTED = library.ROOT / "lib"
 BUILT_LEF = library.BUILD / "lef" / "yoboot.lef"
 BUILT_LIB = library.BUILD / "lib"
 CHARACT = library.BUILD / "charact"
+STA_DIR = library.BUILD / "sta"
 STA_CHAIN_CELL = "BN_BUF_1"
 
 
@@ -43,13 +44,20 @@ def build() -> list[Path]:
             if not f.exists():
                 raise SystemExit(f"no characterisation {f}: run `make charact` first")
             chars.append(json.loads(f.read_text()))
+        # static interface cells (charact.static_bench) have their own cell groups and templates
+        static = [c for c in chars if c.get("kind") == "static"]
+        chars = [c for c in chars if c.get("kind") != "static"]
         text = liberty.write_library(chars, {c["cell"]: liberty.lef_area(BUILT_LEF, c["cell"]) for c in chars})
+        if static:
+            text = text[:text.rindex("}")] + liberty_static.groups(
+                static, {c["cell"]: liberty.lef_area(BUILT_LEF, c["cell"]) for c in static},
+                {c["cell"]: library.facts(c["cell"]) for c in static}) + "}\n"
         path = BUILT_LIB / lib_name(corner)
         path.write_text(text)
         ramp = min(chars[0]["slews_ns"]) / 0.6 * 1.25   # a phase a little slower than the grid's fastest
         # the STA chain is two buffer stages (sta_check wires IN/INB); every cell of the Liberty
         # is parsed and linked-checked when OpenSTA reads the library
-        sta_check.run(path, ramp, cell=STA_CHAIN_CELL, workdir=library.BUILD / "sta" / corner)
+        sta_check.run(path, ramp, cell=STA_CHAIN_CELL, workdir=STA_DIR / corner)
         out.append(path)
         print(f"wrote {path}; OpenSTA reads it and reports a path")
     return out
@@ -73,7 +81,15 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--commit", action="store_true", help="copy the regenerated views into lib/")
     ap.add_argument("--compare", action="store_true", help="fail when lib/ differs from the build")
+    ap.add_argument("--out", type=Path, help="write lef/, lib/, sta/ here instead of build/ "
+                    "(GDS from build/gds; characterisation from --charact)")
+    ap.add_argument("--charact", type=Path, help="characterisation JSON directory (default build/charact)")
     a = ap.parse_args(argv)
+    global BUILT_LEF, BUILT_LIB, CHARACT, STA_DIR
+    if a.out:
+        BUILT_LEF, BUILT_LIB, STA_DIR = a.out / "lef" / "yoboot.lef", a.out / "lib", a.out / "sta"
+    if a.charact:
+        CHARACT = a.charact
     build()
     if a.commit:
         COMMITTED.mkdir(exist_ok=True)
