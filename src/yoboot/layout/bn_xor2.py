@@ -9,9 +9,11 @@ their gates mirror about the middle (B, AN, A, BN outward, phi2 at the ends): ev
 joins its two gates with one poly bridge, nested in the upper half
   B   innermost, just above the chain diffusion,   pad and li1 drop (pin) in the middle gap,
   AN  above it,                                     pad and li1 drop in the middle gap,
-  A   above that,                                   pad and li1 drop in the middle gap,
-  BN  outermost, along the top,                     pad on the right leg, met1 pin on the fourth track;
-each bridge clears the pad under it by poly.space.
+  A   above that,                                   pad on its right leg (MYA), met1 pin on the fourth track,
+  BN  outermost, along the top,                     pad on its right leg (MQN), met1 pin beside A's;
+each bridge clears whatever lies under it (a middle pad or the bridge below) by poly.space. Two
+drops (not three) in the middle gap keep the cell at 31 sites: A and BN land on neighbouring legs,
+the BN pad as high as li1 may go, the A pad one poly.space corner-to-corner below it.
 The price of mirrored gates is that x and y cross (x: left 3rd column to right 2nd, y: left 5th to
 right 4th): x runs on met1 on the fourth track (li1 risers), y on met1 on the phi3 track, so the
 phi3 bar is only a segment over the one phi3 contact. Each strip needs its p (q) node at both of
@@ -46,6 +48,7 @@ RIGHT = [("c", "q"), "MQB", ("c", "x"), "MXN", ("c", "VGND"), "MYA", ("c", "y"),
          ("c", "q"), "M7", ("c", "BOOTB")]
 # input bridges, innermost first: (input, left gate, right gate)
 BRIDGES = [("B", "MPN", "MQB"), ("AN", "MYN", "MXN"), ("A", "MXA", "MYA"), ("BN", "MPB", "MQN")]
+DROPPED = ("B", "AN")     # inputs with their pad and li1 pin drop in the middle gap
 
 
 def pass_items(fingers, out, L, outer_first):
@@ -142,11 +145,11 @@ def draw(schematic, cell: str) -> Canvas:
     notch_x0 = T.NWELL_STUB_INNER_X + r["nwell.ndiff.space"]
     pl = c.strip(notch_x0, T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_a, "OUT", L, True))
     sl_x1, lcol = chain(pl.x1 + r["diff.space"], LEFT)
-    # middle gap: the three li1 drops at the pitch of the router's met1 landings on y=0.51,
+    # middle gap: the li1 drops at the pitch of the router's met1 landings on y=0.51,
     # one landing pitch off the p and q straps' landings
     pitch = lic + 2 * me + r["m1.space"]
     p_inner = lcol[-1].xc
-    drops = [p_inner + (k + 1) * pitch for k in range(3)]
+    drops = [p_inner + (k + 1) * pitch for k in range(len(DROPPED))]
     sr_x1, rcol = chain(drops[-1] + pitch - h - enc, RIGHT)
     pr = c.strip(sr_x1 + r["diff.space"], T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_b, "OUTB", L, False))
     g = c.gates
@@ -209,53 +212,78 @@ def draw(schematic, cell: str) -> Canvas:
         upright_pad(gate, LEVEL_PHI2)
         c.mcon(g[gate].xc, LEVEL_PHI2)
 
-    # input bridges, nested: each clears the pad under it by poly.space
+    # input bridges, nested; the inner ones have their pad (and pin drop) in the middle gap, the
+    # outer ones on their right leg. Each bridge clears whatever lies under it by poly.space
+    # (the pad of a middle-pad bridge, else the bridge itself); two middle pads one drop pitch
+    # apart also clear each other corner to corner.
     bridge_h = r["poly.width"] / 2
+    pad_h = h + pe                      # a pad's half-height on a bridge
+    dx = pitch - 2 * (h + pe_end)
+    corner = math.sqrt(max(0.0, r["poly.space"] ** 2 - dx ** 2)) + 2 * pad_h
     level = diff_top + r["licon.poly.diff.space"] + h
     levels = {}
-    for name, gl, gr in BRIDGES:
+    for k, (name, gl, gr) in enumerate(BRIDGES):
         levels[name] = level
         for gn in (gl, gr):
             c.poly_up(g[gn], level + bridge_h)
         c.rect("poly", g[gl].x0, level - bridge_h, g[gr].x1, level + bridge_h)
-        # the next bridge clears this one's pad, its own pad clears this bridge, by poly.space;
-        # neighbouring pads (one drop pitch apart) clear each other corner to corner
-        dx = pitch - 2 * (h + pe_end)
-        corner = math.sqrt(max(0.0, r["poly.space"] ** 2 - dx ** 2)) + 2 * (h + pe)
-        step = max(h + pe + r["poly.space"] + bridge_h, corner)
-        level = T.snap(level + math.ceil(step / T.GRID - 1e-6) * T.GRID)
-    if levels["BN"] + bridge_h > T.POLY_TOP_LIMIT + 1e-9:
+        if k + 1 < len(BRIDGES):
+            here = pad_h if name in DROPPED else bridge_h
+            there = pad_h if BRIDGES[k + 1][0] in DROPPED else bridge_h
+            step = here + r["poly.space"] + there
+            if name in DROPPED and BRIDGES[k + 1][0] in DROPPED:
+                step = max(step, corner)
+            level = T.snap(level + math.ceil(step / T.GRID - 1e-6) * T.GRID)
+    if levels[BRIDGES[-1][0]] + bridge_h > T.POLY_TOP_LIMIT + 1e-9:
         raise SystemExit(f"{cell}: input bridges do not fit under the top edge")
     pins = {}
-    for (name, _, _), px in zip(BRIDGES[:3], drops):
+    for name, px in zip(DROPPED, drops):
         y = levels[name]
         c.poly_pad(px, y, li_dx=(-h, h))
         shape = (px - h, PIN_BOTTOM, px + h, y + h + le)
         c.rect("li1", *shape)
         c.pin_shape("li1", *shape)
         pins[name] = ("li1", (px, T.PIN_ACCESS_Y))
-    c.rect("npc", drops[0] - npc_h, levels["B"] - npc_h, drops[-1] + npc_h, levels["A"] + npc_h)
-    # BN: a pad on its right leg, above the phi2 pad beside it, down to a met1 pin on the fourth track
-    bn_gate = BRIDGES[3][2]
-    bn_y = LEVEL_PHI2 + h + pe_end + r["poly.space"] + h + pe_end
-    if bn_y + h + pe_end > levels["BN"] + bridge_h + 1e-9:
-        raise SystemExit(f"{cell}: BN pad does not fit under the BN bridge")
-    upright_pad(bn_gate, bn_y)
-    # fill the notch between the pad and the bridge above it
-    c.rect("poly", g[bn_gate].xc - h - pe, bn_y, g[bn_gate].xc + h + pe, levels["BN"])
-    bx = g[bn_gate].xc
+    c.rect("npc", drops[0] - npc_h, levels[DROPPED[0]] - npc_h, drops[-1] + npc_h, levels[DROPPED[-1]] + npc_h)
+
+    # A and BN: pads on their right legs (neighbouring gates), each down to an mcon on the fourth
+    # track and a met1 pin there, right of the x strap. The BN pad is as high as li1 may go (its li1
+    # enclosure along x); the A pad clears it corner to corner and the BN bridge by poly.space.
+    (a_name, _, a_gate), (bn_name, _, bn_gate) = [b for b in BRIDGES if b[0] not in DROPPED]
+    ax, bx = g[a_gate].xc, g[bn_gate].xc
+    bn_y = T.LI_TOP_LIMIT - h
+    c.poly_up(g[bn_gate], bn_y + h + pe_end)
+    c.square("licon1", bx, bn_y, lic)
+    c.rect("poly", bx - h - pe, bn_y - h - pe_end, bx + h + pe, bn_y + h + pe_end)
+    c.rect("li1", bx - h - le, bn_y - h, bx + h + le, bn_y + h)
     c.rect("li1", bx - h, LEVEL_X - h, bx + h, bn_y)
-    c.mcon(bx, LEVEL_X)
+    if bn_y + h + pe_end > T.POLY_TOP_LIMIT + 1e-9:
+        raise SystemExit(f"{cell}: {bn_name} pad above the top edge")
+    pad_dx = (bx - ax) - 2 * (h + pe)
+    a_top = min(bn_y - h - pe_end - math.sqrt(max(0.0, r["poly.space"] ** 2 - pad_dx ** 2)),
+                levels[bn_name] - bridge_h - r["poly.space"])
+    a_y = math.floor((a_top - h - pe_end) / T.GRID + 1e-6) * T.GRID
+    if a_y + h + le < LEVEL_X - h or a_y - h - pe_end < levels["AN"] + bridge_h:
+        raise SystemExit(f"{cell}: {a_name} pad cannot reach its mcon or clear the bridge below")
+    upright_pad(a_gate, a_y)
+    pin_x0 = rcol[1].xc + h + me + r["m1.space"]        # right of the x strap
+    for name, px in ((a_name, ax), (bn_name, bx)):
+        c.mcon(px, LEVEL_X)
     half = max(h + me, r["m1.area"] / T.CLOCK_BAR_HEIGHT / 2 + 0.005)
+    a_pin = (pin_x0, LEVEL_X - bh, ax + h + me, LEVEL_X + bh)
     bn_pin = (bx - h - me, LEVEL_X - bh, bx - h - me + 2 * half, LEVEL_X + bh)
-    c.rect("met1", *bn_pin)
-    c.pin_shape("met1", *bn_pin)
-    pins["BN"] = ("met1", ((bn_pin[0] + bn_pin[2]) / 2, LEVEL_X))
-    # npc: single pads, the BN pad merged with the phi2 pad beside it
+    if a_pin[2] - a_pin[0] < 2 * half - 1e-9 or bn_pin[0] - a_pin[2] < r["m1.space"] - 1e-9:
+        raise SystemExit(f"{cell}: no room for the {a_name}/{bn_name} met1 pins")
+    for name, box in ((a_name, a_pin), (bn_name, bn_pin)):
+        c.rect("met1", *box)
+        c.pin_shape("met1", *box)
+        pins[name] = ("met1", ((box[0] + box[2]) / 2, LEVEL_X))
+    # npc: the phi2 pad on M2 alone; on the right the A, BN and phi2 pads are closer than
+    # npc.space and share one box
     m2 = g["M2"].xc
     c.rect("npc", m2 - npc_h, LEVEL_PHI2 - npc_h, m2 + npc_h, LEVEL_PHI2 + npc_h)
     m7 = g["M7"].xc
-    c.rect("npc", min(m7, bx) - npc_h, LEVEL_PHI2 - npc_h, max(m7, bx) + npc_h, bn_y + npc_h)
+    c.rect("npc", min(m7, ax, bx) - npc_h, LEVEL_PHI2 - npc_h, max(m7, ax, bx) + npc_h, bn_y + npc_h)
 
     # phi3: a bar segment over its one contact, ending m1.space before the y strap
     ph3 = col["phi3"][0].xc
