@@ -1,0 +1,341 @@
+"""BNCRL stage with two stacked device rows whose gate lines are shared (BN_AND3_1).
+
+The BOOT side of the stage sits in the lower-half lvt row (L, template.LVT_DIFF_Y), the BOOTB
+side in a second row (U) above it in the p-substrate notch; a poly gate line that crosses both
+rows drives one device in each.  The complementary inputs drive the BOOT discharge (L) and the
+BOOTB precharge (U) with the same line, and the phi2 isolation pairs share theirs:
+
+    U  [phi3 CN pb BN phi3 AN pb M7 BOOTB M9 db1]
+    L  [VGND CN d  BN VGND AN d  M4 BOOT  M2 p  ]  [phi0 M1A OUT M1B phi0 M6A OUTB M6B phi0]
+                                                   S [p C . B . A phi3]  X [VGND A db3 B db2 C db1]
+
+The pass strips stand together right of the rows (one phi0 bar segment), so BOOT and BOOTB reach
+their finger bridges within a few um: every fF on a bootstrap node costs OUT high level at
+ss_100C_1v80.  S, the true inputs' precharge stack of BOOT, fills the notch height; X, the BOOTB
+discharge stack (lower row only), mirrors it: A-A' and B-B' are nested poly bridges over S's end
+and X's start, C joins its two outer lines in met1 (the C pin).
+
+Routing, by level:
+  met1 y=0.51    d jumper over the VGND column; p from L's end column under the pass strips to S
+  li1 row gap    a 0.17 li1 channel between the rows: the pb jumper, BOOT out to its riser
+  poly row gap   the phi2 lines M4/M7 and M2/M9 joined
+  met1 phi3 bar  one segment over rows, strips and S; U's phi3 columns reach it on met1 stubs
+  met1 phi0 bar  over the pass strips; B's pin beyond them
+  met1 y=1.62    db1 over the pass strips; OUT/OUTB pins sit at y=1.99 on their columns
+  above U        phi2 flag + contact onto a phi2 bar segment; input pads with met1 pins; BOOTB on
+                 li1 along the top to the OUTB finger bridge, db1 on li1 along the top over S and X
+Device sizes come from the schematic (the rows' widths follow from them and are checked here).
+"""
+from __future__ import annotations
+
+import math
+
+from yoboot import template as T
+from yoboot.layout.canvas import Canvas
+from yoboot.layout.sizes import device_sizes
+
+L_Y = T.LVT_DIFF_Y
+U_TOP = T.NOTCH_DIFF_Y[1]
+PAD_Y = U_TOP + 0.19 + 0.085          # poly licon centre above the upper row (licon.14: 0.19 to diff)
+TOP_LINE = T.LI_TOP_LIMIT - 0.085     # BOOTB li1 line centre
+LEVEL_BRIDGE = 2.04                   # pass-finger bridges (as BN_AND2_1)
+A_PIN_Y = T.CLOCK_BAR_Y["phi2"]       # A pin (over the X stack, where no phi2 bar runs)
+B_PIN_Y = T.CLOCK_BAR_Y["phi0"]       # B pin (the phi0 bar runs over the pass strips only)
+
+
+def draw(schematic, cell: str) -> Canvas:
+    dev = device_sizes(schematic, cell)
+    c = Canvas(cell)
+    r = c.rule
+    lic = r["licon.width"]
+    h = lic / 2
+    le = r["licon.li.enc_end"]
+    pe, pe_end = r["licon.poly.enc"], r["licon.poly.enc_end"]
+    li_s = r["li.space"]
+    enc = r["licon.diff.enc"]
+    endcap = r["poly.endcap"]
+    me, me_y = r["mcon.m1.enc_end"], r["mcon.m1.enc"]
+    bh = T.CLOCK_BAR_HEIGHT / 2
+    npc_pads: list[tuple[float, float]] = []
+
+    def W(*names):
+        ws = {dev[n][1] for n in names}
+        if len(ws) != 1:
+            raise SystemExit(f"{cell}: devices {names} share a row and need one W, got {ws}")
+        return ws.pop()
+
+    def g_(n):
+        return ("g", n, dev[n][2])
+
+    # ---- rows ------------------------------------------------------------------------------
+    y_chain = ["M4", "M2", "MDA", "MDB", "MDC"]
+    u_chain = ["M7", "M9", "MPAN", "MPBN", "MPCN"]
+    wl, wu = W(*y_chain), W(*u_chain)
+    ws = W("MPA", "MPB", "MPC")
+    if ws > T.NOTCH_DIFF_Y[1] - T.NOTCH_DIFF_Y[0] + 1e-9:
+        raise SystemExit(f"{cell}: precharge stack wider than the notch strip allows")
+    u_y0 = U_TOP - wu
+    # li1 channel between the rows: li.space above the L columns' li1, li.space below the U ones'
+    l_li_top = L_Y[0] + wl / 2 + h + le
+    u_li_bot = u_y0 + wu / 2 - h - le
+    ch_lo, ch_hi = l_li_top + li_s, u_li_bot - li_s
+    if ch_hi - ch_lo < r["li.width"] - 1e-9:
+        raise SystemExit(f"{cell}: no li1 channel between the rows ({ch_lo}..{ch_hi})")
+    l_top = L_Y[0] + wl
+    gap_poly = (l_top + r["poly.diff.space"], l_top + r["poly.diff.space"] + r["poly.width"])
+    if gap_poly[1] + r["poly.diff.space"] > u_y0 + 1e-9:
+        raise SystemExit(f"{cell}: no poly bridge between the rows")
+
+    x0 = T.NWELL_STUB_INNER_X + r["nwell.ndiff.space"]
+    L1 = c.strip(x0, L_Y[0], wl, [("c", "VGND"), g_("MDC"), ("c", "d"), g_("MDB"), ("c", "VGND"),
+                                  g_("MDA"), ("c", "d"), g_("M4"), ("c", "BOOT"), g_("M2"),
+                                  ("c", "p")])
+    U1 = c.strip(x0, u_y0, wu, [("c", "phi3"), g_("MPCN"), ("c", "pb"), g_("MPBN"), ("c", "phi3"),
+                                g_("MPAN"), ("c", "pb"), g_("M7"), ("c", "BOOTB"), g_("M9"),
+                                ("c", "db1")])
+    g = c.gates
+    for a, b in (("MDC", "MPCN"), ("MDB", "MPBN"), ("MDA", "MPAN"), ("M4", "M7"), ("M2", "M9")):
+        if abs(g[a].x0 - g[b].x0) > 1e-6:
+            raise SystemExit(f"{cell}: gate lines {a}/{b} do not align")
+    g = c.gates
+    col = c.contacts
+    k5 = U1.columns[-1].xc                    # the rows' end column: p (L) under db1 (U)
+    # beside the rows: db1's riser (its mcon's met1 m1.space off phi2's stub over k5), then BOOT's
+    # riser li.space further, then the pass strips li.space further
+    x_db1 = k5 + 2 * (h + me) + r["m1.space"]
+    x_boot = x_db1 + h + li_s + h
+    wp = W("M1A", "M1B", "M6A", "M6B")
+    P = c.strip(max(x_boot + h + li_s + h - enc - h, L1.x1 + r["diff.space"]), T.NOTCH_DIFF_Y[0], wp,
+                [("c", "phi0"), g_("M1A"), ("c", "OUT"), g_("M1B"), ("c", "phi0"), g_("M6A"),
+                 ("c", "OUTB"), g_("M6B"), ("c", "phi0")])
+    # db1 leaves the pass strips' met1 for li1 at x_top, li.space clear of the strips' and S's
+    # columns (whose li1 reaches that height)
+    x_top = P.x1 - enc - h + h + li_s + h
+    # S: the precharge stack after the pass strips, in the notch; X: the BOOTB discharge stack,
+    # mirrored (contacted-width columns give its pads room)
+    S = c.strip(max(P.x1 + r["diff.space"], x_top + h + li_s + h - enc - h), T.NOTCH_DIFF_Y[0], ws,
+                [("c", "p"), g_("MPC"), ("n", None), g_("MPB"), ("n", None), g_("MPA"), ("c", "phi3")])
+    X = c.strip(S.x1 + r["diff.space"], L_Y[0], W("MDAB", "MDBB", "MDCB"),
+                [("c", "VGND"), g_("MDAB"), ("c", "db3"), g_("MDBB"), ("c", "db2"), g_("MDCB"),
+                 ("c", "db1")])
+    g = c.gates
+
+    def li(x0_, y0_, x1_, y1_):
+        c.rect("li1", x0_, y0_, x1_, y1_)
+
+    def col_li(cl, y0_, y1_):
+        li(cl.xc - h, min(y0_, cl.li_y0), cl.xc + h, max(y1_, cl.li_y1))
+
+    def cols(net, strip):
+        return [k for k in strip.columns if k.net == net]
+
+    # gate lines through the row gap, and endcaps above U
+    for a, b in (("MDC", "MPCN"), ("MDB", "MPBN"), ("MDA", "MPAN"), ("M4", "M7"), ("M2", "M9")):
+        c.poly_up(g[a], u_y0)
+        c.poly_up(g[b], U_TOP + endcap)
+
+    def upright_pad(xc, yc, li_box=None):
+        """licon on poly with the poly/li end enclosures along y (narrow in x)."""
+        c.square("licon1", xc, yc, lic)
+        c.rect("poly", xc - h - pe, yc - h - pe_end, xc + h + pe, yc + h + pe_end)
+        if li_box is None:
+            li_box = (xc - h, yc - h - le, xc + h, yc + h + le)
+        li(*li_box)
+        npc_pads.append((xc, yc))
+
+    def flat_pad(xc, yc, li_dx=None):
+        c.poly_pad(xc, yc, li_dx)
+        npc_pads.append((xc, yc))
+
+    def met1_pin(name, xc, yc, y0_=None, y1_=None, half=None):
+        """mcon at (xc, yc) and a met1 pin shape around it, large enough for m1.area."""
+        c.mcon(xc, yc)
+        half = half if half is not None else max(h + me, r["m1.area"] / T.CLOCK_BAR_HEIGHT / 2 + 0.005)
+        y0_ = y0_ if y0_ is not None else yc - bh
+        y1_ = y1_ if y1_ is not None else yc + bh
+        if (2 * half) * (y1_ - y0_) < r["m1.area"] - 1e-9:
+            raise SystemExit(f"{cell}: pin {name} met1 below m1.area")
+        c.rect("met1", xc - half, y0_, xc + half, y1_)
+        c.pin_shape("met1", xc - half, y0_, xc + half, y1_)
+        pins[name] = ("met1", (xc, yc))
+
+    pins: dict = {}
+    k = L1.columns            # L1 columns k0..k4
+    ku = U1.columns           # U1 columns k0..k5
+
+    # ---- VGND, phi3 ------------------------------------------------------------------------
+    for cl in cols("VGND", L1) + cols("VGND", X):
+        col_li(cl, 0, cl.li_y1)
+    phi3_y = T.CLOCK_BAR_Y["phi3"]
+    for cl in cols("phi3", U1):                       # met1 stubs down onto the phi3 bar
+        yc = cl.li_y0 + le + h
+        c.mcon(cl.xc, yc)
+        c.rect("met1", cl.xc - h - me, phi3_y, cl.xc + h + me, yc + h + me_y)
+    l_phi3 = cols("phi3", S)[0]
+    c.mcon(l_phi3.xc, phi3_y)
+
+    # ---- d (met1 at the access track) and pb (li1 in the row gap) jumpers ----------------------
+    acc = T.PIN_ACCESS_Y
+    d1, d2 = cols("d", L1)
+    for cl in (d1, d2):
+        col_li(cl, acc - h, cl.li_y1)
+        c.mcon(cl.xc, acc)
+    c.rect("met1", d1.xc - h - me, acc - h - me_y, d2.xc + h + me, acc + h + me_y)
+    pb1, pb2 = cols("pb", U1)
+    for cl in (pb1, pb2):
+        col_li(cl, ch_lo, cl.li_y1)
+    li(pb1.xc - h, ch_lo, pb2.xc + h, ch_lo + r["li.width"])
+
+    # ---- phi2: lines joined in the row gap, a flag over U1's db1 column onto a bar segment -------
+    c.rect("poly", g["M4"].x0, gap_poly[0], g["M2"].x1, gap_poly[1])
+    u_db1 = cols("db1", U1)[0]
+    phi2_y = T.CLOCK_BAR_Y["phi2"]
+    c.poly_up(g["M9"], PAD_Y + h + pe)
+    c.rect("poly", g["M9"].x0, PAD_Y - h - pe, u_db1.xc + h + pe_end, PAD_Y + h + pe)
+    flat_pad(u_db1.xc, PAD_Y)
+    c.mcon(u_db1.xc, PAD_Y)
+    c.rect("met1", u_db1.xc - h - me, phi2_y - bh, u_db1.xc + h + me, PAD_Y + h + me_y)
+    phi2_bar = ("phi2", u_db1.xc - h - me, u_db1.xc + h + me)    # one met1 shape with the stub
+
+    thin = r["m1.width"] / 2                          # long lines at met1's minimum width: less C
+    # ---- db1: U band out to a riser, met1 on the phi2 track over the pass strips, li1 along the
+    # top over S and X to X's end column ---------------------------------------------------------
+    x_end = cols("db1", X)[0]
+    li(u_db1.xc, u_db1.li_y0, x_db1 + h, u_db1.li_y1)
+    li(x_db1 - h, u_db1.li_y0, x_db1 + h, phi2_y + h)
+    for x in (x_db1, x_top):
+        c.mcon(x, phi2_y)
+    c.rect("met1", x_db1, phi2_y - thin, x_top, phi2_y + thin)
+    li(x_top - h, phi2_y - h, x_top + h, TOP_LINE + h)
+    x_drop = x_end.xc + h + li_s + h                  # beyond X: the C' pad sits beside X's end column
+    li(x_top - h, TOP_LINE - h, x_drop + h, TOP_LINE + h)
+    li(x_drop - h, x_end.li_y0, x_drop + h, TOP_LINE + h)
+    li(x_end.xc, x_end.li_y0, x_drop, x_end.li_y1)
+    c.label("li1.label", "db1", x_end.xc, x_end.li_y0 + 0.1)
+
+    # ---- p: L's end column down to met1 at the access track, under the pass strips to S --------
+    lp = cols("p", L1)[0]
+    l_p = cols("p", S)[0]
+    for cl in (lp, l_p):
+        col_li(cl, acc - h, cl.li_y1)
+        c.mcon(cl.xc, acc)
+    c.rect("met1", lp.xc, acc - thin, l_p.xc, acc + thin)
+    c.label("li1.label", "p", lp.xc, lp.li_y0 + 0.1)
+
+    # ---- BOOT: L column up into the row-gap channel, out to a riser, M1 finger bridge -----------
+    boot = cols("BOOT", L1)[0]
+    col_li(boot, boot.li_y0, ch_hi)
+    li(boot.xc - h, ch_lo, x_boot + h, ch_lo + r["li.width"])
+    for a, b in (("M1A", "M1B"), ("M6A", "M6B")):
+        c.poly_up(g[a], LEVEL_BRIDGE + h + pe)
+        c.poly_up(g[b], LEVEL_BRIDGE + h + pe)
+        c.rect("poly", g[a].x0, LEVEL_BRIDGE - h - pe, g[b].x1, LEVEL_BRIDGE + h + pe)
+    flat_pad(g["M1A"].xc, LEVEL_BRIDGE, li_dx=(x_boot - h - g["M1A"].xc, h + le))
+    li(x_boot - h, ch_lo, x_boot + h, LEVEL_BRIDGE + h)
+    c.label("li1.label", "BOOT", boot.xc, boot.li_y0 + 0.1)
+
+    # ---- BOOTB: U column up to the top li1 line, over to the M6 finger bridge ------------------
+    bootb = cols("BOOTB", U1)[0]
+    flat_pad(g["M6A"].xc, LEVEL_BRIDGE)
+    li(bootb.xc - h, bootb.li_y0, bootb.xc + h, TOP_LINE + h)
+    li(bootb.xc - h, TOP_LINE - h, g["M6A"].xc + h, TOP_LINE + h)
+    li(g["M6A"].xc - h, LEVEL_BRIDGE, g["M6A"].xc + h, TOP_LINE + h)
+    c.label("li1.label", "BOOTB", bootb.xc, (bootb.li_y0 + bootb.li_y1) / 2)
+
+    # ---- complementary inputs: pads above U, met1 pins -------------------------------------------
+    cn_x = ku[0].xc                                   # CN: flag over U1's first column
+    c.poly_up(g["MPCN"], PAD_Y + h + pe)
+    c.rect("poly", cn_x - h - pe_end, PAD_Y - h - pe, g["MPCN"].x1, PAD_Y + h + pe)
+    flat_pad(cn_x, PAD_Y)
+    pin_half = 0.12                                   # narrow, tall pins: three sit at 0.43 pitch
+    pin_y0 = PAD_Y - h - 0.15
+    met1_pin("CN", cn_x, PAD_Y, pin_y0, PAD_Y + h + me_y, pin_half)
+    bn_x = g["MPBN"].xc
+    c.poly_up(g["MPBN"], PAD_Y)
+    upright_pad(bn_x, PAD_Y)
+    met1_pin("BN", bn_x, PAD_Y, pin_y0, PAD_Y + h + me_y, pin_half)
+    # AN: poly.space above the M7 line's endcap, nudged right off BN's pad
+    an_x = g["MPAN"].xc + 0.05
+    an_y = U_TOP + endcap + r["poly.space"] + h + pe_end
+    c.poly_up(g["MPAN"], an_y)
+    upright_pad(an_x, an_y)
+    an_m = an_y - le                                  # mcon low on the pad, its met1 under VPWR's space
+    c.mcon(an_x, an_m)
+    y1_an = an_m + h + me_y
+    y0_an = y1_an - r["m1.area"] / (2 * pin_half) - 0.005
+    c.rect("met1", an_x - pin_half, y0_an, an_x + pin_half, y1_an)
+    c.pin_shape("met1", an_x - pin_half, y0_an, an_x + pin_half, y1_an)
+    pins["AN"] = ("met1", (an_x, an_m))
+
+    # ---- true inputs: A-A' and B-B' nested poly bridges over S's end and X's start; C by pads on
+    # the outer lines joined in met1 (the C pin); pins for A and B on X's low pads -------------------
+    bA = (U_TOP + r["poly.diff.space"], U_TOP + r["poly.diff.space"] + r["poly.width"])
+    bB = (bA[1] + r["poly.space"], bA[1] + r["poly.space"] + r["poly.width"])
+    for gs, gx, (b0, b1) in (("MPA", "MDAB", bA), ("MPB", "MDBB", bB)):
+        c.poly_up(g[gs], b1)
+        c.poly_up(g[gx], b1)
+        c.rect("poly", g[gs].x0, b0, g[gx].x1, b1)
+    c_x, cx_x = g["MPC"].xc - 0.06, g["MDCB"].xc + 0.06      # pads nudged off the B lines
+    c.poly_up(g["MPC"], PAD_Y)
+    c.poly_up(g["MDCB"], PAD_Y)
+    for x in (c_x, cx_x):
+        upright_pad(x, PAD_Y, (x - h - le, PAD_Y - h, x + h + le, PAD_Y + h))  # li flat: under db1's line
+        c.mcon(x, PAD_Y)
+    c.rect("met1", c_x - h - me, PAD_Y - bh, cx_x + h + me, PAD_Y + bh)
+    c.pin_shape("met1", c_x - h - me, PAD_Y - bh, cx_x + h + me, PAD_Y + bh)
+    pins["C"] = ("met1", (c_x, PAD_Y))
+    # A pad low on A' (licon.poly.diff.space above X), li1 riser to its pin
+    a_x = g["MDAB"].xc
+    a_y = L_Y[1] + r["licon.poly.diff.space"] + h
+    upright_pad(a_x, a_y, (a_x - h, a_y - h - le, a_x + h, A_PIN_Y + h))
+    met1_pin("A", a_x, A_PIN_Y)
+    # B pad on B', clear of A's pad diagonally, li1 down to its pin on the phi0 track
+    b_x = g["MDBB"].xc
+    b_y = a_y + h + pe_end + r["poly.space"] + h + pe_end
+    upright_pad(b_x, b_y, (b_x - h, B_PIN_Y - h, b_x + h, b_y + h + le))
+    c.rect("poly", b_x - h - pe, b_y, b_x + h + pe, bB[0])      # no notch up to the B bridge
+    met1_pin("B", b_x, B_PIN_Y)
+
+    # ---- phi0 onto one bar over both pass strips --------------------------------------------------
+    ph0 = cols("phi0", P)
+    for cl in ph0:
+        c.mcon(cl.xc, T.CLOCK_BAR_Y["phi0"])
+    for net in ("OUT", "OUTB"):                      # p runs under them at the access track
+        cl = cols(net, P)[0]
+        col_li(cl, cl.li_y0, T.CLOCK_BAR_Y["phi1"] + h)
+        met1_pin(net, cl.xc, T.CLOCK_BAR_Y["phi1"])
+
+    # ---- npc: boxes closer than npc.space merge ------------------------------------------------
+    ne = h + r["npc.licon.enc"]
+    boxes = [[x - ne, y - ne, x + ne, y + ne] for x, y in npc_pads]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[j]
+                dx = max(a[0] - b[2], b[0] - a[2], 0)
+                dy = max(a[1] - b[3], b[1] - a[3], 0)
+                if math.hypot(dx, dy) < 0.27:
+                    boxes[i] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                    del boxes[j]
+                    merged = True
+                    break
+            if merged:
+                break
+    for bx in boxes:
+        c.rect("npc", *bx)
+
+    # ---- implants, wells, bars ---------------------------------------------------------------------
+    genc = r["lvtn.gate.enc"]
+    # the tall nsdm stops before X (lower row only), clear of the right nwell stub's psdm
+    c.rect("nsdm", x0 - 0.125, T.NSDM_Y[1] - 0.1, S.x1 + 0.125, U_TOP + 0.125)
+    lvtn = [(x0 - genc, L_Y[0] - genc, X.x1 + genc, U_TOP + genc)]
+    # right of X only the lower row: LVTN's enclosure plus half lvtn.space to the edge
+    n_sites = math.ceil(max(X.x1 + genc + r["lvtn.space"] / 2, x_drop + h + li_s / 2)
+                        / T.SITE_WIDTH - 1e-9)
+    bars = [("phi3", ku[0].xc - h - me, l_phi3.xc + h + me),
+            ("phi0", ph0[0].xc - h - me, ph0[-1].xc + h + me),
+            phi2_bar]
+    c.finish(n_sites, pins, bars=bars, lvtn_boxes=lvtn, notch=True)
+    return c
