@@ -230,7 +230,10 @@ def draw(schematic, cell: str) -> Canvas:
         c.poly_up(g[a], LEVEL_BRIDGE + h + pe)
         c.poly_up(g[b], LEVEL_BRIDGE + h + pe)
         c.rect("poly", g[a].x0, LEVEL_BRIDGE - h - pe, g[b].x1, LEVEL_BRIDGE + h + pe)
-    flat_pad(g["M1A"].xc, LEVEL_BRIDGE, li_dx=(x_boot - h - g["M1A"].xc, h + le))
+    # BOOT's bridge runs on in poly over the strip's first column to a pad on top of BOOT's riser:
+    # no li1 under BOOTB's line along the strip (it coupled 0.23 fF between the two nodes)
+    c.rect("poly", x_boot - h - pe_end, LEVEL_BRIDGE - h - pe, g["M1A"].x0, LEVEL_BRIDGE + h + pe)
+    flat_pad(x_boot, LEVEL_BRIDGE)
     li(x_boot - h, ch_lo, x_boot + h, LEVEL_BRIDGE + h)
     c.label("li1.label", "BOOT", boot.xc, boot.li_y0 + 0.1)
 
