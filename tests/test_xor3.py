@@ -25,15 +25,16 @@ def good_gds(tmp_path_factory) -> Path:
 
 
 def cut_p_from_msc(cell: gdstk.Cell) -> None:
-    """Remove the mcon at the top of p's climb between blocks B and C (the third of the five
-    mcons on the 1.62 track, left to right: x climb, B U-right, p climb, C U-right, s at M7)."""
+    """Remove the mcon at the top of p's climb between blocks B and C (the fourth of the six
+    mcons on the 1.62 track, left to right: phi3 at A U-right, x climb, B U-right, p climb,
+    C U-right, s at M7)."""
     mcon = T.LAYERS["mcon"]
     y = load_cell_module(CELL).Y_T2
     hits = sorted((p for p in cell.polygons if (p.layer, p.datatype) == mcon
                    and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y) < 1e-3),
                   key=lambda p: p.bounding_box()[0][0])
-    assert len(hits) == 5
-    cell.remove(hits[2])
+    assert len(hits) == 6
+    cell.remove(hits[3])
 
 
 def test_good_cell_drc_and_lvs(good_gds, tmp_path):

@@ -5,9 +5,9 @@ the control devices stand in two stacked strips, L in the lower half's lvt strip
 p-substrate notch above it, and each input is one poly column through both strips with one pad on
 top: no input has to cross anything. Left to right (gate signal under each gate):
 
-  U:  phi3 YN y YA VGND | y QN q QB x | q SN s SC p |                        | s M7 BOOTB |
-  L:  VGND XN x XA phi3 | x PB p PN y | p RN r RC q | phi0 M6A OUTB M6B phi0 | r M2 BOOT  | phi0 M1A OUT M1B phi0
-           AN    A           BN   B        CN   C                                 phi2
+  U:  VGND YA y YN phi3 | y QN q QB x | q SN s SC p |                        | s M7 BOOTB |
+  L:  phi3 XA x XN VGND | x PB p PN y | p RN r RC q | phi0 M6A OUTB M6B phi0 | r M2 BOOT  | phi0 M1A OUT M1B phi0
+            A    AN          BN   B        CN   C                                 phi2
 
 Each block is a 2:1 selector pair whose outputs sit in its middle column (L: x, p, r; U: y, q, s)
 and whose inputs arrive crossed at its ends (L-left/U-right one input, U-left/L-right the other).
@@ -15,9 +15,10 @@ Horizontal routing: met1 on four tracks, two reached from the L contacts (y=0.51
 track 0.88), two from the U contacts (the phi0 bar track 1.25 and the phi2 bar track 1.62); each
 bar is a segment only where its phase is needed, so the rest of its track is internal routing.
 The crossing happens in the gap after each block: the L-side output climbs on li1 from 0.51 to
-1.62 (to the next block's U-right), the U-side output drops on a met1 jog from 1.25 to 0.88 (to the
-next block's L-right). The rail selectors' U-side VGND and phi3 leave their strip ends on li1 (to
-the rail, to the phi3 bar).
+1.62 (to the next block's U-right; an li1 strap at 0.51 joins the climb to the next L-left), the
+U-side output drops on a met1 jog from 1.25 to 0.88 (to the next block's L-right). In the rail
+selectors, U VGND leaves the strip's left end on li1 to the rail, and U phi3 reaches the phi3 bar
+over the free 1.62 track and a met1 drop at the cell's left end.
 The isolation pair stands between the two pass pairs so that each bootstrap node has a short
 route to its own fingers (an extra fF on BOOT costs ~0.2 V of OUT at ss_100C_1v80: with BOOT's
 route across both pairs OUT reached only 1.53 V there): BOOTB rises on its own column and runs left
@@ -54,7 +55,7 @@ PAD_SHIFT = 0.05
 
 # (L items, U items) per block; gates are (L device, U device) pairs on one poly column
 BLOCKS = {
-    "A": (["VGND", "MXN", "x", "MXA", "phi3"], ["phi3", "MYN", "y", "MYA", "VGND"]),
+    "A": (["phi3", "MXA", "x", "MXN", "VGND"], ["VGND", "MYA", "y", "MYN", "phi3"]),
     "B": (["x", "MPB", "p", "MPN", "y"], ["y", "MQN", "q", "MQB", "x"]),
     "C": (["p", "MRN", "r", "MRC", "q"], ["q", "MSN", "s", "MSC", "p"]),
     "D": (["r", "M2", "BOOT"], ["s", "M7", "BOOTB"]),
@@ -75,6 +76,7 @@ def draw(schematic) -> Canvas:
     land = h + r["mcon.m1.enc_end"]                  # half-width of an mcon's met1 landing along x
     enc = r["licon.diff.enc"]
     bh = T.CLOCK_BAR_HEIGHT / 2
+    m1_w = r["m1.width"]
 
     def one_width(names):
         ws = {dev[n][1] for n in names}
@@ -93,16 +95,12 @@ def draw(schematic) -> Canvas:
     def items(seq):
         return [("g", n, dev[n][2]) if n in dev else ("c", n) for n in seq]
 
-    # gaps between blocks (contact centre to contact centre), each set by what runs through it:
-    #   A|B: the U-side VGND drop to the rail and the x climb (li1), each li.space from the next
-    #   B|C: the p climb, its 1.62 landing m1.space past x's landing on the B-right column
+    # gaps between blocks (contact centre to contact centre): the L-side output's li1 climb, its
+    # 1.62 landing m1.space past the landing on the block's U-right column, and li.space before
+    # the next block's L-left column (the same net: an li1 strap joins the two at 0.51)
     li_step = h + li_s + li_w / 2                     # contact centre to the next li1 line's centre
-    # the climb's 0.51 mcon and the next block's L-left mcon: li.space or mcon.space, the larger
-    climb_step = max(li_step, r["mcon.width"] + r["mcon.space"])
-    gap = {
-        "AB": 2 * li_step + climb_step,
-        "BC": max(li_step, 2 * land + m1_s) + climb_step,
-    }
+    climb_at = max(li_step, 2 * land + m1_s)
+    gap = {"AB": climb_at + li_step, "BC": climb_at + li_step}
     strips = {}
     x = notch_x0
     for key, nxt in zip("ABC", ("AB", "BC", None)):
@@ -130,36 +128,34 @@ def draw(schematic) -> Canvas:
     def m1(x0, x1, y):
         c.rect("met1", x0, y - bh, x1, y + bh)
 
-    # --- rail selectors (block A) ---
+    # --- rail selectors (block A): L phi3 and U phi3 on the bar through met1 at the cell's left
+    #     end (the 1.62 track is free over block A), U VGND out of the strip's left end to the rail ---
     a_ll, a_lm, a_lr = (col("A", "L", k) for k in range(3))
     a_ul, a_um, a_ur = (col("A", "U", k) for k in range(3))
-    c.rect("li1", a_ll.xc - h, 0, a_ll.xc + h, a_ll.li_y1)          # L VGND to the rail
-    # U phi3 out of the strip's left end, down to the phi3 bar
+    c.rect("li1", a_lr.xc - h, 0, a_lr.xc + h, a_lr.li_y1)          # L VGND to the rail
     esc = a_ul.xc - li_step
     c.rect("li1", esc - h, a_ul.li_y0, a_ul.xc + h, a_ul.li_y0 + li_w)
-    c.rect("li1", esc - h, Y_M1 - h, esc + h, a_ul.li_y0 + li_w)
-    c.mcon(esc, Y_M1)
-    via(a_lr, Y_M1)
-    phi3_bar = (esc - land, a_lr.xc + land)
-    # U VGND out of the right end, down to the rail
-    drop = a_ur.xc + li_step
-    c.rect("li1", a_ur.xc - h, a_ur.li_y0, drop + h, a_ur.li_y0 + li_w)
-    c.rect("li1", drop - h, 0, drop + h, a_ur.li_y0 + li_w)
+    c.rect("li1", esc - h, 0, esc + h, a_ul.li_y0 + li_w)
+    via(a_ll, Y_M1)
+    via(a_ur, Y_T2)
+    c.rect("met1", esc - li_w / 2, Y_M1 - bh, esc + li_w / 2, Y_T2 + bh)
+    m1(esc - li_w / 2, a_ur.xc + land, Y_T2)
+    phi3_bar = (esc - li_w / 2, a_ll.xc + land)
 
     # --- selector outputs: L middle -> next block's L-left (0.51) and U-right (climb to 1.62);
     #     U middle -> next block's U-left (1.25) and L-right (jog down to 0.88) ---
-    for key, nxt, climb in (("A", "B", a_ur.xc + 2 * li_step), ("B", "C", None)):
+    for key, nxt in (("A", "B"), ("B", "C")):
         lm, um = col(key, "L", 1), col(key, "U", 1)
         lr, ur = col(key, "L", 2), col(key, "U", 2)
         n_ll, n_lr = col(nxt, "L", 0), col(nxt, "L", 2)
         n_ul, n_ur = col(nxt, "U", 0), col(nxt, "U", 2)
-        if climb is None:
-            climb = max(lr.xc + li_step, ur.xc + 2 * land + m1_s)
-        # L-side output
+        climb = ur.xc + climb_at
+        # L-side output: 0.51 to the climb, strapped on li1 to the next L-left
         via(lm, Y_M0)
-        via(n_ll, Y_M0)
-        m1(lm.xc - land, n_ll.xc + land, Y_M0)
+        m1(lm.xc - land, climb + land, Y_M0)
         c.rect("li1", climb - h, Y_M0 - h, climb + h, Y_T2 + h)
+        li_to(n_ll, Y_M0 - h, Y_M0 + h)
+        c.rect("li1", climb - h, Y_M0 - h, n_ll.xc + h, Y_M0 + h)
         c.mcon(climb, Y_M0)
         c.mcon(climb, Y_T2)
         via(n_ur, Y_T2)
@@ -169,7 +165,7 @@ def draw(schematic) -> Canvas:
         via(n_ul, Y_T1)
         m1(um.xc - land, n_ul.xc + land, Y_T1)
         jog0 = lr.xc + land + m1_s
-        c.rect("met1", jog0, Y_M1 - bh, jog0 + li_w, Y_T1 + bh)
+        c.rect("met1", jog0, Y_M1 - bh, jog0 + m1_w, Y_T1 + bh)
         via(n_lr, Y_M1)
         m1(jog0, n_lr.xc + land, Y_M1)
 
@@ -195,7 +191,7 @@ def draw(schematic) -> Canvas:
     jog = c_lr.xc + land + m1_s
     # M6 pair: diffusion spacing after C, and its first phi0 landing on the phi0 bar m1.space
     # past s's jog
-    x_p6 = max(strips["C"][0].x1 + r["diff.space"], jog + li_w + m1_s + land - h - enc)
+    x_p6 = max(strips["C"][0].x1 + r["diff.space"], jog + m1_w + m1_s + land - h - enc)
     fingers_b = sorted(n for n in dev if re.fullmatch(r"M6[A-Z]", n))
     fingers_a = sorted(n for n in dev if re.fullmatch(r"M1[A-Z]", n))
     wp = one_width(fingers_a + fingers_b)
@@ -217,13 +213,13 @@ def draw(schematic) -> Canvas:
     d_ll, d_lr = dl.columns
     d_ul, d_ur = du.columns
     via(c_lm, Y_M0)
-    m1(c_lm.xc - land, jog + li_w, Y_M0)
-    c.rect("met1", jog, Y_M0 - bh, jog + li_w, Y_M1 + bh)
+    m1(c_lm.xc - land, jog + m1_w, Y_M0)
+    c.rect("met1", jog, Y_M0 - bh, jog + m1_w, Y_M1 + bh)
     m1(jog, d_ll.xc + land, Y_M1)
     via(d_ll, Y_M1)
     via(c_um, Y_T1)
-    m1(c_um.xc - land, jog + li_w, Y_T1)
-    c.rect("met1", jog, Y_T1 - bh, jog + li_w, Y_T2 + bh)
+    m1(c_um.xc - land, jog + m1_w, Y_T1)
+    c.rect("met1", jog, Y_T1 - bh, jog + m1_w, Y_T2 + bh)
     m1(jog, d_ul.xc + land, Y_T2)
     via(d_ul, Y_T2)
     # phi2 pad right of the pair (BOOTB rises on its own column and turns left above it), poly
