@@ -9,7 +9,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
-.PHONY: all venv signoff charact views reports commit test clean
+.PHONY: all venv signoff charact views reports block commit test clean
 all: reports
 
 $(STAMP): pyproject.toml
@@ -33,6 +33,11 @@ views: charact
 
 reports: views
 	$(PY) -m yoboot.reports
+
+# the routed block (OpenROAD): every cell beside sc_hd cells and taps, PHI0..PHI3 on met2 stripes,
+# merged GDS, Magic DRC, KLayout deck, LVS, phase check, OpenSTA with the built Liberty (build/block)
+block: views
+	$(PY) -m yoboot.block.run
 
 # after a deliberate change: copy regenerated views, reports, datasheets and pictures into the tree
 commit: charact

@@ -35,14 +35,22 @@ endmodule
 """
 
 
-def sdc(ramp: float) -> str:
+def phase_clocks(ramp: float, ports: list[str], names: list[str] | None = None) -> list[str]:
+    """SDC clocks of the four phases on `ports` (phase k on ports[k]): period 4 ramps, edges at the
+    trapezoids' 50 % points."""
     period = 4 * ramp
     lines = []
-    for k in range(4):
+    for k, port in enumerate(ports):
+        name = names[k] if names else port
         # phase k starts rising at ((k + 1) mod 4) ramps (phi3 first), 50 % half a ramp later
         rise = (((k + 1) % 4) + 0.5) * ramp
-        lines.append(f"create_clock -name P{k} -period {period:g} -waveform {{{rise:g} {rise + 2 * ramp:g}}} [get_ports P{k}]")
-    lines.append(f"set_clock_transition {SLEW_PER_RAMP * ramp:g} [all_clocks]")
+        lines.append(f"create_clock -name {name} -period {period:g} -waveform {{{rise:g} {rise + 2 * ramp:g}}} [get_ports {port}]")
+    lines.append(f"set_clock_transition {SLEW_PER_RAMP * ramp:g} [get_clocks {{{' '.join(names or ports)}}}]")
+    return lines
+
+
+def sdc(ramp: float) -> str:
+    lines = phase_clocks(ramp, [f"P{k}" for k in range(4)])
     # a and ab come from a phi3-phased stage: valid from P3's rising 50 % point
     lines.append("set_input_delay 0 -clock P3 [get_ports {a ab}]")
     lines.append(f"set_input_transition {SLEW_PER_RAMP * ramp:g} [get_ports {{a ab}}]")

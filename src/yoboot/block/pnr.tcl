@@ -1,0 +1,156 @@
+# Place and route the Yoboot block with OpenROAD on the sky130hd platform files.
+#   openroad -exit -no_init pnr.tcl      (driven by yoboot.block.pnr, which sets the YB_* variables)
+#
+# Floorplan: rows of unithd sites; left of the rows a margin holding the four power-clock stripes
+# PHI0..PHI3 on met2 (bottom to top of the die), so no cell sits under a stripe.  VPWR/VGND: met1
+# followpins and met2 straps (pdngen); the phase nets never join that grid.
+# Routing the phases: GRT/DRT skip nets that own special wiring, so each stripe is first the single
+# BPin of its PHIk port (the router lands every phi pin's wire on it), and is turned into special
+# wiring of PHIk after detailed routing (the port keeps a small pin at the bottom end for its label).
+source $env(YB_TEMPLATE_TCL)
+set_thread_count $env(YB_THREADS)
+set platform $env(YB_PLATFORM)
+set out $env(YB_OUT)
+set block $env(YB_BLOCK)
+
+read_lef $platform/lef/sky130_fd_sc_hd.tlef
+read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
+read_lef $env(YB_LEF)
+read_verilog $env(YB_VERILOG)
+link_design $block
+
+# --- floorplan ---------------------------------------------------------------------------
+set db_block [ord::get_db_block]
+set dbu [$db_block getDefUnits]
+set cell_width 0.0
+foreach inst [$db_block getInsts] {
+    set master [[$inst getMaster] getName]
+    set cell_width [expr {$cell_width + [[$inst getMaster] getWidth] / double($dbu)}]
+    if {[lsearch -exact $env(YB_OUR_CELLS) $master] >= 0} {
+        set cell_width [expr {$cell_width + 2 * $env(YB_PAD_SITES) * $yb_site_width}]
+    }
+}
+set rows $env(YB_ROWS)
+set site_count [expr {int(ceil($cell_width / $env(YB_UTILISATION) / $rows / $yb_site_width))}]
+set core_w [expr {$site_count * $yb_site_width}]
+set core_h [expr {$rows * $yb_row_height}]
+# phase stripes: centres on met2 tracks (x = 0.23 + 0.46 n), 3 tracks apart, in the left margin
+set stripe_w $env(YB_STRIPE_WIDTH)
+set stripe_pitch 1.38
+set stripe_x0 1.15
+set margin_left [expr {$stripe_x0 + 3 * $stripe_pitch + $stripe_w / 2 + 1.38 + 1.38}]
+set margin_left [expr {ceil($margin_left / $yb_site_width) * $yb_site_width}]
+set margin [expr {2 * $yb_row_height}]
+set die_w [expr {$margin_left + $core_w + $margin}]
+set die_h [expr {$core_h + 2 * $margin}]
+initialize_floorplan -site $yb_site \
+    -die_area [list 0 0 $die_w $die_h] \
+    -core_area [list $margin_left $margin [expr {$margin_left + $core_w}] [expr {$margin + $core_h}]]
+source $platform/make_tracks.tcl
+puts "YB_FLOORPLAN rows $rows core ${core_w}x${core_h} die ${die_w}x${die_h} cells ${cell_width} um"
+
+# kit taps at a fixed pitch in every row, from the row's first site to its last: a BN cell and its
+# padding fit between two taps, and every device stays within the 15 um latch-up reach (LU.2/LU.3).
+# (tapcell starts its rows one pitch in, which leaves the row start out of reach at this pitch.)
+set tap_master [[ord::get_db] findMaster sky130_fd_sc_hd__tapvpwrvgnd_1]
+set tap_w [$tap_master getWidth]
+set site_dbu [expr {round($yb_site_width * $dbu)}]
+set tap_pitch [expr {int($env(YB_TAP_PITCH) / $yb_site_width) * $site_dbu}]
+set r 0
+foreach row [$db_block getRows] {
+    set box [$row getBBox]
+    set x0 [$box xMin]
+    set x1 [expr {[$box xMax] - $tap_w}]
+    set xs {}
+    for {set x $x0} {$x <= $x1 - $tap_w} {incr x $tap_pitch} { lappend xs $x }
+    lappend xs $x1
+    set i 0
+    foreach x $xs {
+        set inst [odb::dbInst_create $db_block $tap_master TAP_${r}_$i]
+        $inst setOrient [$row getOrient]
+        $inst setLocation $x [$box yMin]
+        $inst setPlacementStatus FIRM
+        incr i
+    }
+    incr r
+}
+
+# --- VPWR/VGND grid (phases stay out of it) ----------------------------------------------
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name rails -pins {met2}
+add_pdn_stripe -grid rails -layer met1 -width $yb_rail_width -followpins
+add_pdn_stripe -grid rails -layer met2 -width 0.48 -spacing 0.48 \
+    -pitch [expr {$core_w - 2.0}] -offset 0.5 -extend_to_core_ring
+add_pdn_connect -grid rails -layers {met1 met2}
+pdngen
+
+# --- the phase stripes as the ports' only pins -------------------------------------------
+place_pins -hor_layers met3 -ver_layers met2
+set met2 [[ord::get_db_tech] findLayer met2]
+set stripes {}
+for {set k 0} {$k < 4} {incr k} {
+    set bterm [$db_block findBTerm PHI$k]
+    if {$bterm == "NULL"} { error "no port PHI$k" }
+    foreach bpin [$bterm getBPins] { odb::dbBPin_destroy $bpin }
+    set xc [expr {$stripe_x0 + $k * $stripe_pitch}]
+    set x0 [expr {round(($xc - $stripe_w / 2) * $dbu)}]
+    set x1 [expr {round(($xc + $stripe_w / 2) * $dbu)}]
+    set y1 [expr {round($die_h * $dbu)}]
+    set bpin [odb::dbBPin_create $bterm]
+    odb::dbBox_create $bpin $met2 $x0 0 $x1 $y1
+    $bpin setPlacementStatus FIRM
+    lappend stripes [list $k $x0 $x1 $y1]
+}
+
+# --- placement ----------------------------------------------------------------------------
+# BN pins inside the cell leave on met1 below the phi3 bar and need a via beside the cell: keep
+# a few free sites (fillers) on both sides of every BN cell
+set_placement_padding -masters $env(YB_OUR_CELLS) -left $env(YB_PAD_SITES) -right $env(YB_PAD_SITES)
+global_placement -density $env(YB_DENSITY) -skip_io
+detailed_placement
+check_placement -verbose
+# fillers before routing: their li1 rails are obstacles the router must see (li1 is a routing layer)
+filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
+check_placement -verbose
+
+# --- routing -------------------------------------------------------------------------------
+# li1 too: the only way out of a BN cell for pins squeezed between full-width clock bars; the
+# global router gets little of it so that li1 stays a short escape, not a wiring layer
+set_routing_layers -signal li1-met4
+set_global_routing_layer_adjustment li1 $env(YB_LI1_ADJUST)
+global_route -allow_congestion -verbose
+write_db $out/$block.grt.odb
+detailed_route -output_drc $out/drt_violations.rpt -verbose 1 -droute_end_iter $env(YB_DRT_ITERS)
+
+# parasitics for timing, while the phase nets are still ordinary nets (extraction drops special
+# wiring it finds on them)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+write_spef $out/$block.spef
+
+# --- stripes become special wiring of their phase nets; the port keeps a pin at the bottom --
+foreach s $stripes {
+    lassign $s k x0 x1 y1
+    set net [$db_block findNet PHI$k]
+    set bterm [$db_block findBTerm PHI$k]
+    foreach bpin [$bterm getBPins] { odb::dbBPin_destroy $bpin }
+    set sw [odb::dbSWire_create $net ROUTED]
+    odb::dbSBox_create $sw $met2 $x0 0 $x1 $y1 STRIPE
+    $net setSpecial
+    set bpin [odb::dbBPin_create $bterm]
+    odb::dbBox_create $bpin $met2 $x0 0 $x1 [expr {$x1 - $x0}]
+    $bpin setPlacementStatus FIRM
+}
+
+
+write_def $out/$block.def
+write_verilog -include_pwr_gnd $out/$block.v
+# for timing: no power pins, no physical-only cells
+write_verilog -remove_cells {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8} $out/$block.sta.v
+write_db $out/$block.odb
+puts "YB_PNR_DONE"

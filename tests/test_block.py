@@ -1,0 +1,162 @@
+"""The block flow: every cell of the library placed and routed with sc_hd cells, PHI0..PHI3 on met2
+stripes, signed off (Magic DRC, KLayout deck, LVS), the phase check, OpenSTA.
+
+Damaged copies made here: two phase nets swapped on one stage, a phi pin moved to a rail and all
+phases renamed one step (phase check, and LVS for the swap); the PHI0 and PHI1 stripes shorted by a
+met2 bridge in the GDS (LVS and phase check on the re-extracted layout); a met2 sliver beside a
+stripe (both DRC decks).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from yoboot import library
+from yoboot.block import netlist, phases, run, signoff
+
+TOP = netlist.BLOCK
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory) -> tuple[dict, Path]:
+    out = tmp_path_factory.mktemp("block")
+    return run.flow(out), out
+
+
+def test_block_is_clean(block):
+    r, out = block
+    assert r["drt_violations"] == 0
+    assert (r["magic_drc"], r["klayout_drc"], r["lvs"]) == (0, 0, "match")
+    assert r["phase_problems"] == []
+    assert (out / f"{TOP}.gds").exists() and (out / f"{TOP}.v").exists()
+
+
+def test_block_uses_every_built_cell(block):
+    r, _ = block
+    assert set(r["cells"]) | set(r["not_built"]) == set(library.cells())
+    for cell in r["cells"]:
+        assert r["cell_counts"].get(cell, 0) >= 1, cell
+    assert any(m.startswith("sky130_fd_sc_hd__") and "tap" not in m and "fill" not in m for m in r["cell_counts"])
+    assert r["cell_counts"].get("sky130_fd_sc_hd__tapvpwrvgnd_1", 0) >= 1
+    # every phase carries a stage's phi0
+    assert {k % netlist.PHASES for k, _, _ in r["stages"]} == set(range(netlist.PHASES))
+
+
+def test_block_timing_reported(block):
+    r, _ = block
+    for corner, t in r["timing"].items():
+        assert "error" not in t, f"{corner}: {t.get('error')}"
+        assert {"wns_ns", "whs_ns", "tns_ns"} <= set(t)
+
+
+def _extracted(out: Path) -> str:
+    return (out / "ext" / f"{TOP}.lvs.spice").read_text()
+
+
+def _top_lines(text: str, edit) -> str:
+    """`text` with `edit(line)` applied to each instance line of the top subcircuit."""
+    lines, in_top = [], False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line.lower().startswith(f".subckt {TOP.lower()} "):
+            in_top = True
+        elif line.lower().startswith(".ends"):
+            in_top = False
+        elif in_top and line.upper().startswith("X"):
+            line = edit(line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def _bn_line(text: str, tmp: Path) -> str:
+    """Name of one BN-stage instance of the extracted top cell."""
+    ports, insts = phases.parse_spice(text, TOP)
+    return next(n for n, (m, p) in insts.items() if m in library.cells() and "phi2" in p and "phi3" in p)
+
+
+def test_phase_check_passes_on_extracted_block(block):
+    _, out = block
+    ports, insts = phases.parse_spice(_extracted(out), TOP)
+    assert phases.problems(ports, insts) == []
+
+
+def test_phase_check_catches_swapped_phases(block, tmp_path):
+    _, out = block
+    text = _extracted(out)
+    ports, insts = phases.parse_spice(text, TOP)
+    victim = _bn_line(text, tmp_path)
+    _, pins = insts[victim]
+    a, b = pins["phi0"], pins["phi2"]
+
+    def swap(line):
+        if line.split()[0] != victim:
+            return line
+        return " ".join(b if t == a else a if t == b else t for t in line.split())
+    bad = _top_lines(text, swap)
+    assert phases.problems(*phases.parse_spice(bad, TOP))
+
+
+def test_phase_check_catches_phi_on_rail_and_renamed_phases(block):
+    _, out = block
+    text = _extracted(out)
+    ports, insts = phases.parse_spice(text, TOP)
+    victim = _bn_line(text, out)
+    phi2 = insts[victim][1]["phi2"]
+    # one stage's phi2 pin on VGND
+    to_rail = _top_lines(text, lambda l: " ".join("VGND" if t == phi2 and l.split()[0] == victim else t
+                                                    for t in l.split()))
+    assert any("phi2" in p for p in phases.problems(*phases.parse_spice(to_rail, TOP)))
+    # every instance's phases renamed PHIk -> PHI(k+1): each stage's pins still rotate correctly,
+    # but the stage count per (cell, phase) no longer matches the design
+    ren = _top_lines(text, lambda l: re.sub(r"\bPHI(\d)\b", lambda m: f"PHI{(int(m.group(1)) + 1) % 4}", l))
+    design = netlist.make_block(block[0]["cells"])
+    assert phases.problems(*phases.parse_spice(ren, TOP), design)
+
+
+def test_lvs_catches_swapped_phases_in_the_netlist(block, tmp_path):
+    _, out = block
+    schematic = (out / f"{TOP}.spice").read_text()
+    stage = next(l for l in schematic.splitlines() if l.startswith("Xstage1_"))
+    swapped = stage.replace("PHI1", "@").replace("PHI3", "PHI1").replace("@", "PHI3")
+    assert swapped != stage
+    bad = tmp_path / "bad.spice"
+    bad.write_text(schematic.replace(stage, swapped))
+    assert not signoff.block_lvs(out / "ext" / f"{TOP}.lvs.spice", bad, TOP, tmp_path / "lvs.report")
+
+
+def _stripe_boxes(gds: Path) -> tuple[db.Layout, db.Cell, list[db.Box]]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    met2 = ly.layer(69, 20)
+    tall = [s.bbox() for s in top.shapes(met2).each() if s.bbox().height() > 0.9 * top.bbox().height()]
+    return ly, top, sorted(tall, key=lambda b: b.left)
+
+
+def test_shorted_stripes_fail_lvs_and_phase_check(block, tmp_path):
+    _, out = block
+    ly, top, stripes = _stripe_boxes(out / f"{TOP}.gds")
+    assert len(stripes) >= 2
+    a, b = stripes[0], stripes[1]
+    y = a.bottom + a.height() // 2
+    top.shapes(ly.layer(69, 20)).insert(db.Box(a.left, y, b.right, y + 500))   # met2 bridge PHI0-PHI1
+    bad = tmp_path / f"{TOP}.gds"
+    ly.write(str(bad))
+    extracted = signoff.extract(bad, TOP, tmp_path / "ext")
+    assert not signoff.block_lvs(extracted, out / f"{TOP}.spice", TOP, tmp_path / "lvs.report")
+    assert phases.check_file(extracted, TOP)
+
+
+def test_met2_sliver_fails_both_decks(block, tmp_path):
+    _, out = block
+    ly, top, stripes = _stripe_boxes(out / f"{TOP}.gds")
+    a = stripes[0]
+    y = a.bottom + a.height() // 3
+    # a met2 island 0.08 um right of the PHI0 stripe (met2.2 asks 0.14)
+    top.shapes(ly.layer(69, 20)).insert(db.Box(a.right + 80, y, a.right + 380, y + 200))
+    bad = tmp_path / f"{TOP}.gds"
+    ly.write(str(bad))
+    assert signoff.magic_drc(bad, TOP, tmp_path) > 0
+    assert signoff.klayout_drc(bad, TOP, tmp_path)[0] > 0
