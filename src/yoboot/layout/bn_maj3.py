@@ -43,7 +43,8 @@ Y_T4 = T.CLOCK_BAR_Y["phi1"]
 PAD_Y = 2.04                          # input pads and pass-finger bridges: licon 0.19 above U
 LEVEL_BRIDGE = PAD_Y
 TOP_LINE = T.LI_TOP_LIMIT - 0.085     # li1 top line centre
-PIN_Y = (1.88, 2.34)                  # input met1 pins: clear of T3 landings and of VPWR
+PIN_Y = (1.88, 2.34)
+BOOT_GAP = 0.37                       # li1 gap between the BOOT and BOOTB risers (li.space 0.17)                  # input met1 pins: clear of T3 landings and of VPWR
 
 # lines left to right: (line, U device, L device, input)
 LINES = [
@@ -278,7 +279,8 @@ def draw(schematic, cell: str) -> Canvas:
     phi2_bar = ("phi2", T.snap(iso_l - land), T.snap(iso_l + land))
 
     # ---- pass strip, BOOT, BOOTB ----------------------------------------------------------------
-    x_boot = T.snap(iso_r + 2 * h + li_s)
+    # BOOT's riser: BOOT_GAP clear of BOOTB's column li1 (less BOOT-BOOTB coupling than li.space)
+    x_boot = T.snap(iso_r + 2 * h + BOOT_GAP)
     wp = W("M1A", "M1B", "M6A", "M6B")
     P = c.strip(T.snap(max(x_boot + h + li_s - enc, iso_x1 + r["diff.space"])), T.NOTCH_DIFF_Y[0], wp,
                 [("c", "phi0"), ("g", "M1A", L("M1A")), ("c", "OUT"), ("g", "M1B", L("M1B")), ("c", "phi0"),
@@ -288,13 +290,15 @@ def draw(schematic, cell: str) -> Canvas:
         c.poly_up(pg[a], LEVEL_BRIDGE + h + pe)
         c.poly_up(pg[b], LEVEL_BRIDGE + h + pe)
         c.rect("poly", pg[a].x0, LEVEL_BRIDGE - h - pe, pg[b].x1, LEVEL_BRIDGE + h + pe)
-    # BOOT: L column up into the row-gap channel, out to a riser, onto the M1 bridge pad
+    # BOOT: L column up into the row-gap channel, out to a riser, straight up into a pad at the left
+    # end of the M1 bridge (the bridge runs on in poly to it): little li1 of BOOT under BOOTB's line
     boot = iso_cols["BOOT"]
     col_li(boot, boot.li_y0, ch_hi)
     li(boot.xc - h, ch_lo, x_boot + h, ch_hi)
     li(x_boot - h, ch_lo, x_boot + h, LEVEL_BRIDGE + h)
-    c.poly_pad(pg["M1A"].xc, LEVEL_BRIDGE, li_dx=(x_boot - h - pg["M1A"].xc, h + le))
-    npc_pads.append((pg["M1A"].xc, LEVEL_BRIDGE))
+    c.rect("poly", x_boot - h - pe_end, LEVEL_BRIDGE - h - pe, pg["M1A"].x0, LEVEL_BRIDGE + h + pe)
+    c.poly_pad(x_boot, LEVEL_BRIDGE)
+    npc_pads.append((x_boot, LEVEL_BRIDGE))
     c.label("li1.label", "BOOT", boot.xc, boot.li_y0 + 0.1)
     # BOOTB: U column up to the top line, over to the M6 bridge pad
     bootb = iso_cols["BOOTB"]
