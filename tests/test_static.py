@@ -53,3 +53,66 @@ def test_pg2_function_good_and_swapped(good, swapped, tmp_path):
     bad = static_bench.function(CELL, swapped["pex"], "tt_025C_1v80", 25.0, tmp_path / "swapped")
     assert not bad["pass"]
     assert bad["mismatches"]
+
+
+# --- Liberty read-back: the static cells' setup/hold and clock-gating arcs are used by OpenSTA ---
+
+import re
+import subprocess
+
+from yoboot.charact.corners import LIBERTY_CORNERS
+
+CHAIN_V = """module entry_chain (d, gate, q, P0, P1, P2, P3);
+  input d, gate, P0, P1, P2, P3;
+  output q;
+  wire a, ab, b, bb, g2;
+  ENTRY_1 e (.D(d), .phi0(P3), .phi1(P0), .OUT(a), .OUTB(ab));
+  PG2_1 cg (.GATE(gate), .phi2(P2), .phi3(P3), .GCLK(g2));
+  BN_BUF_1 s0 (.IN(a), .INB(ab), .OUT(b), .OUTB(bb), .phi0(P0), .phi2(g2), .phi3(P3));
+  CAPT_1 c (.IN(b), .INB(bb), .Q(q));
+endmodule
+"""
+
+CHAIN_TCL = """read_liberty {lib}
+read_verilog chain.v
+link_design entry_chain
+set r 10
+foreach k {{0 1 2 3}} {{
+  set rise [expr {{((($k + 1) % 4) + 0.5) * $r}}]
+  create_clock -name P$k -period [expr 4*$r] -waveform [list $rise [expr $rise + 2*$r]] [get_ports P$k]
+}}
+set_clock_transition 6 [all_clocks]
+set_input_delay 5 -clock P1 [get_ports {{d gate}}]
+set_input_transition 0.1 [get_ports {{d gate}}]
+report_checks -path_delay max -to [get_pins e/D] -digits 3
+report_checks -path_delay min -to [get_pins e/D] -digits 3
+report_checks -path_delay max -to [get_pins cg/GATE] -digits 3
+"""
+
+
+def _sta(lib_text: str, work: Path) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "yb.lib").write_text(lib_text)
+    (work / "chain.v").write_text(CHAIN_V)
+    (work / "chain.tcl").write_text(CHAIN_TCL.format(lib=(work / "yb.lib").resolve()))
+    p = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", "chain.tcl"], cwd=work,
+                       capture_output=True, text=True, timeout=120)
+    return p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("corner", LIBERTY_CORNERS)
+def test_static_liberty_arcs_in_sta(corner, tmp_path):
+    lib = library.BUILD / "lib" / f"yoboot__{corner}.lib"
+    text = lib.read_text()
+    out = _sta(text, tmp_path / "good")
+    assert not re.search(r"^(Error|Warning)", out, re.M), out
+    # ENTRY_1: D checked against phi0 rising (setup and hold); PG2_1: a clock-gating check on GATE
+    assert out.count("library setup time") >= 2 and "library hold time" in out, out
+    assert "clock gating-check end-point" in out, out
+    # damaged copy: the setup/hold groups of ENTRY_1's D removed -> no check on e/D any more
+    cell = re.search(r"  cell \(ENTRY_1\) \{.*?\n  \}\n", text, re.S).group(0)
+    stripped = re.sub(r"      timing \(\) \{\n        related_pin : \"phi0\";\n        timing_type : (setup|hold)_rising;"
+                      r".*?\n      \}\n", "", cell, flags=re.S)
+    assert stripped != cell
+    bad = _sta(text.replace(cell, stripped), tmp_path / "damaged")
+    assert bad.count("library setup time") < out.count("library setup time")

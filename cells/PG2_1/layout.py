@@ -14,13 +14,14 @@ TG_FINGERS = 1
 def columns(fingers=TG_FINGERS, gate="GATE", clk="phi2", nxt="phi3"):
     cols = (nor("R", [gate, nxt, clk], "pr") + nor("S", ["R", nxt, clk], "ps")
             + nor("Q", ["R", "M"], "pq") + nor("M", ["S", "Q"], "pm"))
-    # transmission gate fingers phi2 -> GCLK (on when Q) on alternating phi2/GCLK columns, then
-    # the pull-down (on when M) from the last GCLK column
-    tg, net = [("d", clk, clk)], clk
+    # transmission gate fingers phi2 -> GCLK (on when Q) on alternating phi2/GCLK columns that end
+    # on GCLK, then the pull-down (on when M) from that last GCLK column to VGND
+    net = clk if fingers % 2 else "GCLK"
+    tg = [("d", net, net)]
     for _ in range(fingers):
         net = "GCLK" if net == clk else clk
         tg += [("g", "Q", "M"), ("d", net, net)]
-    tg += [("g", "M", None), ("d", "VGND" if net == "GCLK" else "GCLK", None)]
+    tg += [("g", "M", None), ("d", "VGND", None)]
     return cols + tg
 
 

@@ -382,7 +382,9 @@ def _timing_deck(cell, netlist, corner, kind, ports):
         src.append("VIN in 0 PULSE(0 {vdd} 0 {tr} {tr} {tr} {8*tr})")
         src.append("VINB inb 0 PULSE(0 {vdd} {4*tr} {tr} {tr} {tr} {8*tr})")
         if "RESET_B" in ports:
-            src.append("VRST reset_b 0 {vdd}")
+            # a reset pulse after Q has risen again in cycle 5 (IN low again), released before INB
+            # rises in cycle 6 (cycles 3 and 4 measure the IN and INB arcs undisturbed)
+            src.append(f"VRST reset_b 0 PULSE({{vdd}} 0 {{19.5*tr}} {EDGE} {EDGE} {{0.3*tr}} 1)")
         loads = ["CLQ q 0 {cl}"]
     return (f"* yoboot static timing {cell} {corner}\n"
             f".param vdd={cfg['vdd']} tr=10n cl=0.005p va=0 vb=0 td=1n\n"
@@ -484,11 +486,25 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
                             raise CharactError(f"{cell} {corner} Q tr={tr} cl={cl}: {key} not measured")
                         tables[n][i][j] = round(m[key] * 1e9, 5)
             res["arcs"]["Q"] = {"from": {"IN": "preset", "INB": "clear"}, **tables}
+            if "RESET_B" in ports:
+                # RESET_B -> Q fall: its own 0.1 ns edge, so a table over the load only
+                rst = {"cell_fall": [], "fall_transition": []}
+                tr = ramps[len(ramps) // 2]
+                for cl in loads:
+                    m = _run(ng, vdd, tr, cl, 20 * tr, _edge_meas("reset_b", "fall", "q", "fall", 19 * tr, vdd, "f"))
+                    if m.get("df") is None or m.get("sf") is None:
+                        raise CharactError(f"{cell} {corner} RESET_B -> Q cl={cl}: not measured")
+                    rst["cell_fall"].append(round(m["df"] * 1e9, 5))
+                    rst["fall_transition"].append(round(m["sf"] * 1e9, 5))
+                res["arcs"]["Q_reset"] = {"related_pin": "RESET_B", **rst}
             tr = ramps[0]
             m = _run(ng, vdd, tr, loads[0], 12 * tr, [f"meas tran qin integ i(VIN) from={8 * tr}n to={9 * tr}n",
                                                       f"meas tran qinb integ i(VINB) from={4 * tr}n to={5 * tr}n"])
             res["input_cap_pf"] = {"IN": round(abs(m.get("qin", 0.0)) * 1e12 / vdd, 6),
                                    "INB": round(abs(m.get("qinb", 0.0)) * 1e12 / vdd, 6)}
+            if "RESET_B" in ports:
+                m = _run(ng, vdd, tr, loads[0], 20 * tr, [f"meas tran qr integ i(VRST) from={19.4 * tr}n to={19.7 * tr}n"])
+                res["input_cap_pf"]["RESET_B"] = round(abs(m.get("qr", 0.0)) * 1e12 / vdd, 6)
     finally:
         ng.close()
     res["runtime_s"] = round(time.time() - t_start, 1)
@@ -591,3 +607,97 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# --- clock-gate group energy ----------------------------------------------------------------------
+
+def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int, workdir: Path,
+                 cycles: int = 12) -> dict:
+    """A group of `stages` reference BN stages (schematic BN_BUF_1, inputs ideal phase-3 pulses of
+    an LFSR stream, 3 fF per output) on phi0/phi3 with their phi2 from: the clock gate with GATE
+    held 1, the clock gate with GATE held 0, and phi2 directly (no gate). Energy per cycle from
+    every source of each copy (phases, the gate's VPWR, the ideal inputs), and in the passing
+    configurations the stages' outputs checked against the bits (every stage's OUT/OUTB at mid
+    phi0-plateau, 90 % / 10 %)."""
+    cfg = corner_cfg(corner)
+    vdd, period = cfg["vdd"], 1e-6 / mhz
+    ports = subckt_ports(netlist, cell)
+    ref_text, _ = _reference_buffer()
+    bits = lfsr_bits(cycles, seed=0x61)
+    ones = [1] * (cycles + 1)
+    deck = [f"* yoboot clock-gate group energy {cell} x{stages} {corner}\n",
+            f".lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n.include {Path(netlist).resolve()}\n",
+            ref_text]
+    configs = {"gate1": 1, "gate0": 0, "direct": None}
+    vecs, curs = [], []
+    for name, g in configs.items():
+        for k in (0, 2, 3):
+            deck.append(f"V{name}p{k} {name}p{k} 0 PWL({phase_pulse_pwl(ones, period, k, vdd)})\n")
+            curs.append(f"i(v{name}p{k})")
+            vecs.append(f"{name}p{k}")
+        deck.append(f"V{name}s {name}s 0 PWL({phase_pulse_pwl(bits, period, 3, vdd)})\n")
+        deck.append(f"V{name}sb {name}sb 0 PWL({phase_pulse_pwl(bits, period, 3, vdd, invert=True)})\n")
+        curs += [f"i(v{name}s)", f"i(v{name}sb)"]
+        vecs += [f"{name}s", f"{name}sb"]
+        if g is None:
+            clk = f"{name}p2"
+        else:
+            clk = f"{name}g"
+            deck.append(f"V{name}vpwr {name}vpwr 0 {vdd}\nV{name}gate {name}gate 0 {g * vdd}\n")
+            curs.append(f"i(v{name}vpwr)")
+            vecs.append(f"{name}vpwr")
+            nets = {"GATE": f"{name}gate", "GCLK": clk, "phi2": f"{name}p2", "phi3": f"{name}p3",
+                    "VPWR": f"{name}vpwr", "VGND": "0", "VPB": f"{name}vpwr", "VNB": "0"}
+            deck.append(f"X{name}cg {' '.join(nets[p] for p in ports)} {cell}\n")
+        for i in range(stages):
+            deck.append(f"X{name}st{i} {name}s {name}sb {name}o{i} {name}ob{i} {name}p0 {clk} {name}p3 "
+                        f"vpwr 0 vpwr 0 REF_BUF\nC{name}o{i} {name}o{i} 0 {WIRE_CAP}\nC{name}ob{i} {name}ob{i} 0 {WIRE_CAP}\n")
+        vecs += [f"{name}o0", f"{name}ob0", f"{name}o{stages - 1}", f"{name}ob{stages - 1}"]
+    deck.append(f"Vvpwr vpwr 0 {vdd}\n")
+    workdir.mkdir(parents=True, exist_ok=True)
+    dat = workdir / "group.dat"
+    ctl = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6", f"tran {period / 400:.4e} {(cycles + 0.5) * period:.4e}"]
+    allv = vecs + curs
+    for j in range(0, len(allv), 16):
+        ctl.append(f"wrdata {workdir / ('group_%d.dat' % (j // 16))} " + " ".join(allv[j:j + 16]))
+    deck.append(".control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n")
+    (workdir / "group.cir").write_text("".join(deck))
+    with open(workdir / "ngspice.log", "w") as fh:
+        p = subprocess.run(["ngspice", "-b", str(workdir / "group.cir")], stdout=fh, stderr=subprocess.STDOUT,
+                           env=ngspice_env.env())
+    files = sorted(workdir.glob("group_*.dat"))
+    if p.returncode or not files:
+        raise StaticBenchError(f"ngspice failed ({workdir / 'ngspice.log'})")
+    d = {}
+    for f in files:
+        with open(f) as fh:
+            header = [h.lower() for h in fh.readline().split()]
+        raw = np.loadtxt(f, skiprows=1)
+        d.update({h: raw[:, i] for i, h in enumerate(header)})
+    t = d["time"]
+    steady = (t >= 2 * period) & (t <= cycles * period)
+    out = {"cell": cell, "corner": cfg["name"], "freq_MHz": mhz, "stages": stages, "configs": {}}
+    for name, g in configs.items():
+        e = {}
+        for v, i in [(f"{name}p{k}", f"i(v{name}p{k})") for k in (0, 2, 3)] + \
+                    [(f"{name}s", f"i(v{name}s)"), (f"{name}sb", f"i(v{name}sb)")] + \
+                    ([(f"{name}vpwr", f"i(v{name}vpwr)")] if g is not None else []):
+            e[v[len(name):]] = float(np.trapezoid(-d[v][steady] * d[i][steady], t[steady]) / (cycles - 2)) * 1e15
+        e["total"] = sum(e.values())
+        wrong = 0
+        if g != 0:
+            for n in range(2, cycles):
+                tm = n * period + 3 * period / 8
+                want = bits[n - 1]
+                for s in (0, stages - 1):
+                    vo = float(np.interp(tm, t, d[f"{name}o{s}"]))
+                    vb = float(np.interp(tm, t, d[f"{name}ob{s}"]))
+                    ok = (vo >= HIGH_FRACTION * vdd and vb <= LOW_FRACTION * vdd) if want else \
+                         (vb >= HIGH_FRACTION * vdd and vo <= LOW_FRACTION * vdd)
+                    wrong += not ok
+        out["configs"][name] = {"energy_per_cycle_fJ": {k: round(v, 2) for k, v in e.items()},
+                                "stage_outputs_wrong": wrong if g != 0 else None}
+    c = out["configs"]
+    out["saved_fJ_per_cycle"] = round(c["gate1"]["energy_per_cycle_fJ"]["total"] - c["gate0"]["energy_per_cycle_fJ"]["total"], 2)
+    out["gate_overhead_fJ_per_cycle"] = round(c["gate1"]["energy_per_cycle_fJ"]["total"] - c["direct"]["energy_per_cycle_fJ"]["total"], 2)
+    return out

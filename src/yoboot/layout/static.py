@@ -10,6 +10,7 @@ A cell is a list of columns, left to right:
                           diffusion between two gates of a series stack) or None (no diffusion)
     ("g", ngate, pgate)   a poly gate column; ngate/pgate are the gate nets of the NMOS/PMOS
                           device in it (equal: one poly line; different: split poly; None: none)
+    a fourth element is extra space before the column (um)
 Diffusion on a side runs from a contacted column through gates to the next contacted column;
 two diffusion columns side by side break it.
 
@@ -51,6 +52,7 @@ class Col:
     kind: str
     n: str | None
     p: str | None
+    gap: float = 0.0          # extra space before this column (room for two nets' met1 landings)
     x: float = 0.0
 
 
@@ -106,6 +108,7 @@ def place(cols, pin_cols) -> float:
             x += GATE_TO_CONTACT if (_is_contact(d.n) or _is_contact(d.p)) else GATE_TO_GATE / 2
         else:
             raise SystemExit("two gate columns side by side: put a diffusion column between them")
+        x += c.gap
         if i in pin_cols:
             k = -(-(x - T.TRACK_X_OFFSET - 1e-9) // T.TRACK_X_PITCH)
             x = T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH

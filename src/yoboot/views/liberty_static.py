@@ -8,6 +8,7 @@
              GATE setup/hold against phi2 rising.
     CAPT_*   set/reset latch: preset IN, clear INB (preset and clear arcs to Q); it has no clock,
              so no setup/hold: the capture strobe is the driving BN stage's own rail pulse.
+             CAPTR_*: clear also by RESET_B low (asynchronous), a clear arc over the load.
 Each cell brings its own table templates (its clock slews and loads), declared before the cells.
 """
 from __future__ import annotations
@@ -33,6 +34,9 @@ def templates(c: dict) -> str:
     o = [f"  lu_table_template (yb_delay_{name}) {{\n    variable_1 : input_net_transition;\n"
          f"    variable_2 : total_output_net_capacitance;\n    index_1 ({_row(c['slews_ns'])});\n"
          f"    index_2 ({_row(c['loads_pf'])});\n  }}\n"]
+    if "Q_reset" in c["arcs"]:
+        o.append(f"  lu_table_template (yb_load_{name}) {{\n    variable_1 : total_output_net_capacitance;\n"
+                 f"    index_1 ({_row(c['loads_pf'])});\n  }}\n")
     if c["constraints"]:
         o.append(f"  lu_table_template (yb_constraint_{name}) {{\n    variable_1 : related_pin_transition;\n"
                  f"    index_1 ({_row(c['slews_ns'])});\n  }}\n")
@@ -61,6 +65,14 @@ def _arc(c, out, related, ttype, sense=None, rise=True, fall=True) -> str:
         o += [_table2("cell_fall", tmpl, a["cell_fall"], 8), _table2("fall_transition", tmpl, a["fall_transition"], 8)]
     o.append("      }\n")
     return "".join(o)
+
+
+def _reset_arc(c) -> str:
+    a, tmpl = c["arcs"]["Q_reset"], f"yb_load_{c['cell']}"
+    return ('      timing () {\n        related_pin : "RESET_B";\n        timing_type : clear;\n'
+            "        timing_sense : positive_unate;\n"
+            + _table1("cell_fall", tmpl, a["cell_fall"], 8) + _table1("fall_transition", tmpl, a["fall_transition"], 8)
+            + "      }\n")
 
 
 def _constraints(c, pin) -> str:
@@ -107,14 +119,17 @@ def cell(c: dict, area: float, facts: dict) -> str:
                  '      state_function : "phi2 & IQ";\n' + _rel()
                  + _arc(c, "GCLK", "phi2", "combinational", "positive_unate") + "    }\n")
     elif bench == "capture":
-        o.append('    latch (IQ, IQN) {\n      preset : "IN";\n      clear : "INB";\n'
+        reset = "Q_reset" in c["arcs"]
+        clear = "INB | !RESET_B" if reset else "INB"
+        o.append(f'    latch (IQ, IQN) {{\n      preset : "IN";\n      clear : "{clear}";\n'
                  "      clear_preset_var1 : X;\n      clear_preset_var2 : X;\n    }\n")
-        for p in ("IN", "INB"):
+        for p in ("IN", "INB") + (("RESET_B",) if reset else ()):
             o.append(f"    pin ({p}) {{\n      direction : input;\n      capacitance : {c['input_cap_pf'][p]:.6f};\n"
                      + _rel() + "    }\n")
         o.append('    pin (Q) {\n      direction : output;\n      function : "IQ";\n' + _rel()
                  + _arc(c, "Q", "IN", "preset", "positive_unate", fall=False)
-                 + _arc(c, "Q", "INB", "clear", "negative_unate", rise=False) + "    }\n")
+                 + _arc(c, "Q", "INB", "clear", "negative_unate", rise=False)
+                 + (_reset_arc(c) if reset else "") + "    }\n")
     else:
         raise ValueError(f"{name}: no Liberty writer for bench {bench!r}")
     o.append("  }\n")
