@@ -5,21 +5,27 @@ carry: X -[I1 || I2]- m -[I3]- n, X -[I1]- k -[I2]- n). The precharge networks (
 the notch row U, and under each one, on the same poly lines and so on the same inputs, the
 discharge network of the other output (from VGND) in the lower lvt row L:
 
-    U  m  A  phi3  A  k  B  p  C  m  B  phi3  BN mq CN q  BN kq AN phi3 AN mq   [q   phi2 BOOTB]
-    L  md A  VGND  A  kd B  q  C  md B  VGND  BN mdq CN p BN kdq AN VGND AN mdq  [p   phi2 BOOT ]   [phi0 M1A OUT M1B phi0 M6A OUTB M6B phi0]
-       x0    x1       x2    x3    x4    x5        x6    x7    x8    x9    x10      iso
+    U  m  A  phi3  A  k  B  p  C  m  B  phi3  BN mq CN q  BN kq AN phi3 AN mq                        [q    phi2 BOOTB]
+    L  md A  VGND  A  kd B  q  C  md B  VGND  BN mdq CN p BN kdq AN VGND AN mdq  [phi0 M1A OUT M1B phi0] [BOOT phi2 p    ]  [phi0 M6A OUTB M6B phi0]
+       x0    x1       x2    x3    x4    x5        x6    x7    x8    x9    x10                              iso
 
 Column x5 (phi3 over VGND, shared by both halves) is wide: it holds three li1 slots, p's drop
 (T2 -> T0) on the left, phi3/VGND (to the top line / the rail) in the middle and q's rise
 (T1 -> T2) on the right, which is where p (U x3 -> L x7) and q (L x3 -> U x7) change rows.
+The isolation pair stands between the two pass pairs, so that BOOT and BOOTB each reach their own
+fingers in a few tenths of a um (BOOTB along the top over the M1 pair, 0.6 fF more on it, left
+ss_100C_1v80 OUT high at 1.637 V; here 1.709 V, for 0.46 um of width).
 
 Routing, by level (T0..T3 the template's tracks y = 0.51, 0.88, 1.25, 1.62):
-  T0  md (x0..x4), p (x5 left slot .. x7 .. isolation)        L contacts, li1 down
-  T1  phi3 pin (far left), q (x3 .. x5 right slot), mdq (x6..x10)   L contacts, li1 up
-  T2  p (x3 .. x5 left slot), q (x5 right slot .. x7 .. isolation)  U contacts, li1 down
-  T3  m (x0..x4), mq (x6..x10), phi2 bar segment                   U contacts, li1 up
-  li1 row gap: BOOT from the isolation's L column to a riser beside the pass strip
-  li1 top line: phi3 (risers at x1, x5, x9; drop to its pin at the far left); BOOTB over the pass strip
+  T0  md (x0..x4), p (x5 left slot .. x7 .. over M1 .. isolation)     L contacts, li1 down
+  T1  phi3 pin (far left), q (x3 .. x5 right slot), mdq (x6..x10), phi0 of the M1 pair to the M6 pair
+  T2  p (x3 .. x5 left slot), q (x5 right slot .. x7 .. over M1 .. isolation), phi0 bar over M6
+  T3  m (x0..x4), mq (x6..x10), phi2 bar segment beyond M6           U contacts, li1 up
+  T4  OUT, OUTB pins
+  li1 row gap: BOOT from the isolation's L column left to its riser beside the M1 pair
+  li1 pad level: BOOTB from the isolation's U column right to the M6 bridge
+  li1 top line: phi3 (risers at x1, x5, x9; drop to its pin at the far left); phi2 from its pad
+               over the isolation pair, over the M6 pair, down to its bar
 Inputs: A (x0..x1) and AN (x9..x10) join their adjacent lines by a poly bridge just above U with a
 pad beside; B and BN join their outer lines by a poly bridge along the top, over the C / CN line
 whose pad sits below it; every input has a met1 pin on its pad (above T3).
@@ -43,8 +49,7 @@ Y_T4 = T.CLOCK_BAR_Y["phi1"]
 PAD_Y = 2.04                          # input pads and pass-finger bridges: licon 0.19 above U
 LEVEL_BRIDGE = PAD_Y
 TOP_LINE = T.LI_TOP_LIMIT - 0.085     # li1 top line centre
-PIN_Y = (1.88, 2.34)
-BOOT_GAP = 0.37                       # li1 gap between the BOOT and BOOTB risers (li.space 0.17)                  # input met1 pins: clear of T3 landings and of VPWR
+PIN_Y = (1.88, 2.34)                  # input met1 pins: clear of T3 landings and of VPWR
 
 # lines left to right: (line, U device, L device, input)
 LINES = [
@@ -144,18 +149,31 @@ def draw(schematic, cell: str) -> Canvas:
             cols_l[k] = Column(ln, col_x[k], *LY)
             c.diff_contacts(cols_l[k])
 
-    # isolation pair: L [p M2 BOOT], U [q M7 BOOTB] on one phi2 line
-    iso_x0 = T.snap(strip_x1 + r["diff.space"])
+    # pass pair M1 (OUT), the isolation pair, pass pair M6 (OUTB): each bootstrap node next to its fingers
+    wp = W("M1A", "M1B", "M6A", "M6B")
+
+    def pass_strip(x0_, fa, fb, out):
+        return c.strip(T.snap(x0_), T.NOTCH_DIFF_Y[0], wp,
+                       [("c", "phi0"), ("g", fa, L(fa)), ("c", out), ("g", fb, L(fb)), ("c", "phi0")])
+
+    P1 = pass_strip(strip_x1 + r["diff.space"], "M1A", "M1B", "OUT")
+    # BOOT's riser: li.space clear of M1's end column; the isolation pair (L [BOOT M2 p], U [q M7
+    # BOOTB] on one phi2 line) far enough right for the phi2 pad over its left column
+    x_boot = T.snap(P1.x1 - enc + li_s + h)
+    # BOOT's pad and the phi2 pad (both poly upright) poly.space apart; li1: BOOT's flat, phi2's upright
+    iso_x0 = T.snap(max(P1.x1 + r["diff.space"],
+                        x_boot + max(2 * (h + pe) + r["poly.space"], pad_li + li_s + h) - enc - h))
     iso_l = T.snap(iso_x0 + enc + h)
     gp = Gate("gp", T.snap(iso_x0 + end_col), L("M2"), LY[0], U_Y[1])
     iso_r = T.snap(gp.x1 + gsp + h)
     iso_x1 = T.snap(iso_r + h + enc)
     for y0, y1 in (LY, U_Y):
         c.rect("diff", iso_x0, y0, iso_x1, y1)
-    iso_cols = {"p": Column("p", iso_l, *LY), "BOOT": Column("BOOT", iso_r, *LY),
+    iso_cols = {"BOOT": Column("BOOT", iso_l, *LY), "p": Column("p", iso_r, *LY),
                 "q": Column("q", iso_l, *U_Y), "BOOTB": Column("BOOTB", iso_r, *U_Y)}
     for cl in iso_cols.values():
         c.diff_contacts(cl)
+    P6 = pass_strip(iso_x1 + r["diff.space"], "M6A", "M6B", "OUTB")
 
     def li(x0_, y0_, x1_, y1_):
         c.rect("li1", x0_, y0_, x1_, y1_)
@@ -209,8 +227,8 @@ def draw(schematic, cell: str) -> Canvas:
     landing(slot_p, Y_T0)
     to_t0(cols_l[7])
     col_li(iso_cols["p"], Y_T0 - h, iso_cols["p"].li_y1)
-    landing(iso_l, Y_T0)
-    hline(slot_p, iso_l, Y_T0)
+    landing(iso_r, Y_T0)
+    hline(slot_p, iso_r, Y_T0)
     # q: L x3 -> T1 -> x5 right slot, li1 up to T2 -> U x7 -> isolation's U column
     to_t1(cols_l[3])
     hline(col_x[3], slot_q, Y_T1)
@@ -218,8 +236,10 @@ def draw(schematic, cell: str) -> Canvas:
     landing(slot_q, Y_T1)
     landing(slot_q, Y_T2)
     to_t2(cols_u[7])
-    col_li(iso_cols["q"], Y_T2 - h, iso_cols["q"].li_y1)
-    landing(iso_l, Y_T2)
+    qc = iso_cols["q"]
+    yq = T.snap((qc.li_y0 + qc.li_y1) / 2)
+    c.mcon(iso_l, yq)
+    c.rect("met1", iso_l - land, Y_T2 - bh, iso_l + land, yq + h + me_y)
     hline(slot_q, iso_l, Y_T2)
     c.label("li1.label", "p", cols_l[7].xc, cols_l[7].li_y0 + 0.1)
     c.label("li1.label", "q", cols_l[3].xc, cols_l[3].li_y0 + 0.1)
@@ -271,50 +291,57 @@ def draw(schematic, cell: str) -> Canvas:
     for g, name in (("g5", "B"), ("g4", "C"), ("g6", "BN"), ("g7", "CN")):
         pad(gates[g].xc, PAD_Y, name)
 
-    # phi2: flag from the isolation line over its left column, pad there onto a T3 bar segment
+    # phi2: flag from the isolation line over its left column, pad there, li1 up to the top line,
+    # along it over the M6 pair and down beyond it onto a T3 bar segment
     c.rect("poly", iso_l - h - pe, PAD_Y - h - pe_end, gp.x1, PAD_Y + h + pe_end)
-    pad(iso_l, PAD_Y)
-    c.mcon(iso_l, PAD_Y)
-    c.rect("met1", iso_l - land, Y_T3 - bh, iso_l + land, PAD_Y + h + me_y)
-    phi2_bar = ("phi2", T.snap(iso_l - land), T.snap(iso_l + land))
+    c.square("licon1", iso_l, PAD_Y, lic)
+    li(iso_l - h, PAD_Y - h - le, iso_l + h, PAD_Y + h + le)
+    npc_pads.append((iso_l, PAD_Y))
+    x_drop = T.snap(P6.x1 - enc + li_s + h)
+    li(iso_l - h, PAD_Y, iso_l + h, top1)
+    li(iso_l - h, top0, x_drop + h, top1)
+    li(x_drop - h, Y_T3 - h, x_drop + h, top1)
+    landing(x_drop, Y_T3)
+    phi2_bar = ("phi2", T.snap(x_drop - land), T.snap(x_drop - land + max(2 * land, r["m1.area"] / T.CLOCK_BAR_HEIGHT + 0.01)))
 
-    # ---- pass strip, BOOT, BOOTB ----------------------------------------------------------------
-    # BOOT's riser: BOOT_GAP clear of BOOTB's column li1 (less BOOT-BOOTB coupling than li.space)
-    x_boot = T.snap(iso_r + 2 * h + BOOT_GAP)
-    wp = W("M1A", "M1B", "M6A", "M6B")
-    P = c.strip(T.snap(max(x_boot + h + li_s - enc, iso_x1 + r["diff.space"])), T.NOTCH_DIFF_Y[0], wp,
-                [("c", "phi0"), ("g", "M1A", L("M1A")), ("c", "OUT"), ("g", "M1B", L("M1B")), ("c", "phi0"),
-                 ("g", "M6A", L("M6A")), ("c", "OUTB"), ("g", "M6B", L("M6B")), ("c", "phi0")])
+    # ---- pass fingers, BOOT, BOOTB, phi0, OUT/OUTB ------------------------------------------------
     pg = c.gates
-    for a, b in (("M1A", "M1B"), ("M6A", "M6B")):
-        c.poly_up(pg[a], LEVEL_BRIDGE + h + pe)
-        c.poly_up(pg[b], LEVEL_BRIDGE + h + pe)
-        c.rect("poly", pg[a].x0, LEVEL_BRIDGE - h - pe, pg[b].x1, LEVEL_BRIDGE + h + pe)
-    # BOOT: L column up into the row-gap channel, out to a riser, straight up into a pad at the left
-    # end of the M1 bridge (the bridge runs on in poly to it): little li1 of BOOT under BOOTB's line
+    for a_, b_ in (("M1A", "M1B"), ("M6A", "M6B")):
+        c.poly_up(pg[a_], LEVEL_BRIDGE + h + pe)
+        c.poly_up(pg[b_], LEVEL_BRIDGE + h + pe)
+        c.rect("poly", pg[a_].x0, LEVEL_BRIDGE - h - pe, pg[b_].x1, LEVEL_BRIDGE + h + pe)
+    # BOOT: L column up into the row-gap channel, left to the riser, straight up into a pad at the
+    # right end of the M1 bridge (the bridge runs on in poly to it)
     boot = iso_cols["BOOT"]
     col_li(boot, boot.li_y0, ch_hi)
-    li(boot.xc - h, ch_lo, x_boot + h, ch_hi)
+    li(x_boot - h, ch_lo, boot.xc + h, ch_hi)
     li(x_boot - h, ch_lo, x_boot + h, LEVEL_BRIDGE + h)
-    c.rect("poly", x_boot - h - pe_end, LEVEL_BRIDGE - h - pe, pg["M1A"].x0, LEVEL_BRIDGE + h + pe)
-    c.poly_pad(x_boot, LEVEL_BRIDGE)
+    c.rect("poly", pg["M1B"].x1, LEVEL_BRIDGE - h - pe, x_boot, LEVEL_BRIDGE + h + pe)
+    c.square("licon1", x_boot, LEVEL_BRIDGE, lic)
+    c.rect("poly", x_boot - h - pe, LEVEL_BRIDGE - h - pe_end, x_boot + h + pe, LEVEL_BRIDGE + h + pe_end)
+    li(x_boot - h - le, LEVEL_BRIDGE - h, x_boot + h + le, LEVEL_BRIDGE + h)
     npc_pads.append((x_boot, LEVEL_BRIDGE))
     c.label("li1.label", "BOOT", boot.xc, boot.li_y0 + 0.1)
-    # BOOTB: U column up to the top line, over to the M6 bridge pad
+    # BOOTB: U column up to the pad level, right to a pad at the left end of the M6 bridge
     bootb = iso_cols["BOOTB"]
-    c.poly_pad(pg["M6A"].xc, LEVEL_BRIDGE)
-    npc_pads.append((pg["M6A"].xc, LEVEL_BRIDGE))
-    col_li(bootb, bootb.li_y0, top1)
-    li(bootb.xc - h, top0, pg["M6A"].xc + h, top1)
-    li(pg["M6A"].xc - h, LEVEL_BRIDGE, pg["M6A"].xc + h, top1)
+    col_li(bootb, bootb.li_y0, LEVEL_BRIDGE + h)
+    x_bb = T.snap(P6.columns[0].xc)
+    li(bootb.xc - h, LEVEL_BRIDGE - h, x_bb, LEVEL_BRIDGE + h)
+    c.rect("poly", x_bb - h - pe_end, LEVEL_BRIDGE - h - pe, pg["M6A"].x0, LEVEL_BRIDGE + h + pe)
+    c.poly_pad(x_bb, LEVEL_BRIDGE)
+    npc_pads.append((x_bb, LEVEL_BRIDGE))
     c.label("li1.label", "BOOTB", bootb.xc, (bootb.li_y0 + bootb.li_y1) / 2)
-    # phi0 onto a bar over the strip; OUT/OUTB columns up to met1 pins on the fourth track
-    ph0 = [k for k in P.columns if k.net == "phi0"]
-    for cl in ph0:
+    # phi0: the M6 pair's contacts on a bar (T2); the M1 pair's joined to it on T1
+    ph1 = [k for k in P1.columns if k.net == "phi0"]
+    ph6 = [k for k in P6.columns if k.net == "phi0"]
+    for cl in ph6:
         c.mcon(cl.xc, Y_T2)
+    for cl in ph1 + ph6[:1]:
+        c.mcon(cl.xc, Y_T1)
+    hline(ph1[0].xc, ph6[0].xc, Y_T1)
     half = max(land, r["m1.area"] / T.CLOCK_BAR_HEIGHT / 2 + 0.005)
-    for net in ("OUT", "OUTB"):
-        cl = [k for k in P.columns if k.net == net][0]
+    for net, S in (("OUT", P1), ("OUTB", P6)):
+        cl = [k for k in S.columns if k.net == net][0]
         col_li(cl, cl.li_y0, Y_T4 + h)
         c.mcon(cl.xc, Y_T4)
         c.rect("met1", cl.xc - half, Y_T4 - bh, cl.xc + half, Y_T4 + bh)
@@ -344,9 +371,9 @@ def draw(schematic, cell: str) -> Canvas:
 
     # ---- implants, wells, bars -----------------------------------------------------------------
     genc = r["lvtn.gate.enc"]
-    c.rect("nsdm", notch_x0 - 0.125, T.NSDM_Y[1] - 0.1, P.x1 + 0.125, U_TOP + 0.125)
-    lvtn = [(notch_x0 - genc, LY[0] - genc, P.x1 + genc, U_TOP + genc)]
-    n_sites = math.ceil((P.x1 + notch_x0) / T.SITE_WIDTH - 1e-9)
-    bars = [phi3_bar, ("phi0", ph0[0].xc - land, ph0[-1].xc + land), phi2_bar]
+    c.rect("nsdm", notch_x0 - 0.125, T.NSDM_Y[1] - 0.1, P6.x1 + 0.125, U_TOP + 0.125)
+    lvtn = [(notch_x0 - genc, LY[0] - genc, P6.x1 + genc, U_TOP + genc)]
+    n_sites = math.ceil(max(P6.x1 + notch_x0, x_drop + 2 * land + 0.14) / T.SITE_WIDTH - 1e-9)
+    bars = [phi3_bar, ("phi0", ph6[0].xc - land, ph6[-1].xc + land), phi2_bar]
     c.finish(n_sites, pins, bars=bars, lvtn_boxes=lvtn, notch=True)
     return c
