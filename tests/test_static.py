@@ -116,3 +116,38 @@ def test_static_liberty_arcs_in_sta(corner, tmp_path):
     assert stripped != cell
     bad = _sta(text.replace(cell, stripped), tmp_path / "damaged")
     assert bad.count("library setup time") < out.count("library setup time")
+
+
+# --- abutment profile of cells with PMOS (qa.abutment): the kit's hvtp band and li1 VPWR rail ---
+
+from yoboot import template as T
+from yoboot.qa import abutment
+import gdstk
+
+
+def _edit_copy(tmp: Path, cell: str, edit) -> Path:
+    lib = gdstk.read_gds(str(library.gds(cell)))
+    edit(lib.top_level()[0])
+    out = tmp / f"{cell}.gds"
+    lib.write_gds(str(out))
+    return out
+
+
+def test_static_cell_abutment_profile_and_damage(tmp_path):
+    assert not any(abutment.check_cell(library.gds("CAPT_1"), "CAPT_1").values())
+    hv = T.LAYERS["hvtp"]
+
+    def narrow_hvtp(c):    # hvtp 0.05 short of the kit's band at the bottom
+        c.filter([hv], True)
+        c.add(gdstk.rectangle((0, T.HVTP_Y[0] + 0.05), (6.9, T.HVTP_Y[1]), layer=hv[0], datatype=hv[1]))
+
+    res = abutment.check_cell(_edit_copy(tmp_path, "CAPT_1", narrow_hvtp), "CAPT_1")
+    assert res["hvtp"], res
+    li = T.LAYERS["li1"]
+
+    def li_stub(c):        # li1 above LI_TOP_LIMIT that is not joined to the VPWR rail
+        c.add(gdstk.rectangle((3.0, T.LI_TOP_LIMIT + 0.01), (3.17, T.LI_TOP_LIMIT + 0.08), layer=li[0], datatype=li[1]))
+
+    (tmp_path / "b").mkdir()
+    res = abutment.check_cell(_edit_copy(tmp_path / "b", "CAPT_1", li_stub), "CAPT_1")
+    assert res["li1"], res

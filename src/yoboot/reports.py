@@ -16,7 +16,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import library, template as T
+from . import library, reports_static, template as T
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -164,18 +164,24 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     OUT_REPORTS.mkdir(parents=True, exist_ok=True)
     OUT_SHEETS.mkdir(parents=True, exist_ok=True)
-    data = {}
+    data, static = {}, {}
     for cell in library.cells():
-        d = data[cell] = gather(cell)
-        (OUT_REPORTS / f"{cell}.md").write_text(report(cell, d))
-        (OUT_SHEETS / f"{cell}.md").write_text(datasheet(cell, d))
+        if reports_static.is_static(cell):   # static interface cells: their own tables
+            d = static[cell] = reports_static.gather(cell)
+            (OUT_REPORTS / f"{cell}.md").write_text(reports_static.report(cell, d, kit_area))
+            (OUT_SHEETS / f"{cell}.md").write_text(reports_static.datasheet(cell, d))
+        else:
+            d = data[cell] = gather(cell)
+            (OUT_REPORTS / f"{cell}.md").write_text(report(cell, d))
+            (OUT_SHEETS / f"{cell}.md").write_text(datasheet(cell, d))
         print(f"wrote {OUT_REPORTS / f'{cell}.md'} and {OUT_SHEETS / f'{cell}.md'}")
         if a.commit:
             (library.ROOT / "reports").mkdir(exist_ok=True)
             shutil.copyfile(OUT_REPORTS / f"{cell}.md", library.ROOT / "reports" / f"{cell}.md")
             shutil.copyfile(OUT_SHEETS / f"{cell}.md", library.cell_dir(cell) / "datasheet.md")
             shutil.copyfile(library.BUILD / "png" / f"{cell}.png", library.cell_dir(cell) / "layout.png")
-    (OUT_REPORTS / "library.md").write_text(library_table(data))
+    (OUT_REPORTS / "library.md").write_text(library_table(data)
+                                           + (reports_static.table(static, kit_area) if static else ""))
     if a.commit:
         shutil.copyfile(OUT_REPORTS / "library.md", library.ROOT / "reports" / "library.md")
     return 0

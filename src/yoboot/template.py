@@ -33,6 +33,9 @@ NWELL_STUB_INNER_X = 0.65
 NWELL_STRIP_Y0 = ROW_HEIGHT + 0.19 - 0.84     # 2.07
 NOTCH_DIFF_Y = (0.37, NWELL_STRIP_Y0 - 0.34)  # (0.37, 1.73)
 PSDM_Y = (1.355, ROW_HEIGHT + 0.19)
+# Cells with PMOS (the static interface cells) draw hvtp and an li1 VPWR rail as the kit cells do
+# (inv_1, dlxtp_1: hvtp 1.25..2.72 full width; li1 rail LI_RAIL_WIDTH on y=ROW_HEIGHT); BN cells draw neither.
+HVTP_Y = (1.25, ROW_HEIGHT)
 
 # Routing tracks: li1/met1 vertical tracks at x = 0.23 + k*0.46; horizontal at y = 0.17 + k*0.34.
 TRACK_X_OFFSET = 0.23

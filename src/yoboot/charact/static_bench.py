@@ -526,6 +526,7 @@ def _bisect_min(passes, lo, hi, steps=BISECT_STEPS):
 # --- the flow's entry point (yoboot.charact.run hands the static cells over) ---------------------
 
 REQUIRED_MHZ = 25.0
+GROUP_CYCLES = 8     # group-energy bench: 6 steady cycles (a 64-stage group is ~200 BN stages in one deck)
 SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
 
 
@@ -567,7 +568,17 @@ def run_cells(cells, corners, out: Path, jobs: int = 2, timing: bool = True, log
         (out / "charact" / f"{cell}.{corner}.json").write_text(json.dumps(r, indent=1) + "\n")
         return r
 
+    def group_job(cell):
+        # the clock gate driving its design group of BN stages (facts group_stages), GATE 1 / 0 / no gate
+        stages = library.facts(cell)["group_stages"]
+        r = group_energy(cell, netlist(cell), "tt_025C_1v80", REQUIRED_MHZ, stages, work / f"group.{cell}",
+                         cycles=GROUP_CYCLES)
+        (out / "char" / "static" / f"{cell}.group.json").write_text(json.dumps(r, indent=1) + "\n")
+        return r
+
     with ThreadPoolExecutor(jobs) as pool:
+        grp = {c: pool.submit(group_job, c) for c in cells
+               if library.facts(c).get("bench") == "gate" and "tt_025C_1v80" in corners}
         tm = {} if not timing else {(c, k): pool.submit(tm_job, c, k) for c in cells for k in LIBERTY_CORNERS
                                      if k in [corner_cfg(x)["name"] for x in corners]}
         fn = {(c, k): pool.submit(fn_job, c, k) for c in cells for k in corners}
@@ -582,6 +593,16 @@ def run_cells(cells, corners, out: Path, jobs: int = 2, timing: bool = True, log
                 failed.append(f"{c}@{r['corner']}")
             log(f"static {c} {r['corner']}: {'PASS' if b['pass'] else 'FAIL'} at 25 MHz, fmax {r['fmax_MHz']} MHz, "
                 f"high {b['out_high_min_V']} V, low {b['out_low_max_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle")
+        for c, f in grp.items():
+            try:
+                r = f.result()
+                bad = r["configs"]["gate1"]["stage_outputs_wrong"]
+                if bad:
+                    failed.append(f"{c} group: {bad} stage outputs wrong with GATE = 1")
+                log(f"static {c} group of {r['stages']} stages: saves {r['saved_fJ_per_cycle']} fJ/cycle with GATE "
+                    f"low, costs {r['gate_overhead_fJ_per_cycle']} fJ/cycle passing; stage outputs wrong: {bad}")
+            except (StaticBenchError, RuntimeError) as e:
+                failed.append(f"{c} group: {e}")
         for (c, k), f in tm.items():
             try:
                 r = f.result()

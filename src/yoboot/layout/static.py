@@ -243,7 +243,7 @@ def draw(cell: StaticCell) -> Canvas:
     cv.rect("li1", 0, H - T.LI_RAIL_WIDTH / 2, w, H + T.LI_RAIL_WIDTH / 2)
     for k in range(n_sites):
         cv.square("mcon", T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH, H, r["mcon.width"])
-    cv.rect("hvtp", 0, 1.25, w, H)
+    cv.rect("hvtp", 0, T.HVTP_Y[0], w, T.HVTP_Y[1])
 
     labels = {}
     for name, i in cell.pins.items():

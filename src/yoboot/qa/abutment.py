@@ -11,10 +11,12 @@ Rules checked per cell (W = width of the areaid.standardc box, H = template.ROW_
   nwell      within PROFILE_DEPTH of each edge (and anything outside it) nwell is exactly
              NWELL_Y tall, overhanging by NWELL_X_OVERHANG
   nsdm/psdm  within PROFILE_DEPTH of each edge exactly NSDM_Y / PSDM_Y, from the edge inwards
-  hvtp       none within PROFILE_DEPTH (the template defines no hvtp profile; our cells draw none)
+  hvtp       none within PROFILE_DEPTH (BN cells), or exactly HVTP_Y from the edge inwards (cells
+             with PMOS, as the kit cells)
   poly       no poly within poly.space/2 of any cell edge
-  li1        no li1 other than the li1 VGND rail (LI_RAIL_WIDTH on y=0) within li.space of the left
-             or right edge; none above LI_TOP_LIMIT
+  li1        no li1 other than the li1 rails (LI_RAIL_WIDTH on y=0; on y=H, full width, for cells
+             with PMOS, with the li1 joined to it) within li.space of the left or right edge; none
+             above LI_TOP_LIMIT
   poly top   no poly above POLY_TOP_LIMIT
   diff       no diff/tap within diff.space/2 of the left or right edge
   lvtn       at least lvtn.space/2 from every edge of the cell box
@@ -123,13 +125,22 @@ def check_cell(gds: Path, name: str) -> dict[str, list[str]]:
             if not (got ^ want).is_empty():
                 out[layer].append(f"{layer} at the {side} edge is {_fmt(got)},"
                                   f" not {_fmt(want)}")
+    # cells with PMOS (diffusion in nwell and psdm) carry the kit's hvtp and li1 VPWR rail profile
+    has_pmos = not (L["diff"] & L["nwell"] & L["psdm"]).is_empty()
     for side, win in windows.items():
         got = L["hvtp"] & kdb.Region(win)
-        if not got.is_empty():
-            out["hvtp"].append(f"hvtp at the {side} edge {_fmt(got)}")
+        # none (BN cells), or exactly the sc_hd profile of cells with PMOS (template.HVTP_Y)
+        if not got.is_empty() and (not has_pmos or not (got ^ inside_from_edge(side, *T.HVTP_Y)).is_empty()):
+            out["hvtp"].append(f"hvtp at the {side} edge {_fmt(got)}, not none or "
+                               f"{_fmt(inside_from_edge(side, *T.HVTP_Y))}")
 
     # keep-outs: (rule, region, distance from the edges, which edges)
     li_rail = kdb.Region(kdb.Box(0, -_um(T.LI_RAIL_WIDTH) // 2, W, _um(T.LI_RAIL_WIDTH) // 2))
+    # a cell with PMOS may draw the li1 VPWR rail too (full width, as the kit cells): then li1 joined
+    # to it is VPWR, merging with the flipped row's rail, and is exempt like the rail itself
+    vpwr_rail = kdb.Region(kdb.Box(0, H - _um(T.LI_RAIL_WIDTH) // 2, W, H + _um(T.LI_RAIL_WIDTH) // 2))
+    if has_pmos and (vpwr_rail - L["li1"]).is_empty():
+        li_rail = li_rail + L["li1"].interacting(vpwr_rail)
     keepouts = (
         ("poly", L["poly"], R["poly.space"] / 2, "lrbt"),
         ("li1", L["li1"] - li_rail, R["li.space"], "lr"),
@@ -146,7 +157,7 @@ def check_cell(gds: Path, name: str) -> dict[str, list[str]]:
             hit = region & kdb.Region(zone)
             if not hit.is_empty():
                 out[rule].append(f"{rule} within {dist:g} of the {side} edge at {_fmt(hit)}")
-    for rule, region, limit in (("li1", L["li1"], T.LI_TOP_LIMIT), ("poly top", L["poly"], T.POLY_TOP_LIMIT)):
+    for rule, region, limit in (("li1", L["li1"] - li_rail, T.LI_TOP_LIMIT), ("poly top", L["poly"], T.POLY_TOP_LIMIT)):
         hit = region & kdb.Region(kdb.Box(-far, _um(limit), W + far, H + far))
         # the li1 rail (VGND only) is at the bottom, so anything above the limit is a problem
         if not hit.is_empty():
