@@ -257,6 +257,7 @@ def draw(schematic, cell: str) -> Canvas:
     c.poly_up(g["MPBN"], PAD_Y)
     upright_pad(bn_x, PAD_Y)
     met1_pin("BN", bn_x, PAD_Y, pin_y0, PAD_Y + h + me_y, pin_half)
+
     # AN: poly.space above the M7 line's endcap, nudged right off BN's pad
     an_x = g["MPAN"].xc + 0.05
     an_y = U_TOP + endcap + r["poly.space"] + h + pe_end
@@ -269,6 +270,20 @@ def draw(schematic, cell: str) -> Canvas:
     c.rect("met1", an_x - pin_half, y0_an, an_x + pin_half, y1_an)
     c.pin_shape("met1", an_x - pin_half, y0_an, an_x + pin_half, y1_an)
     pins["AN"] = ("met1", (an_x, an_m))
+
+    # the three pins sit at 0.43-0.48 pitch, off the routing tracks: each runs on over a track
+    # (via1 landing: the track +- half a via1 plus its met1 enclosure), CN and BN to the left,
+    # AN to the right
+    land = r["via.width"] / 2 + 0.055 + 0.02
+    def on_track(name, x, y0_, y1_, side):
+        k = (x - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH
+        t = T.TRACK_X_OFFSET + T.TRACK_X_PITCH * (math.floor(k) if side < 0 else math.ceil(k))
+        box = (min(x, t - land), y0_, max(x, t + land), y1_)
+        c.rect("met1", *box)
+        c.pin_shape("met1", *box)
+    on_track("CN", cn_x, pin_y0 + 0.12, PAD_Y + h + me_y, +1)
+    on_track("BN", bn_x, pin_y0, PAD_Y + h + me_y, -1)
+    on_track("AN", an_x, y0_an, y1_an, +1)
 
     # ---- true inputs: A-A' and B-B' nested poly bridges over S's end and X's start; C by pads on
     # the outer lines joined in met1 (the C pin); pins for A and B on X's low pads -------------------
