@@ -28,6 +28,7 @@ def block(tmp_path_factory) -> tuple[dict, Path]:
 
 def test_block_is_clean(block):
     r, out = block
+    assert "pnr_error" not in r, r.get("pnr_error")
     assert r["drt_violations"] == 0
     assert (r["magic_drc"], r["klayout_drc"], r["lvs"]) == (0, 0, "match")
     assert r["phase_problems"] == []
@@ -70,7 +71,7 @@ def _top_lines(text: str, edit) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _bn_line(text: str, tmp: Path) -> str:
+def _bn_line(text: str) -> str:
     """Name of one BN-stage instance of the extracted top cell."""
     ports, insts = phases.parse_spice(text, TOP)
     return next(n for n, (m, p) in insts.items() if m in library.cells() and "phi2" in p and "phi3" in p)
@@ -86,7 +87,7 @@ def test_phase_check_catches_swapped_phases(block, tmp_path):
     _, out = block
     text = _extracted(out)
     ports, insts = phases.parse_spice(text, TOP)
-    victim = _bn_line(text, tmp_path)
+    victim = _bn_line(text)
     _, pins = insts[victim]
     a, b = pins["phi0"], pins["phi2"]
 
@@ -102,7 +103,7 @@ def test_phase_check_catches_phi_on_rail_and_renamed_phases(block):
     _, out = block
     text = _extracted(out)
     ports, insts = phases.parse_spice(text, TOP)
-    victim = _bn_line(text, out)
+    victim = _bn_line(text)
     phi2 = insts[victim][1]["phi2"]
     # one stage's phi2 pin on VGND
     to_rail = _top_lines(text, lambda l: " ".join("VGND" if t == phi2 and l.split()[0] == victim else t

@@ -125,7 +125,6 @@ def make_block(cells: list[str], name: str = BLOCK) -> Block:
         return net
 
     order = pipeline_cells([c for c in cells if roles[c] == "stage"])
-    chain = [c for c in order if dual_rail_pairs(c)] or order
     head = order[0]
     prev = None
     stages: list[Instance] = []

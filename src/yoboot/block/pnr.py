@@ -19,11 +19,11 @@ PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
 
 @dataclass
 class PnrSettings:
-    rows: int = 4
-    utilisation: float = 0.45      # of the core, before the padding around BN cells
+    rows: int = 0                  # 0: about four times as wide as tall
+    utilisation: float = 0.4       # of the core, counting the padding around BN cells
     density: float = 0.5
     stripe_width: float = 0.74     # met2 phase stripes (um)
-    pad_sites: int = 4             # free sites each side of a BN cell (room for vias beside it)
+    pad_sites: int = 6             # free sites each side of our cells (room for their pins' vias)
     tap_pitch: float = 27.0        # tap to tap in a row (um): at most 13.5 um from any point to a tap
     drt_iterations: int = 64
     li1_adjustment: float = 0.5    # share of li1 the global router leaves unused
@@ -77,6 +77,6 @@ def read_result(block: str, out: Path) -> dict:
         if re.search(rf"- PHI{k} [^;]*?;", special) and "ROUTED" not in re.search(rf"- PHI{k} [^;]*?;", special).group(0):
             raise PnrError(f"PHI{k} has no met2 stripe in the DEF's special wiring")
     fp = re.search(r"YB_FLOORPLAN rows (\d+) core (\S+)x(\S+) die (\S+)x(\S+)", log)
-    return {"drt_violations": max(violations, counts[-1]), "drt_iterations": len(counts),
+    return {"drt_violations": max(violations, counts[-1]), "drt_iterations": len(counts), "rows": int(fp.group(1)),
             "core_um": (float(fp.group(2)), float(fp.group(3))), "die_um": (float(fp.group(4)), float(fp.group(5))),
             "def": out / f"{block}.def", "verilog": out / f"{block}.v", "sta_verilog": out / f"{block}.sta.v", "spef": out / f"{block}.spef"}

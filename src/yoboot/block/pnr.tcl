@@ -31,6 +31,10 @@ foreach inst [$db_block getInsts] {
     }
 }
 set rows $env(YB_ROWS)
+if {$rows == 0} {
+    # about four times as wide as tall
+    set rows [expr {max(2, int(sqrt($cell_width / $env(YB_UTILISATION) / (4 * $yb_row_height))))}]
+}
 set site_count [expr {int(ceil($cell_width / $env(YB_UTILISATION) / $rows / $yb_site_width))}]
 set core_w [expr {$site_count * $yb_site_width}]
 set core_h [expr {$rows * $yb_row_height}]

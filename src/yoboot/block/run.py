@@ -125,7 +125,7 @@ def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: 
     result = {
         "block": design.name, "cells": cells, "not_built": not_built, "cell_counts": cell_counts(routed["verilog"]),
         "stages": [(i.stage, i.master, i.name) for i in design.instances if i.stage is not None],
-        "die_um": routed["die_um"], "core_um": routed["core_um"], "rows": settings.rows,
+        "die_um": routed["die_um"], "core_um": routed["core_um"], "rows": routed["rows"],
         "drt_violations": routed["drt_violations"], "magic_drc": magic_count,
         "klayout_drc": kl_count, "klayout_categories": kl_cats, "lvs": "match" if lvs_ok else "MISMATCH",
         "phase_problems": phase_problems, "timing": timing,
