@@ -9,7 +9,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
-.PHONY: all venv signoff charact views reports block commit test clean
+.PHONY: all venv signoff charact views reports block commit test clean sweep compare
 all: reports
 
 $(STAMP): pyproject.toml
@@ -38,6 +38,17 @@ reports: views
 # merged GDS, Magic DRC, KLayout deck, LVS, phase check, OpenSTA with the built Liberty (build/block)
 block: views
 	$(PY) -m yoboot.block.run
+
+# supply (1.2-1.95 V) and power-clock shape (trapezoid/sine) sweep of the BN stage set at tt and ss on
+# the extracted netlists: build/sweep (table, plots, JSON); `$(PY) -m yoboot.sweep.run --commit` copies
+# the table and plots into reports/sweep
+sweep: signoff
+	$(PY) -m yoboot.sweep.run
+
+# the paper's comparison on SKY130 (ECRL-type, diode-type, ADCL, BN_BUF_1, kit buf_1): energy per cycle
+# against load and supply, build/compare; `$(PY) -m yoboot.compare.run --commit` copies into reports/compare
+compare: signoff
+	$(PY) -m yoboot.compare.run
 
 # after a deliberate change: copy regenerated views, reports, datasheets and pictures into the tree
 commit: charact

@@ -27,10 +27,11 @@ from pathlib import Path
 import numpy as np
 
 from .corners import CORNERS, corner as corner_cfg, model_lib
+from .energy import per_cycle as energy_per_cycle
 from . import cellspec, ngspice_env
 from .model import expected_samples
 from .netlist import NetlistError, read_subckt
-from .stimulus import CoverageError, input_vectors, phase_pulse_pwl, require_coverage
+from .stimulus import CLOCK_SHAPES, CoverageError, input_vectors, phase_pulse_pwl, require_coverage
 
 REPO = Path(__file__).resolve().parents[3]
 WIRE_CAP = "3f"
@@ -81,20 +82,20 @@ def _dut_port_nets(idx, spec):
     return nets
 
 
-def _bench_deck(idx, subckt, spec, ref, freq, vectors, vdd):
+def _bench_deck(idx, subckt, spec, ref, freq, vectors, vdd, shape="trapezoid"):
     period = 1.0 / freq
     p = f"b{idx}"
     clock_bits = [1] * (len(vectors) + 1)
-    lines = [f"* bench {p}: {subckt.name} at {freq / 1e6:g} MHz\n"]
+    lines = [f"* bench {p}: {subckt.name} at {freq / 1e6:g} MHz, {shape} clocks\n"]
     for k in range(4):
-        lines.append(f"V{p}p{k} {p}p{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd)})\n")
+        lines.append(f"V{p}p{k} {p}p{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd, shape=shape)})\n")
     for k in (0, 2, 3):  # the DUT's own copies of the phases it uses, for its energy
-        lines.append(f"V{p}d{k} {p}d{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd)})\n")
+        lines.append(f"V{p}d{k} {p}d{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd, shape=shape)})\n")
     # one ideal phase-2 source and one reference driver stage (phi3) per dual-rail input
     for i, _ in enumerate(spec.pairs):
         bits = [v[i] for v in vectors]
-        lines.append(f"V{p}s{i} {p}s{i} 0 PWL({phase_pulse_pwl(bits, period, 2, vdd)})\n")
-        lines.append(f"V{p}s{i}b {p}s{i}b 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True)})\n")
+        lines.append(f"V{p}s{i} {p}s{i} 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, shape=shape)})\n")
+        lines.append(f"V{p}s{i}b {p}s{i}b 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True, shape=shape)})\n")
         lines.append(_ref_stage(f"{p}drv{i}", ref, 3, f"{p}p", f"{p}s{i}", f"{p}s{i}b",
                                 f"{p}drv{i}", f"{p}drv{i}b"))
         lines.append(f"C{p}drv{i} {p}drv{i} 0 {WIRE_CAP}\nC{p}drv{i}b {p}drv{i}b 0 {WIRE_CAP}\n")
@@ -177,14 +178,18 @@ def _job(job):
         raise BenchError(str(e)) from None
 
 
-def run_corner(cells, corner, freqs, cycles, workdir):
+def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezoid",)):
     """cells: list of (cell, netlist, verilog_model[, facts dict]); facts default to the library's
-    cells/<cell>/cell.toml.  Returns the result dict of this corner."""
+    cells/<cell>/cell.toml.  vdd overrides the corner's supply (clock and data swing, VPWR);
+    shapes are the power-clock shapes (stimulus.CLOCK_SHAPES) to bench side by side in the same
+    session.  Returns the result dict of this corner."""
     try:
         cfg = corner_cfg(corner)
     except KeyError as e:
         raise BenchError(str(e)) from None
-    vdd = cfg["vdd"]
+    vdd = cfg["vdd"] if vdd is None else float(vdd)
+    if vdd <= 0 or not shapes or any(sh not in CLOCK_SHAPES for sh in shapes):
+        raise BenchError(f"need a positive supply and clock shapes from {CLOCK_SHAPES}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     ref_text, ref = _reference_buffer()
@@ -199,10 +204,11 @@ def run_corner(cells, corner, freqs, cycles, workdir):
         if str(Path(netlist).resolve()) not in includes:
             includes.append(str(Path(netlist).resolve()))
         for freq in freqs:
-            idx = len(benches)
-            body.append(_bench_deck(idx, subckt, spec, ref, freq, vectors, vdd))
-            benches.append({"idx": idx, "cell": cell, "freq": freq, "subckt": subckt,
-                            "expected": expected, "vectors": _vectors(idx, spec, subckt)})
+            for shape in shapes:
+                idx = len(benches)
+                body.append(_bench_deck(idx, subckt, spec, ref, freq, vectors, vdd, shape))
+                benches.append({"idx": idx, "cell": cell, "freq": freq, "subckt": subckt, "shape": shape,
+                                "expected": expected, "vectors": _vectors(idx, spec, subckt)})
     tstop = (cycles + 1.5) / min(freqs)
     tstep = 1.0 / max(freqs) / 200
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6",
@@ -308,17 +314,15 @@ def _analyse(bench, path, vdd):
             if m > stress["value"]:
                 stress = {"value": m, "device": dev.name, "pair": "g" + term}
     energy = {}
-    steady = (t >= 2 * period) & (t <= len(bench["expected"]) * period)
-    n_steady = len(bench["expected"]) - 2
     for k, pin in ((0, "phi0"), (2, "phi2"), (3, "phi3")):
-        v = d[f"b{bench['idx']}d{k}"]
-        i = d[f"i(vb{bench['idx']}d{k})"]
-        # ngspice source current flows into the + node; power delivered by the source is -v*i
-        energy[pin] = float(np.trapezoid(-v[steady] * i[steady], t[steady]) / n_steady)
+        # whole cycles after the pipeline filled, so the charge each phase gets back counts
+        energy[pin] = energy_per_cycle(t, d[f"b{bench['idx']}d{k}"], d[f"i(vb{bench['idx']}d{k})"],
+                                       period, 2, len(bench["expected"]))
     energy["total"] = sum(energy.values())
     boot_ok = bool(peaks) and min(peaks) > vdd
     return {
-        "cell": bench["cell"], "freq_MHz": bench["freq"] / 1e6, "cycles_checked": checked,
+        "cell": bench["cell"], "freq_MHz": bench["freq"] / 1e6, "clock_shape": bench["shape"],
+        "cycles_checked": checked,
         "function_pass": not mismatches, "mismatches": mismatches[:10],
         "out_high_min_V": round(min(highs), 4) if highs else None,
         "out_low_max_V": round(max(lows), 4) if lows else None,
@@ -355,6 +359,8 @@ def main(argv=None):
     ap.add_argument("--fmax-search", default="",
                     help="extra MHz steps for the maximum-frequency search; failures there are reported")
     ap.add_argument("--cycles", type=int, default=24)
+    ap.add_argument("--vdd", type=float, help="supply override, V (default: the corner's)")
+    ap.add_argument("--clock-shape", default="trapezoid", choices=CLOCK_SHAPES, help="power-clock shape")
     ap.add_argument("--out", required=True, help="JSON result file")
     ap.add_argument("--workdir", help="scratch directory (default build/char/work/<corner>)")
     args = ap.parse_args(argv)
@@ -379,7 +385,7 @@ def main(argv=None):
         jobs = [(c, n, m, facts[i]) if facts else (c, n, m)
                 for i, (c, n, m) in enumerate(zip(args.cell, args.netlist, models))]
         result = run_corner(jobs, args.corner, freqs,
-                            args.cycles, workdir)
+                            args.cycles, workdir, vdd=args.vdd, shapes=(args.clock_shape,))
     except (BenchError, NetlistError, FileNotFoundError, RuntimeError, SystemExit) as exc:
         print(f"bench: error: {exc}", file=sys.stderr)
         return 2
