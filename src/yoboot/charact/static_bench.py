@@ -41,10 +41,11 @@ from .timing import Ngspice, SLEW_PER_RAMP
 EDGE = 0.1e-9            # static input edges
 WIRE_CAP = 3e-15
 DISTURB_EVERY = 3
-# BN stages whose phi2 pins a PG2 serves in its function bench: each stage's phi2 is the gates of its
-# four isolation devices (0.42/0.15) and ~1 fF of wire: 2 fF per stage is a generous figure, checked by
-# the group-energy bench on real stages.
-PHI2_PIN_CAP = 2e-15
+# Load of one BN stage's phi2 pin on a clock gate: the extracted BN_BUF_1 draws 17.6 fC from phi2 over
+# its rise at tt (its four isolation gates, their channels to the precharging bootstrap nodes, and
+# wiring), i.e. ~10 fF; the function bench loads GCLK with group_stages of them (the group-energy
+# bench checks the gate on real stages).
+PHI2_PIN_CAP = 10e-15
 
 
 class StaticBenchError(RuntimeError):
@@ -356,8 +357,7 @@ def max_frequency(cell, netlist, corner, workdir, facts=None, steps=(35.0, 50.0,
 
 from .timing import RAMPS_NS, CharactError  # noqa: E402
 
-LOADS_PF = {"entry": (0.002, 0.005, 0.010), "capture": (0.002, 0.005, 0.010),
-            "gate": (0.010, 0.035, 0.070)}
+LOADS_PF = {"entry": (0.002, 0.005, 0.010), "capture": (0.002, 0.005, 0.010)}
 CYCLE = 2            # measured cycle: the first one sets the latch
 BISECT_STEPS = 6     # constraint resolution 2 ramps / 64 (0.25..0.6 ns)
 CLOCK_PHASE = {"entry": ("phi0", 0), "gate": ("phi2", 2)}
@@ -420,7 +420,9 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
     kind = facts["bench"]
     vdd = corner_cfg(corner)["vdd"]
     ports = subckt_ports(netlist, cell)
-    ramps, loads = RAMPS_NS[corner_cfg(corner)["name"]], LOADS_PF[kind]
+    ramps, loads = RAMPS_NS[corner_cfg(corner)["name"]], LOADS_PF.get(kind)
+    if kind == "gate":   # a quarter, one and two times the design group's phi2 load
+        loads = tuple(round(f * facts["group_stages"] * PHI2_PIN_CAP * 1e12, 4) for f in (0.25, 1.0, 2.0))
     ng = Ngspice(_timing_deck(cell, netlist, corner, kind, ports), workdir)
     res = {"cell": cell, "corner": corner_cfg(corner)["name"], "vdd": vdd, "temp": corner_cfg(corner)["temp"],
            "kind": "static", "bench": kind, "netlist": str(netlist), "ramps_ns": list(ramps),
@@ -526,7 +528,8 @@ def _bisect_min(passes, lo, hi, steps=BISECT_STEPS):
 # --- the flow's entry point (yoboot.charact.run hands the static cells over) ---------------------
 
 REQUIRED_MHZ = 25.0
-GROUP_CYCLES = 8     # group-energy bench: 6 steady cycles (a 64-stage group is ~200 BN stages in one deck)
+GROUP_CYCLES = 8     # group-energy bench: 6 steady cycles
+GROUP_STAGES_MAX = 16
 SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
 
 
@@ -570,7 +573,10 @@ def run_cells(cells, corners, out: Path, jobs: int = 2, timing: bool = True, log
 
     def group_job(cell):
         # the clock gate driving its design group of BN stages (facts group_stages), GATE 1 / 0 / no gate
-        stages = library.facts(cell)["group_stages"]
+        # a 64-stage group is ~200 BN stages in one deck (about an hour): the energy bench stops at
+        # GROUP_STAGES_MAX real stages (energy scales per stage); the lumped function bench and the
+        # Liberty loads carry the full group_stages
+        stages = min(library.facts(cell)["group_stages"], GROUP_STAGES_MAX)
         r = group_energy(cell, netlist(cell), "tt_025C_1v80", REQUIRED_MHZ, stages, work / f"group.{cell}",
                          cycles=GROUP_CYCLES)
         (out / "char" / "static" / f"{cell}.group.json").write_text(json.dumps(r, indent=1) + "\n")
