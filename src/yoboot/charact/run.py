@@ -73,6 +73,8 @@ def corner_chain(corner: str, cells: list[str], workdir: Path) -> list[dict]:
         s = function_session(corner, mhz, alive, workdir)
         sessions.append(s)
         alive = [b["cell"] for b in s["benches"] if b["pass"]]
+        log(f"function {corner} {mhz:g} MHz: {len(alive)}/{len(s['benches'])} cells pass "
+            f"({s['seconds']} s)")
     return sessions
 
 
@@ -115,9 +117,13 @@ def main(argv=None) -> int:
     # static interface cells (facts kind = "static") have their own benches: charact.static_bench
     static = [c for c in cells if library.facts(c).get("kind") == "static"]
     cells = [c for c in cells if c not in static]
-    static_failed = static_bench.run_cells(static, corners, a.out, min(a.jobs, 2), not a.no_timing, log) \
-        if static else []
+    # the static benches run beside the BN ones, the ngspice budget (a.jobs) split between them
+    static_jobs = (a.jobs if not cells else max(1, a.jobs // 2)) if static else 0
+    static_pool = ThreadPoolExecutor(1)
+    static_run = static_pool.submit(static_bench.run_cells, static, corners, a.out, static_jobs,
+                                    not a.no_timing, log) if static else None
     if not cells:
+        static_failed = static_run.result() if static_run else []
         log(f"{'FAILED: ' + '; '.join(static_failed) if static_failed else 'all sign-off corners pass'}")
         return 1 if static_failed else 0
     char_dir, charact_dir = a.out / "char", a.out / "charact"
@@ -127,11 +133,22 @@ def main(argv=None) -> int:
     tm_work = a.workdir / "charact" if a.workdir else None
     t0 = time.time()
     fn_work = fn_work or char_dir / "work"
-    with ThreadPoolExecutor(a.jobs) as pool:
+    with ThreadPoolExecutor(max(1, a.jobs - static_jobs)) as pool:
         # timing jobs first: they are the longest single jobs
         tm = {} if a.no_timing else {
             (cell, c): pool.submit(timing_corner, cell, c, charact_dir, tm_work)
             for cell in cells for c in LIBERTY_CORNERS if c in corners}
+        done = []
+
+        def progress(key):
+            def report(f):
+                done.append(key)
+                state = "FAILED" if f.exception() else f"in {f.result()['runtime_s']} s"
+                log(f"timing {key[0]} {key[1]} {state} ({len(done)}/{len(tm)} done, "
+                    f"{len(tm) - len(done)} left)")
+            return report
+        for key, f in tm.items():
+            f.add_done_callback(progress(key))
         fn = {c: pool.submit(corner_chain, c, cells, fn_work) for c in corners}
         log(f"{len(fn)} corners of function sessions (up to {max(len(corner_freqs(c)) for c in corners)} "
             f"frequencies each) and {len(tm)} timing jobs for {len(cells)} cell(s) started")
@@ -156,14 +173,13 @@ def main(argv=None) -> int:
                     f"fmax {res['fmax_MHz'][cell]} MHz (tried up to {max(b['freq_MHz'] for b in res['benches'] if b['cell'] == cell):g}), high {b['out_high_min_V']} V, "
                     f"boot {b['bootstrap_peak_min_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle"
                     f"{'' if res['signoff'] else ' (reported, not a sign-off corner)'}")
-        for i, ((cell, corner), f) in enumerate(tm.items(), 1):
+        for (cell, corner), f in tm.items():
             try:
-                r = f.result()
-                log(f"timing {cell} {corner} ({i}/{len(tm)}) in {r['runtime_s']} s")
+                f.result()
             except timing.CharactError as e:
                 failed.append(f"{cell} timing {corner}: {e}")
                 log(f"timing {cell} {corner} FAILED: {e}")
-    failed += static_failed
+    failed += static_run.result() if static_run else []
     log(f"{'FAILED: ' + '; '.join(failed) if failed else 'all sign-off corners pass'} "
         f"in {time.time() - t0:.0f} s")
     return 1 if failed else 0
