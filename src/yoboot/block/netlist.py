@@ -162,7 +162,9 @@ def make_block(cells: list[str], name: str = BLOCK) -> Block:
     last.pins["OUT"], last.pins["OUTB"] = "out_t", "out_f"
     assert out_t not in {n for i in b.instances for n in i.pins.values()}
     b.outputs += ["out_t", "out_f"]
-    # sinks (capture cells) on the last stage's rails; gates (clock gates) serve the last stage
+    # sinks (capture cells) on the last stage's rails; clock gates serve chain stages
+    chain_stages = sorted((i for i in stages if i.name.startswith("stage")), key=lambda i: i.stage)
+    gates_done = 0
     for cell in cells:
         pins_f = library.facts(cell)["pins"]
         if roles[cell] == "sink":
@@ -181,17 +183,20 @@ def make_block(cells: list[str], name: str = BLOCK) -> Block:
                     b.outputs.append(pins[p])
             b.instances.append(Instance(cell, f"sink_{cell}", pins | rails))
         elif roles[cell] == "gate":
+            # each clock gate serves its own chain stage, from the last one backwards
+            served_stage = chain_stages[-1 - min(gates_done, len(chain_stages) - 1)]
+            gates_done += 1
             pins = {}
             for p, f in pins_f.items():
                 if f["use"] == "clock":
-                    pins[p] = phase_net(last.stage + relative_phase(f["phase"]))
+                    pins[p] = phase_net(served_stage.stage + relative_phase(f["phase"]))
                 elif f["use"] == "signal" and f["direction"] == "output":
                     gated = f"gated_{p}_{cell}".lower()
                     pins[p] = gated
                     # the served stage's pin of that phase takes the gated clock
-                    served = [q for q, r in clock_pins(last.master).items() if r == relative_phase(f["phase"])]
-                    for q in served:
-                        last.pins[q] = gated
+                    for q, r in clock_pins(served_stage.master).items():
+                        if r == relative_phase(f["phase"]):
+                            served_stage.pins[q] = gated
                 elif f["use"] == "signal":
                     pins[p] = port_in(f"gate_{cell}_{p}".lower())
             b.instances.append(Instance(cell, f"gate_{cell}", pins | rails, stage=None))
