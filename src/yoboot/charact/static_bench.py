@@ -529,7 +529,7 @@ def _bisect_min(passes, lo, hi, steps=BISECT_STEPS):
 
 REQUIRED_MHZ = 25.0
 GROUP_CYCLES = 8     # group-energy bench: 6 steady cycles
-GROUP_STAGES_MAX = 16
+GROUP_STAGES_MAX = 8
 SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
 
 
@@ -640,7 +640,7 @@ if __name__ == "__main__":
 
 def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int, workdir: Path,
                  cycles: int = 12) -> dict:
-    """A group of `stages` reference BN stages (schematic BN_BUF_1, inputs ideal phase-3 pulses of
+    """A group of `stages` BN stages (extracted BN_BUF_1, inputs ideal phase-3 pulses of
     an LFSR stream, 3 fF per output) on phi0/phi3 with their phi2 from: the clock gate with GATE
     held 1, the clock gate with GATE held 0, and phi2 directly (no gate). Energy per cycle from
     every source of each copy (phases, the gate's VPWR, the ideal inputs), and in the passing
@@ -649,7 +649,15 @@ def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int,
     cfg = corner_cfg(corner)
     vdd, period = cfg["vdd"], 1e-6 / mhz
     ports = subckt_ports(netlist, cell)
-    ref_text, _ = _reference_buffer()
+    # the group's stages: the extracted BN_BUF_1 (its phi2 wiring is most of the load: ~10 fF against
+    # ~1.6 fF for the schematic), the schematic one when the build has no extraction
+    stage_net = library.BUILD / "ext" / "BN_BUF_1.pex.spice"
+    if stage_net.exists():
+        stage_ports = subckt_ports(stage_net, "BN_BUF_1")
+        ref_text, stage_cell = f".include {stage_net.resolve()}\n", "BN_BUF_1"
+    else:
+        ref_text, _ = _reference_buffer()
+        stage_ports, stage_cell = ["IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB"], "REF_BUF"
     bits = lfsr_bits(cycles, seed=0x61)
     ones = [1] * (cycles + 1)
     deck = [f"* yoboot clock-gate group energy {cell} x{stages} {corner}\n",
@@ -677,8 +685,11 @@ def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int,
                     "VPWR": f"{name}vpwr", "VGND": "0", "VPB": f"{name}vpwr", "VNB": "0"}
             deck.append(f"X{name}cg {' '.join(nets[p] for p in ports)} {cell}\n")
         for i in range(stages):
-            deck.append(f"X{name}st{i} {name}s {name}sb {name}o{i} {name}ob{i} {name}p0 {clk} {name}p3 "
-                        f"vpwr 0 vpwr 0 REF_BUF\nC{name}o{i} {name}o{i} 0 {WIRE_CAP}\nC{name}ob{i} {name}ob{i} 0 {WIRE_CAP}\n")
+            sn = {"IN": f"{name}s", "INB": f"{name}sb", "OUT": f"{name}o{i}", "OUTB": f"{name}ob{i}",
+                  "phi0": f"{name}p0", "phi2": clk, "phi3": f"{name}p3", "VPWR": "vpwr", "VGND": "0",
+                  "VPB": "vpwr", "VNB": "0"}
+            deck.append(f"X{name}st{i} {' '.join(sn[p] for p in stage_ports)} {stage_cell}\n"
+                        f"C{name}o{i} {name}o{i} 0 {WIRE_CAP}\nC{name}ob{i} {name}ob{i} 0 {WIRE_CAP}\n")
         vecs += [f"{name}o0", f"{name}ob0", f"{name}o{stages - 1}", f"{name}ob{stages - 1}"]
     deck.append(f"Vvpwr vpwr 0 {vdd}\n")
     workdir.mkdir(parents=True, exist_ok=True)
