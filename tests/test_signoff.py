@@ -75,3 +75,18 @@ def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
         assert len(hits) == 2  # the A and B bridge pads; A's is the left one
         c.remove(min(hits, key=lambda p: p.bounding_box()[0][0]))
     assert not lvs_ok(CELL, damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut), tmp_path)
+
+
+def test_device_size_differs_fails_lvs(good_gds, tmp_path):
+    """A schematic copy with one pass finger twice as wide: same connectivity, different W."""
+    from yoboot.extract.extract import extract
+    from yoboot.signoff.lvs import lvs
+    text = library.schematic(CELL).read_text()
+    wide = text.replace("XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36",
+                        "XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=2.72")
+    assert wide != text
+    (tmp_path / f"{CELL}.spice").write_text(wide)
+    nets = extract(CELL, gds=good_gds, out_dir=tmp_path / "ext")
+    assert lvs(CELL, nets["lvs"], library.schematic(CELL), tmp_path / "good.report")
+    assert not lvs(CELL, nets["lvs"], tmp_path / f"{CELL}.spice", tmp_path / "wide.report")
+

@@ -26,11 +26,14 @@ def lvs(cell: str, layout_netlist: Path, schematic: Path, report: Path) -> bool:
 
 
 def verdict(report_text: str, cell: str) -> bool:
-    """True only when the top cell's comparison ends in a unique match (and pins match)."""
+    """True only when the top cell's comparison ends in a unique match (and pins match) with no
+    property errors: netgen's final line still says "Circuits match uniquely." when device W/L
+    differ ("Netlists match uniquely with property errors."), so sizes are checked here."""
     blocks = report_text.split("Subcircuit summary:")
     last = blocks[-1] if len(blocks) > 1 else report_text
     ok = "Circuits match uniquely." in last and "Netlists do not match" not in last
-    return ok and "Final result: Circuits match uniquely." in report_text
+    sizes_ok = "property errors" not in report_text.lower()
+    return ok and sizes_ok and "Final result: Circuits match uniquely." in report_text
 
 
 if __name__ == "__main__":
