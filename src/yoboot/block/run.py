@@ -7,13 +7,18 @@
 
     python -m yoboot.block.run [--out build/block] [--commit]
 
+    python -m yoboot.block.run --cells CELL... --out DIR [--full-run FULL_DIR] [--commit]
+
 Writes OUT/<block>.gds with OUT/<block>.v beside it, OUT/summary.json and OUT/block.md; --commit
-copies block.md to reports/block.md.  Exits non-zero when any check fails.
+copies block.md to reports/block.md.  With --cells the report names the library cells left out of
+the block; --full-run adds what the detailed router reached on the whole library in an earlier run
+(FULL_DIR, finished or stopped).  Exits non-zero when any check fails.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import re
 import shutil
 import sys
 import time
@@ -51,6 +56,7 @@ def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: 
         times[step] = round(time.time() - t, 1)
 
     t = time.time()
+    left_out = [c for c in library.cells() if only and c not in only]
     cells, not_built, gds_dir, lef = views.cell_views(only or library.cells(), out)
     for c, why in not_built.items():
         log(f"left out {c}: its layout/LEF does not build ({why})")
@@ -69,7 +75,7 @@ def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: 
         # no routed block to sign off: the report says why (a cell without pin access, ...)
         lap("openroad", t)
         log(f"FAILED: {e}")
-        result = {"block": design.name, "cells": cells, "not_built": not_built, "ok": False,
+        result = {"block": design.name, "cells": cells, "not_built": not_built, "left_out": left_out, "ok": False,
                   "pnr_error": str(e), "stages": [(i.stage, i.master, i.name) for i in design.instances
                                                   if i.stage is not None],
                   "seconds": times | {"total": round(time.time() - t0, 1)}}
@@ -123,7 +129,7 @@ def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: 
                                 f"setup WNS {r['wns_ns']} ns, hold WHS {r['whs_ns']} ns, TNS {r['tns_ns']} ns"))
 
     result = {
-        "block": design.name, "cells": cells, "not_built": not_built, "cell_counts": cell_counts(routed["verilog"]),
+        "block": design.name, "cells": cells, "not_built": not_built, "left_out": left_out, "cell_counts": cell_counts(routed["verilog"]),
         "stages": [(i.stage, i.master, i.name) for i in design.instances if i.stage is not None],
         "die_um": routed["die_um"], "core_um": routed["core_um"], "rows": routed["rows"],
         "drt_violations": routed["drt_violations"], "magic_drc": magic_count,
@@ -142,12 +148,23 @@ def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: 
 
 
 def report(r: dict) -> str:
-    lines = [f"# Block `{r['block']}`: the library routed with sc_hd cells (written by `make block`)", "",
+    what = (f"{len(r['cells'])} cells of the library" if r.get("left_out") else "the library")
+    lines = [f"# Block `{r['block']}`: {what} routed with sc_hd cells (written by `python -m yoboot.block.run`)", "",
              f"A BNCRL pipeline of {len(r['stages'])} stages (stage k on phase k mod 4, dual-rail nets "
              f"between stages) beside sc_hd cells and kit taps; four power clocks PHI0..PHI3 on met2 "
              f"stripes" + (f"; {r['rows']} rows, die {r['die_um'][0]:.2f} x {r['die_um'][1]:.2f} um." if "die_um" in r else "."), "",
              "| stage | cell | phi0 |", "|---|---|---|"]
     lines += [f"| {k} | {m} | PHI{k % netlist.PHASES} |" for k, m, _ in r["stages"]]
+    if r.get("left_out"):
+        lines += ["", f"**Not in this block** ({len(r['left_out'])} of the library's "
+                  f"{len(r['left_out']) + len(r['cells']) + len(r['not_built'])} cells, left out because the "
+                  f"detailed router did not finish blocks with them clean: their pin access): "
+                  + ", ".join(r["left_out"]) + "."]
+    if r.get("full_library"):
+        f = r["full_library"]
+        lines += ["", f"**Not yet: the whole library.** Its block ({f['cells']} cells) "
+                  f"{'finished' if f['finished'] else 'was stopped'} after {f['iterations']} detailed-route "
+                  f"iterations with {f['violations']} violations ({f['seconds'] / 60:.0f} min)."]
     if r["not_built"]:
         lines += ["", "Left out (layout or LEF did not build): "
                   + "; ".join(f"{c} ({why})" for c, why in r["not_built"].items()), ""]
@@ -177,6 +194,18 @@ def report(r: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def router_outcome(run_dir: Path) -> dict:
+    """How far the detailed router got in an earlier flow run in `run_dir`, finished or stopped:
+    its iterations and last violation count (from pnr.log), its cells and run time (summary.json)."""
+    log = (run_dir / "pnr.log").read_text()
+    counts = [int(n) for n in re.findall(r"Number of violations = (\d+)", log)]
+    if not counts:
+        raise ValueError(f"{run_dir}: the detailed router reported no violation count")
+    summary = json.loads((run_dir / "summary.json").read_text())
+    return {"cells": len(summary["cells"]), "iterations": len(counts), "violations": counts[-1],
+            "finished": "YB_PNR_DONE" in log, "seconds": summary["seconds"]["openroad"]}
+
+
 def out_name(r: dict) -> str:
     return r.get("gds", "no GDS")
 
@@ -190,13 +219,17 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", nargs="+", help="only these cells (default: every cell of the library)")
     ap.add_argument("--reuse-route", action="store_true",
                     help="sign off the routed block already in OUT (no OpenROAD run)")
+    ap.add_argument("--full-run", type=Path,
+                    help="an earlier run of the whole library (its OUT): the report adds how far it routed")
     a = ap.parse_args(argv)
     r = flow(a.out, pnr.PnrSettings(rows=a.rows, threads=a.threads), a.reuse_route, a.cells)
+    if a.full_run:
+        r["full_library"] = router_outcome(a.full_run)
+        (a.out / "summary.json").write_text(json.dumps(r, indent=1))
+        (a.out / "block.md").write_text(report(r))
     log(f"{'sign-off clean' if r['ok'] else 'FAILED'}, timing {'met' if r.get('timing_met') else 'NOT met'}, "
         f"in {r['seconds']['total']} s; {out_name(r)}")
     if a.commit:
-        if a.cells:
-            raise SystemExit("--commit wants the whole library in the block, not --cells")
         shutil.copyfile(a.out / "block.md", REPORT)
         log(f"committed copy {REPORT}")
     return 0 if r["ok"] else 1

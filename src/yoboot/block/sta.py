@@ -3,7 +3,7 @@
 The phases run at the library's required frequency (charact.run.REQUIRED_MHZ: period = 4 ramps);
 the clock edges are the views' convention (views.sta_check.phase_clocks).  A port feeding stage k
 is launched by phase k-1 (a stage outside the block); the last stage's outputs are captured on the
-phase after it.  The sc_hd register has its own clock `clk`.
+phase after it, as are the capture cells' outputs.  The sc_hd register has its own clock `clk`.
 """
 from __future__ import annotations
 
@@ -47,7 +47,9 @@ def sdc(b: Block) -> str:
     for port, k in sorted(stage_of_port.items()):
         lines.append(f"set_input_delay 0 -clock {phase_net(k - 1)} [get_ports {port}]")
         lines.append(f"set_input_transition {SLEW_PER_RAMP * ramp:g} [get_ports {port}]")
-    bn_outputs = [o for o in b.outputs if o in {n for i in b.instances if i.stage == last for n in i.pins.values()}]
+    # the last stage's outputs and what its capture cells (sinks: they latch during its phi0) make of them
+    last_nets = {n for i in b.instances if i.stage == last or i.name.startswith("sink_") for n in i.pins.values()}
+    bn_outputs = [o for o in b.outputs if o in last_nets]
     for port in bn_outputs:
         lines.append(f"set_output_delay 0 -clock {phase_net(last + 1)} [get_ports {port}]")
         lines.append(f"set_load 0.005 [get_ports {port}]")

@@ -1,5 +1,8 @@
 # OpenSTA on the routed block: Yoboot and sc_hd Liberty, routed netlist, OpenRCX parasitics, four-phase SDC.
 # Invoked by yoboot.block.sta with: sta -exit -no_init -no_splash sta.tcl  (YB_* from the environment)
+# capture cells (CAPT_*) are latches set by IN and cleared by INB: their preset/clear arcs are the data
+# path from the last stage to their Q (OpenSTA does not follow these arcs by default)
+set sta_preset_clear_arcs_enabled 1
 foreach lib $env(YB_LIBS) { read_liberty $lib }
 read_verilog $env(YB_VERILOG)
 link_design $env(YB_BLOCK)
