@@ -34,8 +34,8 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 35 MHz | 1.7688 V | 0.0624 V | 2.4104-2.6299 V | 7.963+-2.379+6.191 = 11.776 fJ | 2.6333 V (X12, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7038 V | 0.0509 V | 2.3019-2.5964 V | 8.391+-2.324+6.107 = 12.173 fJ | 2.6003 V (X15, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0267 V | 0.042 V | 1.5256-2.1559 V | 7.533+-1.808+3.627 = 9.353 fJ | 2.1601 V (X15, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7038 V | 0.0509 V | 2.3019-2.5963 V | 8.39+-2.324+6.107 = 12.173 fJ | 2.6002 V (X15, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0267 V | 0.0421 V | 1.5256-2.1558 V | 7.533+-1.808+3.628 = 9.353 fJ | 2.16 V (X15, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.

@@ -31,8 +31,8 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7646 V | 0.0621 V | 2.4031-2.5515 V | 6.637+-2.408+9.392 = 13.621 fJ | 2.5521 V (X3, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6737 V | 0.0507 V | 2.268-2.4936 V | 7.266+-2.373+8.94 = 13.832 fJ | 2.4944 V (X3, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7646 V | 0.0622 V | 2.4031-2.5515 V | 6.637+-2.408+9.392 = 13.621 fJ | 2.5521 V (X3, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.6737 V | 0.0507 V | 2.268-2.4936 V | 7.266+-2.373+8.94 = 13.833 fJ | 2.4944 V (X3, gb) |
 | ss_100C_1v60 | FAIL | none | 0.9497 V | 0.0412 V | 1.4369-1.9549 V | 6.63+-1.839+5.39 = 10.181 fJ | 1.9559 V (X3, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
@@ -46,7 +46,7 @@ The cell exceeds it by 0.60 V: a reliability risk to be qualified, not hidden.
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.033-0.092 ns | 12.000 ns | 0.188 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.033-0.091 ns | 12.000 ns | 0.188 ns |
 | ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.051-0.142 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V

@@ -32,8 +32,8 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 35 MHz | 1.7764 V | 0.061 V | 2.4219-2.5651 V | 6.532+-2.362+9.93 = 14.101 fJ | 2.5659 V (X3, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.717 V | 0.0489 V | 2.317-2.5173 V | 7.098+-2.326+9.603 = 14.376 fJ | 2.5183 V (X3, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9989 V | 0.0398 V | 1.4936-2.009 V | 6.514+-1.801+5.91 = 10.623 fJ | 2.0101 V (X3, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.717 V | 0.0489 V | 2.317-2.5173 V | 7.098+-2.325+9.603 = 14.376 fJ | 2.5183 V (X3, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9989 V | 0.0398 V | 1.4936-2.0088 V | 6.514+-1.801+5.91 = 10.623 fJ | 2.01 V (X3, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
@@ -46,8 +46,8 @@ The cell exceeds it by 0.62 V: a reliability risk to be qualified, not hidden.
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.032-0.087 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.048-0.130 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.032-0.086 ns | 12.000 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.047-0.130 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

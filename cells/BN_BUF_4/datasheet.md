@@ -31,9 +31,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7823 V | 0.0897 V | 2.4519-2.5855 V | 9.136+-3.004+13.703 = 19.835 fJ | 2.5867 V (X8, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7823 V | 0.0897 V | 2.4519-2.5855 V | 9.136+-3.004+13.703 = 19.836 fJ | 2.5867 V (X8, gb) |
 | ss_100C_1v80 | pass | 25 MHz | 1.7288 V | 0.0754 V | 2.3435-2.5348 V | 10.018+-2.959+13.122 = 20.181 fJ | 2.5363 V (X8, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9536 V | 0.0641 V | 1.4551-2.03 V | 9.233+-2.282+8.06 = 15.011 fJ | 2.0318 V (X8, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9536 V | 0.0641 V | 1.4551-2.0299 V | 9.233+-2.282+8.06 = 15.011 fJ | 2.0317 V (X8, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
@@ -47,7 +47,7 @@ The cell exceeds it by 0.64 V: a reliability risk to be qualified, not hidden.
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.033-0.072 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.050-0.111 ns | 14.000 ns | 0.219 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.050-0.110 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

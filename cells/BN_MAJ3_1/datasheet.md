@@ -1,0 +1,57 @@
+# BN_MAJ3_1
+
+BNCRL 3-input majority stage (the full adder's carry): OUT = AB+BC+CA, OUTB = ~OUT, latched on the cell's phi0
+
+![layout](layout.png)
+
+Size 14.72 x 2.72 um (32 unithd sites), area 40.04 um2.
+
+Upper (nwell) half: a second device row in the p-substrate notch above the lower-half row, on ten shared gate lines: the two phi3 precharge networks (A/B/C for p, AN/BN/CN for q) over the two VGND discharge networks on the same inputs; to their right in the notch the M1 pass pair (1.36/1.0 fingers), the phi2 pair (M7 in the notch row over M2) and the M6 pass pair, so that BOOT and BOOTB each reach their own fingers directly; the nwell stays as 0.84 um stubs at both cell edges and a 0.84 um strip under VPWR; above the rows the A/AN poly bridges just above the notch row, the B/BN poly bridges along the top over the C/CN pads, six input pads with met1 pins, the BOOT/BOOTB/phi2 pads, and on li1 along the top phi3 (over the control rows) and phi2 (over the M6 pair to its bar).
+
+## Pins
+
+| pin | direction | phase | use |
+|---|---|---|---|
+| A | input | phi3 | signal |
+| AN | input | phi3 | signal |
+| B | input | phi3 | signal |
+| BN | input | phi3 | signal |
+| C | input | phi3 | signal |
+| CN | input | phi3 | signal |
+| OUT | output | phi0 | signal |
+| OUTB | output | phi0 | signal |
+| phi0 | input | phi0 | clock |
+| phi2 | input | phi2 | clock |
+| phi3 | input | phi3 | clock |
+| VPWR | inout | - | power |
+| VGND | inout | - | ground |
+| VPB | inout | - | power |
+| VNB | inout | - | ground |
+
+The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
+phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
+
+## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+
+| corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | pass | 35 MHz | 1.787 V | 0.0715 V | 2.4373-2.6267 V | 1.638+-0.13+18.293 = 19.801 fJ | 2.6333 V (X12, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7093 V | 0.0613 V | 2.3277-2.5916 V | 2.197+-0.118+18.224 = 20.303 fJ | 2.5987 V (X12, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9552 V | 0.0535 V | 1.4738-2.1759 V | 2.857+-0.067+12.708 = 15.498 fJ | 2.1826 V (X12, gb) |
+
+Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+
+Gate oxide: the bootstrap puts up to 2.6333 V across a pass device's gate oxide; the
+documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
+The cell exceeds it by 0.68 V: a reliability risk to be qualified, not hidden.
+
+## Timing (Liberty, latch enabled by phi0)
+
+| corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.032-0.088 ns | 11.625 ns | 0.000 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.048-0.134 ns | 13.562 ns | 0.000 ns |
+
+ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
+and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

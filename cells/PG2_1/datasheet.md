@@ -1,0 +1,49 @@
+# PG2_1
+
+integrated clock gate for a BN stage group's phi2: GCLK = phi2 passed when the latched GATE is 1, held at VGND when 0
+
+![layout](layout.png)
+
+Size 11.5 x 2.72 um (25 unithd sites), area 31.28 um2. Static CMOS (nfet_01v8, pfet_01v8_hvt) on the sc_hd row template.
+
+Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low (phi2's low quarter); it is sampled as phi2 rises (setup/hold against phi2's 50 % rising point), so GCLK is never a partial pulse.
+
+## Pins
+
+| pin | direction | phase | use |
+|---|---|---|---|
+| GATE | input | - | signal |
+| GCLK | output | phi2 | signal |
+| phi2 | input | phi2 | clock |
+| phi3 | input | phi3 | clock |
+| VPWR | inout | - | power |
+| VGND | inout | - | ground |
+| VPB | inout | - | power |
+| VNB | inout | - | ground |
+
+## Function on the Magic-extracted netlist (R and C), 24 cycles against the Verilog model
+
+| corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | pass | 70 MHz | 1.7973 V | 0.0001 V | phi2 46.042 + phi3 0.5 + VPWR 35.296 = 81.838 fJ |
+| ss_100C_1v80 | pass | 50 MHz | 1.7904 V | 0.0001 V | phi2 56.273 + phi3 0.51 + VPWR 34.895 = 91.679 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.5764 V | 0.0001 V | phi2 56.254 + phi3 0.403 + VPWR 23.372 = 80.03 fJ |
+
+## Timing (Liberty)
+
+- tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 20, 80, 160 fF
+  - GATE vs phi2 rising: setup rise [2.0, 2.625, 3.0] / fall [3.75, 5.25, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.25, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - GCLK rise 0.686-3.334 ns
+- ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 20, 80, 160 fF
+  - GATE vs phi2 rising: setup rise [2.5, 3.0625, 3.75] / fall [4.6875, 6.125, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - GCLK rise 1.032-4.641 ns
+
+## Gating a group of 8 BN stages (tt_025C_1v80, 25 MHz)
+
+| phi2 of the group from | energy/cycle (group + gate) | stage outputs wrong |
+|---|---|---|
+| PG2_1, GATE = 1 | 194.41 fJ | 0 |
+| PG2_1, GATE = 0 | 41.78 fJ | (stalled) |
+| phi2 directly (no gate) | 112.59 fJ | 0 |
+
+Saved while GATE is low: 152.63 fJ/cycle; the gate's own cost while passing: 81.82 fJ/cycle.

@@ -1,0 +1,15 @@
+# BN_AND3_1 sign-off
+
+| check | result |
+|---|---|
+| Magic drc(full), cell between two kit taps | 0 errors |
+| Magic drc(full), 3-row abutment array | 0 errors |
+| kit KLayout deck (feol, beol, offgrid) | 0 errors |
+| netgen LVS vs hand-written schematic | match |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7217 V; bootstrap peak 2.3576 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.6433 V; bootstrap peak 2.2474 V; fmax 25 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9947 V; bootstrap peak 1.4995 V; fmax none |
+| width | 13.8 um (30 sites) |
+| area | 37.54 um2 |
+| area vs sky130_fd_sc_hd__and3_1 | 6.00x (6.26 um2) |
+| area vs sky130_fd_sc_hd__and3_1 + sky130_fd_sc_hd__dlxtp_1 | 1.76x (21.27 um2) |

@@ -1,0 +1,15 @@
+# BN_XOR3_1 sign-off
+
+| check | result |
+|---|---|
+| Magic drc(full), cell between two kit taps | 0 errors |
+| Magic drc(full), 3-row abutment array | 0 errors |
+| kit KLayout deck (feol, beol, offgrid) | 0 errors |
+| netgen LVS vs hand-written schematic | match |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.779 V; bootstrap peak 2.4245 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.6763 V; bootstrap peak 2.2977 V; fmax 25 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9412 V; bootstrap peak 1.4596 V; fmax none |
+| width | 13.8 um (30 sites) |
+| area | 37.54 um2 |
+| area vs sky130_fd_sc_hd__xor3_1 | 1.58x (23.77 um2) |
+| area vs sky130_fd_sc_hd__xor3_1 + sky130_fd_sc_hd__dlxtp_1 | 0.97x (38.79 um2) |
