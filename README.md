@@ -46,7 +46,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | views (`make views`) | `src/yoboot/views/` | `build/lef`, `build/lib` (latches for BN stages, latch / clock-gating groups for static cells), OpenSTA read-back with a four-clock SDC; fails when `lib/` differs from the regenerated views |
 | QA | `src/yoboot/qa/` | no cell equals a kit cell (KLayout XOR of diff/tap/poly/li1/met1), sc_hd edge profile for abutment, CI timer (`python -m yoboot.qa.ci_time`) |
 | reports | `src/yoboot/reports.py`, `reports_static.py` | `build/reports`, `build/datasheets` |
-| block (`make block`) | `src/yoboot/block/` | a BNCRL pipeline (stage k on phase k mod 4, dual-rail nets, entry cells first, capture cells on the last stage, clock gates on their own stage) beside sc_hd cells and kit taps, placed and routed by OpenROAD on the ORFS sky130hd platform; PHI0..PHI3 as met2 stripes (the router's single pin of each phase, special wiring afterwards); merged GDS `build/block/yoboot_block.gds` with its Verilog; Magic drc(full), kit KLayout deck, Magic extraction + netgen LVS against the routed netlist (our schematics + kit sc_hd SPICE); phase check on the extracted netlist; OpenSTA per Liberty corner. Report: [reports/block.md](reports/block.md) |
+| block (`make block`) | `src/yoboot/block/` | a BNCRL pipeline (stage k on phase k mod 4, dual-rail nets, entry cells first, capture cells on the last stage, clock gates on their own stage) beside sc_hd cells and kit taps, placed and routed by OpenROAD on the ORFS sky130hd platform; PHI0..PHI3 as met2 stripes (the router's single pin of each phase, special wiring afterwards); merged GDS `build/block/yoboot_block.gds` with its Verilog; Magic drc(full), kit KLayout deck, Magic extraction + netgen LVS against the routed netlist (our schematics + kit sc_hd SPICE); phase check on the extracted netlist; OpenSTA per Liberty corner. Report: [reports/block.md](reports/block.md). The tests (CI) run it on the 11 cells that route clean (`ROUTED` in `tests/test_block.py`); BN_AND2_1/2, BN_XOR2_1/2, CAPTR_1 and ENTRY_1 do not route yet (pin access, below), so `make block` on the whole library does not finish clean |
 | sweep (`make sweep`, ~1 h) | `src/yoboot/sweep/` | supply 1.2-1.95 V and trapezoid vs sine power clocks over the BN stage set at tt/ss: swing, bootstrap peak, energy, lowest working supply ([reports/sweep/](reports/sweep/)) |
 | compare (`make compare`) | `src/yoboot/compare/` | the paper's comparison on SKY130: ECRL-type (PMOS latch) buffer, diode-type stage, ADCL inverter, BN_BUF_1, kit `buf_1`; energy vs load and vs supply ([reports/compare/](reports/compare/)) |
 
