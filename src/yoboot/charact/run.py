@@ -134,7 +134,9 @@ def main(argv=None) -> int:
     t0 = time.time()
     fn_work = fn_work or char_dir / "work"
     with ThreadPoolExecutor(max(1, a.jobs - static_jobs)) as pool:
-        # timing jobs first: they are the longest single jobs
+        # the function chains first: each is several sessions in a row (25, 35, 50 MHz ...), longer
+        # than any timing job, which fill the other workers
+        fn = {c: pool.submit(corner_chain, c, cells, fn_work) for c in corners}
         tm = {} if a.no_timing else {
             (cell, c): pool.submit(timing_corner, cell, c, charact_dir, tm_work)
             for cell in cells for c in LIBERTY_CORNERS if c in corners}
@@ -149,7 +151,6 @@ def main(argv=None) -> int:
             return report
         for key, f in tm.items():
             f.add_done_callback(progress(key))
-        fn = {c: pool.submit(corner_chain, c, cells, fn_work) for c in corners}
         log(f"{len(fn)} corners of function sessions (up to {max(len(corner_freqs(c)) for c in corners)} "
             f"frequencies each) and {len(tm)} timing jobs for {len(cells)} cell(s) started")
         failed = []
