@@ -148,6 +148,19 @@ def test_changed_number_in_committed_view_is_caught(tmp_path, monkeypatch):
     assert views.compare() == [lib.name]
 
 
+def test_view_comparison_numbers():
+    """Run-to-run extraction noise in the last digit passes; a 1 % change, a changed area or a
+    changed word fails."""
+    from yoboot.views.build import same_view
+    good = 'area : 30.0288;\n values("0.03842, 0.05109, 0.07218", "11.91472, 11.88459, 11.83493");'
+    assert same_view(good, good.replace("0.05109", "0.05108").replace("11.83493", "11.83494"))
+    assert not same_view(good, good.replace("0.05109", "0.05160"))      # +1 %
+    assert not same_view(good, good.replace("11.83493", "11.95328"))    # +1 %
+    assert not same_view(good, good.replace("30.0288", "30.0750"))      # area of one more 0.046 um2
+    assert not same_view(good, good.replace("area", "aera"))
+    assert not same_view(good, good.replace(", 0.07218", ""))
+
+
 # --- Liberty of a multi-input cell from outside cells/ (facts passed explicitly) -------------
 
 AND2_CASE = REPO / "tests" / "cases" / "BNT_AND2"

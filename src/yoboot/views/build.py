@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -68,11 +69,30 @@ def committed_pairs() -> list[tuple[Path, Path]]:
            [(BUILT_LIB / lib_name(c), COMMITTED / lib_name(c)) for c in LIBERTY_CORNERS]
 
 
+# Two builds of the same sources differ in the last printed digit: Magic's extraction sums
+# capacitances in a run-dependent order (0.68601f vs 0.686f on one node of BN_BUF_4), and two
+# clean builds gave 0.05109 vs 0.05108 ns and 11.83493 vs 11.83494 ns.  Numbers therefore count as
+# equal within 0.1 % (relative) or 2e-5 (absolute, two units of the 5th decimal); all other text
+# must be identical.  A delay changed by 1 % or an area changed by one site still fails.
+NUMBER = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+REL_NOISE, ABS_NOISE = 1e-3, 2e-5
+
+
+def same_view(a: str, b: str) -> bool:
+    """True when two views have the same text and numbers equal within the extraction's noise."""
+    if NUMBER.split(a) != NUMBER.split(b):
+        return False
+    na, nb = NUMBER.findall(a), NUMBER.findall(b)
+    return len(na) == len(nb) and all(
+        x == y or abs(float(x) - float(y)) <= max(ABS_NOISE, REL_NOISE * max(abs(float(x)), abs(float(y))))
+        for x, y in zip(na, nb))
+
+
 def compare() -> list[str]:
     """Names of committed views that differ from (or lack) their regenerated twin."""
     bad = []
     for built, committed in committed_pairs():
-        if not committed.exists() or not built.exists() or committed.read_text() != built.read_text():
+        if not committed.exists() or not built.exists() or not same_view(committed.read_text(), built.read_text()):
             bad.append(committed.name)
     return bad
 
