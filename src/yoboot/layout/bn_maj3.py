@@ -349,25 +349,7 @@ def draw(schematic, cell: str) -> Canvas:
         pins[net] = ("met1", (cl.xc, Y_T4))
 
     # ---- npc: boxes closer than npc.space merge ------------------------------------------------
-    ne = h + r["npc.licon.enc"]
-    boxes = [[px - ne, py - ne, px + ne, py + ne] for px, py in npc_pads]
-    merged = True
-    while merged:
-        merged = False
-        for i in range(len(boxes)):
-            for j in range(i + 1, len(boxes)):
-                a, b = boxes[i], boxes[j]
-                dx = max(a[0] - b[2], b[0] - a[2], 0)
-                dy = max(a[1] - b[3], b[1] - a[3], 0)
-                if math.hypot(dx, dy) < 0.27:
-                    boxes[i] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
-                    del boxes[j]
-                    merged = True
-                    break
-            if merged:
-                break
-    for bx in boxes:
-        c.rect("npc", *bx)
+    c.npc_around(npc_pads)
 
     # ---- implants, wells, bars -----------------------------------------------------------------
     genc = r["lvtn.gate.enc"]

@@ -9,6 +9,7 @@ into the upper half, where they meet li1 pads, and met1 bars carry the power clo
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -160,6 +161,29 @@ class Canvas:
         le = r["licon.li.enc_end"]
         dx0, dx1 = li_dx if li_dx else (-h - le, h + le)
         self.rect("li1", xc + dx0, yc - h, xc + dx1, yc + h)
+
+    def npc_around(self, pads: list[tuple[float, float]]) -> None:
+        """NPC around poly licons at `pads` (centres), boxes closer than npc.space (0.27) merged into
+        their bounding box until none are, since two NPC shapes may not stand closer than that."""
+        ne = self.rule["licon.width"] / 2 + self.rule["npc.licon.enc"]
+        boxes = [[x - ne, y - ne, x + ne, y + ne] for x, y in pads]
+        merged = True
+        while merged:
+            merged = False
+            for i in range(len(boxes)):
+                for j in range(i + 1, len(boxes)):
+                    a, b = boxes[i], boxes[j]
+                    dx = max(a[0] - b[2], b[0] - a[2], 0)
+                    dy = max(a[1] - b[3], b[1] - a[3], 0)
+                    if math.hypot(dx, dy) < 0.27:
+                        boxes[i] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                        del boxes[j]
+                        merged = True
+                        break
+                if merged:
+                    break
+        for bx in boxes:
+            self.rect("npc", *bx)
 
     def gate_bridge(self, left: Gate, right: Gate, y: float, contact_x: float) -> None:
         """Join two gates in poly at height y (over whatever lies between them) and land a
