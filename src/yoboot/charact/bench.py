@@ -19,7 +19,6 @@ A cycle passes its function check when OUT/OUTB sampled mid phi0-plateau read th
 import argparse
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -231,15 +230,9 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
             + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck_file = workdir / "bench.cir"
-    deck_file.write_text(deck)
-    for old in workdir.glob("bench*_*.dat"):
-        old.unlink()
-    log = workdir / "ngspice.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT,
-                              env=ngspice_env.env())
-    if proc.returncode:
-        raise BenchError(f"ngspice failed (exit {proc.returncode}); see {log}")
+    rc, log = ngspice_env.run_batch(deck, deck_file, "bench*_*.dat")
+    if rc:
+        raise BenchError(f"ngspice failed (exit {rc}); see {log}")
     results = []
     for b in benches:
         data = sorted(workdir.glob(f"bench{b['idx']}_*.dat"))

@@ -8,6 +8,8 @@ each process runs one.
 from __future__ import annotations
 
 import os
+import subprocess
+from pathlib import Path
 
 MAX_PARALLEL = 4
 
@@ -19,3 +21,17 @@ def jobs() -> int:
 
 def env() -> dict[str, str]:
     return {**os.environ, "OMP_NUM_THREADS": "1"}
+
+
+def run_batch(deck: str, deck_file: Path, outputs: str) -> tuple[int, Path]:
+    """Write `deck` to `deck_file`, delete the previous run's output files (glob `outputs` beside
+    it, so a failed run cannot leave old data to be read), run `ngspice -b` with its log in
+    ngspice.log there. Returns (exit code, log path)."""
+    deck_file = Path(deck_file)
+    deck_file.write_text(deck)
+    for old in deck_file.parent.glob(outputs):
+        old.unlink()
+    log = deck_file.parent / "ngspice.log"
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT, env=env())
+    return p.returncode, log

@@ -286,13 +286,8 @@ def function(cell: str, netlist: Path, corner: str, mhz: float, workdir: Path, f
     tstop = (cycles + 0.5) * period
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
                 f"tran {period / 400:.4e} {tstop:.4e}\nwrdata {dat} {' '.join(vecs + cur)}\nquit\n.endc\n.end\n")
-    (workdir / "bench.cir").write_text("".join(deck))
-    if dat.exists():
-        dat.unlink()
-    with open(workdir / "ngspice.log", "w") as fh:
-        p = subprocess.run(["ngspice", "-b", str(workdir / "bench.cir")], stdout=fh, stderr=subprocess.STDOUT,
-                           env=ngspice_env.env())
-    if p.returncode or not dat.exists():
+    rc, _ = ngspice_env.run_batch("".join(deck), workdir / "bench.cir", dat.name)
+    if rc or not dat.exists():
         raise StaticBenchError(f"ngspice failed for {cell} ({workdir / 'ngspice.log'})")
     with open(dat) as fh:
         header = [h.lower() for h in fh.readline().split()]
@@ -699,12 +694,9 @@ def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int,
     for j in range(0, len(allv), 16):
         ctl.append(f"wrdata {workdir / ('group_%d.dat' % (j // 16))} " + " ".join(allv[j:j + 16]))
     deck.append(".control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n")
-    (workdir / "group.cir").write_text("".join(deck))
-    with open(workdir / "ngspice.log", "w") as fh:
-        p = subprocess.run(["ngspice", "-b", str(workdir / "group.cir")], stdout=fh, stderr=subprocess.STDOUT,
-                           env=ngspice_env.env())
+    rc, _ = ngspice_env.run_batch("".join(deck), workdir / "group.cir", "group_*.dat")
     files = sorted(workdir.glob("group_*.dat"))
-    if p.returncode or not files:
+    if rc or not files:
         raise StaticBenchError(f"ngspice failed ({workdir / 'ngspice.log'})")
     d = {}
     for f in files:

@@ -20,7 +20,6 @@ Circuits and timing (T period, q = T/4; stimulus.phase_pulse_pwl phases, bit n i
 from __future__ import annotations
 
 import os
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -175,15 +174,9 @@ def run_corner(points, corner: str, workdir: Path, cycles: int = 24, bn_netlist_
             f".include {bn_path.resolve()}\n.include {kit_netlist()}\n" + subckts + "".join(body)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck_file = workdir / "compare.cir"
-    deck_file.write_text(deck)
-    for old in workdir.glob("cmp*_*.dat"):
-        old.unlink()
-    log = workdir / "ngspice.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT,
-                              env=ngspice_env.env())
-    if proc.returncode:
-        raise CompareError(f"ngspice failed (exit {proc.returncode}); see {log}")
+    rc, log = ngspice_env.run_batch(deck, deck_file, "cmp*_*.dat")
+    if rc:
+        raise CompareError(f"ngspice failed (exit {rc}); see {log}")
     rows = [analyse(b, sorted(workdir.glob(f"cmp{b.idx}_*.dat"))) for b in benches]
     return {"corner": cfg["name"], "temp": cfg["temp"], "cycles": cycles, "bn_netlist": str(bn_path),
             "bn_netlist_kind": bn_kind, "deck": str(deck_file), "rows": rows}
