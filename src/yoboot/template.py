@@ -56,6 +56,10 @@ CLOCK_BAR_Y = {              # centres, pitch 0.37 (0.23 bar + 0.14 space), lowe
 # met1 y=0.51 (the first sc_hd track above VGND) is kept for pin access: the router reaches li1
 # pins there with an mcon (its met1 landing, 0.23 tall, still clears the rail and the phi3 bar).
 PIN_ACCESS_Y = 0.51
+# ... and a via1 there (met1 pad 0.26 tall: 0.38..0.64) needs met1.space above it, 0.015 more than the
+# phi3 bar leaves.  So met1 on the phi3 level starts at PIN_VIA_CLEAR_Y except where an mcon needs the
+# full bar (its 0.03 enclosure): the bar is 0.215 tall between its contacts (Canvas.write applies it).
+PIN_VIA_CLEAR_Y = PIN_ACCESS_Y + 0.13 + 0.14
 # li1 and poly must stay this far inside the top edge: the flipped row above has its li1/poly
 # VPWR-side shapes mirrored about y=ROW_HEIGHT (sc_hd li1 rail 2.635..2.805).
 LI_TOP_LIMIT = 2.465

@@ -267,11 +267,17 @@ def draw(schematic, cell: str) -> Canvas:
         raise SystemExit(f"{cell}: {a_name} pad cannot reach its mcon or clear the bridge below")
     upright_pad(a_gate, a_y)
     pin_x0 = rcol[1].xc + h + me + r["m1.space"]        # right of the x strap
-    for name, px in ((a_name, ax), (bn_name, bx)):
-        c.mcon(px, LEVEL_X)
+    # the A pin needs a via1 pad (0.32 wide) on the first met2 track right of the x strap, so the BN
+    # mcon moves right of that pad by met1.space when its gate sits too close (a short li1 jog)
+    a_via = T.TRACK_X_OFFSET + math.ceil((pin_x0 + 0.16 - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH - 1e-9) * T.TRACK_X_PITCH
+    bn_mx = T.snap(max(bx, a_via + 0.16 + r["m1.space"] + h + me))
+    if bn_mx > bx:
+        c.rect("li1", bx - h, LEVEL_X - h, bn_mx + h, LEVEL_X + h)
+    c.mcon(ax, LEVEL_X)
+    c.mcon(bn_mx, LEVEL_X)
     half = max(h + me, r["m1.area"] / T.CLOCK_BAR_HEIGHT / 2 + 0.005)
     a_pin = (pin_x0, LEVEL_X - bh, ax + h + me, LEVEL_X + bh)
-    bn_pin = (bx - h - me, LEVEL_X - bh, bx - h - me + 2 * half, LEVEL_X + bh)
+    bn_pin = (bn_mx - h - me, LEVEL_X - bh, bn_mx - h - me + 2 * half, LEVEL_X + bh)
     if a_pin[2] - a_pin[0] < 2 * half - 1e-9 or bn_pin[0] - a_pin[2] < r["m1.space"] - 1e-9:
         raise SystemExit(f"{cell}: no room for the {a_name}/{bn_name} met1 pins")
     for name, box in ((a_name, a_pin), (bn_name, bn_pin)):
@@ -286,9 +292,13 @@ def draw(schematic, cell: str) -> Canvas:
     c.rect("npc", min(m7, ax, bx) - npc_h, LEVEL_PHI2 - npc_h, max(m7, ax, bx) + npc_h, bn_y + npc_h)
 
     # phi3: a bar segment over its one contact, ending m1.space before the y strap
+    # and on to the left past the p strap below it, to a met2 track where a via1 pad (0.32 x 0.26,
+    # between the strap and the phi0 bar) clears the strap: the router's way onto phi3
     ph3 = col["phi3"][0].xc
     seg_x1 = ph3 + h + me
-    seg_x0 = seg_x1 - 2 * half
+    p_x0 = lcol[1].xc - h - me
+    via_x = T.TRACK_X_OFFSET + math.floor((p_x0 - r["m1.space"] - 0.16 - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH) * T.TRACK_X_PITCH
+    seg_x0 = min(seg_x1 - 2 * half, T.snap(via_x - 0.16))
 
     # OUT/OUTB: one column is itself the li1 pin, reached by the router on the y=0.51 track;
     # several columns (odd finger counts) are strapped by a met1 pin on that track

@@ -265,7 +265,33 @@ class Canvas:
     def pin_shape(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
         self.rect(f"{layer}.pin", x0, y0, x1, y1)
 
+    def clear_pin_vias(self) -> None:
+        """Lift the bottom of met1 on the phi3 level to template.PIN_VIA_CLEAR_Y, so that a via1 fits on
+        the pin-access track below it (the router's way out of lower-half pins), then give back every
+        mcon its met1 enclosure."""
+        r = self.rule
+        lo, hi = T.CLOCK_BAR_Y["phi3"] - T.CLOCK_BAR_HEIGHT / 2, T.PIN_VIA_CLEAR_Y
+        m1 = [T.LAYERS["met1"], T.LAYERS["met1.pin"]]
+        for poly in list(self.cell.polygons):
+            if (poly.layer, poly.datatype) not in m1:
+                continue
+            (x0, y0), (x1, y1) = poly.bounding_box()
+            if lo - 1e-6 <= y0 < hi - 1e-6 and y1 - hi >= r["m1.width"] and len(poly.points) == 4:
+                self.cell.remove(poly)
+                self.cell.add(gdstk.rectangle((x0, hi), (x1, y1), layer=poly.layer, datatype=poly.datatype))
+        lay, dt = T.LAYERS["mcon"]
+        h = r["mcon.width"] / 2
+        for poly in list(self.cell.polygons):
+            if (poly.layer, poly.datatype) != (lay, dt):
+                continue
+            (x0, y0), (x1, y1) = poly.bounding_box()
+            if y1 + r["mcon.m1.enc"] > lo - 1e-6 and y0 - r["mcon.m1.enc"] < hi:
+                xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
+                self.rect("met1", xc - h - r["mcon.m1.enc_end"], yc - h - r["mcon.m1.enc"],
+                          xc + h + r["mcon.m1.enc_end"], yc + h + r["mcon.m1.enc"])
+
     def write(self, path: str) -> None:
+        self.clear_pin_vias()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.cell)
         lib.write_gds(path)

@@ -284,6 +284,19 @@ def y_access_blocked(x, pin_xs):
     return any(abs(x - px) < 2 * M1_HALF_X + 0.14 - 1e-9 + M1_HALF_X for px in pin_xs)
 
 
+def pin_via_tracks(pin_x):
+    """met2 tracks within one pitch of a pin: where the router may put its via1."""
+    k0 = round((pin_x - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH)
+    tracks = [T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH for k in (k0 - 1, k0, k0 + 1)]
+    return [xv for xv in tracks if abs(xv - pin_x) <= T.TRACK_X_PITCH + 1e-6]
+
+
+def pin_via_blocked(x, xv):
+    """An mcon's met1 (0.29 wide) at x on the lowest track sits 0.125 above a via1 pad (0.32 x 0.26)
+    at xv on the access level: they need met1.space side by side."""
+    return x + M1_HALF_X + 0.14 > xv - 0.16 + 1e-9 and x - M1_HALF_X - 0.14 < xv + 0.16 - 1e-9
+
+
 def route(cell: StaticCell, terms: list[Terminal], width: float) -> dict:
     """Met1 tracks for every net with terminals at two or more columns, as a small integer
     program (scipy's HiGHS): each terminal drops an mcon on one or more tracks (its li1 vertical
@@ -350,6 +363,24 @@ def route(cell: StaticCell, terms: list[Terminal], width: float) -> dict:
         for x in xs:
             if y_access_blocked(x, pin_xs):
                 add({var(("o", n, len(K) - 1, x)): 1}, 0, 0)
+    # each pin keeps a via1 on one met2 track within a pitch of it (Canvas.clear_pin_vias lifts the
+    # lowest track above the access level, except at mcons): no other net's mcon on the lowest track
+    # and no other net's met1 on the access level beside the chosen via and its join to the pin
+    for pin, col in cell.pins.items():
+        px = cell.cols[col].x
+        choices = []
+        for xv in pin_via_tracks(px):
+            v = var(("v", pin, round(xv, 4)))
+            choices.append(v)
+            for n, i, t in routed:
+                if n != pin and pin_via_blocked(t.x, xv):
+                    add({v: 1, var(("a", n, i, 0)): 1}, -np.inf, 1)
+            s0, s1 = min(px - M1_HALF_X, xv - 0.16), max(px + M1_HALF_X, xv + 0.16)
+            for n in nets:
+                for x in xs:
+                    if n != pin and s0 - 0.14 - M1_HALF_X < x < s1 + 0.14 + M1_HALF_X:
+                        add({v: 1, var(("o", n, len(K) - 1, x)): 1}, -np.inf, 1)
+        add({v: 1 for v in choices}, 1, np.inf)
     # li1 of two routed terminals of different nets at one column
     for (n, i, t), (m, j, u) in itertools.combinations(routed, 2):
         if n == m or abs(t.x - u.x) > 1e-6:

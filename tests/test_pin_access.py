@@ -1,0 +1,49 @@
+"""Pin access (yoboot.qa.pin_access): every signal and clock pin of every cell offers a via1 on a met2
+track.  Shown first to fail on damaged layouts made here: a BN cell drawn without the lifted phi3
+level (Canvas.clear_pin_vias) and a cell with a met1 shape dropped beside a pin."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from yoboot import library
+from yoboot import template as T
+from yoboot.layout import canvas
+from yoboot.layout.build import build
+from yoboot.qa import pin_access
+
+REPO = Path(__file__).resolve().parents[1]
+GDS_DIR = REPO / "build" / "gds"
+
+
+def test_fails_without_lifted_phi3_level(tmp_path, monkeypatch):
+    monkeypatch.setattr(canvas.Canvas, "clear_pin_vias", lambda self: None)
+    gds = build("BN_BUF_1", tmp_path)
+    res = pin_access.pin_access(gds, "BN_BUF_1", pin_access.signal_pins("BN_BUF_1"))
+    assert res["OUT"] is None and res["OUTB"] is None
+    assert res["IN"] is not None
+
+
+def test_fails_with_met1_beside_pin(tmp_path):
+    gds = build("BN_AND2_1", tmp_path)
+    good = pin_access.pin_access(gds, "BN_AND2_1", ["AN"])
+    assert good["AN"] is not None
+    lib = gdstk.read_gds(str(gds))
+    cell = lib.top_level()[0]
+    # an unrelated met1 block over the access level around AN (its li1 at x 7.44..7.61)
+    lay, dt = T.LAYERS["met1"]
+    cell.add(gdstk.rectangle((6.6, 0.38), (8.4, 0.64), layer=lay, datatype=dt))
+    bad = tmp_path / "bad.gds"
+    lib.write_gds(str(bad))
+    assert pin_access.pin_access(bad, "BN_AND2_1", ["AN"])["AN"] is None
+
+
+@pytest.mark.parametrize("cell", library.cells())
+def test_every_pin_has_via_access(cell):
+    gds = GDS_DIR / f"{cell}.gds"
+    if not gds.exists():
+        pytest.skip("build/gds not built (make signoff)")
+    res = pin_access.pin_access(gds, cell, pin_access.signal_pins(cell))
+    assert all(v is not None for v in res.values()), {p: v for p, v in res.items() if v is None}
