@@ -60,3 +60,10 @@ test: all
 
 clean:
 	rm -rf build
+
+# thick-oxide variant (cells_hv/, 4.07 um rows, nfet_g5v0d10v5, own tap cell TAP_HV): Magic drc(full)
+# between taps and in an abutment array, kit KLayout deck, LVS, extracted chain bench at 3.3 V and 5 V
+# (tt, 25 MHz) into build/hv with a summary table (build/hv/summary.md)
+.PHONY: hv
+hv: $(STAMP)
+	$(PY) -m yoboot.signoff.hv --out build/hv

@@ -1,0 +1,305 @@
+"""Thick-oxide (HV) cells on the 4.07 um row of yoboot.template_hv: canvas, tap cell, buffer stage.
+
+HVCanvas is the library's Canvas (same devices, pads, bridges, contacts) with the HV rule values,
+the HV layer map (hvi, hvntm) and the HV row furniture in place of sc_hd's:
+
+    y = H  [ntap strip, li1 + met1 VPB, in an nwell]       every cell carries its own body ties,
+           [met1 VPWR]                                      as sc_hvl cells do
+           [NMOS region NDIFF_Y, nsdm, hvntm; clock bars on the sc_hvl met1 tracks]
+           [met1 VGND]
+    y = 0  [ptap strip, li1 + met1 VNB]                      the whole cell under hvi
+
+TAP_HV (one site) ties the body rails to the supplies (VNB to VGND, VPB to VPWR) in met1, the job
+sc_hvl's tapvpwrvgnd does; the row's wells and tap strips run through it unbroken.
+
+The buffer stage is BN_BUF_1's arrangement (yoboot.layout.bn_buf) on the HV row: control chains
+left and right, the pass strip between them, BOOT/BOOTB risers beside the pass strip, phi2 bridges
+over the chains, IN on met1 on the fourth bar track, INB on an li1 trunk along the top.  The
+4.07 um row leaves room for the tall pass strip without a well notch.
+"""
+from __future__ import annotations
+
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import gdstk
+
+from yoboot import template_hv as H
+from yoboot.layout.canvas import Canvas, _r
+from yoboot.layout.sizes import device_sizes
+
+ROOT = Path(__file__).resolve().parents[3]
+CELLS_HV = ROOT / "cells_hv"
+
+
+def cells() -> list[str]:
+    """The HV cells: folders under cells_hv/ with a layout source (kept out of library.cells())."""
+    return sorted(p.parent.name for p in CELLS_HV.glob("*/layout.py"))
+
+
+def cell_dir(cell: str) -> Path:
+    d = CELLS_HV / cell
+    if not (d / "layout.py").exists():
+        raise SystemExit(f"unknown HV cell {cell!r}; cells_hv/ has: {', '.join(cells())}")
+    return d
+
+
+def load_cell_module(cell: str):
+    spec = importlib.util.spec_from_file_location(f"yoboot_hv_cell_{cell}", cell_dir(cell) / "layout.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def build(cell: str, out_dir: Path, schematic: Path | None = None) -> Path:
+    mod = load_cell_module(cell)
+    sch = schematic or cell_dir(cell) / f"{cell}.spice"
+    canvas = mod.draw(sch if sch.exists() else None)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}.gds"
+    canvas.write(str(path))
+    return path
+
+
+class HVCanvas(Canvas):
+    def __init__(self, name: str):
+        super().__init__(name)
+        self.rule = H.rules()
+
+    def rect(self, layer, x0, y0, x1, y1):
+        lay, dt = H.LAYERS[layer]
+        x0, x1 = sorted((_r(x0), _r(x1)))
+        y0, y1 = sorted((_r(y0), _r(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dt))
+
+    def label(self, layer, text, x, y):
+        lay, dt = H.LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (_r(x), _r(y)), layer=lay, texttype=dt))
+
+    def diff_contacts(self, c):
+        """As Canvas.diff_contacts: licons in a column with li1 over them (none come near the li1
+        body rail here, the NMOS region starts NDIFF_Y[0] above it)."""
+        r = self.rule
+        lic, sp = r["licon.width"], r["licon.space"]
+        enc = 0.06                      # licon.5c
+        li_end = r["licon.li.enc_end"]  # li.5
+        lo, hi = c.y0 + enc, c.y1 - enc
+        n = max(1, int((hi - lo + sp) // (lic + sp)))
+        span = n * lic + (n - 1) * sp
+        ys = lo + (hi - lo - span) / 2
+        if ys + span > hi + 1e-9:
+            raise SystemExit(f"{self.name}: contact column {c.net} at x={c.xc} does not fit")
+        for i in range(n):
+            self.square("licon1", c.xc, ys + lic / 2 + i * (lic + sp), lic)
+        c.li_y0, c.li_y1 = _r(ys - li_end), _r(ys + span + li_end)
+        self.rect("li1", c.xc - lic / 2, c.li_y0, c.xc + lic / 2, c.li_y1)
+
+    def vgnd(self, xc: float, y_top: float) -> None:
+        """li1 from y_top down onto an mcon under the VGND met1 rail."""
+        h = self.rule["mcon.width"] / 2
+        yc = sum(H.SUPPLY_RAIL_Y) / 2
+        self.rect("li1", xc - h, yc - h, xc + h, y_top)
+        self.square("mcon", xc, yc, 2 * h)
+
+    def finish(self, n_sites, pins, bars=(), lvtn_boxes=(), notch=False):
+        """HV row furniture (template_hv), clock bars, markers and pin labels."""
+        w = _r(n_sites * H.SITE_WIDTH)
+        self.width = w
+        top = H.ROW_HEIGHT
+        r = self.rule
+        bh = H.BODY_RAIL_HEIGHT / 2
+        s0, s1 = H.SUPPLY_RAIL_Y
+        rails = {"VNB": (0, -bh, w, bh), "VGND": (0, s0, w, s1),
+                 "VPWR": (0, H.mirrored(s1), w, H.mirrored(s0)), "VPB": (0, top - bh, w, top + bh)}
+        for name, box in rails.items():
+            self.rect("met1", *box)
+            self.rect("met1.pin", *box)
+            self.label("met1.label", name, w / 2, (box[1] + box[3]) / 2)
+        # body-tie strips along both edges: tap, li1 rail, licon and mcon on every site
+        th, ih, ox = H.TAP_HALF, H.TAP_IMPLANT_HALF, H.TAP_IMPLANT_X_OVERHANG
+        for y, implant in ((0.0, "psdm"), (top, "nsdm")):
+            self.rect("tap", 0, y - th, w, y + th)
+            self.rect(implant, -ox, y - ih, w + ox, y + ih)
+            self.rect("li1", 0, y - H.LI_RAIL_WIDTH / 2, w, y + H.LI_RAIL_WIDTH / 2)
+            for k in range(n_sites):
+                x = H.TRACK_X_OFFSET + k * H.TRACK_X_PITCH
+                self.square("licon1", x, y, r["licon.width"])
+                self.square("mcon", x, y, r["mcon.width"])
+        wo = H.WELL_X_OVERHANG
+        self.rect("nwell", -wo, H.NWELL_Y[0], w + wo, H.NWELL_Y[1])
+        self.rect("hvi", -wo, H.HVI_Y[0], w + wo, H.HVI_Y[1])
+        self.rect("nsdm", 0, H.NSDM_Y[0], w, H.NSDM_Y[1])
+        self.rect("hvntm", 0, H.HVNTM_Y[0], w, H.HVNTM_Y[1])
+        cb = H.CLOCK_BAR_HEIGHT / 2
+        for b in bars:
+            name, x0, x1 = (b, 0, w) if isinstance(b, str) else b
+            y = H.CLOCK_BAR_Y[name]
+            self.rect("met1", x0, y - cb, x1, y + cb)
+            self.rect("met1.pin", x0, y - cb, x1, y + cb)
+            self.label("met1.label", name, (x0 + x1) / 2, y)
+        self.rect("boundary", 0, 0, w, top)
+        for name, (layer, (x, y)) in pins.items():
+            self.label(f"{layer}.label", name, x, y)
+
+    def write(self, path: str) -> None:
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        lib.write_gds(path)
+
+
+def draw_tap(name: str = "TAP_HV", n_sites: int = 1) -> HVCanvas:
+    """Row furniture plus met1 straps VNB-VGND and VPB-VPWR."""
+    c = HVCanvas(name)
+    c.finish(n_sites, pins={})
+    w = c.width
+    bh = H.BODY_RAIL_HEIGHT / 2
+    c.rect("met1", 0, -bh, w, H.SUPPLY_RAIL_Y[1])
+    c.rect("met1", 0, H.mirrored(H.SUPPLY_RAIL_Y[1]), w, H.ROW_HEIGHT + bh)
+    return c
+
+
+# --- the buffer stage ---------------------------------------------------------------------------
+PAD_OFFSET = 0.09                 # IN/INB pads pushed off-centre, away from the phi2 bridges
+STUB_X = (0.17, 0.34)             # INB li1 stub at the left edge (0.17 off the boundary)
+CHAIN_X0 = 0.47                   # first control strip: clear of the INB stub by li.space
+
+
+def pass_strip_items(fingers_a, fingers_b, L):
+    """As bn_buf: contacts alternate phi0/output, the column between M1 and M6 fingers is phi0."""
+    n = len(fingers_a)
+    items = []
+    for k, f in enumerate(fingers_a):
+        items.append(("c", "phi0" if (n - k) % 2 == 0 else "OUT"))
+        items.append(("g", f, L(f)))
+    for k, f in enumerate(fingers_b):
+        items.append(("c", "phi0" if k % 2 == 0 else "OUTB"))
+        items.append(("g", f, L(f)))
+    items.append(("c", "phi0" if n % 2 == 0 else "OUTB"))
+    return items
+
+
+def draw_buffer(schematic, cell: str) -> HVCanvas:
+    dev = device_sizes(schematic, cell)
+    bad = sorted(n for n, (m, _, _) in dev.items() if m != "sky130_fd_pr__nfet_g5v0d10v5")
+    if bad:
+        raise SystemExit(f"{cell}: HV cells use sky130_fd_pr__nfet_g5v0d10v5 only, not for {bad}")
+    c = HVCanvas(cell)
+    r = c.rule
+    lic = r["licon.width"]
+    h = lic / 2
+    le = r["licon.li.enc_end"]
+    pe = r["licon.poly.enc"]
+    li_w, li_s = r["li.width"], r["li.space"]
+    y0 = H.NDIFF_Y[0]
+
+    def width(*names):
+        ws = {dev[n][1] for n in names}
+        if len(ws) != 1:
+            raise SystemExit(f"{cell}: devices {names} share a strip and need one W, got {ws}")
+        return ws.pop()
+
+    def L(n):
+        return dev[n][2]
+
+    fingers_a = sorted(n for n in dev if re.fullmatch(r"M1[A-Z]", n))
+    fingers_b = sorted(n for n in dev if re.fullmatch(r"M6[A-Z]", n))
+    if len(fingers_a) != len(fingers_b) or len(fingers_a) < 2:
+        raise SystemExit(f"{cell}: the pass strip needs the same number (>= 2) of M1* and M6* fingers")
+    level_ab = H.CLOCK_BAR_Y["phi0"]       # BOOT/BOOTB leave the chains on li1 here
+    level_phi2 = H.CLOCK_BAR_Y["phi2"]
+    level_in = H.CLOCK_BAR_Y["phi1"]
+    wc = width("M5", "M4", "M2", "M3")
+    pass_top = y0 + width(*fingers_a)
+    level_bridge = _r(pass_top + r["licon.poly.diff.space"] + h)
+    level_inb = _r(max(level_bridge, level_in) + 2 * h + li_s)
+    if level_inb + h > H.LI_TOP_LIMIT + 1e-9 or pass_top > H.NDIFF_Y[1] + 1e-9:
+        raise SystemExit(f"{cell}: pass fingers of W={width(*fingers_a)} leave no room for the INB trunk")
+
+    sa = c.strip(CHAIN_X0, y0, wc,
+                 [("c", "VGND"), ("g", "M5", L("M5")), ("n", "n2"), ("g", "M4", L("M4")),
+                  ("c", "BOOT"), ("g", "M2", L("M2")), ("n", "n1"), ("g", "M3", L("M3")),
+                  ("c", "phi3")])
+    in_pad_edge = c.gates["M3"].xc + PAD_OFFSET + h + le
+    riser_gap = max(r["diff.space"], in_pad_edge + 2 * li_s + li_w - r["licon.diff.enc"] - sa.x1)
+    sp = c.strip(sa.x1 + riser_gap, y0, width(*fingers_a), pass_strip_items(fingers_a, fingers_b, L))
+    sb = c.strip(sp.x1 + riser_gap, y0, width("M10", "M9", "M7", "M8"),
+                 [("c", "VGND"), ("g", "M10", L("M10")), ("n", "n4"), ("g", "M9", L("M9")),
+                  ("c", "BOOTB"), ("g", "M7", L("M7")), ("n", "n3"), ("g", "M8", L("M8")),
+                  ("c", "phi3")])
+    g = c.gates
+    col = c.contacts
+
+    for cl in col["VGND"]:
+        c.vgnd(cl.xc, cl.li_y1)
+    for net in ("phi3", "phi0"):
+        y = H.CLOCK_BAR_Y[net]
+        for cl in col[net]:
+            c.rect("li1", cl.xc - h, min(cl.li_y0, y - h), cl.xc + h, max(cl.li_y1, y + h))
+            c.mcon(cl.xc, y)
+
+    for node, fingers, side in (("BOOT", fingers_a, +1), ("BOOTB", fingers_b, -1)):
+        cl = col[node][0]
+        for f in fingers:
+            c.poly_up(g[f], level_bridge + h + pe)
+        c.rect("poly", g[fingers[0]].x0, level_bridge - h - pe, g[fingers[-1]].x1, level_bridge + h + pe)
+        end = sp.x0 + r["licon.diff.enc"] if side > 0 else sp.x1 - r["licon.diff.enc"]
+        riser = (end - li_s - li_w, end - li_s) if side > 0 else (end + li_s, end + li_s + li_w)
+        c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, level_ab + h)
+        c.rect("li1", min(cl.xc - h, riser[0]), level_ab - h, max(cl.xc + h, riser[1]), level_ab + h)
+        c.rect("li1", riser[0], level_ab - h, riser[1], level_bridge + h)
+        px = g[fingers[0]].xc if side > 0 else g[fingers[-1]].xc
+        if side > 0:
+            c.poly_pad(px, level_bridge, li_dx=(riser[0] - px, h + le))
+        else:
+            c.poly_pad(px, level_bridge, li_dx=(-h - le, riser[1] - px))
+        c.label("li1.label", node, cl.xc, level_ab)
+
+    for left, right, node in (("M4", "M2", "BOOT"), ("M9", "M7", "BOOTB")):
+        c.gate_bridge(g[left], g[right], level_phi2, col[node][0].xc)
+
+    in_pads = [g["M3"].xc + PAD_OFFSET, g["M10"].xc - PAD_OFFSET]
+    for gate, px in zip(("M3", "M10"), in_pads):
+        c.poly_up(g[gate], level_in + h + pe)
+        c.poly_pad(px, level_in)
+        c.mcon(px, level_in)
+    cb = H.CLOCK_BAR_HEIGHT / 2
+    in_line = (in_pads[0] - 0.145, level_in - cb, in_pads[1] + 0.145, level_in + cb)
+    c.rect("met1", *in_line)
+    c.pin_shape("met1", *in_line)
+
+    inb_pads = [g["M5"].xc - PAD_OFFSET, g["M8"].xc + PAD_OFFSET]
+    for gate, px in zip(("M5", "M8"), inb_pads):
+        c.poly_up(g[gate], level_inb + h + pe)
+        c.poly_pad(px, level_inb)
+    c.rect("li1", STUB_X[0], level_inb - h, inb_pads[1] + h + le, level_inb + h)
+    stub = (STUB_X[0], y0, STUB_X[1], level_inb + h)
+    c.rect("li1", *stub)
+    c.pin_shape("li1", *stub)
+
+    pins = {"IN": ("met1", (sum(in_pads) / 2, level_in)), "INB": ("li1", (sum(STUB_X) / 2, y0 + 0.2))}
+    # OUT/OUTB: one column is itself the li1 pin; several are strapped by a met1 pin on the first
+    # track above VGND (OUT columns lie left of the shared phi0 column, OUTB right of it); the track
+    # right under the phi3 bar coupled 0.42 fF of phi3 onto a floating '0' output (extracted)
+    strap_y = H.met1_track(2)
+    for net in ("OUT", "OUTB"):
+        cols = col[net]
+        if len(cols) == 1:
+            cl = cols[0]
+            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
+            pins[net] = ("li1", (cl.xc, (cl.li_y0 + cl.li_y1) / 2))
+            continue
+        for cl in cols:
+            c.mcon(cl.xc, strap_y)
+        m = r["mcon.width"] / 2
+        strap = (cols[0].xc - m - r["mcon.m1.enc_end"], strap_y - cb,
+                 cols[-1].xc + m + r["mcon.m1.enc_end"], strap_y + cb)
+        c.rect("met1", *strap)
+        c.pin_shape("met1", *strap)
+        pins[net] = ("met1", ((cols[0].xc + cols[-1].xc) / 2, strap_y))
+
+    margin = r["diff.space"] / 2          # half the diffusion spacing to the neighbour's
+    n_sites = math.ceil((sb.x1 + margin) / H.SITE_WIDTH - 1e-9)
+    c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"])
+    return c

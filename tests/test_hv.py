@@ -1,0 +1,141 @@
+"""Thick-oxide (HV) variant: row template, sign-off of the HV cells, chain bench, and damaged copies.
+
+Damaged copies are made here from the good layout/schematic:
+- a diffusion placed 0.28 um from a control strip: legal for 1.8 V diffusion (0.27), below the HV
+  rule diff/tap.15a (0.30), so only the thick-oxide rules catch it (Magic);
+- the hvntm band stopped short of the cell edge, leaving a gap to the neighbour below hvntm.2
+  (kit KLayout deck and Magic);
+- one pass-device gate cut off its BOOT bridge (LVS);
+- the isolation device M2 left out of the schematic (chain bench: BOOT never precharges).
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from yoboot import library, template as T, template_hv as H
+from yoboot.charact import hv_bench
+from yoboot.extract.extract import extract
+from yoboot.layout import hv
+from yoboot.signoff import drc
+from yoboot.signoff import hv as hv_signoff
+from yoboot.signoff.lvs import lvs
+
+CELL = "BN_BUF_1_HV"
+SCHEMATIC = hv.cell_dir(CELL) / f"{CELL}.spice"
+
+
+@pytest.fixture(scope="module")
+def good(tmp_path_factory) -> dict:
+    out = tmp_path_factory.mktemp("hv_good")
+    return {"tap": hv.build(hv_signoff.TAP, out), "cell": hv.build(CELL, out)}
+
+
+def _drc(tap: Path, gds: Path, work: Path) -> tuple[dict, int, dict]:
+    combined, tops = hv_signoff.signoff_layout(tap, [gds], work / "hv.gds")
+    magic = {t: drc.magic_drc(combined, t, work / f"{t}.magic.txt") for t in tops}
+    kl = drc.klayout_drc(combined, "yoboot_hv_signoff", work / "kl.lyrdb")
+    return magic, kl, drc.lyrdb_summary(work / "kl.lyrdb")
+
+
+def _copy(good: Path, out: Path, edit) -> Path:
+    lib = gdstk.read_gds(str(good))
+    edit(lib.top_level()[0])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    return out
+
+
+def test_template_from_kit_files():
+    """Row facts come from the kit's sc_hvl flow files and the rules, not from sc_hd."""
+    assert (H.SITE, H.SITE_WIDTH, H.ROW_HEIGHT) == ("unithv", 0.48, 4.07)
+    r = H.rules()
+    assert r["diff.space"] > T.rules()["diff.space"] and r["nfet.min_l"] == 0.5
+    # the NMOS region clears the ptap strip and the nwell by the thick-oxide rules
+    assert H.NDIFF_Y[0] - H.TAP_HALF >= r["ndiff.ptap.space"] - 1e-9
+    assert H.NWELL_Y[0] - H.NDIFF_Y[1] >= r["nwell.ndiff.space"] - 1e-9
+    assert 2 * H.HVNTM_Y[0] >= r["hvntm.space"] - 1e-9      # flipped rows share the VNB edge
+
+
+def test_hv_cells_stay_out_of_the_library():
+    assert not set(hv.cells()) & set(library.cells())
+    assert {"TAP_HV", CELL} <= set(hv.cells())
+
+
+def test_hv_signoff_clean(tmp_path):
+    s = hv_signoff.run([CELL], tmp_path, bench=False)
+    r = s["cells"][CELL]
+    assert (r["magic_drc_tapped"], r["magic_drc_array"], r["klayout_drc"], r["lvs"]) == (0, 0, 0, "match")
+    assert r["width_um"] > 0 and abs(r["width_um"] / H.SITE_WIDTH - r["sites"]) < 1e-6
+    assert CELL in (tmp_path / "summary.md").read_text()
+
+
+def test_hv_spacing_cut_fails_drc(good, tmp_path):
+    ly = db.Layout()
+    ly.read(str(good["cell"]))
+    diff = ly.find_layer(*H.LAYERS["diff"])
+    # the left control strip (lowest-leftmost diffusion): put a diffusion 0.28 to its left
+    boxes = sorted((p.bbox().to_dtype(ly.dbu) for p in ly.top_cell().shapes(diff).each()),
+                   key=lambda b: (b.left, b.bottom))
+    strip = boxes[0]
+
+    def edit(cell):
+        x1 = strip.left - 0.28
+        cell.add(gdstk.rectangle((x1 - 0.3, strip.bottom), (x1, strip.top), layer=65, datatype=20))
+
+    bad = _copy(good["cell"], tmp_path / f"{CELL}.gds", edit)
+    magic, _, _ = _drc(good["tap"], bad, tmp_path)
+    assert magic[f"{CELL}_tapped"] > 0
+    assert "diff/tap.15a" in (tmp_path / f"{CELL}_tapped.magic.txt").read_text()
+
+
+def test_hvntm_gap_fails_drc(good, tmp_path):
+    def edit(cell):
+        lay, dt = H.LAYERS["hvntm"]
+        for p in [p for p in cell.polygons if (p.layer, p.datatype) == (lay, dt)]:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            cell.remove(p)
+            cell.add(gdstk.rectangle((x0 + 0.3, y0), (x1, y1), layer=lay, datatype=dt))
+
+    bad = _copy(good["cell"], tmp_path / f"{CELL}.gds", edit)
+    magic, kl, cats = _drc(good["tap"], bad, tmp_path)
+    assert kl > 0 and "hvntm.2" in cats
+
+
+def test_pass_gate_cut_fails_lvs(good, tmp_path):
+    removed = []
+    canvas = hv.load_cell_module(CELL).draw(SCHEMATIC)
+    gate = canvas.gates["M1B"]
+
+    def edit(cell):
+        for p in [p for p in cell.polygons if (p.layer, p.datatype) == H.LAYERS["poly"]]:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            # the riser from the diffusion up to the BOOT bridge: the gate is left floating
+            if abs(x0 - gate.x0) < 1e-6 and abs(x1 - gate.x1) < 1e-6 and abs(y0 - gate.y1) < 1e-6:
+                cell.remove(p)
+                removed.append(p)
+
+    ok_good = lvs(CELL, extract(CELL, gds=good["cell"], out_dir=tmp_path / "g", schematic=SCHEMATIC)["lvs"],
+                  SCHEMATIC, tmp_path / "g" / "lvs.report")
+    bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
+    nets = extract(CELL, gds=bad, out_dir=tmp_path / "b", schematic=SCHEMATIC)
+    assert ok_good and len(removed) == 1
+    assert not lvs(CELL, nets["lvs"], SCHEMATIC, tmp_path / "b" / "lvs.report")
+
+
+def test_chain_bench_passes_and_catches_missing_isolation(tmp_path):
+    """Schematic chain at 5 V passes (OUT to the rail, bootstrap gain > 90 %); without M2 it fails."""
+    r = hv_bench.run(SCHEMATIC, CELL, 5.0, 25e6, tmp_path / "good", stages=4, cycles=16)
+    assert r["pass"] and r["boot_gain_min"] > hv_bench.BOOT_GAIN_MIN
+    assert r["out_high_min_V"] >= 0.9 * 5.0
+    text = SCHEMATIC.read_text()
+    broken = re.sub(r"^XM2 .*$", "", text, flags=re.M)
+    assert broken != text
+    bad = tmp_path / "broken.spice"
+    bad.write_text(broken)
+    rb = hv_bench.run(bad, CELL, 5.0, 25e6, tmp_path / "bad", stages=4, cycles=16)
+    assert not rb["pass"]
