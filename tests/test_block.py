@@ -1,4 +1,4 @@
-"""The block flow: the library's cells that route clean (ROUTED) placed and routed with sc_hd cells, PHI0..PHI3 on met2
+"""The block flow: every cell of the library placed and routed with sc_hd cells, PHI0..PHI3 on met2
 stripes, signed off (Magic DRC, KLayout deck, LVS), the phase check, OpenSTA.
 
 Damaged copies made here: two phase nets swapped on one stage, a phi pin moved to a rail and all
@@ -20,27 +20,10 @@ from yoboot.block import gds, netlist, phases, run, signoff
 
 TOP = netlist.BLOCK
 
-# The cells whose block routes clean (0 DRT violations, every check) in a few minutes.  The others
-# are left out for their pin access: li1 pins in the lower half leave the cell only on one met1
-# track (no via1 fits between the VGND rail and the phi3 bar) and the full-width clock bars leave no
-# via1 landing, so the detailed router stalls on them (whole library: ~15 violations after 20
-# iterations, over 40 min; reports/block.md).
-ROUTED = ("BN_AND3_1", "BN_AO21_1", "BN_BUF_1", "BN_BUF_2", "BN_BUF_4", "BN_MAJ3_1", "BN_XOR3_1",
-          "CAPT_1", "CAPT_2", "PG2_1", "PG2_4")
-NOT_YET_ROUTED = ("BN_AND2_1", "BN_AND2_2", "BN_XOR2_1", "BN_XOR2_2", "CAPTR_1", "ENTRY_1")
-
-
 @pytest.fixture(scope="module")
 def block(tmp_path_factory) -> tuple[dict, Path]:
     out = tmp_path_factory.mktemp("block")
-    return run.flow(out, only=list(ROUTED)), out
-
-
-def test_every_cell_is_routed_or_named_as_not_yet():
-    """A new cell goes into the block or into NOT_YET_ROUTED deliberately."""
-    assert not set(ROUTED) & set(NOT_YET_ROUTED)
-    assert set(NOT_YET_ROUTED) == set(library.cells()) - set(ROUTED)
-    assert set(ROUTED) <= set(library.cells())
+    return run.flow(out), out
 
 
 def test_block_is_clean(block):
@@ -52,10 +35,10 @@ def test_block_is_clean(block):
     assert (out / f"{TOP}.gds").exists() and (out / f"{TOP}.v").exists()
 
 
-def test_block_uses_every_routed_cell(block):
+def test_block_uses_every_cell(block):
     r, _ = block
-    assert set(r["cells"]) == set(ROUTED) and not r["not_built"]
-    assert r["left_out"] == [c for c in library.cells() if c in NOT_YET_ROUTED]
+    assert set(r["cells"]) == set(library.cells()) and not r["not_built"]
+    assert r["left_out"] == []
     for cell in r["cells"]:
         assert r["cell_counts"].get(cell, 0) >= 1, cell
     assert any(m.startswith("sky130_fd_sc_hd__") and "tap" not in m and "fill" not in m for m in r["cell_counts"])

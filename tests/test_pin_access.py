@@ -47,3 +47,22 @@ def test_every_pin_has_via_access(cell):
         pytest.skip("build/gds not built (make signoff)")
     res = pin_access.pin_access(gds, cell, pin_access.signal_pins(cell))
     assert all(v is not None for v in res.values()), {p: v for p, v in res.items() if v is None}
+
+
+def test_fails_when_two_pins_need_one_track(tmp_path):
+    """BN_XOR2_1's B and AN drops sit one met2 track apart; met1 dropped over AN's own track leaves
+    AN only B's track: each pin alone still has a via, the two together do not."""
+    gds = build("BN_XOR2_1", tmp_path)
+    good = pin_access.pin_access(gds, "BN_XOR2_1", ["B", "AN"])
+    assert None not in good.values()
+    xa = good["AN"][0]
+    lib = gdstk.read_gds(str(gds))
+    cell = lib.top_level()[0]
+    lay, dt = T.LAYERS["met1"]
+    # over the phi3 level, covering the via pad on AN's track but not the one on the track to its left
+    cell.add(gdstk.rectangle((xa - 0.15, 0.765), (xa + 0.3, 0.995), layer=lay, datatype=dt))
+    bad = tmp_path / "bad.gds"
+    lib.write_gds(str(bad))
+    assert pin_access.pin_access(bad, "BN_XOR2_1", ["AN"])["AN"] is not None
+    assert pin_access.pin_access(bad, "BN_XOR2_1", ["B"])["B"] is not None
+    assert None in pin_access.pin_access(bad, "BN_XOR2_1", ["B", "AN"]).values()

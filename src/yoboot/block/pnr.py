@@ -23,11 +23,11 @@ class PnrSettings:
     utilisation: float = 0.4       # of the core, counting the padding around BN cells
     density: float = 0.5
     stripe_width: float = 0.74     # met2 phase stripes (um)
-    pad_sites: int = 6             # free sites each side of our cells (room for their pins' vias)
+    pad_sites: int = 2             # free sites each side of our cells (a via beside a full-width bar)
     tap_pitch: float = 27.0        # tap to tap in a row (um): at most 13.5 um from any point to a tap
     drt_iterations: int = 64
-    li1_adjustment: float = 0.5    # share of li1 the global router leaves unused
     threads: int = 2
+    phase_stripes: bool = True     # False: a design without PHI ports (no stripes, no stripe margin)
 
 
 class PnrError(Exception):
@@ -42,8 +42,8 @@ def run(block: str, verilog: Path, lef: Path, our_cells: list[str], out: Path, s
                YB_OUT=str(out), YB_BLOCK=block, YB_LEF=str(Path(lef).resolve()),
                YB_VERILOG=str(Path(verilog).resolve()), YB_ROWS=str(s.rows),
                YB_UTILISATION=str(s.utilisation), YB_DENSITY=str(s.density),
-               YB_STRIPE_WIDTH=str(s.stripe_width), YB_PAD_SITES=str(s.pad_sites), YB_TAP_PITCH=str(s.tap_pitch), YB_LI1_ADJUST=str(s.li1_adjustment),
-               YB_DRT_ITERS=str(s.drt_iterations), YB_THREADS=str(s.threads),
+               YB_STRIPE_WIDTH=str(s.stripe_width), YB_PAD_SITES=str(s.pad_sites), YB_TAP_PITCH=str(s.tap_pitch),
+               YB_DRT_ITERS=str(s.drt_iterations), YB_THREADS=str(s.threads), YB_PHASE_STRIPES=str(int(s.phase_stripes)),
                YB_OUR_CELLS=" ".join(our_cells))
     rpt = out / "drt_violations.rpt"
     rpt.unlink(missing_ok=True)
@@ -55,10 +55,10 @@ def run(block: str, verilog: Path, lef: Path, our_cells: list[str], out: Path, s
         errors = re.findall(r"^\[ERROR [^\]]+\] .*|^Error: .*", log, re.M)
         raise PnrError(f"OpenROAD failed (rc {p.returncode}): {'; '.join(errors) or log[-2000:]} "
                        f"(log {out / 'pnr.log'})")
-    return read_result(block, out)
+    return read_result(block, out, s.phase_stripes)
 
 
-def read_result(block: str, out: Path) -> dict:
+def read_result(block: str, out: Path, phase_stripes: bool = True) -> dict:
     """The result of a finished OpenROAD run in `out`."""
     out = out.resolve()
     rpt = out / "drt_violations.rpt"
@@ -71,7 +71,7 @@ def read_result(block: str, out: Path) -> dict:
         raise PnrError("detailed route reported no violation count")
     # write_def drops special wiring of nets not marked special: each phase must come out as a stripe
     special = (out / f"{block}.def").read_text().split("SPECIALNETS", 1)[1].split("END SPECIALNETS")[0]
-    for k in range(4):
+    for k in range(4 if phase_stripes else 0):
         if not re.search(rf"- PHI{k} .*?\+ ROUTED met2 \d+ \+ SHAPE STRIPE", special, re.S):
             raise PnrError(f"PHI{k} has no met2 stripe in the DEF's special wiring")
         if re.search(rf"- PHI{k} [^;]*?;", special) and "ROUTED" not in re.search(rf"- PHI{k} [^;]*?;", special).group(0):

@@ -12,6 +12,9 @@ set_thread_count $env(YB_THREADS)
 set platform $env(YB_PLATFORM)
 set out $env(YB_OUT)
 set block $env(YB_BLOCK)
+# YB_PHASE_STRIPES 0: a design without PHI0..PHI3 ports (the static reference adder): no stripes,
+# no stripe margin (default 1: the BNCRL block as before)
+set phase_stripes [expr {[info exists env(YB_PHASE_STRIPES)] ? $env(YB_PHASE_STRIPES) : 1}]
 
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
 read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
@@ -43,8 +46,9 @@ set stripe_w $env(YB_STRIPE_WIDTH)
 set stripe_pitch 1.38
 set stripe_x0 1.15
 set margin_left [expr {$stripe_x0 + 3 * $stripe_pitch + $stripe_w / 2 + 1.38 + 1.38}]
-set margin_left [expr {ceil($margin_left / $yb_site_width) * $yb_site_width}]
 set margin [expr {2 * $yb_row_height}]
+if {!$phase_stripes} { set margin_left $margin }
+set margin_left [expr {ceil($margin_left / $yb_site_width) * $yb_site_width}]
 set die_w [expr {$margin_left + $core_w + $margin}]
 set die_h [expr {$core_h + 2 * $margin}]
 initialize_floorplan -site $yb_site \
@@ -97,7 +101,7 @@ pdngen
 place_pins -hor_layers met3 -ver_layers met2
 set met2 [[ord::get_db_tech] findLayer met2]
 set stripes {}
-for {set k 0} {$k < 4} {incr k} {
+for {set k 0} {$phase_stripes && $k < 4} {incr k} {
     set bterm [$db_block findBTerm PHI$k]
     if {$bterm == "NULL"} { error "no port PHI$k" }
     foreach bpin [$bterm getBPins] { odb::dbBPin_destroy $bpin }
@@ -112,21 +116,22 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # --- placement ----------------------------------------------------------------------------
-# BN pins inside the cell leave on met1 below the phi3 bar and need a via beside the cell: keep
-# a few free sites (fillers) on both sides of every BN cell
-set_placement_padding -masters $env(YB_OUR_CELLS) -left $env(YB_PAD_SITES) -right $env(YB_PAD_SITES)
+# full-width clock bars are reached at the cell edge (a via beside the cell), and two abutting bars of
+# different phases would short: keep free sites (fillers) on both sides of every one of our cells
+if {[llength $env(YB_OUR_CELLS)]} {
+    set_placement_padding -masters $env(YB_OUR_CELLS) -left $env(YB_PAD_SITES) -right $env(YB_PAD_SITES)
+}
 global_placement -density $env(YB_DENSITY) -skip_io
 detailed_placement
 check_placement -verbose
-# fillers before routing: their li1 rails are obstacles the router must see (li1 is a routing layer)
+# fillers before routing, so the routed DEF is the final placement
 filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}
 check_placement -verbose
 
 # --- routing -------------------------------------------------------------------------------
-# li1 too: the only way out of a BN cell for pins squeezed between full-width clock bars; the
-# global router gets little of it so that li1 stays a short escape, not a wiring layer
-set_routing_layers -signal li1-met4
-set_global_routing_layer_adjustment li1 $env(YB_LI1_ADJUST)
+# met1 up, as for sc_hd: every pin of our cells offers a via1 on a met2 track (yoboot.qa.pin_access);
+# full-width clock bars are reached on met1 at the cell edge, in the padding sites
+set_routing_layers -signal met1-met4
 global_route -allow_congestion -verbose
 write_db $out/$block.grt.odb
 detailed_route -output_drc $out/drt_violations.rpt -verbose 1 -droute_end_iter $env(YB_DRT_ITERS)

@@ -44,8 +44,9 @@ def cell_counts(routed_verilog: Path) -> dict[str, int]:
 
 
 def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: bool = False,
-         only: list[str] | None = None) -> dict:
-    """The whole flow into `out`; `only` restricts the block to some cells (default: the library)."""
+         only: list[str] | None = None, design: netlist.Block | None = None) -> dict:
+    """The whole flow into `out`; `only` restricts the block to some cells (default: the library);
+    `design` is a ready netlist of library cells (e.g. the adder), else the pipeline of netlist.py."""
     settings = settings or pnr.PnrSettings()
     out = out.resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -60,7 +61,10 @@ def flow(out: Path = OUT, settings: pnr.PnrSettings | None = None, reuse_route: 
     cells, not_built, gds_dir, lef = views.cell_views(only or library.cells(), out)
     for c, why in not_built.items():
         log(f"left out {c}: its layout/LEF does not build ({why})")
-    design = netlist.make_block(cells)
+    if design is None:
+        design = netlist.make_block(cells)
+    elif not_built:
+        raise SystemExit(f"{design.name}: cells did not build: {not_built}")
     src_v = out / f"{design.name}.src.v"
     src_v.write_text(netlist.verilog(design))
     lap("views+netlist", t)

@@ -149,8 +149,18 @@ def draw(schematic, cell: str) -> Canvas:
     # one landing pitch off the p and q straps' landings
     pitch = lic + 2 * me + r["m1.space"]
     p_inner = lcol[-1].xc
-    drops = [p_inner + (k + 1) * pitch for k in range(len(DROPPED))]
-    sr_x1, rcol = chain(drops[-1] + pitch - h - enc, RIGHT)
+    # ... and each drop on its own met2 track, with room for its via1 pad (0.32 wide) between the p
+    # and q straps that share the access level: a pin reached there needs its own track
+    via_room = r["m1.space"] + 0.16
+    p_end = lcol[5].xc + h + me
+
+    def track_at_or_right(x):
+        return T.TRACK_X_OFFSET + math.ceil((x - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH - 1e-9) * T.TRACK_X_PITCH
+
+    d0 = track_at_or_right(max(p_inner + pitch, p_end + via_room))
+    drops = [T.snap(d0 + k * T.TRACK_X_PITCH) for k in range(len(DROPPED))]
+    q_col = max(drops[-1] + pitch, drops[-1] + via_room + h + me)
+    sr_x1, rcol = chain(q_col - h - enc, RIGHT)
     pr = c.strip(sr_x1 + r["diff.space"], T.NOTCH_DIFF_Y[0], wp, pass_items(fingers_b, "OUTB", L, False))
     g = c.gates
     col = c.contacts

@@ -71,8 +71,16 @@ def _pads(xv: float, yv: float) -> list[kdb.Box]:
             _box(xv - h - b, yv - h - a, xv + h + b, yv + h + a)]
 
 
+MAX_CANDIDATES = 24             # per pin, spread over tracks and heights, for the joint search
+SEARCH_BUDGET = 200000         # nodes of the joint search before it gives up (reports the best found)
+MET2_CLEAR = 0.46               # two vias on one met2 track: their pads' met2 must not meet
+
+
 def pin_access(gds: Path, cell_name: str, pins: list[str]) -> dict[str, tuple[float, float] | None]:
-    """For each pin: a via1 centre (x, y) that fits, or None."""
+    """A via1 centre (x, y) per pin such that all pins are reached at once (their access metal keeps
+    met1.space from each other, and two vias on one met2 track keep MET2_CLEAR apart), or None for
+    the pins left without one.  A pin with no access of its own is None; if each has some but no
+    joint choice exists, the pins of the largest conflict-free subset found keep theirs."""
     layout = kdb.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
@@ -85,7 +93,7 @@ def pin_access(gds: Path, cell_name: str, pins: list[str]) -> dict[str, tuple[fl
     tracks = [T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH
               for k in range(int(width / T.TRACK_X_PITCH) + 1)
               if T.TRACK_X_OFFSET + k * T.TRACK_X_PITCH < width]
-    result = {}
+    cands = {}
     for pin in pins:
         if pin not in labels:
             raise SystemExit(f"{cell_name}: pin {pin} has no label in {gds}")
@@ -97,15 +105,67 @@ def pin_access(gds: Path, cell_name: str, pins: list[str]) -> dict[str, tuple[fl
             own_li = None
             own_m1 = _polygon_at(met1, p)
         forbidden = (met1 - met1.interacting(own_m1)).sized(_i(M1_SPACE), _i(M1_SPACE), 2)
-        result[pin] = _find(own_li, own_m1, forbidden, tracks, width)
-    return result
+        cands[pin] = _spread(_candidates(own_li, own_m1, forbidden, tracks, width))
+    return _assign(cands)
 
 
-def _find(own_li, own_m1, forbidden: kdb.Region, tracks: list[float], width: float):
+def _spread(cs: list) -> list:
+    """At most MAX_CANDIDATES, every track represented, heights spread."""
+    by_track: dict = {}
+    for c in cs:
+        by_track.setdefault(c[0], []).append(c)
+    out = []
+    while len(out) < MAX_CANDIDATES and any(by_track.values()):
+        for k in list(by_track):
+            if by_track[k]:
+                lst = by_track[k]
+                out.append(lst.pop(len(lst) // 2 if len(out) % 2 else 0))
+    return out
+
+
+def _compatible(a, b) -> bool:
+    if a[0] == "edge" or b[0] == "edge":
+        return True
+    if abs(a[0] - b[0]) < 1e-6 and abs(a[1] - b[1]) < MET2_CLEAR - 1e-9:
+        return False
+    ra, rb = a[2], b[2]
+    return (ra.sized(_i(M1_SPACE), _i(M1_SPACE), 2) & rb).is_empty()
+
+
+def _assign(cands: dict) -> dict:
+    pins = sorted(cands, key=lambda p: len(cands[p]))
+    best: dict = {}
+    budget = [SEARCH_BUDGET]
+
+    def search(i, chosen):
+        nonlocal best
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        if len(chosen) > len(best):
+            best = dict(chosen)
+        if i == len(pins) or len(best) == len(pins):
+            return len(best) == len(pins)
+        pin = pins[i]
+        for c in cands[pin]:
+            if all(_compatible(c, o) for o in chosen.values()):
+                chosen[pin] = c
+                if search(i + 1, chosen):
+                    return True
+                del chosen[pin]
+        return search(i + 1, chosen) if not cands[pin] else False
+
+    search(0, {})
+    return {p: ((best[p][0], best[p][1]) if p in best else None) for p in cands}
+
+
+def _candidates(own_li, own_m1, forbidden: kdb.Region, tracks: list[float], width: float) -> list:
+    """(via x, via y, access metal region) of every fitting position (y on the grid in STEP)."""
+    out = []
     if own_li is None:                       # met1 pin: a pad on it, or joined to it by a short bar
         bb = own_m1.bbox()
         if bb.left == 0 and bb.right == _i(width):
-            return ("edge", round((bb.bottom + bb.top) / 2 * DBU, 3))
+            return [("edge", round((bb.bottom + bb.top) / 2 * DBU, 3), None)]
         for xv in tracks:
             if not (bb.left * DBU - T.TRACK_X_PITCH - 1e-6 <= xv <= bb.right * DBU + T.TRACK_X_PITCH + 1e-6):
                 continue
@@ -119,32 +179,31 @@ def _find(own_li, own_m1, forbidden: kdb.Region, tracks: list[float], width: flo
                         x1 = max(pad.right, min(lb.right, max(pad.left, lb.left)))
                         r = kdb.Region(kdb.Box(x0, pad.bottom, x1, pad.top))
                         if (r & forbidden).is_empty():
-                            return (round(xv, 3), round(y, 3))
+                            out.append((round(xv, 3), round(y, 3), r))
+                            break
                 y += STEP
-        return None
+        return out
     # li1 pin: an mcon inside the li1, a via pad on a track within one pitch, one met1 bar across
     inner = own_li.sized(1 - _i(MCON / 2), 1 - _i(MCON / 2), 0)   # where an mcon centre may sit (a 0.17 li1 leaves a line)
     bb = own_li.bbox()
     for xv in tracks:
-        if not (bb.left * DBU - T.TRACK_X_PITCH <= xv <= bb.right * DBU + T.TRACK_X_PITCH):
+        if not (bb.left * DBU - T.TRACK_X_PITCH - 1e-6 <= xv <= bb.right * DBU + T.TRACK_X_PITCH + 1e-6):
             continue
         y = round(bb.bottom * DBU / STEP) * STEP
         while y <= bb.top * DBU:
-            xs = [x * DBU for x in range(bb.left, bb.right + 1, _i(0.005))]
-            for xm in sorted(xs, key=lambda x: abs(x - xv)):
-                if abs(xm - xv) > T.TRACK_X_PITCH + 1e-6:
-                    continue
-                if inner.interacting(kdb.Region(kdb.Box(_i(xm), _i(y), _i(xm) + 1, _i(y) + 1))).is_empty():
-                    continue
-                # the mcon's landing (0.29 x 0.23), the via pad, and a bar of the landing's height
-                hm, b = MCON / 2 + MCON_ENC[1], MCON / 2 + MCON_ENC[0]
-                bar = kdb.Region(_box(min(xm - b, xv), y - hm, max(xm + b, xv), y + hm))
-                bar += kdb.Region(_pads(xv, y)[0])
-                if (bar & forbidden).is_empty():
-                    return (round(xv, 3), round(y, 3))
-                break                          # the nearest mcon position decides for this (xv, y)
+            line = inner & kdb.Region(_box(-1, y, width + 1, y + DBU))
+            if not line.is_empty():
+                lb = line.bbox()
+                xm = min(max(xv, lb.left * DBU), lb.right * DBU)   # the mcon nearest the track
+                if abs(xm - xv) <= T.TRACK_X_PITCH + 1e-6:
+                    # the mcon's landing (0.29 x 0.23), the via pad, and a bar of the landing's height
+                    hm, b = MCON / 2 + MCON_ENC[1], MCON / 2 + MCON_ENC[0]
+                    bar = kdb.Region(_box(min(xm - b, xv), y - hm, max(xm + b, xv), y + hm))
+                    bar += kdb.Region(_pads(xv, y)[0])
+                    if (bar & forbidden).is_empty():
+                        out.append((round(xv, 3), round(y, 3), bar.merged()))
             y += STEP
-    return None
+    return out
 
 
 def signal_pins(cell: str) -> list[str]:

@@ -1,0 +1,126 @@
+"""The proof block from sources: the pipelined 8-bit BNCRL adder, placed, routed, signed off,
+extracted and simulated; then the comparison with the static sc_hd reference.
+
+  netlist (bncrl.py) -> block flow (yoboot.block.run: OpenROAD, merged GDS, Magic DRC, KLayout deck,
+  LVS, phase check, OpenSTA) -> simulation netlist (pex.py: block routing C + each cell's R+C)
+  -> ngspice (bench.py): every addition of the stream checked against a+b, energy per addition at
+  each frequency, with PG2 enabled and with every group held idle -> build/adder/bncrl/summary.json
+
+    python -m yoboot.adder.run [--out build/adder/bncrl] [--freqs 25 50 75 100] [--count 16]
+                               [--reuse-route] [--jobs 2]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import library
+from ..block import pnr
+from ..block import run as block_run
+from . import bench, bncrl, pex
+from .stream import COUNT, operands
+
+OUT = library.BUILD / "adder" / "bncrl"
+FREQS = (25.0, 50.0, 75.0, 100.0)
+
+
+def log(msg: str) -> None:
+    print(f"[adder {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def transistors(netlist_text: str) -> int:
+    """Devices in a flat or hierarchical netlist, counted per instance of each subcircuit."""
+    blocks = pex.subckt_blocks(netlist_text)
+    memo: dict[str, int] = {}
+
+    def count(name: str) -> int:
+        if name not in memo:
+            n = 0
+            for line in blocks[name][1].splitlines()[1:]:
+                tok = line.split()
+                if not tok or not tok[0][0] in "Xx":
+                    continue
+                master = [t for t in tok if "=" not in t][-1]
+                if master.startswith("sky130_fd_pr__") and ("fet" in master):
+                    n += 1
+                elif master in blocks:
+                    n += count(master)
+            memo[name] = n
+        return memo[name]
+    return count
+
+
+def lef_sizes(lef_text: str) -> dict[str, tuple[float, float]]:
+    return {m: (float(w), float(h)) for m, w, h in
+            re.findall(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef_text, re.S)}
+
+
+def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = False, jobs: int = 2,
+         threads: int = 4) -> dict:
+    out = out.resolve()
+    t0 = time.time()
+    design = bncrl.make_adder()
+    log(f"{design.name}: {len(design.instances)} instances of {', '.join(bncrl.cells())}; place and route ...")
+    routed = block_run.flow(out, pnr.PnrSettings(threads=threads), reuse_route, bncrl.cells(), design)
+    summary = {"block": design.name, "route": {k: routed.get(k) for k in (
+        "ok", "cell_counts", "die_um", "core_um", "drt_violations", "magic_drc", "klayout_drc", "lvs",
+        "phase_problems", "timing", "seconds", "pnr_error")}}
+    if not routed.get("ok"):
+        log("the routed adder is not clean; no simulation")
+        summary["ok"] = False
+        (out / "summary.json").write_text(json.dumps(summary, indent=1))
+        return summary
+    t = time.time()
+    sim_dir = out / "sim"
+    magic_net = pex.extract(Path(routed["gds"]), design.name, sim_dir)
+    netlist = pex.with_cell_parasitics(magic_net, design.name, bncrl.cells(), library.BUILD / "ext",
+                                       sim_dir / f"{design.name}.pex.spice")
+    count_of = transistors(netlist.read_text())
+    summary["transistors"] = count_of(design.name)
+    sizes = lef_sizes((out / "lef" / "yoboot.lef").read_text())
+    summary["area_um2"] = {"cells": round(sum(sizes[i.master][0] * sizes[i.master][1] for i in design.instances), 2),
+                           "die": round(routed["die_um"][0] * routed["die_um"][1], 2)}
+    log(f"simulation netlist {netlist} ({summary['transistors']} transistors, {time.time() - t:.0f} s)")
+    pairs = operands(count)
+    runs = [(f, True) for f in freqs] + [(f, False) for f in freqs]
+
+    def one(job):
+        f, en = job
+        tag = f"{f:g}MHz_{'en' if en else 'idle'}"
+        t1 = time.time()
+        r = bench.run(netlist, design.name, pairs, f, sim_dir / tag, en=en)
+        r["seconds"] = round(time.time() - t1, 1)
+        log(f"{tag}: " + (f"function {'PASS' if r['function_pass'] else 'FAIL'}, " if en else "")
+            + f"{r['energy_fJ_per_addition']['total']:.1f} fJ/addition ({r['seconds']:.0f} s)")
+        return tag, r
+
+    with ThreadPoolExecutor(jobs) as pool:
+        summary["sim"] = dict(pool.map(one, runs))
+    summary["latency_cycles"] = (bncrl.BITS + 1) / 4
+    summary["ok"] = all(r["function_pass"] for r in summary["sim"].values() if r["en"])
+    summary["seconds"] = round(time.time() - t0, 1)
+    (out / "summary.json").write_text(json.dumps(summary, indent=1))
+    log(f"{'PASS' if summary['ok'] else 'FAIL'} in {summary['seconds']:.0f} s; {out / 'summary.json'}")
+    return summary
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--freqs", type=float, nargs="+", default=list(FREQS))
+    ap.add_argument("--count", type=int, default=COUNT)
+    ap.add_argument("--reuse-route", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    ap.add_argument("--threads", type=int, default=4, help="OpenROAD threads")
+    a = ap.parse_args(argv)
+    r = flow(a.out, a.freqs, a.count, a.reuse_route, a.jobs, a.threads)
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
