@@ -6,7 +6,8 @@ Damaged copies are made here from the good layout/schematic:
 - the hvntm band stopped short of the cell edge, leaving a gap to the neighbour below hvntm.2
   (kit KLayout deck and Magic);
 - one pass-device gate cut off its BOOT bridge (LVS);
-- the isolation device M2 left out of the schematic (chain bench: BOOT never precharges).
+- the isolation device M2 left out of the schematic (chain bench: BOOT never precharges);
+- BN_AND2_1_HV with AN and BN exchanged on one discharge device (gate bench: function wrong).
 """
 from __future__ import annotations
 
@@ -26,6 +27,7 @@ from yoboot.signoff import hv as hv_signoff
 from yoboot.signoff.lvs import lvs
 
 CELL = "BN_BUF_1_HV"
+AND2 = "BN_AND2_1_HV"
 SCHEMATIC = hv.cell_dir(CELL) / f"{CELL}.spice"
 
 
@@ -67,11 +69,14 @@ def test_hv_cells_stay_out_of_the_library():
 
 
 def test_hv_signoff_clean(tmp_path):
-    s = hv_signoff.run([CELL], tmp_path, bench=False)
-    r = s["cells"][CELL]
-    assert (r["magic_drc_tapped"], r["magic_drc_array"], r["klayout_drc"], r["lvs"]) == (0, 0, 0, "match")
-    assert r["width_um"] > 0 and abs(r["width_um"] / H.SITE_WIDTH - r["sites"]) < 1e-6
-    assert CELL in (tmp_path / "summary.md").read_text()
+    stages = [c for c in hv.cells() if c != hv_signoff.TAP]
+    assert {CELL, AND2} <= set(stages)
+    s = hv_signoff.run(stages, tmp_path, bench=False)
+    for cell in stages:
+        r = s["cells"][cell]
+        assert (r["magic_drc_tapped"], r["magic_drc_array"], r["klayout_drc"], r["lvs"]) == (0, 0, 0, "match")
+        assert r["width_um"] > 0 and abs(r["width_um"] / H.SITE_WIDTH - r["sites"]) < 1e-6
+        assert cell in (tmp_path / "summary.md").read_text()
 
 
 def test_hv_spacing_cut_fails_drc(good, tmp_path):
@@ -138,4 +143,19 @@ def test_chain_bench_passes_and_catches_missing_isolation(tmp_path):
     bad = tmp_path / "broken.spice"
     bad.write_text(broken)
     rb = hv_bench.run(bad, CELL, 5.0, 25e6, tmp_path / "bad", stages=4, cycles=16)
+    assert not rb["pass"]
+
+
+def test_and2_gate_bench_passes_and_catches_a_wrong_literal(tmp_path):
+    """BN_AND2_1_HV schematic between buffer stages at 5 V passes; one discharge device on the wrong
+    literal (B instead of AN) makes it fail."""
+    sch = hv.cell_dir(AND2) / f"{AND2}.spice"
+    r = hv_signoff.bench_cell(AND2, sch, 5.0, "tt", tmp_path / "good")
+    assert r["pass"] and r["boot_gain_min"] > hv_bench.BOOT_GAIN_MIN
+    text = sch.read_text()
+    broken = re.sub(r"^(XMDA d) AN ", r"\1 B ", text, flags=re.M)
+    assert broken != text
+    bad = tmp_path / f"{AND2}.spice"
+    bad.write_text(broken)
+    rb = hv_signoff.bench_cell(AND2, bad, 5.0, "tt", tmp_path / "bad")
     assert not rb["pass"]

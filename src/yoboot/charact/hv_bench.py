@@ -93,7 +93,7 @@ def _load(paths):
     return out
 
 
-def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int) -> dict:
+def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int, energy_from: int = 1) -> dict:
     t = d["time"]
     T = 1.0 / freq
     per_stage, mismatches = [], []
@@ -135,10 +135,15 @@ def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int) -> d
                           "boot_oxide_max_V": round(stress, 3),
                           "energy_fJ_per_cycle": round(energy * 1e15, 3)})
     gain = min(s["boot_gain_min"] for s in per_stage)
-    inner = per_stage[1:]   # stage 0 is driven by ideal sources
+    failing = {m["stage"] for m in mismatches}
+    # how far down the chain full levels survive (a weak stage starves the next one's precharge)
+    good_stages = next((k for k in range(stages) if k in failing), stages)
+    inner = per_stage[energy_from:]   # a chain's stage 0 is driven by ideal sources
     return {
         "vdd": vdd, "freq_MHz": freq / 1e6, "stages": stages, "cycles": len(bits),
         "function_pass": not mismatches, "mismatches": mismatches[:10],
+        "stages_full_levels": good_stages,
+        "stage0_out_high_min_V": per_stage[0]["out_high_min_V"],
         "out_high_min_V": min(s["out_high_min_V"] for s in per_stage),
         "out_low_max_V": max(s["out_low_max_V"] for s in per_stage),
         "boot_peak_min_V": min(s["boot_peak_min_V"] for s in per_stage),
@@ -146,6 +151,7 @@ def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int) -> d
         "boot_gain_min": gain, "boot_pass": gain > BOOT_GAIN_MIN,
         "boot_oxide_max_V": max(s["boot_oxide_max_V"] for s in per_stage),
         "energy_fJ_per_cycle_per_stage": round(sum(s["energy_fJ_per_cycle"] for s in inner) / len(inner), 3),
+        "stage0_energy_fJ_per_cycle": per_stage[0]["energy_fJ_per_cycle"],
         "pass": not mismatches and gain > BOOT_GAIN_MIN,
         "per_stage": per_stage,
     }
@@ -195,3 +201,81 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# --- a logic stage between buffer stages ---------------------------------------------------------
+REF_HV = "BN_BUF_1_HV"
+
+
+def gate_deck(netlist: Path, cell: str, pairs: list[tuple[str, str]], vdd: float, freq: float,
+              vectors: list[tuple[int, ...]], corner: str, workdir: Path, ref_netlist: Path) -> str:
+    """Each dual-rail input: ideal phase-2 pulses -> its own BN_BUF_1_HV (schematic) on phase 3;
+    the cell on phase 0; its outputs -> a BN_BUF_1_HV on phase 1 -> one on phase 2. The driver and
+    load stages are always the schematic buffer, never the netlist under test."""
+    ports = subckt_ports(netlist, cell)
+    rports = subckt_ports(ref_netlist, REF_HV)
+    section, temp = CORNER_SECTIONS[corner]
+    period = 1.0 / freq
+    clocks = [1] * (len(vectors) + 2)
+    lines = [f"* yoboot HV gate bench: {cell}, {vdd} V, {freq / 1e6:g} MHz, {corner}\n",
+             f".lib {model_lib()} {section}\n.temp {temp}\n.include {Path(ref_netlist).resolve()}\n"]
+    if Path(netlist).resolve() != Path(ref_netlist).resolve():
+        lines.append(f".include {Path(netlist).resolve()}\n")
+    lines.append(f"Vvpwr vpwr 0 {vdd}\n")
+    for k in range(4):
+        lines.append(f"Vp{k} p{k} 0 PWL({phase_pulse_pwl(clocks, period, k, vdd)})\n")
+    for k in (0, 2, 3):
+        lines.append(f"Vd{k} d{k} 0 PWL({phase_pulse_pwl(clocks, period, k, vdd)})\n")
+
+    def ref(name, phase, inp, inpb, out, outb):
+        nets = {"in": inp, "inb": inpb, "out": out, "outb": outb, "phi0": f"p{phase}",
+                "phi2": f"p{(phase + 2) % 4}", "phi3": f"p{(phase + 3) % 4}", "vpwr": "vpwr", "vgnd": "0",
+                "vpb": "vpwr", "vnb": "0"}
+        return (f"X{name} " + " ".join(nets[p.lower()] for p in rports) + f" {REF_HV}\n"
+                f"C{name} {out} 0 {WIRE_CAP}\nC{name}b {outb} 0 {WIRE_CAP}\n")
+
+    dut = {"out": "dout", "outb": "doutb", "phi0": "d0", "phi2": "d2", "phi3": "d3", "vpwr": "vpwr",
+           "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
+    for i, (true, comp) in enumerate(pairs):
+        bits = [v[i] for v in vectors]
+        lines.append(f"Vs{i} s{i} 0 PWL({phase_pulse_pwl(bits, period, 2, vdd)})\n")
+        lines.append(f"Vs{i}b s{i}b 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True)})\n")
+        lines.append(ref(f"drv{i}", 3, f"s{i}", f"s{i}b", f"i{i}", f"i{i}b"))
+        dut[true.lower()], dut[comp.lower()] = f"i{i}", f"i{i}b"
+    lines.append("Xdut " + " ".join(dut[p.lower()] for p in ports) + f" {cell}\n")
+    lines.append(f"Cdout dout 0 {WIRE_CAP}\nCdoutb doutb 0 {WIRE_CAP}\n")
+    lines.append(ref("ld", 1, "dout", "doutb", "ld", "ldb"))
+    lines.append(ref("term", 2, "ld", "ldb", "tm", "tmb"))
+    tstop = (len(vectors) + 1.5) * period
+    vecs = ["dout", "doutb", "xdut.boot", "xdut.bootb", "d0", "d2", "d3", "i(vd0)", "i(vd2)", "i(vd3)"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6",
+               f"tran {period / 400:.4e} {tstop:.4e}", f"wrdata {workdir / 'hvg0.dat'} " + " ".join(vecs),
+               "quit"]
+    return "".join(lines) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def run_gate(netlist: Path, cell: str, pairs: list[tuple[str, str]], logic, vdd: float, freq: float,
+             workdir: Path, cycles: int = 24, corner: str = "tt", ref_netlist: Path | None = None) -> dict:
+    """A logic stage (dual-rail input pairs `pairs`, OUT = logic(*bits)) between buffer stages;
+    same pass rule as the chain: levels, the '0' side's bootstrap node, bootstrap gain."""
+    from .stimulus import require_coverage
+    ref_netlist = ref_netlist or Path(__file__).resolve().parents[3] / "cells_hv" / REF_HV / f"{REF_HV}.spice"
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    vectors = input_vectors(cycles, len(pairs))
+    expected = [int(bool(logic(*v))) for v in vectors]
+    require_coverage(vectors, expected, len(pairs), f"{cell}: ")
+    text = gate_deck(Path(netlist), cell, pairs, vdd, freq, vectors, corner, workdir, Path(ref_netlist))
+    rc, log = ngspice_env.run_batch(text, workdir / "hv_gate.cir", "hvg*.dat")
+    files = sorted(workdir.glob("hvg*.dat"))
+    if rc or not files:
+        raise BenchError(f"ngspice failed (exit {rc}); see {log}")
+    d = _load(files)
+    # the cell is stage 1 of a chain whose stage 0 (the driver) sees the ideal pulses one phase
+    # earlier: rename its waveforms to the chain analysis's names, stage index 0
+    d2 = {"time": d["time"], "n1": d["dout"], "n1b": d["doutb"], "xs0.boot": d["xdut.boot"],
+          "xs0.bootb": d["xdut.bootb"], "s0phi0": d["d0"], "s0phi2": d["d2"], "s0phi3": d["d3"],
+          "i(vs0phi0)": d["i(vd0)"], "i(vs0phi2)": d["i(vd2)"], "i(vs0phi3)": d["i(vd3)"]}
+    r = analyse(d2, expected, vdd, freq, 1, energy_from=0)
+    r.update({"cell": cell, "netlist": str(netlist), "corner": corner, "inputs": [p[0] for p in pairs]})
+    return r

@@ -303,3 +303,171 @@ def draw_buffer(schematic, cell: str) -> HVCanvas:
     n_sites = math.ceil((sb.x1 + margin) / H.SITE_WIDTH - 1e-9)
     c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"])
     return c
+
+
+# --- the 2-input AND stage -------------------------------------------------------------------------
+def _pass_items(fingers, out, out_first):
+    """Pass-strip items, contacts alternating between phi0 and the output; out_first puts an
+    output column at the strip's left end."""
+    nets = [out, "phi0"] if out_first else ["phi0", out]
+    items = []
+    for k, f in enumerate(fingers):
+        items += [("c", nets[k % 2]), ("g", f, None)]
+    items.append(("c", nets[len(fingers) % 2]))
+    return items
+
+
+def draw_and2(schematic, cell: str) -> HVCanvas:
+    """BN_AND2_1's arrangement on the HV row:
+
+        [phi0 M1A OUT M1B phi0 M1C OUT] riser [phi3 MPA . MPB . M2 BOOT M4 d MDA VGND MDB d]
+                                                    A       B  phi2   phi2   AN        BN
+           [pb MPBN phi3 MPAN pb M7 BOOTB M9 . MDBB . MDAB VGND] riser [OUTB M6A phi0 M6B OUTB M6C phi0]
+               BN        AN     phi2     phi2    B        A
+
+    Pass strips at the cell ends, the chains meet in the middle. BN and AN cross between the chains
+    on poly bridges (BN just above the diffusion, AN above it) with their li1 pin pads in the gap;
+    A and B run on met1 on the two tracks above the phi2 bar. The parallel pairs' shared nodes
+    (d, pb) are joined by li1 jumpers over the rail column between their two columns, at the level
+    where BOOT/BOOTB leave their chains for the risers beside the pass strips."""
+    dev = device_sizes(schematic, cell)
+    bad = sorted(n for n, (m, _, _) in dev.items() if m != "sky130_fd_pr__nfet_g5v0d10v5")
+    if bad:
+        raise SystemExit(f"{cell}: HV cells use sky130_fd_pr__nfet_g5v0d10v5 only, not for {bad}")
+    c = HVCanvas(cell)
+    r = c.rule
+    lic = r["licon.width"]
+    h = lic / 2
+    le = r["licon.li.enc_end"]
+    pe = r["licon.poly.enc"]
+    enc = r["licon.diff.enc"]
+    li_w, li_s = r["li.width"], r["li.space"]
+    y0 = H.NDIFF_Y[0]
+
+    def width(*names):
+        ws = {dev[n][1] for n in names}
+        if len(ws) != 1:
+            raise SystemExit(f"{cell}: devices {names} share a strip and need one W, got {ws}")
+        return ws.pop()
+
+    def items(seq):
+        return [(k, n, dev[n][2]) if k == "g" else (k, n) for k, n in seq]
+
+    fingers_a = sorted(n for n in dev if re.fullmatch(r"M1[A-Z]", n))
+    fingers_b = sorted(n for n in dev if re.fullmatch(r"M6[A-Z]", n))
+    if len(fingers_a) != len(fingers_b) or len(fingers_a) < 2:
+        raise SystemExit(f"{cell}: the pass strips need the same number (>= 2) of M1* and M6* fingers")
+    level_ab = H.CLOCK_BAR_Y["phi0"]
+    level_phi2 = H.CLOCK_BAR_Y["phi2"]
+    level_a, level_b = H.CLOCK_BAR_Y["phi1"], H.met1_track(8)
+    wp = width(*fingers_a, *fingers_b)
+    chain_a = ["MPA", "MPB", "M2", "M4", "MDA", "MDB"]
+    chain_b = ["MPBN", "MPAN", "M7", "M9", "MDBB", "MDAB"]
+    wc = width(*chain_a, *chain_b)
+    chain_top = y0 + wc
+    level_bn = _r(chain_top + r["poly.diff.space"] + h + pe)          # bridge poly clears the diffusion
+    level_an = _r(level_bn + 2 * (h + pe) + r["poly.space"])
+    level_bridge = _r(y0 + wp + r["licon.poly.diff.space"] + h)
+    if level_bridge + h > H.LI_TOP_LIMIT + 1e-9 or y0 + wp > H.NDIFF_Y[1] + 1e-9:
+        raise SystemExit(f"{cell}: pass fingers of W={wp} do not fit the row")
+
+    sp_a = c.strip(0.3, y0, wp, [(k, n, dev[n][2]) if k == "g" else (k, n)
+                                 for k, n, *_ in _pass_items(fingers_a, "OUT", out_first=False)])
+    riser_a = (sp_a.x1 - enc + li_s, sp_a.x1 - enc + li_s + li_w)
+    sa = c.strip(_r(sp_a.x1 + r["diff.space"]), y0, wc, items(
+        [("c", "phi3"), ("g", "MPA"), ("n", "p1"), ("g", "MPB"), ("n", "p"), ("g", "M2"), ("c", "BOOT"),
+         ("g", "M4"), ("c", "d"), ("g", "MDA"), ("c", "VGND"), ("g", "MDB"), ("c", "d")]))
+    d_right = c.contacts["d"][-1]
+    pad_x = _r(d_right.xc + h + li_s + h + le)      # AN/BN pads in the gap between the chains
+    # chain B's first column li clears the pads' li1 by li.space
+    sb_x0 = _r(max(pad_x + h + le + li_s - enc, sa.x1 + r["diff.space"]))
+    sb = c.strip(sb_x0, y0, wc, items(
+        [("c", "pb"), ("g", "MPBN"), ("c", "phi3"), ("g", "MPAN"), ("c", "pb"), ("g", "M7"), ("c", "BOOTB"),
+         ("g", "M9"), ("n", "db1"), ("g", "MDBB"), ("n", "db2"), ("g", "MDAB"), ("c", "VGND")]))
+    sp_b = c.strip(_r(sb.x1 + r["diff.space"]), y0, wp,
+                   [(k, n, dev[n][2]) if k == "g" else (k, n)
+                    for k, n, *_ in _pass_items(fingers_b, "OUTB", out_first=True)])
+    riser_b = (sp_b.x0 + enc - li_s - li_w, sp_b.x0 + enc - li_s)
+    g, col = c.gates, c.contacts
+
+    for cl in col["VGND"]:
+        c.vgnd(cl.xc, cl.li_y1)
+    for net in ("phi3", "phi0"):
+        y = H.CLOCK_BAR_Y[net]
+        for cl in col[net]:
+            c.rect("li1", cl.xc - h, min(cl.li_y0, y - h), cl.xc + h, max(cl.li_y1, y + h))
+            c.mcon(cl.xc, y)
+    # the parallel pairs' shared nodes: li1 jumpers over the rail column between their columns
+    for net in ("d", "pb"):
+        a, b = col[net][0], col[net][-1]
+        for cl in (a, b):
+            c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, level_ab + h)
+        c.rect("li1", a.xc - h, level_ab - h, b.xc + h, level_ab + h)
+
+    # BOOT/BOOTB: out of the chain at level_ab, to a riser beside the pass strip, onto its bridge
+    for node, fingers, riser in (("BOOT", fingers_a, riser_a), ("BOOTB", fingers_b, riser_b)):
+        cl = col[node][0]
+        for f in fingers:
+            c.poly_up(g[f], level_bridge + h + pe)
+        c.rect("poly", g[fingers[0]].x0, level_bridge - h - pe, g[fingers[-1]].x1, level_bridge + h + pe)
+        c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, level_ab + h)
+        c.rect("li1", min(cl.xc - h, riser[0]), level_ab - h, max(cl.xc + h, riser[1]), level_ab + h)
+        c.rect("li1", riser[0], level_ab - h, riser[1], level_bridge + h)
+        near = g[fingers[-1]] if node == "BOOT" else g[fingers[0]]
+        px = near.xc
+        if node == "BOOT":
+            c.poly_pad(px, level_bridge, li_dx=(-h - le, riser[1] - px))
+        else:
+            c.poly_pad(px, level_bridge, li_dx=(riser[0] - px, h + le))
+        c.label("li1.label", node, cl.xc, level_ab)
+
+    for left, right, node in (("M2", "M4", "BOOT"), ("M7", "M9", "BOOTB")):
+        c.gate_bridge(g[left], g[right], level_phi2, col[node][0].xc)
+
+    # BN and AN: poly bridges between the chains, pads (the pins) in the gap
+    pads = []
+    for net, left, right, y in (("BN", "MDB", "MPBN", level_bn), ("AN", "MDA", "MPAN", level_an)):
+        for gate in (left, right):
+            c.poly_up(g[gate], y + h + pe)
+        c.rect("poly", g[left].x0, y - h - pe, g[right].x1, y + h + pe)
+        c.poly_pad(pad_x, y)
+        c.pin_shape("li1", pad_x - h - le, y - h, pad_x + h + le, y + h)
+        pads.append((pad_x, y))
+    c.npc_around(pads)
+
+    # A and B: met1 lines on the two tracks above the phi2 bar, pads on their gates in both chains
+    cb = H.CLOCK_BAR_HEIGHT / 2
+    lines = {}
+    for net, gates, y in (("A", ("MPA", "MDAB"), level_a), ("B", ("MPB", "MDBB"), level_b)):
+        xs = []
+        for gate in gates:
+            c.poly_up(g[gate], y + h + pe)
+            c.poly_pad(g[gate].xc, y)
+            c.mcon(g[gate].xc, y)
+            xs.append(g[gate].xc)
+        line = (xs[0] - 0.145, y - cb, xs[1] + 0.145, y + cb)
+        c.rect("met1", *line)
+        c.pin_shape("met1", *line)
+        lines[net] = ((xs[0] + xs[1]) / 2, y)
+
+    pins = {"A": ("met1", lines["A"]), "B": ("met1", lines["B"]),
+            "AN": ("li1", (pad_x, level_an)), "BN": ("li1", (pad_x, level_bn))}
+    strap_y = H.met1_track(2)
+    for net in ("OUT", "OUTB"):
+        cols = col[net]
+        if len(cols) == 1:
+            cl = cols[0]
+            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
+            pins[net] = ("li1", (cl.xc, (cl.li_y0 + cl.li_y1) / 2))
+            continue
+        for cl in cols:
+            c.mcon(cl.xc, strap_y)
+        m = r["mcon.width"] / 2
+        strap = (cols[0].xc - m - r["mcon.m1.enc_end"], strap_y - cb,
+                 cols[-1].xc + m + r["mcon.m1.enc_end"], strap_y + cb)
+        c.rect("met1", *strap)
+        c.pin_shape("met1", *strap)
+        pins[net] = ("met1", ((cols[0].xc + cols[-1].xc) / 2, strap_y))
+    n_sites = math.ceil((sp_b.x1 + r["diff.space"] / 2) / H.SITE_WIDTH - 1e-9)
+    c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"])
+    return c

@@ -9,8 +9,9 @@ Checks as the sc_hd library's sign-off (yoboot.signoff.run), with the HV row's o
 - the kit KLayout deck (feol, beol, offgrid on) once over one GDS holding all of them;
 - Magic extraction and netgen LVS against the hand-written schematic ("Circuits match uniquely",
   no property errors).
-Then the extracted BN stages run the chain bench (yoboot.charact.hv_bench) at tt, 25 MHz, with the
-power clocks at 3.3 V and at 5 V, at most two ngspice processes at once.
+Then the BN stages run the chain bench (yoboot.charact.hv_bench) at 25 MHz with the power clocks at
+3.3 V and at 5 V: the schematic at tt (the sizing criterion), the extracted netlist at tt and ss
+(sign-off); at most two ngspice processes at once.
 Writes OUT/summary.json and OUT/summary.md; exits non-zero when any check or bench fails.
 """
 from __future__ import annotations
@@ -19,6 +20,7 @@ import argparse
 import json
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -35,6 +37,7 @@ ROOT = Path(__file__).resolve().parents[3]
 OUT = ROOT / "build" / "hv"
 TAP = "TAP_HV"
 SUPPLIES = (3.3, 5.0)
+BENCH_VIEWS = (("schematic", "tt"), ("extracted", "tt"), ("extracted", "ss"))
 FREQ_MHZ = 25.0
 
 
@@ -102,6 +105,21 @@ def per_cell(cell: str, out: Path) -> dict:
     return res
 
 
+def bench_cell(cell: str, netlist: Path, vdd: float, corner: str, work: Path) -> dict:
+    """A buffer runs as a chain of 8 of itself; a logic stage between buffer stages (cell.toml:
+    `pairs` of dual-rail inputs, `logic` of OUT in Python operators on 0/1)."""
+    facts = tomllib.loads((hv.cell_dir(cell) / "cell.toml").read_text())
+    if "pairs" not in facts:
+        return hv_bench.run(netlist, cell, vdd, FREQ_MHZ * 1e6, work, corner=corner)
+    names = [p[0] for p in facts["pairs"]]
+    logic = compile(facts["logic"], cell, "eval")
+
+    def f(*bits):
+        return eval(logic, {"__builtins__": {}}, dict(zip(names, bits)))
+    return hv_bench.run_gate(netlist, cell, [tuple(p) for p in facts["pairs"]], f, vdd, FREQ_MHZ * 1e6,
+                             work, corner=corner)
+
+
 def _boundary_width(ly: db.Layout) -> float:
     li = ly.find_layer(*H.LAYERS["boundary"])
     return ly.top_cell().dbbox_per_layer(li).width()
@@ -129,18 +147,23 @@ def run(cells: list[str], out: Path, bench: bool = True) -> dict:
         results[c]["klayout_drc"] = kl_count
     benches = {}
     if bench:
-        jobs = [(c, v) for c in cells if is_stage(c) for v in SUPPLIES]
+        # the schematic (the sizing criterion) and the extracted netlist (sign-off) at tt; the
+        # extracted one at ss too
+        jobs = [(c, view, corner, v) for c in cells if is_stage(c) for view, corner in BENCH_VIEWS
+                for v in SUPPLIES]
+        netlist = {"schematic": lambda c: hv.cell_dir(c) / f"{c}.spice",
+                   "extracted": lambda c: Path(results[c]["pex"])}
         with ThreadPoolExecutor(2) as pool:   # at most two ngspice at once
-            futs = {(c, v): pool.submit(hv_bench.run, Path(results[c]["pex"]), c, v, FREQ_MHZ * 1e6,
-                                        out / "bench" / f"{c}_{v:g}V")
-                    for c, v in jobs}
-            for (c, v), f in futs.items():
+            futs = {j: pool.submit(bench_cell, j[0], netlist[j[1]](j[0]), j[3], j[2],
+                                   out / "bench" / f"{j[0]}_{j[1]}_{j[2]}_{j[3]:g}V")
+                    for j in jobs}
+            for (c, view, corner, v), f in futs.items():
                 try:
                     r = f.result()
                 except hv_bench.BenchError as e:
                     r = {"pass": False, "error": str(e)}
-                benches.setdefault(c, {})[f"{v:g}V"] = r
-                log(f"{c} {v:g} V {FREQ_MHZ:g} MHz: {'PASS' if r['pass'] else 'FAIL'}")
+                benches.setdefault(c, {})[f"{view} {corner} {v:g}V"] = r
+                log(f"{c} {view} {corner} {v:g} V {FREQ_MHZ:g} MHz: {'PASS' if r['pass'] else 'FAIL'}")
     summary = {"cells": results, "bench": benches,
                "klayout_categories": drc.lyrdb_summary(out / "yoboot_hv_signoff.lyrdb"),
                "tap_cell": TAP, "row": {"height": H.ROW_HEIGHT, "site": H.SITE, "site_width": H.SITE_WIDTH},
@@ -172,17 +195,21 @@ def table(summary: dict) -> str:
             continue
         lines.append(f"| {c} | {r['width_um']} | {r['area_um2']} | {r['magic_drc_tapped']} | "
                      f"{r['magic_drc_array']} | {r['klayout_drc']} | {r.get('lvs', '-')} |")
-    lines += ["", f"Extracted chain of 8 stages, tt, {FREQ_MHZ:g} MHz, power clocks 0..VDD:", "",
-              "| cell | VDD | verdict | function (levels) | OUT high min V | OUT low max V | bootstrap peak V | "
+    lines += ["", f"Buffers: a chain of 8 (stage 0 driven by ideal dual-rail pulses, energy the mean of "
+              "stages 1-7); logic stages: one stage between buffer stages (inputs from BN_BUF_1_HV "
+              f"schematic drivers). {FREQ_MHZ:g} MHz, power clocks 0..VDD; tt = 25 C, ss = 100 C:", "",
+              "| cell | netlist, corner, VDD | verdict | function (levels) | stages with full levels | "
+              "stage-0 OUT high min V | OUT high min V | OUT low max V | bootstrap peak V | "
               f"bootstrap gain min (> {hv_bench.BOOT_GAIN_MIN:g}) | BOOT oxide max V | energy fJ/cycle/stage |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, by_v in summary["bench"].items():
         for v, r in by_v.items():
             if "error" in r:
-                lines.append(f"| {c} | {v} | ERROR {r['error'][:60]} ||||||||")
+                lines.append(f"| {c} | {v} | ERROR {r['error'][:60]} ||||||||||")
                 continue
             lines.append(f"| {c} | {v} | {'PASS' if r['pass'] else 'FAIL'} | "
-                         f"{'ok' if r['function_pass'] else 'wrong'} | {r['out_high_min_V']} | "
+                         f"{'ok' if r['function_pass'] else 'wrong'} | {r['stages_full_levels']}/{r['stages']} | "
+                         f"{r['stage0_out_high_min_V']} | {r['out_high_min_V']} | "
                          f"{r['out_low_max_V']} | {r['boot_peak_min_V']}..{r['boot_peak_max_V']} | "
                          f"{r['boot_gain_min']} | {r['boot_oxide_max_V']} | "
                          f"{r['energy_fJ_per_cycle_per_stage']} |")
