@@ -1,0 +1,120 @@
+"""The static reference adder (yoboot.adder.static_ref): the routed, extracted block's registered
+outputs against a+b, LVS against the routed netlist, the transistor count, the summary.
+
+Damaged inputs shown failing: wrong expected sums (one bit flipped), the extracted netlist with its
+nets s0 and s1 exchanged behind the ports (simulated), the LVS schematic with s0 and s1 swapped, a netlist with one
+device removed (count).  Needs the built block (python -m yoboot.adder.static_ref); skips without it.
+Simulates 4 additions at 50 MHz (two ngspice runs side by side, ~3 min).
+"""
+from __future__ import annotations
+
+import json
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from yoboot import library
+from yoboot.adder import stream
+from yoboot.adder import static_ref_bench as bench
+from yoboot.adder.static_ref import TOP
+from yoboot.signoff.lvs import lvs
+
+OUT = library.BUILD / "adder" / "static"
+PEX = OUT / "pex" / f"{TOP}.pex.spice"
+CASES = Path(__file__).parent / "cases"
+PAIRS = stream.operands(4)
+FREQ_MHZ = 50
+
+
+@pytest.fixture(scope="module")
+def built() -> Path:
+    if not PEX.exists():
+        pytest.skip(f"the routed static adder is not built ({PEX} missing): run python -m yoboot.adder.static_ref")
+    return PEX
+
+
+def _swap_nets(text: str, a: str, b: str, top: str = TOP) -> str:
+    """`text` with nets a and b (and their resistor-split pieces a.t0, a.n1, ...) exchanged inside
+    subckt `top`, its header left alone: the flop that drove port a now drives port b."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?im)^\.subckt {top} [^\n]*\n", text)
+    assert m
+    swap = {a: b, b: a}
+    body = re.sub(rf"(?<![\w/.])({a}|{b})(?=[.\s]|$)", lambda x: swap[x.group(1)], text[m.end():], flags=re.M)
+    return text[:m.end()] + body
+
+
+@pytest.fixture(scope="module")
+def sims(built, tmp_path_factory):
+    work = tmp_path_factory.mktemp("adder_static")
+    swapped = work / "swapped.pex.spice"
+    swapped.write_text(_swap_nets(built.read_text(), "s0", "s1"))
+    with ThreadPoolExecutor(2) as pool:
+        good = pool.submit(bench.simulate, built, TOP, PAIRS, FREQ_MHZ, work / "good")
+        bad = pool.submit(bench.simulate, swapped, TOP, PAIRS, FREQ_MHZ, work / "swapped")
+        return good.result(), bad.result()
+
+
+def test_registered_outputs_equal_the_sums(sims):
+    good, _ = sims
+    assert bench.check(good, stream.expected(PAIRS)) == []
+
+
+def test_wrong_expected_sum_fails(sims):
+    good, _ = sims
+    wrong = stream.expected(PAIRS)
+    wrong[2] ^= 1 << 3
+    errors = bench.check(good, wrong)
+    assert len(errors) == 1 and errors[0].startswith(f"{PAIRS[2][0]}+{PAIRS[2][1]}")
+
+
+def test_swapped_output_bits_fail(sims):
+    _, bad = sims
+    errors = bench.check(bad, stream.expected(PAIRS))
+    # s0 and s1 differ for some pair of the stream, so at least one sum must read wrong
+    assert any(((s >> 0) ^ (s >> 1)) & 1 for s in stream.expected(PAIRS))
+    assert errors
+
+
+def test_energy_is_summed_over_every_source(sims):
+    good, _ = sims
+    e = bench.energy(good)
+    assert set(e["by_source_fj"]) == {"VPWR", "CLK", "inputs"}
+    assert e["energy_fj"] == pytest.approx(sum(e["by_source_fj"].values()), abs=0.01)
+    assert e["by_source_fj"]["VPWR"] > 0 and e["energy_cmos_drivers_fj"] >= e["by_source_fj"]["VPWR"]
+
+
+def test_lvs_matches_and_fails_with_swapped_outputs(built, tmp_path):
+    extracted, schematic = OUT / "ext" / f"{TOP}.lvs.spice", OUT / f"{TOP}.spice"
+    assert lvs(TOP, extracted, schematic, tmp_path / "good.report")
+    text = schematic.read_text()
+    # swap which flop drives s0 and s1 (the ports stay): a different circuit
+    swapped = re.sub(r"\b(s0|s1)\b(?=[^\n]*sky130_fd_sc_hd__dfxtp)",
+                     lambda m: "s1" if m.group(1) == "s0" else "s0", text)
+    assert swapped != text
+    damaged = tmp_path / "swapped.spice"
+    damaged.write_text(swapped)
+    assert not lvs(TOP, extracted, damaged, tmp_path / "bad.report")
+
+
+def test_transistor_count_walks_the_hierarchy(tmp_path):
+    case = CASES / "adder_static_count.spice"
+    assert bench.transistor_count(case, "top") == 7
+    fewer = tmp_path / "fewer.spice"
+    fewer.write_text(re.sub(r"^X2 .*\n", "", case.read_text(), flags=re.M))
+    assert bench.transistor_count(fewer, "top") == 5
+
+
+def test_summary(built):
+    path = OUT / "summary.json"
+    if not path.exists():
+        pytest.skip(f"{path} not written yet: run python -m yoboot.adder.static_ref")
+    s = json.loads(path.read_text())
+    assert {"area_um2", "die_um2", "transistors", "latency_cycles", "energy_fj", "function_pass",
+            "drc_magic", "drc_klayout", "lvs", "runtime_s"} <= set(s)
+    assert (s["drc_magic"], s["drc_klayout"], s["lvs"]) == (0, 0, "match")
+    assert all(s["function_pass"].values())
+    assert s["transistors"] == bench.transistor_count(PEX, TOP)
+    assert 0 < s["area_um2"] < s["die_um2"]
