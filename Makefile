@@ -9,7 +9,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
-.PHONY: all venv signoff charact views reports block commit test clean sweep compare
+.PHONY: all venv signoff charact views reports block commit test clean sweep compare adder
 all: reports
 
 $(STAMP): pyproject.toml
@@ -38,6 +38,16 @@ reports: views
 # merged GDS, Magic DRC, KLayout deck, LVS, phase check, OpenSTA with the built Liberty (build/block)
 block: views
 	$(PY) -m yoboot.block.run
+
+# the proof block (~1.5 h): the pipelined 8-bit BNCRL adder routed, signed off, extracted and simulated
+# (function against a+b, energy per addition 25-100 MHz, PG2 idle), the static sc_hd reference adder the
+# same way, Equation 4 from extracted Cg and simulated Vtn; build/adder/report;
+# `$(PY) -m yoboot.adder.report --commit` copies the table, plot and Eq. 4 into reports/adder
+adder: views
+	$(PY) -m yoboot.adder.run
+	$(PY) -m yoboot.adder.static_ref
+	$(PY) -m yoboot.adder.eq4
+	$(PY) -m yoboot.adder.report
 
 # supply (1.2-1.95 V) and power-clock shape (trapezoid/sine) sweep of the BN stage set at tt and ss on
 # the extracted netlists: build/sweep (table, plots, JSON); `$(PY) -m yoboot.sweep.run --commit` copies

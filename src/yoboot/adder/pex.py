@@ -2,8 +2,8 @@
 routing with all its capacitance, cthresh 0) in which each of our cells' subcircuit is replaced by the
 cell's own R+C extraction (build/ext/<CELL>.pex.spice, the netlist its characterisation used), joined
 by port name.  Kit cells (taps, fillers) keep Magic's extraction.  Magic also lists, as ports of a
-cell, internal nodes that routing above them couples to; those couplings are left open (the cell's
-own extraction already holds the node's capacitance to everything inside the cell).
+cell, internal nodes that routing above them couples to; they join the same node of the cell's own
+extraction where it has one.
 """
 from __future__ import annotations
 
@@ -56,12 +56,24 @@ def with_cell_parasitics(block_netlist: Path, top: str, cells: list[str], ext_di
         if name not in pex:
             raise ValueError(f"{pex_file}: no subcircuit {name}")
         pex_ports, pex_body = pex[name]
-        # Magic also exports a cell's internal nodes that the routing above couples to (a_<x>_<y>#, labelled nodes such as BOOT):
-        # the wrapper leaves them open, so those few coupling capacitors of the routing float
+        # Magic also exports a cell's internal nodes that the routing above couples to (a_<x>_<y>#,
+        # labelled nodes such as BOOT)
         internal = [p for p in ports if p not in pex_ports]
         if set(pex_ports) - set(ports) or set(internal) & set(library.facts(name)["pins"]):
             raise ValueError(f"{name}: block ports {sorted(ports)} differ from its extraction's {sorted(pex_ports)}")
-        parts.append(re.sub(rf"^\.subckt\s+{name}\b", f".subckt {name}__pex", pex_body, count=1, flags=re.M | re.I))
-        parts.append(f".subckt {name} {' '.join(ports)}\nXpex {' '.join(pex_ports)} {name}__pex\n.ends\n")
-    out.write_text(f"* {top}: Magic block extraction with each cell's R+C extraction\n" + "\n".join(parts))
+        # an internal node the routing couples to is brought out of the cell's extraction where it
+        # has that name there; one it lacks gets a 1 Tohm leak to VGND (no floating DC node)
+        body_nodes = set(re.findall(r"\S+", "\n".join(pex_body.splitlines()[1:])))
+        # (ngspice output drops Magic's '#' from generated node names)
+        reach = [p for p in internal if p.rstrip("#") in body_nodes]
+        leak = [p for p in internal if p.rstrip("#") not in body_nodes]
+        header = f".subckt {name}__pex {' '.join(pex_ports + [p.rstrip('#') for p in reach])}"
+        parts.append(re.sub(rf"^\.subckt\s+{name}\b[^\n]*", lambda m: header, pex_body, count=1, flags=re.M | re.I))
+        wrapper = [f".subckt {name} {' '.join(ports)}", f"Xpex {' '.join(pex_ports + reach)} {name}__pex"]
+        wrapper += [f"Rleak{k} {p} VGND 1e12" for k, p in enumerate(leak)]
+        parts.append("\n".join(wrapper) + "\n.ends\n")
+    # Magic names nets by instance/pin; '/' in a node name is division to ngspice's vector parser,
+    # so the nets are written with '__' (a bench can then save and plot any of them)
+    text = re.sub(r"(?<=\w)/(?=\w)", "__", "\n".join(parts))
+    out.write_text(f"* {top}: Magic block extraction with each cell's R+C extraction\n" + text)
     return out
