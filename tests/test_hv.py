@@ -65,12 +65,12 @@ def test_template_from_kit_files():
 
 def test_hv_cells_stay_out_of_the_library():
     assert not set(hv.cells()) & set(library.cells())
-    assert {"TAP_HV", CELL} <= set(hv.cells())
+    assert {"TAP_HV", CELL, AND2, "BN_XOR2_1_HV"} <= set(hv.cells())
 
 
 def test_hv_signoff_clean(tmp_path):
     stages = [c for c in hv.cells() if c != hv_signoff.TAP]
-    assert {CELL, AND2} <= set(stages)
+    assert {CELL, AND2, "BN_XOR2_1_HV"} <= set(stages)
     s = hv_signoff.run(stages, tmp_path, bench=False)
     for cell in stages:
         r = s["cells"][cell]

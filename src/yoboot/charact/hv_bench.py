@@ -8,8 +8,8 @@ stage of the same netlist terminates the chain (not checked).  Each stage has it
 the phase sources, so its energy per cycle is integrated alone; every output carries 3 fF of wire.
 The power clocks swing 0..VDD (trapezoids, equal time per phase, as the library bench).
 
-A cycle of stage k passes when OUT/OUTB sampled mid-plateau read the input bit delayed by k+1
-phases (>= 90 % / <= 10 % of VDD) and the bootstrap node of the '0' side is below 10 % of VDD when
+From the second bit on (the first is pipeline filling, every node starting at 0 V), a cycle of
+stage k passes when OUT/OUTB sampled mid-plateau read the input bit delayed by k+1 phases (>= 90 % / <= 10 % of VDD) and the bootstrap node of the '0' side is below 10 % of VDD when
 phi0 starts to rise.  The bootstrap node of the '1' side must gain more than BOOT_GAIN_MIN of the
 phi0 swing while phi0 rises (peak minus its level at phi0 start, over VDD).
 """
@@ -29,6 +29,9 @@ from .energy import per_cycle
 from .stimulus import input_vectors, phase_pulse_pwl
 
 HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
+# the first bit through each stage is pipeline filling (every node starts at 0 V; the library bench
+# likewise checks from the Verilog model's first defined sample): not checked
+FILL_CYCLES = 1
 BOOT_GAIN_MIN = 0.9
 WIRE_CAP = "3f"
 PORTS = ("IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB")
@@ -102,6 +105,8 @@ def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int, ener
         boot, bootb = d[f"xs{k}.boot"], d[f"xs{k}.bootb"]
         highs, lows, peaks, gains, offs, stress = [], [], [], [], [], 0.0
         for n, bit in enumerate(bits):
+            if n < FILL_CYCLES:
+                continue
             ts = (n + 1) * T + k * T / 4          # this stage's phi0 starts rising with bit n
             if ts + T / 2 > t[-1]:
                 break

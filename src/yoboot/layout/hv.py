@@ -12,6 +12,10 @@ the HV layer map (hvi, hvntm) and the HV row furniture in place of sc_hd's:
 TAP_HV (one site) ties the body rails to the supplies (VNB to VGND, VPB to VPWR) in met1, the job
 sc_hvl's tapvpwrvgnd does; the row's wells and tap strips run through it unbroken.
 
+The logic stages (draw_two_chains: BN_AND2_1_HV, BN_XOR2_1_HV) put the pass strips at the cell
+ends and the two control chains in the middle, inputs crossing between the chains on nested poly
+bridges (pins in the gap) or met1 lines.
+
 The buffer stage is BN_BUF_1's arrangement (yoboot.layout.bn_buf) on the HV row: control chains
 left and right, the pass strip between them, BOOT/BOOTB risers beside the pass strip, phi2 bridges
 over the chains, IN on met1 on the fourth bar track, INB on an li1 trunk along the top.  The
@@ -330,6 +334,28 @@ def draw_and2(schematic, cell: str) -> HVCanvas:
     A and B run on met1 on the two tracks above the phi2 bar. The parallel pairs' shared nodes
     (d, pb) are joined by li1 jumpers over the rail column between their two columns, at the level
     where BOOT/BOOTB leave their chains for the risers beside the pass strips."""
+    chain_a = [("c", "phi3"), ("g", "MPA"), ("n", "p1"), ("g", "MPB"), ("n", "p"), ("g", "M2"), ("c", "BOOT"),
+               ("g", "M4"), ("c", "d"), ("g", "MDA"), ("c", "VGND"), ("g", "MDB"), ("c", "d")]
+    chain_b = [("c", "pb"), ("g", "MPBN"), ("c", "phi3"), ("g", "MPAN"), ("c", "pb"), ("g", "M7"), ("c", "BOOTB"),
+               ("g", "M9"), ("n", "db1"), ("g", "MDBB"), ("n", "db2"), ("g", "MDAB"), ("c", "VGND")]
+    return draw_two_chains(
+        schematic, cell, chain_a, chain_b, bridges=[("BN", "MDB", "MPBN"), ("AN", "MDA", "MPAN")],
+        met1_inputs=[("A", ("MPA", "MDAB"), H.CLOCK_BAR_Y["phi1"]), ("B", ("MPB", "MDBB"), H.met1_track(8))],
+        jumpers=("d", "pb"), phi2_pairs=(("M2", "M4", "BOOT"), ("M7", "M9", "BOOTB")))
+
+
+# --- two control chains between two pass strips (AND2, XOR2) ----------------------------------------
+def draw_two_chains(schematic, cell: str, chain_a, chain_b, bridges, met1_inputs=(), jumpers=(),
+                    straps=(), phi2_pairs=(), phi2_legs=()) -> HVCanvas:
+    """Pass strip (M1*) | riser | chain A | gap | chain B | riser | pass strip (M6*).
+
+    chain_a/chain_b: strip items ("c", net) / ("n", net) / ("g", device); BOOT (BOOTB) is a contact
+    column of chain A (B); bridges: (net, left gate, right gate) poly bridges across the gap,
+    innermost first, each with its li1 pin pad in the gap; met1_inputs: (net, gates, y) met1 pin
+    lines over pads on their gates; jumpers: nets whose two columns in one chain join on li1 at the
+    BOOT level; straps: (net, y) met1 lines over mcons on every column of the net; phi2_pairs:
+    (left, right, node) gate pairs bridged in poly above their node's column, contact on the phi2
+    bar; phi2_legs: single phi2 gates with a pad on their own leg onto the bar."""
     dev = device_sizes(schematic, cell)
     bad = sorted(n for n, (m, _, _) in dev.items() if m != "sky130_fd_pr__nfet_g5v0d10v5")
     if bad:
@@ -359,50 +385,47 @@ def draw_and2(schematic, cell: str) -> HVCanvas:
         raise SystemExit(f"{cell}: the pass strips need the same number (>= 2) of M1* and M6* fingers")
     level_ab = H.CLOCK_BAR_Y["phi0"]
     level_phi2 = H.CLOCK_BAR_Y["phi2"]
-    level_a, level_b = H.CLOCK_BAR_Y["phi1"], H.met1_track(8)
     wp = width(*fingers_a, *fingers_b)
-    chain_a = ["MPA", "MPB", "M2", "M4", "MDA", "MDB"]
-    chain_b = ["MPBN", "MPAN", "M7", "M9", "MDBB", "MDAB"]
-    wc = width(*chain_a, *chain_b)
-    chain_top = y0 + wc
-    level_bn = _r(chain_top + r["poly.diff.space"] + h + pe)          # bridge poly clears the diffusion
-    level_an = _r(level_bn + 2 * (h + pe) + r["poly.space"])
+    wc = width(*[n for k, n in chain_a + chain_b if k == "g"])
+    levels = [_r(y0 + wc + r["poly.diff.space"] + h + pe)]       # innermost bridge clears the diffusion
+    for _ in bridges[1:]:
+        levels.append(_r(levels[-1] + 2 * (h + pe) + r["poly.space"]))
     level_bridge = _r(y0 + wp + r["licon.poly.diff.space"] + h)
     if level_bridge + h > H.LI_TOP_LIMIT + 1e-9 or y0 + wp > H.NDIFF_Y[1] + 1e-9:
         raise SystemExit(f"{cell}: pass fingers of W={wp} do not fit the row")
 
-    sp_a = c.strip(0.3, y0, wp, [(k, n, dev[n][2]) if k == "g" else (k, n)
-                                 for k, n, *_ in _pass_items(fingers_a, "OUT", out_first=False)])
+    sp_a = c.strip(0.3, y0, wp, items([it[:2] for it in _pass_items(fingers_a, "OUT", out_first=False)]))
     riser_a = (sp_a.x1 - enc + li_s, sp_a.x1 - enc + li_s + li_w)
-    sa = c.strip(_r(sp_a.x1 + r["diff.space"]), y0, wc, items(
-        [("c", "phi3"), ("g", "MPA"), ("n", "p1"), ("g", "MPB"), ("n", "p"), ("g", "M2"), ("c", "BOOT"),
-         ("g", "M4"), ("c", "d"), ("g", "MDA"), ("c", "VGND"), ("g", "MDB"), ("c", "d")]))
-    d_right = c.contacts["d"][-1]
-    pad_x = _r(d_right.xc + h + li_s + h + le)      # AN/BN pads in the gap between the chains
+    sa = c.strip(_r(sp_a.x1 + r["diff.space"]), y0, wc, items(chain_a))
+    last_a = sa.columns[-1]
+    pad_x = _r(last_a.xc + h + li_s + h + le)      # bridge pads in the gap between the chains
     # chain B's first column li clears the pads' li1 by li.space
-    sb_x0 = _r(max(pad_x + h + le + li_s - enc, sa.x1 + r["diff.space"]))
-    sb = c.strip(sb_x0, y0, wc, items(
-        [("c", "pb"), ("g", "MPBN"), ("c", "phi3"), ("g", "MPAN"), ("c", "pb"), ("g", "M7"), ("c", "BOOTB"),
-         ("g", "M9"), ("n", "db1"), ("g", "MDBB"), ("n", "db2"), ("g", "MDAB"), ("c", "VGND")]))
+    sb = c.strip(_r(max(pad_x + h + le + li_s - enc, sa.x1 + r["diff.space"])), y0, wc, items(chain_b))
     sp_b = c.strip(_r(sb.x1 + r["diff.space"]), y0, wp,
-                   [(k, n, dev[n][2]) if k == "g" else (k, n)
-                    for k, n, *_ in _pass_items(fingers_b, "OUTB", out_first=True)])
+                   items([it[:2] for it in _pass_items(fingers_b, "OUTB", out_first=True)]))
     riser_b = (sp_b.x0 + enc - li_s - li_w, sp_b.x0 + enc - li_s)
     g, col = c.gates, c.contacts
 
-    for cl in col["VGND"]:
+    for cl in col.get("VGND", []):
         c.vgnd(cl.xc, cl.li_y1)
     for net in ("phi3", "phi0"):
         y = H.CLOCK_BAR_Y[net]
         for cl in col[net]:
             c.rect("li1", cl.xc - h, min(cl.li_y0, y - h), cl.xc + h, max(cl.li_y1, y + h))
             c.mcon(cl.xc, y)
-    # the parallel pairs' shared nodes: li1 jumpers over the rail column between their columns
-    for net in ("d", "pb"):
+    for net in jumpers:
         a, b = col[net][0], col[net][-1]
         for cl in (a, b):
             c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, level_ab + h)
         c.rect("li1", a.xc - h, level_ab - h, b.xc + h, level_ab + h)
+    cb = H.CLOCK_BAR_HEIGHT / 2
+    m = r["mcon.width"] / 2
+    for net, y in straps:
+        cols = col[net]
+        for cl in cols:
+            c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, max(cl.li_y1, y + h))
+            c.mcon(cl.xc, y)
+        c.rect("met1", cols[0].xc - m - r["mcon.m1.enc_end"], y - cb, cols[-1].xc + m + r["mcon.m1.enc_end"], y + cb)
 
     # BOOT/BOOTB: out of the chain at level_ab, to a riser beside the pass strip, onto its bridge
     for node, fingers, riser in (("BOOT", fingers_a, riser_a), ("BOOTB", fingers_b, riser_b)):
@@ -421,37 +444,37 @@ def draw_and2(schematic, cell: str) -> HVCanvas:
             c.poly_pad(px, level_bridge, li_dx=(riser[0] - px, h + le))
         c.label("li1.label", node, cl.xc, level_ab)
 
-    for left, right, node in (("M2", "M4", "BOOT"), ("M7", "M9", "BOOTB")):
+    for left, right, node in phi2_pairs:
         c.gate_bridge(g[left], g[right], level_phi2, col[node][0].xc)
+    for gate in phi2_legs:
+        c.poly_up(g[gate], level_phi2 + h + pe)
+        c.poly_pad(g[gate].xc, level_phi2)
+        c.mcon(g[gate].xc, level_phi2)
 
-    # BN and AN: poly bridges between the chains, pads (the pins) in the gap
+    pins = {}
     pads = []
-    for net, left, right, y in (("BN", "MDB", "MPBN", level_bn), ("AN", "MDA", "MPAN", level_an)):
+    for (net, left, right), y in zip(bridges, levels):
         for gate in (left, right):
             c.poly_up(g[gate], y + h + pe)
         c.rect("poly", g[left].x0, y - h - pe, g[right].x1, y + h + pe)
         c.poly_pad(pad_x, y)
         c.pin_shape("li1", pad_x - h - le, y - h, pad_x + h + le, y + h)
         pads.append((pad_x, y))
+        pins[net] = ("li1", (pad_x, y))
     c.npc_around(pads)
 
-    # A and B: met1 lines on the two tracks above the phi2 bar, pads on their gates in both chains
-    cb = H.CLOCK_BAR_HEIGHT / 2
-    lines = {}
-    for net, gates, y in (("A", ("MPA", "MDAB"), level_a), ("B", ("MPB", "MDBB"), level_b)):
+    for net, gates, y in met1_inputs:
         xs = []
         for gate in gates:
             c.poly_up(g[gate], y + h + pe)
             c.poly_pad(g[gate].xc, y)
             c.mcon(g[gate].xc, y)
             xs.append(g[gate].xc)
-        line = (xs[0] - 0.145, y - cb, xs[1] + 0.145, y + cb)
+        line = (min(xs) - 0.145, y - cb, max(xs) + 0.145, y + cb)
         c.rect("met1", *line)
         c.pin_shape("met1", *line)
-        lines[net] = ((xs[0] + xs[1]) / 2, y)
+        pins[net] = ("met1", ((xs[0] + xs[-1]) / 2, y))
 
-    pins = {"A": ("met1", lines["A"]), "B": ("met1", lines["B"]),
-            "AN": ("li1", (pad_x, level_an)), "BN": ("li1", (pad_x, level_bn))}
     strap_y = H.met1_track(2)
     for net in ("OUT", "OUTB"):
         cols = col[net]
@@ -462,7 +485,6 @@ def draw_and2(schematic, cell: str) -> HVCanvas:
             continue
         for cl in cols:
             c.mcon(cl.xc, strap_y)
-        m = r["mcon.width"] / 2
         strap = (cols[0].xc - m - r["mcon.m1.enc_end"], strap_y - cb,
                  cols[-1].xc + m + r["mcon.m1.enc_end"], strap_y + cb)
         c.rect("met1", *strap)
@@ -471,3 +493,23 @@ def draw_and2(schematic, cell: str) -> HVCanvas:
     n_sites = math.ceil((sp_b.x1 + r["diff.space"] / 2) / H.SITE_WIDTH - 1e-9)
     c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"])
     return c
+
+
+def draw_xor2(schematic, cell: str) -> HVCanvas:
+    """BN_XOR2_1's strips (two Euler paths whose gates mirror about the middle) on the HV row:
+
+        [OUT pass] riser [BOOT M2 p MPB x MXA phi3 MYN y MPN p] gap [q MQB x MXN VGND MYA y MQN q M7 BOOTB] riser [OUTB pass]
+                               phi2   BN     A       AN     B          B      AN        A      BN   phi2
+
+    Every input joins its two gates with one poly bridge across the gap, nested B (innermost), AN,
+    A, BN, each with its li1 pin pad in the gap. x and y cross between the chains on met1 (x on the
+    track under the phi3 bar, y on the free track above the phi2 bar); each chain's p (q) columns
+    are strapped on met1 on the first track above VGND. The phi2 gates at the chains' outer ends
+    land on the phi2 bar through a pad on their own leg."""
+    chain_a = [("c", "BOOT"), ("g", "M2"), ("c", "p"), ("g", "MPB"), ("c", "x"), ("g", "MXA"), ("c", "phi3"),
+               ("g", "MYN"), ("c", "y"), ("g", "MPN"), ("c", "p")]
+    chain_b = [("c", "q"), ("g", "MQB"), ("c", "x"), ("g", "MXN"), ("c", "VGND"), ("g", "MYA"), ("c", "y"),
+               ("g", "MQN"), ("c", "q"), ("g", "M7"), ("c", "BOOTB")]
+    bridges = [("B", "MPN", "MQB"), ("AN", "MYN", "MXN"), ("A", "MXA", "MYA"), ("BN", "MPB", "MQN")]
+    straps = [("p", H.met1_track(2)), ("q", H.met1_track(2)), ("x", H.met1_track(3)), ("y", H.met1_track(7))]
+    return draw_two_chains(schematic, cell, chain_a, chain_b, bridges, straps=straps, phi2_legs=("M2", "M7"))
