@@ -5,7 +5,8 @@
 Checks as the sc_hd library's sign-off (yoboot.signoff.run), with the HV row's own tap cell:
 - Magic drc(full) of each cell between two TAP_HV;
 - Magic drc(full) of an abutment array: three rows alternately flipped in Y, each
-  TAP_HV | A | A mirrored in X | TAP_HV | B | B mirrored | TAP_HV ...;
+  TAP_HV | A | A mirrored in X | TAP_HV | B | B mirrored | TAP_HV ... | A B C ... abutting | TAP_HV
+  (the last run rotated by one cell per row, every other cell mirrored);
 - the kit KLayout deck (feol, beol, offgrid on) once over one GDS holding all of them;
 - Magic extraction and netgen LVS against the hand-written schematic ("Circuits match uniquely",
   no property errors).
@@ -76,6 +77,9 @@ def signoff_layout(tap_gds: Path, gds_files: list[Path], out: Path, rows: int = 
         row = [(tap, False)]
         for c in ours:
             row += [(c, False), (c, True), (tap, False)]
+        # and every cell beside every other one (each carries its own body ties)
+        row += [(c, k % 2 == 1) for k, c in enumerate(ours[r % len(ours):] + ours[:r % len(ours)])]
+        row += [(tap, False)]
         b.place_row(arr, row, r * H.ROW_HEIGHT, r % 2 == 1)
     tops.append(arr)
     everything = b.ly.create_cell("yoboot_hv_signoff")
