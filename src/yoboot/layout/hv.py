@@ -164,6 +164,30 @@ def draw_tap(name: str = "TAP_HV", n_sites: int = 1) -> HVCanvas:
     return c
 
 
+def out_pins(c: HVCanvas, pins: dict) -> None:
+    """OUT/OUTB: a single column is itself the li1 pin; several are strapped by a met1 pin on the
+    first track above VGND (OUT columns lie apart from OUTB's, so the straps never meet). The track
+    right under the phi3 bar coupled 0.42 fF of phi3 onto a floating '0' output (extracted)."""
+    r = c.rule
+    h, m = r["licon.width"] / 2, r["mcon.width"] / 2
+    cb = H.CLOCK_BAR_HEIGHT / 2
+    strap_y = H.met1_track(2)
+    for net in ("OUT", "OUTB"):
+        cols = c.contacts[net]
+        if len(cols) == 1:
+            cl = cols[0]
+            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
+            pins[net] = ("li1", (cl.xc, (cl.li_y0 + cl.li_y1) / 2))
+            continue
+        for cl in cols:
+            c.mcon(cl.xc, strap_y)
+        strap = (cols[0].xc - m - r["mcon.m1.enc_end"], strap_y - cb,
+                 cols[-1].xc + m + r["mcon.m1.enc_end"], strap_y + cb)
+        c.rect("met1", *strap)
+        c.pin_shape("met1", *strap)
+        pins[net] = ("met1", ((cols[0].xc + cols[-1].xc) / 2, strap_y))
+
+
 # --- the buffer stage ---------------------------------------------------------------------------
 PAD_OFFSET = 0.09                 # IN/INB pads pushed off-centre, away from the phi2 bridges
 STUB_X = (0.17, 0.34)             # INB li1 stub at the left edge (0.17 off the boundary)
@@ -283,25 +307,7 @@ def draw_buffer(schematic, cell: str) -> HVCanvas:
     c.pin_shape("li1", *stub)
 
     pins = {"IN": ("met1", (sum(in_pads) / 2, level_in)), "INB": ("li1", (sum(STUB_X) / 2, y0 + 0.2))}
-    # OUT/OUTB: one column is itself the li1 pin; several are strapped by a met1 pin on the first
-    # track above VGND (OUT columns lie left of the shared phi0 column, OUTB right of it); the track
-    # right under the phi3 bar coupled 0.42 fF of phi3 onto a floating '0' output (extracted)
-    strap_y = H.met1_track(2)
-    for net in ("OUT", "OUTB"):
-        cols = col[net]
-        if len(cols) == 1:
-            cl = cols[0]
-            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
-            pins[net] = ("li1", (cl.xc, (cl.li_y0 + cl.li_y1) / 2))
-            continue
-        for cl in cols:
-            c.mcon(cl.xc, strap_y)
-        m = r["mcon.width"] / 2
-        strap = (cols[0].xc - m - r["mcon.m1.enc_end"], strap_y - cb,
-                 cols[-1].xc + m + r["mcon.m1.enc_end"], strap_y + cb)
-        c.rect("met1", *strap)
-        c.pin_shape("met1", *strap)
-        pins[net] = ("met1", ((cols[0].xc + cols[-1].xc) / 2, strap_y))
+    out_pins(c, pins)
 
     margin = r["diff.space"] / 2          # half the diffusion spacing to the neighbour's
     n_sites = math.ceil((sb.x1 + margin) / H.SITE_WIDTH - 1e-9)
@@ -475,21 +481,7 @@ def draw_two_chains(schematic, cell: str, chain_a, chain_b, bridges, met1_inputs
         c.pin_shape("met1", *line)
         pins[net] = ("met1", ((xs[0] + xs[-1]) / 2, y))
 
-    strap_y = H.met1_track(2)
-    for net in ("OUT", "OUTB"):
-        cols = col[net]
-        if len(cols) == 1:
-            cl = cols[0]
-            c.pin_shape("li1", cl.xc - h, cl.li_y0, cl.xc + h, cl.li_y1)
-            pins[net] = ("li1", (cl.xc, (cl.li_y0 + cl.li_y1) / 2))
-            continue
-        for cl in cols:
-            c.mcon(cl.xc, strap_y)
-        strap = (cols[0].xc - m - r["mcon.m1.enc_end"], strap_y - cb,
-                 cols[-1].xc + m + r["mcon.m1.enc_end"], strap_y + cb)
-        c.rect("met1", *strap)
-        c.pin_shape("met1", *strap)
-        pins[net] = ("met1", ((cols[0].xc + cols[-1].xc) / 2, strap_y))
+    out_pins(c, pins)
     n_sites = math.ceil((sp_b.x1 + r["diff.space"] / 2) / H.SITE_WIDTH - 1e-9)
     c.finish(n_sites, pins, bars=["phi3", "phi0", "phi2"])
     return c
