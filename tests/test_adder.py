@@ -47,7 +47,7 @@ def _waveforms(tmp_path, pairs, mhz, flip=None):
     """A waveform file as ngspice's wrdata writes it: each sum bit ideal at its read times; sources
     drawing a known energy (phi0: 1 mA at 1.8 V during the first half of every cycle)."""
     period = 1e-6 / mhz
-    t = np.linspace(0, (len(pairs) + 2) * period, 20001)
+    t = np.linspace(0, (len(pairs) + bench.WARMUP + 3) * period, 20001)
     cols = {"time": t}
     sums = stream.expected(pairs)
     for k in range(stream.BITS + 1):
@@ -87,4 +87,11 @@ def test_operands_enter_skewed_by_a_quarter_cycle():
     pwl = bench.operand_pwl([0, 1, 1, 0], period, 3, VDD).split()
     times = [float(x) for x in pwl[0::2]]
     # bit 3 of operand 1 is set T/8 before its entry cell's phi0 (PHI3) rises in cycle 1
-    assert any(abs(t - (period + 3 * period / 4 - period / 8)) < 1e-15 for t in times)
+    assert any(abs(t - ((1 + bench.WARMUP) * period + 3 * period / 4 - period / 8)) < 1e-15 for t in times)
+
+
+def test_carry_out_is_read_on_its_own_stage():
+    """s8 (the carry out) leaves bit 7's stage, the same as s7: read both at once."""
+    period = 40e-9
+    assert bench.read_time(3, 8, period) == bench.read_time(3, 7, period)
+    assert bench.read_time(3, 7, period) - bench.read_time(3, 6, period) == pytest.approx(period / 4)

@@ -1,13 +1,14 @@
 """ngspice bench of the extracted BNCRL adder: function against a+b and energy per addition.
 
 Stimulus (period T, power clock PHIk rising from j*T + k*T/4 in cycle j, as the library benches):
+  - the clocks run WARMUP cycles before the first operand, so every node has settled;
   - bit k enters on ENTRY cells on phase k, which sample D as their phi0 rises: operand j's a_k, b_k
-    are set at j*T + k*T/4 - T/8 (the middle of that phase's low quarter) and held for one period;
+    are set at (j + WARMUP)*T + k*T/4 - T/8 (the middle of that phase's low quarter), held one period;
   - sum bit k (k < 8) is the capture latch on stage k+1, the carry out (s8) on stage 8; each is read
-    at j*T + (k+1)*T/4 + 0.95*T, just before the next addition is captured there;
+    0.95*T after that stage's phi0 pulse for the addition begins, just before the next one;
   - `en` (all PG2 clock gates) is a DC level: 1 to add, 0 to hold every group's phi2 low.
 Energy: -integral of v*i of every source (four power clocks, VPWR, the operand drivers, en) over
-whole cycles 2..N (the stream of N additions is in flight there), divided by the cycles: recovered
+whole cycles WARMUP+2..WARMUP+N (the stream of N additions is in flight there), divided by the cycles: recovered
 charge flows back into the clock sources and counts against them.
 """
 from __future__ import annotations
@@ -26,6 +27,7 @@ from .stream import BITS, expected
 HIGH, LOW = 0.9, 0.1            # fractions of VDD for a read 1 / 0 (as the library benches)
 OUTPUT_LOAD_F = 3e-15           # per static output, a short wire to the next register
 EDGE = 50e-12                   # operand driver edges
+WARMUP = 2                      # power-clock cycles before the first operand enters (nodes settle)
 
 
 class BenchError(RuntimeError):
@@ -33,10 +35,10 @@ class BenchError(RuntimeError):
 
 
 def operand_pwl(bits: list[int], period: float, k: int, vdd: float) -> str:
-    """D of bit k: bits[j] from j*T + k*T/4 - T/8 on (0 before the first)."""
+    """D of bit k: bits[j] from (j + WARMUP)*T + k*T/4 - T/8 on (0 before the first)."""
     pts, level = [(0.0, 0.0)], 0
     for j, b in enumerate(bits):
-        t = j * period + k * period / 4 - period / 8
+        t = (j + WARMUP) * period + k * period / 4 - period / 8
         if b != level and t > EDGE:
             pts += [(t, level * vdd), (t + EDGE, b * vdd)]
         elif b != level:
@@ -46,7 +48,10 @@ def operand_pwl(bits: list[int], period: float, k: int, vdd: float) -> str:
 
 
 def read_time(j: int, k: int, period: float) -> float:
-    return j * period + (k + 1) * period / 4 + 0.95 * period
+    """When output bit k of addition j is read: sum bit k comes from stage k+1, the carry out
+    (k = BITS) from bit BITS-1's stage; just before that stage's next phi0 pulse."""
+    stage = min(k, BITS - 1) + 1
+    return (j + WARMUP) * period + stage * period / 4 + 0.95 * period
 
 
 def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], mhz: float, en: bool, corner_name: str,
@@ -54,7 +59,7 @@ def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], mhz: float, en: 
     cfg = corner(corner_name)
     vdd, period = cfg["vdd"], 1e-6 / mhz
     ports, _ = subckt_blocks(netlist.read_text())[top]
-    cycles = len(pairs) + 4
+    cycles = len(pairs) + WARMUP + 4
     last_read = max(read_time(len(pairs) - 1, k, period) for k in range(BITS + 1))
     tstop = last_read + period / 4
     lines = [f"* yoboot adder bench {top} {corner_name} {mhz:g} MHz en={int(en)}\n",
@@ -127,7 +132,7 @@ def evaluate(dat: Path, pairs: list[tuple[int, int]], mhz: float, en: bool, vdd:
                 wrong.append({"addition": j, "bit": k, "want": want, "V": round(v, 3)})
             word |= (bit or 0) << k
         got_sums.append(word if ok else None)
-    sel = (t >= 2 * period) & (t <= len(pairs) * period)
+    sel = (t >= (WARMUP + 2) * period) & (t <= (WARMUP + len(pairs)) * period)
     n = len(pairs) - 2
     energy = {}
     for name in [h[3:-1] for h in header if h.startswith("i(v")]:
