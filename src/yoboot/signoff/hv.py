@@ -39,6 +39,8 @@ OUT = ROOT / "build" / "hv"
 TAP = "TAP_HV"
 SUPPLIES = (3.3, 5.0)
 BENCH_VIEWS = (("schematic", "tt"), ("extracted", "tt"), ("extracted", "ss"))
+# extra supplies for the buffer chain (extracted, tt): where full levels start to get through
+SWEEP_SUPPLIES = (3.6, 4.0, 4.4)
 FREQ_MHZ = 25.0
 
 
@@ -109,6 +111,23 @@ def per_cell(cell: str, out: Path) -> dict:
     return res
 
 
+def is_buffer(cell: str) -> bool:
+    return "pairs" not in tomllib.loads((hv.cell_dir(cell) / "cell.toml").read_text())
+
+
+def lowest_full_supply(by_key: dict) -> float | None:
+    """Lowest extracted-tt supply from which every higher one tried delivers full levels
+    through the whole chain."""
+    runs = sorted((r["vdd"], r.get("function_pass", False)) for k, r in by_key.items()
+                  if k.startswith("extracted tt ") and "vdd" in r)
+    best = None
+    for v, ok in reversed(runs):
+        if not ok:
+            break
+        best = v
+    return best
+
+
 def bench_cell(cell: str, netlist: Path, vdd: float, corner: str, work: Path) -> dict:
     """A buffer runs as a chain of 8 of itself; a logic stage between buffer stages (cell.toml:
     `pairs` of dual-rail inputs, `logic` of OUT in Python operators on 0/1)."""
@@ -155,6 +174,7 @@ def run(cells: list[str], out: Path, bench: bool = True) -> dict:
         # extracted one at ss too
         jobs = [(c, view, corner, v) for c in cells if is_stage(c) for view, corner in BENCH_VIEWS
                 for v in SUPPLIES]
+        jobs += [(c, "extracted", "tt", v) for c in cells if is_stage(c) and is_buffer(c) for v in SWEEP_SUPPLIES]
         netlist = {"schematic": lambda c: hv.cell_dir(c) / f"{c}.spice",
                    "extracted": lambda c: Path(results[c]["pex"])}
         with ThreadPoolExecutor(2) as pool:   # at most two ngspice at once
@@ -184,8 +204,9 @@ def failures(summary: dict) -> list[str]:
             continue
         if r.get("lvs", "match") != "match" or r["magic_drc_tapped"] or r["magic_drc_array"] or r["klayout_drc"]:
             bad.append(f"{c} sign-off")
+    sweep = {f"extracted tt {v:g}V" for v in SWEEP_SUPPLIES}
     for c, by_v in summary["bench"].items():
-        bad += [f"{c} bench {v}" for v, r in by_v.items() if not r["pass"]]
+        bad += [f"{c} bench {v}" for v, r in by_v.items() if not r["pass"] and v not in sweep]
     return bad
 
 
@@ -206,8 +227,11 @@ def table(summary: dict) -> str:
               "stage-0 OUT high min V | OUT high min V | OUT low max V | bootstrap peak V | "
               f"bootstrap gain min (> {hv_bench.BOOT_GAIN_MIN:g}) | BOOT oxide max V | energy fJ/cycle/stage |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    def order(key):
+        view, corner, v = key.split()
+        return view != "schematic", corner != "tt", float(v.rstrip("V"))
     for c, by_v in summary["bench"].items():
-        for v, r in by_v.items():
+        for v, r in sorted(by_v.items(), key=lambda kv: order(kv[0])):
             if "error" in r:
                 lines.append(f"| {c} | {v} | ERROR {r['error'][:60]} ||||||||||")
                 continue
@@ -217,6 +241,15 @@ def table(summary: dict) -> str:
                          f"{r['out_low_max_V']} | {r['boot_peak_min_V']}..{r['boot_peak_max_V']} | "
                          f"{r['boot_gain_min']} | {r['boot_oxide_max_V']} | "
                          f"{r['energy_fJ_per_cycle_per_stage']} |")
+    buffers = [c for c in summary["bench"] if any(k.startswith("extracted tt ") and float(k.split()[2].rstrip("V"))
+                                                    in SWEEP_SUPPLIES for k in summary["bench"][c])]
+    if buffers:
+        lines += ["", f"Extracted buffer chains at tt, {FREQ_MHZ:g} MHz, with the extra supplies "
+                  f"{', '.join(f'{v:g}' for v in SWEEP_SUPPLIES)} V (reported, not a verdict): full levels "
+                  "through all 8 stages from"]
+        for c in buffers:
+            low = lowest_full_supply(summary["bench"][c])
+            lines.append(f"- {c}: {f'{low:g} V' if low else 'none of the supplies tried'}")
     return "\n".join(lines) + "\n"
 
 
