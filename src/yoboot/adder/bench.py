@@ -142,6 +142,6 @@ def evaluate(dat: Path, pairs: list[tuple[int, int]], mhz: float, en: bool, vdd:
               "inputs": sum(v for k, v in energy.items() if re.fullmatch(r"[ab]\d", k)) + energy.get("en", 0.0)}
     groups["total"] = sum(groups.values())
     return {"freq_MHz": mhz, "en": en, "additions": len(pairs), "function_pass": not wrong if en else None,
-            "wrong_bits": wrong[:12], "sums": got_sums, "min_margin_V": round(min(margins), 3),
+            "wrong_count": len(wrong), "bits_checked": len(sums) * (BITS + 1), "wrong_bits": wrong[:12], "sums": got_sums, "min_margin_V": round(min(margins), 3),
             "energy_fJ_per_addition": {k: round(v, 2) for k, v in groups.items()},
             "energy_fJ_by_source": {k: round(v, 2) for k, v in energy.items()}}

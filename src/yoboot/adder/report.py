@@ -63,7 +63,7 @@ def markdown(bn: dict, st: dict, eq4_present: bool) -> str:
         i = idle["energy_fJ_per_addition"]["total"] if idle else None
         ratio = f"{e / s_e:.2f}" if e and s_e else "-"
         lines.append(f"| {f:g} | {e if e is not None else '-'} | "
-                     f"{('PASS' if en['function_pass'] else 'FAIL') if en else '-'} | "
+                     f"{('PASS' if en['function_pass'] else 'FAIL: %d of %d bits' % (en['wrong_count'], en['bits_checked'])) if en else '-'} | "
                      f"{i if i is not None else '-'} | {s_e if s_e is not None else '-'} | "
                      f"{('PASS' if s_ok else 'FAIL') if s_ok is not None else '-'} | {ratio} |")
     lines += ["", "BNCRL energy by source at each frequency (fJ per addition):", "",

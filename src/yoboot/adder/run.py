@@ -7,7 +7,7 @@ extracted and simulated; then the comparison with the static sc_hd reference.
   each frequency, with PG2 enabled and with every group held idle -> build/adder/bncrl/summary.json
 
     python -m yoboot.adder.run [--out build/adder/bncrl] [--freqs 25 50 75 100] [--count 16]
-                               [--reuse-route] [--jobs 2]
+                               [--reuse-route] [--reuse-sim] [--jobs 2]
 """
 from __future__ import annotations
 
@@ -62,7 +62,7 @@ def lef_sizes(lef_text: str) -> dict[str, tuple[float, float]]:
 
 
 def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = False, jobs: int = 2,
-         threads: int = 4, idle_count: int = IDLE_COUNT) -> dict:
+         threads: int = 4, idle_count: int = IDLE_COUNT, reuse_sim: bool = False) -> dict:
     out = out.resolve()
     t0 = time.time()
     design = bncrl.make_adder()
@@ -87,6 +87,8 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
     summary["area_um2"] = {"cells": round(sum(sizes[i.master][0] * sizes[i.master][1] for i in design.instances), 2),
                            "die": round(routed["die_um"][0] * routed["die_um"][1], 2)}
     log(f"simulation netlist {netlist} ({summary['transistors']} transistors, {time.time() - t:.0f} s)")
+    old_summary = out / "summary.json"
+    old_sim = json.loads(old_summary.read_text()).get("sim", {}) if old_summary.exists() else {}
     # the longest runs first (lowest frequency, the full stream), idle runs after
     runs = sorted([(f, True) for f in freqs], key=lambda j: j[0]) + [(f, False) for f in freqs]
 
@@ -94,7 +96,13 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
         f, en = job
         tag = f"{f:g}MHz_{'en' if en else 'idle'}"
         t1 = time.time()
-        r = bench.run(netlist, design.name, operands(count if en else idle_count), f, sim_dir / tag, en=en)
+        pairs = operands(count if en else idle_count)
+        dat = sim_dir / tag / "adder.dat"
+        if reuse_sim and dat.exists():
+            r = bench.evaluate(dat, pairs, f, en, 1.8)
+            r["seconds"] = old_sim.get(tag, {}).get("seconds", 0.0)
+            return tag, r
+        r = bench.run(netlist, design.name, pairs, f, sim_dir / tag, en=en)
         r["seconds"] = round(time.time() - t1, 1)
         log(f"{tag}: " + (f"function {'PASS' if r['function_pass'] else 'FAIL'}, " if en else "")
             + f"{r['energy_fJ_per_addition']['total']:.1f} fJ/addition ({r['seconds']:.0f} s)")
@@ -122,8 +130,10 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     ap.add_argument("--threads", type=int, default=4, help="OpenROAD threads")
     ap.add_argument("--idle-count", type=int, default=IDLE_COUNT)
+    ap.add_argument("--reuse-sim", action="store_true",
+                    help="evaluate the waveforms of an earlier run again instead of simulating")
     a = ap.parse_args(argv)
-    r = flow(a.out, a.freqs, a.count, a.reuse_route, a.jobs, a.threads, a.idle_count)
+    r = flow(a.out, a.freqs, a.count, a.reuse_route, a.jobs, a.threads, a.idle_count, a.reuse_sim)
     return 0 if r["ok"] else 1
 
 
