@@ -21,7 +21,7 @@ import numpy as np
 from ..charact import ngspice_env
 from ..charact.corners import corner, model_lib
 from ..charact.stimulus import phase_pulse_pwl
-from .pex import subckt_blocks
+from ..block.spice import subckts
 from .stream import BITS, expected
 
 HIGH, LOW = 0.9, 0.1            # fractions of VDD for a read 1 / 0 (as the library benches)
@@ -58,7 +58,7 @@ def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], mhz: float, en: 
          dat: Path) -> str:
     cfg = corner(corner_name)
     vdd, period = cfg["vdd"], 1e-6 / mhz
-    ports, _ = subckt_blocks(netlist.read_text())[top]
+    ports, _ = subckts(netlist.read_text())[top]
     cycles = len(pairs) + WARMUP + 4
     last_read = max(read_time(len(pairs) - 1, k, period) for k in range(BITS + 1))
     tstop = last_read + period / 4

@@ -8,42 +8,24 @@ extraction where it has one.
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 from .. import library
-from ..signoff.drc import MAGICRC
+from ..block.signoff import magic_extract
+from ..block.spice import subckts
 
 TCL = Path(__file__).with_name("magic_extract_pex.tcl")
 
 
-def subckt_blocks(text: str) -> dict[str, tuple[list[str], str]]:
-    """{name: (ports, whole .subckt ... .ends text)}, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    out = {}
-    for m in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends[^\n]*\n?", text, re.M | re.S | re.I):
-        ports = [t for t in m.group(2).split() if "=" not in t]
-        out[m.group(1)] = (ports, m.group(0))
-    return out
-
-
 def extract(gds: Path, top: str, out_dir: Path) -> Path:
-    out_dir = out_dir.resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(TCL),
-                        str(Path(gds).resolve()), top, str(out_dir)],
-                       capture_output=True, text=True, cwd=out_dir, timeout=3600)
-    net = out_dir / f"{top}.sim.spice"
-    if "YOBOOT_EXTRACT_DONE" not in p.stdout or not net.exists():
-        raise RuntimeError(f"Magic extraction of {top} failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
-    return net
+    return magic_extract(TCL, gds, top, out_dir, f"{top}.sim.spice", timeout=3600)
 
 
 def with_cell_parasitics(block_netlist: Path, top: str, cells: list[str], ext_dir: Path, out: Path) -> Path:
     """Write `out`: the block netlist with each of `cells` defined by a wrapper that calls the
     cell's R+C extraction (renamed <CELL>__pex) with its ports matched by name."""
     text = block_netlist.read_text()
-    blocks = subckt_blocks(text)
+    blocks = subckts(text)
     if top not in blocks:
         raise ValueError(f"{block_netlist}: no subcircuit {top}")
     parts = []
@@ -52,7 +34,7 @@ def with_cell_parasitics(block_netlist: Path, top: str, cells: list[str], ext_di
             parts.append(body)
             continue
         pex_file = ext_dir / f"{name}.pex.spice"
-        pex = subckt_blocks(pex_file.read_text())
+        pex = subckts(pex_file.read_text())
         if name not in pex:
             raise ValueError(f"{pex_file}: no subcircuit {name}")
         pex_ports, pex_body = pex[name]

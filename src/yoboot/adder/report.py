@@ -72,6 +72,23 @@ def markdown(bn: dict, st: dict, eq4_present: bool) -> str:
         if en:
             g = en["energy_fJ_per_addition"]
             lines.append(f"| {f:g} | {g['clocks']} | {g['vpwr']} | {g['inputs']} |")
+    passing = [f for f, en, *_ in energy_rows(bn, st) if en and en["function_pass"]]
+    failing = [f for f, en, *_ in energy_rows(bn, st) if en and not en["function_pass"]]
+    if failing:
+        lines += ["", f"**Function**: the extracted BNCRL adder adds every pair of the stream correctly at "
+                  f"{', '.join(f'{f:g}' for f in passing) or 'no frequency'} MHz and not at "
+                  f"{', '.join(f'{f:g}' for f in failing)} MHz (wrong bits counted above; energies there are "
+                  "still reported, as the clocks and supplies drew them). What fails first is the ripple carry: "
+                  "a chain of up to eight BN_MAJ3_1 stages, each loaded by the next bit's BN_XOR3_1 and "
+                  "BN_MAJ3_1 inputs and the route between them. Where a carry rail must rise after the other "
+                  "rail was high in the cycle before, its bootstrap node precharges through two series control "
+                  "devices whose gates are themselves carry rails a little below VDD, too slowly for a 10 ns "
+                  "phase; the output falls short, the next stage precharges lower still, and a few stages on a "
+                  "capture latch misses the bit. The cells' own benches (one stage between reference buffers, "
+                  "3 fF) do not see this load; BN_MAJ3_1's datasheet fmax (35 MHz at tt) is for that bench."]
+    lines += ["", "VPWR feeds only the static interface cells (16 ENTRY_1, 9 CAPT_1, 4 PG2_1); the BN stages draw "
+              "from the power clocks. With every PG2 holding its group idle the clocks' share falls and VPWR "
+              "remains: the interface, not the BNCRL logic, sets the adder's floor."]
     lines += ["", "![energy per addition](energy.png)", "",
               "BNCRL structure: operands enter skewed (bit k on stage k, a quarter cycle after bit k-1) through "
               "ENTRY_1 cells, bit 0 is BN_XOR2_1 + BN_AND2_1, bits 1-7 BN_XOR3_1 + BN_MAJ3_1, every sum and the "

@@ -22,11 +22,12 @@ from pathlib import Path
 from .. import library
 from ..block import pnr
 from ..block import run as block_run
+from ..block.spice import subckts
 from . import bench, bncrl, pex
 from .stream import COUNT, operands
 
 OUT = library.BUILD / "adder" / "bncrl"
-FREQS = (25.0, 50.0, 75.0, 100.0)
+FREQS = (10.0, 25.0, 50.0, 75.0, 100.0)   # 10 MHz: below the carry chain's limit (see reports/adder)
 IDLE_COUNT = 8          # additions in the PG2-idle runs (their energy does not depend on the data)
 
 
@@ -36,7 +37,7 @@ def log(msg: str) -> None:
 
 def transistors(netlist_text: str) -> int:
     """Devices in a flat or hierarchical netlist, counted per instance of each subcircuit."""
-    blocks = pex.subckt_blocks(netlist_text)
+    blocks = subckts(netlist_text)
     memo: dict[str, int] = {}
 
     def count(name: str) -> int:

@@ -15,7 +15,6 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +22,6 @@ from pathlib import Path
 
 from .. import library
 from ..block import gds, pnr, signoff, spice
-from ..signoff.drc import MAGICRC
 from . import stream
 from . import static_ref_bench as bench
 from . import static_ref_synth as synth
@@ -40,15 +38,7 @@ def log(msg: str) -> None:
 
 
 def extract_pex(gds_path: Path, out_dir: Path) -> Path:
-    out_dir = out_dir.resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(PEX_TCL),
-                        str(Path(gds_path).resolve()), TOP, str(out_dir)],
-                       capture_output=True, text=True, cwd=out_dir, timeout=3600)
-    net = out_dir / f"{TOP}.pex.spice"
-    if "YOBOOT_EXTRACT_DONE" not in p.stdout or not net.exists():
-        raise RuntimeError(f"Magic parasitic extraction failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
-    return net
+    return signoff.magic_extract(PEX_TCL, gds_path, TOP, out_dir, f"{TOP}.pex.spice", timeout=3600)
 
 
 def cell_area(routed_verilog: Path) -> tuple[float, dict[str, int]]:

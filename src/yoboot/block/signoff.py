@@ -12,16 +12,22 @@ from ..signoff.lvs import lvs
 EXTRACT_TCL = Path(__file__).with_name("magic_extract_block.tcl")
 
 
-def extract(gds: Path, top: str, out_dir: Path) -> Path:
+def magic_extract(tcl: Path, gds: Path, top: str, out_dir: Path, netlist: str, timeout: int = 1800) -> Path:
+    """Run a Magic extraction script (args: GDS TOP OUTDIR; prints YOBOOT_EXTRACT_DONE) in out_dir and
+    return out_dir/netlist, which it must have written."""
     out_dir = out_dir.resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(drc.MAGICRC), str(EXTRACT_TCL),
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(drc.MAGICRC), str(tcl),
                         str(Path(gds).resolve()), top, str(out_dir)],
-                       capture_output=True, text=True, cwd=out_dir, timeout=1800)
-    net = out_dir / f"{top}.lvs.spice"
+                       capture_output=True, text=True, cwd=out_dir, timeout=timeout)
+    net = out_dir / netlist
     if "YOBOOT_EXTRACT_DONE" not in p.stdout or not net.exists():
-        raise RuntimeError(f"Magic extraction of {top} failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
+        raise RuntimeError(f"Magic extraction of {top} ({tcl.name}) failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
     return net
+
+
+def extract(gds: Path, top: str, out_dir: Path) -> Path:
+    return magic_extract(EXTRACT_TCL, gds, top, out_dir, f"{top}.lvs.spice")
 
 
 def magic_drc(gds: Path, top: str, out: Path) -> int:
