@@ -88,7 +88,9 @@ def markdown(bn: dict, st: dict, eq4_present: bool) -> str:
                   "3 fF) do not see this load; BN_MAJ3_1's datasheet fmax (35 MHz at tt) is for that bench."]
     lines += ["", "VPWR feeds only the static interface cells (16 ENTRY_1, 9 CAPT_1, 4 PG2_1); the BN stages draw "
               "from the power clocks. With every PG2 holding its group idle the clocks' share falls and VPWR "
-              "remains: the interface, not the BNCRL logic, sets the adder's floor."]
+              "remains: the interface, not the BNCRL logic, sets the adder's floor. VPWR per addition rises as the "
+              "frequency falls: ENTRY_1 and PG2_1 take the power clocks on static gate inputs, and a slower "
+              "trapezoid ramp holds those gates longer between the rails (short-circuit current)."]
     lines += ["", "![energy per addition](energy.png)", "",
               "BNCRL structure: operands enter skewed (bit k on stage k, a quarter cycle after bit k-1) through "
               "ENTRY_1 cells, bit 0 is BN_XOR2_1 + BN_AND2_1, bits 1-7 BN_XOR3_1 + BN_MAJ3_1, every sum and the "
@@ -115,6 +117,9 @@ def plot(bn: dict, st: dict, png: Path) -> None:
                for r in [(f, *rest)] if r[idx]]
         if pts:
             ax.plot(*zip(*pts), style, label=label)
+    bad = [(f, en["energy_fJ_per_addition"]["total"]) for f, en, *_ in rows if en and not en["function_pass"]]
+    if bad:
+        ax.plot(*zip(*bad), "x", color="red", markersize=11, label="BNCRL: some sums wrong")
     pts = [(f, s) for f, _, _, s, _ in rows if s is not None]
     if pts:
         ax.plot(*zip(*pts), "^-", label="static sc_hd adder")
