@@ -6,10 +6,10 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7946 V; bootstrap peak 2.4534 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7436 V; bootstrap peak 2.3582 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.0466 V; bootstrap peak 1.5812 V; fmax none |
-| width | 14.26 um (31 sites) |
-| area | 38.79 um2 |
-| area vs sky130_fd_sc_hd__xor2_1 | 4.43x (8.76 um2) |
-| area vs sky130_fd_sc_hd__xor2_1 + sky130_fd_sc_hd__dlxtp_1 | 1.63x (23.77 um2) |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7945 V; bootstrap peak 2.4531 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7431 V; bootstrap peak 2.3576 V; fmax 25 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.0364 V; bootstrap peak 1.5649 V; fmax none |
+| width | 14.72 um (32 sites) |
+| area | 40.04 um2 |
+| area vs sky130_fd_sc_hd__xor2_1 | 4.57x (8.76 um2) |
+| area vs sky130_fd_sc_hd__xor2_1 + sky130_fd_sc_hd__dlxtp_1 | 1.68x (23.77 um2) |

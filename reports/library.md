@@ -4,25 +4,26 @@ Areas beside the kit counterpart and beside counterpart + latch (a BN stage is a
 
 | cell | width um | area um2 | kit cell | x kit | x (kit + latch) | Magic tap/array | KLayout | LVS | tt | ss_100C_1v80 | fmax tt/ss | energy tt fJ/cycle |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| BN_AND2_1 | 14.72 | 40.04 | and2_1 | 6.4 | 1.88 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 11.776 |
-| BN_AND2_2 | 15.18 | 41.29 | and2_2 | 5.5 | 1.83 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 13.237 |
-| BN_AND3_1 | 13.8 | 37.54 | and3_1 | 6.0 | 1.76 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 6.132 |
-| BN_AO21_1 | 15.64 | 42.54 | a21o_1 | 5.7 | 1.89 | 0/0 | 0 | match | pass | pass | 25 MHz/25 MHz | 14.672 |
-| BN_BUF_1 | 11.04 | 30.03 | buf_1 | 8.0 | 1.60 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 13.621 |
-| BN_BUF_2 | 11.04 | 30.03 | buf_2 | 6.0 | 1.50 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 14.101 |
-| BN_BUF_4 | 13.34 | 36.28 | buf_4 | 4.8 | 1.61 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 19.836 |
-| BN_MAJ3_1 | 14.72 | 40.04 | maj3_1 | 4.0 | 1.60 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 19.801 |
-| BN_XOR2_1 | 14.26 | 38.79 | xor2_1 | 4.4 | 1.63 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 16.592 |
-| BN_XOR2_2 | 14.26 | 38.79 | xor2_2 | 2.4 | 1.24 | 0/0 | 0 | match | pass | pass | 50 MHz/35 MHz | 17.649 |
-| BN_XOR3_1 | 13.8 | 37.54 | xor3_1 | 1.6 | 0.97 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 17.614 |
+| BN_AND2_1 | 14.72 | 40.04 | and2_1 | 6.4 | 1.88 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 11.786 |
+| BN_AND2_2 | 15.18 | 41.29 | and2_2 | 5.5 | 1.83 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 13.248 |
+| BN_AND3_1 | 13.8 | 37.54 | and3_1 | 6.0 | 1.76 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 6.122 |
+| BN_AO21_1 | 15.64 | 42.54 | a21o_1 | 5.7 | 1.89 | 0/0 | 0 | match | pass | pass | 25 MHz/25 MHz | 14.657 |
+| BN_BUF_1 | 11.04 | 30.03 | buf_1 | 8.0 | 1.60 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 13.633 |
+| BN_BUF_2 | 11.04 | 30.03 | buf_2 | 6.0 | 1.50 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 14.113 |
+| BN_BUF_4 | 13.34 | 36.28 | buf_4 | 4.8 | 1.61 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 19.856 |
+| BN_MAJ3_1 | 14.72 | 40.04 | maj3_1 | 4.0 | 1.60 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 19.775 |
+| BN_XOR2_1 | 14.72 | 40.04 | xor2_1 | 4.6 | 1.68 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 16.749 |
+| BN_XOR2_2 | 14.72 | 40.04 | xor2_2 | 2.5 | 1.28 | 0/0 | 0 | match | pass | pass | 50 MHz/35 MHz | 17.76 |
+| BN_XOR3_1 | 13.8 | 37.54 | xor3_1 | 1.6 | 0.97 | 0/0 | 0 | match | pass | pass | 35 MHz/25 MHz | 17.6 |
 
 ## Static interface cells
 
 | cell | width um | area um2 | kit cell | x kit | Magic tap/array | KLayout | LVS | tt | ss_100C_1v80 | fmax tt/ss | energy tt fJ/cycle |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| CAPTR_1 | 9.66 | 26.27 | dlxtp_1 | 1.75 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 30.303 |
-| CAPT_1 | 6.9 | 18.77 | dlxtp_1 | 1.25 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 16.215 |
-| CAPT_2 | 7.82 | 21.27 | dlxtp_1 | 1.42 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 20.636 |
-| ENTRY_1 | 12.88 | 35.03 | dlxtp_1 | 2.33 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 40.749 |
-| PG2_1 | 11.5 | 31.28 | dlclkp_1 | 1.79 | 0/0 | 0 | match | pass | pass | 70 MHz/50 MHz | 81.838 |
-| PG2_4 | 13.34 | 36.28 | dlclkp_4 | 1.71 | 0/0 | 0 | match | pass | pass | 70 MHz/50 MHz | 219.132 |
+| CAPTR_1 | 9.66 | 26.27 | dlxtp_1 | 1.75 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 30.281 |
+| CAPT_1 | 6.9 | 18.77 | dlxtp_1 | 1.25 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 16.193 |
+| CAPT_2 | 7.82 | 21.27 | dlxtp_1 | 1.42 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 20.638 |
+| ENTRY_1 | 12.88 | 35.03 | dlxtp_1 | 2.33 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 40.484 |
+| ENTRY_2 | 14.26 | 38.79 | dlxtp_1 | 2.58 | 0/0 | 0 | match | pass | pass | 100 MHz/100 MHz | 43.151 |
+| PG2_1 | 11.5 | 31.28 | dlclkp_1 | 1.79 | 0/0 | 0 | match | pass | pass | 70 MHz/50 MHz | 82.125 |
+| PG2_4 | 13.34 | 36.28 | dlclkp_4 | 1.71 | 0/0 | 0 | match | pass | pass | 70 MHz/50 MHz | 219.268 |

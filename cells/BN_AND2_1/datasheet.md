@@ -33,14 +33,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7688 V | 0.0624 V | 2.4104-2.6299 V | 7.963+-2.379+6.191 = 11.776 fJ | 2.6333 V (X12, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7038 V | 0.0509 V | 2.3019-2.5963 V | 8.39+-2.324+6.107 = 12.173 fJ | 2.6002 V (X15, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0267 V | 0.0421 V | 1.5256-2.1558 V | 7.533+-1.808+3.628 = 9.353 fJ | 2.16 V (X15, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7691 V | 0.0623 V | 2.4107-2.6301 V | 7.943+-2.378+6.221 = 11.786 fJ | 2.6335 V (X12, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7043 V | 0.0508 V | 2.3024-2.5965 V | 8.37+-2.323+6.137 = 12.183 fJ | 2.6004 V (X15, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0272 V | 0.042 V | 1.526-2.1561 V | 7.519+-1.807+3.65 = 9.361 fJ | 2.1603 V (X15, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6333 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6335 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.68 V: a reliability risk to be qualified, not hidden.
 

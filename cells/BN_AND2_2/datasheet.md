@@ -33,14 +33,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7785 V | 0.0593 V | 2.4317-2.6395 V | 8.381+-2.377+7.233 = 13.237 fJ | 2.6431 V (X0, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7199 V | 0.0469 V | 2.327-2.6066 V | 8.846+-2.324+7.104 = 13.626 fJ | 2.6107 V (X0, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0244 V | 0.0385 V | 1.5282-2.1675 V | 7.992+-1.804+4.227 = 10.415 fJ | 2.1718 V (X0, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7787 V | 0.0592 V | 2.432-2.6396 V | 8.36+-2.376+7.264 = 13.248 fJ | 2.6432 V (X0, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7204 V | 0.0469 V | 2.3275-2.6067 V | 8.825+-2.323+7.134 = 13.636 fJ | 2.6109 V (X0, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0248 V | 0.0385 V | 1.5287-2.1678 V | 7.977+-1.803+4.25 = 10.424 fJ | 2.1721 V (X0, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6431 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6432 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.69 V: a reliability risk to be qualified, not hidden.
 

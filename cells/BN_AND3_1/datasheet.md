@@ -35,9 +35,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7217 V | 0.0863 V | 2.3576-2.6306 V | 3.937+-0.625+2.819 = 6.132 fJ | 2.637 V (X15, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6433 V | 0.0746 V | 2.2474-2.611 V | 4.137+-0.567+2.965 = 6.535 fJ | 2.6182 V (X15, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9947 V | 0.0646 V | 1.4995-2.2087 V | 4.002+-0.433+2.187 = 5.755 fJ | 2.216 V (X15, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7217 V | 0.0863 V | 2.3577-2.6305 V | 3.918+-0.621+2.825 = 6.122 fJ | 2.637 V (X15, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.6434 V | 0.0746 V | 2.2476-2.611 V | 4.118+-0.564+2.971 = 6.525 fJ | 2.6181 V (X15, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9948 V | 0.0645 V | 1.4996-2.2086 V | 3.988+-0.431+2.191 = 5.748 fJ | 2.2159 V (X15, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.

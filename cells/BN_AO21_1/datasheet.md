@@ -35,14 +35,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.698 V | 0.0663 V | 2.3328-2.6558 V | 4.387+-0.704+10.99 = 14.672 fJ | 2.662 V (X21, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6396 V | 0.055 V | 2.2434-2.6343 V | 4.614+-0.662+11.063 = 15.015 fJ | 2.6413 V (X21, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0157 V | 0.0477 V | 1.525-2.2489 V | 4.315+-0.502+7.788 = 11.602 fJ | 2.2565 V (X21, gb) |
+| tt_025C_1v80 | pass | 25 MHz | 1.6981 V | 0.0663 V | 2.3329-2.6565 V | 4.364+-0.702+10.995 = 14.657 fJ | 2.6627 V (X21, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.6396 V | 0.0549 V | 2.2434-2.6351 V | 4.592+-0.659+11.069 = 15.002 fJ | 2.6421 V (X21, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0157 V | 0.0476 V | 1.5251-2.2499 V | 4.298+-0.5+7.793 = 11.591 fJ | 2.2575 V (X21, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.662 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6627 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.71 V: a reliability risk to be qualified, not hidden.
 

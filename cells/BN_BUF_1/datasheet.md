@@ -31,14 +31,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7646 V | 0.0622 V | 2.4031-2.5515 V | 6.637+-2.408+9.392 = 13.621 fJ | 2.5521 V (X3, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6737 V | 0.0507 V | 2.268-2.4936 V | 7.266+-2.373+8.94 = 13.833 fJ | 2.4944 V (X3, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9497 V | 0.0412 V | 1.4369-1.9549 V | 6.63+-1.839+5.39 = 10.181 fJ | 1.9559 V (X3, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.765 V | 0.0621 V | 2.4035-2.5516 V | 6.62+-2.407+9.421 = 13.633 fJ | 2.5523 V (X3, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.6743 V | 0.0506 V | 2.2687-2.4938 V | 7.248+-2.372+8.968 = 13.844 fJ | 2.4946 V (X3, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9501 V | 0.0411 V | 1.4373-1.9554 V | 6.618+-1.839+5.411 = 10.191 fJ | 1.9564 V (X3, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.5521 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.5523 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.60 V: a reliability risk to be qualified, not hidden.
 

@@ -31,14 +31,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7764 V | 0.061 V | 2.4219-2.5651 V | 6.532+-2.362+9.93 = 14.101 fJ | 2.5659 V (X3, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.717 V | 0.0489 V | 2.317-2.5173 V | 7.098+-2.325+9.603 = 14.376 fJ | 2.5183 V (X3, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9989 V | 0.0398 V | 1.4936-2.0088 V | 6.514+-1.801+5.91 = 10.623 fJ | 2.01 V (X3, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7767 V | 0.0609 V | 2.4222-2.5652 V | 6.516+-2.36+9.958 = 14.113 fJ | 2.566 V (X3, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7175 V | 0.0488 V | 2.3175-2.5175 V | 7.082+-2.325+9.631 = 14.388 fJ | 2.5184 V (X3, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9992 V | 0.0397 V | 1.494-2.0093 V | 6.503+-1.8+5.93 = 10.632 fJ | 2.0105 V (X3, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.5659 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.566 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.62 V: a reliability risk to be qualified, not hidden.
 

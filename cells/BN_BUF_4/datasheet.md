@@ -31,14 +31,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7823 V | 0.0897 V | 2.4519-2.5855 V | 9.136+-3.004+13.703 = 19.836 fJ | 2.5867 V (X8, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7288 V | 0.0754 V | 2.3435-2.5348 V | 10.018+-2.959+13.122 = 20.181 fJ | 2.5363 V (X8, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9536 V | 0.0641 V | 1.4551-2.0299 V | 9.233+-2.282+8.06 = 15.011 fJ | 2.0317 V (X8, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7827 V | 0.0887 V | 2.4521-2.5857 V | 9.081+-3.001+13.776 = 19.856 fJ | 2.5868 V (X8, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7297 V | 0.0745 V | 2.344-2.535 V | 9.96+-2.957+13.194 = 20.197 fJ | 2.5364 V (X8, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9549 V | 0.0633 V | 1.4561-2.0308 V | 9.193+-2.28+8.105 = 15.018 fJ | 2.0326 V (X8, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.5867 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.5868 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.64 V: a reliability risk to be qualified, not hidden.
 

@@ -35,14 +35,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.787 V | 0.0715 V | 2.4373-2.6267 V | 1.638+-0.13+18.293 = 19.801 fJ | 2.6333 V (X12, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7093 V | 0.0613 V | 2.3277-2.5916 V | 2.197+-0.118+18.224 = 20.303 fJ | 2.5987 V (X12, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9552 V | 0.0535 V | 1.4738-2.1759 V | 2.857+-0.067+12.708 = 15.498 fJ | 2.1826 V (X12, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.787 V | 0.0715 V | 2.4373-2.6267 V | 1.635+-0.13+18.27 = 19.775 fJ | 2.6332 V (X12, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7093 V | 0.0613 V | 2.3278-2.5916 V | 2.194+-0.117+18.2 = 20.277 fJ | 2.5986 V (X12, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9553 V | 0.0535 V | 1.4739-2.1758 V | 2.854+-0.067+12.69 = 15.477 fJ | 2.1825 V (X12, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6333 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6332 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.68 V: a reliability risk to be qualified, not hidden.
 

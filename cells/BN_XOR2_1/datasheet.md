@@ -4,7 +4,7 @@ BNCRL 2-input XOR stage: OUT = A^B, OUTB = ~(A^B), latched on the cell's phi0
 
 ![layout](layout.png)
 
-Size 14.26 x 2.72 um (31 unithd sites), area 38.79 um2.
+Size 14.72 x 2.72 um (32 unithd sites), area 40.04 um2.
 
 Upper (nwell) half: the four pass fingers (M1A/B, M6A/B: 1.36/1.0) in the p-substrate notch at the two cell ends as in BN_AND2_1; between them, above the two mirrored control strips, the four input poly bridges nested one above the other (B, AN, A, BN), the B and AN li1 drops in the middle gap, the A and BN pads on their right legs with met1 pins on the fourth track, the phi2 pads, the BOOT/BOOTB risers, the x strap on met1 on the fourth track, the y strap on the phi3 track beside a phi3 bar segment, and the met1 phi0/phi2 bars.
 
@@ -33,14 +33,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7946 V | 0.068 V | 2.4534-2.6486 V | 1.426+-0.457+15.623 = 16.592 fJ | 2.6498 V (X3, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7436 V | 0.0589 V | 2.3582-2.6126 V | 1.971+-0.437+15.352 = 16.886 fJ | 2.6139 V (X3, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0466 V | 0.0498 V | 1.5812-2.1924 V | 2.716+-0.319+10.471 = 12.868 fJ | 2.1939 V (X3, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7945 V | 0.068 V | 2.4531-2.6446 V | 2.067+-0.48+15.162 = 16.749 fJ | 2.6452 V (X2, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7431 V | 0.0589 V | 2.3576-2.6082 V | 2.618+-0.459+14.889 = 17.048 fJ | 2.609 V (X2, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0364 V | 0.0497 V | 1.5649-2.1846 V | 3.22+-0.336+10.105 = 12.989 fJ | 2.1859 V (X2, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6498 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6452 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.70 V: a reliability risk to be qualified, not hidden.
 
@@ -48,8 +48,8 @@ The cell exceeds it by 0.70 V: a reliability risk to be qualified, not hidden.
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.083 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.044-0.126 ns | 13.562 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.084 ns | 12.000 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.044-0.127 ns | 13.562 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -4,7 +4,7 @@ BNCRL 2-input XOR stage with 2x drive: OUT = A^B, OUTB = ~(A^B), latched on the 
 
 ![layout](layout.png)
 
-Size 14.26 x 2.72 um (31 unithd sites), area 38.79 um2.
+Size 14.72 x 2.72 um (32 unithd sites), area 40.04 um2.
 
 Upper (nwell) half: the four pass fingers (M1A/B, M6A/B: 1.36/1.0, as BN_XOR2_1) in the p-substrate notch at the two cell ends; the A-, AN- and BN-gated selectors (0.94) rise from the lower-half strip into the notch, under the AN bridge and the phi2 pads; above the control strips, as BN_XOR2_1: the four input poly bridges nested one above the other (B, AN, A, BN), the B and AN li1 drops in the middle gap, the A and BN pads on their right legs with met1 pins on the fourth track, the phi2 pads, the BOOT/BOOTB risers, the x strap on met1 on the fourth track, the y strap on the phi3 track beside a phi3 bar segment, and the met1 phi0/phi2 bars.
 
@@ -33,14 +33,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7983 V | 0.0678 V | 2.4702-2.6616 V | 1.414+-0.447+16.683 = 17.649 fJ | 2.6638 V (X2, gb) |
-| ss_100C_1v80 | pass | 35 MHz | 1.7702 V | 0.0587 V | 2.3867-2.6336 V | 1.868+-0.427+16.607 = 18.049 fJ | 2.6359 V (X2, gb) |
-| ss_100C_1v60 | FAIL | none | 1.095 V | 0.0503 V | 1.637-2.2187 V | 2.609+-0.312+11.535 = 13.832 fJ | 2.2212 V (X2, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7983 V | 0.0678 V | 2.4702-2.6582 V | 2.068+-0.471+16.164 = 17.76 fJ | 2.6592 V (X4, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7701 V | 0.0587 V | 2.3865-2.63 V | 2.527+-0.45+16.088 = 18.164 fJ | 2.6311 V (X4, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0855 V | 0.0502 V | 1.6225-2.2129 V | 3.127+-0.33+11.126 = 13.923 fJ | 2.2147 V (X4, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6638 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6592 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.71 V: a reliability risk to be qualified, not hidden.
 
@@ -49,7 +49,7 @@ The cell exceeds it by 0.71 V: a reliability risk to be qualified, not hidden.
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.028-0.080 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.119 ns | 14.000 ns | 0.219 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.120 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -35,14 +35,14 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.779 V | 0.0635 V | 2.4245-2.5877 V | 1.287+-0.019+16.345 = 17.614 fJ | 2.59 V (X4, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6763 V | 0.0557 V | 2.2977-2.5352 V | 1.909+-0.009+16.283 = 18.184 fJ | 2.5377 V (X4, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9412 V | 0.0491 V | 1.4596-2.0625 V | 2.727+0.014+11.34 = 14.081 fJ | 2.0646 V (X11, gb) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7793 V | 0.0635 V | 2.4249-2.5876 V | 1.287+-0.019+16.332 = 17.6 fJ | 2.5899 V (X4, gb) |
+| ss_100C_1v80 | pass | 25 MHz | 1.677 V | 0.0557 V | 2.2984-2.5352 V | 1.909+-0.009+16.27 = 18.17 fJ | 2.5376 V (X4, gb) |
+| ss_100C_1v60 | FAIL | none | 0.9417 V | 0.0491 V | 1.4602-2.0624 V | 2.726+0.014+11.33 = 14.071 fJ | 2.0645 V (X11, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.59 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.5899 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
 The cell exceeds it by 0.64 V: a reliability risk to be qualified, not hidden.
 

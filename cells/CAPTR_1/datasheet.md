@@ -27,13 +27,13 @@ Reset: asynchronous, active low (RESET_B): forces Q = 0 and dominates IN/INB; Li
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.7999 V | 0.0007 V | VPWR 30.303 = 30.303 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0014 V | VPWR 30.242 = 30.242 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0016 V | VPWR 22.467 = 22.467 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.7999 V | 0.0007 V | VPWR 30.281 = 30.281 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0014 V | VPWR 30.217 = 30.217 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0016 V | VPWR 22.448 = 22.448 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - Q rise 0.285-0.612 ns
+  - Q rise 0.284-0.611 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - Q rise 0.648-0.942 ns
+  - Q rise 0.646-0.940 ns

@@ -26,13 +26,13 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 16.215 = 16.215 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 16.217 = 16.217 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 11.629 = 11.629 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 16.193 = 16.193 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 16.2 = 16.2 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 11.618 = 11.618 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - Q rise 0.006-0.407 ns
+  - Q rise 0.008-0.410 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - Q rise 0.280-0.654 ns
+  - Q rise 0.284-0.658 ns

@@ -25,9 +25,9 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 70 MHz | 1.7966 V | 0.0004 V | phi2 180.695 + phi3 0.446 + VPWR 37.991 = 219.132 fJ |
-| ss_100C_1v80 | pass | 50 MHz | 1.7893 V | 0.0005 V | phi2 218.926 + phi3 0.456 + VPWR 37.575 = 256.957 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.5751 V | 0.0005 V | phi2 218.011 + phi3 0.36 + VPWR 25.526 = 243.897 fJ |
+| tt_025C_1v80 | pass | 70 MHz | 1.7966 V | 0.0004 V | phi2 180.7 + phi3 0.446 + VPWR 38.121 = 219.268 fJ |
+| ss_100C_1v80 | pass | 50 MHz | 1.7893 V | 0.0005 V | phi2 218.932 + phi3 0.457 + VPWR 37.705 = 257.093 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.5751 V | 0.0005 V | phi2 218.015 + phi3 0.361 + VPWR 25.632 = 244.009 fJ |
 
 ## Timing (Liberty)
 
@@ -42,8 +42,8 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 
 | phi2 of the group from | energy/cycle (group + gate) | stage outputs wrong |
 |---|---|---|
-| PG2_4, GATE = 1 | 156.3 fJ | 0 |
-| PG2_4, GATE = 0 | 41.89 fJ | (stalled) |
-| phi2 directly (no gate) | 112.59 fJ | 0 |
+| PG2_4, GATE = 1 | 156.43 fJ | 0 |
+| PG2_4, GATE = 0 | 41.9 fJ | (stalled) |
+| phi2 directly (no gate) | 112.64 fJ | 0 |
 
-Saved while GATE is low: 114.41 fJ/cycle; the gate's own cost while passing: 43.71 fJ/cycle.
+Saved while GATE is low: 114.53 fJ/cycle; the gate's own cost while passing: 43.79 fJ/cycle.

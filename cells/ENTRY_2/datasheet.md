@@ -1,0 +1,44 @@
+# ENTRY_2
+
+static D into the BNCRL pipeline, double output drive (ENTRY_1 with two-finger transmission gates and pull-downs): OUT/OUTB = the D latched at phi0's rise (and its complement), carried by the phi0 trapezoid, return-to-zero
+
+![layout](layout.png)
+
+Size 14.26 x 2.72 um (31 unithd sites), area 38.79 um2. Static CMOS (nfet_01v8, pfet_01v8_hvt) on the sc_hd row template.
+
+Sampling: D is sampled by the cell's phi0 (the first BN stage's phi3): the latch is transparent while phi0 and phi1 are both low (phi0's low quarter) and closes as phi0 rises through the NOR threshold; phi1 keeps it closed through phi0's fall; setup and hold are given against phi0's 50 % rising point.
+
+Outputs: two-finger transmission gates pass phi0 to the selected rail (adiabatic: the charge returns to phi0 as it falls); the other rail is held at VGND by a two-finger pull-down.
+
+## Pins
+
+| pin | direction | phase | use |
+|---|---|---|---|
+| D | input | - | signal |
+| OUT | output | phi0 | signal |
+| OUTB | output | phi0 | signal |
+| phi0 | input | phi0 | clock |
+| phi1 | input | phi1 | clock |
+| VPWR | inout | - | power |
+| VGND | inout | - | ground |
+| VPB | inout | - | power |
+| VNB | inout | - | ground |
+
+## Function on the Magic-extracted netlist (R and C), 24 cycles against the Verilog model
+
+| corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0003 V | phi0 -0.582 + phi1 1.569 + VPWR 42.164 = 43.151 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0004 V | phi0 -0.413 + phi1 1.578 + VPWR 41.624 = 42.789 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0004 V | phi0 0.075 + phi1 1.243 + VPWR 28.326 = 29.644 fJ |
+
+## Timing (Liberty)
+
+- tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
+  - D vs phi0 rising: setup rise [3.75, 5.25, 7.0] / fall [4.0, 5.625, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.117-0.265 ns
+  - OUTB rise 0.104-0.260 ns
+- ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
+  - D vs phi0 rising: setup rise [4.6875, 6.5625, 8.75] / fall [5.0, 6.5625, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.195-0.438 ns
+  - OUTB rise 0.176-0.425 ns
