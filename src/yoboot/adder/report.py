@@ -1,6 +1,6 @@
 """The proof block's comparison: BNCRL adder against the static sc_hd reference, side by side.
 
-Reads build/adder/bncrl/summary.json (yoboot.adder.run), build/adder/static/summary.json
+Reads build/adder/bncrl/adder.json (yoboot.adder.run), build/adder/static/summary.json
 (yoboot.adder.static_ref) and build/adder/eq4/eq4.md (yoboot.adder.eq4); writes
 build/adder/report/adder.md and energy.png; --commit copies them (and eq4.md) to reports/adder/.
 
@@ -100,7 +100,8 @@ def markdown(bn: dict, st: dict, eq4_present: bool) -> str:
         lines += ["Equation 4 of the paper, recomputed from the extracted pass-gate capacitance and a simulated "
                   "Vtn: [eq4.md](eq4.md).", ""]
     rt = [f"route+sign-off {sum(v for k, v in r['seconds'].items() if k != 'total'):.0f} s"]
-    rt += [f"ngspice {k} {v['seconds']:.0f} s" for k, v in bn["sim"].items()]
+    rt += [f"ngspice {k} " + (f"{v['seconds']:.0f} s" if v.get("seconds") else "-")
+           + (" (waveforms re-evaluated)" if v.get("reused") else "") for k, v in bn["sim"].items()]
     lines += [f"BNCRL run time: total {bn.get('seconds', 0):.0f} s (" + ", ".join(rt) + ")."
               + (f" Static reference: {st['runtime_s']:.0f} s." if "runtime_s" in st else "")]
     return "\n".join(lines) + "\n"
@@ -137,7 +138,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--commit", action="store_true")
     a = ap.parse_args(argv)
-    bn = load(BUILD / "bncrl" / "summary.json")
+    bn = load(BUILD / "bncrl" / "adder.json")
     st = load(BUILD / "static" / "summary.json")
     eq4 = BUILD / "eq4" / "eq4.md"
     out = BUILD / "report"

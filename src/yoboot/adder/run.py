@@ -4,7 +4,7 @@ extracted and simulated; then the comparison with the static sc_hd reference.
   netlist (bncrl.py) -> block flow (yoboot.block.run: OpenROAD, merged GDS, Magic DRC, KLayout deck,
   LVS, phase check, OpenSTA) -> simulation netlist (pex.py: block routing C + each cell's R+C)
   -> ngspice (bench.py): every addition of the stream checked against a+b, energy per addition at
-  each frequency, with PG2 enabled and with every group held idle -> build/adder/bncrl/summary.json
+  each frequency, with PG2 enabled and with every group held idle -> build/adder/bncrl/adder.json
 
     python -m yoboot.adder.run [--out build/adder/bncrl] [--freqs 25 50 75 100] [--count 16]
                                [--reuse-route] [--reuse-sim] [--jobs 2]
@@ -27,6 +27,7 @@ from . import bench, bncrl, pex
 from .stream import COUNT, operands
 
 OUT = library.BUILD / "adder" / "bncrl"
+SUMMARY = "adder.json"
 FREQS = (10.0, 25.0, 50.0, 75.0, 100.0)   # 10 MHz: below the carry chain's limit (see reports/adder)
 IDLE_COUNT = 8          # additions in the PG2-idle runs (their energy does not depend on the data)
 
@@ -67,6 +68,9 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
     out = out.resolve()
     t0 = time.time()
     design = bncrl.make_adder()
+    # the block flow writes its own summary.json in `out`; the adder's is adder.json
+    summary_file = out / SUMMARY
+    old_sim = json.loads(summary_file.read_text()).get("sim", {}) if summary_file.exists() else {}
     log(f"{design.name}: {len(design.instances)} instances of {', '.join(bncrl.cells())}; place and route ...")
     routed = block_run.flow(out, pnr.PnrSettings(threads=threads), reuse_route, bncrl.cells(), design)
     summary = {"block": design.name, "route": {k: routed.get(k) for k in (
@@ -75,7 +79,7 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
     if not routed.get("ok"):
         log("the routed adder is not clean; no simulation")
         summary["ok"] = False
-        (out / "summary.json").write_text(json.dumps(summary, indent=1))
+        summary_file.write_text(json.dumps(summary, indent=1))
         return summary
     t = time.time()
     sim_dir = out / "sim"
@@ -88,8 +92,6 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
     summary["area_um2"] = {"cells": round(sum(sizes[i.master][0] * sizes[i.master][1] for i in design.instances), 2),
                            "die": round(routed["die_um"][0] * routed["die_um"][1], 2)}
     log(f"simulation netlist {netlist} ({summary['transistors']} transistors, {time.time() - t:.0f} s)")
-    old_summary = out / "summary.json"
-    old_sim = json.loads(old_summary.read_text()).get("sim", {}) if old_summary.exists() else {}
     # the longest runs first (lowest frequency, the full stream), idle runs after
     runs = sorted([(f, True) for f in freqs], key=lambda j: j[0]) + [(f, False) for f in freqs]
 
@@ -101,7 +103,8 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
         dat = sim_dir / tag / "adder.dat"
         if reuse_sim and dat.exists():
             r = bench.evaluate(dat, pairs, f, en, 1.8)
-            r["seconds"] = old_sim.get(tag, {}).get("seconds", 0.0)
+            r["seconds"] = old_sim.get(tag, {}).get("seconds")
+            r["reused"] = True
             return tag, r
         r = bench.run(netlist, design.name, pairs, f, sim_dir / tag, en=en)
         r["seconds"] = round(time.time() - t1, 1)
@@ -117,8 +120,8 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
     lowest = f"{min(freqs):g}MHz_en"
     summary["ok"] = bool(summary["sim"][lowest]["function_pass"])
     summary["seconds"] = round(time.time() - t0, 1)
-    (out / "summary.json").write_text(json.dumps(summary, indent=1))
-    log(f"{'PASS' if summary['ok'] else 'FAIL'} in {summary['seconds']:.0f} s; {out / 'summary.json'}")
+    summary_file.write_text(json.dumps(summary, indent=1))
+    log(f"{'PASS' if summary['ok'] else 'FAIL'} in {summary['seconds']:.0f} s; {summary_file}")
     return summary
 
 
