@@ -40,4 +40,4 @@ BNCRL structure: operands enter skewed (bit k on stage k, a quarter cycle after 
 
 Equation 4 of the paper, recomputed from the extracted pass-gate capacitance and a simulated Vtn: [eq4.md](eq4.md).
 
-BNCRL run time: total 242 s (route+sign-off 34 s, ngspice 10MHz_en 0 s, ngspice 25MHz_en 0 s, ngspice 50MHz_en 0 s, ngspice 75MHz_en 0 s, ngspice 100MHz_en 0 s, ngspice 10MHz_idle 178 s, ngspice 25MHz_idle 0 s, ngspice 50MHz_idle 0 s, ngspice 75MHz_idle 0 s, ngspice 100MHz_idle 0 s). Static reference: 893 s.
+BNCRL run time: total 73 s (route+sign-off 47 s, ngspice 10MHz_en - (waveforms re-evaluated), ngspice 25MHz_en - (waveforms re-evaluated), ngspice 50MHz_en - (waveforms re-evaluated), ngspice 75MHz_en - (waveforms re-evaluated), ngspice 100MHz_en - (waveforms re-evaluated), ngspice 10MHz_idle - (waveforms re-evaluated), ngspice 25MHz_idle - (waveforms re-evaluated), ngspice 50MHz_idle - (waveforms re-evaluated), ngspice 75MHz_idle - (waveforms re-evaluated), ngspice 100MHz_idle - (waveforms re-evaluated)). Static reference: 893 s.
