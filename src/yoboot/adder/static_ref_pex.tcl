@@ -3,17 +3,7 @@
 # each kit cell only (780 of 852 devices at 0), a known limit (RTimothyEdwards/magic#184, #528: flatten
 # before R-C extraction); the flat cell takes the top cell's name so the subcircuit keeps it.
 # Usage: magic -dnull -noconsole -rcfile sky130A.magicrc static_ref_pex.tcl GDS TOP OUTDIR
-set gds [lindex $argv end-2]
-set top [lindex $argv end-1]
-set outdir [lindex $argv end]
-cd $outdir
-gds read $gds
-if {[lsearch [cellname list allcells] $top] < 0} {
-    puts "YOBOOT_ERROR top cell $top missing after gds read"
-    quit -noprompt
-}
-load $top
-select top cell
+source [file join [file dirname [file normalize [info script]]] ../signoff/magic_open_gds.tcl]
 flatten ${top}_flat
 load ${top}_flat
 cellname delete $top

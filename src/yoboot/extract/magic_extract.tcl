@@ -1,16 +1,7 @@
 # Magic extraction of one cell from its GDS: an LVS netlist and a netlist with parasitic R and C.
 # Usage: magic -dnull -noconsole -rcfile sky130A.magicrc magic_extract.tcl GDS CELL OUTDIR
-set gds [lindex $argv end-2]
-set cell [lindex $argv end-1]
-set outdir [lindex $argv end]
-cd $outdir
-gds read $gds
-if {[lsearch [cellname list allcells] $cell] < 0} {
-    puts "YOBOOT_ERROR cell $cell missing after gds read"
-    quit -noprompt
-}
-load $cell
-select top cell
+source [file join [file dirname [file normalize [info script]]] ../signoff/magic_open_gds.tcl]
+set cell $top
 # labels on pin purposes are ports (extract.py checks them against the schematic's pins);
 # labels on label purposes (A, B) only name internal nodes
 # default extract options plus resistance classes; `extract no all` + `do ...` scaled the
