@@ -39,7 +39,7 @@ reports: views
 block: views
 	$(PY) -m yoboot.block.run
 
-# the proof block (~30 min): the pipelined 8-bit BNCRL adder routed, signed off, extracted and simulated
+# the proof block (~40 min): the pipelined 8-bit BNCRL adder routed, signed off, extracted and simulated
 # (function against a+b, energy per addition 25-100 MHz, PG2 idle), the static sc_hd reference adder the
 # same way, Equation 4 from extracted Cg and simulated Vtn; build/adder/report;
 # `$(PY) -m yoboot.adder.report --commit` copies the table, plot and Eq. 4 into reports/adder
