@@ -21,7 +21,7 @@ GDS_DIR = REPO / "build" / "gds"
 def test_fails_without_lifted_phi3_level(tmp_path, monkeypatch):
     monkeypatch.setattr(canvas.Canvas, "clear_pin_vias", lambda self: None)
     gds = build("BN_BUF_1", tmp_path)
-    res = pin_access.pin_access(gds, "BN_BUF_1", pin_access.signal_pins("BN_BUF_1"))
+    res = pin_access.pin_access(gds, "BN_BUF_1", pin_access.routed_pins("BN_BUF_1"))
     assert res["OUT"] is None and res["OUTB"] is None
     assert res["IN"] is not None
 
@@ -45,7 +45,7 @@ def test_every_pin_has_via_access(cell):
     gds = GDS_DIR / f"{cell}.gds"
     if not gds.exists():
         pytest.skip("build/gds not built (make signoff)")
-    res = pin_access.pin_access(gds, cell, pin_access.signal_pins(cell))
+    res = pin_access.pin_access(gds, cell, pin_access.routed_pins(cell))
     assert all(v is not None for v in res.values()), {p: v for p, v in res.items() if v is None}
 
 

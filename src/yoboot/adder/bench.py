@@ -84,9 +84,7 @@ def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], mhz: float, en: 
             nets.append("vpwr")
         elif u in ("VGND", "VNB"):
             nets.append("0")
-        elif re.fullmatch(r"PHI\d", u):
-            nets.append(p.lower())
-        else:
+        else:                           # PHIk, operands, en, sums: nodes of the same name
             nets.append(p.lower())
     known = set(sources) | {"0"} | {f"s{k}" for k in range(BITS + 1)}
     stray = [p for p, n in zip(ports, nets) if n not in known]

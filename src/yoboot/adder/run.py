@@ -22,8 +22,8 @@ from pathlib import Path
 from .. import library
 from ..block import pnr
 from ..block import run as block_run
-from ..block.spice import subckts
 from . import bench, bncrl, pex
+from .static_ref_bench import transistor_count
 from .stream import COUNT, operands
 
 OUT = library.BUILD / "adder" / "bncrl"
@@ -34,28 +34,6 @@ IDLE_COUNT = 8          # additions in the PG2-idle runs (their energy does not 
 
 def log(msg: str) -> None:
     print(f"[adder {time.strftime('%H:%M:%S')}] {msg}", flush=True)
-
-
-def transistors(netlist_text: str) -> int:
-    """Devices in a flat or hierarchical netlist, counted per instance of each subcircuit."""
-    blocks = subckts(netlist_text)
-    memo: dict[str, int] = {}
-
-    def count(name: str) -> int:
-        if name not in memo:
-            n = 0
-            for line in blocks[name][1].splitlines()[1:]:
-                tok = line.split()
-                if not tok or not tok[0][0] in "Xx":
-                    continue
-                master = [t for t in tok if "=" not in t][-1]
-                if master.startswith("sky130_fd_pr__") and ("fet" in master):
-                    n += 1
-                elif master in blocks:
-                    n += count(master)
-            memo[name] = n
-        return memo[name]
-    return count
 
 
 def lef_sizes(lef_text: str) -> dict[str, tuple[float, float]]:
@@ -86,8 +64,7 @@ def flow(out: Path = OUT, freqs=FREQS, count: int = COUNT, reuse_route: bool = F
     magic_net = pex.extract(Path(routed["gds"]), design.name, sim_dir)
     netlist = pex.with_cell_parasitics(magic_net, design.name, bncrl.cells(), library.BUILD / "ext",
                                        sim_dir / f"{design.name}.pex.spice")
-    count_of = transistors(netlist.read_text())
-    summary["transistors"] = count_of(design.name)
+    summary["transistors"] = transistor_count(netlist, design.name)
     sizes = lef_sizes((out / "lef" / "yoboot.lef").read_text())
     summary["area_um2"] = {"cells": round(sum(sizes[i.master][0] * sizes[i.master][1] for i in design.instances), 2),
                            "die": round(routed["die_um"][0] * routed["die_um"][1], 2)}

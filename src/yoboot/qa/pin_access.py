@@ -206,7 +206,8 @@ def _candidates(own_li, own_m1, forbidden: kdb.Region, tracks: list[float], widt
     return out
 
 
-def signal_pins(cell: str) -> list[str]:
+def routed_pins(cell: str) -> list[str]:
+    """The pins the router reaches: signal and clock pins (not the rails)."""
     pins = library.facts(cell)["pins"]
     return [p for p, f in pins.items() if f["use"] in ("signal", "clock")]
 
@@ -219,7 +220,7 @@ def main(argv=None) -> int:
     cells = a.cells or library.cells()
     bad = 0
     for i, c in enumerate(cells, 1):
-        res = pin_access(a.gds_dir / f"{c}.gds", c, signal_pins(c))
+        res = pin_access(a.gds_dir / f"{c}.gds", c, routed_pins(c))
         miss = [p for p, v in res.items() if v is None]
         bad += bool(miss)
         print(f"[pin_access {i}/{len(cells)}] {c:10s} " +
