@@ -95,3 +95,21 @@ def test_carry_out_is_read_on_its_own_stage():
     period = 40e-9
     assert bench.read_time(3, 8, period) == bench.read_time(3, 7, period)
     assert bench.read_time(3, 7, period) - bench.read_time(3, 6, period) == pytest.approx(period / 4)
+
+
+def test_cell_parasitics_join_by_port_name_and_refuse_a_missing_pin(tmp_path):
+    """pex.with_cell_parasitics: the block's view of a cell (ports in any order, plus internal nodes
+    the routing couples to) calls the cell's own extraction; a pin the extraction has and the block
+    lacks is refused."""
+    from yoboot.adder import pex
+    ext = tmp_path / "ext"
+    ext.mkdir()
+    (ext / "CAPT_1.pex.spice").write_text(".subckt CAPT_1 IN INB Q VPWR VGND VPB VNB\nC1 IN q1 1f\n.ends\n")
+    block = tmp_path / "b.spice"
+    block.write_text(".subckt CAPT_1 Q IN INB VGND VPWR VNB VPB q1\n.ends\n"
+                     ".subckt top a b c\nX1 c a b 0 vp 0 vp n CAPT_1\nC9 n a 1f\n.ends\n")
+    text = pex.with_cell_parasitics(block, "top", ["CAPT_1"], ext, tmp_path / "o.spice").read_text()
+    assert "Xpex IN INB Q VPWR VGND VPB VNB q1 CAPT_1__pex" in text
+    block.write_text(".subckt CAPT_1 Q IN VGND VPWR VNB VPB\n.ends\n.subckt top a b\nX1 b a 0 vp 0 vp CAPT_1\n.ends\n")
+    with pytest.raises(ValueError):
+        pex.with_cell_parasitics(block, "top", ["CAPT_1"], ext, tmp_path / "o.spice")
