@@ -6,6 +6,7 @@ datasheet only: at 1.6 V the bootstrap node precharges to ~0.8 V and the stage c
 a full level there (see each datasheet).
 """
 import os
+import threading
 from pathlib import Path
 
 CORNERS = {
@@ -41,7 +42,7 @@ def model_lib() -> Path:
     corners/ and rescap/ (RF devices, vpp caps, SONOS, SRAM cells), which none of our netlists uses
     and which made up nearly all of the parse time: 12 s per ngspice start, 0.2 s without them, with
     the same operating point.  A netlist that needs a dropped model fails loudly (unknown subckt).
-    Written to build/models/ on first use (atomically: parallel benches may ask at once)."""
+    Written to build/models/ on first use (atomically: parallel benches, processes or threads, may ask at once)."""
     kit = kit_model_lib()
     lines = []
     for line in kit.read_text().splitlines():
@@ -56,7 +57,8 @@ def model_lib() -> Path:
     out = library.BUILD / "models" / "sky130_continuous.lib.spice"
     if not out.exists() or out.read_text() != text:
         out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        # one temporary file per thread: benches ask from the threads of one process too
+        tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         tmp.write_text(text)
         tmp.replace(out)
     return out
