@@ -9,6 +9,11 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 
+# run a step's command and keep its wall time in build/steps/<target> (the test summary lists them)
+define timed
+@echo "$(1)"; mkdir -p build/steps; t0=$$(date +%s); $(1) && echo $$(( $$(date +%s) - t0 )) > build/steps/$@
+endef
+
 .PHONY: all venv signoff charact views reports block commit test clean sweep compare adder
 all: reports
 
@@ -21,18 +26,18 @@ venv: $(STAMP)
 
 # layout, extraction, LVS, Magic DRC (tapped and abutment array), kit KLayout deck
 signoff: $(STAMP)
-	$(PY) -m yoboot.signoff.run
+	$(call timed,$(PY) -m yoboot.signoff.run)
 
 # function benches at every corner and timing tables, on the extracted netlists
 charact: signoff
-	$(PY) -m yoboot.charact.run
+	$(call timed,$(PY) -m yoboot.charact.run)
 
 # LEF, Liberty per corner, OpenSTA read-back; fails when lib/ differs from the regenerated views
 views: charact
-	$(PY) -m yoboot.views.build --compare
+	$(call timed,$(PY) -m yoboot.views.build --compare)
 
 reports: views
-	$(PY) -m yoboot.reports
+	$(call timed,$(PY) -m yoboot.reports)
 
 # the routed block (OpenROAD): every cell beside sc_hd cells and taps, PHI0..PHI3 on met2 stripes,
 # merged GDS, Magic DRC, KLayout deck, LVS, phase check, OpenSTA with the built Liberty (build/block)
@@ -66,7 +71,7 @@ commit: charact
 	$(PY) -m yoboot.reports --commit
 
 test: all
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v --durations=15
 
 clean:
 	rm -rf build

@@ -25,6 +25,7 @@ def test_adder_netlist_is_in_phase():
     assert masters.count(bncrl.GATE) == 4
 
 
+@pytest.mark.damaged_copy('adder: a carry from the wrong stage', 'phase check')
 def test_phase_check_catches_a_carry_from_the_wrong_stage():
     b = bncrl.make_adder()
     insts = _insts(b)
@@ -34,6 +35,7 @@ def test_phase_check_catches_a_carry_from_the_wrong_stage():
     assert any("bit5_sum/C" in p for p in phases.problems(b.inputs + b.outputs, insts, b))
 
 
+@pytest.mark.damaged_copy('adder: an ungated group', 'phase check')
 def test_phase_check_catches_an_ungated_group():
     b = bncrl.make_adder()
     insts = _insts(b)
@@ -75,6 +77,7 @@ def test_bench_reads_sums_and_energy(tmp_path):
     assert r["energy_fJ_per_addition"]["clocks"] == pytest.approx(18000, rel=0.01)
 
 
+@pytest.mark.damaged_copy('adder: a wrong sum bit', 'adder bench')
 def test_bench_catches_a_wrong_sum_bit(tmp_path):
     pairs = stream.operands(6)
     r = bench.evaluate(_waveforms(tmp_path, pairs, 50, flip=(3, 8)), pairs, 50, True, VDD)

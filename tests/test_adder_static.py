@@ -62,6 +62,7 @@ def test_registered_outputs_equal_the_sums(sims):
     assert bench.check(good, stream.expected(PAIRS)) == []
 
 
+@pytest.mark.damaged_copy('static adder: a wrong expected sum', 'adder bench')
 def test_wrong_expected_sum_fails(sims):
     good, _ = sims
     wrong = stream.expected(PAIRS)
@@ -70,6 +71,7 @@ def test_wrong_expected_sum_fails(sims):
     assert len(errors) == 1 and errors[0].startswith(f"{PAIRS[2][0]}+{PAIRS[2][1]}")
 
 
+@pytest.mark.damaged_copy('static adder: two output bits swapped', 'adder bench')
 def test_swapped_output_bits_fail(sims):
     _, bad = sims
     errors = bench.check(bad, stream.expected(PAIRS))
@@ -86,6 +88,7 @@ def test_energy_is_summed_over_every_source(sims):
     assert e["by_source_fj"]["VPWR"] > 0 and e["energy_cmos_drivers_fj"] >= e["by_source_fj"]["VPWR"]
 
 
+@pytest.mark.damaged_copy('static adder: outputs swapped in the schematic', 'LVS')
 def test_lvs_matches_and_fails_with_swapped_outputs(built, tmp_path):
     extracted, schematic = OUT / "ext" / f"{TOP}.lvs.spice", OUT / f"{TOP}.spice"
     assert lvs(TOP, extracted, schematic, tmp_path / "good.report")

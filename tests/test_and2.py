@@ -44,6 +44,7 @@ def test_good_cell_drc_and_lvs(good_gds, tmp_path):
     assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
+@pytest.mark.damaged_copy('BN_AND2_1: bootstrap node A cut from the M1 gate', 'LVS')
 def test_boot_cut_from_pass_gate_fails_lvs(good_gds, tmp_path):
     bad = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_boot_from_pass_gate)
     assert not lvs_ok(CELL, bad, tmp_path / "cut")
@@ -56,6 +57,7 @@ def function_rc(netlist: Path, work: Path) -> int:
                  "--out", str(work / "bench.json"), "--workdir", str(work / "bench")])
 
 
+@pytest.mark.damaged_copy('BN_AND2_1: bootstrap node A cut from the M1 gate', 'extracted function')
 def test_boot_cut_from_pass_gate_fails_function(good_gds, tmp_path):
     from yoboot.extract.extract import extract
     good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")

@@ -54,6 +54,7 @@ def test_good_cell_drc_lvs_and_function_at_design_load(good_gds, tmp_path):
     assert function_rc(good["pex"], tmp_path / "good") == 0
 
 
+@pytest.mark.damaged_copy('BN_AND2_2: second pass finger cut', 'LVS and function at design load')
 def test_second_finger_cut_fails_lvs_and_function(good_gds, tmp_path):
     bad_gds = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_bootb_from_second_finger)
     assert not lvs_ok(CELL, bad_gds, tmp_path / "cut")

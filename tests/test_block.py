@@ -86,6 +86,7 @@ def test_phase_check_passes_on_extracted_block(block):
     assert phases.problems(ports, insts) == []
 
 
+@pytest.mark.damaged_copy('routed block: two phases swapped', 'phase check')
 def test_phase_check_catches_swapped_phases(block, tmp_path):
     _, out = block
     text = _extracted(out)
@@ -102,6 +103,7 @@ def test_phase_check_catches_swapped_phases(block, tmp_path):
     assert phases.problems(*phases.parse_spice(bad, TOP))
 
 
+@pytest.mark.damaged_copy('block netlist: a phase on a rail, phases renamed', 'phase check')
 def test_phase_check_catches_phi_on_rail_and_renamed_phases(block):
     _, out = block
     text = _extracted(out)
@@ -119,6 +121,7 @@ def test_phase_check_catches_phi_on_rail_and_renamed_phases(block):
     assert phases.problems(*phases.parse_spice(ren, TOP), design)
 
 
+@pytest.mark.damaged_copy('block netlist: two phases swapped', 'LVS')
 def test_lvs_catches_swapped_phases_in_the_netlist(block, tmp_path):
     _, out = block
     schematic = (out / f"{TOP}.spice").read_text()
@@ -139,6 +142,7 @@ def _stripe_boxes(gds: Path) -> tuple[db.Layout, db.Cell, list[db.Box]]:
     return ly, top, sorted(tall, key=lambda b: b.left)
 
 
+@pytest.mark.damaged_copy('routed block: two phase stripes shorted', 'LVS and phase check')
 def test_shorted_stripes_fail_lvs_and_phase_check(block, tmp_path):
     _, out = block
     ly, top, stripes = _stripe_boxes(out / f"{TOP}.gds")
@@ -153,6 +157,7 @@ def test_shorted_stripes_fail_lvs_and_phase_check(block, tmp_path):
     assert phases.check_file(extracted, TOP)
 
 
+@pytest.mark.damaged_copy('routed block: a met2 sliver', 'Magic DRC and KLayout deck')
 def test_met2_sliver_fails_both_decks(block, tmp_path):
     _, out = block
     ly, top, stripes = _stripe_boxes(out / f"{TOP}.gds")

@@ -100,6 +100,7 @@ def test_cmos_energy_follows_load(good_run):
     assert big["energy_fJ"] - small["energy_fJ"] == pytest.approx(expected, rel=0.1)
 
 
+@pytest.mark.damaged_copy('BN_BUF_1 pass gate tied low', 'compare bench')
 def test_pass_gate_tied_low_not_working(extracted):
     damaged = SCRATCH / "BN_BUF_1_gate_low.spice"
     damaged.parent.mkdir(parents=True, exist_ok=True)

@@ -85,6 +85,7 @@ def test_drive_passes_at_design_load(extracted):
     assert result["cycles_checked"] >= 12
 
 
+@pytest.mark.damaged_copy('drive-2/4 cells with one pass finger', 'function at design load')
 def test_one_finger_fails_at_design_load(extracted):
     cell, text = extracted
     rc, result = _run(cell, _one_finger(_with_load(text, cell), cell), "one_finger")

@@ -43,11 +43,13 @@ def swapped_gds(good_gds, tmp_path_factory):
     return damaged(good_gds, tmp_path_factory.mktemp("entry2_swap") / f"{CELL}.gds", swap_out_outb)
 
 
+@pytest.mark.damaged_copy('ENTRY_2: OUT and OUTB swapped', 'LVS')
 def test_entry2_lvs_good_and_swapped(good_gds, swapped_gds, tmp_path):
     assert lvs_ok(CELL, good_gds, tmp_path / "good")
     assert not lvs_ok(CELL, swapped_gds, tmp_path / "swap")
 
 
+@pytest.mark.damaged_copy('ENTRY_2: OUT and OUTB swapped', 'extracted function')
 def test_entry2_function_good_and_swapped(good_gds, swapped_gds, tmp_path):
     good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
     ok = static_bench.function(CELL, good["pex"], "tt_025C_1v80", 25.0, tmp_path / "good" / "bench")
@@ -91,6 +93,7 @@ def drive_holds(cell: str, netlist: Path, ref_netlist: Path, load_fF: float, wor
     return d <= DRIVE_GAIN * ref
 
 
+@pytest.mark.damaged_copy("ENTRY_1 in ENTRY_2's place", 'drive at 20/50 fF')
 def test_entry2_drive_against_entry1(good_gds, tmp_path):
     load = library.facts(CELL)["drive_load_fF"]
     e2 = extract(CELL, gds=good_gds, out_dir=tmp_path / "e2")["pex"]

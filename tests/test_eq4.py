@@ -82,6 +82,7 @@ def test_cg_from_extracted_netlist_and_doubled_width(extracted):
     assert node2["BOOTB"] == pytest.approx(node["BOOTB"], rel=0.02)   # untouched side
 
 
+@pytest.mark.damaged_copy('pass gate moved off BOOT', 'Eq. 4 Cg extraction')
 def test_pass_gate_not_on_boot_is_refused(extracted):
     damaged = SCRATCH / "gate_low" / f"{CELL}.pex.spice"
     damaged.parent.mkdir(parents=True, exist_ok=True)
@@ -122,6 +123,7 @@ def test_eq4_formula():
     assert eq4.eq4(10e-15, 0.5, 1.8) == pytest.approx(0.5 * 10e-15 * 0.5 * 2.3)
 
 
+@pytest.mark.damaged_copy('BN_BUF_1 pass gate tied low', 'Eq. 4 bench')
 def test_bench_precharge_level_and_damaged_pass_gate(extracted):
     good = eq4.energy_bench([CELL], {CELL: extracted}, SCRATCH / "bench_good")[CELL]
     assert good["pass"]

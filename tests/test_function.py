@@ -35,6 +35,7 @@ def test_good_cell_passes():
     assert result["model_lib_loads"] == 1
 
 
+@pytest.mark.damaged_copy('BN_BUF_1: IN and INB exchanged on every device', 'function bench')
 def test_swapped_inputs_fail():
     text = CELL_NETLIST.read_text()
     lines = []
@@ -82,6 +83,7 @@ def test_and2_case_passes():
     assert stim["inputs"] == ["A", "B"] and stim["input_combinations"] == 4 and stim["output_pairs"] == 4
 
 
+@pytest.mark.damaged_copy('AND2 test case: input B ignored', 'function bench')
 def test_and2_case_with_b_ignored_fails():
     """Both series precharge devices of BOOT gated by A: BOOT is precharged for A=1, B=0 while
     AN||BN discharges it, and is left between the rails."""

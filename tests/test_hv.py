@@ -79,6 +79,7 @@ def test_hv_signoff_clean(tmp_path):
         assert cell in (tmp_path / "summary.md").read_text()
 
 
+@pytest.mark.damaged_copy('BN_BUF_1_HV: diff spacing cut', 'Magic DRC and KLayout deck')
 def test_hv_spacing_cut_fails_drc(good, tmp_path):
     ly = db.Layout()
     ly.read(str(good["cell"]))
@@ -98,6 +99,7 @@ def test_hv_spacing_cut_fails_drc(good, tmp_path):
     assert "diff/tap.15a" in (tmp_path / f"{CELL}_tapped.magic.txt").read_text()
 
 
+@pytest.mark.damaged_copy('BN_BUF_1_HV: hvntm gap', 'DRC')
 def test_hvntm_gap_fails_drc(good, tmp_path):
     def edit(cell):
         lay, dt = H.LAYERS["hvntm"]
@@ -111,6 +113,7 @@ def test_hvntm_gap_fails_drc(good, tmp_path):
     assert kl > 0 and "hvntm.2" in cats
 
 
+@pytest.mark.damaged_copy('BN_BUF_1_HV: pass gate cut', 'LVS')
 def test_pass_gate_cut_fails_lvs(good, tmp_path):
     removed = []
     canvas = hv.load_cell_module(CELL).draw(SCHEMATIC)
@@ -132,6 +135,7 @@ def test_pass_gate_cut_fails_lvs(good, tmp_path):
     assert not lvs(CELL, nets["lvs"], SCHEMATIC, tmp_path / "b" / "lvs.report")
 
 
+@pytest.mark.damaged_copy('HV chain without the isolation device', 'chain bench')
 def test_chain_bench_passes_and_catches_missing_isolation(tmp_path):
     """Schematic chain at 5 V passes (OUT to the rail, bootstrap gain > 90 %); without M2 it fails."""
     r = hv_bench.run(SCHEMATIC, CELL, 5.0, 25e6, tmp_path / "good", stages=4, cycles=16)
@@ -146,6 +150,7 @@ def test_chain_bench_passes_and_catches_missing_isolation(tmp_path):
     assert not rb["pass"]
 
 
+@pytest.mark.damaged_copy('BN_AND2_1_HV: a wrong literal', 'gate bench')
 def test_and2_gate_bench_passes_and_catches_a_wrong_literal(tmp_path):
     """BN_AND2_1_HV schematic between buffer stages at 5 V passes; one discharge device on the wrong
     literal (B instead of AN) makes it fail."""

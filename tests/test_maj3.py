@@ -31,6 +31,7 @@ def test_schematic_passes(corner, tmp_path):
     assert bench_rc(SCHEMATIC, corner, tmp_path) == 0
 
 
+@pytest.mark.damaged_copy('BN_MAJ3_1 schematic: a wrong input literal', 'function bench')
 def test_wrong_literal_fails(tmp_path):
     text, n = re.subn(r"^(XMDCN mdq) CN (p\b)", r"\1 C \2", SCHEMATIC.read_text(), flags=re.M)
     assert n == 1
@@ -74,6 +75,7 @@ def test_good_layout_drc_lvs(good_gds, tmp_path):
     assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
+@pytest.mark.damaged_copy('BN_MAJ3_1: inner node p cut', 'LVS and extracted function')
 def test_p_cut_fails_lvs_and_function(good_gds, tmp_path):
     from yoboot.extract.extract import extract
     good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")

@@ -36,6 +36,7 @@ def test_trimmed_library_matches_kit(section, tmp_path):
     assert ours == kit
 
 
+@pytest.mark.damaged_copy('model library with a dropped model', 'trimmed library')
 def test_trimmed_library_refuses_a_dropped_model(tmp_path):
     # the legacy special_nfet_01v8 comes in through corners/, which the trimmed library leaves out
     body = "X1 d g 0 0 sky130_fd_pr__special_nfet_01v8 W=1 L=0.15\nV1 d 0 1\nV2 g 0 1\n"

@@ -18,6 +18,7 @@ REPO = Path(__file__).resolve().parents[1]
 GDS_DIR = REPO / "build" / "gds"
 
 
+@pytest.mark.damaged_copy('BN_BUF_1 without the lifted phi3 level', 'pin access')
 def test_fails_without_lifted_phi3_level(tmp_path, monkeypatch):
     monkeypatch.setattr(canvas.Canvas, "clear_pin_vias", lambda self: None)
     gds = build("BN_BUF_1", tmp_path)
@@ -26,6 +27,7 @@ def test_fails_without_lifted_phi3_level(tmp_path, monkeypatch):
     assert res["IN"] is not None
 
 
+@pytest.mark.damaged_copy('met1 block beside a pin', 'pin access')
 def test_fails_with_met1_beside_pin(tmp_path):
     gds = build("BN_AND2_1", tmp_path)
     good = pin_access.pin_access(gds, "BN_AND2_1", ["AN"])
@@ -49,6 +51,7 @@ def test_every_pin_has_via_access(cell):
     assert all(v is not None for v in res.values()), {p: v for p, v in res.items() if v is None}
 
 
+@pytest.mark.damaged_copy('two pins needing one met2 track', 'pin access')
 def test_fails_when_two_pins_need_one_track(tmp_path):
     """BN_XOR2_1's B and AN drops sit one met2 track apart; met1 dropped over AN's own track leaves
     AN only B's track: each pin alone still has a via, the two together do not."""

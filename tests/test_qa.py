@@ -46,12 +46,14 @@ def _kit_copy(path: Path, kit_cell: str, new_name: str, edit=None) -> Path:
 
 # --- kit XOR -----------------------------------------------------------------------------
 
+@pytest.mark.damaged_copy('kit inv_1 renamed', 'kit XOR')
 def test_kit_xor_finds_renamed_kit_cell(tmp_path, kit):
     _kit_copy(tmp_path / "QA_COPY.gds", KIT_INV, "QA_COPY")
     [r] = kit_xor.check(["QA_COPY"], tmp_path, KIT_GDS)
     assert r.equal == [KIT_INV] and not r.all_widths and r.compared == r.same_width > 1
 
 
+@pytest.mark.damaged_copy('kit inv_1 renamed and moved', 'kit XOR')
 def test_kit_xor_finds_moved_renamed_kit_cell(tmp_path, kit):
     def move(layout, cell):
         cell.transform(kdb.Trans(kdb.Vector(5000, -3000)))
@@ -89,10 +91,14 @@ def test_kit_xor_width_without_kit_counterpart_compares_every_width(tmp_path, ki
     assert r.equal == [KIT_INV]  # same shapes at the origin: still caught
 
 
-def test_no_built_cell_equals_a_kit_cell(kit):
-    for cell in BUILT:
-        r = kit_xor.compare(kit_xor.load(GDS_DIR / f"{cell}.gds", [cell])[0], kit)
-        assert r.compared > 0 and r.equal == [], (cell, r)
+def test_no_built_cell_equals_a_kit_cell(kit, ci_record):
+    results = [kit_xor.compare(kit_xor.load(GDS_DIR / f"{cell}.gds", [cell])[0], kit) for cell in BUILT]
+    for r in results:
+        assert r.compared > 0 and r.equal == [], r
+    closest = min(results, key=lambda r: r.closest[1])
+    ci_record("kit XOR (diff, tap, poly, li1, met1)",
+              f"{len(results)} cells, {sum(r.compared for r in results)} comparisons with sc_hd cells, "
+              f"none equal; smallest XOR {closest.closest[1]:.2f} um2 ({closest.cell} against {closest.closest[0]})")
 
 
 # --- abutment ----------------------------------------------------------------------------
@@ -104,6 +110,7 @@ def test_abutment_case_passes(tmp_path):
 
 
 @pytest.mark.parametrize("damage", sorted(abutment_case_gds.DAMAGES))
+@pytest.mark.damaged_copy('abutment case cell damaged', 'abutment profile')
 def test_abutment_catches_damage(tmp_path, damage):
     path = abutment_case_gds.make(tmp_path / "QA_CASE.gds", damage)
     res = abutment.check_cell(path, "QA_CASE")
@@ -116,6 +123,7 @@ def test_built_cell_abutment(cell):
     assert not any(res.values()), res
 
 
+@pytest.mark.damaged_copy('built cell with a thin rail', 'abutment profile')
 def test_built_cell_with_thin_rail_fails(tmp_path):
     """The first built cell with its VGND met1 rail cut to 0.40 tall (0.04 off each side)."""
     cell = BUILT[0]
@@ -135,6 +143,7 @@ def test_built_cell_with_thin_rail_fails(tmp_path):
     assert res["rails"] and not any(v for k, v in res.items() if k != "rails"), res
 
 
+@pytest.mark.damaged_copy('abutment case cell damaged', 'abutment CLI exit code')
 def test_abutment_cli_fails_on_damage(tmp_path, capsys):
     abutment_case_gds.make(tmp_path / "QA_CASE.gds", "poly_at_edge")
     assert abutment.main(["QA_CASE", "--gds-dir", str(tmp_path)]) == 1
@@ -176,6 +185,7 @@ def test_library_lef_matches_built_gds():
 
 
 @pytest.mark.parametrize("pin", ["OUT", "OUTB", "phi0", "VGND"])  # pins every BN cell has
+@pytest.mark.damaged_copy('library LEF pin moved off its shape', 'LEF-vs-layout')
 def test_lef_check_catches_pin_moved_off_its_shape(tmp_path, pin):
     text = _library_lef().read_text()
     cell = _lef_cell(text)
@@ -185,6 +195,7 @@ def test_lef_check_catches_pin_moved_off_its_shape(tmp_path, pin):
     assert problems and all(p.startswith(f"{cell}/{pin} ") for p in problems), problems
 
 
+@pytest.mark.damaged_copy('library LEF pin removed', 'LEF-vs-layout')
 def test_lef_check_catches_missing_pin(tmp_path):
     text = _library_lef().read_text()
     cell = _lef_cell(text)

@@ -14,7 +14,6 @@ import pytest
 
 from yoboot import library, template as T
 from yoboot.layout.build import build, load_cell_module
-from yoboot.signoff import run
 
 from damage import damaged, drc_counts, lvs_ok
 
@@ -33,8 +32,9 @@ def good_gds(tmp_path_factory) -> Path:
 
 
 def test_library_signoff_clean():
-    """Every cell: Magic full DRC between taps and in the abutment array, kit KLayout deck, LVS."""
-    assert run.main([]) == 0
+    """Every cell: Magic full DRC between taps and in the abutment array, kit KLayout deck, LVS -- as
+    the build's sign-off step (`make signoff`, which the test target runs first) found them; it is
+    not run a second time here."""
     summary = json.loads((library.BUILD / "signoff" / "summary.json").read_text())
     assert set(summary["cells"]) == set(library.cells())
     for cell, r in summary["cells"].items():
@@ -46,6 +46,7 @@ def test_good_cell_passes_both_decks_and_lvs(good_gds, tmp_path):
     assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
+@pytest.mark.damaged_copy('BN_BUF_1: li1 island 0.08 um beside a stub (li.3: 0.17)', 'Magic DRC and KLayout deck')
 def test_li1_spacing_cut_fails_both_decks(good_gds, tmp_path):
     li = T.LAYERS["li1"]
     # a li1 island 0.08 um right of the INB stub (li.3 asks 0.17)
@@ -57,6 +58,7 @@ def test_li1_spacing_cut_fails_both_decks(good_gds, tmp_path):
     assert magic > 0 and kl > 0
 
 
+@pytest.mark.damaged_copy('BN_BUF_1: IN and INB labels swapped', 'LVS')
 def test_swapped_in_inb_fails_lvs(good_gds, tmp_path):
     def swap(c):
         for lab in c.labels:
@@ -64,6 +66,7 @@ def test_swapped_in_inb_fails_lvs(good_gds, tmp_path):
     assert not lvs_ok(CELL, damaged(good_gds, tmp_path / "swap" / f"{CELL}.gds", swap), tmp_path)
 
 
+@pytest.mark.damaged_copy('BN_BUF_1: the only licon from A to the pass gates removed', 'LVS')
 def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
     """The licon on the pass-gate bridge is A's only connection to M1A/M1B."""
     licon = T.LAYERS["licon1"]
@@ -77,6 +80,7 @@ def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
     assert not lvs_ok(CELL, damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut), tmp_path)
 
 
+@pytest.mark.damaged_copy('BN_BUF_1: schematic pass finger twice as wide', 'LVS properties')
 def test_device_size_differs_fails_lvs(good_gds, tmp_path):
     """A schematic copy with one pass finger twice as wide: same connectivity, different W."""
     from yoboot.extract.extract import extract

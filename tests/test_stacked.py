@@ -50,12 +50,14 @@ def test_good_cell_drc_and_lvs(cell_gds, tmp_path):
     assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
+@pytest.mark.damaged_copy('BN_AND3_1 / BN_AO21_1: inputs A and AN swapped', 'LVS')
 def test_a_an_swapped_fails_lvs(cell_gds, tmp_path):
     CELL, good_gds = cell_gds
     bad = damaged(good_gds, tmp_path / "swap" / f"{CELL}.gds", swap_a_an)
     assert not lvs_ok(CELL, bad, tmp_path / "swap")
 
 
+@pytest.mark.damaged_copy('BN_AND3_1 / BN_AO21_1: inputs A and AN swapped', 'extracted function')
 def test_a_an_swapped_fails_function(cell_gds, tmp_path):
     CELL, good_gds = cell_gds
     from yoboot.extract.extract import extract

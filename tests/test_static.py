@@ -42,11 +42,13 @@ def swapped(tmp_path_factory):
     return _build(tmp_path_factory.mktemp("pg2_swapped"), swap=True)
 
 
+@pytest.mark.damaged_copy('PG2_1: GATE and its clock phi2 swapped', 'LVS')
 def test_pg2_lvs_good_and_swapped(good, swapped, tmp_path):
     assert lvs(CELL, good["lvs"], library.schematic(CELL), tmp_path / "good.report")
     assert not lvs(CELL, swapped["lvs"], library.schematic(CELL), tmp_path / "swapped.report")
 
 
+@pytest.mark.damaged_copy('PG2_1: GATE and its clock phi2 swapped', 'extracted function')
 def test_pg2_function_good_and_swapped(good, swapped, tmp_path):
     ok = static_bench.function(CELL, good["pex"], "tt_025C_1v80", 25.0, tmp_path / "good")
     assert ok["pass"], ok["mismatches"]
@@ -101,6 +103,7 @@ def _sta(lib_text: str, work: Path) -> str:
 
 
 @pytest.mark.parametrize("corner", LIBERTY_CORNERS)
+@pytest.mark.damaged_copy('static Liberty: ENTRY_1 setup/hold groups removed', 'OpenSTA checks')
 def test_static_liberty_arcs_in_sta(corner, tmp_path):
     lib = library.BUILD / "lib" / f"yoboot__{corner}.lib"
     text = lib.read_text()
@@ -133,6 +136,7 @@ def _edit_copy(tmp: Path, cell: str, edit) -> Path:
     return out
 
 
+@pytest.mark.damaged_copy("CAPT_1: hvtp band short of the kit's", 'abutment profile')
 def test_static_cell_abutment_profile_and_damage(tmp_path):
     assert not any(abutment.check_cell(library.gds("CAPT_1"), "CAPT_1").values())
     hv = T.LAYERS["hvtp"]

@@ -54,6 +54,7 @@ def test_good_cell_works(extracted):
     assert not res["flags"]
 
 
+@pytest.mark.damaged_copy('BN_BUF_1 pass gate tied low', 'sweep verdict')
 def test_pass_gate_tied_low_is_flagged(extracted):
     damaged = SCRATCH / "BN_BUF_1_gate_low.spice"
     damaged.parent.mkdir(parents=True, exist_ok=True)

@@ -37,6 +37,7 @@ def test_lef_pins_match_case_gds(tmp_path):
     assert "OBS" in text  # the internal li1 strap and li1 rails
 
 
+@pytest.mark.damaged_copy('LEF pin moved off its shape (case cell)', 'LEF-vs-layout')
 def test_lef_check_catches_moved_pin(tmp_path):
     good, moved = tmp_path / "good", tmp_path / "moved"
     lef_case_gds.make(good / "BN_BUF_1.gds")
@@ -80,21 +81,51 @@ def test_liberty_off_grid_point_within_10pct(tt_lib, tmp_path):
     assert res["ok"], res
 
 
-def _bn_stages():
+# the arc each cell is re-checked on: BN stages and ENTRY their OUTB / OUT from phi0, PG2 GCLK from
+# phi2, CAPT Q from IN (preset) and INB (clear)
+CHECKED_OUTPUT = {"entry": "OUT", "gate": "GCLK", "capture": "Q"}
+
+
+def off_grid_point(lib_text: str, cell: str) -> dict:
+    """Midway between the first two slews and the first two loads of the cell's own arc tables."""
     from yoboot import library
-    return [c for c in library.cells() if "bootstrap_nodes" in library.facts(c)]
+    from yoboot.charact import timing
+    out = CHECKED_OUTPUT.get(library.facts(cell).get("bench"), "OUTB")
+    t = liberty.read_arc_tables(lib_text, cell, out)
+    return {"ramp_ns": round((t["slews"][0] + t["slews"][1]) / 2 / timing.SLEW_PER_RAMP, 5),
+            "load_pf": round((t["loads"][0] + t["loads"][1]) / 2, 6), "out": out}
 
 
-@pytest.mark.parametrize("cell", _bn_stages())
+def _cells():
+    from yoboot import library
+    return library.cells()
+
+
+@pytest.mark.parametrize("cell", _cells())
 def test_every_cell_off_grid_arc_within_10pct(cell, tt_lib, tmp_path):
     """One arc per cell, re-simulated on its extracted netlist between the tt grid points."""
-    from yoboot.charact import timing
-    ramps, loads = timing.RAMPS_NS[CORNER], timing.LOADS_PF
-    point = {"ramp_ns": (ramps[0] + ramps[1]) / 2, "load_pf": round((loads[0] + loads[1]) / 2, 6), "out": "OUTB"}
+    point = off_grid_point(tt_lib.read_text(), cell)
     res = liberty.check_arc(REPO / "build" / "ext" / f"{cell}.pex.spice", tt_lib, point, tmp_path)
     assert res["ok"], res
 
 
+@pytest.mark.damaged_copy("CAPT_1 tt Liberty: Q fall_transition doubled", "off-grid re-simulation")
+def test_static_liberty_changed_transition_is_caught(tt_lib, tmp_path):
+    text = tt_lib.read_text()
+    cell = re.search(r"  cell \(CAPT_1\) \{.*?\n  \}\n", text, re.S).group(0)
+    doubled = re.sub(r"(fall_transition\(yb_delay_CAPT_1\) \{\s*values\()(.*?\))",
+                     lambda m: m.group(1) + re.sub(r"\d+\.\d+", lambda v: f"{2 * float(v.group()):.5f}", m.group(2)),
+                     cell, flags=re.S)
+    assert doubled != cell
+    (tmp_path / "doubled.lib").write_text(text.replace(cell, doubled))
+    point = off_grid_point(text, "CAPT_1")
+    netlist = REPO / "build" / "ext" / "CAPT_1.pex.spice"
+    assert liberty.check_arc(netlist, tt_lib, point, tmp_path / "good")["ok"]
+    res = liberty.check_arc(netlist, tmp_path / "doubled.lib", point, tmp_path / "bad")
+    assert not res["ok"] and res["fall_transition"]["error"] > liberty.TOLERANCE
+
+
+@pytest.mark.damaged_copy('BN_BUF_1 tt Liberty: cell_rise halved', 'off-grid re-simulation')
 def test_liberty_halved_delay_is_caught(tt_lib, tmp_path):
     text = tt_lib.read_text()
 
@@ -115,6 +146,7 @@ def test_sta_reports_path_through_cell(tt_lib, tmp_path):
     assert re.search(r"\^ s0/OUT \(BN_BUF_1\)", out)
 
 
+@pytest.mark.damaged_copy('Liberty without the phi0 arcs', 'OpenSTA path')
 def test_sta_fails_without_arcs(tt_lib, tmp_path):
     # phi0 -> OUT/OUTB arcs removed: STA runs but finds no path through the cell
     text = re.sub(r'      timing \(\) \{\n        related_pin : "phi0";\n        timing_type : (rising|falling)_edge;'
@@ -125,6 +157,7 @@ def test_sta_fails_without_arcs(tt_lib, tmp_path):
         sta_check.run(tmp_path / "noarc.lib", ramp=10.0, workdir=tmp_path)
 
 
+@pytest.mark.damaged_copy('Liberty with a renamed cell', 'OpenSTA link')
 def test_sta_fails_on_unlinkable_liberty(tt_lib, tmp_path):
     (tmp_path / "renamed.lib").write_text(tt_lib.read_text().replace("cell (BN_BUF_1)", "cell (BN_BUF_X)"))
     with pytest.raises(sta_check.StaError, match="failed or warned"):
@@ -136,6 +169,7 @@ def test_committed_views_equal_build():
     assert views.compare() == []
 
 
+@pytest.mark.damaged_copy('committed view: one number changed', 'view comparison')
 def test_changed_number_in_committed_view_is_caught(tmp_path, monkeypatch):
     from yoboot.views import build as views
     changed = tmp_path / "lib"
@@ -197,6 +231,7 @@ def test_liberty_multi_input_cell(and2_lib):
     assert char["arc_vectors"] == {"OUT": {"A": 1, "B": 1}, "OUTB": {"A": 0, "B": 0}}
 
 
+@pytest.mark.damaged_copy('AND2 case Liberty slowed', 'off-grid re-simulation')
 def test_liberty_multi_input_off_grid_and_damage(and2_lib, tmp_path):
     _, lib, facts = and2_lib
     res = liberty.check_arc(AND2_CASE / "BNT_AND2.spice", lib, AND2_OFF_GRID, tmp_path / "ok", facts=facts)

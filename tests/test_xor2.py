@@ -48,11 +48,13 @@ def test_good_cell_drc_and_lvs(good_gds, tmp_path):
     assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
 
 
+@pytest.mark.damaged_copy('BN_XOR2_1: inner node p cut', 'LVS')
 def test_p_cut_fails_lvs(good_gds, tmp_path):
     bad = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_p_inner_contact)
     assert not lvs_ok(CELL, bad, tmp_path / "cut")
 
 
+@pytest.mark.damaged_copy('BN_XOR2_1: inner node p cut', 'extracted function')
 def test_p_cut_fails_function(good_gds, tmp_path):
     good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
     assert function_rc(good["pex"], tmp_path / "good") == 0
@@ -91,6 +93,7 @@ def drive_netlists(tmp_path_factory) -> dict[str, str]:
     return out
 
 
+@pytest.mark.damaged_copy('BN_XOR2_2 with one pass finger', 'function at design load')
 def test_xor2_2_passes_and_one_finger_fails_at_design_load(drive_netlists, tmp_path):
     from test_drives import _one_finger
     rc, good = _loaded_run(DRIVE, drive_netlists[DRIVE], "loaded", "tt", tmp_path)

@@ -355,6 +355,11 @@ from .timing import RAMPS_NS, CharactError  # noqa: E402
 LOADS_PF = {"entry": (0.002, 0.005, 0.010), "capture": (0.002, 0.005, 0.010)}
 CYCLE = 2            # measured cycle: the first one sets the latch
 BISECT_STEPS = 6     # constraint resolution 2 ramps / 64 (0.25..0.6 ns)
+# Static outputs switch in ~0.1 ns inside benches of 8-16 ns ramps: with ngspice's default
+# tolerances only two or three time points fell on a CAPT_1 Q edge and its 20-80 % transition came
+# out 2-3x too long (0.17-0.23 instead of 0.08 ns); these give the edge of a 0.01 ns maximum step
+# within 2 % at about the default run time (the BN stages' delays move by 0.1 % under them).
+STEP_OPTIONS = "reltol=1e-4 trtol=1"
 CLOCK_PHASE = {"entry": ("phi0", 0), "gate": ("phi2", 2)}
 DATA_PIN = {"entry": "D", "gate": "GATE"}
 
@@ -384,6 +389,7 @@ def _timing_deck(cell, netlist, corner, kind, ports):
     return (f"* yoboot static timing {cell} {corner}\n"
             f".param vdd={cfg['vdd']} tr=10n cl=0.005p va=0 vb=0 td=1n\n"
             f".lib {model_lib()} {cfg['section']}\n.include {Path(netlist).resolve()}\n.temp {cfg['temp']}\n"
+            f".options {STEP_OPTIONS}\n"
             f"Vvdd vpwr 0 {{vdd}}\n" + "\n".join(src) + "\n" + "\n".join(loads) + "\n"
             f"XDUT {' '.join(nodes)} {cell}\n.end\n")
 
@@ -409,6 +415,47 @@ def _edge_meas(trig, trig_dir, out, out_dir, t_from, vdd, tag):
             f"targ v({out}) val={(0.8 if out_dir == 'rise' else 0.2) * vdd} {out_dir}=1 td={t_from}n"]
 
 
+ARC_TABLES = (("cell_rise", "dr"), ("rise_transition", "sr"), ("cell_fall", "df"), ("fall_transition", "sf"))
+
+
+def _arc_point(ng, cell: str, corner: str, kind: str, out: str, tr: float, cl: float) -> dict:
+    """One table point of the arc into `out` (ns): the clock's (entry, gate) or IN's / INB's
+    (capture) ramp `tr` ns, load `cl` pF.  Clocked cells: the D / GATE value that makes `out` pulse,
+    phase edges of the measured cycle; capture cells: IN rises in cycle 3 (Q rises), INB in
+    cycle 4 (Q falls)."""
+    vdd = corner_cfg(corner)["vdd"]
+    if kind in CLOCK_PHASE:
+        clk, k = CLOCK_PHASE[kind]
+        value = 0 if out == "OUTB" else 1
+        t0 = (CYCLE - 1) * 4 * tr + k * tr
+        m = _run(ng, vdd, tr, cl, t0 + 4 * tr, _edge_meas(clk.lower(), "rise", out.lower(), "rise", t0, vdd, "r")
+                 + _edge_meas(clk.lower(), "fall", out.lower(), "fall", t0 + 2 * tr, vdd, "f"),
+                 va=value * vdd, vb=value * vdd, td="1n")
+    else:
+        m = _run(ng, vdd, tr, cl, 16 * tr, _edge_meas("in", "rise", "q", "rise", 8 * tr - 0.01, vdd, "r")
+                 + _edge_meas("inb", "rise", "q", "fall", 12 * tr - 0.01, vdd, "f"))
+    for name, key in ARC_TABLES:
+        if m.get(key) is None:
+            raise CharactError(f"{cell} {corner} {out} tr={tr} cl={cl}: {name} not measured")
+    return {name: round(m[key] * 1e9, 5) for name, key in ARC_TABLES}
+
+
+def _arc_tables(ng, cell, corner, kind, out, ramps, loads) -> dict:
+    points = [[_arc_point(ng, cell, corner, kind, out, tr, cl) for cl in loads] for tr in ramps]
+    return {name: [[p[name] for p in row] for row in points] for name, _ in ARC_TABLES}
+
+
+def measure_point(cell: str, netlist: Path, corner: str, workdir: Path, ramp_ns: float, load_pf: float,
+                  out: str, facts: dict | None = None) -> dict:
+    """One off-grid arc point into `out`, measured as the characterisation measures its grid (ns)."""
+    kind = _facts(cell, facts)["bench"]
+    ng = Ngspice(_timing_deck(cell, netlist, corner, kind, subckt_ports(netlist, cell)), workdir)
+    try:
+        return _arc_point(ng, cell, corner_cfg(corner)["name"], kind, out, ramp_ns, load_pf)
+    finally:
+        ng.close()
+
+
 def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: dict | None = None) -> dict:
     t_start = time.time()
     facts = _facts(cell, facts)
@@ -429,21 +476,7 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
             data = DATA_PIN[kind]
             outs = [o for o in ("OUT", "OUTB", "GCLK") if o in ports]
             for o in outs:
-                tables = {n: [[0.0] * len(loads) for _ in ramps] for n in ("cell_rise", "rise_transition",
-                                                                          "cell_fall", "fall_transition")}
-                value = 0 if o == "OUTB" else 1    # the D / GATE value that makes `o` pulse
-                for i, tr in enumerate(ramps):
-                    t0 = (CYCLE - 1) * 4 * tr + k * tr
-                    for j, cl in enumerate(loads):
-                        m = _run(ng, vdd, tr, cl, t0 + 4 * tr, _edge_meas(clk.lower(), "rise", o.lower(), "rise", t0, vdd, "r")
-                                 + _edge_meas(clk.lower(), "fall", o.lower(), "fall", t0 + 2 * tr, vdd, "f"),
-                                 va=value * vdd, vb=value * vdd, td="1n")
-                        for n, key in (("cell_rise", "dr"), ("rise_transition", "sr"), ("cell_fall", "df"),
-                                       ("fall_transition", "sf")):
-                            if m.get(key) is None:
-                                raise CharactError(f"{cell} {corner} {o} tr={tr} cl={cl}: {key} not measured")
-                            tables[n][i][j] = round(m[key] * 1e9, 5)
-                res["arcs"][o] = {"related_pin": clk, **tables}
+                res["arcs"][o] = {"related_pin": clk, **_arc_tables(ng, cell, corner, kind, o, ramps, loads)}
             # setup and hold of the data pin against the clock's 50 % rising point, per clock ramp
             cons = {"setup": {"rise": [], "fall": []}, "hold": {"rise": [], "fall": []}}
             load = loads[len(loads) // 2]
@@ -471,18 +504,8 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
                      va=0, vb=vdd, td="0.9n")
             res["input_cap_pf"][data] = round(abs(m.get("q", 0.0)) * 1e12 / vdd, 6)
         else:
-            tables = {n: [[0.0] * len(loads) for _ in ramps] for n in ("cell_rise", "rise_transition",
-                                                                      "cell_fall", "fall_transition")}
-            for i, tr in enumerate(ramps):
-                for j, cl in enumerate(loads):
-                    m = _run(ng, vdd, tr, cl, 16 * tr, _edge_meas("in", "rise", "q", "rise", 8 * tr - 0.01, vdd, "r")
-                             + _edge_meas("inb", "rise", "q", "fall", 12 * tr - 0.01, vdd, "f"))
-                    for n, key in (("cell_rise", "dr"), ("rise_transition", "sr"), ("cell_fall", "df"),
-                                   ("fall_transition", "sf")):
-                        if m.get(key) is None:
-                            raise CharactError(f"{cell} {corner} Q tr={tr} cl={cl}: {key} not measured")
-                        tables[n][i][j] = round(m[key] * 1e9, 5)
-            res["arcs"]["Q"] = {"from": {"IN": "preset", "INB": "clear"}, **tables}
+            res["arcs"]["Q"] = {"from": {"IN": "preset", "INB": "clear"},
+                                **_arc_tables(ng, cell, corner, kind, "Q", ramps, loads)}
             if "RESET_B" in ports:
                 # RESET_B -> Q fall: its own 0.1 ns edge, so a table over the load only
                 rst = {"cell_fall": [], "fall_transition": []}

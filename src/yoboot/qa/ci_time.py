@@ -2,9 +2,10 @@
 
 A CI machine starts from a clone of the committed tree (no build/, no .venv), so this clones HEAD
 into a scratch directory and runs the Makefile's targets in their dependency order, each under
-`taskset -c CORES`; every target depends on the previous one, so the time of each `make TARGET`
-is the time of that step alone and their sum is the time of `make test`.  Slow (the whole flow):
-run it by hand, not from the tests.
+`taskset -c CORES`.  The targets are phony and each depends on the one before, so a plain
+`make views` would redo signoff and charact: each step is run with the steps before it marked as
+done (`make -o signoff -o charact views`), its time is that step's alone, and their sum is the time
+of `make test`.  Slow (the whole flow): run it by hand, not from the tests.
 
     python -m yoboot.qa.ci_time [--cores 0,1] [--workdir /tmp/yoboot-ci-time] [--keep]
 """
@@ -39,7 +40,8 @@ def run(cores: str, workdir: Path, log=print) -> list[tuple[str, float, int]]:
         log(f"[ci_time] step {i}/{len(STEPS)} make {step} ({len(STEPS) - i} left after it)")
         t = time.time()
         with open(workdir / f"make-{step}.log", "w") as f:
-            rc = subprocess.run(["taskset", "-c", cores, "make", step], cwd=clone, env=env,
+            done = [a for s in STEPS[:i - 1] for a in ("-o", s)]
+            rc = subprocess.run(["taskset", "-c", cores, "make", *done, step], cwd=clone, env=env,
                                 stdout=f, stderr=subprocess.STDOUT).returncode
         times.append((step, time.time() - t, rc))
         log(f"[ci_time]   make {step}: {times[-1][1]:.1f} s, exit {rc} (log {workdir}/make-{step}.log)")

@@ -8,6 +8,9 @@ The latch's data_in is the cell's logic over its true inputs (Liberty syntax & |
     python -m yoboot.views.liberty build/charact/BN_BUF_1.tt_025C_1v80.json [...] --lef build/lef/yoboot.lef \
         -o build/lib/yoboot__tt_025C_1v80.lib
     python -m yoboot.views.liberty --check-arc NETLIST LIB --ramp 0.7 --load 0.015 [--out OUT] [--facts TOML]
+
+--check-arc re-simulates one arc point of any cell, BN stage or static (ENTRY, PG2, CAPT: the
+static bench's own arc measurement), and compares it with the Liberty's interpolated tables.
 """
 from __future__ import annotations
 
@@ -17,7 +20,8 @@ import re
 import sys
 from pathlib import Path
 
-from yoboot.charact import timing
+from yoboot import library
+from yoboot.charact import static_bench, timing
 
 TOLERANCE = 0.10  # an off-grid re-simulation must agree with the table within 10 %
 CLOCK_PINS = ("phi0", "phi2", "phi3")
@@ -118,16 +122,27 @@ def _floats(s: str) -> list[float]:
 
 
 def read_arc_tables(lib_text: str, cell: str, out: str) -> dict:
-    """{'slews','loads', table_name: 2-D list} for phi0 -> `out` of `cell` in a yoboot Liberty."""
-    tmpl = re.search(r"lu_table_template\s*\(delay_template\)\s*\{(.*?)\}", lib_text, re.S).group(1)
-    slews = _floats(re.search(r"index_1\s*\((.*?)\)", tmpl, re.S).group(1))
-    loads = _floats(re.search(r"index_2\s*\((.*?)\)", tmpl, re.S).group(1))
+    """{'slews','loads', table_name: 2-D list} of the arcs into `out` of `cell` in a yoboot Liberty:
+    each of cell_rise, rise_transition, cell_fall, fall_transition from the first timing group of
+    the pin that has it on a 2-D (input slew x load) template -- phi0 for BN stages and ENTRY, phi2
+    for PG2, IN / INB for CAPT (CAPTR's RESET_B arc is 1-D, over the load only)."""
     cell_txt = re.search(rf"cell\s*\({re.escape(cell)}\)\s*\{{(.*?)\n  \}}", lib_text, re.S).group(1)
     pin_txt = re.search(rf"pin\s*\({re.escape(out)}\)\s*\{{(.*?)\n    \}}", cell_txt, re.S).group(1)
-    res = {"slews": slews, "loads": loads}
+    res: dict = {}
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        vals = _floats(re.search(rf"{name}\s*\(delay_template\)\s*\{{\s*values\s*\((.*?)\);", pin_txt, re.S).group(1))
-        res[name] = [vals[i * len(loads):(i + 1) * len(loads)] for i in range(len(slews))]
+        for tmpl_name, values in re.findall(rf"{name}\s*\((\w+)\)\s*\{{\s*values\s*\((.*?)\);", pin_txt, re.S):
+            tmpl = re.search(rf"lu_table_template\s*\({tmpl_name}\)\s*\{{(.*?)\}}", lib_text, re.S).group(1)
+            if "index_2" not in tmpl:
+                continue
+            slews = _floats(re.search(r"index_1\s*\((.*?)\)", tmpl, re.S).group(1))
+            loads = _floats(re.search(r"index_2\s*\((.*?)\)", tmpl, re.S).group(1))
+            if res.setdefault("slews", slews) != slews or res.setdefault("loads", loads) != loads:
+                raise ValueError(f"{cell} {out}: the arcs' tables have different grids")
+            vals = _floats(values)
+            res[name] = [vals[i * len(loads):(i + 1) * len(loads)] for i in range(len(slews))]
+            break
+        else:
+            raise ValueError(f"{cell} {out}: no 2-D {name} table in the Liberty")
     return res
 
 
@@ -158,7 +173,12 @@ def check_arc(netlist: Path, lib: Path, point: dict, workdir: Path = Path("build
     slew = timing.SLEW_PER_RAMP * point["ramp_ns"]
     if any(abs(slew - s) < 1e-9 for s in tabs["slews"]) and any(abs(point["load_pf"] - l) < 1e-12 for l in tabs["loads"]):
         raise ValueError("check point lies on the grid; pick one between grid points")
-    meas = timing.measure_point(netlist, corner, workdir, point["ramp_ns"], point["load_pf"], out, facts)
+    facts = facts if facts is not None else library.facts(cell)
+    if facts.get("kind") == "static":
+        meas = static_bench.measure_point(cell, netlist, corner, workdir, point["ramp_ns"], point["load_pf"],
+                                          out, facts)
+    else:
+        meas = timing.measure_point(netlist, corner, workdir, point["ramp_ns"], point["load_pf"], out, facts)
     res: dict = {"ok": True}
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         lib_v = interpolate(tabs["slews"], tabs["loads"], tabs[name], slew, point["load_pf"])
