@@ -1,5 +1,6 @@
 # Magic extraction of one cell from its GDS: an LVS netlist and a netlist with parasitic R and C.
 # Usage: magic -dnull -noconsole -rcfile sky130A.magicrc magic_extract.tcl GDS CELL OUTDIR
+source [file join [file dirname [file normalize [info script]]] res_ext_caps.tcl]
 source [file join [file dirname [file normalize [info script]]] ../signoff/magic_open_gds.tcl]
 set cell $top
 # labels on pin purposes are ports (extract.py checks them against the schematic's pins);
@@ -13,6 +14,8 @@ ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
+# extresist's capacitances double the couplings of every node (see res_ext_caps.tcl)
+yoboot_res_ext_caps $cell
 ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice cthresh 0
