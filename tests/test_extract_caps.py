@@ -1,0 +1,114 @@
+"""The R+C extraction presents each node with the capacitance of Magic's .ext, once.
+
+Damaged input: the extraction script with the .res.ext rewrite (yoboot_res_ext_caps) removed,
+i.e. extresist's own capacitances, which add every coupling of a node again to the substrate and
+drop the substrate capacitance and couplings of the nodes extresist kills; and a fixed netlist
+with one coupling capacitor deleted.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from yoboot import library
+from yoboot.extract import capcheck
+from yoboot.extract.extract import HERE, extract
+from yoboot.extract.nodecap import node_capacitance
+from yoboot.signoff.drc import MAGICRC
+
+BUF = "BN_BUF_1"       # BOOT: the bootstrap node
+XOR = "BN_XOR2_1"      # has nodes extresist kills that carry substrate capacitance
+FIX_LINE = "yoboot_res_ext_caps $cell\n"
+SCRIPT_DIR = "[file dirname [file normalize [info script]]]"
+
+
+def extract_without_fix(cell: str, out_dir: Path) -> Path:
+    """The pex netlist of magic_extract.tcl with its .res.ext rewrite line removed."""
+    script = (HERE / "magic_extract.tcl").read_text()
+    assert script.count(FIX_LINE) == 1 and SCRIPT_DIR in script
+    damaged = script.replace(FIX_LINE, "").replace(SCRIPT_DIR, "{" + str(HERE) + "}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tcl = out_dir / "magic_extract_unfixed.tcl"
+    tcl.write_text(damaged)
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl),
+                        str(library.gds(cell)), cell, str(out_dir)], capture_output=True, text=True, timeout=600)
+    assert "YOBOOT_EXTRACT_DONE" in p.stdout, p.stdout[-2000:]
+    return out_dir / f"{cell}.pex.spice"
+
+
+@pytest.fixture(scope="module")
+def nets(tmp_path_factory):
+    root = tmp_path_factory.mktemp("extract_caps")
+    out = {}
+    for cell in (BUF, XOR):
+        fixed = extract(cell, gds=library.gds(cell), out_dir=root / cell / "fixed")
+        out[cell] = {"ext": root / cell / "fixed" / f"{cell}.ext", "pex": fixed["pex"], "lvs": fixed["lvs"],
+                     "unfixed": extract_without_fix(cell, root / cell / "unfixed"),
+                     "unfixed_ext": root / cell / "unfixed" / f"{cell}.ext",
+                     "unfixed_lvs": root / cell / "unfixed" / f"{cell}.lvs.spice"}
+    return out
+
+
+def balance(ext: Path, netlist: Path, cell: str) -> capcheck.Balance:
+    return capcheck.balance(capcheck.read_ext(ext), capcheck.read_netlist(netlist, cell))
+
+
+@pytest.mark.parametrize("cell", [BUF, XOR])
+def test_pex_capacitance_equals_ext(nets, cell):
+    n = nets[cell]
+    assert balance(n["ext"], n["pex"], cell).mismatches() == []
+
+
+def test_unfixed_extraction_doubles_boot_couplings(nets):
+    n = nets[BUF]
+    bal = balance(n["unfixed_ext"], n["unfixed"], BUF)
+    assert any(m.startswith("BOOT:") for m in bal.mismatches())
+    couplings = sum(v for k, v in bal.coup_ext.items() if "BOOT" in k)
+    # the signature of the double count: substrate in the netlist = .ext substrate + all couplings
+    assert bal.ground_net["BOOT"] == pytest.approx(bal.ground_ext["BOOT"] + couplings, rel=1e-3)
+
+
+def test_unfixed_extraction_drops_killed_nodes_substrate(nets):
+    n = nets[XOR]
+    res = (n["unfixed"].parent / f"{XOR}.res.ext").read_text()
+    killed = re.findall(r'^killnode "([^"]+)"', res, re.M)
+    bal = balance(n["unfixed_ext"], n["unfixed"], XOR)
+    loaded = [k for k in killed if bal.ground_ext.get(k, 0.0) > 10.0]
+    assert loaded, "no killed node with substrate capacitance in the case"
+    fixed = balance(n["ext"], n["pex"], XOR)
+    for k in loaded:
+        coup = sum(v for key, v in bal.coup_ext.items() if k in key)
+        assert bal.ground_net[k] == pytest.approx(coup, rel=1e-3)          # couplings only, grounded
+        assert fixed.ground_net[k] == pytest.approx(fixed.ground_ext[k], rel=1e-3)
+
+
+@pytest.mark.parametrize("cell", [BUF, XOR])
+def test_fix_keeps_devices_resistors_and_lvs_netlist(nets, cell):
+    n = nets[cell]
+    pick = lambda p, c: sorted(l for l in p.read_text().splitlines() if l[:1] == c)
+    assert pick(n["pex"], "R") == pick(n["unfixed"], "R") and pick(n["pex"], "R")
+    assert pick(n["pex"], "X") == pick(n["unfixed"], "X")
+    assert n["lvs"].read_text() == n["unfixed_lvs"].read_text()
+
+
+def test_boot_capacitance_in_ngspice(nets):
+    """ngspice sees on BOOT what the .ext holds (substrate + couplings), not the doubled sum."""
+    n = nets[BUF]
+    bal = balance(n["ext"], n["pex"], BUF)
+    want = bal.node_total("BOOT", "ext") * 1e-18
+    assert node_capacitance(n["pex"], BUF, "BOOT") == pytest.approx(want, rel=0.01)
+    assert node_capacitance(n["unfixed"], BUF, "BOOT") > 1.5 * want
+
+
+def test_capcheck_catches_a_missing_coupling(nets, tmp_path):
+    n = nets[BUF]
+    text = n["pex"].read_text()
+    line = next(l for l in text.splitlines()
+                if l.startswith("C") and " BOOT " in f" {l} " and "phi0" in l)
+    damaged = tmp_path / f"{BUF}.pex.spice"
+    damaged.write_text(text.replace(line + "\n", ""))
+    bad = balance(n["ext"], damaged, BUF).mismatches()
+    assert len(bad) == 1 and "BOOT" in bad[0] and "phi0" in bad[0]
