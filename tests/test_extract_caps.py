@@ -1,9 +1,12 @@
 """The R+C extraction presents each node with the capacitance of Magic's .ext, once.
 
-Damaged input: the extraction script with the .res.ext rewrite (yoboot_res_ext_caps) removed,
-i.e. extresist's own capacitances, which add every coupling of a node again to the substrate and
-drop the substrate capacitance and couplings of the nodes extresist kills; and a fixed netlist
-with one coupling capacitor deleted.
+Cases: BN_BUF_1 and BN_XOR2_1 through the cell extraction (magic_extract.tcl), and an abutment
+array of BN_BUF_1 beside kit cells through the flattened extraction of the adder's static
+reference (static_ref_pex.tcl: `equiv` aliases, a killed substrate node).  Damaged input: each
+script with its .res.ext rewrite (yoboot_res_ext_caps) removed, i.e. extresist's own
+capacitances, which add every coupling of a node again to the substrate and drop the substrate
+capacitance and couplings of the nodes extresist kills; and a fixed netlist with one coupling
+capacitor deleted.
 """
 from __future__ import annotations
 
@@ -11,6 +14,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from yoboot import library
@@ -18,25 +22,43 @@ from yoboot.extract import capcheck
 from yoboot.extract.extract import HERE, extract
 from yoboot.extract.nodecap import node_capacitance
 from yoboot.signoff.drc import MAGICRC
+from yoboot.signoff.harness import signoff_layout
 
 BUF = "BN_BUF_1"       # BOOT: the bootstrap node
 XOR = "BN_XOR2_1"      # has nodes extresist kills that carry substrate capacitance
-FIX_LINE = "yoboot_res_ext_caps $cell\n"
+CELL_TCL = HERE / "magic_extract.tcl"
+FLAT_TCL = HERE.parent / "adder" / "static_ref_pex.tcl"
+FIX_LINE = re.compile(r"^yoboot_res_ext_caps \$\w+\n", re.M)
 SCRIPT_DIR = "[file dirname [file normalize [info script]]]"
 
 
-def extract_without_fix(cell: str, out_dir: Path) -> Path:
-    """The pex netlist of magic_extract.tcl with its .res.ext rewrite line removed."""
-    script = (HERE / "magic_extract.tcl").read_text()
-    assert script.count(FIX_LINE) == 1 and SCRIPT_DIR in script
-    damaged = script.replace(FIX_LINE, "").replace(SCRIPT_DIR, "{" + str(HERE) + "}")
+def run_magic(tcl: Path, gds: Path, top: str, out_dir: Path, fixed: bool = True) -> Path:
+    """The pex netlist of an extraction script; fixed=False: with its .res.ext rewrite line removed
+    (a copy of the script in out_dir, sourcing its neighbours from the script's own folder)."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    tcl = out_dir / "magic_extract_unfixed.tcl"
-    tcl.write_text(damaged)
+    if not fixed:
+        script = tcl.read_text()
+        assert len(FIX_LINE.findall(script)) == 1 and SCRIPT_DIR in script
+        damaged = FIX_LINE.sub("", script).replace(SCRIPT_DIR, "{" + str(tcl.parent) + "}")
+        tcl = out_dir / f"unfixed_{tcl.name}"
+        tcl.write_text(damaged)
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl),
-                        str(library.gds(cell)), cell, str(out_dir)], capture_output=True, text=True, timeout=600)
+                        str(gds), top, str(out_dir)], capture_output=True, text=True, timeout=600)
     assert "YOBOOT_EXTRACT_DONE" in p.stdout, p.stdout[-2000:]
-    return out_dir / f"{cell}.pex.spice"
+    return out_dir / f"{top}.pex.spice"
+
+
+def abutment_array_gds(out: Path) -> Path:
+    """The sign-off abutment array of BN_BUF_1 (kit taps, inv_1, dlxtp_1 beside it) as sole top."""
+    full, _ = signoff_layout([library.gds(BUF)], out.with_name("harness.gds"))
+    ly = db.Layout()
+    ly.read(str(full))
+    ly.delete_cell(ly.cell("yoboot_signoff").cell_index())
+    for c in list(ly.top_cells()):
+        if c.name != "abut_array":
+            ly.prune_cell(c.cell_index(), -1)
+    ly.write(str(out))
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -46,10 +68,17 @@ def nets(tmp_path_factory):
     for cell in (BUF, XOR):
         fixed = extract(cell, gds=library.gds(cell), out_dir=root / cell / "fixed")
         out[cell] = {"ext": root / cell / "fixed" / f"{cell}.ext", "pex": fixed["pex"], "lvs": fixed["lvs"],
-                     "unfixed": extract_without_fix(cell, root / cell / "unfixed"),
+                     "unfixed": run_magic(CELL_TCL, library.gds(cell), cell, root / cell / "unfixed", fixed=False),
                      "unfixed_ext": root / cell / "unfixed" / f"{cell}.ext",
                      "unfixed_lvs": root / cell / "unfixed" / f"{cell}.lvs.spice"}
     return out
+
+
+@pytest.fixture(scope="module")
+def flat(tmp_path_factory):
+    root = tmp_path_factory.mktemp("extract_caps_flat")
+    gds = abutment_array_gds(root / "abut_array.gds")
+    return {k: run_magic(FLAT_TCL, gds, "abut_array", root / k, fixed=(k == "fixed")) for k in ("fixed", "unfixed")}
 
 
 def balance(ext: Path, netlist: Path, cell: str) -> capcheck.Balance:
@@ -60,6 +89,14 @@ def balance(ext: Path, netlist: Path, cell: str) -> capcheck.Balance:
 def test_pex_capacitance_equals_ext(nets, cell):
     n = nets[cell]
     assert balance(n["ext"], n["pex"], cell).mismatches() == []
+
+
+def test_flattened_extraction_capacitance_equals_ext(flat):
+    """Static-reference flow: flattened, `equiv` aliases, the substrate node itself split."""
+    for k, must_match in (("fixed", True), ("unfixed", False)):
+        pex = flat[k]
+        bad = balance(pex.parent / "abut_array.ext", pex, "abut_array").mismatches()
+        assert (bad == []) == must_match, (k, bad[:5])
 
 
 def test_unfixed_extraction_doubles_boot_couplings(nets):

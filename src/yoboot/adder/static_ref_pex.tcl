@@ -3,6 +3,7 @@
 # each kit cell only (780 of 852 devices at 0), a known limit (RTimothyEdwards/magic#184, #528: flatten
 # before R-C extraction); the flat cell takes the top cell's name so the subcircuit keeps it.
 # Usage: magic -dnull -noconsole -rcfile sky130A.magicrc static_ref_pex.tcl GDS TOP OUTDIR
+source [file join [file dirname [file normalize [info script]]] ../extract/res_ext_caps.tcl]
 source [file join [file dirname [file normalize [info script]]] ../signoff/magic_open_gds.tcl]
 flatten ${top}_flat
 load ${top}_flat
@@ -17,6 +18,8 @@ ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
+# extresist's capacitances double the couplings of every node (see ../extract/res_ext_caps.tcl)
+yoboot_res_ext_caps $top
 ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice cthresh 0

@@ -30,6 +30,10 @@ class Ext:
     substrate: str
     sub: dict[str, float]                                  # node -> aF to substrate
     coup: dict[frozenset, float]                           # {a, b} -> aF
+    aliases: dict[str, str] = field(default_factory=dict)  # `equiv` name -> node with a `node` line
+
+    def names(self) -> set[str]:
+        return set(self.sub) | {self.substrate} | {n for k in self.coup for n in k}
 
 
 @dataclass
@@ -45,10 +49,27 @@ def read_ext(path: Path) -> Ext:
     m = re.search(r'^substrate "([^"]+)"', text, re.M)
     if not m:
         raise ValueError(f"{path}: no substrate node")
+    substrate = m.group(1)
+    nodes = set(sub) | {substrate}
+    # `equiv "A" "B"` (flattened cells): both names are one node, the one with a `node` line
+    aliases: dict[str, str] = {}
+    pending = re.findall(r'^equiv "([^"]+)" "([^"]+)"', text, re.M)
+    while pending:
+        left = []
+        for pair in pending:
+            known = [n if n in nodes else aliases[n] for n in pair if n in nodes or n in aliases]
+            if not known:
+                left.append(pair)
+                continue
+            aliases.update({n: known[0] for n in pair if n not in nodes})
+        if len(left) == len(pending):
+            raise ValueError(f"{path}: equiv without a node: {left}")
+        pending = left
+    canon = lambda n: aliases.get(n, n)
     coup: dict[frozenset, float] = defaultdict(float)
     for c in re.finditer(r'^cap "([^"]+)" "([^"]+)" ([-\d.eE+]+)', text, re.M):
-        coup[frozenset((c.group(1), c.group(2)))] += float(c.group(3))
-    return Ext(m.group(1), sub, dict(coup))
+        coup[frozenset((canon(c.group(1)), canon(c.group(2))))] += float(c.group(3))
+    return Ext(substrate, sub, dict(coup), aliases)
 
 
 def _farads(v: str) -> float:
@@ -77,13 +98,15 @@ def read_netlist(path: Path, cell: str) -> Netlist:
     return net
 
 
-def original(name: str, nodes: set[str]) -> str:
-    """The .ext node a netlist node belongs to (extresist drops the '#' of generated names)."""
-    for cand in (name, name + "#"):
-        if cand in nodes:
-            return cand
+def original(name: str, ext: Ext) -> str:
+    """The .ext node a netlist node belongs to (extresist drops the '#' of generated names; a
+    flattened cell's netlist names its substrate 0)."""
+    if name == "0":
+        return ext.substrate
+    nodes = ext.names()
     base = SPLIT_SUFFIX.sub("", name)
-    for cand in (base, base + "#"):
+    for cand in (name, name + "#", base, base + "#"):
+        cand = ext.aliases.get(cand, cand)
         if cand in nodes:
             return cand
     raise KeyError(f"netlist node {name!r} belongs to no node of the .ext")
@@ -119,7 +142,6 @@ def close(a: float, b: float) -> bool:
 
 
 def balance(ext: Ext, net: Netlist) -> Balance:
-    nodes = set(ext.sub) | {ext.substrate} | {n for k in ext.coup for n in k}
     sub = ext.substrate
     ground_ext: dict[str, float] = {n: v for n, v in ext.sub.items() if n != sub}
     coup_ext: dict[frozenset, float] = {}
@@ -132,7 +154,7 @@ def balance(ext: Ext, net: Netlist) -> Balance:
     ground_net: dict[str, float] = defaultdict(float)
     coup_net: dict[frozenset, float] = defaultdict(float)
     for a, b, v in net.caps:
-        oa, ob = original(a, nodes), original(b, nodes)
+        oa, ob = original(a, ext), original(b, ext)
         if oa == ob:
             if oa != sub:
                 raise ValueError(f"capacitor {a}-{b} has both ends on node {oa}")
@@ -146,14 +168,13 @@ def balance(ext: Ext, net: Netlist) -> Balance:
 
 def describe(node: str, ext: Ext, net: Netlist) -> list[str]:
     """Every capacitor and device terminal on `node` (all its sub-nodes) in the netlist."""
-    nodes = set(ext.sub) | {ext.substrate} | {n for k in ext.coup for n in k}
     lines = []
     for a, b, v in net.caps:
-        if node in (original(a, nodes), original(b, nodes)):
+        if node in (original(a, ext), original(b, ext)):
             lines.append(f"  C {a:>12s} {b:>12s} {v:9.2f} aF")
     for name, pins, p in net.devices:
         for term, pin in zip(("d", "g", "s", "b"), pins):
-            if original(pin, nodes) == node:
+            if original(pin, ext) == node:
                 extra = ""
                 if term in "ds":
                     a_, p_ = ("ad", "pd") if term == "d" else ("as", "ps")

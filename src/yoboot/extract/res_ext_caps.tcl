@@ -29,13 +29,12 @@ proc yoboot_res_ext_read {path} {
 }
 
 # The .ext node an extresist sub-node belongs to: its own name, the name with '#' (extresist drops
-# it from generated names), or either after removing a .tN / .nN suffix.
-proc yoboot_res_ext_owner {name nodes} {
-    foreach cand [list $name "${name}#"] {
-        if {[dict exists $nodes $cand]} {return $cand}
-    }
+# it from generated names), or either after removing a .tN / .nN suffix; an alias (`equiv` line of
+# a flattened cell) stands for its node.
+proc yoboot_res_ext_owner {name nodes aliases} {
     regsub {\.[tn][0-9]+$} $name {} base
-    foreach cand [list $base "${base}#"] {
+    foreach cand [list $name "${name}#" $base "${base}#"] {
+        if {[dict exists $aliases $cand]} {set cand [dict get $aliases $cand]}
         if {[dict exists $nodes $cand]} {return $cand}
     }
     error "yoboot_res_ext_caps: sub-node $name belongs to no .ext node"
@@ -44,6 +43,8 @@ proc yoboot_res_ext_owner {name nodes} {
 proc yoboot_res_ext_caps {cell} {
     # .ext: substrate capacitance per node and couplings
     set nodes [dict create]
+    set aliases [dict create]
+    set equivs {}
     set substrate ""
     set couplings {}
     foreach line [yoboot_res_ext_read $cell.ext] {
@@ -51,7 +52,23 @@ proc yoboot_res_ext_caps {cell} {
             node      {dict set nodes [lindex $line 1] [lindex $line 3]}
             substrate {set substrate [lindex $line 1]; dict set nodes $substrate 0}
             cap       {lappend couplings [lrange $line 1 3]}
+            equiv     {lappend equivs [lrange $line 1 2]}
         }
+    }
+    # each name of an `equiv` line (flattened cells) stands for the node that has a `node` line
+    set pending $equivs
+    while {[llength $pending]} {
+        set left {}
+        foreach pair $pending {
+            set known {}
+            foreach n $pair {
+                if {[dict exists $nodes $n]} {lappend known $n} elseif {[dict exists $aliases $n]} {lappend known [dict get $aliases $n]}
+            }
+            if {![llength $known]} {lappend left $pair; continue}
+            foreach n $pair {if {![dict exists $nodes $n]} {dict set aliases $n [lindex $known 0]}}
+        }
+        if {[llength $left] == [llength $pending]} {error "yoboot_res_ext_caps: equiv without a node: $left"}
+        set pending $left
     }
     # .res.ext: sub-nodes (one line each; a name may repeat) with extresist's capacitance as weight
     set res [yoboot_res_ext_read $cell.res.ext]
@@ -59,16 +76,13 @@ proc yoboot_res_ext_caps {cell} {
     set subnodes [dict create]
     foreach line $res {
         switch -- [lindex $line 0] {
-            killnode {dict set killed [lindex $line 1] 1}
+            killnode {dict set killed [yoboot_res_ext_owner [lindex $line 1] $nodes $aliases] 1}
             rnode {
                 set w [lindex $line 3]
-                dict lappend subnodes [yoboot_res_ext_owner [lindex $line 1] $nodes] \
+                dict lappend subnodes [yoboot_res_ext_owner [lindex $line 1] $nodes $aliases] \
                     [list [lindex $line 1] [expr {$w > 0 ? $w : 0.0}]]
             }
         }
-    }
-    if {[dict exists $killed $substrate]} {
-        error "yoboot_res_ext_caps: extresist killed the substrate node $substrate"
     }
     # each killed node's anchor: its sub-node with the largest extresist capacitance (most area)
     set anchor [dict create]
@@ -84,7 +98,7 @@ proc yoboot_res_ext_caps {cell} {
     foreach line $res {
         if {[lindex $line 0] ne "rnode"} {lappend out $line; continue}
         set name [lindex $line 1]
-        set node [yoboot_res_ext_owner $name $nodes]
+        set node [yoboot_res_ext_owner $name $nodes $aliases]
         set cap 0
         if {[dict exists $anchor $node] && [dict get $anchor $node] eq $name
                 && ![dict exists $placed $node]} {
@@ -95,6 +109,8 @@ proc yoboot_res_ext_caps {cell} {
     }
     foreach c $couplings {
         lassign $c a b value
+        if {[dict exists $aliases $a]} {set a [dict get $aliases $a]}
+        if {[dict exists $aliases $b]} {set b [dict get $aliases $b]}
         if {!([dict exists $anchor $a] || [dict exists $anchor $b])} continue
         if {[dict exists $anchor $a]} {set a [dict get $anchor $a]}
         if {[dict exists $anchor $b]} {set b [dict get $anchor $b]}
