@@ -42,7 +42,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | cell sources | `cells/<CELL>/` | |
 | layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
 | sign-off (`make signoff`) | `src/yoboot/signoff/` | Magic `drc(full)` of each cell between two kit taps and of a 3-row abutment array (rows flipped in Y, copies mirrored in X, two copies between taps, next to kit `inv_1`/`dlxtp_1`); the kit KLayout deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on (all cells in one GDS, one run); netgen LVS requiring "Circuits match uniquely" and no property (W/L) errors |
-| extraction | `src/yoboot/extract/` (Magic Tcl) | `build/ext/<CELL>.pex.spice` (extresist R + all C), `build/ext/<CELL>.lvs.spice` |
+| extraction | `src/yoboot/extract/` (Magic Tcl) | `build/ext/<CELL>.pex.spice` (extresist R + all C; `res_ext_caps.tcl` rewrites extresist's capacitances, which add every coupling again to substrate, to the .ext's, `capcheck.py` checks node by node: [reports/extraction.md](reports/extraction.md)), `build/ext/<CELL>.lvs.spice` |
 | characterisation (`make charact`) | `src/yoboot/charact/` | BN stages: one ngspice session per corner and frequency runs every cell's bench (pseudo-random dual-rail input through BNCRL driver stages, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress, energy per cycle from the phase sources); frequencies climb 25, 35, 50, 70, 100 MHz with the cells still passing; Liberty timing tables, setup/hold by bisection. Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |
 | views (`make views`) | `src/yoboot/views/` | `build/lef`, `build/lib` (latches for BN stages, latch / clock-gating groups for static cells), OpenSTA read-back with a four-clock SDC; fails when `lib/` differs from the regenerated views |
 | QA | `src/yoboot/qa/` | no cell equals a kit cell (KLayout XOR of diff/tap/poly/li1/met1), sc_hd edge profile for abutment, pin access (a via1 on a met2 track for every pin, jointly), CI timer (`python -m yoboot.qa.ci_time`) |
@@ -82,7 +82,8 @@ their reports. Generated files otherwise stay in `build/`.
   drive, so BN cells open a p-substrate notch in the upper half: the nwell keeps the sc_hd profile
   at both edges (0.84 um stubs) and under VPWR (0.84 um strip); pass devices (2 x 1.36/1.0 per
   output) and, in the denser cells, a second control row stand in the notch.
-- Extraction puts more than 3 fF on each bootstrap node; what limits OUT at ss is how far BOOT
+- Extraction puts 1.2-2.1 fF (substrate + couplings) on each bootstrap node (1.9-3.7 fF before the
+  couplings stopped being counted twice, see reports/extraction.md); what limits OUT at ss is how far BOOT
   precharges through its series control path, so the drive _2 cells widen the selectors (XOR2_2) or
   lengthen the pass devices (AND2_2) rather than add fingers, and pass devices stand right beside
   the networks that drive their gates (long BOOT routes made cells fail at ss).
