@@ -78,3 +78,15 @@ BN_BUF_1: fmax 35 -> 50 MHz (tt), 25 -> 35 MHz (ss); bootstrap peak 2.404 -> 2.5
 fmax 35 -> 50 / 25 -> 35 MHz; bootstrap peak 2.358 -> 2.520 / 2.248 -> 2.449 V; OUT high
 1.722 -> 1.799 / 1.643 -> 1.795 V. Every cell passes at 25 MHz at both corners. The higher
 bootstrap raises the pass gates' oxide stress further beyond the documented 1.95 V.
+
+## Thick-oxide variant (`make hv`, extracted benches, 25 MHz; bootstrap gain min before -> after)
+
+| cell | tt 3.3 V | tt 5 V | ss 3.3 V | ss 5 V |
+|---|---|---|---|---|
+| BN_BUF_1_HV (8-stage chain) | 0.082 -> 0.037 (levels lost either way) | 0.796 -> 0.855 | 0.077 -> 0.039 (lost) | 0.796 -> 0.856 |
+| BN_AND2_1_HV | 0.556 -> 0.668 | 0.798 -> 0.820 | 0.507 -> 0.613 | 0.798 -> 0.850 |
+| BN_XOR2_1_HV | 0.646 -> 0.762 | 0.831 -> 0.881 | 0.603 -> 0.711 | 0.832 -> 0.882 |
+
+The BN_BUF_1_HV chain keeps full levels through 8 stages from 4.0 V (4.4 V before). No extracted
+HV bench reaches the 0.9 gain target or works at 3.3 V, so every extracted HV verdict stays FAIL;
+the schematic rows are unchanged. Before: reports/hv/summary.md as committed; after: build/hv.
