@@ -90,3 +90,15 @@ bootstrap raises the pass gates' oxide stress further beyond the documented 1.95
 The BN_BUF_1_HV chain keeps full levels through 8 stages from 4.0 V (4.4 V before). No extracted
 HV bench reaches the 0.9 gain target or works at 3.3 V, so every extracted HV verdict stays FAIL;
 the schematic rows are unchanged. Before: reports/hv/summary.md as committed; after: build/hv.
+
+## Not resolved here
+
+With the corrected netlists the drive variants' sizing claims no longer hold at their design load
+(10 fF, tt, 25 MHz), and these tests fail (they were not changed):
+`test_drives::test_one_finger_fails_at_design_load[BN_BUF_2]` and `[BN_AND2_2]`,
+`test_and2_2::test_second_finger_cut_fails_lvs_and_function` (the function half),
+`test_xor2::test_xor2_2_passes_and_one_finger_fails_at_design_load`, and
+`test_xor2::test_xor2_2_selectors_buy_swing_at_ss` (BN_XOR2_1 now reaches 1.7947 V at ss, BN_XOR2_2
+1.7982 V; the test asks 25 mV more). The one-finger copies now deliver the swing: the drive
+cells' sizes, or the loads they are sized for, need revisiting. The pipelined adder (not rerun
+here) and its flattened static reference both use the corrected extraction now.
