@@ -1,6 +1,7 @@
-"""BN_AND2_2 (BN_AND2_1's circuit with longer pass fingers, sized for 10 fF): the good layout passes
+"""BN_AND2_2 (BN_AND2_1's circuit with longer pass fingers, sized for 30 fF): the good layout passes
 DRC (both decks), LVS and, extracted with parasitics and loaded with its design wire
-(cell.toml drive_load_fF), the function bench at tt; a damaged copy made here from the good GDS,
+(cell.toml drive_load_fF), the function bench at ss_100C_1v80 (at tt the floating
+second gate, coupled up by phi0, still carries OUTB at 30 fF); a damaged copy made here from the good GDS,
 with the poly bridge that carries BOOTB to the second OUTB finger (M6B) removed, must fail LVS and,
 at the same load, the function bench (one finger left on OUTB cannot deliver the swing).
 """
@@ -39,11 +40,11 @@ def cut_bootb_from_second_finger(cell: gdstk.Cell) -> None:
 
 
 def function_rc(pex: Path, work: Path) -> int:
-    """Exit code of the function bench (tt, 25 MHz) with the design load on OUT/OUTB."""
+    """Exit code of the function bench (ss_100C_1v80, 25 MHz) with the design load on OUT/OUTB."""
     from yoboot.charact.bench import main
     loaded = work / f"{CELL}_loaded.spice"
     loaded.write_text(_with_load(Path(pex).read_text(), CELL))
-    return main(["--netlist", str(loaded), "--cell", CELL, "--corner", "tt", "--freq", "25",
+    return main(["--netlist", str(loaded), "--cell", CELL, "--corner", "ss_100C_1v80", "--freq", "25",
                  "--out", str(work / "bench.json"), "--workdir", str(work / "bench")])
 
 

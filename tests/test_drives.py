@@ -1,4 +1,5 @@
-"""Drive variants BN_BUF_2 / BN_BUF_4 / BN_AND2_2 at the load they are sized for (cell.toml drive_load_fF).
+"""Drive variants BN_BUF_2 / BN_BUF_4 / BN_AND2_2 at the load they are sized for (cell.toml drive_load_fF;
+re-measured on the corrected R+C extraction, see each schematic's header).
 
 Each cell is built and extracted (R+C); a copy of the extracted netlist gets the wire beyond the
 bench's own WIRE_CAP as capacitors on OUT/OUTB inside the subcircuit, and must pass the function

@@ -12,6 +12,9 @@
 * under the A pads), the rest fill the lower-half lvt strip (0.52), as in BN_BUF_2.
 * So: pass devices 2 fingers W=1.36 (the notch's full height) L=1.15 (the longest that fits one more
 * site), controls as BN_AND2_1.
+* Design load 30 fF (was 10 fF): the first sizing was judged on R+C netlists that counted every
+* coupling twice (reports/extraction.md); re-measured on the corrected extraction, 25 MHz:
+* one pass finger left gives 1.59 V at 30 fF, tt (passes at 20 fF).
 .subckt BN_AND2_2 A AN B BN OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
 * pass (bootstrapped) devices
 XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.15

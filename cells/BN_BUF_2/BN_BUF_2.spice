@@ -3,6 +3,9 @@
 * Pass devices as BN_BUF_1 (2 fingers 1.36/1.0 each, the notch's full height); the control devices grow
 * to 0.52/0.15 (the full lower-half lvt strip) so BOOT precharges higher and faster: at 10 fF the
 * 0.42 controls lost 25 mV of swing at ss, the 0.52 ones hold it within 12 mV of BN_BUF_1 at 3 fF.
+* Design load 20 fF (was 10 fF): the first sizing was judged on R+C netlists that counted every
+* coupling twice (reports/extraction.md); re-measured on the corrected extraction, 25 MHz:
+* one pass finger left gives 1.61 V (tt) / 1.52 V (ss) at 20 fF; BN_BUF_1 itself holds 1.797 V at 20 fF, tt.
 .subckt BN_BUF_2 IN INB OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
 * pass (bootstrapped) devices
 XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0

@@ -3,6 +3,9 @@
 * Pass devices 3 fingers 1.36/1.0 each (W is capped by the notch; more fingers, not longer or shorter L:
 * L=0.6/0.7 lost the bootstrap) and 0.52/0.15 controls. A 4th finger bought 20 mV at 50 MHz for 22 %
 * more energy and 2.6 um more width (over the ~14 um latch-up limit between the row's taps).
+* Design load 40 fF (was 20 fF): the first sizing was judged on R+C netlists that counted every
+* coupling twice (reports/extraction.md); re-measured on the corrected extraction, 25 MHz:
+* one pass finger left fails from 10 fF on (1.53 V, tt); the cell holds 1.796 V at 45 fF, tt.
 .subckt BN_BUF_4 IN INB OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
 * pass (bootstrapped) devices
 XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0

@@ -14,6 +14,9 @@
 * as do the isolation devices. Pass devices as BN_XOR2_1 (two fingers 1.36/1.0 each, in the notch).
 * Extracted, with 7 fF more on each output, ss_100C_1v80 25 MHz: OUT high 1.732 V (BN_XOR2_1: 1.694 V;
 * BN_XOR2_1 at its own 3 fF: 1.743 V); fmax at 3 fF 50/35 MHz tt/ss (BN_XOR2_1: 35/25), same 31 sites.
+* Design load 30 fF (was 10 fF): the first sizing was judged on R+C netlists that counted every
+* coupling twice (reports/extraction.md); re-measured on the corrected extraction, 25 MHz:
+* one pass finger left passes at tt up to 45 fF and fails at ss (1.60 V at 30 fF); at 30 fF, ss, 35 MHz the wider selectors hold OUT 44 mV above BN_XOR2_1's.
 .subckt BN_XOR2_2 A AN B BN OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
 * pass (bootstrapped) devices
 XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0

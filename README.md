@@ -53,6 +53,35 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | sweep (`make sweep`, ~1 h) | `src/yoboot/sweep/` | supply 1.2-1.95 V and trapezoid vs sine power clocks over the BN stage set at tt/ss: swing, bootstrap peak, energy, lowest working supply ([reports/sweep/](reports/sweep/)) |
 | compare (`make compare`) | `src/yoboot/compare/` | the paper's comparison on SKY130: ECRL-type (PMOS latch) buffer, diode-type stage, ADCL inverter, BN_BUF_1, kit `buf_1`; energy vs load and vs supply ([reports/compare/](reports/compare/)) |
 
+## What `make test` checks (CI)
+
+`.ci/run` runs `make test` on a clean clone: the whole build (every cell from source, sign-off,
+extraction, characterisation, views, reports), then pytest (`-v`: one line per test with its place
+in the run). It ends with a **CI summary**: the build steps' wall times (`build/steps/`), one row
+per cell (sites, Magic tapped/array, KLayout, LVS, function at 25 MHz and fmax at tt and
+ss_100C_1v80), the kit XOR result, and every damaged copy the tests made with the check that must
+catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests/conftest.py`).
+
+- per cell and on the abutment array: Magic drc(full) and the kit KLayout deck 0, LVS "match
+  uniquely" against the hand-written schematic, the extracted netlist's function against the
+  Verilog model at tt and ss_100C_1v80 (`make signoff`, `make charact`, `test_signoff`);
+- OpenSTA reads both Liberty files; the routed block with every cell passes DRC, LVS and the
+  phase check (`test_block`);
+- the committed LEF and Liberty equal the regenerated ones, numbers within 0.1 % (`make views`);
+- one arc of every cell (BN stages from phi0, ENTRY from phi0, PG2 from phi2, CAPT from IN/INB)
+  re-simulated on its extracted netlist midway between table points, within 10 % of the
+  Liberty's interpolation (`test_views::test_every_cell_off_grid_arc_within_10pct`);
+- a KLayout XOR of diff, tap, poly, li1, met1 of each cell against every sc_hd cell of its width
+  (`test_qa`);
+- damaged copies: a li1 spacing cut (both decks), the only contact of a node removed (LVS), A/AN
+  swapped on BN_AND3_1/BN_AO21_1 and inner nodes cut on BN_MAJ3_1/BN_XOR2_1/BN_XOR3_1 (LVS and
+  function), LEF pins moved off their shapes, a Liberty delay halved and a transition doubled
+  (re-simulation), IN/INB swapped on BN_BUF_1, BN_AND2_1's bootstrap node A cut from the M1 gate,
+  GATE and phi2 swapped in PG2_1, and more (the summary lists them all).
+
+`python -m yoboot.qa.ci_time --cores 0,1` times the same on two cores from a clean clone, step by
+step (each step with the ones before it marked done, so nothing runs twice).
+
 `make commit` copies regenerated views, reports, datasheets and layout pictures into the tree
 after a deliberate change (review the diff); `python -m yoboot.sweep.run --commit`,
 `python -m yoboot.compare.run --commit` and `python -m yoboot.block.run --commit` do the same for

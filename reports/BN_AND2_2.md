@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7787 V; bootstrap peak 2.432 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7204 V; bootstrap peak 2.3275 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.0248 V; bootstrap peak 1.5287 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7981 V; bootstrap peak 2.5456 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7944 V; bootstrap peak 2.476 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.2069 V; bootstrap peak 1.7406 V; fmax none |
 | width | 15.18 um (33 sites) |
 | area | 41.29 um2 |
 | area vs sky130_fd_sc_hd__and2_2 | 5.50x (7.51 um2) |

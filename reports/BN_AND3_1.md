@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7217 V; bootstrap peak 2.3577 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.6434 V; bootstrap peak 2.2476 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9948 V; bootstrap peak 1.4996 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7988 V; bootstrap peak 2.52 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.795 V; bootstrap peak 2.4486 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.1988 V; bootstrap peak 1.7393 V; fmax none |
 | width | 13.8 um (30 sites) |
 | area | 37.54 um2 |
 | area vs sky130_fd_sc_hd__and3_1 | 6.00x (6.26 um2) |

@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.6981 V; bootstrap peak 2.3329 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.6396 V; bootstrap peak 2.2434 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.0157 V; bootstrap peak 1.5251 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7984 V; bootstrap peak 2.5094 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7952 V; bootstrap peak 2.4498 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.2351 V; bootstrap peak 1.7819 V; fmax none |
 | width | 15.64 um (34 sites) |
 | area | 42.54 um2 |
 | area vs sky130_fd_sc_hd__a21o_1 | 5.67x (7.51 um2) |

@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.765 V; bootstrap peak 2.4035 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.6743 V; bootstrap peak 2.2687 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9501 V; bootstrap peak 1.4373 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7982 V; bootstrap peak 2.539 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7931 V; bootstrap peak 2.4522 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.1511 V; bootstrap peak 1.6719 V; fmax none |
 | width | 11.04 um (24 sites) |
 | area | 30.03 um2 |
 | area vs sky130_fd_sc_hd__buf_1 | 8.00x (3.75 um2) |

@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7767 V; bootstrap peak 2.4222 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7175 V; bootstrap peak 2.3175 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9992 V; bootstrap peak 1.494 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7985 V; bootstrap peak 2.5492 V; fmax 70 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7957 V; bootstrap peak 2.4754 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.2036 V; bootstrap peak 1.7327 V; fmax none |
 | width | 11.04 um (24 sites) |
 | area | 30.03 um2 |
 | area vs sky130_fd_sc_hd__buf_2 | 6.00x (5.00 um2) |

@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7827 V; bootstrap peak 2.4521 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7297 V; bootstrap peak 2.344 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9549 V; bootstrap peak 1.4561 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7974 V; bootstrap peak 2.5608 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7922 V; bootstrap peak 2.4826 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.1656 V; bootstrap peak 1.6978 V; fmax none |
 | width | 13.34 um (29 sites) |
 | area | 36.28 um2 |
 | area vs sky130_fd_sc_hd__buf_4 | 4.83x (7.51 um2) |

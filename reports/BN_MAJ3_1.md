@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.787 V; bootstrap peak 2.4373 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7093 V; bootstrap peak 2.3278 V; fmax 25 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 0.9553 V; bootstrap peak 1.4739 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7998 V; bootstrap peak 2.5443 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7987 V; bootstrap peak 2.4617 V; fmax 35 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.1329 V; bootstrap peak 1.6863 V; fmax none |
 | width | 14.72 um (32 sites) |
 | area | 40.04 um2 |
 | area vs sky130_fd_sc_hd__maj3_1 | 4.00x (10.01 um2) |

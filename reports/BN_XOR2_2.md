@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7983 V; bootstrap peak 2.4702 V; fmax 50 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7701 V; bootstrap peak 2.3865 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.0855 V; bootstrap peak 1.6225 V; fmax none |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7999 V; bootstrap peak 2.5627 V; fmax 70 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7998 V; bootstrap peak 2.4918 V; fmax 50 MHz |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.2558 V; bootstrap peak 1.826 V; fmax none |
 | width | 14.72 um (32 sites) |
 | area | 40.04 um2 |
 | area vs sky130_fd_sc_hd__xor2_2 | 2.46x (16.27 um2) |

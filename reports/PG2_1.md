@@ -8,7 +8,7 @@
 | netgen LVS vs hand-written schematic | match |
 | function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; '1' min 1.7973 V, '0' max 0.0001 V; fmax 70 MHz (searched to 100 MHz) |
 | function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; '1' min 1.7904 V, '0' max 0.0001 V; fmax 50 MHz (searched to 100 MHz) |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | PASS; '1' min 1.5763 V, '0' max 0.0001 V; fmax 25 MHz (searched to 100 MHz) |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | PASS; '1' min 1.5764 V, '0' max 0.0002 V; fmax 25 MHz (searched to 100 MHz) |
 | width | 11.5 um (25 sites) |
 | area | 31.28 um2 |
 | area vs sky130_fd_sc_hd__dlclkp_1 | 1.79x (17.52 um2) |

@@ -33,23 +33,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7691 V | 0.0623 V | 2.4107-2.6301 V | 7.943+-2.378+6.221 = 11.786 fJ | 2.6335 V (X12, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7043 V | 0.0508 V | 2.3024-2.5965 V | 8.37+-2.323+6.137 = 12.183 fJ | 2.6004 V (X15, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0272 V | 0.042 V | 1.526-2.1561 V | 7.519+-1.807+3.65 = 9.361 fJ | 2.1603 V (X15, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.798 V | 0.0649 V | 2.5361-2.7136 V | 7.884+-2.543+5.401 = 10.741 fJ | 2.7168 V (X12, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7941 V | 0.0525 V | 2.4661-2.6854 V | 8.153+-2.48+5.332 = 11.005 fJ | 2.6891 V (X12, gb) |
+| ss_100C_1v60 | FAIL | none | 1.2104 V | 0.0445 V | 1.7387-2.2692 V | 7.342+-1.93+3.074 = 8.486 fJ | 2.2735 V (X15, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6335 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.7168 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.68 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.77 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.032-0.087 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.046-0.127 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.071 ns | 12.000 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.036-0.104 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -1,6 +1,6 @@
 # BN_AND2_2
 
-BNCRL 2-input AND/NAND stage with 2x drive: OUT = A&B, OUTB = ~(A&B), latched on the cell's phi0; sized for 10 fF of wire plus one BN_BUF_1 input on each output (BN_AND2_1: 3 fF)
+BNCRL 2-input AND/NAND stage with 2x drive: OUT = A&B, OUTB = ~(A&B), latched on the cell's phi0; sized for 30 fF of wire plus one BN_BUF_1 input on each output (BN_AND2_1: 3 fF)
 
 ![layout](layout.png)
 
@@ -33,23 +33,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7787 V | 0.0592 V | 2.432-2.6396 V | 8.36+-2.376+7.264 = 13.248 fJ | 2.6432 V (X0, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7204 V | 0.0469 V | 2.3275-2.6067 V | 8.825+-2.323+7.134 = 13.636 fJ | 2.6109 V (X0, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0248 V | 0.0385 V | 1.5287-2.1678 V | 7.977+-1.803+4.25 = 10.424 fJ | 2.1721 V (X0, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7981 V | 0.0616 V | 2.5456-2.7195 V | 8.305+-2.539+6.409 = 12.175 fJ | 2.723 V (X5, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7944 V | 0.0484 V | 2.476-2.6917 V | 8.599+-2.478+6.299 = 12.42 fJ | 2.6956 V (X0, gb) |
+| ss_100C_1v60 | FAIL | none | 1.2069 V | 0.0407 V | 1.7406-2.2746 V | 7.768+-1.926+3.655 = 9.497 fJ | 2.279 V (X0, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6432 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.723 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.69 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.77 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.037-0.099 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.054-0.143 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.082 ns | 12.000 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.119 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

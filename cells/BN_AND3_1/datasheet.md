@@ -35,23 +35,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7217 V | 0.0863 V | 2.3577-2.6305 V | 3.918+-0.621+2.825 = 6.122 fJ | 2.637 V (X15, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6434 V | 0.0746 V | 2.2476-2.611 V | 4.118+-0.564+2.971 = 6.525 fJ | 2.6181 V (X15, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9948 V | 0.0645 V | 1.4996-2.2086 V | 3.988+-0.431+2.191 = 5.748 fJ | 2.2159 V (X15, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7988 V | 0.0939 V | 2.52-2.7292 V | 4.112+-0.812+2.391 = 5.69 fJ | 2.7362 V (X15, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.795 V | 0.0809 V | 2.4486-2.7142 V | 4.158+-0.717+2.499 = 5.939 fJ | 2.722 V (X15, gb) |
+| ss_100C_1v60 | FAIL | none | 1.1988 V | 0.0705 V | 1.7393-2.3223 V | 3.74+-0.56+1.811 = 4.991 fJ | 2.3299 V (X15, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.637 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.7362 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.69 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.79 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.034-0.092 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.049-0.134 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.073 ns | 12.000 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.037-0.106 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

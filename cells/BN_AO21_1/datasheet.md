@@ -35,23 +35,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.6981 V | 0.0663 V | 2.3329-2.6565 V | 4.364+-0.702+10.995 = 14.657 fJ | 2.6627 V (X21, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6396 V | 0.0549 V | 2.2434-2.6351 V | 4.592+-0.659+11.069 = 15.002 fJ | 2.6421 V (X21, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0157 V | 0.0476 V | 1.5251-2.2499 V | 4.298+-0.5+7.793 = 11.591 fJ | 2.2575 V (X21, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7984 V | 0.0701 V | 2.5094-2.7422 V | 4.79+-0.895+9.318 = 13.212 fJ | 2.7489 V (X21, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7952 V | 0.0574 V | 2.4498-2.7214 V | 4.832+-0.826+9.363 = 13.369 fJ | 2.7287 V (X21, gb) |
+| ss_100C_1v60 | FAIL | none | 1.2351 V | 0.0501 V | 1.7819-2.3365 V | 4.324+-0.639+6.508 = 10.193 fJ | 2.3439 V (X21, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6627 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.7489 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.71 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.80 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.075 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.110 ns | 13.562 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.022-0.062 ns | 11.625 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.033-0.091 ns | 13.562 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

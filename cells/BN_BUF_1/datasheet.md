@@ -31,23 +31,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.765 V | 0.0621 V | 2.4035-2.5516 V | 6.62+-2.407+9.421 = 13.633 fJ | 2.5523 V (X3, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.6743 V | 0.0506 V | 2.2687-2.4938 V | 7.248+-2.372+8.968 = 13.844 fJ | 2.4946 V (X3, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9501 V | 0.0411 V | 1.4373-1.9554 V | 6.618+-1.839+5.411 = 10.191 fJ | 1.9564 V (X3, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7982 V | 0.0646 V | 2.539-2.6551 V | 6.327+-2.452+8.526 = 12.401 fJ | 2.6555 V (X3, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7931 V | 0.0526 V | 2.4522-2.6071 V | 6.752+-2.418+8.109 = 12.444 fJ | 2.6078 V (X3, gb) |
+| ss_100C_1v60 | FAIL | none | 1.1511 V | 0.0438 V | 1.6719-2.171 V | 6.421+-1.87+4.835 = 9.386 fJ | 2.1718 V (X3, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.5523 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6555 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.60 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.71 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.033-0.091 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.051-0.142 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.072 ns | 12.000 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.038-0.111 ns | 14.000 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -35,23 +35,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.787 V | 0.0715 V | 2.4373-2.6267 V | 1.635+-0.13+18.27 = 19.775 fJ | 2.6332 V (X12, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7093 V | 0.0613 V | 2.3278-2.5916 V | 2.194+-0.117+18.2 = 20.277 fJ | 2.5986 V (X12, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9553 V | 0.0535 V | 1.4739-2.1758 V | 2.854+-0.067+12.69 = 15.477 fJ | 2.1825 V (X12, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7998 V | 0.0761 V | 2.5443-2.6968 V | 1.735+-0.205+15.864 = 17.394 fJ | 2.7038 V (X12, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7987 V | 0.0652 V | 2.4617-2.6635 V | 2.092+-0.192+15.806 = 17.706 fJ | 2.6712 V (X12, gb) |
+| ss_100C_1v60 | FAIL | none | 1.1329 V | 0.0571 V | 1.6863-2.2547 V | 2.701+-0.129+10.895 = 13.468 fJ | 2.2616 V (X12, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6332 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.7038 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.68 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.75 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.032-0.088 ns | 11.625 ns | 0.000 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.048-0.134 ns | 13.562 ns | 0.000 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.024-0.072 ns | 11.625 ns | 0.000 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.036-0.109 ns | 13.562 ns | 0.000 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

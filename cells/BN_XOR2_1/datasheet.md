@@ -33,23 +33,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7945 V | 0.068 V | 2.4531-2.6446 V | 2.067+-0.48+15.162 = 16.749 fJ | 2.6452 V (X2, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.7431 V | 0.0589 V | 2.3576-2.6082 V | 2.618+-0.459+14.889 = 17.048 fJ | 2.609 V (X2, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0364 V | 0.0497 V | 1.5649-2.1846 V | 3.22+-0.336+10.105 = 12.989 fJ | 2.1859 V (X2, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7998 V | 0.0717 V | 2.5492-2.7069 V | 2.213+-0.619+13.734 = 15.328 fJ | 2.7075 V (X2, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7995 V | 0.0623 V | 2.4712-2.6744 V | 2.562+-0.594+13.484 = 15.452 fJ | 2.6751 V (X2, gb) |
+| ss_100C_1v60 | FAIL | none | 1.2047 V | 0.054 V | 1.7662-2.2604 V | 3.128+-0.442+9.081 = 11.767 fJ | 2.2612 V (X2, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6452 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.7075 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.70 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.76 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.084 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.044-0.127 ns | 13.562 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.023-0.071 ns | 11.625 ns | 0.000 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.035-0.107 ns | 13.562 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

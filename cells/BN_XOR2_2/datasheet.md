@@ -1,6 +1,6 @@
 # BN_XOR2_2
 
-BNCRL 2-input XOR stage with 2x drive: OUT = A^B, OUTB = ~(A^B), latched on the cell's phi0; sized for 10 fF of wire plus one BN_BUF_1 input on each output (BN_XOR2_1: 3 fF)
+BNCRL 2-input XOR stage with 2x drive: OUT = A^B, OUTB = ~(A^B), latched on the cell's phi0; sized for 30 fF of wire plus one BN_BUF_1 input on each output (BN_XOR2_1: 3 fF)
 
 ![layout](layout.png)
 
@@ -33,23 +33,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7983 V | 0.0678 V | 2.4702-2.6582 V | 2.068+-0.471+16.164 = 17.76 fJ | 2.6592 V (X4, gb) |
-| ss_100C_1v80 | pass | 35 MHz | 1.7701 V | 0.0587 V | 2.3865-2.63 V | 2.527+-0.45+16.088 = 18.164 fJ | 2.6311 V (X4, gb) |
-| ss_100C_1v60 | FAIL | none | 1.0855 V | 0.0502 V | 1.6225-2.2129 V | 3.127+-0.33+11.126 = 13.923 fJ | 2.2147 V (X4, gb) |
+| tt_025C_1v80 | pass | 70 MHz | 1.7999 V | 0.0714 V | 2.5627-2.721 V | 2.262+-0.612+14.65 = 16.3 fJ | 2.722 V (X4, gb) |
+| ss_100C_1v80 | pass | 50 MHz | 1.7998 V | 0.062 V | 2.4918-2.6969 V | 2.564+-0.583+14.584 = 16.564 fJ | 2.6981 V (X4, gb) |
+| ss_100C_1v60 | FAIL | none | 1.2558 V | 0.0538 V | 1.826-2.2873 V | 2.991+-0.439+10.015 = 12.568 fJ | 2.2887 V (X4, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.6592 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.722 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.71 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.77 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.028-0.080 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.120 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.023-0.068 ns | 11.625 ns | 0.188 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.034-0.102 ns | 13.562 ns | 0.219 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -35,23 +35,23 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 35 MHz | 1.7793 V | 0.0635 V | 2.4249-2.5876 V | 1.287+-0.019+16.332 = 17.6 fJ | 2.5899 V (X4, gb) |
-| ss_100C_1v80 | pass | 25 MHz | 1.677 V | 0.0557 V | 2.2984-2.5352 V | 1.909+-0.009+16.27 = 18.17 fJ | 2.5376 V (X4, gb) |
-| ss_100C_1v60 | FAIL | none | 0.9417 V | 0.0491 V | 1.4602-2.0624 V | 2.726+0.014+11.33 = 14.071 fJ | 2.0645 V (X11, gb) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7999 V | 0.0673 V | 2.5254-2.6209 V | 1.586+-0.135+15.893 = 17.344 fJ | 2.6226 V (X4, gb) |
+| ss_100C_1v80 | pass | 35 MHz | 1.795 V | 0.0597 V | 2.4332-2.5677 V | 2.031+-0.126+15.878 = 17.783 fJ | 2.5696 V (X4, gb) |
+| ss_100C_1v60 | FAIL | none | 1.0789 V | 0.0527 V | 1.6215-2.1175 V | 2.916+-0.077+11.071 = 13.91 fJ | 2.1202 V (X4, gb) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
 
-Gate oxide: the bootstrap puts up to 2.5899 V across a pass device's gate oxide; the
+Gate oxide: the bootstrap puts up to 2.6226 V across a pass device's gate oxide; the
 documented operating limit of nfet_01v8_lvt is 1.95 V (google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V").
-The cell exceeds it by 0.64 V: a reliability risk to be qualified, not hidden.
+The cell exceeds it by 0.67 V: a reliability risk to be qualified, not hidden.
 
 ## Timing (Liberty, latch enabled by phi0)
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.031-0.092 ns | 11.625 ns | 0.000 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.047-0.142 ns | 13.562 ns | 0.000 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.077 ns | 11.625 ns | 0.000 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.037-0.118 ns | 13.562 ns | 0.000 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

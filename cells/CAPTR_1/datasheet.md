@@ -27,13 +27,13 @@ Reset: asynchronous, active low (RESET_B): forces Q = 0 and dominates IN/INB; Li
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.7999 V | 0.0007 V | VPWR 30.281 = 30.281 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0014 V | VPWR 30.217 = 30.217 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0016 V | VPWR 22.448 = 22.448 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.7999 V | 0.0012 V | VPWR 32.329 = 32.329 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0024 V | VPWR 32.183 = 32.183 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0028 V | VPWR 24.144 = 24.144 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - Q rise 0.284-0.611 ns
+  - Q rise 0.326-0.638 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - Q rise 0.646-0.940 ns
+  - Q rise 0.700-0.979 ns

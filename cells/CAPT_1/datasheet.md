@@ -26,13 +26,13 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 16.193 = 16.193 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 16.2 = 16.2 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 11.618 = 11.618 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.175 = 17.175 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.248 = 17.248 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 12.45 = 12.45 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - Q rise 0.008-0.410 ns
+  - Q rise 0.082-0.452 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - Q rise 0.284-0.658 ns
+  - Q rise 0.354-0.715 ns

@@ -26,13 +26,13 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 20.638 = 20.638 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 20.664 = 20.664 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 14.862 = 14.862 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 21.929 = 21.929 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 22.052 = 22.052 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 15.879 = 15.879 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - Q rise 0.168-0.476 ns
+  - Q rise 0.248-0.522 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - Q rise 0.456-0.752 ns
+  - Q rise 0.572-0.809 ns

@@ -28,17 +28,17 @@ Outputs: transmission gates pass phi0 to the selected rail (adiabatic: the charg
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0003 V | phi0 -0.266 + phi1 1.194 + VPWR 39.556 = 40.484 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0004 V | phi0 -0.119 + phi1 1.204 + VPWR 39.115 = 40.2 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0003 V | phi0 0.268 + phi1 0.948 + VPWR 26.487 = 27.703 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0003 V | phi0 0.854 + phi1 0.74 + VPWR 41.197 = 42.791 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0004 V | phi0 1.053 + phi1 0.764 + VPWR 40.722 = 42.539 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0003 V | phi0 1.269 + phi1 0.65 + VPWR 27.809 = 29.728 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [3.75, 5.625, 7.0] / fall [4.0, 5.625, 7.5] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.25, -3.0] ns (per clock ramp, bisection on the extracted netlist)
-  - OUT rise 0.151-0.428 ns
-  - OUTB rise 0.131-0.419 ns
+  - D vs phi0 rising: setup rise [3.75, 5.625, 7.0] / fall [4.0, 5.625, 7.0] ns, hold rise [-2.0, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.152-0.427 ns
+  - OUTB rise 0.124-0.410 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [5.0, 6.5625, 8.75] / fall [4.6875, 6.5625, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
-  - OUT rise 0.250-0.699 ns
-  - OUTB rise 0.218-0.678 ns
+  - D vs phi0 rising: setup rise [5.0, 6.5625, 8.75] / fall [5.0, 6.5625, 8.75] ns, hold rise [-2.5, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.248-0.702 ns
+  - OUTB rise 0.208-0.669 ns

@@ -28,17 +28,17 @@ Outputs: two-finger transmission gates pass phi0 to the selected rail (adiabatic
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0003 V | phi0 -0.582 + phi1 1.569 + VPWR 42.164 = 43.151 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0004 V | phi0 -0.413 + phi1 1.578 + VPWR 41.624 = 42.789 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0004 V | phi0 0.075 + phi1 1.243 + VPWR 28.326 = 29.644 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0003 V | phi0 0.107 + phi1 1.521 + VPWR 44.148 = 45.776 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0004 V | phi0 0.305 + phi1 1.533 + VPWR 43.594 = 45.433 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0007 V | phi0 0.661 + phi1 1.217 + VPWR 29.985 = 31.863 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [3.75, 5.25, 7.0] / fall [4.0, 5.625, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
-  - OUT rise 0.117-0.265 ns
-  - OUTB rise 0.104-0.260 ns
+  - D vs phi0 rising: setup rise [3.75, 5.625, 7.0] / fall [4.0, 5.625, 7.5] ns, hold rise [-2.0, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.112-0.257 ns
+  - OUTB rise 0.090-0.243 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [4.6875, 6.5625, 8.75] / fall [5.0, 6.5625, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
-  - OUT rise 0.195-0.438 ns
-  - OUTB rise 0.176-0.425 ns
+  - D vs phi0 rising: setup rise [5.0, 6.5625, 8.75] / fall [5.0, 7.0, 9.375] ns, hold rise [-2.5, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.186-0.431 ns
+  - OUTB rise 0.154-0.403 ns

@@ -25,25 +25,25 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 70 MHz | 1.7973 V | 0.0001 V | phi2 45.916 + phi3 0.624 + VPWR 35.585 = 82.125 fJ |
-| ss_100C_1v80 | pass | 50 MHz | 1.7904 V | 0.0001 V | phi2 56.147 + phi3 0.634 + VPWR 35.156 = 91.937 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.5763 V | 0.0001 V | phi2 56.153 + phi3 0.501 + VPWR 23.585 = 80.24 fJ |
+| tt_025C_1v80 | pass | 70 MHz | 1.7973 V | 0.0001 V | phi2 47.167 + phi3 0.23 + VPWR 36.418 = 83.816 fJ |
+| ss_100C_1v80 | pass | 50 MHz | 1.7904 V | 0.0001 V | phi2 57.481 + phi3 0.253 + VPWR 36.09 = 93.825 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.5764 V | 0.0002 V | phi2 57.306 + phi3 0.243 + VPWR 24.384 = 81.933 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 20, 80, 160 fF
-  - GATE vs phi2 rising: setup rise [2.0, 2.625, 3.0] / fall [3.75, 5.25, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.25, -3.0] ns (per clock ramp, bisection on the extracted netlist)
-  - GCLK rise 0.686-3.333 ns
+  - GATE vs phi2 rising: setup rise [2.0, 2.625, 3.0] / fall [3.75, 5.25, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - GCLK rise 0.739-3.344 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 20, 80, 160 fF
   - GATE vs phi2 rising: setup rise [2.5, 3.0625, 3.75] / fall [4.6875, 6.125, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
-  - GCLK rise 1.031-4.641 ns
+  - GCLK rise 1.091-4.656 ns
 
 ## Gating a group of 8 BN stages (tt_025C_1v80, 25 MHz)
 
 | phi2 of the group from | energy/cycle (group + gate) | stage outputs wrong |
 |---|---|---|
-| PG2_1, GATE = 1 | 194.39 fJ | 0 |
-| PG2_1, GATE = 0 | 44.04 fJ | (stalled) |
-| phi2 directly (no gate) | 112.64 fJ | 0 |
+| PG2_1, GATE = 1 | 158.34 fJ | 0 |
+| PG2_1, GATE = 0 | 45.19 fJ | (stalled) |
+| phi2 directly (no gate) | 103.07 fJ | 0 |
 
-Saved while GATE is low: 150.35 fJ/cycle; the gate's own cost while passing: 81.75 fJ/cycle.
+Saved while GATE is low: 113.15 fJ/cycle; the gate's own cost while passing: 55.27 fJ/cycle.
