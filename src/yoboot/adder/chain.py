@@ -10,9 +10,10 @@ c_0 comes from a reference BN_BUF_1 stage (the adder's bit 0 is a BN stage, BN_A
 by an ideal phase-shaped source; a_j, b_j are ideal phase-shaped pulses on the carry cell's phi3, as
 ENTRY_1's transmission gates deliver them.  The carry cell after the last checked one is a load
 only (wire capacitance on its outputs).
-Data: after WARMUP unchecked cycles (every node starts at 0 V), first every bit propagates (a_j != b_j, alternating which) with c_0 toggling every cycle, so
-every carry rail flips every cycle: each rail rises right after the other rail was high, the case
-the adder misses; then generate/kill at bit 1 toggling and propagate above it; then LFSR data.
+Data: after WARMUP unchecked cycles (every node starts at 0 V), first every bit propagates
+(a_j != b_j, alternating which) with c_0 toggling every cycle, so every carry rail flips every
+cycle: each rail rises right after the other rail was high, the case the adder misses; then
+generate/kill at bit 1 toggling and propagate above it; then LFSR data.
 Checks, as the library benches: each carry cell's OUT/OUTB sampled mid phi0-plateau must read the
 expected levels (>= 90 % / <= 10 % of VDD), as must each sum cell's.  The carry cells have their
 own phase sources, so their energy per cycle is integrated alone.
@@ -34,7 +35,7 @@ import numpy as np
 from .. import library
 from ..block.spice import subckts
 from ..charact import ngspice_env
-from ..charact.bench import HIGH_FRACTION, LOW_FRACTION, REF_PORTS, _instance, _reference_buffer, _ref_stage
+from ..charact.bench import HIGH_FRACTION, LOW_FRACTION, _instance, _reference_buffer, _ref_stage
 from ..charact.cellspec import spec as cell_spec
 from ..charact.corners import corner as corner_cfg, model_lib
 from ..charact.energy import per_cycle
@@ -130,10 +131,7 @@ def routed_wire(sim_netlist: Path = ROUTED_SIM) -> list[tuple[float, float]]:
 
 def _pwl(bits: list[int], period: float, stage: int, vdd: float, invert: bool = False) -> str:
     """A pulse on stage `stage`'s phi0 (PHI(stage mod 4)) carrying bits[n] in data cycle n."""
-    shifted = [0] * (stage // 4) + list(bits)
-    if invert:
-        shifted = [0] * (stage // 4) + [1 - x for x in bits]
-    return phase_pulse_pwl(shifted, period, stage % 4, vdd)
+    return phase_pulse_pwl([0] * (stage // 4) + [1 - x if invert else x for x in bits], period, stage % 4, vdd)
 
 
 def _clock_nets(prefix: str, stage: int) -> dict:
