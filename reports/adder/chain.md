@@ -29,6 +29,7 @@ Carry high level (min over all checked cycles) per bit, and wrong rails of 704 c
 | 7 fF | 50 | FAIL 159 + 168 | 1.49 0.63 -0.13 ... | |
 | 7 fF | 100 | FAIL 176 + 180 | 0.92 0.05 ... | |
 | 2 fF | 25 | FAIL 105 + 86 | 1.79 1.69 1.42 0.76 0.14 ... | 0.91 0.86 0.79 0.62 |
+| 7 fF, ss_100C_1v80 | 25 | FAIL 120 + 136 | 1.67 1.22 0.32 0.09 ... | 0.84 0.72 0.43 |
 
 It fails where the adder fails, and harder: the adder's random operands rarely make a long
 propagate chain with a toggling carry; here every bit propagates. The first stage (full-swing C
@@ -63,6 +64,19 @@ keeps its coupling capacitors and its plain substrate capacitance; scratch copie
 | 7 fF | 25 | PASS | 1.80 (all), BOOT precharge 0.88-0.91 V |
 | 7 fF | 35 | FAIL | 1.80 1.76 1.62 1.20 0.27 ... |
 | 7 fF | 50 | FAIL | 1.72 1.33 0.38 ... |
+
+| routed | 25 | PASS | 1.80 (all, the 14 fF rail c4 included), BOOT precharge 0.87-0.91 V |
+
+The routed adder itself, simulated as `make adder` does (same block extraction, same 16 operand
+pairs, tt) but with the rnode capacitors dropped from every cell's extraction (scratch netlist):
+
+| MHz | as reported (reports/adder/adder.md) | rnode capacitors dropped | energy fJ/addition (reported / dropped) |
+|---|---|---|---|
+| 10 | PASS | PASS (0 of 144) | 1711.4 / 1432.1 |
+| 25 | FAIL: 3 of 144 bits | PASS (0 of 144) | 1375.9 / 1064.1 |
+| 50 | FAIL: 21 | FAIL: 4 | 1287.2 / 987.3 |
+| 75 | FAIL: 53 | FAIL: 23 | 1161.0 / 942.0 |
+| 100 | FAIL: 62 | FAIL: 52 | 1133.9 / 870.1 |
 
 So the 25 MHz failure of the extracted adder comes from the double-counted capacitance on the
 bootstrap nodes; the carry chain's real limit is between 25 and 35 MHz (the cells' own fmax is 35 MHz
@@ -106,6 +120,10 @@ their poly lines with the discharge networks in two 0.52 rows that fill the notc
 wider devices need their own full-height strip (like BN_AND3_1's precharge) or second fingers,
 and a third pass finger per output adds ~2.8 um; the cell would be 45-50 sites, beyond the 15 um
 latch-up reach of the sign-off array's two-cells-between-taps arrangement. Nothing passes the
-chain at 50 MHz.
+chain at 50 MHz on the current extraction. With the rnode capacitors dropped (7 fF, 50 MHz, tt):
+precharge 2.08 passes every carry (bit 8 at 1.74 V, 29.9 fJ/cell/cycle) but 2 sum rails (BN_XOR3_1,
+four devices deep, becomes the limit); precharge 1.04 + pass W 2.04 fails 1 carry and 3 sum rails
+(bit 8 at 1.46 V, 35.1 fJ).
 
-Not done: no cell was changed, so no sign-off, no new adder run.
+Not done: no cell was changed, so no sign-off, no new adder run with a new cell; the adder runs
+above use scratch netlists (build/exp in the helper's clone), not a committed flow.
