@@ -16,7 +16,28 @@ library's levels). About 1 min for 3 frequencies with 3 ngspice processes on an 
 7.93/8.84, 4.79/5.29, 3.36/2.98 fF (true/complement); mean over c1..c7 6.9 fF, so the bench's
 default is 7 fF per rail (`--wire routed` uses each rail's own value).
 
-## Current BN_MAJ3_1 (extracted, `build/ext/BN_MAJ3_1.pex.spice`)
+## After the extraction fix (current netlists)
+
+The cells' R+C netlists no longer count couplings twice (reports/extraction.md). The same bench on
+them, routed rail loads, tt (`python -m yoboot.adder.chain --freqs 25 35 50 --wire routed`):
+
+| MHz | result | carry high min, bits 1..8 (V) | BOOT precharge min, bits 1..8 (V) | fJ per carry cell and cycle |
+|---|---|---|---|---|
+| 25 | PASS (0 of 704 rails wrong) | 1.80 on every bit | 0.87-0.91 | 26.8 |
+| 35 | FAIL 74 carry + 74 sum | 1.80 1.78 1.65 1.33 0.47 0.10 0.12 0.12 | 0.88 0.84 0.81 0.72 0.52 -0.02 0.21 0.18 | 18.4 |
+| 50 | FAIL 116 + 115 | 1.75 1.46 0.63 0.12 0.10 ... | 0.83 0.76 0.58 0.01 ... | 15.1 |
+
+The routed adder (`make adder`) now adds every pair of its stream at 10 and 25 MHz and gets 4, 23
+and 51 of 144 bits wrong at 50, 75 and 100 MHz (reports/adder/adder.md): its random operands seldom
+make the long toggling propagate chains this bench forces. Above 25 MHz the carry cell's precharge
+through two series control devices is what limits; the sizing estimates below (made on the old,
+doubled netlists and on copies with the doubled capacitors dropped) put a carry cell good for
+50 MHz at roughly 45-50 sites, which is not built.
+
+The sections below were measured before the extraction fix, on netlists that counted every coupling
+twice; they are kept for the record of how the fault was found.
+
+## BN_MAJ3_1 extracted before the extraction fix
 
 Carry high level (min over all checked cycles) per bit, and wrong rails of 704 checked (tt):
 
