@@ -27,6 +27,10 @@ them, routed rail loads, tt (`python -m yoboot.adder.chain --freqs 25 35 50 --wi
 | 35 | FAIL 74 carry + 74 sum | 1.80 1.78 1.65 1.33 0.47 0.10 0.12 0.12 | 0.88 0.84 0.81 0.72 0.52 -0.02 0.21 0.18 | 18.4 |
 | 50 | FAIL 116 + 115 | 1.75 1.46 0.63 0.12 0.10 ... | 0.83 0.76 0.58 0.01 ... | 15.1 |
 
+At ss_100C_1v80 (7 fF per rail, `--corner ss_100C_1v80 --wire 7`) the chain fails already at 25 MHz:
+74 carry + 61 sum rails wrong, carry high 1.80 1.77 1.67 1.39 0.64 0.10 ... V along bits 1..6 (35 MHz:
+120 + 111). The adder's 25 MHz result holds at tt only.
+
 The routed adder (`make adder`) now adds every pair of its stream at 10 and 25 MHz and gets 4, 23
 and 51 of 144 bits wrong at 50, 75 and 100 MHz (reports/adder/adder.md): its random operands seldom
 make the long toggling propagate chains this bench forces. Above 25 MHz the carry cell's precharge
