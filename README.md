@@ -122,7 +122,8 @@ their reports. Generated files otherwise stay in `build/`.
   `extract no all` + `do`) left capacitances ~100x too large (checked on the kit's `inv_1`).
 - ss_100C_1v60 does not work for BN stages: the bootstrap node precharges to ~0.8 V at 1.6 V. The
   library ships tt_025C_1v80 and ss_100C_1v80 Liberty; the 1.6 V corner is simulated and reported.
-  The sweep puts the lowest working supply at 1.70-1.75 V (tt) and 1.75-1.80 V (ss).
+  The sweep puts the lowest working supply at 1.65 V (tt) and 1.65-1.70 V (ss) on the corrected extraction
+  (1.70-1.75 V and 1.75-1.80 V on the netlists that counted couplings twice).
 - Sinusoidal power clocks 90 degrees apart do not work: phi2 still conducts while phi0 rises, so
   the bootstrap node is never isolated. Trapezoids (equal time per phase) are required.
 - The bootstrap stresses the pass devices' gate oxide to ~2.6 V, beyond the documented 1.95 V.
