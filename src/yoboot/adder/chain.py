@@ -207,16 +207,6 @@ def deck(carry_netlist: Path, carry_cell: str, sum_netlist: Path, items: list[di
     return text, {"vdd": vdd, "period": period, "tstop": tstop}
 
 
-def _load(paths) -> dict:
-    out = {}
-    for path in paths:
-        with open(path) as fh:
-            header = fh.readline().split()
-        raw = np.loadtxt(path, skiprows=1)
-        out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
-    return out
-
-
 def evaluate(d: dict, items: list[dict], vdd: float, period: float, stages: int) -> dict:
     """Sample every carry and sum rail pair mid phi0-plateau of its stage, per data cycle."""
     t = d["time"]
@@ -276,7 +266,7 @@ def run_one(carry_netlist: Path, carry_cell: str, sum_netlist: Path, freq_mhz: f
     paths = sorted(workdir.glob("chain_*.dat"))
     if rc or not paths:
         raise ChainError(f"ngspice failed (exit {rc}); see {log}")
-    r = evaluate(_load(paths), items, info["vdd"], info["period"], stages)
+    r = evaluate(ngspice_env.read_wrdata(paths), items, info["vdd"], info["period"], stages)
     return {"carry_cell": carry_cell, "netlist": str(carry_netlist), "corner": corner_cfg(corner_name)["name"],
             "freq_MHz": freq_mhz, "wire": wire if wire == "routed" else round(float(wire) * 1e15, 3),
             "wire_fF": [[round(c * 1e15, 2) for c in pair] for pair in wires[:stages + 1]], "cycles": cycles, **r}

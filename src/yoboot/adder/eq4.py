@@ -158,17 +158,13 @@ def _run(deck: str, workdir: Path, outputs: str) -> list[Path]:
     return files
 
 
-def _load(files) -> dict:
-    return bench._load(files)
-
-
 def _ramp(v):
     a, b, _ = RAMP
     return f"PWL(0 0 {a:.3e} 0 {b:.3e} {v:.6g})"
 
 
 def _charges(workdir: Path, sources: list[str]) -> dict[str, float]:
-    d = _load(sorted(workdir.glob("q_*.dat")))
+    d = ngspice_env.read_wrdata(sorted(workdir.glob("q_*.dat")))
     t = d["time"]
     # ngspice gives the current into the source's + terminal: the charge it delivers is -integral
     return {s: float(-np.trapezoid(d[f"i({s.lower()})"], t)) for s in sources}
@@ -245,7 +241,7 @@ def measure_vt(devices: dict[str, tuple[str, float, float, float]], workdir: Pat
         ctrl.append(f"wrdata {workdir / f'vt_{j // 16:03d}.dat'} v(sw) "
                     + " ".join(f"i(vd{k})" for k in range(j, min(j + 16, len(keys)))))
     workdir.mkdir(parents=True, exist_ok=True)
-    d = _load(_run(_deck("isolation-device threshold", "\n".join(body) + "\n", ctrl), workdir, "vt_*.dat"))
+    d = ngspice_env.read_wrdata(_run(_deck("isolation-device threshold", "\n".join(body) + "\n", ctrl), workdir, "vt_*.dat"))
     vgs = d["v(sw)"]
     out = {}
     for k, key in enumerate(keys):
@@ -289,7 +285,7 @@ def energy_bench(cells: list[str], netlists: dict[str, Path], workdir: Path) -> 
         b = res["benches"][idx]
         if b["cell"] != cell:
             raise Eq4Error(f"bench order: {b['cell']} where {cell} was expected")
-        d = _load(sorted(workdir.glob(f"bench{idx}_*.dat")))
+        d = ngspice_env.read_wrdata(sorted(workdir.glob(f"bench{idx}_*.dat")))
         vecs = input_vectors(cycles, len(spec.pairs))
         # the stage's output in cycle c shows the vector of cycle c-1 (driver stage first); the energy
         # window is cycles 2..cycles-1

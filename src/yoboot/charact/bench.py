@@ -244,18 +244,8 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
             "model_lib_loads": deck.count(".lib "), "ngspice_processes": 1, "benches": results}
 
 
-def _load(paths):
-    out = {}
-    for path in paths:
-        with open(path) as fh:
-            header = fh.readline().split()
-        raw = np.loadtxt(path, skiprows=1)
-        out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
-    return out
-
-
 def _analyse(bench, path, vdd):
-    d = _load(path)
+    d = ngspice_env.read_wrdata(path)
     t = d["time"]
     period = 1.0 / bench["freq"]
     vec = bench["vectors"]

@@ -86,16 +86,6 @@ def deck(netlist: Path, cell: str, vdd: float, freq: float, bits: list[int], sta
     return "".join(lines) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def _load(paths):
-    out = {}
-    for path in paths:
-        with open(path) as fh:
-            header = fh.readline().split()
-        raw = np.loadtxt(path, skiprows=1)
-        out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
-    return out
-
-
 def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int, energy_from: int = 1) -> dict:
     t = d["time"]
     T = 1.0 / freq
@@ -172,7 +162,7 @@ def run(netlist: Path, cell: str, vdd: float, freq: float, workdir: Path, stages
     files = sorted(workdir.glob("hv*.dat"))
     if rc or not files:
         raise BenchError(f"ngspice failed (exit {rc}); see {log}")
-    result = analyse(_load(files), bits, vdd, freq, stages)
+    result = analyse(ngspice_env.read_wrdata(files), bits, vdd, freq, stages)
     result.update({"cell": cell, "netlist": str(netlist), "corner": corner})
     return result
 
@@ -275,7 +265,7 @@ def run_gate(netlist: Path, cell: str, pairs: list[tuple[str, str]], logic, vdd:
     files = sorted(workdir.glob("hvg*.dat"))
     if rc or not files:
         raise BenchError(f"ngspice failed (exit {rc}); see {log}")
-    d = _load(files)
+    d = ngspice_env.read_wrdata(files)
     # the cell is stage 1 of a chain whose stage 0 (the driver) sees the ideal pulses one phase
     # earlier: rename its waveforms to the chain analysis's names, stage index 0
     d2 = {"time": d["time"], "n1": d["dout"], "n1b": d["doutb"], "xs0.boot": d["xdut.boot"],

@@ -35,3 +35,16 @@ def run_batch(deck: str, deck_file: Path, outputs: str) -> tuple[int, Path]:
     with open(log, "w") as fh:
         p = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT, env=env())
     return p.returncode, log
+
+
+def read_wrdata(paths) -> dict:
+    """Vectors of ngspice `wrdata` files (with `set wr_singlescale`, `set wr_vecnames`): one dict of
+    lower-case vector name -> numpy array over all the files (each file a block of columns)."""
+    import numpy as np
+    out = {}
+    for path in paths:
+        with open(path) as fh:
+            header = fh.readline().split()
+        raw = np.loadtxt(path, skiprows=1, ndmin=2)
+        out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
+    return out

@@ -185,13 +185,7 @@ def run_corner(points, corner: str, workdir: Path, cycles: int = 24, bn_netlist_
 def _load(paths):
     if not paths:
         raise CompareError("ngspice wrote no data for a bench")
-    out = {}
-    for path in paths:
-        with open(path) as fh:
-            header = fh.readline().split()
-        raw = np.loadtxt(path, skiprows=1, ndmin=2)
-        out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
-    return out
+    return ngspice_env.read_wrdata(paths)
 
 
 def analyse(b: Bench, paths) -> dict:
