@@ -8,6 +8,9 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
+# pytest workers (pytest-xdist, one test file per worker at a time): the CPUs this make may use, at
+# most 4 (the ngspice-heavy files slow each other down past that)
+TEST_WORKERS ?= $(shell $(PYTHON) -c 'import os; print(min(4, len(os.sched_getaffinity(0))))')
 
 # run a step's command and keep its wall time in build/steps/<target> (the test summary lists them)
 define timed
@@ -71,7 +74,7 @@ commit: charact
 	$(PY) -m yoboot.reports --commit
 
 test: all
-	$(PY) -m pytest -v --durations=15
+	$(PY) -m pytest -v --durations=15 -n $(TEST_WORKERS) --dist loadfile
 
 clean:
 	rm -rf build

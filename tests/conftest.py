@@ -1,6 +1,8 @@
 """The CI's closing summary: after the test session, one table of the library as built (sign-off,
 function per corner, fmax), the build steps' times, every damaged copy and whether its check caught
-it, and the lines tests record with `ci_record` (the kit XOR result, the block).
+it, and the lines tests record with `ci_record` (the kit XOR result).  Everything travels in the
+test reports' user_properties, so the summary is complete when pytest-xdist runs the tests in
+worker processes.
 
 A test that damages a copy carries `@pytest.mark.damaged_copy(fault, check)`: it asserts the good
 cell passes and the damaged one fails, so it passing means the copy was caught.
@@ -14,18 +16,15 @@ import pytest
 from yoboot import library
 from yoboot.charact.corners import FUNCTION_CORNERS
 
-_RECORDS: list[tuple[str, str]] = []
-
-
 def pytest_configure(config):
     config.addinivalue_line("markers", "damaged_copy(fault, check): the test makes a damaged copy "
                             "(fault) and asserts that `check` catches it")
 
 
 @pytest.fixture
-def ci_record():
+def ci_record(request):
     """ci_record(topic, text): a line for the closing summary."""
-    return lambda topic, text: _RECORDS.append((topic, text))
+    return lambda topic, text: request.node.user_properties.append(("ci_record", (topic, text)))
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -76,15 +75,19 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line("build steps (wall s): " + ", ".join(f"{f.name} {f.read_text().strip()}" for f in steps))
     for line in library_table():
         tr.write_line(line)
-    damaged = []
+    damaged, records = [], []
     for key in ("passed", "failed"):
         for rep in tr.stats.get(key, []):
             for name, args in getattr(rep, "user_properties", []):
                 if name == "damaged_copy":
-                    damaged.append((args[0], args[1], rep.passed, rep.nodeid.split("::")[0]))
+                    case = rep.nodeid.partition("[")[2].rstrip("]")   # the parameter of a parametrized test
+                    fault = f"{args[0]} [{case}]" if case else args[0]
+                    damaged.append((fault, args[1], rep.passed, rep.nodeid.split("::")[0]))
+                elif name == "ci_record" and rep.when == "call":
+                    records.append(tuple(args))
     if damaged:
         tr.write_line(f"damaged copies: {sum(d[2] for d in damaged)} caught of {len(damaged)} made")
         for fault, check, caught, where in sorted(damaged):
             tr.write_line(f"  {'caught ' if caught else 'MISSED '} {fault} -- {check} ({where})")
-    for topic, text in _RECORDS:
+    for topic, text in records:
         tr.write_line(f"{topic}: {text}")

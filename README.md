@@ -57,7 +57,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 
 `.ci/run` runs `make test` on a clean clone: the whole build (every cell from source, sign-off,
 extraction, characterisation, views, reports), then pytest (`-v`: one line per test with its place
-in the run). It ends with a **CI summary**: the build steps' wall times (`build/steps/`), one row
+in the run; pytest-xdist runs one test file per worker, as many workers as CPUs, at most 4). It ends with a **CI summary**: the build steps' wall times (`build/steps/`), one row
 per cell (sites, Magic tapped/array, KLayout, LVS, function at 25 MHz and fmax at tt and
 ss_100C_1v80), the kit XOR result, and every damaged copy the tests made with the check that must
 catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests/conftest.py`).
