@@ -6,6 +6,7 @@ Damaged copies are made here from the good layout/schematic:
 - the hvntm band stopped short of the cell edge, leaving a gap to the neighbour below hvntm.2
   (kit KLayout deck and Magic);
 - one pass-device gate cut off its BOOT bridge (LVS);
+- the LVTN over the native precharge devices removed: they extract as nfet_g5v0d10v5 (LVS);
 - the isolation device M2 left out of the schematic (chain bench: BOOT never precharges);
 - BN_AND2_1_HV with AN and BN exchanged on one discharge device (gate bench: function wrong).
 """
@@ -22,6 +23,7 @@ from yoboot import library, template as T, template_hv as H
 from yoboot.charact import hv_bench
 from yoboot.extract.extract import extract
 from yoboot.layout import hv
+from yoboot.layout.sizes import device_sizes
 from yoboot.signoff import drc
 from yoboot.signoff import hv as hv_signoff
 from yoboot.signoff.lvs import lvs
@@ -132,6 +134,25 @@ def test_pass_gate_cut_fails_lvs(good, tmp_path):
     bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
     nets = extract(CELL, gds=bad, out_dir=tmp_path / "b", schematic=SCHEMATIC)
     assert ok_good and len(removed) == 1
+    assert not lvs(CELL, nets["lvs"], SCHEMATIC, tmp_path / "b" / "lvs.report")
+
+
+@pytest.mark.damaged_copy('BN_BUF_1_HV: LVTN off the native precharge devices', 'LVS')
+def test_native_without_lvtn_fails_lvs(good, tmp_path):
+    natives = [n for n, (m, _, _) in device_sizes(SCHEMATIC, CELL).items() if m == hv.NATIVE]
+    assert natives, "the buffer's precharge path is native"
+    removed = []
+
+    def edit(cell):
+        for p in [p for p in cell.polygons if (p.layer, p.datatype) == H.LAYERS["lvtn"]]:
+            cell.remove(p)
+            removed.append(p)
+
+    ok_good = lvs(CELL, extract(CELL, gds=good["cell"], out_dir=tmp_path / "g", schematic=SCHEMATIC)["lvs"],
+                  SCHEMATIC, tmp_path / "g" / "lvs.report")
+    bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
+    nets = extract(CELL, gds=bad, out_dir=tmp_path / "b", schematic=SCHEMATIC)
+    assert ok_good and removed
     assert not lvs(CELL, nets["lvs"], SCHEMATIC, tmp_path / "b" / "lvs.report")
 
 

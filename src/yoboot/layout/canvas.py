@@ -83,7 +83,8 @@ class Canvas:
     # -- devices -------------------------------------------------------------------------
     def strip(self, x0: float, y0: float, width: float, items: list[tuple]) -> Strip:
         """Lay a diffusion strip from x0. items: ("c", net) contacted S/D, ("n", net) uncontacted
-        S/D, ("g", name, L) gate. Returns the strip (right edge in .x1)."""
+        S/D, ("g", name, L) gate, ("x", dx) dx more diffusion after a contact (before the next
+        gate's contact-to-gate space). Returns the strip (right edge in .x1)."""
         r = self.rule
         lic = r["licon.width"]
         y1 = _r(y0 + width)
@@ -92,6 +93,9 @@ class Canvas:
         prev = None
         for it in items:
             kind = it[0]
+            if kind == "x":
+                x += it[1]
+                continue
             if kind == "c":
                 # a contact at a strip end sits 0.04 inside the diffusion, between gates 0.055 off each
                 x += r["licon.diff.enc"] if prev is None else r["licon.gate.space"]

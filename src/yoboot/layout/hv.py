@@ -16,6 +16,11 @@ The logic stages (draw_two_chains: BN_AND2_1_HV, BN_XOR2_1_HV) put the pass stri
 ends and the two control chains in the middle, inputs crossing between the chains on nested poly
 bridges (pins in the gap) or met1 lines.
 
+Devices are nfet_g5v0d10v5, except the natives (nfet_05v0_nvt) a schematic puts in its precharge
+paths: the generator draws LVTN over each native gate (lvtn.4b enclosure) and, where a contact
+column is all that separates a native gate from an enhancement one, widens that column so the LVTN
+edge keeps the same distance off the other gate.
+
 The buffer stage is BN_BUF_1's arrangement (yoboot.layout.bn_buf) on the HV row: control chains
 left and right, the pass strip between them, BOOT/BOOTB risers beside the pass strip, phi2 bridges
 over the chains, IN on met1 on the fourth bar track, INB on an li1 trunk along the top.  The
@@ -36,6 +41,58 @@ from yoboot.layout.sizes import device_sizes
 
 ROOT = Path(__file__).resolve().parents[3]
 CELLS_HV = ROOT / "cells_hv"
+
+
+HV_NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+# the thick-oxide native device (LVTN over the gate): its threshold is ~0.7 V below HV_NFET's at
+# every body bias (tt: 0.09 / 0.41 / 0.54 V at Vsb 0 / 2 / 3 V against 0.78 / 1.16 / 1.28 V), so
+# a precharge path of natives brings BOOT that much closer to the rail
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
+
+
+def check_models(dev: dict, cell: str) -> None:
+    bad = sorted(n for n, (m, _, _) in dev.items() if m not in (HV_NFET, NATIVE))
+    if bad:
+        raise SystemExit(f"{cell}: HV cells use {HV_NFET} and {NATIVE} only, not for {bad}")
+
+
+def is_native(dev: dict, name: str) -> bool:
+    return dev[name][0] == NATIVE
+
+
+def with_native_spacers(c: "HVCanvas", dev: dict, items: list[tuple]) -> list[tuple]:
+    """Strip items with more diffusion after each contact column that stands between a native and
+    an enhancement gate: the native's LVTN (lvtn.4b enclosure of its gate) must stay as far off
+    the other gate."""
+    r = c.rule
+    need = _r(2 * r["lvtn.gate.enc"] - (2 * r["licon.gate.space"] + r["licon.width"]))
+    out = []
+    for k, it in enumerate(items):
+        out.append(it)
+        if it[0] == "c" and 0 < k < len(items) - 1 and items[k - 1][0] == items[k + 1][0] == "g" \
+                and is_native(dev, items[k - 1][1]) != is_native(dev, items[k + 1][1]) and need > 0:
+            out.append(("x", need))
+    return out
+
+
+def lvtn_over_natives(c: "HVCanvas", dev: dict, strips_items: list[list[tuple]]) -> None:
+    """LVTN over every native gate, lvtn.4b around it (boxes of neighbouring natives overlap and
+    merge). A native and an enhancement gate may not share an uncontacted node: no room for the
+    LVTN edge between them."""
+    enc = c.rule["lvtn.gate.enc"]
+    for items in strips_items:
+        gates = [it[1] for it in items if it[0] == "g"]
+        for k, it in enumerate(items):
+            if it[0] == "n" and items[k - 1][0] == items[k + 1][0] == "g":
+                a = items[k - 1][1]
+                b = items[k + 1][1]
+                if is_native(dev, a) != is_native(dev, b):
+                    raise SystemExit(f"{c.name}: native {a if is_native(dev, a) else b} shares an "
+                                     "uncontacted node with an enhancement gate (no room for LVTN)")
+        for name in gates:
+            if is_native(dev, name):
+                g = c.gates[name]
+                c.rect("lvtn", g.x0 - enc, g.y0 - enc, g.x1 + enc, g.y1 + enc)
 
 
 def cells() -> list[str]:
@@ -210,9 +267,7 @@ def pass_strip_items(fingers_a, fingers_b, L):
 
 def draw_buffer(schematic, cell: str) -> HVCanvas:
     dev = device_sizes(schematic, cell)
-    bad = sorted(n for n, (m, _, _) in dev.items() if m != "sky130_fd_pr__nfet_g5v0d10v5")
-    if bad:
-        raise SystemExit(f"{cell}: HV cells use sky130_fd_pr__nfet_g5v0d10v5 only, not for {bad}")
+    check_models(dev, cell)
     c = HVCanvas(cell)
     r = c.rule
     lic = r["licon.width"]
@@ -245,17 +300,18 @@ def draw_buffer(schematic, cell: str) -> HVCanvas:
     if level_inb + h > H.LI_TOP_LIMIT + 1e-9 or pass_top > H.NDIFF_Y[1] + 1e-9:
         raise SystemExit(f"{cell}: pass fingers of W={width(*fingers_a)} leave no room for the INB trunk")
 
-    sa = c.strip(CHAIN_X0, y0, wc,
-                 [("c", "VGND"), ("g", "M5", L("M5")), ("n", "n2"), ("g", "M4", L("M4")),
-                  ("c", "BOOT"), ("g", "M2", L("M2")), ("n", "n1"), ("g", "M3", L("M3")),
-                  ("c", "phi3")])
+    chain_a = with_native_spacers(c, dev, [
+        ("c", "VGND"), ("g", "M5", L("M5")), ("n", "n2"), ("g", "M4", L("M4")), ("c", "BOOT"),
+        ("g", "M2", L("M2")), ("n", "n1"), ("g", "M3", L("M3")), ("c", "phi3")])
+    chain_b = with_native_spacers(c, dev, [
+        ("c", "VGND"), ("g", "M10", L("M10")), ("n", "n4"), ("g", "M9", L("M9")), ("c", "BOOTB"),
+        ("g", "M7", L("M7")), ("n", "n3"), ("g", "M8", L("M8")), ("c", "phi3")])
+    sa = c.strip(CHAIN_X0, y0, wc, chain_a)
     in_pad_edge = c.gates["M3"].xc + PAD_OFFSET + h + le
     riser_gap = max(r["diff.space"], in_pad_edge + 2 * li_s + li_w - r["licon.diff.enc"] - sa.x1)
     sp = c.strip(sa.x1 + riser_gap, y0, width(*fingers_a), pass_strip_items(fingers_a, fingers_b, L))
-    sb = c.strip(sp.x1 + riser_gap, y0, width("M10", "M9", "M7", "M8"),
-                 [("c", "VGND"), ("g", "M10", L("M10")), ("n", "n4"), ("g", "M9", L("M9")),
-                  ("c", "BOOTB"), ("g", "M7", L("M7")), ("n", "n3"), ("g", "M8", L("M8")),
-                  ("c", "phi3")])
+    sb = c.strip(sp.x1 + riser_gap, y0, width("M10", "M9", "M7", "M8"), chain_b)
+    lvtn_over_natives(c, dev, [chain_a, chain_b])
     g = c.gates
     col = c.contacts
 
@@ -363,9 +419,7 @@ def draw_two_chains(schematic, cell: str, chain_a, chain_b, bridges, met1_inputs
     (left, right, node) gate pairs bridged in poly above their node's column, contact on the phi2
     bar; phi2_legs: single phi2 gates with a pad on their own leg onto the bar."""
     dev = device_sizes(schematic, cell)
-    bad = sorted(n for n, (m, _, _) in dev.items() if m != "sky130_fd_pr__nfet_g5v0d10v5")
-    if bad:
-        raise SystemExit(f"{cell}: HV cells use sky130_fd_pr__nfet_g5v0d10v5 only, not for {bad}")
+    check_models(dev, cell)
     c = HVCanvas(cell)
     r = c.rule
     lic = r["licon.width"]
@@ -402,11 +456,14 @@ def draw_two_chains(schematic, cell: str, chain_a, chain_b, bridges, met1_inputs
 
     sp_a = c.strip(0.3, y0, wp, items([it[:2] for it in _pass_items(fingers_a, "OUT", out_first=False)]))
     riser_a = (sp_a.x1 - enc + li_s, sp_a.x1 - enc + li_s + li_w)
-    sa = c.strip(_r(sp_a.x1 + r["diff.space"]), y0, wc, items(chain_a))
+    chain_a = with_native_spacers(c, dev, items(chain_a))
+    chain_b = with_native_spacers(c, dev, items(chain_b))
+    sa = c.strip(_r(sp_a.x1 + r["diff.space"]), y0, wc, chain_a)
     last_a = sa.columns[-1]
     pad_x = _r(last_a.xc + h + li_s + h + le)      # bridge pads in the gap between the chains
     # chain B's first column li clears the pads' li1 by li.space
-    sb = c.strip(_r(max(pad_x + h + le + li_s - enc, sa.x1 + r["diff.space"])), y0, wc, items(chain_b))
+    sb = c.strip(_r(max(pad_x + h + le + li_s - enc, sa.x1 + r["diff.space"])), y0, wc, chain_b)
+    lvtn_over_natives(c, dev, [chain_a, chain_b])
     sp_b = c.strip(_r(sb.x1 + r["diff.space"]), y0, wp,
                    items([it[:2] for it in _pass_items(fingers_b, "OUTB", out_first=True)]))
     riser_b = (sp_b.x0 + enc - li_s - li_w, sp_b.x0 + enc - li_s)

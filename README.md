@@ -49,7 +49,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | reports | `src/yoboot/reports.py`, `reports_static.py` | `build/reports`, `build/datasheets` |
 | block (`make block`) | `src/yoboot/block/` | a BNCRL pipeline (stage k on phase k mod 4, dual-rail nets, entry cells first, capture cells on the last stage, clock gates on their own stage) beside sc_hd cells and kit taps, placed and routed by OpenROAD on the ORFS sky130hd platform; PHI0..PHI3 as met2 stripes (the router's single pin of each phase, special wiring afterwards); merged GDS `build/block/yoboot_block.gds` with its Verilog; Magic drc(full), kit KLayout deck, Magic extraction + netgen LVS against the routed netlist (our schematics + kit sc_hd SPICE); phase check on the extracted netlist; OpenSTA per Liberty corner. Report: [reports/block.md](reports/block.md). The tests (CI) run it on the whole library |
 | proof block (`make adder`, ~40 min) | `src/yoboot/adder/` | the pipelined 8-bit BNCRL adder (`bncrl.py`: ENTRY_1 in, bit 0 BN_XOR2_1 + BN_AND2_1, bits 1-7 BN_XOR3_1 + BN_MAJ3_1, CAPT_1 out, PG2_1 per phase group) through the block flow, a simulation netlist (`pex.py`: Magic's block extraction with every routing capacitance, each cell by its own R+C extraction), ngspice (`bench.py`: every sum against a+b, energy per addition at 10-100 MHz, and with PG2 holding every group idle; it adds correctly at 10 and 25 MHz, not yet at 50 MHz and above: the MAJ3 carry chain, see the report); the static reference (`static_ref*.py`: Yosys to sc_hd with input/output registers, same routing, flat R+C extraction); Equation 4 (`eq4.py`); `report.py` writes the table and plot ([reports/adder/](reports/adder/)); `chain.py` benches the carry chain alone (8 extracted carry cells loaded as in the routed adder, ~1 min: [reports/adder/chain.md](reports/adder/chain.md)) |
-| thick-oxide variant (`make hv`) | `src/yoboot/template_hv.py`, `layout/hv.py`, `signoff/hv.py`, `cells_hv/` | 4.07 um rows, nfet_g5v0d10v5, our own tap; sign-off and an extracted chain bench at 3.3 V and 5 V (build/hv) |
+| thick-oxide variant (`make hv`) | `src/yoboot/template_hv.py`, `layout/hv.py`, `signoff/hv.py`, `cells_hv/` | 4.07 um rows, nfet_g5v0d10v5 (precharge paths: native nfet_05v0_nvt under LVTN, [reports/hv/bootstrap_3v3.md](reports/hv/bootstrap_3v3.md)), our own tap; sign-off and an extracted chain bench at 3.3 V and 5 V (build/hv) |
 | sweep (`make sweep`, ~1 h) | `src/yoboot/sweep/` | supply 1.2-1.95 V and trapezoid vs sine power clocks over the BN stage set at tt/ss: swing, bootstrap peak, energy, lowest working supply ([reports/sweep/](reports/sweep/)) |
 | compare (`make compare`) | `src/yoboot/compare/` | the paper's comparison on SKY130: ECRL-type (PMOS latch) buffer, diode-type stage, ADCL inverter, BN_BUF_1, kit `buf_1`; energy vs load and vs supply ([reports/compare/](reports/compare/)) |
 
