@@ -97,7 +97,32 @@ layouts, Magic/KLayout clean, LVS match, 8-stage chain, tt:
 | pass 4 x 2.5/1.0 (committed) | 20.16 | 8/8, 3.296, 0.860, 96 | 0.867, 233 |
 | pass 3 x 2.5/2.0 | 23.52 | 8/8, 3.200, 0.877, 130 | 0.884, 316 |
 | pass 3 x 2.5/3.0 | 29.76 | 1/8 (too weak to drive OUT at 3.3 V) | - |
+| pass 4 x 2.5/1.0, natives 0.42/1.5 | 22.56 | - | 0.860, 225 |
 
 The logic stages take the same change (AND2: MPA, MPB, M2, MPAN, MPBN, M7 native; XOR2: the
 selectors MXA, MYN, MPB, MPN, MQB, MQN and M2, M7 native; MXN, MYA, MDA, MDB, MDBB, MDAB, M4, M9
-stay nfet_g5v0d10v5). Figures of the sign-off run are in [summary.md](summary.md).
+stay nfet_g5v0d10v5). Longer natives (0.42/1.5) to cut their leakage: BN_AND2_1_HV loses 3.3 V
+again (OUT 2.55 V, its precharge runs through two natives in series), BN_BUF_1_HV saves 3.5 %
+energy at 5 V for 0.007 of gain. Figures of the sign-off run are in [summary.md](summary.md).
+
+## Result (`make hv`, extracted, 25 MHz), before -> after
+
+| cell | 3.3 V tt | 3.3 V ss | gain tt 3.3 / 5 V | gain ss 5 V | energy tt 5 V fJ | width um |
+|---|---|---|---|---|---|---|
+| BN_BUF_1_HV | 0/8 -> 8/8 full levels (OUT 2.73 -> 3.296 V) | 0/8 -> 8/8 (3.288 V) | - / 0.855 -> 0.860 / 0.867 | 0.856 -> 0.869 | 168 -> 233 | 15.84 -> 20.16 |
+| BN_AND2_1_HV | wrong (2.42 V) -> ok (3.291 V) | wrong (2.19 V) -> ok (3.261 V) | 0.668 / 0.820 -> 0.845 / 0.840 | 0.850 -> 0.853 | 116 -> 237 | 19.68 -> 22.08 |
+| BN_XOR2_1_HV | wrong (2.70 V) -> ok (3.299 V) | wrong (2.48 V) -> ok (3.297 V) | 0.762 / 0.881 -> 0.876 / 0.882 | 0.882 -> 0.883 | 157 -> 264 | 18.24 -> 21.60 |
+
+The extracted buffer chain now keeps full levels through all 8 stages at every supply tried
+(3.3, 3.6, 4, 4.4, 5 V; before: from 4.0 V). Sign-off: Magic 0/0, KLayout 0, LVS match.
+
+Still short:
+- every extracted verdict stays FAIL on the gain criterion (> 0.9): 0.84-0.88. What is left is
+  the BOOT wiring itself (~2-2.5 fF against 24-32 fF of pass gate); more gate area trades drive
+  (L) or OUT junction and bridge capacitance (fingers) for it, at a steep energy cost.
+- energy: the fourth pass finger (BN_BUF_1_HV) and leakage of the natives with their gate at 0 V
+  (phi3 to VGND through an off native precharge device and the on discharge path while phi2 is
+  high, worst with a 5 V drain) raise the energy per cycle at 5 V by 39 % (BUF), 104 % (AND2),
+  68 % (XOR2); the schematic buffer chain goes from 152 to 211 fJ at 5 V.
+- the bootstrapped gates see up to 8.4 V (extracted, 5 V) against the device's 5 V gate rating,
+  as before (8.2 V schematic before the change).
