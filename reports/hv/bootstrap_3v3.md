@@ -124,5 +124,5 @@ Still short:
   (phi3 to VGND through an off native precharge device and the on discharge path while phi2 is
   high, worst with a 5 V drain) raise the energy per cycle at 5 V by 39 % (BUF), 104 % (AND2),
   68 % (XOR2); the schematic buffer chain goes from 152 to 211 fJ at 5 V.
-- the bootstrapped gates see up to 8.4 V (extracted, 5 V) against the device's 5 V gate rating,
-  as before (8.2 V schematic before the change).
+- the bootstrapped gates see up to 8.36 V extracted / 8.75 V schematic at 5 V (before: 7.92 /
+  8.28 V), far beyond the thick-oxide device's 5 V gate rating; at 3.3 V up to 5.46 V.
