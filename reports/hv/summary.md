@@ -2,35 +2,35 @@
 
 | cell | width um | area um2 | Magic tapped | Magic array | KLayout | LVS |
 |---|---|---|---|---|---|---|
-| BN_AND2_1_HV | 19.68 | 80.098 | 0 | 0 | 0 | match |
-| BN_BUF_1_HV | 15.84 | 64.469 | 0 | 0 | 0 | match |
-| BN_XOR2_1_HV | 18.24 | 74.237 | 0 | 0 | 0 | match |
+| BN_AND2_1_HV | 22.08 | 89.866 | 0 | 0 | 0 | match |
+| BN_BUF_1_HV | 20.16 | 82.051 | 0 | 0 | 0 | match |
+| BN_XOR2_1_HV | 21.6 | 87.912 | 0 | 0 | 0 | match |
 
 Buffers: a chain of 8 (stage 0 driven by ideal dual-rail pulses, energy the mean of stages 1-7); logic stages: one stage between buffer stages (inputs from BN_BUF_1_HV schematic drivers). 25 MHz, power clocks 0..VDD; tt = 25 C, ss = 100 C:
 
 | cell | netlist, corner, VDD | verdict | function (levels) | stages with full levels | stage-0 OUT high min V | OUT high min V | OUT low max V | bootstrap peak V | bootstrap gain min (> 0.9) | BOOT oxide max V | energy fJ/cycle/stage |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| BN_AND2_1_HV | schematic tt 3.3V | PASS | ok | 1/1 | 3.1972 | 3.1972 | 0.1269 | 4.6827..5.1623 | 0.9258 | 5.162 | 40.797 |
-| BN_AND2_1_HV | schematic tt 5V | PASS | ok | 1/1 | 5.0 | 5.0 | 0.1761 | 7.7653..8.2787 | 0.9361 | 8.279 | 106.788 |
-| BN_AND2_1_HV | extracted tt 3.3V | FAIL | wrong | 0/1 | 2.4249 | 2.4249 | 0.2061 | 3.7709..4.8503 | 0.6682 | 4.85 | 41.046 |
-| BN_AND2_1_HV | extracted tt 5V | FAIL | ok | 1/1 | 4.9994 | 4.9994 | 0.3027 | 7.2828..7.7603 | 0.8199 | 7.76 | 116.012 |
-| BN_AND2_1_HV | extracted ss 3.3V | FAIL | wrong | 0/1 | 2.1877 | 2.1877 | 0.1921 | 3.4198..4.7959 | 0.6125 | 4.796 | 41.427 |
-| BN_AND2_1_HV | extracted ss 5V | FAIL | ok | 1/1 | 4.9986 | 4.9986 | 0.2816 | 7.1174..7.7222 | 0.8503 | 7.722 | 103.842 |
-| BN_BUF_1_HV | schematic tt 3.3V | PASS | ok | 8/8 | 3.3 | 3.2995 | -0.1874 | 4.8224..5.0767 | 0.9258 | 5.077 | 57.502 |
-| BN_BUF_1_HV | schematic tt 5V | PASS | ok | 8/8 | 5.0 | 5.0 | -0.1422 | 7.923..8.1904 | 0.9358 | 8.19 | 151.808 |
-| BN_BUF_1_HV | extracted tt 3.3V | FAIL | wrong | 0/8 | 2.7286 | -0.1502 | 1.0651 | 0.125..4.7322 | 0.0366 | 4.732 | 18.172 |
-| BN_BUF_1_HV | extracted tt 3.6V | FAIL | wrong | 1/8 | 3.3838 | -0.2674 | 3.3517 | 0.1016..5.3092 | 0.0323 | 5.309 | 54.751 |
-| BN_BUF_1_HV | extracted tt 4V | FAIL | ok | 8/8 | 3.9875 | 3.983 | -0.1695 | 5.7395..6.0122 | 0.8494 | 6.012 | 101.169 |
-| BN_BUF_1_HV | extracted tt 4.4V | FAIL | ok | 8/8 | 4.3972 | 4.3971 | -0.1346 | 6.447..6.7134 | 0.852 | 6.713 | 125.813 |
-| BN_BUF_1_HV | extracted tt 5V | FAIL | ok | 8/8 | 4.9986 | 4.9985 | -0.0769 | 7.4856..7.7693 | 0.8548 | 7.769 | 167.651 |
-| BN_BUF_1_HV | extracted ss 3.3V | FAIL | wrong | 0/8 | 2.5936 | -0.0792 | 0.978 | 0.1316..4.6702 | 0.0389 | 4.67 | 16.526 |
-| BN_BUF_1_HV | extracted ss 5V | FAIL | ok | 8/8 | 4.9973 | 4.9973 | 0.1076 | 7.3401..7.6936 | 0.8557 | 7.694 | 166.113 |
-| BN_XOR2_1_HV | schematic tt 3.3V | PASS | ok | 1/1 | 3.2867 | 3.2867 | 0.1417 | 4.7795..5.1264 | 0.9384 | 5.126 | 49.212 |
-| BN_XOR2_1_HV | schematic tt 5V | PASS | ok | 1/1 | 5.0 | 5.0 | 0.1932 | 7.8454..8.2806 | 0.9473 | 8.281 | 129.724 |
-| BN_XOR2_1_HV | extracted tt 3.3V | FAIL | wrong | 0/1 | 2.7022 | 2.7022 | 0.2115 | 4.0954..4.8879 | 0.762 | 4.888 | 62.414 |
-| BN_XOR2_1_HV | extracted tt 5V | FAIL | ok | 1/1 | 4.9997 | 4.9997 | 0.3055 | 7.4553..7.9227 | 0.8806 | 7.923 | 157.103 |
-| BN_XOR2_1_HV | extracted ss 3.3V | FAIL | wrong | 0/1 | 2.4771 | 2.4771 | 0.1991 | 3.7672..4.8318 | 0.7105 | 4.832 | 62.867 |
-| BN_XOR2_1_HV | extracted ss 5V | FAIL | ok | 1/1 | 4.9995 | 4.9995 | 0.2897 | 7.2763..7.8598 | 0.8816 | 7.86 | 155.984 |
+| BN_AND2_1_HV | schematic tt 3.3V | PASS | ok | 1/1 | 3.3 | 3.3 | 0.1089 | 5.2399..5.6857 | 0.9326 | 5.686 | 49.653 |
+| BN_AND2_1_HV | schematic tt 5V | PASS | ok | 1/1 | 5.0 | 5.0 | 0.1544 | 8.1654..8.7525 | 0.9395 | 8.752 | 117.98 |
+| BN_AND2_1_HV | extracted tt 3.3V | FAIL | ok | 1/1 | 3.2909 | 3.2909 | 0.1916 | 4.8857..5.4088 | 0.8445 | 5.409 | 59.109 |
+| BN_AND2_1_HV | extracted tt 5V | FAIL | ok | 1/1 | 4.9996 | 4.9996 | 0.3074 | 7.6518..8.2244 | 0.84 | 8.224 | 237.318 |
+| BN_AND2_1_HV | extracted ss 3.3V | FAIL | ok | 1/1 | 3.2611 | 3.2611 | 0.1792 | 4.7306..5.365 | 0.8453 | 5.365 | 57.343 |
+| BN_AND2_1_HV | extracted ss 5V | FAIL | ok | 1/1 | 4.9993 | 4.9993 | 0.2896 | 7.4735..8.2105 | 0.8532 | 8.211 | 202.556 |
+| BN_BUF_1_HV | schematic tt 3.3V | PASS | ok | 8/8 | 3.3 | 3.3 | -0.1908 | 5.3319..5.6153 | 0.939 | 5.615 | 87.766 |
+| BN_BUF_1_HV | schematic tt 5V | PASS | ok | 8/8 | 5.0 | 5.0 | -0.1453 | 8.2851..8.6643 | 0.9457 | 8.664 | 211.05 |
+| BN_BUF_1_HV | extracted tt 3.3V | FAIL | ok | 8/8 | 3.2961 | 3.2958 | -0.2267 | 5.0272..5.3393 | 0.8598 | 5.339 | 95.63 |
+| BN_BUF_1_HV | extracted tt 3.6V | FAIL | ok | 8/8 | 3.598 | 3.598 | -0.2083 | 5.5245..5.8515 | 0.8616 | 5.852 | 115.135 |
+| BN_BUF_1_HV | extracted tt 4V | FAIL | ok | 8/8 | 3.9987 | 3.9987 | -0.1811 | 6.1855..6.5355 | 0.8635 | 6.536 | 144.027 |
+| BN_BUF_1_HV | extracted tt 4.4V | FAIL | ok | 8/8 | 4.399 | 4.399 | -0.1524 | 6.8477..7.2208 | 0.8651 | 7.221 | 176.39 |
+| BN_BUF_1_HV | extracted tt 5V | FAIL | ok | 8/8 | 4.9992 | 4.9992 | -0.1091 | 7.8436..8.2508 | 0.8671 | 8.251 | 232.61 |
+| BN_BUF_1_HV | extracted ss 3.3V | FAIL | ok | 8/8 | 3.2898 | 3.288 | -0.0687 | 4.91..5.2941 | 0.8612 | 5.294 | 97.186 |
+| BN_BUF_1_HV | extracted ss 5V | FAIL | ok | 8/8 | 4.9986 | 4.9986 | 0.0535 | 7.6945..8.1819 | 0.869 | 8.182 | 242.553 |
+| BN_XOR2_1_HV | schematic tt 3.3V | PASS | ok | 1/1 | 3.3 | 3.3 | 0.1004 | 5.2872..5.6806 | 0.9425 | 5.681 | 58.634 |
+| BN_XOR2_1_HV | schematic tt 5V | PASS | ok | 1/1 | 5.0 | 5.0 | 0.1494 | 8.2364..8.7075 | 0.9497 | 8.708 | 140.333 |
+| BN_XOR2_1_HV | extracted tt 3.3V | FAIL | ok | 1/1 | 3.299 | 3.299 | 0.181 | 5.0024..5.4587 | 0.8755 | 5.459 | 74.972 |
+| BN_XOR2_1_HV | extracted tt 5V | FAIL | ok | 1/1 | 4.9998 | 4.9998 | 0.2728 | 7.8057..8.3582 | 0.8823 | 8.358 | 263.509 |
+| BN_XOR2_1_HV | extracted ss 3.3V | FAIL | ok | 1/1 | 3.2966 | 3.2966 | 0.167 | 4.8749..5.4007 | 0.8751 | 5.401 | 80.191 |
+| BN_XOR2_1_HV | extracted ss 5V | FAIL | ok | 1/1 | 4.9997 | 4.9997 | 0.2558 | 7.62..8.2866 | 0.8832 | 8.287 | 260.571 |
 
 Extracted buffer chains at tt, 25 MHz, with the extra supplies 3.6, 4, 4.4 V (reported, not a verdict): full levels through all 8 stages from
-- BN_BUF_1_HV: 4 V
+- BN_BUF_1_HV: 3.3 V
