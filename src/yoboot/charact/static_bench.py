@@ -355,11 +355,15 @@ from .timing import RAMPS_NS, CharactError  # noqa: E402
 LOADS_PF = {"entry": (0.002, 0.005, 0.010), "capture": (0.002, 0.005, 0.010)}
 CYCLE = 2            # measured cycle: the first one sets the latch
 BISECT_STEPS = 6     # constraint resolution 2 ramps / 64 (0.25..0.6 ns)
-# Static outputs switch in ~0.1 ns inside benches of 8-16 ns ramps: with ngspice's default
-# tolerances only two or three time points fell on a CAPT_1 Q edge and its 20-80 % transition came
-# out 2-3x too long (0.17-0.23 instead of 0.08 ns); these give the edge of a 0.01 ns maximum step
-# within 2 % at about the default run time (the BN stages' delays move by 0.1 % under them).
-STEP_OPTIONS = "reltol=1e-4 trtol=1"
+# A capture cell's Q switches in ~0.1 ns inside benches of 8-16 ns input ramps: with ngspice's
+# default tolerances only two or three time points fell on a CAPT_1 Q edge and its 20-80 %
+# transition came out 2-3x too long (0.17-0.23 instead of 0.08 ns).  CAPTURE_ARC_OPTIONS give the
+# edge of a 0.01 ns maximum step within 2 %; they are set for the capture arcs' runs only: ENTRY's
+# and PG2's outputs follow their power clock's ramp (off-grid re-simulation within 1-8 % with the
+# defaults), and the tight tolerances made their setup/hold bisections and CAPTR_1's reset runs
+# several times slower.
+CAPTURE_ARC_OPTIONS = "reltol=1e-4 trtol=1"
+DEFAULT_OPTIONS = "reltol=1e-3 trtol=7"    # ngspice's defaults, restored after a capture arc
 CLOCK_PHASE = {"entry": ("phi0", 0), "gate": ("phi2", 2)}
 DATA_PIN = {"entry": "D", "gate": "GATE"}
 
@@ -389,7 +393,6 @@ def _timing_deck(cell, netlist, corner, kind, ports):
     return (f"* yoboot static timing {cell} {corner}\n"
             f".param vdd={cfg['vdd']} tr=10n cl=0.005p va=0 vb=0 td=1n\n"
             f".lib {model_lib()} {cfg['section']}\n.include {Path(netlist).resolve()}\n.temp {cfg['temp']}\n"
-            f".options {STEP_OPTIONS}\n"
             f"Vvdd vpwr 0 {{vdd}}\n" + "\n".join(src) + "\n" + "\n".join(loads) + "\n"
             f"XDUT {' '.join(nodes)} {cell}\n.end\n")
 
@@ -401,9 +404,9 @@ def _meas(text):
     return vals
 
 
-def _run(ng, vdd, tr, cl, tstop, meas, **params):
+def _run(ng, vdd, tr, cl, tstop, meas, options: str = DEFAULT_OPTIONS, **params):
     alters = [f"alterparam tr={tr}n", f"alterparam cl={cl}p"] + [f"alterparam {k}={v}" for k, v in params.items()]
-    ng.cmd(*alters, "reset")
+    ng.cmd(*alters, "reset", f"option {options}")
     out = ng.cmd(f"tran {tr / 50}n {tstop}n", *meas)
     return _meas(out)
 
@@ -433,7 +436,7 @@ def _arc_point(ng, cell: str, corner: str, kind: str, out: str, tr: float, cl: f
                  va=value * vdd, vb=value * vdd, td="1n")
     else:
         m = _run(ng, vdd, tr, cl, 16 * tr, _edge_meas("in", "rise", "q", "rise", 8 * tr - 0.01, vdd, "r")
-                 + _edge_meas("inb", "rise", "q", "fall", 12 * tr - 0.01, vdd, "f"))
+                 + _edge_meas("inb", "rise", "q", "fall", 12 * tr - 0.01, vdd, "f"), options=CAPTURE_ARC_OPTIONS)
     for name, key in ARC_TABLES:
         if m.get(key) is None:
             raise CharactError(f"{cell} {corner} {out} tr={tr} cl={cl}: {name} not measured")

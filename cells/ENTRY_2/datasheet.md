@@ -35,10 +35,10 @@ Outputs: two-finger transmission gates pass phi0 to the selected rail (adiabatic
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [3.75, 5.625, 7.0] / fall [4.0, 5.625, 7.5] ns, hold rise [-2.0, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
-  - OUT rise 0.112-0.257 ns
-  - OUTB rise 0.090-0.243 ns
+  - D vs phi0 rising: setup rise [3.75, 5.25, 7.0] / fall [4.0, 5.625, 7.0] ns, hold rise [-2.0, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - OUT rise 0.112-0.260 ns
+  - OUTB rise 0.090-0.245 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [5.0, 6.5625, 8.75] / fall [5.0, 7.0, 9.375] ns, hold rise [-2.5, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - D vs phi0 rising: setup rise [4.6875, 6.5625, 8.75] / fall [5.0, 6.5625, 9.375] ns, hold rise [-2.5, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
   - OUT rise 0.186-0.431 ns
-  - OUTB rise 0.154-0.403 ns
+  - OUTB rise 0.154-0.402 ns

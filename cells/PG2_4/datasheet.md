@@ -33,10 +33,10 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 80, 320, 640 fF
   - GATE vs phi2 rising: setup rise [2.0, 2.625, 3.0] / fall [3.75, 5.25, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
-  - GCLK rise 0.643-3.348 ns
+  - GCLK rise 0.642-3.350 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 80, 320, 640 fF
   - GATE vs phi2 rising: setup rise [2.5, 3.0625, 3.75] / fall [4.6875, 6.125, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
-  - GCLK rise 0.977-4.654 ns
+  - GCLK rise 0.976-4.652 ns
 
 ## Gating a group of 8 BN stages (tt_025C_1v80, 25 MHz)
 
