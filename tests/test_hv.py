@@ -115,6 +115,12 @@ def test_hvntm_gap_fails_drc(good, tmp_path):
     assert kl > 0 and "hvntm.2" in cats
 
 
+def _lvs_matches(gds: Path, work: Path) -> bool:
+    """BN_BUF_1_HV extracted from `gds` against its schematic."""
+    return lvs(CELL, extract(CELL, gds=gds, out_dir=work, schematic=SCHEMATIC)["lvs"], SCHEMATIC,
+               work / "lvs.report")
+
+
 @pytest.mark.damaged_copy('BN_BUF_1_HV: pass gate cut', 'LVS')
 def test_pass_gate_cut_fails_lvs(good, tmp_path):
     removed = []
@@ -129,12 +135,10 @@ def test_pass_gate_cut_fails_lvs(good, tmp_path):
                 cell.remove(p)
                 removed.append(p)
 
-    ok_good = lvs(CELL, extract(CELL, gds=good["cell"], out_dir=tmp_path / "g", schematic=SCHEMATIC)["lvs"],
-                  SCHEMATIC, tmp_path / "g" / "lvs.report")
+    ok_good = _lvs_matches(good["cell"], tmp_path / "g")
     bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
-    nets = extract(CELL, gds=bad, out_dir=tmp_path / "b", schematic=SCHEMATIC)
     assert ok_good and len(removed) == 1
-    assert not lvs(CELL, nets["lvs"], SCHEMATIC, tmp_path / "b" / "lvs.report")
+    assert not _lvs_matches(bad, tmp_path / "b")
 
 
 @pytest.mark.damaged_copy('BN_BUF_1_HV: LVTN off the native precharge devices', 'LVS')
@@ -148,12 +152,10 @@ def test_native_without_lvtn_fails_lvs(good, tmp_path):
             cell.remove(p)
             removed.append(p)
 
-    ok_good = lvs(CELL, extract(CELL, gds=good["cell"], out_dir=tmp_path / "g", schematic=SCHEMATIC)["lvs"],
-                  SCHEMATIC, tmp_path / "g" / "lvs.report")
+    ok_good = _lvs_matches(good["cell"], tmp_path / "g")
     bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
-    nets = extract(CELL, gds=bad, out_dir=tmp_path / "b", schematic=SCHEMATIC)
     assert ok_good and removed
-    assert not lvs(CELL, nets["lvs"], SCHEMATIC, tmp_path / "b" / "lvs.report")
+    assert not _lvs_matches(bad, tmp_path / "b")
 
 
 @pytest.mark.damaged_copy('HV chain without the isolation device', 'chain bench')

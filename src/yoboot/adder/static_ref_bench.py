@@ -154,12 +154,7 @@ def simulate(netlist: Path, top: str, pairs: list[tuple[int, int]], freq_mhz: fl
     files = sorted(workdir.glob("wave_*.dat"), key=lambda p: int(p.stem.split("_")[1]))
     if rc or not files:
         raise BenchError(f"ngspice failed (exit {rc}); see {log}")
-    wave = {}
-    for f in files:
-        with open(f) as fh:
-            header = fh.readline().split()
-        raw = np.loadtxt(f, skiprows=1, ndmin=2)
-        wave.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
+    wave = ngspice_env.read_wrdata(files)
     return {"wave": wave, "freq_mhz": freq_mhz, "pairs": list(pairs), "vdd": corner_cfg(CORNER)["vdd"]}
 
 
