@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 MAX_PARALLEL = 4
@@ -19,8 +20,27 @@ def jobs() -> int:
     return max(1, min(len(os.sched_getaffinity(0)), MAX_PARALLEL))
 
 
+# ngspice's own spinit sets OpenMP to 2 threads when it runs interactively (`ngspice -p`, the timing
+# benches) whatever OMP_NUM_THREADS says; two such processes on two CPUs then spin at each other's
+# barriers and a 23 s timing job ran for over 12 minutes (a 2-core CI run). A .spiceinit in the
+# HOME we give ngspice sets one thread, as `ngspice -b` already runs.
+SPICEINIT = "set num_threads=1\n"
+
+
+def _ngspice_home() -> Path:
+    from .. import library
+    home = library.BUILD / "ngspice_home"
+    init = home / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        home.mkdir(parents=True, exist_ok=True)
+        tmp = init.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+        tmp.write_text(SPICEINIT)
+        tmp.replace(init)
+    return home
+
+
 def env() -> dict[str, str]:
-    return {**os.environ, "OMP_NUM_THREADS": "1"}
+    return {**os.environ, "OMP_NUM_THREADS": "1", "HOME": str(_ngspice_home())}
 
 
 def run_batch(deck: str, deck_file: Path, outputs: str) -> tuple[int, Path]:
