@@ -135,5 +135,7 @@ their reports. Generated files otherwise stay in `build/`.
   middle input drops stand on their own met2 tracks. Full-width clock bars are reached at the cell
   edge, in two free sites the block flow keeps beside each of our cells. With this the block routes
   on met1-met4 like sc_hd (no li1 routing).
-- ngspice runs with one OpenMP thread and at most 4 processes at once: 8 at once ran each ~15x
-  slower on the 8-vCPU machine.
+- ngspice runs with one OpenMP thread (`ngspice_env.env()`: OMP_NUM_THREADS=1 and a `.spiceinit`
+  with `set num_threads=1`, since ngspice's spinit gives interactive `-p` sessions two threads
+  regardless; two-thread sessions on too few CPUs spin at each other's barriers, 30x slower) and at
+  most 4 processes at once.
