@@ -31,12 +31,19 @@ def _ngspice_home() -> Path:
     from .. import library
     home = library.BUILD / "ngspice_home"
     init = home / ".spiceinit"
-    if not init.exists() or init.read_text() != SPICEINIT:
-        home.mkdir(parents=True, exist_ok=True)
-        tmp = init.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        tmp.write_text(SPICEINIT)
-        tmp.replace(init)
+    write_if_changed(init, SPICEINIT)
     return home
+
+
+def write_if_changed(path: Path, text: str) -> None:
+    """Write `text` to `path` unless it holds it already, atomically: benches in several threads
+    and processes ask for the same generated file at once (one temporary file per thread)."""
+    if path.exists() and path.read_text() == text:
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
 
 
 def env() -> dict[str, str]:
