@@ -81,6 +81,10 @@ catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests
 
 `python -m yoboot.qa.ci_time --cores 0,1` times the same on two cores from a clean clone, step by
 step (each step with the ones before it marked done, so nothing runs twice).
+Measured 2026-12-17 on commit 3b015b1, `.ci/run` in a clean clone with an empty `HOME` under
+`taskset -c 0,1`: **1141 s (19 min)** against the 60 min limit -- venv ~23 s, signoff 70 s, charact
+785 s, views 1 s, reports 0 s, pytest 262 s (213 passed); 80 of 80 damaged copies caught; kit XOR 18
+cells, 525 comparisons, none equal (smallest 22.50 um2, CAPT_1 against `dlclkp_2`).
 
 `make commit` copies regenerated views, reports, datasheets and layout pictures into the tree
 after a deliberate change (review the diff); `python -m yoboot.sweep.run --commit`,
