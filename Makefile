@@ -17,8 +17,17 @@ define timed
 @echo "$(1)"; mkdir -p build/steps; t0=$$(date +%s); $(1) && echo $$(( $$(date +%s) - t0 )) > build/steps/$@
 endef
 
-.PHONY: all venv signoff charact views reports block commit test clean sweep compare adder
+.PHONY: all venv signoff charact views reports block static-ref commit test unmet clean sweep compare adder
 all: reports
+
+# A machine without the kit, the ORFS platform or a tool stops here, in one line naming the fix
+# (yoboot.kit, standard library only: it runs before the venv exists); clean and unmet need none of them.
+ifneq ($(filter-out clean unmet,$(or $(MAKECMDGOALS),all)),)
+SETUP_PROBLEM := $(shell PYTHONPATH=src $(PYTHON) -m yoboot.kit)
+ifneq ($(SETUP_PROBLEM),)
+$(error $(SETUP_PROBLEM))
+endif
+endif
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,7 +54,12 @@ reports: views
 # the routed block (OpenROAD): every cell beside sc_hd cells and taps, PHI0..PHI3 on met2 stripes,
 # merged GDS, Magic DRC, KLayout deck, LVS, phase check, OpenSTA with the built Liberty (build/block)
 block: views
-	$(PY) -m yoboot.block.run
+	$(call timed,$(PY) -m yoboot.block.run)
+
+# the static sc_hd reference adder (Yosys, OpenROAD, sign-off, R+C extraction) with a short bench (4 additions
+# at 50 MHz); `make adder` runs its whole bench. tests/test_adder_static.py reads it.
+static-ref: $(STAMP)
+	$(call timed,$(PY) -m yoboot.adder.static_ref --freqs 50 --count 4)
 
 # the proof block (~40 min): the pipelined 8-bit BNCRL adder routed, signed off, extracted and simulated
 # (function against a+b, energy per addition 25-100 MHz, PG2 idle), the static sc_hd reference adder the
@@ -73,8 +87,14 @@ commit: charact
 	$(PY) -m yoboot.views.build --commit
 	$(PY) -m yoboot.reports --commit
 
-test: all
+# the tests read what the build made, the routed block and the static reference included; the run ends with
+# the CI summary and the unmet list
+test: all block static-ref
 	$(PY) -m pytest -v --durations=15 -n $(TEST_WORKERS) --dist loadfile
+
+# the figures not met yet (spec/targets.toml), each with what it measures now and where
+unmet: $(STAMP)
+	@$(PY) -m yoboot.targets
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """The CI's closing summary: after the test session, one table of the library as built (sign-off,
 function per corner, fmax), the build steps' times, every damaged copy and whether its check caught
-it, and the lines tests record with `ci_record` (the kit XOR result).  Everything travels in the
+it, the lines tests record with `ci_record` (the kit XOR result), and last the unmet list
+(yoboot.targets: every row of spec/targets.toml whose figure is not met, measured).  Everything travels in the
 test reports' user_properties, so the summary is complete when pytest-xdist runs the tests in
 worker processes.
 
@@ -13,10 +14,13 @@ import json
 
 import pytest
 
-from yoboot import library
+from yoboot import kit, library, targets
 from yoboot.charact.corners import FUNCTION_CORNERS
 
 def pytest_configure(config):
+    problem = kit.check()      # the set-up `make` checks first, for a pytest run by hand too
+    if problem:
+        pytest.exit(problem, returncode=2)
     config.addinivalue_line("markers", "damaged_copy(fault, check): the test makes a damaged copy "
                             "(fault) and asserts that `check` catches it")
 
@@ -91,3 +95,6 @@ def pytest_terminal_summary(terminalreporter):
             tr.write_line(f"  {'caught ' if caught else 'MISSED '} {fault} -- {check} ({where})")
     for topic, text in records:
         tr.write_line(f"{topic}: {text}")
+    # the last thing CI prints: what the library does not meet yet (spec/targets.toml)
+    for line in targets.unmet_lines():
+        tr.write_line(line)

@@ -3,7 +3,7 @@ outputs against a+b, LVS against the routed netlist, the transistor count, the s
 
 Damaged inputs shown failing: wrong expected sums (one bit flipped), the extracted netlist with its
 nets s0 and s1 exchanged behind the ports (simulated), the LVS schematic with s0 and s1 swapped, a netlist with one
-device removed (count).  Needs the built block (python -m yoboot.adder.static_ref); skips without it.
+device removed (count).  Reads the block `make static-ref` builds (make test runs it first).
 Simulates 4 additions at 50 MHz (two ngspice runs side by side, ~3 min).
 """
 from __future__ import annotations
@@ -30,8 +30,7 @@ FREQ_MHZ = 50
 
 @pytest.fixture(scope="module")
 def built() -> Path:
-    if not PEX.exists():
-        pytest.skip(f"the routed static adder is not built ({PEX} missing): run python -m yoboot.adder.static_ref")
+    assert PEX.exists(), f"the routed static adder is not built ({PEX} missing): run make static-ref"
     return PEX
 
 
@@ -111,10 +110,7 @@ def test_transistor_count_walks_the_hierarchy(tmp_path):
 
 
 def test_summary(built):
-    path = OUT / "summary.json"
-    if not path.exists():
-        pytest.skip(f"{path} not written yet: run python -m yoboot.adder.static_ref")
-    s = json.loads(path.read_text())
+    s = json.loads((OUT / "summary.json").read_text())
     assert {"area_um2", "die_um2", "transistors", "latency_cycles", "energy_fj", "function_pass",
             "drc_magic", "drc_klayout", "lvs", "runtime_s"} <= set(s)
     assert (s["drc_magic"], s["drc_klayout"], s["lvs"]) == (0, 0, "match")

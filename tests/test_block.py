@@ -9,6 +9,7 @@ geometry) against the same wire split into segments (gds.merge).
 """
 from __future__ import annotations
 
+import json
 import re
 from pathlib import Path
 
@@ -21,9 +22,12 @@ from yoboot.block import gds, netlist, phases, run, signoff
 TOP = netlist.BLOCK
 
 @pytest.fixture(scope="module")
-def block(tmp_path_factory) -> tuple[dict, Path]:
-    out = tmp_path_factory.mktemp("block")
-    return run.flow(out), out
+def block() -> tuple[dict, Path]:
+    """The block `make block` routed and signed off (make test runs it before the tests); damaged copies
+    are made in each test's own tmp_path."""
+    summary = run.OUT / "summary.json"
+    assert summary.exists(), f"{summary} missing: run make block"
+    return json.loads(summary.read_text()), run.OUT
 
 
 def test_block_is_clean(block):

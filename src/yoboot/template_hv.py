@@ -15,14 +15,14 @@ The kit layer map and the rule values shared with sc_hd come from yoboot.templat
 from __future__ import annotations
 
 import functools
-import os
 import re
 import sys
 from pathlib import Path
 
+from . import kit
 from . import template as T
 
-KIT_HVL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/openlane/sky130_fd_sc_hvl"
+KIT_HVL = kit.PDK / "libs.tech/openlane/sky130_fd_sc_hvl"
 
 
 def _kit_hvl_config() -> dict[str, str]:

@@ -8,14 +8,15 @@ notch and sliver: Magic met1.1/met1.2, KLayout m1.1/m1.2 on a block DRT called c
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
 import klayout.db as db
 
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+from .. import kit
+
+PLATFORM = kit.PLATFORM
+KIT_GDS = kit.SC_HD_GDS
 
 
 ROUTING_LAYERS = {"li1", "met1", "met2", "met3", "met4", "met5"}

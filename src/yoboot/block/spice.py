@@ -3,13 +3,12 @@ for LVS: our cells' schematics (cells/<CELL>/<CELL>.spice) and the kit's sc_hd n
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
-from .. import library
+from .. import kit, library
 
-KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_SPICE = kit.SC_HD_SPICE
 
 
 def parse_verilog(text: str) -> tuple[str, list[str], list[tuple[str, str, dict[str, str]]]]:

@@ -5,8 +5,9 @@ LIBERTY_CORNERS are the ones the library ships timing for; ss_100C_1v60 is simul
 datasheet only: at 1.6 V the bootstrap node precharges to ~0.8 V and the stage cannot deliver
 a full level there (see each datasheet).
 """
-import os
 from pathlib import Path
+
+from .. import kit
 
 CORNERS = {
     "tt_025C_1v80": {"name": "tt_025C_1v80", "section": "tt", "temp": 25, "vdd": 1.8},
@@ -26,8 +27,7 @@ def corner(name: str) -> dict:
 
 
 def kit_model_lib() -> Path:
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lib = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = kit.MODEL_LIB
     if not lib.is_file():
         raise FileNotFoundError(f"SKY130 model library not found at {lib} (check PDK_ROOT)")
     return lib

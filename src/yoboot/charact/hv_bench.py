@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import spec
 from . import ngspice_env
 from .corners import model_lib
 from .energy import per_cycle
@@ -32,7 +33,7 @@ HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
 # the first bit through each stage is pipeline filling (every node starts at 0 V; the library bench
 # likewise checks from the Verilog model's first defined sample): not checked
 FILL_CYCLES = 1
-BOOT_GAIN_MIN = 0.9
+BOOT_GAIN_MIN = spec.limit("hv_bootstrap_gain")     # the library's promise (spec/targets.toml)
 WIRE_CAP = "3f"
 PORTS = ("IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB")
 CORNER_SECTIONS = {"tt": ("tt", 25), "ss": ("ss", 100), "ff": ("ff", -40)}

@@ -19,13 +19,12 @@ Circuits and timing (T period, q = T/4; stimulus.phase_pulse_pwl phases, bit n i
 """
 from __future__ import annotations
 
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import library
+from .. import kit, library
 from ..charact import energy, ngspice_env
 from ..charact.corners import corner as corner_cfg, model_lib
 from ..charact.netlist import read_subckt
@@ -42,8 +41,7 @@ class CompareError(RuntimeError):
 
 
 def kit_netlist() -> Path:
-    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / \
-        "sky130_fd_sc_hd.spice"
+    p = kit.SC_HD_SPICE
     if not p.is_file():
         raise FileNotFoundError(f"kit standard-cell netlist not found at {p} (check PDK_ROOT)")
     return p

@@ -12,7 +12,6 @@ of every width (aligned at the origin) instead, so it is never vacuous, and says
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from dataclasses import dataclass, field
@@ -20,6 +19,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from yoboot import kit
 from yoboot import template as T
 
 REPO = Path(__file__).resolve().parents[3]
@@ -29,8 +29,7 @@ XOR_LAYERS = ("diff", "tap", "poly", "li1", "met1")
 
 
 def kit_gds_path() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    return kit.SC_HD_GDS
 
 
 @dataclass

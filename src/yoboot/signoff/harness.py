@@ -6,14 +6,14 @@ kit's GDS, never copied into the repository). All cells of a run go into one GDS
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import kit
 from .. import template as T
 
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_GDS = kit.SC_HD_GDS
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlxtp_1")
 DBU = 0.001

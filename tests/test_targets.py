@@ -1,0 +1,132 @@
+"""The unmet list (spec/targets.toml, yoboot.targets): every row is measured on this build and tells the
+truth -- a row marked unmet whose figure is met fails, and so does a figure that misses its limit while its
+row says met.  The measurements themselves are shown to change on damaged inputs."""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from yoboot import library, spec, targets
+from yoboot import template as T
+
+ROWS = spec.targets()
+
+
+def test_every_row_has_one_measurement():
+    assert set(targets.MEASURES) == {t.id for t in ROWS}
+
+
+@pytest.mark.parametrize("row", ROWS, ids=lambda t: t.id)
+def test_row_tells_the_truth(row):
+    m, holds, why = targets.state(row)
+    assert holds is not None, f"{row.id} not measured: {why}"
+    assert targets.disagreement(row, holds) == "", "\n".join(targets.format_row(row, m, holds, why))
+
+
+@pytest.mark.damaged_copy("a met row marked unmet, an unmet row marked met", "unmet-list truth")
+def test_a_row_with_the_wrong_state_is_caught():
+    for id_ in ("magic_drc", "entry_energy"):
+        row = spec.target(id_)
+        _, holds, _ = targets.state(row)
+        assert targets.disagreement(row, holds) == ""
+        flipped = dataclasses.replace(row, met=not row.met)
+        assert targets.disagreement(flipped, holds).startswith("met now" if holds else "missed")
+
+
+@pytest.mark.damaged_copy("a limit the measured figure misses (just past it)", "unmet-list truth")
+def test_a_figure_just_past_its_limit_is_caught():
+    row = spec.target("klayout_drc")
+    m, holds, _ = targets.state(row)
+    assert holds and m.value == 0
+    # just inside: the limit at the measured value; just past: one error fewer allowed
+    assert dataclasses.replace(row, limit=m.value).holds(m.value)
+    assert not dataclasses.replace(row, limit=m.value - 1).holds(m.value)
+    row = spec.target("entry_energy")
+    m, _, _ = targets.state(row)
+    assert dataclasses.replace(row, limit=m.value).holds(m.value)
+    assert not dataclasses.replace(row, limit=m.value - 0.01).holds(m.value)
+
+
+@pytest.mark.parametrize("bad, why", [
+    ('sense = "most"', "sense"), ('colour = "red"', "unknown fields"), (None, "twice")])
+def test_a_malformed_spec_is_refused(tmp_path, bad, why):
+    row = ('[[target]]\nid = "x"\nwhat = "w"\nlimit = 0\nsense = "max"\nunit = ""\nwhere = "w"\nmet = true\n')
+    text = row + row if bad is None else row.replace('sense = "max"', bad) if bad.startswith("sense") else row + bad
+    path = tmp_path / "targets.toml"
+    path.write_text(text)
+    with pytest.raises(spec.SpecError, match=why):
+        spec.targets(path)
+
+
+def test_a_built_bench_needs_a_real_measurement():
+    assert targets.not_built(module="yoboot.nokit_bench").value is None
+    with pytest.raises(RuntimeError, match="exists now"):
+        targets.not_built(module="yoboot.targets")
+
+
+def _with_box(src: Path, out: Path, layer: str, box: tuple[float, float, float, float]) -> Path:
+    lib = gdstk.read_gds(str(src))
+    lay, dt = T.LAYERS[layer]
+    lib.top_level()[0].add(gdstk.rectangle(box[:2], box[2:], layer=lay, datatype=dt))
+    lib.write_gds(str(out))
+    return out
+
+
+@pytest.mark.damaged_copy("met1 0.005 um inside the edge margin", "edge-margin measurement")
+def test_edge_margin_measurement(tmp_path):
+    good = library.gds("CAPT_1")
+    assert not targets.met1_at_edge(good)
+    m = targets.edge_margin()
+    assert m == pytest.approx(0.07)
+    assert not targets.met1_at_edge(_with_box(good, tmp_path / "inside.gds", "met1", (m, 1.0, m + 0.3, 1.3)))
+    assert targets.met1_at_edge(_with_box(good, tmp_path / "past.gds", "met1", (m - 0.005, 1.0, m + 0.3, 1.3)))
+    # a full-width phi bar, as the BN cells draw them today
+    assert targets.met1_at_edge(library.gds("BN_BUF_1"))
+
+
+@pytest.mark.damaged_copy("hvtp band with a notch; BN cell without hvtp", "upper-half hvtp measurement")
+def test_upper_half_hvtp_measurement(tmp_path):
+    assert not targets.lacks_upper_hvtp(library.gds("CAPT_1"))
+    bn = library.gds("BN_BUF_1")
+    assert targets.lacks_upper_hvtp(bn)
+    _, width, _ = targets.cell_regions(bn)
+    covered = _with_box(bn, tmp_path / "hvtp.gds", "hvtp", (0, T.HVTP_Y[0], width, T.HVTP_Y[1]))
+    assert not targets.lacks_upper_hvtp(covered)
+    short = _with_box(bn, tmp_path / "short.gds", "hvtp", (0, T.HVTP_Y[0], width - 0.005, T.HVTP_Y[1]))
+    assert targets.lacks_upper_hvtp(short)
+
+
+def test_adder_report_reader():
+    text = targets.ADDER_REPORT.read_text()
+    assert targets.adder_function(text, 25).value == 0
+    fifty = targets.adder_function(text, 50)
+    assert fifty.value > 0
+    damaged = re.sub(r"^(\| 25 \| [\d.]+ \| )PASS", r"\1FAIL: 3 of 144 bits", text, count=1, flags=re.M)
+    assert damaged != text and targets.adder_function(damaged, 25).value == 3
+    with pytest.raises(targets.NotMeasured):
+        targets.adder_function(text.replace(f"FAIL: {fifty.value} of", "FAIL: many of"), 50)
+
+
+def _drop_cells(text: str, cells) -> str:
+    for cell in cells:
+        start = text.index(f"cell ({cell})")
+        depth, i = 0, text.index("{", start)
+        for i in range(i, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                break
+        text = text[:start] + text[i + 1:]
+    return text
+
+
+def test_yosys_reader(tmp_path):
+    lib = targets.liberty_files()["tt_025C_1v80"]
+    assert set(targets.liberty_cells(lib.read_text())) == set(library.cells())
+    assert "CAPT" in targets.yosys_error(lib)
+    without = tmp_path / "without_capture.lib"
+    without.write_text(_drop_cells(lib.read_text(), targets.CAPTURE_CELLS))
+    assert targets.yosys_error(without) == ""
