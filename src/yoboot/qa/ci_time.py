@@ -21,8 +21,8 @@ import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[3]
-# The Makefile's targets in dependency order (test = all + pytest).
-STEPS = ("venv", "signoff", "charact", "views", "reports", "test")
+# The Makefile's targets in dependency order (test = all + block + static-ref + pytest).
+STEPS = ("venv", "signoff", "charact", "views", "reports", "block", "static-ref", "test")
 
 
 def run(cores: str, workdir: Path, log=print) -> list[tuple[str, float, int]]:

@@ -5,9 +5,18 @@ make        # builds the library: venv, every cell, every view, reports (all und
 make test   # runs the tests (builds first)
 ```
 
-Both run on a chip machine (Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, OpenROAD on
-PATH, `PDK_ROOT` with sky130A, `FLOW_HOME` with the ORFS sky130hd platform). `.ci/run` calls
-`make test`.
+Both run on a chip machine (Magic, netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, OpenROAD, Yosys on
+PATH, `PDK_ROOT` with sky130A, `FLOW_HOME` with the ORFS sky130hd platform); `make` makes its venv from PyPI
+and needs no Debian package beyond the machine's own. A machine that lacks one of these stops `make` at once
+with one line naming the fix (`python -m yoboot.kit`, [src/yoboot/kit.py](src/yoboot/kit.py)). `.ci/run`
+calls `make test`, also with an empty `HOME`.
+
+**What is not met yet** is one list, [spec/targets.toml](spec/targets.toml): every figure the library
+promises with its limit, where it is measured and whether it holds, and every cell, view or fault of the
+brief not built yet. `make unmet` prints the unmet rows with what they measure now; `make test` ends with
+the same list, and `tests/test_targets.py` fails when a row's state is not what its measurement says (a
+figure met comes off the list, a figure missed goes on it). Nothing else is skipped. **No release is tagged
+while the list holds a row.**
 
 Yoboot is an open library of **bootstrapped NMOS charge-recovery logic** (Yoo & Kang, "A
 Bootstrapped NMOS Charge Recovery Logic") that sits in ordinary `sky130_fd_sc_hd` rows: 2.72 um
@@ -38,6 +47,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 
 | step | code | output |
 |---|---|---|
+| set-up and promises | `src/yoboot/kit.py` (PDK_ROOT, FLOW_HOME, tools: the one place that reads them), `spec/targets.toml` + `src/yoboot/spec.py` (every promised figure and its limit; code that applies a limit reads it there) | `src/yoboot/targets.py` measures each row: `make unmet` |
 | template (rows, tracks, rails, layers, clock-bar tracks, rule values) | `src/yoboot/template.py` | read by every generator, view writer and script (`python -m yoboot.template --tcl` for Tcl) |
 | cell sources | `cells/<CELL>/` | |
 | layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
@@ -56,11 +66,13 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 ## What `make test` checks (CI)
 
 `.ci/run` runs `make test` on a clean clone: the whole build (every cell from source, sign-off,
-extraction, characterisation, views, reports), then pytest (`-v`: one line per test with its place
+extraction, characterisation, views, reports), the routed block (`make block`) and the static reference
+adder (`make static-ref`: Yosys, OpenROAD, sign-off, extraction, 4 additions at 50 MHz), then pytest (`-v`: one line per test with its place
 in the run; pytest-xdist runs one test file per worker, as many workers as CPUs, at most 4). It ends with a **CI summary**: the build steps' wall times (`build/steps/`), one row
 per cell (sites, Magic tapped/array, KLayout, LVS, function at 25 MHz and fmax at tt and
-ss_100C_1v80), the kit XOR result, and every damaged copy the tests made with the check that must
-catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests/conftest.py`).
+ss_100C_1v80), the kit XOR result, every damaged copy the tests made with the check that must
+catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests/conftest.py`), and last
+the unmet list.
 
 - per cell and on the abutment array: Magic drc(full) and the kit KLayout deck 0, LVS "match
   uniquely" against the hand-written schematic, the extracted netlist's function against the
@@ -68,6 +80,10 @@ catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests
 - OpenSTA reads both Liberty files; the routed block with every cell passes DRC, LVS and the
   phase check (`test_block`);
 - the committed LEF and Liberty equal the regenerated ones, numbers within 0.1 % (`make views`);
+- the unmet list tells the truth: each row of `spec/targets.toml` measured on this build (or its committed
+  report) and its `met` equal to whether the figure holds (`test_targets`); a bad set-up (PDK_ROOT unset or
+  at a kit that is not there, FLOW_HOME, magic/netgen/ngspice/openroad missing) stops `make` in one line
+  (`test_setup`);
 - one arc of every cell (BN stages from phi0, ENTRY from phi0, PG2 from phi2, CAPT from IN/INB)
   re-simulated on its extracted netlist midway between table points, within 10 % of the
   Liberty's interpolation (`test_views::test_every_cell_off_grid_arc_within_10pct`);
