@@ -33,6 +33,20 @@ def test_good_cell_passes():
     assert bench["function_pass"] and bench["cycles_checked"] >= 14
     assert bench["bootstrap_peak_min_V"] > result["vdd"]
     assert result["model_lib_loads"] == 1
+    # gate oxide (issue 14): the three rated figures, each from a device judged by its own threshold
+    # (ngspice's vth of the instance, read back from the transient), gate_oxide_max_V their largest
+    ox = bench["gate_oxide"]
+    figs = {k: ox[f"{k}_max_V"] for k in ("vgs_on", "vgd_on", "vgb_off")}
+    assert bench["gate_oxide_max_V"] == max(figs.values())
+    for k, v in figs.items():
+        w = ox["worst"][k]
+        assert v is not None and w["device"] in {"XM1A", "XM1B", "XM6A", "XM6B", "XM2", "XM3", "XM4", "XM5",
+                                                 "XM7", "XM8", "XM9", "XM10"}
+        assert 0.3 < w["vth_V"] < 1.2 and (w["overdrive_V"] > 0) == (w["state"] == "on")
+        assert abs(w["V"]) == pytest.approx(v, abs=1e-3)
+    # the highest gate in the cell is a bootstrap node: no figure exceeds its peak by more than a
+    # terminal's undershoot below ground (a floating '0' output is coupled to about -0.3 V)
+    assert max(figs.values()) <= bench["bootstrap_peak_max_V"] + 0.35
 
 
 @pytest.mark.damaged_copy('BN_BUF_1: IN and INB exchanged on every device', 'function bench')

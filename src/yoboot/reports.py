@@ -29,6 +29,64 @@ OXIDE_SOURCE = ("google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/in
                 "\"V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V\"")
 
 
+# the three gate-oxide figures of the function bench (charact.bench.oxide_stress): Vgs and Vgd while
+# the channel is formed, Vgb while it is not, judged by each instance's own BSIM4 threshold
+OXIDE_FIGURES = (("vgs_on", "Vgs on"), ("vgd_on", "Vgd on"), ("vgb_off", "Vgb off"))
+# the rating's other ranges (same source): V_DS 0..1.95 V, V_BS +0.3..-1.95 V
+VDS_LIMIT_V, VBS_LIMITS_V = 1.95, (-1.95, 0.3)
+
+
+def _net(n: str) -> str:
+    """Extracted terminal name without Magic's resistor-tap suffix (BOOT.t2 -> BOOT)."""
+    return re.sub(r"\.t\d+$", "", n)
+
+
+def _dev(w: dict) -> str:
+    """X3 (g BOOT, d phi0, s OUT): a device with its nets, so an extracted name can be found."""
+    if not w:
+        return "-"
+    n = w["nets"]
+    return f"{w['device']} (g {_net(n['g'])}, d {_net(n['d'])}, s {_net(n['s'])})"
+
+
+def _fig(v) -> str:
+    return "-" if v is None else f"{v:.4f} V"
+
+
+def over_rating(b: dict) -> list[str]:
+    """Every figure of one bench beyond its rating: which, how much, which device and pair."""
+    out = []
+    ox, term = b["gate_oxide"], b["device_terminals"]
+    for key, label in OXIDE_FIGURES:
+        v, w = ox[f"{key}_max_V"], ox["worst"][key]
+        if v is not None and v > OXIDE_LIMIT_V:
+            out.append(f"{label} {v:.4f} V, {v - OXIDE_LIMIT_V:.2f} V over {OXIDE_LIMIT_V} V: {_dev(w)}, "
+                       f"pair {w['pair']}, at {w['t_ns']:g} ns, gate {w['overdrive_V']:+.4f} V from its "
+                       f"threshold ({w['vth_V']:.3f} V)")
+    v, w = term["vds_max_V"], term["worst"]["vds"]
+    if v is not None and v > VDS_LIMIT_V:
+        out.append(f"V_DS {w['V']:+.4f} V, {v - VDS_LIMIT_V:.2f} V beyond {VDS_LIMIT_V} V: {_dev(w)}, at {w['t_ns']:g} ns")
+    for key, lim in (("vbs_min", VBS_LIMITS_V[0]), ("vbs_max", VBS_LIMITS_V[1])):
+        v, w = term[f"{key}_V"], term["worst"][key]
+        if v is not None and (v < lim if lim < 0 else v > lim):
+            out.append(f"V_BS {v:+.4f} V, {abs(v - lim):.2f} V beyond {lim:+g} V: {_dev(w)}, "
+                       f"pair {w['pair']}, at {w['t_ns']:g} ns")
+    return out
+
+
+def edge_note(b: dict) -> str | None:
+    """When no device's Vgb off exceeds the rating but a conducting device's gate-to-bulk voltage does
+    (the pass devices' bootstrap reached one threshold above the channel instead of stopping just
+    short of it), say so: the high gate is there, only on the unrated side of the judgement."""
+    ox, term = b["gate_oxide"], b["device_terminals"]
+    on = term["vgb_on_max_V"]
+    if (ox["vgb_off_max_V"] or 0) <= OXIDE_LIMIT_V < (on or 0):
+        w = term["worst"]["vgb_on"]
+        return (f"no device's Vgb off exceeds the rating, but a conducting device's gate stands {on:.4f} V "
+                f"over the bulk (Vgb on): {_dev(w)}, gate {w['overdrive_V']:+.4f} V above its threshold")
+    return None
+
+
 def kit_area(cell: str) -> float:
     m = re.search(rf"MACRO {re.escape(cell)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", KIT_LEF.read_text(), re.S)
     if not m:
@@ -74,6 +132,17 @@ def report(cell: str, d: dict) -> str:
         rows.append(f"| function vs Verilog, extracted R+C, {c}, 25 MHz{tag} | "
                     f"{'PASS' if b['pass'] else 'FAIL'}; swing {b['out_high_min_V']} V; "
                     f"bootstrap peak {b['bootstrap_peak_min_V']} V; fmax {_mhz(ch['fmax_MHz'][cell])} |")
+    for c in CORNERS:
+        ch = d["function"][c]
+        b = bench_at(ch, cell, ch["required_MHz"])
+        ox = b["gate_oxide"]
+        over = over_rating(b)
+        rows.append(f"| gate oxide, {c}, 25 MHz: Vgs on / Vgd on / Vgb off | "
+                    + " / ".join(_fig(ox[f"{k}_max_V"]) for k, _ in OXIDE_FIGURES)
+                    + f"; over the {OXIDE_LIMIT_V} V rating: "
+                    + (", ".join(f"{lbl} ({ox['worst'][k]['device']})" for k, lbl in OXIDE_FIGURES
+                                 if (ox[f"{k}_max_V"] or 0) > OXIDE_LIMIT_V) or "none")
+                    + f"; all ratings: {len(over)} figure(s) beyond |")
     rows += [f"| width | {so['width_um']} um ({so['sites']} sites) |",
              f"| area | {area:.2f} um2 |"]
     for k in kits:
@@ -97,7 +166,7 @@ def datasheet(cell: str, d: dict) -> str:
               "phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).", "",
               "## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles", "",
               "| corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | "
-              "energy/cycle phi0+phi2+phi3 | gate-oxide max |",
+              "energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |",
               "|---|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         ch = d["function"][c]
@@ -108,14 +177,10 @@ def datasheet(cell: str, d: dict) -> str:
                      f"{b['bootstrap_peak_min_V']}-{b['bootstrap_peak_max_V']} V | "
                      f"{e['phi0']}+{e['phi2']}+{e['phi3']} = {e['total']} fJ | "
                      f"{b['gate_oxide_max_V']} V ({b['gate_oxide_worst'].get('device', '?')}, "
-                     f"{b['gate_oxide_worst'].get('pair', '?')}) |")
-    worst = max(bench_at(d["function"][c], cell, 25.0)["gate_oxide_max_V"] for c in FUNCTION_CORNERS)
+                     f"{b['gate_oxide_worst'].get('pair', '?')} {b['gate_oxide_worst'].get('state', '?')}) |")
     lines += ["", f"Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at",
-              "<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.", "",
-              f"Gate oxide: the bootstrap puts up to {worst} V across a pass device's gate oxide; the",
-              f"documented operating limit of nfet_01v8_lvt is {OXIDE_LIMIT_V} V ({OXIDE_SOURCE}).",
-              f"The cell exceeds it by {worst - OXIDE_LIMIT_V:.2f} V: a reliability risk to be qualified, "
-              "not hidden.", ""]
+              "<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.", ""]
+    lines += oxide_section(cell, d)
     lines += ["## Timing (Liberty, latch enabled by phi0)", "",
               "| corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | "
               "hold (worst input) |",
@@ -131,6 +196,53 @@ def datasheet(cell: str, d: dict) -> str:
     lines += ["", "ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V",
               "and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.", ""]
     return "\n".join(lines)
+
+
+def oxide_section(cell: str, d: dict) -> list[str]:
+    """The datasheet's gate-oxide section: the three figures per corner with their devices, the
+    rating's V_DS/V_BS ranges, every figure beyond the rating listed, and the two unrated pairs the
+    on/off split leaves out (25 MHz benches)."""
+    lines = ["## Gate oxide and device voltages (25 MHz bench, extracted netlist)", "",
+             f"Rating of the 1.8 V devices: {OXIDE_SOURCE}.",
+             "Each device's oxide is judged as the rating means it: Vgs and Vgd while the device conducts",
+             "(channel formed: gate above the lower of source/drain by more than the instance's own threshold,",
+             "ngspice's BSIM4 vth at that corner and moment, with its body effect), Vgb while it does not.",
+             "Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drain and source nets.", "",
+             "| corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |",
+             "|---|---|---|---|---|---|"]
+    per = {}
+    for c in CORNERS:
+        ch = d["function"][c]
+        b = bench_at(ch, cell, ch["required_MHz"])
+        ox, term = b["gate_oxide"], b["device_terminals"]
+        cols = [f"{_fig(ox[f'{k}_max_V'])} {_dev(ox['worst'][k])}" for k, _ in OXIDE_FIGURES]
+        cols.append(f"{_fig(term['vds_max_V'])} {_dev(term['worst']['vds'])}")
+        cols.append(f"{_fig(term['vbs_min_V'])} / {_fig(term['vbs_max_V'])}")
+        lines.append(f"| {c}{'' if c in FUNCTION_CORNERS else ' (reported only)'} | " + " | ".join(cols) + " |")
+        per[c] = (over_rating(b), term, edge_note(b))
+    lines += ["", "Beyond the rating:", ""]
+    for c, (over, _, edge) in per.items():
+        lines.append(f"- {c}:" + ("" if over else " none"))
+        lines += [f"  - {o}" for o in over]
+        if edge:
+            lines.append(f"  - (not a rated figure) {edge}")
+    lines += ["", "Not rated as oxide figures, stated so that no stress is left out (sign-off corners):", ""]
+    for c in FUNCTION_CORNERS:
+        term = per[c][1]
+        off, on = term["worst"]["vgsd_off"], term["worst"]["vgb_on"]
+        lines.append(f"- {c}: gate to source/drain of a device while off (its gate-overlap oxide) up to "
+                     f"{_fig(term['vgsd_off_max_V'])}, {_dev(off)} pair {off.get('pair', '-')}; gate to bulk "
+                     f"while conducting (the channel between them) up to {_fig(term['vgb_on_max_V'])}, "
+                     f"{_dev(on)}, its gate {on.get('overdrive_V', 0):+.4f} V from its threshold")
+    lines += ["", "A bootstrapped pass device ends phi0's rise with its gate about one threshold above both",
+              "channel terminals: when the bootstrap stops a millivolt short of that the device counts as off",
+              "and its gate-to-bulk voltage (about 2.5 V) is Vgb off; when it reaches it the same voltage is",
+              "Vgb on, which the rating does not cover (the channel stands between gate and bulk). The Vgb off",
+              "figure of the pass devices therefore sits on that edge: see the gate's distance from its",
+              "threshold in the list above.",
+              "These are the documented operating limits (SkyWater's page gives them as the range where the",
+              "SPICE models are valid): exceeding them is a reliability risk to be qualified, not hidden.", ""]
+    return lines
 
 
 def _constraint(cons: dict, kind: str) -> str:
@@ -158,6 +270,37 @@ def library_table(data: dict[str, dict]) -> str:
     return "\n".join(rows) + "\n"
 
 
+def oxide_table(data: dict[str, dict]) -> str:
+    """library.md's gate-oxide table: the three figures per BN stage and sign-off corner."""
+    rows = ["", f"## Gate oxide (BN stages, 25 MHz bench; rating {OXIDE_LIMIT_V} V)", "",
+             "Vgs and Vgd while the device conducts (its own BSIM4 threshold), Vgb while it does not; the "
+             "worst device of each figure and every figure beyond the rating are in the cell's datasheet. "
+             "The pass devices end phi0's rise with their bootstrapped gate about one threshold above both "
+             "channel terminals, so the same ~2.5 V gate-to-bulk voltage lands in Vgb off (rated) when the "
+             "bootstrap stops a millivolt short of that and in Vgb on (unrated, last column: its largest "
+             "value and the gate's distance above its threshold there) when it does not; a row whose Vgb off "
+             "stays within the rating only that way says so.", "",
+             "| cell | corner | Vgs on max | Vgd on max | Vgb off max | over the rating (oxide) | V_DS max | "
+             "V_BS min / max | Vgb on max (unrated; gate above vth) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for cell, d in data.items():
+        for c in FUNCTION_CORNERS:
+            b = bench_at(d["function"][c], cell, 25.0)
+            ox, term = b["gate_oxide"], b["device_terminals"]
+            over = [f"{lbl} +{ox[f'{k}_max_V'] - OXIDE_LIMIT_V:.2f} V ({ox['worst'][k]['device']} "
+                    f"g {_net(ox['worst'][k]['nets']['g'])})"
+                    for k, lbl in OXIDE_FIGURES if (ox[f"{k}_max_V"] or 0) > OXIDE_LIMIT_V]
+            edge = edge_note(b)
+            if not over and edge:
+                over = [f"none; Vgb on {term['vgb_on_max_V']:.4f} V (unrated, {term['worst']['vgb_on']['device']} "
+                        f"g {_net(term['worst']['vgb_on']['nets']['g'])} conducting)"]
+            rows.append(f"| {cell} | {c} | " + " | ".join(_fig(ox[f"{k}_max_V"]) for k, _ in OXIDE_FIGURES)
+                        + f" | {', '.join(over) or 'none'} | {_fig(term['vds_max_V'])} | "
+                        f"{_fig(term['vbs_min_V'])} / {_fig(term['vbs_max_V'])} | "
+                        f"{_fig(term['vgb_on_max_V'])} ({term['worst']['vgb_on'].get('overdrive_V', 0):+.4f} V) |")
+    return "\n".join(rows) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--commit", action="store_true", help="copy into reports/ and the cell folders")
@@ -181,7 +324,8 @@ def main(argv=None) -> int:
             shutil.copyfile(OUT_SHEETS / f"{cell}.md", library.cell_dir(cell) / "datasheet.md")
             shutil.copyfile(library.BUILD / "png" / f"{cell}.png", library.cell_dir(cell) / "layout.png")
     (OUT_REPORTS / "library.md").write_text(library_table(data)
-                                           + (reports_static.table(static, kit_area) if static else ""))
+                                           + (reports_static.table(static, kit_area) if static else "")
+                                           + oxide_table(data))
     if a.commit:
         shutil.copyfile(OUT_REPORTS / "library.md", library.ROOT / "reports" / "library.md")
     return 0

@@ -15,6 +15,9 @@ pair (00 01 10 11) on checked cycles, or the bench refuses to run.
 A cycle passes its function check when OUT/OUTB sampled mid phi0-plateau read the model's levels
 (>= 90 % / <= 10 % of VDD) and the bootstrap node of the side delivering '0' is at a '0' level
 (<= 10 % VDD) when phi0 starts rising (its pass device firmly off, no fight between networks).
+Gate-oxide stress is measured per device as its rating means it (oxide_stress below): Vgs and Vgd
+while the channel is formed, Vgb while it is not, judged against the instance's own threshold over
+time (ngspice's BSIM4 vth, saved in the same transient).
 """
 import argparse
 import json
@@ -117,6 +120,15 @@ def _dut_net(idx, spec, subckt, net):
     return f"xb{idx}dut.{net}"
 
 
+def _vth_vector(idx, dev):
+    """ngspice vector of the threshold (BSIM4 `vth`) of a DUT device over the transient.  A kit
+    MOSFET is a subcircuit whose single M-instance is named m<model> (models_fet.spice), so X3 of
+    bench 0 is m.xb0dut.x3.msky130_fd_pr__nfet_01v8_lvt; an M-line is the instance itself."""
+    name = dev.name.lower()
+    inner = f".m{dev.model.lower()}" if name.startswith("x") else ""
+    return f"@m.xb{idx}dut.{name}{inner}[vth]"
+
+
 def _vectors(idx, spec, subckt):
     # the bootstrap nodes (cell facts `bootstrap_nodes`: OUT's side, OUTB's side)
     boot, bootb = spec.bootstrap_nodes
@@ -207,7 +219,8 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
                 idx = len(benches)
                 body.append(_bench_deck(idx, subckt, spec, ref, freq, vectors, vdd, shape))
                 benches.append({"idx": idx, "cell": cell, "freq": freq, "subckt": subckt, "shape": shape,
-                                "expected": expected, "vectors": _vectors(idx, spec, subckt)})
+                                "expected": expected, "vectors": _vectors(idx, spec, subckt),
+                                "vth": {dev.name: _vth_vector(idx, dev) for dev in subckt.devices}})
     tstop = (cycles + 1.5) / min(freqs)
     tstep = 1.0 / max(freqs) / 200
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6",
@@ -223,11 +236,19 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
         for j in range(0, len(allv), 16):
             control.append(f"wrdata {workdir / ('bench%d_%d.dat' % (b['idx'], j // 16))} "
                            + " ".join(allv[j:j + 16]))
+        # the DUT devices' thresholds (long names: 8 a line), for the gate-oxide judgement
+        vth = sorted(set(b["vth"].values()))
+        for j in range(0, len(vth), 8):
+            control.append(f"wrdata {workdir / ('bench%d_vth%d.dat' % (b['idx'], j // 8))} "
+                           + " ".join(vth[j:j + 8]))
     control.append("quit")
+    # device parameters are saved only when asked for, and asking replaces the default (every node
+    # and branch) unless `all` is asked for as well
+    saves = ".save all\n" + "".join(f".save {v}\n" for b in benches for v in sorted(set(b["vth"].values())))
     deck = (f"* yoboot characterisation, corner {cfg['name']}\n"
             f".lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n"
             + "".join(f".include {inc}\n" for inc in includes) + ref_text
-            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body)
+            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body) + saves
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck_file = workdir / "bench.cir"
     rc, log = ngspice_env.run_batch(deck, deck_file, "bench*_*.dat")
@@ -289,13 +310,15 @@ def _analyse(bench, path, vdd):
             gains.append((peak - float(np.interp(c * period, t, boot))) / vdd)
     if checked == 0:
         raise BenchError("no cycle had a defined expected value; sequence too short")
-    stress = {"value": 0.0}
-    for dev in bench["subckt"].devices:
-        vg = wave(dev.gate)
-        for term, net in (("s", dev.source), ("d", dev.drain), ("b", dev.bulk)):
-            m = float(np.abs(vg - wave(net)).max())
-            if m > stress["value"]:
-                stress = {"value": m, "device": dev.name, "pair": "g" + term}
+    vth = bench["vth"]
+    missing = sorted({v for v in vth.values() if v.lower() not in d})
+    if missing:
+        raise BenchError(f"ngspice wrote no threshold vector {missing[0]} ({len(missing)} missing)")
+    oxide, terminals = oxide_stress(bench["subckt"].devices, wave, lambda dev: d[vth[dev.name].lower()], t)
+    # gate_oxide_max_V (read by the sweep and the reports): the largest of the three rated figures
+    fig = max(OXIDE_FIGURES, key=lambda k: oxide[f"{k}_max_V"] or 0.0)
+    stress = {"value": oxide[f"{fig}_max_V"] or 0.0, "figure": fig,
+              **{k: oxide["worst"][fig].get(k) for k in ("device", "pair", "state")}}
     energy = {}
     for k, pin in ((0, "phi0"), (2, "phi2"), (3, "phi3")):
         # whole cycles after the pipeline filled, so the charge each phase gets back counts
@@ -315,9 +338,94 @@ def _analyse(bench, path, vdd):
         "off_side_boot_max_V": round(max(offs), 4) if offs else None,
         "bootstrap_pass": boot_ok,
         "gate_oxide_max_V": round(stress["value"], 4), "gate_oxide_worst": stress,
+        "gate_oxide": oxide, "device_terminals": terminals,
         "energy_per_cycle_fJ": {k: round(v * 1e15, 3) for k, v in energy.items()},
         "pass": (not mismatches) and boot_ok,
     }
+
+
+# Gate-oxide stress as the device rating means it (issue 14).  SkyWater rates the 1.8 V devices
+# V_GS 0..1.95 V (reports.OXIDE_LIMIT_V): across the oxide of a conducting device the channel sits
+# between source and drain, so the oxide sees Vgs at one end and Vgd at the other; with no channel the
+# gate faces the bulk (through depletion) and Vgb is the figure.  "Conducts" is the channel formed:
+# the gate above the lower of source/drain by more than the instance's own threshold at that moment.
+# The threshold is ngspice's BSIM4 `vth` of the instance, saved over the same transient: the kit's
+# binned model at the corner's section and temperature, with the body effect of the actual source
+# voltage (a pass device whose source rises with OUT needs more gate than at Vsb = 0), rather than a
+# constant.  The figures are magnitudes |Vg - Vx| (a gate below its terminal stresses the oxide too);
+# each worst entry keeps the signed value.  A PMOS is judged in the mirrored frame (voltages negated,
+# |vth|).  Beside them (not part of gate_oxide_max_V), device_terminals gives the rating's other two
+# ranges, V_DS 0..1.95 V and V_BS +0.3..-1.95 V, the largest gate-to-source/drain voltage of an
+# off device (its overlap oxide) and the largest gate-to-bulk voltage of a conducting one (shielded
+# by the channel), so a stress the on/off split moves out of the oxide figures is still reported.
+# The last matters: a bootstrapped pass device ends phi0's rise with its gate about one threshold
+# above both channel terminals, so its ~2.5 V gate-to-bulk counts as Vgb off when the bootstrap
+# falls a millivolt short of that and as Vgb on (unrated) when it reaches it.
+OXIDE_FIGURES = ("vgs_on", "vgd_on", "vgb_off")
+
+
+def _worst_entry(dev, pair, state, v, t, vt, ov, polarity):
+    """overdrive_V: gate above the lower channel terminal minus the threshold (> 0: on), so an
+    entry at the edge of conduction shows how close it was."""
+    return {"device": dev.name, "pair": pair, "state": state, "V": round(v * polarity, 4),
+            "t_ns": round(t * 1e9, 3), "vth_V": round(vt, 4), "overdrive_V": round(ov, 4),
+            "nets": {"d": dev.drain, "g": dev.gate, "s": dev.source, "b": dev.bulk}}
+
+
+def oxide_stress(devices, wave, vth, t):
+    """Gate-oxide figures of `devices` (netlist.Device) from node waveforms wave(net) -> array and
+    thresholds vth(dev) -> array over times t.  Returns (gate_oxide, device_terminals):
+    gate_oxide = {vgs_on_max_V, vgd_on_max_V, vgb_off_max_V, worst: {figure: entry}, threshold} and
+    device_terminals = {vds_max_V, vbs_min_V, vbs_max_V, vgsd_off_max_V, vgb_on_max_V, worst: {...}}
+    (not rated oxide figures: the rating's other ranges and the two pairs the on/off split leaves out); an entry
+    names the device, the pair, its state (on/off/any), the signed voltage, the time, the threshold
+    there and the device's nets.  A figure no device reaches (no device ever on) is None."""
+    t = np.asarray(t, dtype=float)
+    keys = (*OXIDE_FIGURES, "vds", "vbs_min", "vbs_max", "vgsd_off", "vgb_on")
+    best = {k: (-np.inf, None) for k in keys}
+    for dev in devices:
+        pol = -1.0 if "pfet" in dev.model.lower() else 1.0
+        g, s, dr, b = (pol * np.asarray(wave(n), dtype=float) for n in (dev.gate, dev.source, dev.drain, dev.bulk))
+        vt = np.abs(np.asarray(vth(dev), dtype=float))
+        overdrive = g - np.minimum(s, dr) - vt
+        on = overdrive > 0
+        s_low = s <= dr                                  # the rating's source: the lower terminal
+        s_gate = np.abs(g - s) >= np.abs(g - dr)
+        # key: (score to maximise, signed voltage, pair per sample, state, mask)
+        cands = {
+            "vgs_on": (np.abs(g - s), g - s, "gs", "on", on),
+            "vgd_on": (np.abs(g - dr), g - dr, "gd", "on", on),
+            "vgb_off": (np.abs(g - b), g - b, "gb", "off", ~on),
+            "vds": (np.abs(dr - s), dr - s, "ds", "any", None),
+            # V_BS as rated, the source being the lower terminal (the upper junction's reverse bias
+            # is V_BS - V_DS): most negative and most positive
+            "vbs_min": (np.minimum(s, dr) - b, b - np.minimum(s, dr), np.where(s_low, "bs", "bd"), "any", None),
+            "vbs_max": (b - np.minimum(s, dr), b - np.minimum(s, dr), np.where(s_low, "bs", "bd"), "any", None),
+            "vgsd_off": (np.maximum(np.abs(g - s), np.abs(g - dr)), np.where(s_gate, g - s, g - dr),
+                         np.where(s_gate, "gs", "gd"), "off", ~on),
+            "vgb_on": (np.abs(g - b), g - b, "gb", "on", on),
+        }
+        for key, (score, signed, pair, state, mask) in cands.items():
+            if mask is not None:
+                if not mask.any():
+                    continue
+                score = np.where(mask, score, -np.inf)
+            i = int(np.argmax(score))
+            if score[i] > best[key][0]:
+                pr = pair if isinstance(pair, str) else str(pair[i])
+                best[key] = (float(score[i]), _worst_entry(dev, pr, state, float(signed[i]), float(t[i]),
+                                                            float(vt[i]), float(overdrive[i]), pol))
+
+    def value(k, sign=1.0):
+        return None if best[k][1] is None else round(sign * best[k][0], 4)
+    oxide = {f"{k}_max_V": value(k) for k in OXIDE_FIGURES}
+    oxide["worst"] = {k: best[k][1] or {} for k in OXIDE_FIGURES}
+    oxide["threshold"] = ("ngspice BSIM4 vth of each instance at each time point "
+                          "(corner model and temperature, body effect of the lower terminal)")
+    terms = {"vds_max_V": value("vds"), "vbs_min_V": value("vbs_min", -1.0), "vbs_max_V": value("vbs_max"),
+             "vgsd_off_max_V": value("vgsd_off"), "vgb_on_max_V": value("vgb_on"),
+             "worst": {k: best[k][1] or {} for k in ("vds", "vbs_min", "vbs_max", "vgsd_off", "vgb_on")}}
+    return oxide, terms
 
 
 def max_frequency(results, cell):
