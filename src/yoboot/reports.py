@@ -10,21 +10,20 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import shutil
 import sys
 from pathlib import Path
 
-from . import library, reports_static, template as T
+from . import kit, library, reports_static, spec, template as T
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_LEF = kit.SC_HD / "lef" / "sky130_fd_sc_hd.lef"
 OUT_REPORTS = library.BUILD / "reports"
 OUT_SHEETS = library.BUILD / "datasheets"
 # SkyWater's device page for sky130_fd_pr__nfet_01v8_lvt ("Operating Voltages where SPICE models
 # are valid"): the limit the bootstrap's gate-oxide voltage is compared with.
-OXIDE_LIMIT_V = 1.95
+OXIDE_LIMIT_V = spec.limit("gate_oxide")
 OXIDE_SOURCE = ("google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/index.rst: "
                 "\"V_DS = 0 to 1.95V, V_GS = 0 to 1.95V, V_BS = +0.3 to -1.95V\"")
 
@@ -33,7 +32,8 @@ OXIDE_SOURCE = ("google/skywater-pdk, docs/rules/device-details/nfet_01v8_lvt/in
 # the channel is formed, Vgb while it is not, judged by each instance's own BSIM4 threshold
 OXIDE_FIGURES = (("vgs_on", "Vgs on"), ("vgd_on", "Vgd on"), ("vgb_off", "Vgb off"))
 # the rating's other ranges (same source): V_DS 0..1.95 V, V_BS +0.3..-1.95 V
-VDS_LIMIT_V, VBS_LIMITS_V = 1.95, (-1.95, 0.3)
+VDS_LIMIT_V = spec.limit("device_vds")
+VBS_LIMITS_V = (spec.limit("device_vbs_reverse"), spec.limit("device_vbs_forward"))
 
 
 def _net(n: str) -> str:

@@ -161,22 +161,42 @@ for _corner in CORNERS:
         lambda c=_corner: _count(failing_at(c), f"of {len(library.cells())} cells fail at 25 MHz"))
 
 
+def device_extreme(group: str, key: str, worst_key: str, pick=max) -> Measured:
+    """The largest (or, pick=min, smallest) of a bench figure over every BN stage at the sign-off
+    corners, 25 MHz: bench[group][key], with the device bench[group]["worst"][worst_key] names."""
+    found = []
+    for corner in FUNCTION_CORNERS:
+        for b in _json(BUILD / "char" / f"{corner}.json", "make charact")["benches"]:
+            v = b[group][key] if b["freq_MHz"] == 25.0 else None
+            if v is not None:
+                found.append((v, b["cell"], corner, b[group]["worst"][worst_key]["device"]))
+    if not found:
+        raise NotMeasured("no 25 MHz bench in build/char (run make charact)")
+    v, cell, corner, dev = pick(found)
+    return Measured(v, f"{v:.3f} V, {cell} {dev} at {corner}")
+
+
 @measures("gate_oxide")
 def _gate_oxide():
-    worst = None
-    for corner in FUNCTION_CORNERS:
-        fn = _json(BUILD / "char" / f"{corner}.json", "make charact")
-        for b in fn["benches"]:
-            if b["freq_MHz"] != 25.0:
-                continue
-            g = b["gate_oxide"]
-            for key in ("vgs_on_max_V", "vgd_on_max_V", "vgb_off_max_V"):
-                if worst is None or g[key] > worst[0]:
-                    worst = (g[key], b["cell"], corner, key, g["worst"][key].get("device", "?"))
-    if worst is None:
-        raise NotMeasured("no 25 MHz bench in build/char (run make charact)")
-    v, cell, corner, key, dev = worst
-    return Measured(v, f"{v:.3f} V: {key.split('_')[0].capitalize()} of {cell} {dev} at {corner}")
+    figures = [device_extreme("gate_oxide", f"{f}_max_V", f) for f in ("vgs_on", "vgd_on", "vgb_off")]
+    worst, name = max(zip(figures, ("Vgs on", "Vgd on", "Vgb off")), key=lambda x: x[0].value)
+    return Measured(worst.value, f"{name} {worst.text} (" + ", ".join(
+        f"{n} {m.value:.3f}" for m, n in zip(figures, ("Vgs on", "Vgd on", "Vgb off"))) + " V)")
+
+
+@measures("device_vds")
+def _device_vds():
+    return device_extreme("device_terminals", "vds_max_V", "vds")
+
+
+@measures("device_vbs_forward")
+def _device_vbs_forward():
+    return device_extreme("device_terminals", "vbs_max_V", "vbs_max")
+
+
+@measures("device_vbs_reverse")
+def _device_vbs_reverse():
+    return device_extreme("device_terminals", "vbs_min_V", "vbs_min", pick=min)
 
 
 @measures("bn_chain_tt_025C_1v80")

@@ -53,7 +53,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
 | sign-off (`make signoff`) | `src/yoboot/signoff/` | Magic `drc(full)` of each cell between two kit taps and of a 3-row abutment array (rows flipped in Y, copies mirrored in X, two copies between taps, next to kit `inv_1`/`dlxtp_1`); the kit KLayout deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on (all cells in one GDS, one run); netgen LVS requiring "Circuits match uniquely" and no property (W/L) errors |
 | extraction | `src/yoboot/extract/` (Magic Tcl) | `build/ext/<CELL>.pex.spice` (extresist R + all C; `res_ext_caps.tcl` rewrites extresist's capacitances, which add every coupling again to substrate, to the .ext's, `capcheck.py` checks node by node: [reports/extraction.md](reports/extraction.md)), `build/ext/<CELL>.lvs.spice` |
-| characterisation (`make charact`) | `src/yoboot/charact/` | BN stages: one ngspice session per corner and frequency runs every cell's bench (pseudo-random dual-rail input through BNCRL driver stages, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress, energy per cycle from the phase sources); frequencies climb 25, 35, 50, 70, 100 MHz with the cells still passing; Liberty timing tables, setup/hold by bisection. Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |
+| characterisation (`make charact`) | `src/yoboot/charact/` | BN stages: one ngspice session per corner and frequency runs every cell's bench (pseudo-random dual-rail input through BNCRL driver stages, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress (Vgs/Vgd while a device conducts, Vgb while it is off, judged by each instance's own BSIM4 vth), V_DS and V_BS against the rating, energy per cycle from the phase sources); frequencies climb 25, 35, 50, 70, 100 MHz with the cells still passing; Liberty timing tables, setup/hold by bisection. Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |
 | views (`make views`) | `src/yoboot/views/` | `build/lef`, `build/lib` (latches for BN stages, latch / clock-gating groups for static cells), OpenSTA read-back with a four-clock SDC; fails when `lib/` differs from the regenerated views |
 | QA | `src/yoboot/qa/` | no cell equals a kit cell (KLayout XOR of diff/tap/poly/li1/met1), sc_hd edge profile for abutment, pin access (a via1 on a met2 track for every pin, jointly), CI timer (`python -m yoboot.qa.ci_time`) |
 | reports | `src/yoboot/reports.py`, `reports_static.py` | `build/reports`, `build/datasheets` |
@@ -146,7 +146,14 @@ their reports. Generated files otherwise stay in `build/`.
   (1.70-1.75 V and 1.75-1.80 V on the netlists that counted couplings twice).
 - Sinusoidal power clocks 90 degrees apart do not work: phi2 still conducts while phi0 rises, so
   the bootstrap node is never isolated. Trapezoids (equal time per phase) are required.
-- The bootstrap stresses the pass devices' gate oxide to ~2.6 V, beyond the documented 1.95 V.
+- Gate oxide is measured as the rating means it (`charact.bench.oxide_stress`): Vgs and Vgd while a
+  device conducts (gate above the lower of source/drain by more than its own BSIM4 vth, saved over the
+  transient), Vgb while it does not. At tt/ss the pass devices' Vgb off reaches 2.55/2.51 V, beyond the
+  documented 1.95 V. The bootstrap ends with the gate about one threshold above both channel terminals, so
+  this figure sits on the edge of conduction: BN_XOR2 at tt lands on the conducting side, and its datasheet
+  says so. Isolation devices see Vgs up to 2.20 V in BN_AND3_1, where the '0' side's bootstrap node is
+  pulled to -0.4 V as phi0 falls. V_DS reaches 2.36 V and V_BS +0.54 V. Each datasheet lists every figure
+  beyond the rating; the unmet list carries them (`gate_oxide`, `device_vds`, `device_vbs_forward`).
 - Pin access is a library rule (`python -m yoboot.qa.pin_access`, tested): every signal and clock
   pin of a cell must offer a via1 on a met2 track, all pins of the cell at once. Lower-half li1 pins
   are reached on the y = 0.51 track; for a via1 to fit there, met1 on the phi3 level starts at
