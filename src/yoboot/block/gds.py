@@ -14,6 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..gdsout import write_klayout
+
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
@@ -127,5 +129,5 @@ def merge(def_path: Path, top: str, lefs: list[Path], gds_files: list[Path], out
     if orphans:
         raise RuntimeError(f"orphan cells in the merged GDS: {', '.join(orphans)}")
     out.parent.mkdir(parents=True, exist_ok=True)
-    merged.write(str(out))
+    write_klayout(merged, out)
     return out

@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from .. import template as T
+from ..gdsout import write_gdstk
 
 
 def _r(v: float) -> float:
@@ -298,4 +299,4 @@ class Canvas:
         self.clear_pin_vias()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.cell)
-        lib.write_gds(path)
+        write_gdstk(lib, path)

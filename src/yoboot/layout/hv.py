@@ -36,6 +36,7 @@ from pathlib import Path
 import gdstk
 
 from yoboot import template_hv as H
+from yoboot.gdsout import write_gdstk
 from yoboot.layout.canvas import Canvas, _r
 from yoboot.layout.sizes import device_sizes
 
@@ -207,7 +208,7 @@ class HVCanvas(Canvas):
     def write(self, path: str) -> None:
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.cell)
-        lib.write_gds(path)
+        write_gdstk(lib, path)
 
 
 def draw_tap(name: str = "TAP_HV", n_sites: int = 1) -> HVCanvas:

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import template as T
+from ..gdsout import write_klayout
 
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -77,7 +78,7 @@ class _Builder:
 
     def write(self, path: Path) -> Path:
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.ly.write(str(path))
+        write_klayout(self.ly, path)
         return path
 
 
