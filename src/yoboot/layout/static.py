@@ -45,6 +45,12 @@ TRACKS = tuple(sorted(T.CLOCK_BAR_Y.values()))
 NPC_BAND = (BAND_PAD_Y - 0.185, BAND_PAD_Y + 0.185)   # npc.licon enclosure 0.1
 M1_HALF_X, M1_HALF_Y = 0.145, 0.115   # mcon landing on met1
 POWER = ("VGND", "VPWR")
+# The track program is solved to optimality: a time limit made the answer depend on the machine's
+# load (CAPTR_1 came out different on a busy machine). Measured idle, one core: ENTRY_1 0.2 s /
+# 1 node, ENTRY_2 2.8 s / 52, CAPT_1 3.7 s / 554, CAPT_2 12 s / 1734, CAPTR_1 32 s / 4442,
+# PG2_1 2.6 s / 61, PG2_4 14 s / 503. The node budget (a count, ~10x the largest) only stops a
+# cell that would not finish; it fails the build rather than keep a non-optimal answer.
+ROUTE_NODE_LIMIT = 50_000
 
 
 @dataclass
@@ -432,9 +438,10 @@ def route(cell: StaticCell, terms: list[Terminal], width: float) -> dict:
     for key, v in idx.items():
         c[v] = {"a": 1.0, "o": 0.34}.get(key[0], 0.0)
     res = milp(c, constraints=LinearConstraint(A.tocsr(), lo_b, hi_b), integrality=np.ones(nv),
-               bounds=Bounds(0, 1), options={"time_limit": 120})
-    if res.x is None:
-        raise RouteError(f"{cell.name}: no track assignment for nets {nets} ({res.message})")
+               bounds=Bounds(0, 1), options={"node_limit": ROUTE_NODE_LIMIT})
+    if res.status != 0:
+        raise RouteError(f"{cell.name}: no optimal track assignment for nets {nets} within "
+                         f"{ROUTE_NODE_LIMIT} branch-and-bound nodes ({res.message})")
     val = {key: res.x[v] > 0.5 for key, v in idx.items()}
     out = {}
     for n in nets:
