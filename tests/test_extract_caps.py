@@ -43,7 +43,7 @@ def run_magic(tcl: Path, gds: Path, top: str, out_dir: Path, fixed: bool = True)
         tcl = out_dir / f"unfixed_{tcl.name}"
         tcl.write_text(damaged)
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl),
-                        str(gds), top, str(out_dir)], capture_output=True, text=True, timeout=600)
+                        str(gds), top, str(out_dir)], capture_output=True, text=True)
     assert "YOBOOT_EXTRACT_DONE" in p.stdout, p.stdout[-2000:]
     return out_dir / f"{top}.pex.spice"
 

@@ -98,7 +98,7 @@ def _sta(lib_text: str, work: Path) -> str:
     (work / "chain.v").write_text(CHAIN_V)
     (work / "chain.tcl").write_text(CHAIN_TCL.format(lib=(work / "yb.lib").resolve()))
     p = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", "chain.tcl"], cwd=work,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     return p.stdout + p.stderr
 
 

@@ -18,7 +18,7 @@ TCL = Path(__file__).with_name("magic_extract_pex.tcl")
 
 
 def extract(gds: Path, top: str, out_dir: Path) -> Path:
-    return magic_extract(TCL, gds, top, out_dir, f"{top}.sim.spice", timeout=3600)
+    return magic_extract(TCL, gds, top, out_dir, f"{top}.sim.spice")
 
 
 def with_cell_parasitics(block_netlist: Path, top: str, cells: list[str], ext_dir: Path, out: Path) -> Path:

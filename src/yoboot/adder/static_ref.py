@@ -38,7 +38,7 @@ def log(msg: str) -> None:
 
 
 def extract_pex(gds_path: Path, out_dir: Path) -> Path:
-    return signoff.magic_extract(PEX_TCL, gds_path, TOP, out_dir, f"{TOP}.pex.spice", timeout=3600)
+    return signoff.magic_extract(PEX_TCL, gds_path, TOP, out_dir, f"{TOP}.pex.spice")
 
 
 def cell_area(routed_verilog: Path) -> tuple[float, dict[str, int]]:

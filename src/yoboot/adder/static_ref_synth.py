@@ -68,7 +68,7 @@ def synthesise(out: Path, bits: int = stream.BITS) -> Path:
         f"write_verilog -noattr -noexpr -nohex -nodec {net}"])
     with open(out / "yosys.log", "w") as fh:
         p = subprocess.run(["yosys", "-q", "-l", str(out / "yosys.log"), "-p", script],
-                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, text=True, timeout=600)
+                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, text=True)
     if p.returncode != 0 or not net.exists():
         raise RuntimeError(f"yosys failed, see {out / 'yosys.log'}")
     text = net.read_text()

@@ -49,7 +49,7 @@ def run(block: str, verilog: Path, lef: Path, our_cells: list[str], out: Path, s
     rpt.unlink(missing_ok=True)
     with open(out / "pnr.log", "w") as fh:   # streamed, to follow a long detailed route
         p = subprocess.run(["openroad", "-exit", "-no_init", str(TCL)], env=env, cwd=out,
-                           stdout=fh, stderr=subprocess.STDOUT, text=True, timeout=3600)
+                           stdout=fh, stderr=subprocess.STDOUT, text=True)
     if p.returncode != 0:
         log = (out / "pnr.log").read_text()
         errors = re.findall(r"^\[ERROR [^\]]+\] .*|^Error: .*", log, re.M)

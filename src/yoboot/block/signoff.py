@@ -12,14 +12,14 @@ from ..signoff.lvs import lvs
 EXTRACT_TCL = Path(__file__).with_name("magic_extract_block.tcl")
 
 
-def magic_extract(tcl: Path, gds: Path, top: str, out_dir: Path, netlist: str, timeout: int = 1800) -> Path:
+def magic_extract(tcl: Path, gds: Path, top: str, out_dir: Path, netlist: str) -> Path:
     """Run a Magic extraction script (args: GDS TOP OUTDIR; prints YOBOOT_EXTRACT_DONE) in out_dir and
     return out_dir/netlist, which it must have written."""
     out_dir = out_dir.resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(drc.MAGICRC), str(tcl),
                         str(Path(gds).resolve()), top, str(out_dir)],
-                       capture_output=True, text=True, cwd=out_dir, timeout=timeout)
+                       capture_output=True, text=True, cwd=out_dir)
     net = out_dir / netlist
     if "YOBOOT_EXTRACT_DONE" not in p.stdout or not net.exists():
         raise RuntimeError(f"Magic extraction of {top} ({tcl.name}) failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")

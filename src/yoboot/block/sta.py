@@ -81,7 +81,7 @@ def run(b: Block, libs: list[Path], verilog: Path, spef: Path, work: Path) -> di
                YB_VERILOG=str(Path(verilog).resolve()), YB_BLOCK=b.name, YB_SPEF=str(Path(spef).resolve()),
                YB_SDC=str(work / f"{b.name}.sdc"))
     p = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", str(TCL)], env=env, cwd=work,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     out = p.stdout + p.stderr
     (work / "sta.log").write_text(out)
     if p.returncode != 0 or re.search(r"^(Error|\[ERROR)", out, re.M):

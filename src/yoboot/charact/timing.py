@@ -133,10 +133,11 @@ class Ngspice:
         return "".join(out)
 
     def close(self):
+        # quit and read ngspice's last output to its end (waiting without reading could stall on a
+        # full pipe); no time limit: the results are in by now and only the process is left
         if self.p.poll() is None:
-            self.p.stdin.write("quit\n")
-            self.p.stdin.close()
-            self.p.wait(timeout=30)
+            out, _ = self.p.communicate("quit\n")
+            self.log.append(out)
 
 
 @dataclass(frozen=True)

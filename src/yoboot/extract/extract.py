@@ -27,7 +27,7 @@ def extract(cell: str, gds: Path | None = None, out_dir: Path | None = None,
     out_dir.mkdir(parents=True, exist_ok=True)
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
                         str(HERE / "magic_extract.tcl"), str(gds), cell, str(out_dir)],
-                       capture_output=True, text=True, timeout=1200)
+                       capture_output=True, text=True)
     if "YOBOOT_EXTRACT_DONE" not in p.stdout:
         raise RuntimeError(f"Magic extraction of {cell} failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
     out = {"lvs": out_dir / f"{cell}.lvs.spice", "pex": out_dir / f"{cell}.pex.spice"}

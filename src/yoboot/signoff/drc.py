@@ -19,7 +19,7 @@ def magic_drc(gds: Path, top: str, report: Path) -> int:
     p = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(HERE / "magic_drc.tcl"),
          str(Path(gds).resolve()), top, str(Path(report).resolve())],
-        capture_output=True, text=True, cwd=report.parent, timeout=1200)
+        capture_output=True, text=True, cwd=report.parent)
     m = re.search(r"YOBOOT_DRC_COUNT (\d+)", p.stdout)
     if not m:
         raise RuntimeError(f"Magic DRC of {top} did not run:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
@@ -33,7 +33,7 @@ def klayout_drc(gds: Path, top: str, report: Path) -> int:
     cmd = ["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
            "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
            "-rd", "thr=2"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+    p = subprocess.run(cmd, capture_output=True, text=True)
     if p.returncode != 0 or not report.exists():
         raise RuntimeError(f"KLayout DRC of {top} failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
     return count_lyrdb(report)

@@ -18,7 +18,7 @@ def lvs(cell: str, layout_netlist: Path, schematic: Path, report: Path) -> bool:
     report.parent.mkdir(parents=True, exist_ok=True)
     cmd = ["netgen", "-batch", "lvs", f"{Path(layout_netlist).resolve()} {cell}",
            f"{Path(schematic).resolve()} {cell}", str(SETUP), str(Path(report).resolve())]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=600, cwd=report.parent)
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=report.parent)
     text = report.read_text() if report.exists() else ""
     if not text:
         raise RuntimeError(f"netgen wrote no report for {cell}:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}")

@@ -68,7 +68,7 @@ def run(lib: Path, ramp: float, cell: str = "BN_BUF_1", workdir: Path | None = N
     env = dict(os.environ, YB_LIB=str(Path(lib).resolve()), YB_VERILOG=str(work / "chain.v"),
                YB_SDC=str(work / "chain.sdc"))
     p = subprocess.run(["sta", "-exit", "-no_init", "-no_splash", str(TCL)], env=env, cwd=work,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     out = p.stdout + p.stderr
     (work / "sta.log").write_text(out)
     if p.returncode != 0 or re.search(r"^(Error|\[ERROR)|^Warning", out, re.M):
