@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from yoboot.charact import ngspice_env
 from yoboot.charact.corners import kit_model_lib, model_lib
 
 DEVICES = """X1 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15
@@ -23,7 +24,7 @@ V2 g 0 0.9
 def _op(lib, section, body, tmp_path, name):
     deck = tmp_path / f"{name}.cir"
     deck.write_text(f"* {name}\n.lib {lib} {section}\n{body}.op\n.print op v(dn) v(dp) v(ds)\n.end\n")
-    p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, env=ngspice_env.env())
     return p, {m.group(1): float(m.group(2)) for m in re.finditer(r"^\s*v?\(?(d[nps])\)?\s*=?\s+([-+0-9.eE]+)\s*$",
                                                                    p.stdout, re.M)}
 
