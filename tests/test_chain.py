@@ -64,7 +64,7 @@ def test_routed_wire_follows_the_carry_chain(tmp_path):
     assert len(chain.routed_wire(broken)) == 2
 
 
-def test_data_toggles_every_carry_and_covers_generate_and_kill():
+def test_data_toggles_every_carry_and_covers_generate_and_kill(tmp_path):
     items = chain.data(CYCLES)
     carries = [chain.carries(it) for it in items]
     toggling = range(chain.WARMUP, chain.WARMUP + chain.TOGGLE_CYCLES)
@@ -74,4 +74,4 @@ def test_data_toggles_every_carry_and_covers_generate_and_kill():
     gen_kill = range(chain.WARMUP + chain.TOGGLE_CYCLES, chain.WARMUP + chain.TOGGLE_CYCLES + chain.GEN_KILL_CYCLES)
     assert {items[n]["a"][1] & items[n]["b"][1] for n in gen_kill} == {0, 1}
     with pytest.raises(chain.ChainError):
-        chain.run(MAJ3, "BN_MAJ3_1", [25.0], cycles=CYCLES - 1, sum_netlist=XOR3)
+        chain.run(MAJ3, "BN_MAJ3_1", [25.0], cycles=CYCLES - 1, sum_netlist=XOR3, workdir=tmp_path)

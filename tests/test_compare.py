@@ -25,11 +25,10 @@ from yoboot.compare.run import crossover
 
 from test_sweep import _pass_gate_tied_low
 
-SCRATCH = library.BUILD / "test_compare"
 R, C, V, F = 10e3, 100e-15, 1.8, 25e6
 
 
-def _rc_energy(ramp):
+def _rc_energy(ramp, work):
     """Energy per cycle (J) a source of period 1/F, ramps `ramp` long, puts into R + C."""
     T = 1 / F
     cycles = 6
@@ -41,7 +40,6 @@ def _rc_energy(ramp):
             s = n * T
             pts += [(s, 0), (s + ramp, V), (s + T / 2, V), (s + T / 2 + ramp, 0)]
         pwl = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
-    work = SCRATCH / f"rc_{ramp}"
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "rc.cir"
     deck.write_text(f"* RC energy\nV1 a 0 PWL({pwl})\nR1 a b {R}\nC1 b 0 {C}\n.control\n"
@@ -52,12 +50,13 @@ def _rc_energy(ramp):
     return energy.per_cycle(d[:, 0], d[:, 1], d[:, 2], T, 2, cycles - 1)
 
 
-def test_energy_adiabatic_against_abrupt():
+def test_energy_adiabatic_against_abrupt(tmp_path):
     tr = 1 / F / 4
     x = R * C / tr
     # in fJ: pytest.approx's default absolute tolerance (1e-12) would swallow joules of this size
-    adiabatic = _rc_energy(None) * 1e15          # the bench's own trapezoid (quarter-period ramps)
-    abrupt = _rc_energy(10e-12) * 1e15
+    # the bench's own trapezoid (quarter-period ramps) against 10 ps steps
+    adiabatic = _rc_energy(None, tmp_path / "adiabatic") * 1e15
+    abrupt = _rc_energy(10e-12, tmp_path / "abrupt") * 1e15
     cv2 = C * V * V * 1e15
     assert abrupt == pytest.approx(cv2, rel=0.03, abs=0)
     expected = 2 * x * (1 - x * (1 - math.exp(-1 / x))) * cv2
@@ -73,9 +72,10 @@ def extracted():
 
 
 @pytest.fixture(scope="module")
-def good_run(extracted):
+def good_run(extracted, tmp_path_factory):
     pts = [(c, 20, 1.8, 25e6) for c in cmp.CIRCUITS] + [(cmp.KIT_CELL, l, 1.8, 25e6) for l in (5, 50)]
-    return cmp.run_corner(pts, "tt_025C_1v80", SCRATCH / "good", cycles=16, bn_netlist_path=extracted)
+    return cmp.run_corner(pts, "tt_025C_1v80", tmp_path_factory.mktemp("good"), cycles=16,
+                          bn_netlist_path=extracted)
 
 
 def _row(res, circuit, load=20):
@@ -101,12 +101,11 @@ def test_cmos_energy_follows_load(good_run):
 
 
 @pytest.mark.damaged_copy('BN_BUF_1 pass gate tied low', 'compare bench')
-def test_pass_gate_tied_low_not_working(extracted):
-    damaged = SCRATCH / "BN_BUF_1_gate_low.spice"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
+def test_pass_gate_tied_low_not_working(extracted, tmp_path):
+    damaged = tmp_path / "BN_BUF_1_gate_low.spice"
     damaged.write_text(_pass_gate_tied_low(extracted.read_text()))
     res = cmp.run_corner([("BN_BUF_1", 20, 1.8, 25e6), (cmp.KIT_CELL, 20, 1.8, 25e6)], "tt_025C_1v80",
-                         SCRATCH / "damaged", cycles=16, bn_netlist_path=damaged)
+                         tmp_path / "damaged", cycles=16, bn_netlist_path=damaged)
     r = _row(res, "BN_BUF_1")
     assert not r["logic_ok"] and not r["full_swing"]
     # a BN row that does not work never counts as beating buf_1

@@ -20,7 +20,6 @@ from yoboot.extract.extract import extract
 from yoboot.layout.build import build
 from yoboot.layout.sizes import device_sizes
 
-SCRATCH = library.BUILD / "test_drives"
 DRIVES = ("BN_BUF_2", "BN_BUF_4", "BN_AND2_2")
 
 
@@ -63,32 +62,32 @@ def _one_finger(netlist_text: str, cell: str) -> str:
 
 
 @pytest.fixture(scope="module", params=DRIVES)
-def extracted(request):
+def extracted(request, tmp_path_factory):
     cell = request.param
-    gds = build(cell, out_dir=SCRATCH / "gds")
-    return cell, Path(extract(cell, gds=gds, out_dir=SCRATCH / "ext")["pex"]).read_text()
+    work = tmp_path_factory.mktemp(cell)
+    gds = build(cell, out_dir=work / "gds")
+    return cell, Path(extract(cell, gds=gds, out_dir=work / "ext")["pex"]).read_text()
 
 
-def _run(cell: str, text: str, tag: str):
-    netlist = SCRATCH / f"{cell}_{tag}.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
+def _run(cell: str, text: str, work: Path):
+    netlist = work / f"{cell}.spice"
     netlist.write_text(text)
-    out = SCRATCH / f"{cell}_{tag}.json"
+    out = work / f"{cell}.json"
     rc = bench.main(["--netlist", str(netlist), "--cell", cell, "--corner", "tt", "--freq", "25",
-                     "--cycles", "16", "--out", str(out), "--workdir", str(SCRATCH / f"w_{cell}_{tag}")])
+                     "--cycles", "16", "--out", str(out), "--workdir", str(work / "bench")])
     return rc, json.loads(out.read_text())["benches"][0]
 
 
-def test_drive_passes_at_design_load(extracted):
+def test_drive_passes_at_design_load(extracted, tmp_path):
     cell, text = extracted
-    rc, result = _run(cell, _with_load(text, cell), "loaded")
+    rc, result = _run(cell, _with_load(text, cell), tmp_path)
     assert rc == 0 and result["function_pass"] and result["bootstrap_pass"], result
     assert result["cycles_checked"] >= 12
 
 
 @pytest.mark.damaged_copy('drive-2/4 cells with one pass finger', 'function at design load')
-def test_one_finger_fails_at_design_load(extracted):
+def test_one_finger_fails_at_design_load(extracted, tmp_path):
     cell, text = extracted
-    rc, result = _run(cell, _one_finger(_with_load(text, cell), cell), "one_finger")
+    rc, result = _run(cell, _one_finger(_with_load(text, cell), cell), tmp_path)
     assert rc == 1 and not result["pass"]
     assert not result["function_pass"], "one finger must lose the swing at the design load"

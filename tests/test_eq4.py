@@ -21,7 +21,6 @@ import pytest
 from yoboot import library
 from yoboot.adder import eq4
 
-SCRATCH = library.BUILD / "test_eq4"
 CELL = "BN_BUF_1"
 LVT, REG = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"
 
@@ -56,16 +55,16 @@ def _gate_low(tok):
     return tok
 
 
-def _cg_and_node(netlist, tag):
+def _cg_and_node(netlist, work):
     _, mos, _ = eq4.read_mosfets(netlist, CELL)
     devs = eq4.pass_devices(mos, "BOOT")
-    cg = eq4.measure_cg({"x": (devs, [1.2])}, SCRATCH / tag / "cg")["x"][1.2]
-    node = eq4.measure_node(netlist, CELL, ["BOOT", "BOOTB"], {"BOOT": 1.2, "BOOTB": 1.2}, SCRATCH / tag / "node")
+    cg = eq4.measure_cg({"x": (devs, [1.2])}, work / "cg")["x"][1.2]
+    node = eq4.measure_node(netlist, CELL, ["BOOT", "BOOTB"], {"BOOT": 1.2, "BOOTB": 1.2}, work / "node")
     return devs, cg, node
 
 
-def test_cg_from_extracted_netlist_and_doubled_width(extracted):
-    devs, cg, node = _cg_and_node(extracted, "good")
+def test_cg_from_extracted_netlist_and_doubled_width(extracted, tmp_path):
+    devs, cg, node = _cg_and_node(extracted, tmp_path / "good")
     c_ox, _ = eq4.cox()
     wlcox = sum(m.w * m.l for m in devs) * 1e-12 * c_ox
     assert 0.5 * wlcox < cg < wlcox, (cg, wlcox)
@@ -73,19 +72,18 @@ def test_cg_from_extracted_netlist_and_doubled_width(extracted):
     assert cg < node["BOOT"] < cg + 10e-15
     assert node["BOOTB"] == pytest.approx(node["BOOT"], rel=0.1)
 
-    damaged = SCRATCH / "wide" / f"{CELL}.pex.spice"
+    damaged = tmp_path / "wide" / f"{CELL}.pex.spice"
     damaged.parent.mkdir(parents=True, exist_ok=True)
     damaged.write_text(_edit_pass(extracted.read_text(), _double_width))
-    _, cg2, node2 = _cg_and_node(damaged, "wide")
+    _, cg2, node2 = _cg_and_node(damaged, tmp_path / "wide")
     assert 1.8 < cg2 / cg < 2.2, (cg, cg2)
     assert node2["BOOT"] - node["BOOT"] == pytest.approx(cg2 - cg, rel=0.25)
     assert node2["BOOTB"] == pytest.approx(node["BOOTB"], rel=0.02)   # untouched side
 
 
 @pytest.mark.damaged_copy('pass gate moved off BOOT', 'Eq. 4 Cg extraction')
-def test_pass_gate_not_on_boot_is_refused(extracted):
-    damaged = SCRATCH / "gate_low" / f"{CELL}.pex.spice"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
+def test_pass_gate_not_on_boot_is_refused(extracted, tmp_path):
+    damaged = tmp_path / f"{CELL}.pex.spice"
     damaged.write_text(_edit_pass(extracted.read_text(), _gate_low))
     _, mos, _ = eq4.read_mosfets(damaged, CELL)
     with pytest.raises(eq4.Eq4Error):
@@ -100,9 +98,9 @@ def test_isolation_devices_from_schematic():
     assert {(m.model, m.w, m.l) for m in iso} == {(LVT, 0.42, 0.15)}
 
 
-def test_vtn_methods_bias_and_wrong_device():
+def test_vtn_methods_bias_and_wrong_device(tmp_path):
     vt = eq4.measure_vt({"lvt": (LVT, 0.42, 0.15, 0.0), "lvt_vsb": (LVT, 0.42, 0.15, 1.1),
-                         "reg": (REG, 0.42, 0.15, 0.0), "long": (LVT, 0.42, 0.5, 0.0)}, SCRATCH / "vt")
+                         "reg": (REG, 0.42, 0.15, 0.0), "long": (LVT, 0.42, 0.5, 0.0)}, tmp_path)
     lvt = vt["lvt"]
     assert 0.2 < lvt["cc"] < 0.8 and abs(lvt["cc"] - lvt["gm"]) < 0.08, lvt
     assert vt["lvt_vsb"]["cc"] > lvt["cc"] + 0.03           # body effect
@@ -124,15 +122,15 @@ def test_eq4_formula():
 
 
 @pytest.mark.damaged_copy('BN_BUF_1 pass gate tied low', 'Eq. 4 bench')
-def test_bench_precharge_level_and_damaged_pass_gate(extracted):
-    good = eq4.energy_bench([CELL], {CELL: extracted}, SCRATCH / "bench_good")[CELL]
+def test_bench_precharge_level_and_damaged_pass_gate(extracted, tmp_path):
+    good = eq4.energy_bench([CELL], {CELL: extracted}, tmp_path / "bench_good")[CELL]
     assert good["pass"]
     for node in ("BOOT", "BOOTB"):
         assert 0.9 < good["precharge_V"][node] < 1.6, good
     assert 0 < good["energy_fJ"]["total"] < 100 and 0 < good["output_change_rate"] <= 1
 
-    damaged = SCRATCH / "gate_low_bench" / f"{CELL}.pex.spice"
+    damaged = tmp_path / "gate_low" / f"{CELL}.pex.spice"
     damaged.parent.mkdir(parents=True, exist_ok=True)
     damaged.write_text(_edit_pass(extracted.read_text(), _gate_low))
-    bad = eq4.energy_bench([CELL], {CELL: damaged}, SCRATCH / "bench_bad")[CELL]
+    bad = eq4.energy_bench([CELL], {CELL: damaged}, tmp_path / "bench_bad")[CELL]
     assert not bad["pass"]

@@ -16,18 +16,17 @@ from yoboot.charact.bench import main
 
 REPO = Path(__file__).resolve().parents[1]
 CELL_NETLIST = REPO / "cells" / "BN_BUF_1" / "BN_BUF_1.spice"
-SCRATCH = REPO / "build" / "test_function"
 
 
-def _run(netlist, tag):
-    out = SCRATCH / f"{tag}.json"
+def _run(netlist, work):
+    out = work / "result.json"
     rc = main(["--netlist", str(netlist), "--cell", "BN_BUF_1", "--corner", "tt", "--freq", "25",
-               "--cycles", "16", "--out", str(out), "--workdir", str(SCRATCH / tag)])
+               "--cycles", "16", "--out", str(out), "--workdir", str(work / "bench")])
     return rc, json.loads(out.read_text())
 
 
-def test_good_cell_passes():
-    rc, result = _run(CELL_NETLIST, "good")
+def test_good_cell_passes(tmp_path):
+    rc, result = _run(CELL_NETLIST, tmp_path)
     bench = result["benches"][0]
     assert rc == 0
     assert bench["function_pass"] and bench["cycles_checked"] >= 14
@@ -36,7 +35,7 @@ def test_good_cell_passes():
 
 
 @pytest.mark.damaged_copy('BN_BUF_1: IN and INB exchanged on every device', 'function bench')
-def test_swapped_inputs_fail():
+def test_swapped_inputs_fail(tmp_path):
     text = CELL_NETLIST.read_text()
     lines = []
     for line in text.splitlines():
@@ -45,10 +44,9 @@ def test_swapped_inputs_fail():
         lines.append(line)
     damaged_text = "\n".join(lines) + "\n"
     assert damaged_text != text, "schematic has no IN/INB device terminals to swap"
-    damaged = SCRATCH / "BN_BUF_1_swapped.spice"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
+    damaged = tmp_path / "BN_BUF_1_swapped.spice"
     damaged.write_text(damaged_text)
-    rc, result = _run(damaged, "swapped")
+    rc, result = _run(damaged, tmp_path)
     bench = result["benches"][0]
     assert rc == 1
     assert not bench["function_pass"] and bench["mismatches"]
@@ -58,7 +56,7 @@ def test_missing_subckt_is_rejected(tmp_path):
     bogus = tmp_path / "empty.spice"
     bogus.write_text("* no subckt here\n")
     assert main(["--netlist", str(bogus), "--cell", "BN_BUF_1", "--out",
-                 str(tmp_path / "x.json")]) == 2
+                 str(tmp_path / "x.json"), "--workdir", str(tmp_path / "bench")]) == 2
 
 
 # --- a multi-input cell from outside cells/ (facts passed explicitly) -----------------------
@@ -66,16 +64,16 @@ def test_missing_subckt_is_rejected(tmp_path):
 AND2_CASE = REPO / "tests" / "cases" / "BNT_AND2"
 
 
-def _run_and2(netlist, tag):
-    out = SCRATCH / f"and2_{tag}.json"
+def _run_and2(netlist, work):
+    out = work / "result.json"
     rc = main(["--netlist", str(netlist), "--cell", "BNT_AND2", "--model", str(AND2_CASE / "BNT_AND2.v"),
                "--facts", str(AND2_CASE / "cell.toml"), "--corner", "tt", "--freq", "25",
-               "--cycles", "24", "--out", str(out), "--workdir", str(SCRATCH / f"and2_{tag}")])
+               "--cycles", "24", "--out", str(out), "--workdir", str(work / "bench")])
     return rc, json.loads(out.read_text())
 
 
-def test_and2_case_passes():
-    rc, result = _run_and2(AND2_CASE / "BNT_AND2.spice", "good")
+def test_and2_case_passes(tmp_path):
+    rc, result = _run_and2(AND2_CASE / "BNT_AND2.spice", tmp_path)
     bench = result["benches"][0]
     assert rc == 0, bench["mismatches"]
     assert bench["function_pass"] and bench["bootstrap_peak_min_V"] > result["vdd"]
@@ -84,16 +82,15 @@ def test_and2_case_passes():
 
 
 @pytest.mark.damaged_copy('AND2 test case: input B ignored', 'function bench')
-def test_and2_case_with_b_ignored_fails():
+def test_and2_case_with_b_ignored_fails(tmp_path):
     """Both series precharge devices of BOOT gated by A: BOOT is precharged for A=1, B=0 while
     AN||BN discharges it, and is left between the rails."""
     text = (AND2_CASE / "BNT_AND2.spice").read_text()
     damaged_text = re.sub(r"^(XPB n1 )B( n2 )", r"\1A\2", text, flags=re.M)
     assert damaged_text != text
-    damaged = SCRATCH / "BNT_AND2_b_ignored.spice"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
+    damaged = tmp_path / "BNT_AND2_b_ignored.spice"
     damaged.write_text(damaged_text)
-    rc, result = _run_and2(damaged, "b_ignored")
+    rc, result = _run_and2(damaged, tmp_path)
     bench = result["benches"][0]
     assert rc == 1
     assert not bench["function_pass"] and bench["mismatches"]

@@ -17,8 +17,6 @@ from yoboot import library
 from yoboot.charact.stimulus import phase_pulse_pwl
 from yoboot.sweep import run as sweep
 
-SCRATCH = library.BUILD / "test_sweep"
-
 
 def _pass_gate_tied_low(text: str) -> str:
     """Pass devices (L = 1) gated by BOOT get their gate on VGND."""
@@ -34,9 +32,9 @@ def _pass_gate_tied_low(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def _run(netlist, tag):
+def _run(netlist, work):
     job = ("BN_BUF_1", str(netlist), str(library.cell_dir("BN_BUF_1") / "BN_BUF_1.v"))
-    return sweep.sweep([job], ["tt_025C_1v80"], [1.8], ["trapezoid"], SCRATCH / tag, cycles=16)
+    return sweep.sweep([job], ["tt_025C_1v80"], [1.8], ["trapezoid"], work / "sweep", cycles=16)
 
 
 @pytest.fixture(scope="module")
@@ -46,8 +44,8 @@ def extracted():
     return p
 
 
-def test_good_cell_works(extracted):
-    res = _run(extracted, "good")
+def test_good_cell_works(extracted, tmp_path):
+    res = _run(extracted, tmp_path)
     [row] = res["rows"]
     assert row["works"] and row["swing"] >= 0.9 and row["bootstrap_peak_min_V"] > 1.8
     assert res["lowest_working_V"]["BN_BUF_1"]["tt_025C_1v80"]["trapezoid"] == 1.8
@@ -55,11 +53,10 @@ def test_good_cell_works(extracted):
 
 
 @pytest.mark.damaged_copy('BN_BUF_1 pass gate tied low', 'sweep verdict')
-def test_pass_gate_tied_low_is_flagged(extracted):
-    damaged = SCRATCH / "BN_BUF_1_gate_low.spice"
-    damaged.parent.mkdir(parents=True, exist_ok=True)
+def test_pass_gate_tied_low_is_flagged(extracted, tmp_path):
+    damaged = tmp_path / "BN_BUF_1_gate_low.spice"
     damaged.write_text(_pass_gate_tied_low(extracted.read_text()))
-    res = _run(damaged, "gate_low")
+    res = _run(damaged, tmp_path)
     [row] = res["rows"]
     assert not row["works"] and row["swing"] < 0.9
     assert res["lowest_working_V"]["BN_BUF_1"]["tt_025C_1v80"]["trapezoid"] is None
