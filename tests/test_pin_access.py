@@ -45,8 +45,7 @@ def test_fails_with_met1_beside_pin(tmp_path):
 @pytest.mark.parametrize("cell", library.cells())
 def test_every_pin_has_via_access(cell):
     gds = GDS_DIR / f"{cell}.gds"
-    if not gds.exists():
-        pytest.skip("build/gds not built (make signoff)")
+    assert gds.exists(), f"{gds} not built (make signoff)"
     res = pin_access.pin_access(gds, cell, pin_access.routed_pins(cell))
     assert all(v is not None for v in res.values()), {p: v for p, v in res.items() if v is None}
 
