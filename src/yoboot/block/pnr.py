@@ -27,6 +27,10 @@ class PnrSettings:
     tap_pitch: float = 27.0        # tap to tap in a row (um): at most 13.5 um from any point to a tap
     drt_iterations: int = 64
     threads: int = 2
+    # detailed_route -or_seed, as ORFS passes OR_SEED (scripts/detail_route.tcl): the one seed of the
+    # flow (global placement takes none; global routing draws random numbers only once
+    # set_global_routing_random turns its perturbation on, which neither ORFS nor we do)
+    seed: int = 1
     phase_stripes: bool = True     # False: a design without PHI ports (no stripes, no stripe margin)
 
 
@@ -43,7 +47,8 @@ def run(block: str, verilog: Path, lef: Path, our_cells: list[str], out: Path, s
                YB_VERILOG=str(Path(verilog).resolve()), YB_ROWS=str(s.rows),
                YB_UTILISATION=str(s.utilisation), YB_DENSITY=str(s.density),
                YB_STRIPE_WIDTH=str(s.stripe_width), YB_PAD_SITES=str(s.pad_sites), YB_TAP_PITCH=str(s.tap_pitch),
-               YB_DRT_ITERS=str(s.drt_iterations), YB_THREADS=str(s.threads), YB_PHASE_STRIPES=str(int(s.phase_stripes)),
+               YB_DRT_ITERS=str(s.drt_iterations), YB_THREADS=str(s.threads), YB_SEED=str(s.seed),
+               YB_PHASE_STRIPES=str(int(s.phase_stripes)),
                YB_OUR_CELLS=" ".join(our_cells))
     rpt = out / "drt_violations.rpt"
     rpt.unlink(missing_ok=True)

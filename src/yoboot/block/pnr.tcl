@@ -134,7 +134,8 @@ check_placement -verbose
 set_routing_layers -signal met1-met4
 global_route -allow_congestion -verbose
 write_db $out/$block.grt.odb
-detailed_route -output_drc $out/drt_violations.rpt -verbose 1 -droute_end_iter $env(YB_DRT_ITERS)
+detailed_route -output_drc $out/drt_violations.rpt -verbose 1 -droute_end_iter $env(YB_DRT_ITERS) \
+    -or_seed $env(YB_SEED)
 
 # parasitics for timing, while the phase nets are still ordinary nets (extraction drops special
 # wiring it finds on them)
