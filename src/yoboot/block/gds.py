@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
+from ..gdsout import write_klayout
 
 PLATFORM = kit.PLATFORM
 KIT_GDS = kit.SC_HD_GDS
@@ -128,5 +129,5 @@ def merge(def_path: Path, top: str, lefs: list[Path], gds_files: list[Path], out
     if orphans:
         raise RuntimeError(f"orphan cells in the merged GDS: {', '.join(orphans)}")
     out.parent.mkdir(parents=True, exist_ok=True)
-    merged.write(str(out))
+    write_klayout(merged, out)
     return out

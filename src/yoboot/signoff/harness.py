@@ -12,6 +12,7 @@ import klayout.db as db
 
 from .. import kit
 from .. import template as T
+from ..gdsout import write_klayout
 
 KIT_GDS = kit.SC_HD_GDS
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -77,7 +78,7 @@ class _Builder:
 
     def write(self, path: Path) -> Path:
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.ly.write(str(path))
+        write_klayout(self.ly, path)
         return path
 
 
