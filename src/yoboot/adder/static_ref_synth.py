@@ -5,15 +5,16 @@ subcircuit for LVS and the bench, whose pins are the module's ports one by one.
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
+from .. import kit
+
 from . import stream
 
 TOP = "adder_static"
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
+PLATFORM = kit.PLATFORM
 LIBERTY = PLATFORM / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 LATENCY_CYCLES = 2     # operands into the input registers at one rising edge, the sum at the next
 

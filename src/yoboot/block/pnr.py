@@ -11,10 +11,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
 from .. import template as T
 
 TCL = Path(__file__).with_name("pnr.tcl")
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
+PLATFORM = kit.PLATFORM
 
 
 @dataclass

@@ -12,13 +12,14 @@ import re
 import subprocess
 from pathlib import Path
 
+from .. import kit
 from ..charact.run import REQUIRED_MHZ
 from ..charact.timing import SLEW_PER_RAMP
 from ..views.sta_check import phase_clocks
 from .netlist import PHASES, Block, phase_net
 
 TCL = Path(__file__).with_name("sta.tcl")
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+PDK = kit.SC_HD / "lib"
 # sc_hd Liberty beside each Yoboot corner (the kit has no ss 1.80 V corner: its nearest is tt at 100 C)
 KIT_LIB = {"tt_025C_1v80": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss_100C_1v80": "sky130_fd_sc_hd__tt_100C_1v80.lib"}
 STATIC_CLOCK_NS = 10.0

@@ -35,7 +35,7 @@ def run(cores: str, workdir: Path, log=print) -> list[tuple[str, float, int]]:
                           capture_output=True, text=True, check=True).stdout.strip()
     times = [("clone", time.time() - t0, 0)]
     log(f"[ci_time] cloned {head} into {clone} in {times[0][1]:.1f} s; cores {cores}")
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ)      # make checks the set-up first (yoboot.kit)
     for i, step in enumerate(STEPS, 1):
         log(f"[ci_time] step {i}/{len(STEPS)} make {step} ({len(STEPS) - i} left after it)")
         t = time.time()

@@ -1,13 +1,14 @@
 """Magic full DRC and the kit's KLayout deck on a GDS top cell; both must report 0."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+from .. import kit
+
+PDK = kit.PDK
 MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
 KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
 HERE = Path(__file__).parent

@@ -5,12 +5,13 @@ the cell passes only on "Circuits match uniquely." for the top cell.
 """
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
-SETUP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+from .. import kit
+
+SETUP = kit.PDK / "libs.tech/netgen/sky130A_setup.tcl"
 ROOT = Path(__file__).resolve().parents[3]
 
 

@@ -50,7 +50,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | set-up and promises | `src/yoboot/kit.py` (PDK_ROOT, FLOW_HOME, tools: the one place that reads them), `spec/targets.toml` + `src/yoboot/spec.py` (every promised figure and its limit; code that applies a limit reads it there) | `src/yoboot/targets.py` measures each row: `make unmet` |
 | template (rows, tracks, rails, layers, clock-bar tracks, rule values) | `src/yoboot/template.py` | read by every generator, view writer and script (`python -m yoboot.template --tcl` for Tcl) |
 | cell sources | `cells/<CELL>/` | |
-| layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
+| layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program solved to optimality) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
 | sign-off (`make signoff`) | `src/yoboot/signoff/` | Magic `drc(full)` of each cell between two kit taps and of a 3-row abutment array (rows flipped in Y, copies mirrored in X, two copies between taps, next to kit `inv_1`/`dlxtp_1`); the kit KLayout deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on (all cells in one GDS, one run); netgen LVS requiring "Circuits match uniquely" and no property (W/L) errors |
 | extraction | `src/yoboot/extract/` (Magic Tcl) | `build/ext/<CELL>.pex.spice` (extresist R + all C; `res_ext_caps.tcl` rewrites extresist's capacitances, which add every coupling again to substrate, to the .ext's, `capcheck.py` checks node by node: [reports/extraction.md](reports/extraction.md)), `build/ext/<CELL>.lvs.spice` |
 | characterisation (`make charact`) | `src/yoboot/charact/` | BN stages: one ngspice session per corner and frequency runs every cell's bench (pseudo-random dual-rail input through BNCRL driver stages, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress (Vgs/Vgd while a device conducts, Vgb while it is off, judged by each instance's own BSIM4 vth), V_DS and V_BS against the rating, energy per cycle from the phase sources); frequencies climb 25, 35, 50, 70, 100 MHz with the cells still passing; Liberty timing tables, setup/hold by bisection. Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |
@@ -80,6 +80,11 @@ the unmet list.
 - OpenSTA reads both Liberty files; the routed block with every cell passes DRC, LVS and the
   phase check (`test_block`);
 - the committed LEF and Liberty equal the regenerated ones, numbers within 0.1 % (`make views`);
+- the same commit builds the same GDS on an idle and a loaded machine: CAPTR_1 built twice in fresh
+  interpreters, the second time beside a busy process on every CPU, byte-equal (`test_reproducible`); GDS
+  headers carry no write time (`yoboot.gdsout`), the static track router solves to optimality within a node
+  budget (a count, not seconds), no tool run has a time limit, OpenROAD's detailed router has a fixed seed
+  (`PnrSettings.seed`), and each test writes only under its own tmp folder;
 - the unmet list tells the truth: each row of `spec/targets.toml` measured on this build (or its committed
   report) and its `met` equal to whether the figure holds (`test_targets`); a bad set-up (PDK_ROOT unset or
   at a kit that is not there, FLOW_HOME, magic/netgen/ngspice/openroad missing) stops `make` in one line
