@@ -54,9 +54,9 @@ A BNCRL pipeline of 13 stages (stage k on phase k mod 4, dual-rail nets between 
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 |
 | netgen LVS, Magic extraction vs routed netlist | match |
 | phase check on the extracted netlist | pass |
-| OpenSTA tt_025C_1v80 | setup WNS -2.182 ns, hold WHS 1.064 ns |
-| OpenSTA ss_100C_1v80 | setup WNS -4.290 ns, hold WHS 1.064 ns |
+| OpenSTA tt_025C_1v80 | setup WNS -2.152 ns, hold WHS 1.064 ns |
+| OpenSTA ss_100C_1v80 | setup WNS -4.244 ns, hold WHS 1.064 ns |
 
 Timing is not met where a slack above is negative: each stage's Liberty setup time (against its phi0 rise) is longer than the one ramp between the launching and the capturing phase at the required frequency; the library's own two-stage check (views/sta_check) reports the same slack.
 
-Run time: 215 s (views+netlist 146 s, openroad 58 s, merge 0 s, signoff 10 s, sta 1 s).
+Run time: 106 s (views+netlist 64 s, openroad 35 s, merge 0 s, signoff 5 s, sta 1 s).
