@@ -63,16 +63,15 @@ def state(t: spec.Target) -> tuple[Measured | None, bool | None, str]:
 
 
 # --- readers ------------------------------------------------------------------------------------------------
-def _json(path: Path, step: str):
-    if not path.exists():
-        raise NotMeasured(f"{path.relative_to(library.ROOT)} missing (run {step})")
-    return json.loads(path.read_text())
-
-
 def _report(path: Path, step: str) -> str:
+    """A file the build or a long run wrote; NotMeasured naming the step that writes it when it is missing."""
     if not path.exists():
         raise NotMeasured(f"{path.relative_to(library.ROOT)} missing (run {step})")
     return path.read_text()
+
+
+def _json(path: Path, step: str):
+    return json.loads(_report(path, step))
 
 
 def md_tables(text: str) -> list[list[dict[str, str]]]:

@@ -106,6 +106,9 @@ Measured 2026-12-17 on commit 3b015b1, `.ci/run` in a clean clone with an empty 
 `taskset -c 0,1`: **1141 s (19 min)** against the 60 min limit -- venv ~23 s, signoff 70 s, charact
 785 s, views 1 s, reports 0 s, pytest 262 s (213 passed); 80 of 80 damaged copies caught; kit XOR 18
 cells, 525 comparisons, none equal (smallest 22.50 um2, CAPT_1 against `dlclkp_2`).
+On commit 2254b51 (with the routed block, the static reference adder and the unmet list in `make test`),
+the same way: **1439 s (24 min)** -- signoff 76 s, charact 793 s, views 0 s, reports 1 s, block 42 s,
+static-ref 98 s, pytest 408 s (288 passed, 0 skipped); 101 of 101 damaged copies caught.
 
 `make commit` copies regenerated views, reports, datasheets and layout pictures into the tree
 after a deliberate change (review the diff); `python -m yoboot.sweep.run --commit`,
