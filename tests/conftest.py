@@ -57,13 +57,13 @@ def library_table() -> list[str]:
         magic = (f"{s['magic_drc_tapped']}/{s['magic_drc_array']}" if "magic_drc_tapped" in s else "-")
         cols = []
         for corner in FUNCTION_CORNERS:
+            try:
+                ok = targets.passes_at(cell, corner)
+            except targets.NotMeasured:
+                ok = False
             if library.facts(cell).get("kind") == "static":
-                r = _json(library.BUILD / "char" / "static" / f"{cell}.{corner}.json") or {}
-                ok = bool(r.get("benches")) and r["benches"][0]["pass"]
-                fmax = r.get("fmax_MHz")
+                fmax = (_json(library.BUILD / "char" / "static" / f"{cell}.{corner}.json") or {}).get("fmax_MHz")
             else:
-                benches = [b for b in fn[corner].get("benches", []) if b["cell"] == cell]
-                ok = any(b["freq_MHz"] == 25.0 and b["pass"] for b in benches)
                 fmax = fn[corner].get("fmax_MHz", {}).get(cell)
             cols.append(f"{('pass' if ok else 'FAIL') + '/' + (f'{fmax:g}' if fmax else '-'):>11s}")
         rows.append(f"{cell:10s} {s.get('sites', '-'):>5} {magic:>5s} {s.get('klayout_drc', '-'):>7} "

@@ -22,6 +22,7 @@ from typing import Callable
 
 from . import library, spec
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
+from .charact.run import REQUIRED_MHZ
 
 BUILD = library.BUILD
 REPORTS = library.ROOT / "reports"
@@ -140,37 +141,37 @@ def _lvs():
 
 
 # --- function -----------------------------------------------------------------------------------------------
-def failing_at(corner: str, mhz: float = 25.0) -> list[str]:
-    """Cells (BN stages and static cells) whose extracted function bench fails at `corner`, `mhz`."""
-    fn = _json(BUILD / "char" / f"{corner}.json", "make charact")
-    bad = []
-    for cell in library.cells():
-        if library.facts(cell).get("kind") == STATIC_CELLS:
-            r = _json(BUILD / "char" / "static" / f"{cell}.{corner}.json", "make charact")
-            benches = [b for b in r["benches"] if b["freq_MHz"] == mhz]
-        else:
-            benches = [b for b in fn["benches"] if b["cell"] == cell and b["freq_MHz"] == mhz]
-        if not benches or not all(b["pass"] for b in benches):
-            bad.append(cell)
-    return bad
+def passes_at(cell: str, corner: str, mhz: float = REQUIRED_MHZ) -> bool:
+    """Whether a cell's extracted function bench (a BN stage's or a static cell's) passes at `corner`, `mhz`."""
+    if library.facts(cell).get("kind") == STATIC_CELLS:
+        benches = _json(BUILD / "char" / "static" / f"{cell}.{corner}.json", "make charact")["benches"]
+    else:
+        benches = [b for b in _json(BUILD / "char" / f"{corner}.json", "make charact")["benches"]
+                   if b["cell"] == cell]
+    at = [b for b in benches if b["freq_MHz"] == mhz]
+    return bool(at) and all(b["pass"] for b in at)
+
+
+def failing_at(corner: str, mhz: float = REQUIRED_MHZ) -> list[str]:
+    return [c for c in library.cells() if not passes_at(c, corner, mhz)]
 
 
 for _corner in CORNERS:
     measures(f"function_{_corner}")(
-        lambda c=_corner: _count(failing_at(c), f"of {len(library.cells())} cells fail at 25 MHz"))
+        lambda c=_corner: _count(failing_at(c), f"of {len(library.cells())} cells fail at {REQUIRED_MHZ:g} MHz"))
 
 
 def device_extreme(group: str, key: str, worst_key: str, pick=max) -> Measured:
     """The largest (or, pick=min, smallest) of a bench figure over every BN stage at the sign-off
-    corners, 25 MHz: bench[group][key], with the device bench[group]["worst"][worst_key] names."""
+    corners, REQUIRED_MHZ: bench[group][key], with the device bench[group]["worst"][worst_key] names."""
     found = []
     for corner in FUNCTION_CORNERS:
         for b in _json(BUILD / "char" / f"{corner}.json", "make charact")["benches"]:
-            v = b[group][key] if b["freq_MHz"] == 25.0 else None
+            v = b[group][key] if b["freq_MHz"] == REQUIRED_MHZ else None
             if v is not None:
                 found.append((v, b["cell"], corner, b[group]["worst"][worst_key]["device"]))
     if not found:
-        raise NotMeasured("no 25 MHz bench in build/char (run make charact)")
+        raise NotMeasured(f"no {REQUIRED_MHZ:g} MHz bench in build/char (run make charact)")
     v, cell, corner, dev = pick(found)
     return Measured(v, f"{v:.3f} V, {cell} {dev} at {corner}")
 
