@@ -111,6 +111,18 @@ def test_adder_report_reader():
         targets.adder_function(text.replace(f"FAIL: {fifty.value} of", "FAIL: many of"), 50)
 
 
+def test_hv_report_reader():
+    text = targets.HV_REPORT.read_text()
+    oxide = targets.hv_extracted(text, "BOOT oxide max V")
+    assert oxide and all(case.startswith("extracted") for _, _, case in oxide)
+    worst = max(oxide)[0]
+    # the worst extracted figure cut below the rating on its row reads as a lower maximum
+    damaged = text.replace(f"| {worst:g} |", "| 5.4 |", 1)
+    assert damaged != text and max(targets.hv_extracted(damaged, "BOOT oxide max V"))[0] < worst
+    with pytest.raises(targets.NotMeasured):
+        targets.hv_extracted(text.replace("extracted", "schematic"), "BOOT oxide max V")
+
+
 def _drop_cells(text: str, cells) -> str:
     for cell in cells:
         start = text.index(f"cell ({cell})")

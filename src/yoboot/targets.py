@@ -474,16 +474,32 @@ def _hv_views():
                   f"of {len(cells)} thick-oxide cells have no LEF/Liberty")
 
 
+HV_REPORT = REPORTS / "hv" / "summary.md"
+
+
+def hv_extracted(text: str, column: str) -> list[tuple[float, str, str]]:
+    """(value of `column`, cell, case) for every extracted row of reports/hv/summary.md's bench table."""
+    rows = _table_with(text, column, "reports/hv/summary.md")
+    found = [(float(r[column]), r["cell"], r["netlist, corner, VDD"]) for r in rows
+             if r["netlist, corner, VDD"].startswith("extracted")]
+    if not found:
+        raise NotMeasured("reports/hv/summary.md lists no extracted stage")
+    return found
+
+
 @measures("hv_bootstrap_gain")
 def _hv_gain():
-    column = "bootstrap gain min (> 0.9)"
-    rows = _table_with(_report(REPORTS / "hv" / "summary.md", "make hv"), column, "reports/hv/summary.md")
-    ext = [(float(r[column]), r["cell"], r["netlist, corner, VDD"]) for r in rows
-           if r["netlist, corner, VDD"].startswith("extracted")]
-    if not ext:
-        raise NotMeasured("reports/hv/summary.md lists no extracted stage")
-    g, cell, case = min(ext)
-    return Measured(g, f"{g:.4f} ({cell}, {case}; best {max(ext)[0]:.4f})")
+    found = hv_extracted(_report(HV_REPORT, "make hv"), "bootstrap gain min (> 0.9)")
+    g, cell, case = min(found)
+    return Measured(g, f"{g:.4f} ({cell}, {case}; best {max(found)[0]:.4f})")
+
+
+@measures("hv_gate_oxide")
+def _hv_gate_oxide():
+    found = hv_extracted(_report(HV_REPORT, "make hv"), "BOOT oxide max V")
+    v, cell, case = max(found)
+    at_3v3 = max(f for f in found if f[2].endswith(" 3.3V"))
+    return Measured(v, f"{v:.3f} V ({cell}, {case}; at 3.3 V {at_3v3[0]:.3f} V, {at_3v3[1]})")
 
 
 # --- the list -----------------------------------------------------------------------------------------------
