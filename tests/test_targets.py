@@ -111,6 +111,28 @@ def test_adder_report_reader():
         targets.adder_function(text.replace(f"FAIL: {fifty.value} of", "FAIL: many of"), 50)
 
 
+def test_carry_chain_report_reader():
+    text = targets.CHAIN_REPORT.read_text()
+    assert targets.carry_chain_ss(text).value == 0
+    passed = re.sub(r"(At ss_100C_1v80 \([^)]*\) the chain )fails already", r"\1passes", text)
+    assert passed != text and targets.carry_chain_ss(passed).value == 1
+    with pytest.raises(targets.NotMeasured):
+        targets.carry_chain_ss(text.replace("At ss_100C_1v80", "At tt_025C_1v80"))
+
+
+def test_liberty_readers():
+    text = targets.liberty_files()["tt_025C_1v80"].read_text()
+    assert targets.lacking_setup_hold(text) == set(targets.CAPTURE_CELLS)
+    assert targets.lacking_internal_power(text) == set(library.cells())
+    # CAPT_1 given the two arcs and an internal_power group reads as having them, the others still lack
+    start = text.index("cell (CAPT_1)")
+    arcs = "\n  timing () { timing_type : setup_rising; }\n  timing () { timing_type : hold_rising; }\n" \
+           "  internal_power () { }\n"
+    grown = text[:start] + text[start:].replace("{", "{" + arcs, 1)
+    assert targets.lacking_setup_hold(grown) == set(targets.CAPTURE_CELLS) - {"CAPT_1"}
+    assert targets.lacking_internal_power(grown) == set(library.cells()) - {"CAPT_1"}
+
+
 def test_hv_report_reader():
     text = targets.HV_REPORT.read_text()
     oxide = targets.hv_extracted(text, "BOOT oxide max V")

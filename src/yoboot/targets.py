@@ -288,15 +288,17 @@ def liberty_cells(text: str) -> dict[str, str]:
     return dict(zip(parts[1::2], parts[2::2]))
 
 
+def lacking_setup_hold(liberty: str) -> set[str]:
+    """Capture cells without both a setup and a hold arc in one Liberty file's text."""
+    cells = liberty_cells(liberty)
+    return {c for c in CAPTURE_CELLS
+            if not (re.search(r"timing_type\s*:\s*setup_", cells.get(c, ""))
+                    and re.search(r"timing_type\s*:\s*hold_", cells.get(c, "")))}
+
+
 @measures("capture_setup_hold")
 def _capture_setup_hold():
-    bad = set()
-    for path in liberty_files().values():
-        cells = liberty_cells(path.read_text())
-        for c in CAPTURE_CELLS:
-            body = cells.get(c, "")
-            if not (re.search(r"timing_type\s*:\s*setup_", body) and re.search(r"timing_type\s*:\s*hold_", body)):
-                bad.add(c)
+    bad = set().union(*(lacking_setup_hold(p.read_text()) for p in liberty_files().values()))
     return _count(bad, "capture cells lack setup/hold arcs")
 
 
@@ -320,13 +322,13 @@ def _yosys_reads_liberty():
     return _count([f"{name} ({e})" for name, e in errors.items() if e], "Liberty files stop Yosys")
 
 
+def lacking_internal_power(liberty: str) -> set[str]:
+    return {cell for cell, body in liberty_cells(liberty).items() if "internal_power" not in body}
+
+
 @measures("liberty_internal_power")
 def _liberty_internal_power():
-    bad = set()
-    for path in liberty_files().values():
-        for cell, body in liberty_cells(path.read_text()).items():
-            if "internal_power" not in body:
-                bad.add(cell)
+    bad = set().union(*(lacking_internal_power(p.read_text()) for p in liberty_files().values()))
     return Measured(len(bad), f"{len(bad)} of {len(library.cells())} cells have no internal_power")
 
 
@@ -440,14 +442,21 @@ def _adder_energy_ratio():
     return Measured(round(ratio, 3), f"{ratio:.2f} ({r['BNCRL']} / {r['static']} fJ)")
 
 
-@measures("carry_chain_ss_100C_1v80")
-def _carry_chain_ss():
-    text = _report(REPORTS / "adder" / "chain.md", "python -m yoboot.adder.chain")
+CHAIN_REPORT = REPORTS / "adder" / "chain.md"
+
+
+def carry_chain_ss(text: str) -> Measured:
+    """reports/adder/chain.md's verdict for the chain at ss_100C_1v80, 25 MHz: 1 passes, 0 fails."""
     m = re.search(r"At ss_100C_1v80 \([^)]*\) the chain (passes|fails)[^:]* at 25 MHz:?\s*(\d+)?", text)
     if not m:
         raise NotMeasured("reports/adder/chain.md states no ss_100C_1v80 result at 25 MHz")
     ok = m.group(1) == "passes"
     return Measured(int(ok), "PASS" if ok else f"FAIL ({m.group(2)} carry rails wrong)")
+
+
+@measures("carry_chain_ss_100C_1v80")
+def _carry_chain_ss():
+    return carry_chain_ss(_report(CHAIN_REPORT, "python -m yoboot.adder.chain"))
 
 
 def hv_cells() -> list[str]:
