@@ -17,7 +17,6 @@ from yoboot.extract.extract import extract
 from yoboot.layout.build import build, load_cell_module
 
 from damage import damaged, drc_counts, lvs_ok
-from test_drives import _with_load
 
 CELL = "BN_AND2_2"
 
@@ -40,11 +39,9 @@ def cut_bootb_from_second_finger(cell: gdstk.Cell) -> None:
 
 
 def function_rc(pex: Path, work: Path) -> int:
-    """Exit code of the function bench (ss_100C_1v80, 25 MHz) with the design load on OUT/OUTB."""
+    """Exit code of the function bench (tt, 25 MHz; the cell at its design load between extracted stages)."""
     from yoboot.charact.bench import main
-    loaded = work / f"{CELL}_loaded.spice"
-    loaded.write_text(_with_load(Path(pex).read_text(), CELL))
-    return main(["--netlist", str(loaded), "--cell", CELL, "--corner", "ss_100C_1v80", "--freq", "25",
+    return main(["--netlist", str(pex), "--cell", CELL, "--corner", "tt", "--freq", "25",
                  "--out", str(work / "bench.json"), "--workdir", str(work / "bench")])
 
 

@@ -1,10 +1,9 @@
 """Drive variants BN_BUF_2 / BN_BUF_4 / BN_AND2_2 at the load they are sized for (cell.toml drive_load_fF;
 re-measured on the corrected R+C extraction, see each schematic's header).
 
-Each cell is built and extracted (R+C); a copy of the extracted netlist gets the wire beyond the
-bench's own WIRE_CAP as capacitors on OUT/OUTB inside the subcircuit, and must pass the function
-bench at tt, 25 MHz.  A damaged copy with every pass device cut to one finger (all but the first
-M1/M6 finger deleted) must fail at the same load: the drive is what the cell is sized for.
+Each cell is built and extracted (R+C) and must pass the function bench at tt, 25 MHz, which loads it with
+its design load between extracted stages.  A damaged copy with every pass device cut to one finger (all but
+the first M1/M6 finger deleted) must fail at the same load: the drive is what the cell is sized for.
 """
 from __future__ import annotations
 
@@ -21,22 +20,6 @@ from yoboot.layout.build import build
 from yoboot.layout.sizes import device_sizes
 
 DRIVES = ("BN_BUF_2", "BN_BUF_4", "BN_AND2_2")
-
-
-def _farads(value: str) -> float:
-    m = re.fullmatch(r"([0-9.]+)f", value.strip().lower())
-    assert m, f"bench WIRE_CAP {value!r} not in fF"
-    return float(m.group(1))
-
-
-def _with_load(netlist_text: str, cell: str) -> str:
-    """Add the cell's design wire load (beyond the bench's own) on OUT and OUTB."""
-    extra = library.facts(cell)["drive_load_fF"] - _farads(bench.WIRE_CAP)
-    assert extra > 0
-    caps = f"CDRIVE_OUT OUT VGND {extra}f\nCDRIVE_OUTB OUTB VGND {extra}f\n"
-    text, n = re.subn(r"^\.ends\b", caps + ".ends", netlist_text, count=1, flags=re.M | re.I)
-    assert n == 1, f"{cell}: no .ends in the extracted netlist"
-    return text
 
 
 def _one_finger(netlist_text: str, cell: str) -> str:
@@ -80,7 +63,7 @@ def _run(cell: str, text: str, work: Path):
 
 def test_drive_passes_at_design_load(extracted, tmp_path):
     cell, text = extracted
-    rc, result = _run(cell, _with_load(text, cell), tmp_path)
+    rc, result = _run(cell, text, tmp_path)
     assert rc == 0 and result["function_pass"] and result["bootstrap_pass"], result
     assert result["cycles_checked"] >= 12
 
@@ -88,6 +71,6 @@ def test_drive_passes_at_design_load(extracted, tmp_path):
 @pytest.mark.damaged_copy('drive-2/4 cells with one pass finger', 'function at design load')
 def test_one_finger_fails_at_design_load(extracted, tmp_path):
     cell, text = extracted
-    rc, result = _run(cell, _one_finger(_with_load(text, cell), cell), tmp_path)
+    rc, result = _run(cell, _one_finger(text, cell), tmp_path)
     assert rc == 1 and not result["pass"]
     assert not result["function_pass"], "one finger must lose the swing at the design load"

@@ -133,10 +133,10 @@ def one_device(tmp_path_factory):
     work = tmp_path_factory.mktemp("oxide_deck")
     dev = Device("XM1", "d", "g", "s", "0", LVT)
     cfg = corner_cfg("tt_025C_1v80")
-    vth = _vth_vector(0, dev)                     # the DUT is Xb0dut in the bench: same here
+    vth = _vth_vector("xb0u0", dev)               # the cell is Xb0u0 in the bench: same here
     deck = (f"* oxide test\n.lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n"
             f".subckt one d g s\nXM1 d g s 0 {LVT} W=1.36 L=1.0\n.ends one\n"
-            f"Xb0dut d g s one\nVg g 0 {_pwl(1)}\nVs s 0 {_pwl(2)}\nVd d 0 {_pwl(3)}\n"
+            f"Xb0u0 d g s one\nVg g 0 {_pwl(1)}\nVs s 0 {_pwl(2)}\nVd d 0 {_pwl(3)}\n"
             f".save all\n.save {vth}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\ntran 20p 30n\n"
             f"wrdata {work / 'ox.dat'} v(g) v(s) v(d) {vth}\nquit\n.endc\n.end\n")

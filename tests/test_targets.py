@@ -120,6 +120,27 @@ def test_carry_chain_report_reader():
         targets.carry_chain_ss(text.replace("At ss_100C_1v80", "At tt_025C_1v80"))
 
 
+@pytest.mark.damaged_copy("a chain result flipped, an fmax lowered", "chain and fmax readers")
+def test_chain_and_fmax_readers():
+    import copy
+    import json
+    char = json.loads((library.BUILD / "char" / "tt_025C_1v80.json").read_text())
+    chains = [b for b in char["benches"] if b["kind"] == "chain" and b["freq_MHz"] == 25.0]
+    n = targets.chains_failing(char).value
+    flipped = copy.deepcopy(char)
+    b = next(b for b in flipped["benches"] if b["kind"] == "chain" and b["freq_MHz"] == 25.0)
+    b["pass"], b["first_failing_stage"] = not b["pass"], (None if b["pass"] is False else "u3")
+    assert targets.chains_failing(flipped).value == n + (1 if chains[0]["pass"] else -1)
+    with pytest.raises(targets.NotMeasured):
+        targets.chains_failing(char, mhz=12.5)
+    low = targets.lowest_fmax(char).value
+    assert low == min(v or 0.0 for v in char["fmax_MHz"].values())
+    worse = copy.deepcopy(char)
+    worse["fmax_MHz"]["BN_BUF_2"] = None
+    assert targets.lowest_fmax(worse).value == 0.0
+    assert targets.lowest_fmax(worse, ("BN_XOR2_2",)).value == (char["fmax_MHz"]["BN_XOR2_2"] or 0.0)
+
+
 def test_liberty_readers():
     text = targets.liberty_files()["tt_025C_1v80"].read_text()
     assert targets.lacking_setup_hold(text) == set(targets.CAPTURE_CELLS)

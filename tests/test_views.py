@@ -164,6 +164,33 @@ def test_sta_fails_on_unlinkable_liberty(tt_lib, tmp_path):
         sta_check.run(tmp_path / "renamed.lib", ramp=10.0, workdir=tmp_path)
 
 
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v80"])
+def test_liberty_min_period_is_the_chain_fmax(corner):
+    """Each BN stage's power-clock pins carry min_period = 1 / (its fmax in the chain bench at that corner);
+    a stage that passes no tested frequency there is dont_use."""
+    import json
+    from yoboot import library
+    fmax = json.loads((library.BUILD / "char" / f"{corner}.json").read_text())["fmax_MHz"]
+    text = (REPO / "lib" / f"yoboot__{corner}.lib").read_text()
+    for cell, f in fmax.items():
+        body = text.split(f"cell ({cell})")[1].split("\n  cell (")[0]
+        periods = [float(x) for x in re.findall(r"min_period : ([\d.]+);", body)]
+        if f:
+            assert periods == [pytest.approx(1000.0 / f, abs=1e-3)] * 3 and "dont_use" not in body, cell
+        else:
+            assert periods == [] and "dont_use : true;" in body, cell
+
+
+def test_sta_min_period_check_just_inside_and_past(tt_lib, tmp_path):
+    import json
+    from yoboot import library
+    fmax = json.loads((library.BUILD / "char" / f"{CORNER}.json").read_text())["fmax_MHz"]["BN_BUF_1"]
+    assert fmax, "BN_BUF_1 passes a frequency at tt"
+    period = 1000.0 / fmax
+    assert sta_check.min_period_slack(tt_lib, period, workdir=tmp_path / "at") == pytest.approx(0.0, abs=1e-3)
+    assert sta_check.min_period_slack(tt_lib, period * 0.99, workdir=tmp_path / "past") < 0
+
+
 def test_committed_views_equal_build():
     from yoboot.views import build as views
     assert views.compare() == []
@@ -211,7 +238,7 @@ def and2_lib(tmp_path_factory):
     char = timing.characterise(AND2_CASE / "BNT_AND2.spice", CORNER, work / "char", bisect_steps=3,
                                facts=facts, **AND2_GRID)
     lib = work / "and2.lib"
-    lib.write_text(liberty.write_library([char], {"BNT_AND2": 1.0}))
+    lib.write_text(liberty.write_library([char], {"BNT_AND2": 1.0}, {"BNT_AND2": 25.0}))
     return char, lib, facts
 
 

@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import kit, library, reports_static, spec, template as T
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
+from .charact.run import REQUIRED_MHZ, SEARCH_MHZ
 
 KIT_LEF = kit.SC_HD / "lef" / "sky130_fd_sc_hd.lef"
 OUT_REPORTS = library.BUILD / "reports"
@@ -104,8 +105,105 @@ def _mhz(f) -> str:
     return f"{f:g} MHz" if f else "none"
 
 
-def bench_at(char: dict, cell: str, mhz: float) -> dict:
-    return next(b for b in char["benches"] if b["cell"] == cell and b["freq_MHz"] == mhz)
+def bench_at(char: dict, cell: str, mhz: float, kind: str = "function") -> dict | None:
+    """The cell's bench of `kind` (function: between extracted stages; chain: a buffer's chain of itself)
+    at `mhz`, None where it did not run (the cell failed a lower frequency)."""
+    return next((b for b in char["benches"] if b["cell"] == cell and b["freq_MHz"] == mhz
+                 and b.get("kind", "function") == kind), None)
+
+
+def verdict(char: dict, cell: str, mhz: float) -> bool:
+    """The cell passes at `mhz` when every bench of it does (the function bench, a buffer's chain too)."""
+    at = [b for b in char["benches"] if b["cell"] == cell and b["freq_MHz"] == mhz]
+    return bool(at) and all(b["pass"] for b in at)
+
+
+def _chain_cell(b: dict | None, below: bool) -> str:
+    """One frequency's result of one bench: pass, the stage it loses its level from, or not run."""
+    if b is None:
+        return "not run (fails below)" if below else "-"
+    if b["pass"]:
+        return "pass"
+    return f"fails from {b['first_failing_stage']}" if b["first_failing_stage"] else "boot <= VDD"
+
+
+def chain_section(cell: str, d: dict) -> list[str]:
+    """The datasheet's chain section: each sign-off corner and frequency, then every stage at 25 MHz."""
+    ch0 = d["function"][FUNCTION_CORNERS[0]]
+    freqs = (REQUIRED_MHZ, *SEARCH_MHZ)
+    kinds = [k for k in ("function", "chain") if bench_at(ch0, cell, 25.0, k)]
+    depth = bench_at(ch0, cell, 25.0, "chain")["depth"] if "chain" in kinds else None
+    lines = ["## In a chain of extracted stages", "",
+             "Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more",
+             f"(bench `function`); every stage carries its design load (here {d['facts']['drive_load_fF']} fF of wire "
+             "per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage",
+             "to stage fails the cell." + (f" The buffer also runs as a chain of {depth} stages of itself "
+                                          "(bench `chain`)." if depth else ""), "",
+             "| corner | bench | " + " | ".join(f"{f:g} MHz" for f in freqs) + " |",
+             "|---|---|" + "---|" * len(freqs)]
+    for c in FUNCTION_CORNERS:
+        ch = d["function"][c]
+        for k in kinds:
+            cols, below = [], False
+            for f in freqs:
+                b = bench_at(ch, cell, f, k)
+                cols.append(_chain_cell(b, below))
+                below = below or (b is not None and not b["pass"])
+            lines.append(f"| {c} | {k} | " + " | ".join(cols) + " |")
+    for k in kinds:
+        lines += ["", f"Stages of the `{k}` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node "
+                  "of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy "
+                  "per cycle phi0+phi2+phi3):", "",
+                  "| stage | role | " + " | ".join(f"{c}: high / low, precharge / peak, energy" for c in FUNCTION_CORNERS)
+                  + " |", "|---|---|" + "---|" * len(FUNCTION_CORNERS)]
+        per = [bench_at(d["function"][c], cell, 25.0, k)["stages"] for c in FUNCTION_CORNERS]
+        for row in zip(*per):
+            cols = []
+            for s in row:
+                e = s["energy_per_cycle_fJ"]
+                cols.append(f"{'' if s['pass'] else '**FAIL** '}{s['out_high_min_V']:.3f} / {s['out_low_max_V']:.3f} V, "
+                            f"{s['boot_precharge_min_V']:.3f} / {s['boot_peak_min_V']:.3f} V, "
+                            f"{e['phi0']:.1f}{e['phi2']:+.1f}{e['phi3']:+.1f} = {e['total']:.1f} fJ")
+            lines.append(f"| {row[0]['stage']} | {row[0]['role']} | " + " | ".join(cols) + " |")
+    if depth:
+        lines += ["", "![chain](chain.png)", ""]
+    return lines + [""]
+
+
+def chain_plot(cell: str, d: dict, out: Path) -> Path | None:
+    """A buffer's chain of itself, stage by stage: OUT high (min) and the bootstrap precharge (min) at
+    every sign-off corner and frequency it ran; None for a cell without a chain."""
+    runs = [(c, b) for c in FUNCTION_CORNERS for b in d["function"][c]["benches"]
+            if b["cell"] == cell and b.get("kind") == "chain"]
+    if not runs:
+        return None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (ax_out, ax_pre) = plt.subplots(1, 2, figsize=(10, 3.6), sharex=True)
+    for c, b in runs:
+        x = list(range(len(b["stages"])))
+        style = "-" if c.startswith("tt") else "--"
+        label = f"{c.split('_')[0]} {b['freq_MHz']:g} MHz"
+        ax_out.plot(x, [s["out_high_min_V"] for s in b["stages"]], style, marker=".", label=label)
+        ax_pre.plot(x, [s["boot_precharge_min_V"] for s in b["stages"]], style, marker=".", label=label)
+    vdd = d["function"][FUNCTION_CORNERS[0]]["vdd"]
+    ax_out.axhline(0.9 * vdd, ls=":", color="grey")
+    names = [s["stage"] for s in runs[0][1]["stages"]]
+    for ax, title in ((ax_out, "OUT high, min over cycles (V); 0.9 VDD dotted"),
+                      (ax_pre, "bootstrap precharge, min (V)")):
+        ax.set_title(title, fontsize=9)
+        ax.set_xticks(range(len(names)), names, rotation=90, fontsize=7)
+        ax.grid(alpha=0.3)
+    ax_pre.legend(fontsize=7)
+    fig.suptitle(f"{cell}: two extracted BN_BUF_1 drivers, {len(names) - 4} x {cell}, two loads "
+                 f"({d['facts']['drive_load_fF']} fF per rail)", fontsize=10)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # no timestamps in the PNG, so a rebuild writes the same file
+    fig.savefig(out, dpi=90, metadata={"Software": None})
+    plt.close(fig)
+    return out
 
 
 def gather(cell: str) -> dict:
@@ -129,8 +227,12 @@ def report(cell: str, d: dict) -> str:
         ch = d["function"][c]
         b = bench_at(ch, cell, ch["required_MHz"])
         tag = "" if c in FUNCTION_CORNERS else " (reported only)"
-        rows.append(f"| function vs Verilog, extracted R+C, {c}, 25 MHz{tag} | "
-                    f"{'PASS' if b['pass'] else 'FAIL'}; swing {b['out_high_min_V']} V; "
+        rows.append(f"| function vs Verilog between extracted stages (R+C), {c}, 25 MHz{tag} | "
+                    f"{'PASS' if verdict(ch, cell, ch['required_MHz']) else 'FAIL'}"
+                    f"{'' if b['pass'] else ' (levels lost from ' + str(b['first_failing_stage']) + ')'}"
+                    + ("" if bench_at(ch, cell, ch["required_MHz"], "chain") is None else
+                       f"; chain of itself {_chain_cell(bench_at(ch, cell, ch['required_MHz'], 'chain'), False)}")
+                    + f"; swing {b['out_high_min_V']} V; "
                     f"bootstrap peak {b['bootstrap_peak_min_V']} V; fmax {_mhz(ch['fmax_MHz'][cell])} |")
     for c in CORNERS:
         ch = d["function"][c]
@@ -164,7 +266,8 @@ def datasheet(cell: str, d: dict) -> str:
         lines.append(f"| {p} | {v['direction']} | {v.get('phase', '-')} | {v['use']} |")
     lines += ["", "The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and",
               "phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).", "",
-              "## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles", "",
+              "## Measured on the Magic-extracted netlist (R and C) between extracted stages, "
+              f"{d['function'][FUNCTION_CORNERS[0]]['cycles']} pseudo-random cycles", "",
               "| corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | "
               "energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |",
               "|---|---|---|---|---|---|---|---|"]
@@ -172,14 +275,16 @@ def datasheet(cell: str, d: dict) -> str:
         ch = d["function"][c]
         b = bench_at(ch, cell, ch["required_MHz"])
         e = b["energy_per_cycle_fJ"]
-        lines.append(f"| {c} | {'pass' if b['pass'] else 'FAIL'} | {_mhz(ch['fmax_MHz'][cell])} | "
-                     f"{b['out_high_min_V']} V | {b['out_low_max_V']} V | "
+        lines.append(f"| {c} | {'pass' if verdict(ch, cell, ch['required_MHz']) else 'FAIL'} | "
+                     f"{_mhz(ch['fmax_MHz'][cell])} | {b['out_high_min_V']} V | {b['out_low_max_V']} V | "
                      f"{b['bootstrap_peak_min_V']}-{b['bootstrap_peak_max_V']} V | "
                      f"{e['phi0']}+{e['phi2']}+{e['phi3']} = {e['total']} fJ | "
                      f"{b['gate_oxide_max_V']} V ({b['gate_oxide_worst'].get('device', '?')}, "
                      f"{b['gate_oxide_worst'].get('pair', '?')} {b['gate_oxide_worst'].get('state', '?')}) |")
     lines += ["", f"Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at",
-              "<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.", ""]
+              "<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the",
+              "chain around the cell (next section); the cell's own figures are in this table.", ""]
+    lines += chain_section(cell, d)
     lines += oxide_section(cell, d)
     lines += ["## Timing (Liberty, latch enabled by phi0)", "",
               "| corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | "
@@ -253,20 +358,23 @@ def _constraint(cons: dict, kind: str) -> str:
 def library_table(data: dict[str, dict]) -> str:
     rows = ["# Yoboot library summary", "",
             "Areas beside the kit counterpart and beside counterpart + latch (a BN stage is also a "
-            "pipeline latch); function on the extracted netlist at 25 MHz.", "",
+            "pipeline latch); function at 25 MHz on the extracted netlist between extracted stages (two "
+            "BN_BUF_1 before each input, two after the output, design loads; the buffers also in a 16-stage "
+            "chain of themselves): a cell passes when every stage of its chains keeps its levels.", "",
             "| cell | width um | area um2 | kit cell | x kit | x (kit + latch) | Magic tap/array | KLayout | LVS "
             "| tt | ss_100C_1v80 | fmax tt/ss | energy tt fJ/cycle |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, d in data.items():
         so, f = d["signoff"], d["facts"]
         kit, latch = f["kit_counterparts"][0], f["kit_latch"]
-        tt, ss = (bench_at(d["function"][c], cell, 25.0) for c in FUNCTION_CORNERS)
+        tt, ss = (verdict(d["function"][c], cell, 25.0) for c in FUNCTION_CORNERS)
+        energy = bench_at(d["function"][FUNCTION_CORNERS[0]], cell, 25.0)["energy_per_cycle_fJ"]["total"]
         fm = [d["function"][c]["fmax_MHz"][cell] for c in FUNCTION_CORNERS]
         rows.append(f"| {cell} | {so['width_um']} | {so['area_um2']:.2f} | {kit.split('__')[1]} | "
                     f"{so['area_um2'] / kit_area(kit):.1f} | {so['area_um2'] / (kit_area(kit) + kit_area(latch)):.2f} | "
                     f"{so['magic_drc_tapped']}/{so['magic_drc_array']} | {so['klayout_drc']} | {so['lvs']} | "
-                    f"{'pass' if tt['pass'] else 'FAIL'} | {'pass' if ss['pass'] else 'FAIL'} | "
-                    f"{'/'.join(_mhz(x) for x in fm)} | {tt['energy_per_cycle_fJ']['total']} |")
+                    f"{'pass' if tt else 'FAIL'} | {'pass' if ss else 'FAIL'} | "
+                    f"{'/'.join(_mhz(x) for x in fm)} | {energy} |")
     return "\n".join(rows) + "\n"
 
 
@@ -317,6 +425,9 @@ def main(argv=None) -> int:
             d = data[cell] = gather(cell)
             (OUT_REPORTS / f"{cell}.md").write_text(report(cell, d))
             (OUT_SHEETS / f"{cell}.md").write_text(datasheet(cell, d))
+            plot = chain_plot(cell, d, library.BUILD / "png" / f"{cell}.chain.png")
+            if plot and a.commit:
+                shutil.copyfile(plot, library.cell_dir(cell) / "chain.png")
         print(f"wrote {OUT_REPORTS / f'{cell}.md'} and {OUT_SHEETS / f'{cell}.md'}")
         if a.commit:
             (library.ROOT / "reports").mkdir(exist_ok=True)

@@ -12,7 +12,8 @@ from .library import ROOT
 
 TARGETS = ROOT / "spec" / "targets.toml"
 SENSES = ("max", "min")
-FIELDS = {"id", "what", "limit", "sense", "unit", "where", "met", "issue"}
+FIELDS = {"id", "what", "limit", "sense", "unit", "where", "met", "issue", "cells"}
+OPTIONAL = {"issue", "cells"}
 
 
 class SpecError(ValueError):
@@ -29,6 +30,7 @@ class Target:
     where: str
     met: bool
     issue: int | None = None
+    cells: tuple[str, ...] = ()   # the cells a per-cell figure covers (none: every cell it names in `what`)
 
     def holds(self, value: float) -> bool:
         return value <= self.limit if self.sense == "max" else value >= self.limit
@@ -39,7 +41,7 @@ def targets(path=TARGETS) -> tuple[Target, ...]:
     rows = tomllib.loads(path.read_text()).get("target", [])
     out, seen = [], set()
     for r in rows:
-        unknown, missing = set(r) - FIELDS, FIELDS - {"issue"} - set(r)
+        unknown, missing = set(r) - FIELDS, FIELDS - OPTIONAL - set(r)
         if unknown or missing:
             raise SpecError(f"{path.name}: row {r.get('id', '?')}: "
                             + (f"unknown fields {sorted(unknown)}" if unknown else f"missing {sorted(missing)}"))
@@ -48,7 +50,7 @@ def targets(path=TARGETS) -> tuple[Target, ...]:
         if r["id"] in seen:
             raise SpecError(f"{path.name}: row {r['id']} twice")
         seen.add(r["id"])
-        out.append(Target(**r))
+        out.append(Target(**{**r, "cells": tuple(r.get("cells", ()))}))
     return tuple(out)
 
 

@@ -167,7 +167,7 @@ def device_extreme(group: str, key: str, worst_key: str, pick=max) -> Measured:
     found = []
     for corner in FUNCTION_CORNERS:
         for b in _json(BUILD / "char" / f"{corner}.json", "make charact")["benches"]:
-            v = b[group][key] if b["freq_MHz"] == REQUIRED_MHZ else None
+            v = b[group][key] if b["freq_MHz"] == REQUIRED_MHZ and b.get("kind", "function") == "function" else None
             if v is not None:
                 found.append((v, b["cell"], corner, b[group]["worst"][worst_key]["device"]))
     if not found:
@@ -199,14 +199,34 @@ def _device_vbs_reverse():
     return device_extreme("device_terminals", "vbs_min_V", "vbs_min", pick=min)
 
 
-@measures("bn_chain_tt_025C_1v80")
-def _chain_tt():
-    return not_built(module="yoboot.charact.chain")
+def _char(corner: str) -> dict:
+    return _json(BUILD / "char" / f"{corner}.json", "make charact")
 
 
-@measures("bn_chain_ss_100C_1v80")
-def _chain_ss():
-    return not_built(module="yoboot.charact.chain")
+def chains_failing(char: dict, mhz: float = REQUIRED_MHZ) -> Measured:
+    """The buffers whose chain of themselves (bench kind "chain") fails in a corner's results `char` at
+    `mhz`, with the stage each loses its level from."""
+    benches = [b for b in char["benches"] if b.get("kind") == "chain" and b["freq_MHz"] == mhz]
+    if not benches:
+        raise NotMeasured(f"build/char/{char['corner']}.json has no chain bench at {mhz:g} MHz (run make charact)")
+    bad = {b["cell"]: b["first_failing_stage"] or "bootstrap" for b in benches if not b["pass"]}
+    return Measured(len(bad), f"{len(bad)} of {len(benches)} chains fail at {mhz:g} MHz"
+                    + (": " + ", ".join(f"{c} from {s}" for c, s in sorted(bad.items())) if bad else ""))
+
+
+def lowest_fmax(char: dict, cells: tuple[str, ...] = ()) -> Measured:
+    """The lowest fmax (0 where a cell fails at 25 MHz) over `cells` (default every BN stage) in a corner's
+    results `char`."""
+    fmax = char["fmax_MHz"]
+    got = {c: fmax[c] or 0.0 for c in (cells or sorted(fmax))}
+    low = min(got.values())
+    return Measured(low, f"{low:g} MHz (" + ", ".join(f"{c} {v:g}" for c, v in sorted(got.items())) + ")")
+
+
+for _corner in FUNCTION_CORNERS:
+    measures(f"bn_chain_{_corner}")(lambda c=_corner: chains_failing(_char(c)))
+    measures(f"fmax_{_corner}")(lambda c=_corner: lowest_fmax(_char(c)))
+    measures(f"fmax_drive2_{_corner}")(lambda c=_corner: lowest_fmax(_char(c), spec.target(f"fmax_drive2_{c}").cells))
 
 
 # --- cells and views ----------------------------------------------------------------------------------------

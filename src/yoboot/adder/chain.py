@@ -6,7 +6,7 @@ adder uses it.  Per bit j = 1..STAGES, on stage j+1 (phi0 = PHI((j+1) mod 4)):
   carry cell j (BN_MAJ3_1, or the cell under test): A, B = a_j, b_j; C = c_{j-1}; OUT/OUTB = c_j
   its outputs carry what the adder hangs on c_j: the next bit's sum cell (BN_XOR3_1) and carry cell
   inputs C/CN, plus a wire capacitance per rail (the routed adder's, see --wire)
-c_0 comes from a reference BN_BUF_1 stage (the adder's bit 0 is a BN stage, BN_AND2_1), itself fed
+c_0 comes from a reference stage, the library's extracted BN_BUF_1 (the adder's bit 0 is a BN stage, BN_AND2_1), itself fed
 by an ideal phase-shaped source; a_j, b_j are ideal phase-shaped pulses on the carry cell's phi3, as
 ENTRY_1's transmission gates deliver them.  The carry cell after the last checked one is a load
 only (wire capacitance on its outputs).
@@ -35,7 +35,7 @@ import numpy as np
 from .. import library
 from ..block.spice import subckts
 from ..charact import ngspice_env
-from ..charact.bench import HIGH_FRACTION, LOW_FRACTION, _instance, _reference_buffer, _ref_stage
+from ..charact.chain import HIGH_FRACTION, LOW_FRACTION, REF_PORTS, instance, reference_stage
 from ..charact.cellspec import spec as cell_spec
 from ..charact.corners import corner as corner_cfg, model_lib
 from ..charact.energy import per_cycle
@@ -157,7 +157,7 @@ def deck(carry_netlist: Path, carry_cell: str, sum_netlist: Path, items: list[di
     cfg = corner_cfg(corner_name)
     vdd, period = cfg["vdd"], 1.0 / freq
     cycles = len(items)
-    ref_text, ref = _reference_buffer()
+    ref_text, ref = reference_stage()
     carry_sub, sum_sub = read_subckt(carry_netlist, carry_cell), read_subckt(sum_netlist, SUM_CELL)
     carry_pins, sum_pins = cell_spec(carry_cell).pins, cell_spec(SUM_CELL).pins
     fill = stages // 4 + 2
@@ -174,7 +174,8 @@ def deck(carry_netlist: Path, carry_cell: str, sum_netlist: Path, items: list[di
     # c_0: ideal pulse on stage 0 -> reference stage 1 -> rails cr0/cr0b
     cin = [it["cin"] for it in items]
     lines.append(f"Vcin cin 0 PWL({_pwl(cin, period, 0, vdd)})\nVcinb cinb 0 PWL({_pwl(cin, period, 0, vdd, True)})\n")
-    lines.append(_ref_stage("cin", ref, 1, "p", "cin", "cinb", "cr0", "cr0b"))
+    lines.append(instance("cin", ref, {"in": "cin", "inb": "cinb", "out": "cr0", "outb": "cr0b", **_clock_nets("p", 1),
+                                       "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0"}, REF_PORTS))
     # a_j, b_j on stage j (the phi3 of carry cell j, on stage j+1)
     for j in range(1, stages + 2):
         for x in ("a", "b"):
@@ -186,11 +187,11 @@ def deck(carry_netlist: Path, carry_cell: str, sum_netlist: Path, items: list[di
         stage = j + 1
         pins = {"a": f"a{j}", "an": f"a{j}n", "b": f"b{j}", "bn": f"b{j}n", "c": f"cr{j - 1}",
                 "cn": f"cr{j - 1}b", "out": f"cr{j}", "outb": f"cr{j}b", **_clock_nets("c", stage), **supplies}
-        lines.append(_instance(f"c{j}", carry_sub, pins, carry_pins))
+        lines.append(instance(f"c{j}", carry_sub, pins, carry_pins))
         lines.append(f"Cw{j} cr{j} 0 {wires[j][0]:.4g}\nCw{j}b cr{j}b 0 {wires[j][1]:.4g}\n")
         # the sum cell of bit j on the same stage, on c_{j-1} (bit 1's sum reads the reference stage)
         spins = dict(pins, out=f"s{j}", outb=f"s{j}b", **_clock_nets("p", stage))
-        lines.append(_instance(f"s{j}", sum_sub, spins, sum_pins))
+        lines.append(instance(f"s{j}", sum_sub, spins, sum_pins))
         lines.append(f"Cs{j} s{j} 0 {SUM_LOAD_F:.4g}\nCs{j}b s{j}b 0 {SUM_LOAD_F:.4g}\n")
     # the reference stage's c_0 rails carry the same wire as the others
     lines.append(f"Cw0 cr0 0 {wires[0][0]:.4g}\nCw0b cr0b 0 {wires[0][1]:.4g}\n")

@@ -43,10 +43,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import library, reports_static
-from ..charact import bench, cellspec, ngspice_env
+from ..charact import bench, cellspec, chain, ngspice_env
 from ..charact.corners import corner as corner_cfg, kit_model_lib, model_lib
 from ..charact.netlist import _logical_lines
-from ..charact.stimulus import input_vectors
 
 CORNER = "tt_025C_1v80"
 FREQ = 25e6
@@ -286,19 +285,20 @@ def energy_bench(cells: list[str], netlists: dict[str, Path], workdir: Path) -> 
         if b["cell"] != cell:
             raise Eq4Error(f"bench order: {b['cell']} where {cell} was expected")
         d = ngspice_env.read_wrdata(sorted(workdir.glob(f"bench{idx}_*.dat")))
-        vecs = input_vectors(cycles, len(spec.pairs))
-        # the stage's output in cycle c shows the vector of cycle c-1 (driver stage first); the energy
-        # window is cycles 2..cycles-1
-        f = {c: spec.evaluate(dict(zip(spec.inputs, vecs[c - 1]))) for c in range(1, cycles)}
+        vecs = bench.bench_vectors(spec, cycles)
+        # the cell shows vector n in cycle n+1 (two driver stages first); checked vectors: after the
+        # warm-up, all but the last (the bench's energy window is the same)
+        checked = range(len(chain.warmup(spec)), len(vecs) - 1)
+        f = {n: spec.evaluate(dict(zip(spec.inputs, vecs[n]))) for n in range(len(vecs))}
         boot, bootb = spec.bootstrap_nodes
         pre = {}
         for node, side in ((boot, 1), (bootb, 0)):
-            wave = d[f"xb{idx}dut.{node.lower()}"]
-            lv = [float(np.interp(c * period, d["time"], wave)) for c in range(2, cycles) if f[c] == side]
+            wave = d[f"xb{idx}u0.{node.lower()}"]
+            lv = [float(np.interp((n + 1) * period, d["time"], wave)) for n in checked if f[n] == side]
             pre[node] = float(np.median(lv))
-        changes = sum(f[c] != f[c - 1] for c in range(2, cycles))
+        changes = sum(f[n] != f[n - 1] for n in checked)
         out[cell] = {"pass": b["pass"], "energy_fJ": b["energy_per_cycle_fJ"], "precharge_V": pre,
-                     "output_change_rate": changes / (cycles - 2), "cycles": cycles,
+                     "output_change_rate": changes / len(checked), "cycles": cycles,
                      "bootstrap_peak_V": [b["bootstrap_peak_min_V"], b["bootstrap_peak_max_V"]],
                      "out_high_min_V": b["out_high_min_V"]}
     return out

@@ -1,27 +1,29 @@
-"""ngspice characterisation bench for BNCRL cells.
+"""ngspice function bench for BNCRL cells: each cell between extracted stages of the library (chain.py).
 
-One ngspice process per corner: a single deck loads the models once and holds every requested
-(cell, frequency) bench side by side; one transient runs them all.  Each bench is
-  per dual-rail input: ideal phase-2 LFSR pulses -> its own driver stage (phi3);
-  all drivers -> DUT (phi0) -> load stage (phi1) -> terminating stage (phi2),
-so the DUT is driven by real BNCRL stages and loaded by the next stage's gates plus 3 fF wire per
-output.  Driver, load and terminating stages are always the library's schematic BN_BUF_1 (renamed
-REF_BUF), never the netlist under test, so a damaged DUT cannot be masked by a damaged driver.
-The DUT has its own phase sources, so its energy per cycle can be integrated alone.
+One ngspice process per call: a single deck loads the models once and holds every requested
+(cell, frequency, clock shape) bench side by side; one transient runs them all.  Each bench is a
+pipeline of Magic-extracted stages (chain.py):
+  per dual-rail input: ideal phase-shaped LFSR pulses -> two extracted BN_BUF_1 stages;
+  all of them -> the cell under test (phi0) -> two extracted BN_BUF_1 stages,
+each stage carrying its design load (cell.toml drive_load_fF of wire per rail) and judged alike, so a
+level that sinks from one extracted stage to the next fails the bench.  The surrounding stages are the
+library's extracted BN_BUF_1 renamed REF_BUF, never the netlist under test, so a damaged cell cannot be
+masked by a damaged driver.  A buffer (logic = its input) also runs as a chain of CHAIN_DEPTH stages of
+itself (chain_depth).  Every stage has its own phase sources, so its energy per cycle is integrated alone.
 Pins, logic and bootstrap nodes come from the cell's facts (cellspec.py).  Expected outputs come
 from the cell's Verilog model run in Icarus on the same vectors; the model must agree with the
 cell's logic, and the sequence must cover every input combination and every previous/new output
 pair (00 01 10 11) on checked cycles, or the bench refuses to run.
-A cycle passes its function check when OUT/OUTB sampled mid phi0-plateau read the model's levels
-(>= 90 % / <= 10 % of VDD) and the bootstrap node of the side delivering '0' is at a '0' level
-(<= 10 % VDD) when phi0 starts rising (its pass device firmly off, no fight between networks).
-Gate-oxide stress is measured per device as its rating means it (oxide_stress below): Vgs and Vgd
-while the channel is formed, Vgb while it is not, judged against the instance's own threshold over
-time (ngspice's BSIM4 vth, saved in the same transient).
+A stage passes when OUT/OUTB sampled mid phi0-plateau read the expected levels (>= 90 % / <= 10 % of
+VDD) and the bootstrap node of the side delivering '0' is at a '0' level (<= 10 % VDD) when phi0 starts
+rising (its pass device firmly off, no fight between networks); the bench passes when every stage does
+and the cell's bootstrap peak exceeds VDD.
+Gate-oxide stress of the cell (function bench) is measured per device as its rating means it
+(oxide_stress below): Vgs and Vgd while the channel is formed, Vgb while it is not, judged against the
+instance's own threshold over time (ngspice's BSIM4 vth, saved in the same transient).
 """
 import argparse
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -29,115 +31,46 @@ from pathlib import Path
 import numpy as np
 
 from .corners import CORNERS, corner as corner_cfg, model_lib
-from .energy import per_cycle as energy_per_cycle
-from . import cellspec, ngspice_env
+from . import cellspec, chain, ngspice_env
 from .model import expected_samples
 from .netlist import NetlistError, read_subckt
-from .stimulus import CLOCK_SHAPES, CoverageError, input_vectors, phase_pulse_pwl, require_coverage
+from .stimulus import CLOCK_SHAPES, CoverageError, input_vectors, require_coverage
 
 REPO = Path(__file__).resolve().parents[3]
-WIRE_CAP = "3f"
-REFERENCE_BUF = REPO / "cells" / "BN_BUF_1" / "BN_BUF_1.spice"
-REF_NAME = "REF_BUF"
-# logic thresholds for sampled levels: a '1' must reach 90 % of VDD, a '0' stay below 10 %
-HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
-REF_PORTS = ("IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB")
+HIGH_FRACTION, LOW_FRACTION = chain.HIGH_FRACTION, chain.LOW_FRACTION
+STEPS_PER_PERIOD = 200     # the transient's largest time step: a period / this
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def _instance(name, subckt, nets, required, model=None):
-    """X-line of `subckt` with its ports connected by name (case-insensitive) to `nets`."""
-    by_port = {p.lower(): p for p in subckt.ports}
-    missing = [p for p in required if p.lower() not in by_port]
-    extra = [p for p in subckt.ports if p.lower() not in {r.lower() for r in required}]
-    if missing or extra:
-        raise NetlistError(f".subckt {subckt.name} ports {subckt.ports}: missing {missing}, "
-                           f"unexpected {extra}")
-    return f"X{name} " + " ".join(nets[p.lower()] for p in subckt.ports) + f" {model or subckt.name}\n"
+def is_buffer(spec) -> bool:
+    """A one-input cell whose OUT is its input: it runs as a chain of itself too."""
+    return len(spec.pairs) == 1 and all(spec.evaluate(v) == v[spec.inputs[0]] for v in spec.vectors())
 
 
-def _reference_buffer():
-    """Schematic BN_BUF_1 renamed REF_BUF: surrounding stages independent of the cell under test."""
-    text = REFERENCE_BUF.read_text()
-    renamed = re.sub(r"^(\.subckt\s+)BN_BUF_1\b", r"\g<1>" + REF_NAME, text, flags=re.M | re.I)
-    renamed = re.sub(r"^(\.ends)\s+BN_BUF_1\b", r"\1 " + REF_NAME, renamed, flags=re.M | re.I)
-    return renamed, read_subckt(REFERENCE_BUF, "BN_BUF_1")
-
-
-def _ref_stage(name, ref, phase, clk, inp, inpb, out, outb):
-    nets = {"in": inp, "inb": inpb, "out": out, "outb": outb, "phi0": f"{clk}{phase}",
-            "phi2": f"{clk}{(phase + 2) % 4}", "phi3": f"{clk}{(phase + 3) % 4}", "vpwr": "vpwr",
-            "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
-    return _instance(name, ref, nets, REF_PORTS, REF_NAME)
-
-
-def _dut_port_nets(idx, spec):
-    """DUT port (lower case) -> bench net."""
-    p = f"b{idx}"
-    nets = {"out": f"{p}dut", "outb": f"{p}dutb", "phi0": f"{p}d0", "phi2": f"{p}d2", "phi3": f"{p}d3",
-            "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
-    for i, (true, comp) in enumerate(spec.pairs):
-        nets[true.lower()], nets[comp.lower()] = f"{p}drv{i}", f"{p}drv{i}b"
-    return nets
-
-
-def _bench_deck(idx, subckt, spec, ref, freq, vectors, vdd, shape="trapezoid"):
-    period = 1.0 / freq
-    p = f"b{idx}"
-    clock_bits = [1] * (len(vectors) + 1)
-    lines = [f"* bench {p}: {subckt.name} at {freq / 1e6:g} MHz, {shape} clocks\n"]
-    for k in range(4):
-        lines.append(f"V{p}p{k} {p}p{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd, shape=shape)})\n")
-    for k in (0, 2, 3):  # the DUT's own copies of the phases it uses, for its energy
-        lines.append(f"V{p}d{k} {p}d{k} 0 PWL({phase_pulse_pwl(clock_bits, period, k, vdd, shape=shape)})\n")
-    # one ideal phase-2 source and one reference driver stage (phi3) per dual-rail input
-    for i, _ in enumerate(spec.pairs):
-        bits = [v[i] for v in vectors]
-        lines.append(f"V{p}s{i} {p}s{i} 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, shape=shape)})\n")
-        lines.append(f"V{p}s{i}b {p}s{i}b 0 PWL({phase_pulse_pwl(bits, period, 2, vdd, invert=True, shape=shape)})\n")
-        lines.append(_ref_stage(f"{p}drv{i}", ref, 3, f"{p}p", f"{p}s{i}", f"{p}s{i}b",
-                                f"{p}drv{i}", f"{p}drv{i}b"))
-        lines.append(f"C{p}drv{i} {p}drv{i} 0 {WIRE_CAP}\nC{p}drv{i}b {p}drv{i}b 0 {WIRE_CAP}\n")
-    lines.append(_instance(f"{p}dut", subckt, _dut_port_nets(idx, spec), spec.pins))
-    lines.append(f"C{p}dut {p}dut 0 {WIRE_CAP}\nC{p}dutb {p}dutb 0 {WIRE_CAP}\n")
-    # load on OUT/OUTB: a reference stage on phi1, itself terminated by one on phi2
-    for stage, phase, src, out in (("ld", 1, "dut", "ld"), ("term", 2, "ld", "term")):
-        lines.append(_ref_stage(f"{p}{stage}", ref, phase, f"{p}p", f"{p}{src}", f"{p}{src}b",
-                                f"{p}{out}", f"{p}{out}b"))
-        lines.append(f"C{p}{out} {p}{out} 0 {WIRE_CAP}\nC{p}{out}b {p}{out}b 0 {WIRE_CAP}\n")
-    return "".join(lines)
-
-
-def _dut_net(idx, spec, subckt, net):
-    """Bench-level vector name of a net of the DUT subcircuit."""
-    port_nets = _dut_port_nets(idx, spec)
-    net = net.lower()
-    if net in {p.lower() for p in subckt.ports}:
-        return port_nets[net]
-    return f"xb{idx}dut.{net}"
-
-
-def _vth_vector(idx, dev):
-    """ngspice vector of the threshold (BSIM4 `vth`) of a DUT device over the transient.  A kit
-    MOSFET is a subcircuit whose single M-instance is named m<model> (models_fet.spice), so X3 of
-    bench 0 is m.xb0dut.x3.msky130_fd_pr__nfet_01v8_lvt; an M-line is the instance itself."""
-    name = dev.name.lower()
-    inner = f".m{dev.model.lower()}" if name.startswith("x") else ""
-    return f"@m.xb{idx}dut.{name}{inner}[vth]"
-
-
-def _vectors(idx, spec, subckt):
-    # the bootstrap nodes (cell facts `bootstrap_nodes`: OUT's side, OUTB's side)
-    boot, bootb = spec.bootstrap_nodes
-    nets = {"BOOT_OUT": _dut_net(idx, spec, subckt, boot), "BOOT_OUTB": _dut_net(idx, spec, subckt, bootb),
-            "OUT": f"b{idx}dut", "OUTB": f"b{idx}dutb"}
+def _cell_nets(p, st, subckt):
+    """Bench-level vector name of each net of stage st's subcircuit (ports by their connection)."""
+    ports = {"out": st.out, "outb": st.outb, "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0",
+             **st.inputs, **{pin: p.clock(st, pin) for pin in chain.PHASE_PINS}}
+    port_names = {q.lower() for q in subckt.ports}
+    nets = {}
     for dev in subckt.devices:
         for term in (dev.drain, dev.gate, dev.source, dev.bulk):
-            nets.setdefault(term, _dut_net(idx, spec, subckt, term))
+            low = term.lower()
+            nets[term] = (ports[low] if low in port_names else p.node(st, term)).lower()
     return nets
+
+
+def _vth_vector(instance, dev):
+    """ngspice vector of the threshold (BSIM4 `vth`) of a device of subcircuit instance `instance` (e.g.
+    xb0u0, bench 0's cell) over the transient.  A kit MOSFET is a subcircuit whose single M-instance is
+    named m<model> (models_fet.spice), so X3 of bench 0's cell is m.xb0u0.x3.msky130_fd_pr__nfet_01v8_lvt;
+    an M-line is the instance itself."""
+    name = dev.name.lower()
+    inner = f".m{dev.model.lower()}" if name.startswith("x") else ""
+    return f"@m.{instance.lower()}.{name}{inner}[vth]"
 
 
 def check_expected(spec, vectors, expected):
@@ -162,16 +95,33 @@ def check_expected(spec, vectors, expected):
         raise BenchError(str(e)) from None
 
 
+def _require_checked_coverage(spec, vectors, p):
+    """The vectors the cell's stage is checked on (chain.defined drops the first ones) must still cover
+    every input combination and output transition."""
+    st = next(s for s in p.stages if s.role == "cell")
+    try:
+        require_coverage([vectors[n] if e is not None else None for n, e in enumerate(st.expected)],
+                         st.expected, len(spec.pairs), f"{spec.name}: checked ")
+    except CoverageError as e:
+        raise BenchError(str(e)) from None
+
+
+def bench_vectors(spec, cycles):
+    """A bench's input vectors: the warm-up (chain.warmup, not checked), then `cycles` LFSR vectors."""
+    return chain.warmup(spec) + input_vectors(cycles, len(spec.pairs))
+
+
 def cycles_covering(specs, candidates=(24, 32, 48, 64, 96, 128)):
-    """Fewest cycles (from `candidates`) whose stimulus covers every cell (checked again on the
-    Verilog model by run_corner); the model's first two samples are pipeline filling."""
+    """Fewest LFSR cycles (from `candidates`) whose stimulus covers every cell on the vectors its stage is
+    checked on (after the warm-up; the last vector has no model sample); run_corner checks it again on
+    the Verilog model."""
     for n in candidates:
         ok = True
         for s in specs:
-            vecs = input_vectors(n, len(s.pairs))
-            outs = [None, None] + [s.evaluate(dict(zip(s.inputs, v))) for v in vecs[1:n - 1]]
+            vecs = bench_vectors(s, n)
+            outs = chain.defined([s.evaluate(dict(zip(s.inputs, v))) for v in vecs[:-1]] + [None])
             try:
-                require_coverage([None] + vecs[:n - 1], outs, len(s.pairs))
+                require_coverage([v if o is not None else None for v, o in zip(vecs, outs)], outs, len(s.pairs))
             except CoverageError:
                 ok = False
                 break
@@ -181,19 +131,24 @@ def cycles_covering(specs, candidates=(24, 32, 48, 64, 96, 128)):
 
 
 def _job(job):
-    """(cell, netlist, verilog_model[, facts]) -> (cell, netlist, model, CellSpec)."""
+    """(cell, netlist, verilog_model[, facts]) -> (cell, netlist, model, CellSpec, design load in F)."""
     cell, netlist, vmodel, *rest = job
     try:
-        return cell, netlist, vmodel, cellspec.spec(cell, rest[0] if rest else None)
-    except cellspec.CellSpecError as e:
+        return (cell, netlist, vmodel, cellspec.spec(cell, rest[0] if rest else None),
+                chain.design_load_F(cell, rest[0] if rest else None))
+    except (cellspec.CellSpecError, chain.ChainError) as e:
         raise BenchError(str(e)) from None
 
 
-def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezoid",)):
+def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezoid",), depths=(1,),
+               surroundings=chain.CHAIN, cell_load_F=None):
     """cells: list of (cell, netlist, verilog_model[, facts dict]); facts default to the library's
     cells/<cell>/cell.toml.  vdd overrides the corner's supply (clock and data swing, VPWR);
     shapes are the power-clock shapes (stimulus.CLOCK_SHAPES) to bench side by side in the same
-    session.  Returns the result dict of this corner."""
+    session; depths are how many stages of the cell stand in a row: 1 (the function bench) and/or a
+    chain of itself (buffers only; other cells skip depths above 1);
+    surroundings (chain.Surroundings) are the stages around the cell; cell_load_F replaces the cells'
+    design loads (wire per rail on each of their stages).  Returns the result dict of this corner."""
     try:
         cfg = corner_cfg(corner)
     except KeyError as e:
@@ -203,52 +158,69 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
         raise BenchError(f"need a positive supply and clock shapes from {CLOCK_SHAPES}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    ref_text, ref = _reference_buffer()
+    try:
+        ref_text, _ = chain.reference_stage(surroundings.reference)
+    except chain.ChainError as e:
+        raise BenchError(str(e)) from None
     benches, body, includes, stimuli = [], [], [], {}
-    for cell, netlist, vmodel, spec in map(_job, cells):
+    for cell, netlist, vmodel, spec, load in map(_job, cells):
         subckt = read_subckt(netlist, cell)
-        vectors = input_vectors(cycles, len(spec.pairs))
+        vectors = bench_vectors(spec, cycles)
         expected = expected_samples(vmodel, spec, vectors, workdir / f"{cell}_model")
         combos, pairs = check_expected(spec, vectors, expected)
+        # the model's sample c shows vector c-1; the last vector has no sample
+        cell_expected = [None if "x" in e else int(e[0]) for e in expected[1:]] + [None]
         stimuli[cell] = {"inputs": spec.inputs, "vectors": ["".join(map(str, v)) for v in vectors],
                          "input_combinations": len(combos), "output_pairs": len(pairs)}
         if str(Path(netlist).resolve()) not in includes:
             includes.append(str(Path(netlist).resolve()))
         for freq in freqs:
             for shape in shapes:
-                idx = len(benches)
-                body.append(_bench_deck(idx, subckt, spec, ref, freq, vectors, vdd, shape))
-                benches.append({"idx": idx, "cell": cell, "freq": freq, "subckt": subckt, "shape": shape,
-                                "expected": expected, "vectors": _vectors(idx, spec, subckt),
-                                "vth": {dev.name: _vth_vector(idx, dev) for dev in subckt.devices}})
-    tstop = (cycles + 1.5) / min(freqs)
-    tstep = 1.0 / max(freqs) / 200
+                for depth in (d for d in depths if d == 1 or is_buffer(spec)):
+                    idx = len(benches)
+                    try:
+                        p = chain.build(f"b{idx}", subckt, spec, vectors, cell_expected, depth=depth,
+                                        surroundings=surroundings,
+                                        cell_load_F=load if cell_load_F is None else cell_load_F)
+                    except chain.ChainError as e:
+                        raise BenchError(str(e)) from None
+                    _require_checked_coverage(spec, vectors, p)
+                    body.append(f"* bench b{idx}: {cell} x{depth} at {freq / 1e6:g} MHz, {shape} clocks\n"
+                                + chain.deck(p, 1.0 / freq, vdd, shape))
+                    b = {"idx": idx, "cell": cell, "freq": freq, "subckt": subckt, "shape": shape,
+                         "depth": depth, "pipeline": p, "vectors": len(vectors)}
+                    if depth == 1:       # the cell's own device voltages, in the function bench
+                        st = next(s for s in p.stages if s.role == "cell")
+                        b["nets"] = _cell_nets(p, st, subckt)
+                        b["vth"] = {dev.name: _vth_vector(f"x{p.prefix}{st.name}", dev) for dev in subckt.devices}
+                    benches.append(b)
+    if not benches:
+        raise BenchError("no bench to run: no cell, or only chains asked of cells that are not buffers")
+    tstop = max(b["pipeline"].last_time(b["vectors"], 1.0 / b["freq"]) for b in benches) + 2e-9
+    tstep = 1.0 / max(freqs) / STEPS_PER_PERIOD
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=6",
                f"tran {tstep:.4e} {tstop:.4e}"]
+    saves = []
     for b in benches:
-        vecs = sorted(set(b["vectors"].values()) - {"0"})
-        # the clock voltages are needed for energy even when no device terminal names them
-        # (an extracted netlist reaches its ports through resistors)
-        vecs = sorted(set(vecs) | {f"b{b['idx']}d{k}" for k in (0, 2, 3)})
-        cur = [f"i(vb{b['idx']}d{k})" for k in (0, 2, 3)]
+        vecs = set(chain.vectors_to_save(b["pipeline"])) | set(b.get("nets", {}).values())
+        allv = sorted(vecs - {"0"})
         # ngspice cuts long control lines: an extracted netlist has many nodes, so write in chunks
-        allv = vecs + cur
         for j in range(0, len(allv), 16):
             control.append(f"wrdata {workdir / ('bench%d_%d.dat' % (b['idx'], j // 16))} "
                            + " ".join(allv[j:j + 16]))
-        # the DUT devices' thresholds (long names: 8 a line), for the gate-oxide judgement
-        vth = sorted(set(b["vth"].values()))
+        # the cell's devices' thresholds (long names: 8 a line), for the gate-oxide judgement
+        vth = sorted(set(b.get("vth", {}).values()))
         for j in range(0, len(vth), 8):
             control.append(f"wrdata {workdir / ('bench%d_vth%d.dat' % (b['idx'], j // 8))} "
                            + " ".join(vth[j:j + 8]))
+        saves += allv + vth
     control.append("quit")
-    # device parameters are saved only when asked for, and asking replaces the default (every node
-    # and branch) unless `all` is asked for as well
-    saves = ".save all\n" + "".join(f".save {v}\n" for b in benches for v in sorted(set(b["vth"].values())))
-    deck = (f"* yoboot characterisation, corner {cfg['name']}\n"
+    # only what the analysis reads is kept: every node of every stage would not fit a long session
+    save_lines = "".join(f".save {v if v.startswith(('i(', '@')) else f'v({v})'}\n" for v in saves)
+    deck = (f"* yoboot function bench, corner {cfg['name']}\n"
             f".lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n"
             + "".join(f".include {inc}\n" for inc in includes) + ref_text
-            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body) + saves
+            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body) + save_lines
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck_file = workdir / "bench.cir"
     rc, log = ngspice_env.run_batch(deck, deck_file, "bench*_*.dat")
@@ -261,7 +233,7 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
             raise BenchError(f"ngspice wrote no bench{b['idx']}_*.dat; see {log}")
         results.append(_analyse(b, data, vdd))
     return {"corner": cfg["name"], "vdd": vdd, "temp": cfg["temp"], "cycles": cycles,
-            "stimulus": stimuli, "deck": str(deck_file),
+            "surroundings": vars(surroundings), "stimulus": stimuli, "deck": str(deck_file),
             "model_lib_loads": deck.count(".lib "), "ngspice_processes": 1, "benches": results}
 
 
@@ -269,79 +241,52 @@ def _analyse(bench, path, vdd):
     d = ngspice_env.read_wrdata(path)
     t = d["time"]
     period = 1.0 / bench["freq"]
-    vec = bench["vectors"]
+    p = bench["pipeline"]
 
     def wave(net):
-        return np.zeros_like(t) if vec.get(net, net) == "0" else d[vec.get(net, net).lower()]
+        return np.zeros_like(t) if net == "0" else d[net.lower()]
 
-    def level(v):
-        return "1" if v >= HIGH_FRACTION * vdd else "0" if v <= LOW_FRACTION * vdd else "?"
-
-    out, outb, node_a, node_b = wave("OUT"), wave("OUTB"), wave("BOOT_OUT"), wave("BOOT_OUTB")
-    mismatches, highs, lows, peaks, gains, offs, checked = [], [], [], [], [], [], 0
-    for c, (e_out, e_outb) in enumerate(bench["expected"]):
-        if "x" in (e_out, e_outb):
-            continue  # model has no defined value yet (pipeline filling)
-        checked += 1
-        tm = c * period + 3 * period / 8
-        v_out, v_outb = np.interp(tm, t, out), np.interp(tm, t, outb)
-        got = (level(v_out), level(v_outb))
-        if got != (e_out, e_outb):
-            mismatches.append({"cycle": c, "expected": e_out + e_outb, "got": "".join(got),
-                               "OUT_V": round(float(v_out), 4), "OUTB_V": round(float(v_outb), 4)})
-        for e, v in ((e_out, v_out), (e_outb, v_outb)):
-            (highs if e == "1" else lows).append(float(v))
-        # the bootstrapped node is the one on the side that delivers the '1'
-        boot = node_a if e_out == "1" else node_b
-        # the other side's node must be discharged like a logic '0' when phi0 starts to rise, so its
-        # pass device is firmly off; a node left between the rails means its precharge and
-        # discharge networks conducted together (a wrong literal in a network), even where the
-        # output happens to read right
-        off = float(np.interp(c * period, t, node_b if e_out == "1" else node_a))
-        offs.append(off)
-        if level(off) != "0" and not any(m["cycle"] == c for m in mismatches):
-            mismatches.append({"cycle": c, "expected": e_out + e_outb, "got": "".join(got),
-                               "off_side_boot_V": round(off, 4),
-                               "why": "bootstrap node of the '0' side not discharged at phi0 rise"})
-        win = (t >= c * period + period / 4) & (t <= c * period + period / 2)
-        if win.any():
-            peak = float(boot[win].max())
-            peaks.append(peak)
-            gains.append((peak - float(np.interp(c * period, t, boot))) / vdd)
-    if checked == 0:
-        raise BenchError("no cycle had a defined expected value; sequence too short")
-    vth = bench["vth"]
-    missing = sorted({v for v in vth.values() if v.lower() not in d})
-    if missing:
-        raise BenchError(f"ngspice wrote no threshold vector {missing[0]} ({len(missing)} missing)")
-    oxide, terminals = oxide_stress(bench["subckt"].devices, wave, lambda dev: d[vth[dev.name].lower()], t)
-    # gate_oxide_max_V (read by the sweep and the reports): the largest of the three rated figures
-    fig = max(OXIDE_FIGURES, key=lambda k: oxide[f"{k}_max_V"] or 0.0)
-    stress = {"value": oxide[f"{fig}_max_V"] or 0.0, "figure": fig,
-              **{k: oxide["worst"][fig].get(k) for k in ("device", "pair", "state")}}
-    energy = {}
-    for k, pin in ((0, "phi0"), (2, "phi2"), (3, "phi3")):
-        # whole cycles after the pipeline filled, so the charge each phase gets back counts
-        energy[pin] = energy_per_cycle(t, d[f"b{bench['idx']}d{k}"], d[f"i(vb{bench['idx']}d{k})"],
-                                       period, 2, len(bench["expected"]))
-    energy["total"] = sum(energy.values())
-    boot_ok = bool(peaks) and min(peaks) > vdd
-    return {
-        "cell": bench["cell"], "freq_MHz": bench["freq"] / 1e6, "clock_shape": bench["shape"],
-        "cycles_checked": checked,
-        "function_pass": not mismatches, "mismatches": mismatches[:10],
-        "out_high_min_V": round(min(highs), 4) if highs else None,
-        "out_low_max_V": round(max(lows), 4) if lows else None,
-        "bootstrap_peak_min_V": round(min(peaks), 4) if peaks else None,
-        "bootstrap_peak_max_V": round(max(peaks), 4) if peaks else None,
-        "bootstrap_gain_min": round(min(gains), 4) if gains else None,
-        "off_side_boot_max_V": round(max(offs), 4) if offs else None,
-        "bootstrap_pass": boot_ok,
-        "gate_oxide_max_V": round(stress["value"], 4), "gate_oxide_worst": stress,
-        "gate_oxide": oxide, "device_terminals": terminals,
-        "energy_per_cycle_fJ": {k: round(v * 1e15, 3) for k, v in energy.items()},
-        "pass": (not mismatches) and boot_ok,
+    try:
+        res = chain.analyse(p, wave, t, period, vdd, bench["vectors"])
+    except chain.ChainError as e:
+        raise BenchError(f"{bench['cell']}: {e}") from None
+    cell = [s for s in res["stages"] if s["role"] == "cell"]
+    mismatches = [m for s in res["stages"] for m in s["mismatches"]]
+    out = {
+        "cell": bench["cell"], "kind": "function" if bench["depth"] == 1 else "chain", "depth": bench["depth"],
+        "freq_MHz": bench["freq"] / 1e6, "clock_shape": bench["shape"],
+        "cycles_checked": cell[0]["checked"],
+        "function_pass": res["chain_pass"], "mismatches": mismatches[:10],
+        "first_failing_stage": res["first_failing_stage"],
+        "out_high_min_V": min(s["out_high_min_V"] for s in cell),
+        "out_low_max_V": max(s["out_low_max_V"] for s in cell),
+        "bootstrap_precharge_min_V": min(s["boot_precharge_min_V"] for s in cell),
+        "bootstrap_peak_min_V": min(s["boot_peak_min_V"] for s in cell),
+        "bootstrap_peak_max_V": max(s["boot_peak_max_V"] for s in cell),
+        "bootstrap_gain_min": min(s["boot_gain_min"] for s in cell),
+        "off_side_boot_max_V": max(s["off_side_boot_max_V"] for s in cell),
+        "bootstrap_pass": res["bootstrap_pass"],
+        # the cell's energy per cycle and phi pin: the function bench's cell, the mean stage of a chain
+        "energy_per_cycle_fJ": {k: round(float(np.mean([s["energy_per_cycle_fJ"][k] for s in cell])), 3)
+                                for k in (*chain.PHASE_PINS, "total")},
+        "stages": res["stages"],
+        "pass": res["pass"],
     }
+    if "vth" in bench:
+        vth = bench["vth"]
+        missing = sorted({v for v in vth.values() if v.lower() not in d})
+        if missing:
+            raise BenchError(f"ngspice wrote no threshold vector {missing[0]} ({len(missing)} missing)")
+        nets = bench["nets"]
+        oxide, terminals = oxide_stress(bench["subckt"].devices, lambda n: wave(nets[n]),
+                                        lambda dev: d[vth[dev.name].lower()], t)
+        # gate_oxide_max_V (read by the sweep and the reports): the largest of the three rated figures
+        fig = max(OXIDE_FIGURES, key=lambda k: oxide[f"{k}_max_V"] or 0.0)
+        stress = {"value": oxide[f"{fig}_max_V"] or 0.0, "figure": fig,
+                  **{k: oxide["worst"][fig].get(k) for k in ("device", "pair", "state")}}
+        out.update({"gate_oxide_max_V": round(stress["value"], 4), "gate_oxide_worst": stress,
+                    "gate_oxide": oxide, "device_terminals": terminals})
+    return out
 
 
 # Gate-oxide stress as the device rating means it (issue 14).  SkyWater rates the 1.8 V devices
@@ -428,13 +373,20 @@ def oxide_stress(devices, wave, vth, t):
     return oxide, terms
 
 
+def passes_at(results, cell, mhz):
+    """Whether every bench of `cell` at `mhz` (the function bench, and a buffer's chain of itself) passes;
+    None where none ran."""
+    at = [r for r in results if r["cell"] == cell and r["freq_MHz"] == mhz]
+    return all(r["pass"] for r in at) if at else None
+
+
 def max_frequency(results, cell):
-    """Highest frequency at which this cell and every lower tested frequency pass."""
+    """Highest frequency at which every bench of this cell passes, and at every lower tested frequency."""
     best = None
-    for r in sorted((r for r in results if r["cell"] == cell), key=lambda r: r["freq_MHz"]):
-        if not r["pass"]:
+    for mhz in sorted({r["freq_MHz"] for r in results if r["cell"] == cell}):
+        if not passes_at(results, cell, mhz):
             break
-        best = r["freq_MHz"]
+        best = mhz
     return best
 
 
@@ -452,6 +404,14 @@ def main(argv=None):
     ap.add_argument("--cycles", type=int, default=24)
     ap.add_argument("--vdd", type=float, help="supply override, V (default: the corner's)")
     ap.add_argument("--clock-shape", default="trapezoid", choices=CLOCK_SHAPES, help="power-clock shape")
+    ap.add_argument("--chain", type=int, metavar="DEPTH",
+                    help=f"a buffer also runs as a chain of DEPTH stages of itself (the library: {chain.CHAIN_DEPTH})")
+    ap.add_argument("--surroundings", choices=("chain", "schematic"), default="chain",
+                    help="stages around the cell: extracted BN_BUF_1 at design loads (chain), or the schematic "
+                         "BN_BUF_1 with 3 fF of wire, one driver stage (the bench before the chain bench)")
+    ap.add_argument("--load", type=float, metavar="FF",
+                    help="wire per rail on the outputs of the cell's stages, fF (default: its design load; the "
+                         "surrounding BN_BUF_1 stages keep theirs)")
     ap.add_argument("--out", required=True, help="JSON result file")
     ap.add_argument("--workdir", help="scratch directory (default build/char/work/<corner>)")
     args = ap.parse_args(argv)
@@ -472,11 +432,16 @@ def main(argv=None):
         if not required or min(required + search) <= 0 or args.cycles < 8:
             raise BenchError("need positive frequencies and at least 8 cycles")
         freqs = sorted(set(required + search))
+        surroundings = chain.CHAIN if args.surroundings == "chain" else chain.SCHEMATIC
+        if args.load is not None and args.load < 0:
+            raise BenchError(f"--load {args.load}: a wire capacitance is not negative")
         workdir = Path(args.workdir or REPO / "build" / "char" / "work" / args.corner)
         jobs = [(c, n, m, facts[i]) if facts else (c, n, m)
                 for i, (c, n, m) in enumerate(zip(args.cell, args.netlist, models))]
-        result = run_corner(jobs, args.corner, freqs,
-                            args.cycles, workdir, vdd=args.vdd, shapes=(args.clock_shape,))
+        result = run_corner(jobs, args.corner, freqs, args.cycles, workdir, vdd=args.vdd,
+                            shapes=(args.clock_shape,), depths=(1, args.chain) if args.chain else (1,),
+                            cell_load_F=None if args.load is None else args.load * 1e-15,
+                            surroundings=surroundings)
     except (BenchError, NetlistError, FileNotFoundError, RuntimeError, SystemExit) as exc:
         print(f"bench: error: {exc}", file=sys.stderr)
         return 2
@@ -487,15 +452,16 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1))
     for r in result["benches"]:
-        print(f"{r['cell']} {result['corner']} {r['freq_MHz']:g} MHz: "
-              f"{'PASS' if r['pass'] else 'FAIL'} function={'ok' if r['function_pass'] else 'MISMATCH'} "
+        print(f"{r['cell']} {r['kind']} x{r['depth']} {result['corner']} {r['freq_MHz']:g} MHz: "
+              f"{'PASS' if r['pass'] else 'FAIL'} levels={'ok' if r['function_pass'] else 'from ' + r['first_failing_stage']} "
               f"high={r['out_high_min_V']} low={r['out_low_max_V']} boot={r['bootstrap_peak_min_V']} "
-              f"oxide={r['gate_oxide_max_V']} E={r['energy_per_cycle_fJ']['total']} fJ")
+              f"oxide={r.get('gate_oxide_max_V', '-')} E={r['energy_per_cycle_fJ']['total']} fJ/stage")
     print(f"fmax: {result['fmax_MHz']}  -> {out}")
     if failed:
         for r in failed:
-            kind = "function mismatch" if not r["function_pass"] else "bootstrap peak not above VDD"
-            print(f"bench: FAIL {r['cell']} at {r['freq_MHz']:g} MHz: {kind} {r['mismatches'][:3]}",
+            kind = (f"levels lost from stage {r['first_failing_stage']}" if not r["function_pass"]
+                    else "bootstrap peak not above VDD")
+            print(f"bench: FAIL {r['cell']} {r['kind']} at {r['freq_MHz']:g} MHz: {kind} {r['mismatches'][:3]}",
                   file=sys.stderr)
         return 1
     return 0

@@ -1,9 +1,10 @@
 """Expected outputs from the cell's behavioural Verilog model, run in Icarus Verilog.
 
-The generated testbench mirrors the electrical bench: ideal stimulus on phase 2 -> one driver
-stage per dual-rail input on phi3 -> DUT on phi0 -> load stage on phi1, and prints DUT OUT/OUTB
-at mid phi0-high of each cycle.  Driver and load stages are the BN_BUF_1 model (as the electrical
-bench uses the schematic BN_BUF_1), the DUT is the cell's own model, connected by port name.
+The generated testbench gives the electrical bench's timing (chain.py: vector n reaches the cell's
+phi0 in cycle n+1): ideal stimulus on phase 2 -> one driver stage per dual-rail input on phi3 -> DUT
+on phi0 -> load stage on phi1 (the electrical bench's two extracted driver stages start one phase
+earlier), and prints DUT OUT/OUTB at mid phi0-high of each cycle.  Driver and load stages are the
+BN_BUF_1 model, the DUT is the cell's own model, connected by port name.
 """
 import shutil
 import subprocess

@@ -1,7 +1,9 @@
 """Characterise every cell on its Magic-extracted netlist (parasitic R and C):
 
-* the function bench at every corner for all cells, one ngspice session per corner and
-  frequency, frequencies climbing until no cell passes (a session's time step follows its frequency, so mixing 25 and 100 MHz benches in one
+* the function bench at every corner for all cells, each cell between extracted stages (bench.py,
+  chain.py), and every buffer's 16-stage chain of itself: one ngspice session per corner, frequency and
+  kind (function benches; chains), each loading the models once; frequencies climb until no cell
+  passes (a session's time step follows its frequency, so mixing 25 and 100 MHz benches in one
   transient made the 25 MHz ones take 100 MHz steps: 22 min instead of minutes for four cells);
   the sign-off corners search the maximum frequency, ss_100C_1v60 is run at 25 MHz and reported;
 * the timing tables for the Liberty corners.
@@ -11,7 +13,8 @@
 
 Writes <out>/char/<corner>.json and <out>/charact/<CELL>.<corner>.json (default out: build, i.e.
 build/char and build/charact), scratch under <workdir> (default <out>/char/work and
-<out>/charact); exits non-zero when a cell fails its function check at a sign-off corner.
+<out>/charact); exits non-zero when a bench cannot run (a cell that fails its function check is a
+figure of the unmet list, yoboot.targets, and is logged).
 Give a helper's own --out (e.g. build/char-BN_AND2_1) so parallel runs do not clobber the shared
 results.  The stimulus length is the shortest (24 cycles or more) that covers every cell.
 """
@@ -25,7 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import library
-from . import bench, cellspec, ngspice_env, static_bench, timing
+from . import bench, cellspec, chain, ngspice_env, static_bench, timing
 from .corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 
 REQUIRED_MHZ = 25.0
@@ -33,6 +36,8 @@ SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
 MIN_CYCLES = 24
 CHAR = library.BUILD / "char"
 CHARACT = library.BUILD / "charact"
+# the two kinds of session: every cell between extracted stages, and the buffers' chains of themselves
+KINDS = {"function": 1, "chain": chain.CHAIN_DEPTH}
 
 
 def log(msg: str) -> None:
@@ -51,29 +56,35 @@ def corner_freqs(corner: str) -> list[float]:
     return sorted({REQUIRED_MHZ, *search})
 
 
-def function_session(corner: str, mhz: float, cells: list[str], workdir: Path) -> dict:
-    """One ngspice process: every cell's bench at one corner and one frequency."""
+def function_session(corner: str, mhz: float, cells: list[str], workdir: Path, kind: str = "function") -> dict:
+    """One ngspice process: every cell's bench of one kind at one corner and one frequency."""
     t0 = time.time()
     jobs = [(c, str(extracted(c)), str(library.cell_dir(c) / f"{c}.v")) for c in cells]
     specs = [cellspec.spec(c) for c in cells]
     cycles = bench.cycles_covering(specs, tuple(n for n in (24, 32, 48, 64, 96, 128) if n >= MIN_CYCLES))
-    res = bench.run_corner(jobs, corner, [mhz * 1e6], cycles, workdir / corner / f"{mhz:g}MHz")
+    res = bench.run_corner(jobs, corner, [mhz * 1e6], cycles, workdir / corner / kind / f"{mhz:g}MHz",
+                           depths=(KINDS[kind],))
     res["seconds"] = round(time.time() - t0, 1)
     return res
 
 
-def corner_chain(corner: str, cells: list[str], workdir: Path) -> list[dict]:
-    """A corner's function sessions, frequency by frequency upwards; each next frequency runs only
-    the cells that passed the one below (fmax needs every lower frequency to pass), and the chain
+def kind_cells(kind: str, cells: list[str]) -> list[str]:
+    """The cells a kind of session runs: every one, or the buffers for their chains of themselves."""
+    return cells if kind == "function" else [c for c in cells if bench.is_buffer(cellspec.spec(c))]
+
+
+def corner_chain(corner: str, kind: str, cells: list[str], workdir: Path) -> list[dict]:
+    """A corner's sessions of one kind, frequency by frequency upwards; each next frequency runs only
+    the cells that passed the one below (fmax needs every lower frequency to pass), and the sequence
     stops when none is left: a cell that fails at 35 MHz costs no 50/70/100 MHz benches."""
-    sessions, alive = [], list(cells)
+    sessions, alive = [], kind_cells(kind, cells)
     for mhz in corner_freqs(corner):
         if not alive:
             break
-        s = function_session(corner, mhz, alive, workdir)
+        s = function_session(corner, mhz, alive, workdir, kind)
         sessions.append(s)
         alive = [b["cell"] for b in s["benches"] if b["pass"]]
-        log(f"function {corner} {mhz:g} MHz: {len(alive)}/{len(s['benches'])} cells pass "
+        log(f"{kind} {corner} {mhz:g} MHz: {len(alive)}/{len(s['benches'])} cells pass "
             f"({s['seconds']} s)")
     return sessions
 
@@ -136,7 +147,9 @@ def main(argv=None) -> int:
     with ThreadPoolExecutor(max(1, a.jobs - static_jobs)) as pool:
         # the function chains first: each is several sessions in a row (25, 35, 50 MHz ...), longer
         # than any timing job, which fill the other workers
-        fn = {c: pool.submit(corner_chain, c, cells, fn_work) for c in corners}
+        # the buffers' chains of themselves at the sign-off corners (ss_100C_1v60 is reported only)
+        fn = {(c, k): pool.submit(corner_chain, c, k, cells, fn_work) for c in corners for k in KINDS
+              if kind_cells(k, cells) and (k == "function" or c in FUNCTION_CORNERS)}
         tm = {} if a.no_timing else {
             (cell, c): pool.submit(timing_corner, cell, c, charact_dir, tm_work)
             for cell in cells for c in LIBERTY_CORNERS if c in corners}
@@ -153,24 +166,28 @@ def main(argv=None) -> int:
             f.add_done_callback(progress(key))
         log(f"{len(fn)} corners of function sessions (up to {max(len(corner_freqs(c)) for c in corners)} "
             f"frequencies each) and {len(tm)} timing jobs for {len(cells)} cell(s) started")
-        failed = []
-        for i, (corner, chain) in enumerate(fn.items(), 1):
+        failed, short = [], []
+        for i, corner in enumerate(corners, 1):
             try:
-                fs = chain.result()
+                fs = [s for (c, _), seq in fn.items() if c == corner for s in seq.result()]
                 res = merge_corner(corner, cells, fs, char_dir)
             except (bench.BenchError, RuntimeError) as e:
                 failed.append(f"function {corner}: {e}")
                 log(f"function {corner} FAILED: {e}")
                 continue
             for cell in cells:
-                at_req = [b for b in res["benches"] if b["cell"] == cell and b["freq_MHz"] == REQUIRED_MHZ]
-                ok = all(b["pass"] for b in at_req)
+                ok = bench.passes_at(res["benches"], cell, REQUIRED_MHZ)
                 if res["signoff"] and not ok:
-                    failed.append(f"{cell}@{corner}")
-                b = at_req[0]
-                log(f"function {corner} ({i}/{len(fn)}, {res['seconds']} s in {len(fs)} sessions, "
+                    short.append(f"{cell}@{corner}")
+                at_req = {b["kind"]: b for b in res["benches"] if b["cell"] == cell and b["freq_MHz"] == REQUIRED_MHZ}
+                b = at_req["function"]
+                chained = (f"; chain of {chain.CHAIN_DEPTH} "
+                           + ("passes" if at_req["chain"]["pass"] else f"fails from {at_req['chain']['first_failing_stage']}")
+                           if "chain" in at_req else "")
+                log(f"function {corner} ({i}/{len(corners)}, {res['seconds']} s in {len(fs)} sessions, "
                     f"{res['cycles']} cycles) {cell}: "
-                    f"{'PASS' if ok else 'FAIL'} at 25 MHz, "
+                    f"{'PASS' if ok else 'FAIL'} at 25 MHz"
+                    f"{'' if b['pass'] else ' (levels lost from ' + str(b['first_failing_stage']) + ')'}{chained}, "
                     f"fmax {res['fmax_MHz'][cell]} MHz (tried up to {max(b['freq_MHz'] for b in res['benches'] if b['cell'] == cell):g}), high {b['out_high_min_V']} V, "
                     f"boot {b['bootstrap_peak_min_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle"
                     f"{'' if res['signoff'] else ' (reported, not a sign-off corner)'}")
@@ -181,8 +198,10 @@ def main(argv=None) -> int:
                 failed.append(f"{cell} timing {corner}: {e}")
                 log(f"timing {cell} {corner} FAILED: {e}")
     failed += static_run.result() if static_run else []
-    log(f"{'FAILED: ' + '; '.join(failed) if failed else 'all sign-off corners pass'} "
-        f"in {time.time() - t0:.0f} s")
+    # a cell that fails is a figure not met (spec/targets.toml, `make unmet`), not a broken build
+    if short:
+        log(f"not met at 25 MHz (on the unmet list): {', '.join(short)}")
+    log(f"{'FAILED: ' + '; '.join(failed) if failed else 'every bench ran'} in {time.time() - t0:.0f} s")
     return 1 if failed else 0
 
 

@@ -33,7 +33,7 @@ import numpy as np
 
 from .. import library
 from . import ngspice_env
-from .bench import HIGH_FRACTION, LOW_FRACTION, _reference_buffer
+from .chain import HIGH_FRACTION, LOW_FRACTION, REF_PORTS, instance, reference_stage
 from .corners import LIBERTY_CORNERS, corner as corner_cfg, model_lib
 from .stimulus import lfsr_bits, phase_pulse_pwl
 from .timing import Ngspice, SLEW_PER_RAMP
@@ -107,6 +107,14 @@ def _static_input(bits, period, change_at, disturb_at, disturb_len, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts), ev
 
 
+def _ref(name: str, **nets) -> str:
+    """X-line of the reference BN stage (the library's extracted BN_BUF_1, chain.reference_stage), its
+    ports by name; supplies VPWR/VPB on vpwr, VGND/VNB on ground."""
+    _, ref = reference_stage()
+    conn = {"vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0", **{p.lower(): n for p, n in nets.items()}}
+    return instance(name, ref, conn, REF_PORTS)
+
+
 @procedure("entry")
 def entry_bench(cell, facts, period, cycles, vdd):
     """D changes mid phi0-low (sampled at the next rise); a disturb pulse from mid plateau through
@@ -124,8 +132,8 @@ def entry_bench(cell, facts, period, cycles, vdd):
         st.windows += [(n * period, n * period + 3 * period / 4, o, n * period + 3 * period / 8)
                        for o in ("OUT", "OUTB")]
     ports = {"D": "D", "OUT": "OUT", "OUTB": "OUTB", "phi0": "dp0", "phi1": "dp1"}
-    load = ("XLD OUT OUTB LDO LDOB p1 p3 p0 vpwr 0 vpwr 0 REF_BUF\n"
-            f"CLO OUT 0 {WIRE_CAP}\nCLOB OUTB 0 {WIRE_CAP}\nCLD1 LDO 0 {WIRE_CAP}\nCLD2 LDOB 0 {WIRE_CAP}\n")
+    load = (_ref("LD", IN="OUT", INB="OUTB", OUT="LDO", OUTB="LDOB", phi0="p1", phi2="p3", phi3="p0")
+            + f"CLO OUT 0 {WIRE_CAP}\nCLOB OUTB 0 {WIRE_CAP}\nCLD1 LDO 0 {WIRE_CAP}\nCLD2 LDOB 0 {WIRE_CAP}\n")
     return st, ports, load, ["dp0", "dp1"]
 
 
@@ -164,8 +172,8 @@ def capture_bench(cell, facts, period, cycles, vdd):
     for n in range(1, cycles):
         st.samples += [(n * period + 3 * period / 8, "Q"), (n * period + 7 * period / 8, "Q")]
     ports = {p: p for p in facts["pins"] if p not in ("VPWR", "VGND", "VPB", "VNB")}
-    drv = ("XDRV SRC SRCB IN INB p0 p2 p3 vpwr 0 vpwr 0 REF_BUF\n"
-           f"CIN IN 0 {WIRE_CAP}\nCINB INB 0 {WIRE_CAP}\nCQ Q 0 {WIRE_CAP}\n")
+    drv = (_ref("DRV", IN="SRC", INB="SRCB", OUT="IN", OUTB="INB", phi0="p0", phi2="p2", phi3="p3")
+           + f"CIN IN 0 {WIRE_CAP}\nCINB INB 0 {WIRE_CAP}\nCQ Q 0 {WIRE_CAP}\n")
     if "RESET_B" in ports:
         # reset pulses: after the capture (the held Q must clear) every 4th cycle, and across the
         # plateau of a rail pulse two cycles later (reset dominates; IN sets Q again once released)
@@ -262,7 +270,7 @@ def function(cell: str, netlist: Path, corner: str, mhz: float, workdir: Path, f
         else:
             raise StaticBenchError(f"{cell}: port {p} of {netlist} not driven by the {facts['bench']} bench")
     workdir.mkdir(parents=True, exist_ok=True)
-    ref_text, _ = _reference_buffer()
+    ref_text, _ = reference_stage()
     clock_bits = [1] * (cycles + 1)
     deck = [f"* yoboot static bench {cell} {corner} {mhz:g} MHz\n", f".lib {model_lib()} {cfg['section']}\n",
             f".temp {cfg['temp']}\n", f".include {Path(netlist).resolve()}\n", ref_text,
@@ -671,14 +679,8 @@ def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int,
     vdd, period = cfg["vdd"], 1e-6 / mhz
     ports = subckt_ports(netlist, cell)
     # the group's stages: the extracted BN_BUF_1 (its phi2 wiring is most of the load: ~10 fF against
-    # ~1.6 fF for the schematic), the schematic one when the build has no extraction
-    stage_net = library.BUILD / "ext" / "BN_BUF_1.pex.spice"
-    if stage_net.exists():
-        stage_ports = subckt_ports(stage_net, "BN_BUF_1")
-        ref_text, stage_cell = f".include {stage_net.resolve()}\n", "BN_BUF_1"
-    else:
-        ref_text, _ = _reference_buffer()
-        stage_ports, stage_cell = ["IN", "INB", "OUT", "OUTB", "phi0", "phi2", "phi3", "VPWR", "VGND", "VPB", "VNB"], "REF_BUF"
+    # ~1.6 fF for the schematic)
+    ref_text, ref = reference_stage()
     bits = lfsr_bits(cycles, seed=0x61)
     ones = [1] * (cycles + 1)
     deck = [f"* yoboot clock-gate group energy {cell} x{stages} {corner}\n",
@@ -709,8 +711,8 @@ def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int,
             sn = {"IN": f"{name}s", "INB": f"{name}sb", "OUT": f"{name}o{i}", "OUTB": f"{name}ob{i}",
                   "phi0": f"{name}p0", "phi2": clk, "phi3": f"{name}p3", "VPWR": "vpwr", "VGND": "0",
                   "VPB": "vpwr", "VNB": "0"}
-            deck.append(f"X{name}st{i} {' '.join(sn[p] for p in stage_ports)} {stage_cell}\n"
-                        f"C{name}o{i} {name}o{i} 0 {WIRE_CAP}\nC{name}ob{i} {name}ob{i} 0 {WIRE_CAP}\n")
+            deck.append(instance(f"{name}st{i}", ref, {p.lower(): n for p, n in sn.items()}, REF_PORTS)
+                        + f"C{name}o{i} {name}o{i} 0 {WIRE_CAP}\nC{name}ob{i} {name}ob{i} 0 {WIRE_CAP}\n")
         vecs += [f"{name}o0", f"{name}ob0", f"{name}o{stages - 1}", f"{name}ob{stages - 1}"]
     deck.append(f"Vvpwr vpwr 0 {vdd}\n")
     workdir.mkdir(parents=True, exist_ok=True)

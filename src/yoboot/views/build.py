@@ -48,7 +48,11 @@ def build() -> list[Path]:
         # static interface cells (charact.static_bench) have their own cell groups and templates
         static = [c for c in chars if c.get("kind") == "static"]
         chars = [c for c in chars if c.get("kind") != "static"]
-        text = liberty.write_library(chars, {c["cell"]: liberty.lef_area(BUILT_LEF, c["cell"]) for c in chars})
+        fn = library.BUILD / "char" / f"{corner}.json"
+        if not fn.exists():
+            raise SystemExit(f"no function results {fn}: run `make charact` first")
+        text = liberty.write_library(chars, {c["cell"]: liberty.lef_area(BUILT_LEF, c["cell"]) for c in chars},
+                                     json.loads(fn.read_text())["fmax_MHz"])
         if static:
             text = text[:text.rindex("}")] + liberty_static.groups(
                 static, {c["cell"]: liberty.lef_area(BUILT_LEF, c["cell"]) for c in static},

@@ -46,7 +46,9 @@ def lef_area(lef: Path, cell: str) -> float:
     return float(m.group(1)) * float(m.group(2))
 
 
-def write_library(chars: list[dict], areas: dict[str, float]) -> str:
+def write_library(chars: list[dict], areas: dict[str, float], fmax_mhz: dict[str, float | None]) -> str:
+    """The Liberty of BN stages `chars` (timing characterisation, one corner); fmax_mhz is each cell's
+    highest power-clock frequency in the chain bench at that corner (build/char/<corner>.json)."""
     corner = {c["corner"] for c in chars}
     if len(corner) != 1:
         raise ValueError(f"one corner per library, got {corner}")
@@ -78,19 +80,27 @@ def write_library(chars: list[dict], areas: dict[str, float]) -> str:
          f"    index_1 ({_row(slews)});\n    index_2 ({_row(loads)});\n  }}\n",
          f'  /* models: {proc} corner; characterised by yoboot.charact.timing */\n']
     for c in sorted(chars, key=lambda c: c["cell"]):
-        o.append(_cell(c, areas[c["cell"]]))
+        o.append(_cell(c, areas[c["cell"]], fmax_mhz[c["cell"]]))
     o.append("}\n")
     return "".join(o)
 
 
-def _cell(c: dict, area: float) -> str:
+def _cell(c: dict, area: float, fmax_mhz: float | None) -> str:
     o = [f"  cell ({c['cell']}) {{\n    area : {area:.4f};\n"]
+    if fmax_mhz is None:
+        # no power-clock frequency of the chain bench passes here: tools are told not to use the cell
+        o.append("    /* fails the chain bench (yoboot.charact.chain) at every tested frequency at this corner */\n"
+                 "    dont_use : true;\n")
     for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
         o.append(f"    pg_pin ({pg}) {{\n      voltage_name : {pg};\n      pg_type : {typ};\n    }}\n")
     # the stage latches F(inputs) while phi0 rises; `logic` is already a Liberty expression
     o.append(f'    latch (IQ, IQN) {{\n      enable : "phi0";\n      data_in : "{c["logic"]}";\n    }}\n')
     for clk in CLOCK_PINS:
-        o.append(f"    pin ({clk}) {{\n      direction : input;\n      clock : true;\n"
+        # the shortest power-clock period at which the cell keeps its levels in a chain of extracted
+        # stages (every phase of a four-phase clock has the same period); OpenSTA checks it
+        # (report_check_types -min_period)
+        period = f"      min_period : {1000.0 / fmax_mhz:.3f};\n" if fmax_mhz else ""
+        o.append(f"    pin ({clk}) {{\n      direction : input;\n      clock : true;\n{period}"
                  '      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n    }\n')
     for inp, cons in sorted(c["constraints"].items()):
         o.append(f"    pin ({inp}) {{\n      direction : input;\n      capacitance : {c['input_cap_pf'][inp]:.6f};\n"
@@ -193,6 +203,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("json", nargs="*", type=Path)
     ap.add_argument("--lef", type=Path, help="LEF giving each cell's SIZE (area)")
+    ap.add_argument("--function", type=Path,
+                    help="chain-bench results of the corner, for min_period (default build/char/<corner>.json)")
     ap.add_argument("-o", "--output", type=Path)
     ap.add_argument("--check-arc", nargs=2, metavar=("NETLIST", "LIB"), type=Path)
     ap.add_argument("--ramp", type=float)
@@ -213,7 +225,11 @@ def main(argv=None) -> int:
     if not a.json or not a.lef:
         ap.error("give characterisation JSON files and --lef")
     chars = [json.loads(p.read_text()) for p in a.json]
-    text = write_library(chars, {c["cell"]: lef_area(a.lef, c["cell"]) for c in chars})
+    fn = a.function or library.BUILD / "char" / f"{chars[0]['corner']}.json"
+    if not fn.exists():
+        ap.error(f"no chain-bench results {fn}: run `make charact` or give --function")
+    text = write_library(chars, {c["cell"]: lef_area(a.lef, c["cell"]) for c in chars},
+                         json.loads(fn.read_text())["fmax_MHz"])
     out = a.output or Path("build/lib") / f"yoboot__{chars[0]['corner']}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -59,6 +59,26 @@ def sdc(ramp: float) -> str:
     return "\n".join(lines) + "\n"
 
 
+def min_period_slack(lib: Path, period: float, cell: str = "BN_BUF_1", workdir: Path | None = None) -> float:
+    """OpenSTA's min-period slack (ns) of the two-stage chain with its power clock at `period` ns: the
+    Liberty's min_period on phi0 (the chain bench's fmax) against the clock; negative when too fast."""
+    work = Path(workdir or tempfile.mkdtemp(prefix="yb_sta_")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "chain.v").write_text(verilog(cell))
+    script = (f"read_liberty {Path(lib).resolve()}\nread_verilog {work / 'chain.v'}\nlink_design bn_chain\n"
+              + "\n".join(phase_clocks(period / 4, [f"P{k}" for k in range(4)]))
+              + "\nreport_check_types -min_period -verbose\nexit\n")
+    (work / "min_period.tcl").write_text(script)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(work / "min_period.tcl")], cwd=work,
+                       capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    (work / "min_period.log").write_text(out)
+    slacks = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+slack", out, re.M)]
+    if p.returncode or not slacks:
+        raise StaError(f"OpenSTA gave no min-period check (rc {p.returncode}):\n{out}")
+    return min(slacks)
+
+
 def run(lib: Path, ramp: float, cell: str = "BN_BUF_1", workdir: Path | None = None) -> str:
     """Run OpenSTA; returns its report, raises StaError on any error or when no path is reported."""
     work = Path(workdir or tempfile.mkdtemp(prefix="yb_sta_")).resolve()

@@ -2,6 +2,7 @@
 name = "BNT_AND2"
 logic = "A&B"
 bootstrap_nodes = ["BOOT", "BOOTB"]
+drive_load_fF = 3        # wire per output rail the bench loads it with
 
 [pins]
 A = { direction = "input", phase = "phi3", use = "signal" }

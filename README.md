@@ -53,7 +53,7 @@ tables are in [reports/](reports/). The committed LEF and Liberty are in [lib/](
 | layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program solved to optimality) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
 | sign-off (`make signoff`) | `src/yoboot/signoff/` | Magic `drc(full)` of each cell between two kit taps and of a 3-row abutment array (rows flipped in Y, copies mirrored in X, two copies between taps, next to kit `inv_1`/`dlxtp_1`); the kit KLayout deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on (all cells in one GDS, one run); netgen LVS requiring "Circuits match uniquely" and no property (W/L) errors |
 | extraction | `src/yoboot/extract/` (Magic Tcl) | `build/ext/<CELL>.pex.spice` (extresist R + all C; `res_ext_caps.tcl` rewrites extresist's capacitances, which add every coupling again to substrate, to the .ext's, `capcheck.py` checks node by node: [reports/extraction.md](reports/extraction.md)), `build/ext/<CELL>.lvs.spice` |
-| characterisation (`make charact`) | `src/yoboot/charact/` | BN stages: one ngspice session per corner and frequency runs every cell's bench (pseudo-random dual-rail input through BNCRL driver stages, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress (Vgs/Vgd while a device conducts, Vgb while it is off, judged by each instance's own BSIM4 vth), V_DS and V_BS against the rating, energy per cycle from the phase sources); frequencies climb 25, 35, 50, 70, 100 MHz with the cells still passing; Liberty timing tables, setup/hold by bisection. Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |
+| characterisation (`make charact`) | `src/yoboot/charact/` | BN stages, judged only between extracted stages (`chain.py`): every input through two Magic-extracted (R+C) BN_BUF_1 stages, the cell, its outputs through two more, every stage at its design load (`drive_load_fF` in cell.toml) and checked alike; BN_BUF_1/2/4 also as a 16-stage chain of themselves; per stage OUT high/low, bootstrap precharge and peak, energy per phi pin. One ngspice session per corner, frequency and kind (function benches, chains) runs every cell's bench (a warm-up that drives every rail once, then pseudo-random dual-rail input, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress (Vgs/Vgd while a device conducts, Vgb while it is off, judged by each instance's own BSIM4 vth), V_DS and V_BS against the rating, energy per cycle from the phase sources); frequencies climb 25, 35, 50, 70, 100 MHz with the cells still passing (fmax: the highest at which every stage of every chain of the cell passes, and all below; the Liberty's `min_period` on the power-clock pins, `dont_use` where none passes); a cell that fails is a figure of the unmet list, not a failed build; Liberty timing tables, setup/hold by bisection. Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |
 | views (`make views`) | `src/yoboot/views/` | `build/lef`, `build/lib` (latches for BN stages, latch / clock-gating groups for static cells), OpenSTA read-back with a four-clock SDC; fails when `lib/` differs from the regenerated views |
 | QA | `src/yoboot/qa/` | no cell equals a kit cell (KLayout XOR of diff/tap/poly/li1/met1), sc_hd edge profile for abutment, pin access (a via1 on a met2 track for every pin, jointly), CI timer (`python -m yoboot.qa.ci_time`) |
 | reports | `src/yoboot/reports.py`, `reports_static.py` | `build/reports`, `build/datasheets` |
@@ -75,8 +75,9 @@ catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests
 the unmet list.
 
 - per cell and on the abutment array: Magic drc(full) and the kit KLayout deck 0, LVS "match
-  uniquely" against the hand-written schematic, the extracted netlist's function against the
-  Verilog model at tt and ss_100C_1v80 (`make signoff`, `make charact`, `test_signoff`);
+  uniquely" against the hand-written schematic (`make signoff`, `test_signoff`); the extracted netlist's
+  function against the Verilog model at tt and ss_100C_1v80 in chains of extracted stages, its failures
+  rows of the unmet list (`make charact`, `test_chain_bench`, `test_targets`);
 - OpenSTA reads both Liberty files; the routed block with every cell passes DRC, LVS and the
   phase check (`test_block`);
 - the committed LEF and Liberty equal the regenerated ones, numbers within 0.1 % (`make views`);
@@ -148,6 +149,14 @@ their reports. Generated files otherwise stay in `build/`.
   internal routing (XOR2, AND3, AO21 use this).
 - Magic extraction: the parasitic netlist is written before the LVS one; `ext2spice lvs` (and
   `extract no all` + `do`) left capacitances ~100x too large (checked on the kit's `inv_1`).
+- In a chain of extracted stages the BN stages lose their level stage by stage (the bootstrap node's
+  thin margin: each stage delivers a little less, the next precharges lower): at tt, 25 MHz every cell passes
+  between extracted stages and BN_BUF_1 holds 1.78 V through 16 stages of itself, but BN_BUF_2/BN_BUF_4
+  chains of themselves fail from their fourth stage; nothing passes 50 MHz at tt (BN_AND3_1 35 MHz, the rest
+  25 MHz); at ss_100C_1v80 only BN_AND3_1 passes at 25 MHz (the BN_BUF_1 after the cell drops to ~1.5 V).
+  The datasheets' stage tables and `chain.png` show it; the unmet list carries every promised cell,
+  corner and frequency (`function_*`, `bn_chain_*`, `fmax_*`). `tests/cases/bn_buf_1_chain8.cir`, a
+  hand-written deck run by plain ngspice, checks the bench's per-stage levels.
 - ss_100C_1v60 does not work for BN stages: the bootstrap node precharges to ~0.8 V at 1.6 V. The
   library ships tt_025C_1v80 and ss_100C_1v80 Liberty; the 1.6 V corner is simulated and reported.
   The sweep puts the lowest working supply at 1.65 V (tt) and 1.65-1.70 V (ss) on the corrected extraction

@@ -6,12 +6,12 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7985 V; bootstrap peak 2.5492 V; fmax 70 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7957 V; bootstrap peak 2.4754 V; fmax 50 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.2036 V; bootstrap peak 1.7327 V; fmax none |
-| gate oxide, tt_025C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.8230 V / 1.8230 V / 2.5442 V; over the 1.95 V rating: Vgb off (X7); all ratings: 3 figure(s) beyond |
-| gate oxide, ss_100C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.8277 V / 1.8277 V / 2.4793 V; over the 1.95 V rating: Vgb off (X3); all ratings: 2 figure(s) beyond |
-| gate oxide, ss_100C_1v60, 25 MHz: Vgs on / Vgd on / Vgb off | 1.6292 V / 1.6292 V / 2.1978 V; over the 1.95 V rating: Vgb off (X3); all ratings: 1 figure(s) beyond |
+| function vs Verilog between extracted stages (R+C), tt_025C_1v80, 25 MHz | FAIL; chain of itself fails from u3; swing 1.7846 V; bootstrap peak 2.5122 V; fmax none |
+| function vs Verilog between extracted stages (R+C), ss_100C_1v80, 25 MHz | FAIL (levels lost from l0); chain of itself fails from u1; swing 1.6454 V; bootstrap peak 2.3163 V; fmax none |
+| function vs Verilog between extracted stages (R+C), ss_100C_1v60, 25 MHz (reported only) | FAIL (levels lost from d0_0); swing 0.0419 V; bootstrap peak 0.0921 V; fmax none |
+| gate oxide, tt_025C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.8228 V / 1.8228 V / 2.5150 V; over the 1.95 V rating: Vgb off (X7); all ratings: 2 figure(s) beyond |
+| gate oxide, ss_100C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.8294 V / 1.8294 V / 2.4923 V; over the 1.95 V rating: Vgb off (X7); all ratings: 2 figure(s) beyond |
+| gate oxide, ss_100C_1v60, 25 MHz: Vgs on / Vgd on / Vgb off | 1.6150 V / 1.6150 V / 1.4284 V; over the 1.95 V rating: none; all ratings: 0 figure(s) beyond |
 | width | 11.04 um (24 sites) |
 | area | 30.03 um2 |
 | area vs sky130_fd_sc_hd__buf_2 | 6.00x (5.00 um2) |

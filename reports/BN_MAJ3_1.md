@@ -6,12 +6,12 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs hand-written schematic | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; swing 1.7998 V; bootstrap peak 2.5443 V; fmax 50 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; swing 1.7987 V; bootstrap peak 2.4617 V; fmax 35 MHz |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | FAIL; swing 1.1329 V; bootstrap peak 1.6863 V; fmax none |
-| gate oxide, tt_025C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.9602 V / 1.9602 V / 2.5518 V; over the 1.95 V rating: Vgs on (X14), Vgd on (X14), Vgb off (X12); all ratings: 5 figure(s) beyond |
-| gate oxide, ss_100C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.9579 V / 1.9579 V / 2.4757 V; over the 1.95 V rating: Vgs on (X14), Vgd on (X14), Vgb off (X17); all ratings: 5 figure(s) beyond |
-| gate oxide, ss_100C_1v60, 25 MHz: Vgs on / Vgd on / Vgb off | 1.7437 V / 1.7436 V / 2.2616 V; over the 1.95 V rating: Vgb off (X12); all ratings: 2 figure(s) beyond |
+| function vs Verilog between extracted stages (R+C), tt_025C_1v80, 25 MHz | PASS; swing 1.7887 V; bootstrap peak 2.5125 V; fmax 25 MHz |
+| function vs Verilog between extracted stages (R+C), ss_100C_1v80, 25 MHz | FAIL (levels lost from l0); swing 1.6662 V; bootstrap peak 2.311 V; fmax none |
+| function vs Verilog between extracted stages (R+C), ss_100C_1v60, 25 MHz (reported only) | FAIL (levels lost from d0_0); swing 0.0555 V; bootstrap peak 0.1243 V; fmax none |
+| gate oxide, tt_025C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.9846 V / 1.9846 V / 2.5334 V; over the 1.95 V rating: Vgs on (X25), Vgd on (X25), Vgb off (X12); all ratings: 5 figure(s) beyond |
+| gate oxide, ss_100C_1v80, 25 MHz: Vgs on / Vgd on / Vgb off | 1.9846 V / 1.9846 V / 2.5055 V; over the 1.95 V rating: Vgs on (X25), Vgd on (X25), Vgb off (X17); all ratings: 5 figure(s) beyond |
+| gate oxide, ss_100C_1v60, 25 MHz: Vgs on / Vgd on / Vgb off | 1.7447 V / 1.7447 V / 1.4952 V; over the 1.95 V rating: none; all ratings: 1 figure(s) beyond |
 | width | 14.72 um (32 sites) |
 | area | 40.04 um2 |
 | area vs sky130_fd_sc_hd__maj3_1 | 4.00x (10.01 um2) |

@@ -29,16 +29,40 @@ Upper (nwell) half: the pass devices (M1A/B, M6A/B: 1.36/1.15 fingers, longer th
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7981 V | 0.0616 V | 2.5456-2.7195 V | 8.305+-2.539+6.409 = 12.175 fJ | 2.5454 V (X5, gb off) |
-| ss_100C_1v80 | pass | 35 MHz | 1.7944 V | 0.0484 V | 2.476-2.6917 V | 8.599+-2.478+6.299 = 12.42 fJ | 2.4862 V (X13, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.2069 V | 0.0407 V | 1.7406-2.2746 V | 7.768+-1.926+3.655 = 9.497 fJ | 2.279 V (X0, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7739 V | -0.1015 V | 2.5027-2.7044 V | 15.525+-2.543+5.928 = 18.91 fJ | 2.5253 V (X0, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6116 V | -0.0997 V | 2.3109-2.6466 V | 21.029+-2.426+5.365 = 23.967 fJ | 2.5131 V (X5, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0377 V | 0.4918 V | 0.1001-1.1396 V | 7.97+-1.184+-2.382 = 4.404 fJ | 1.6688 V (X4, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 30 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell.
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from u0 | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from u0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.159 V, 0.959 / 2.545 V, 7.7-2.4+7.1 = 12.4 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.2-2.4+6.7 = 12.6 fJ |
+| d0_1 | driver | 1.789 / -0.115 V, 0.935 / 2.518 V, 7.4-2.5+6.9 = 11.8 fJ | 1.748 / -0.070 V, 0.856 / 2.394 V, 8.1-2.4+6.3 = 11.9 fJ |
+| d1_0 | driver | 1.791 / -0.154 V, 0.959 / 2.545 V, 7.9-2.6+8.9 = 14.2 fJ | 1.776 / -0.106 V, 0.902 / 2.465 V, 8.5-2.6+8.4 = 14.3 fJ |
+| d1_1 | driver | 1.796 / -0.124 V, 0.935 / 2.519 V, 6.9-2.6+8.6 = 12.9 fJ | 1.767 / -0.085 V, 0.856 / 2.399 V, 7.6-2.6+7.9 = 12.9 fJ |
+| u0 | cell | 1.774 / -0.102 V, 0.924 / 2.503 V, 15.5-2.5+5.9 = 18.9 fJ | **FAIL** 1.612 / -0.100 V, 0.835 / 2.311 V, 21.0-2.4+5.4 = 24.0 fJ |
+| l0 | load | 1.707 / -0.158 V, 0.853 / 2.374 V, 7.5-1.8+4.5 = 10.1 fJ | **FAIL** 1.136 / -0.106 V, 0.678 / 1.704 V, 8.7-1.7+3.5 = 10.5 fJ |
+| l1 | load | 1.761 / -0.182 V, 0.860 / 2.394 V, 6.5-1.8+4.5 = 9.2 fJ | **FAIL** 0.399 / -0.124 V, 0.446 / 0.789 V, 7.7-1.5+2.4 = 8.7 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -50,29 +74,27 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.9222 V X4 (g phi2, d a_1211_74, s BOOT) | 1.9222 V X10 (g phi2, d BOOT, s a_1030_74) | 2.5454 V X5 (g BOOTB, d phi0, s OUTB) | 2.3596 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8058 V / 0.4743 V |
-| ss_100C_1v80 | 1.8873 V X4 (g phi2, d a_1211_74, s BOOT) | 1.8873 V X10 (g phi2, d BOOT, s a_1030_74) | 2.4862 V X13 (g BOOT, d phi0, s OUT) | 2.2988 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8068 V / 0.4417 V |
-| ss_100C_1v60 (reported only) | 1.6806 V X4 (g phi2, d a_1211_74, s BOOT) | 1.6806 V X10 (g phi2, d BOOT, s a_1030_74) | 2.2790 V X0 (g BOOTB, d OUTB, s phi0) | 1.9870 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.6027 V / 0.4351 V |
+| tt_025C_1v80 | 1.9229 V X4 (g phi2, d a_1211_74, s BOOT) | 1.9229 V X10 (g phi2, d BOOT, s a_1030_74) | 2.5253 V X0 (g BOOTB, d OUTB, s phi0) | 2.3570 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8057 V / 0.4750 V |
+| ss_100C_1v80 | 1.8874 V X4 (g phi2, d a_1211_74, s BOOT) | 1.8874 V X10 (g phi2, d BOOT, s a_1030_74) | 2.5131 V X5 (g BOOTB, d phi0, s OUTB) | 2.2868 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8064 V / 0.4426 V |
+| ss_100C_1v60 (reported only) | 1.6688 V X4 (g phi2, d a_1211_74, s BOOT) | 1.6688 V X10 (g phi2, d BOOT, s a_1030_74) | 1.4403 V X12 (g phi2, d a_1949_74, s BOOTB) | 1.8814 V X9 (g A, d a_958_74, s phi3) | -1.0076 V / 0.4273 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5454 V, 0.60 V over 1.95 V: X5 (g BOOTB, d phi0, s OUTB), pair gb, at 538.7 ns, gate -0.0002 V from its threshold (0.742 V)
-  - V_DS -2.3596 V, 0.41 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 860 ns
-  - V_BS +0.4743 V, 0.17 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 740 ns
+  - Vgb off 2.5253 V, 0.58 V over 1.95 V: X0 (g BOOTB, d OUTB, s phi0), pair gb, at 694.9 ns, gate -0.0057 V from its threshold (0.740 V)
+  - V_DS -2.3570 V, 0.41 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 1020 ns
+  - V_BS +0.4750 V, 0.17 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 220 ns
 - ss_100C_1v80:
-  - Vgb off 2.4862 V, 0.54 V over 1.95 V: X13 (g BOOT, d phi0, s OUT), pair gb, at 891.7 ns, gate -0.0174 V from its threshold (0.709 V)
-  - V_DS -2.2988 V, 0.35 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 860 ns
-  - V_BS +0.4417 V, 0.14 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 740 ns
+  - Vgb off 2.5131 V, 0.56 V over 1.95 V: X5 (g BOOTB, d phi0, s OUTB), pair gb, at 220.02 ns, gate -0.0003 V from its threshold (0.710 V)
+  - V_DS -2.2868 V, 0.34 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 1020 ns
+  - V_BS +0.4426 V, 0.14 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 820 ns
 - ss_100C_1v60:
-  - Vgb off 2.2790 V, 0.33 V over 1.95 V: X0 (g BOOTB, d OUTB, s phi0), pair gb, at 851.5 ns, gate -0.0046 V from its threshold (0.687 V)
-  - V_DS -1.9870 V, 0.04 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 860 ns
-  - V_BS +0.4351 V, 0.14 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 740 ns
+  - V_BS +0.4273 V, 0.13 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 1020.02 ns
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7196 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.7230 V, X5 (g BOOTB, d phi0, s OUTB), its gate +0.1773 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6917 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6956 V, X0 (g BOOTB, d OUTB, s phi0), its gate +0.1812 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7044 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.7089 V, X0 (g BOOTB, d OUTB, s phi0), its gate +0.1648 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6466 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6517 V, X0 (g BOOTB, d OUTB, s phi0), its gate +0.1423 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

@@ -31,16 +31,42 @@ Upper (nwell) half: from the left: the BOOTB discharge (lower row only, at the e
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7984 V | 0.0701 V | 2.5094-2.7422 V | 4.79+-0.895+9.318 = 13.212 fJ | 2.5541 V (X21, gb off) |
-| ss_100C_1v80 | pass | 35 MHz | 1.7952 V | 0.0574 V | 2.4498-2.7214 V | 4.832+-0.826+9.363 = 13.369 fJ | 2.4958 V (X21, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.2351 V | 0.0501 V | 1.7819-2.3365 V | 4.324+-0.639+6.508 = 10.193 fJ | 2.279 V (X21, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7888 V | -0.1381 V | 2.4854-2.741 V | 6.937+-0.909+8.834 = 14.862 fJ | 2.5314 V (X21, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.7344 V | -0.086 V | 2.3576-2.7173 V | 7.159+-0.829+8.662 = 14.992 fJ | 2.5196 V (X3, gb off) |
+| ss_100C_1v60 | FAIL | none | -0.116 V | 0.9275 V | 0.157-1.9636 V | 6.886+-0.509+0.792 = 7.168 fJ | 1.9715 V (X21, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell.
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from l1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.172 V, 0.959 / 2.545 V, 7.5-2.2+9.0 = 14.3 fJ | 1.776 / -0.128 V, 0.902 / 2.465 V, 8.0-2.2+8.5 = 14.4 fJ |
+| d0_1 | driver | 1.797 / 0.025 V, 0.935 / 2.519 V, 6.3-2.2+8.7 = 12.7 fJ | 1.770 / 0.014 V, 0.856 / 2.401 V, 6.8-2.2+8.0 = 12.6 fJ |
+| d1_0 | driver | 1.791 / -0.166 V, 0.959 / 2.545 V, 7.5-2.2+8.0 = 13.3 fJ | 1.776 / -0.122 V, 0.902 / 2.465 V, 8.0-2.2+7.6 = 13.5 fJ |
+| d1_1 | driver | 1.797 / -0.013 V, 0.934 / 2.519 V, 6.5-2.2+7.8 = 12.1 fJ | 1.770 / -0.011 V, 0.855 / 2.400 V, 7.0-2.2+7.2 = 12.0 fJ |
+| d2_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.7-2.4+5.1 = 10.4 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.1-2.4+4.9 = 10.7 fJ |
+| d2_1 | driver | 1.796 / -0.049 V, 0.935 / 2.518 V, 6.4-2.4+5.0 = 8.9 fJ | 1.764 / -0.011 V, 0.856 / 2.398 V, 6.9-2.4+4.6 = 9.1 fJ |
+| u0 | cell | 1.789 / -0.138 V, 0.943 / 2.485 V, 6.9-0.9+8.8 = 14.9 fJ | 1.734 / -0.086 V, 0.862 / 2.358 V, 7.2-0.8+8.7 = 15.0 fJ |
+| l0 | load | 1.784 / -0.136 V, 0.915 / 2.492 V, 8.2-2.8+2.8 = 8.2 fJ | 1.628 / -0.081 V, 0.799 / 2.233 V, 8.7-2.8+2.4 = 8.3 fJ |
+| l1 | load | 1.796 / -0.161 V, 0.918 / 2.499 V, 6.2-2.8+2.8 = 6.2 fJ | **FAIL** 1.425 / -0.100 V, 0.736 / 1.982 V, 6.7-2.7+2.1 = 6.1 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -52,32 +78,32 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.0872 V X13 (g phi2, d a_2257_74, s BOOT) | 2.0872 V X6 (g phi2, d BOOT, s p) | 2.5541 V X21 (g BOOT, d OUT, s phi0) | 2.3180 V X9 (g phi2, d a_2257_222, s BOOTB) | -1.8167 V / 0.5027 V |
-| ss_100C_1v80 | 2.0209 V X22 (g phi2, d BOOTB, s db) | 2.0208 V X22 (g phi2, d BOOTB, s db) | 2.4958 V X21 (g BOOT, d OUT, s phi0) | 2.2254 V X9 (g phi2, d a_2257_222, s BOOTB) | -1.8165 V / 0.4642 V |
-| ss_100C_1v60 (reported only) | 1.8037 V X22 (g phi2, d BOOTB, s db) | 1.8036 V X22 (g phi2, d BOOTB, s db) | 2.2790 V X21 (g BOOT, d OUT, s phi0) | 1.8992 V X9 (g phi2, d a_2257_222, s BOOTB) | -1.6134 V / 0.4562 V |
+| tt_025C_1v80 | 2.1249 V X13 (g phi2, d a_2257_74, s BOOT) | 2.1249 V X6 (g phi2, d BOOT, s p) | 2.5314 V X21 (g BOOT, d OUT, s phi0) | 2.3088 V X9 (g phi2, d a_2257_222, s BOOTB) | -1.8150 V / 0.5063 V |
+| ss_100C_1v80 | 2.0585 V X13 (g phi2, d a_2257_74, s BOOT) | 2.0586 V X6 (g phi2, d BOOT, s p) | 2.5196 V X3 (g BOOTB, d OUTB, s phi0) | 2.2011 V X9 (g phi2, d a_2257_222, s BOOTB) | -1.8158 V / 0.4683 V |
+| ss_100C_1v60 (reported only) | 1.7575 V X13 (g phi2, d a_2257_74, s BOOT) | 1.7576 V X6 (g phi2, d BOOT, s p) | 1.9715 V X21 (g BOOT, d OUT, s phi0) | 1.8642 V X16 (g BOOT, d phi0, s OUT) | -1.3825 V / 0.3495 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgs on 2.0872 V, 0.14 V over 1.95 V: X13 (g phi2, d a_2257_74, s BOOT), pair gs, at 550 ns, gate +1.5318 V from its threshold (0.555 V)
-  - Vgd on 2.0872 V, 0.14 V over 1.95 V: X6 (g phi2, d BOOT, s p), pair gd, at 550 ns, gate +1.5316 V from its threshold (0.556 V)
-  - Vgb off 2.5541 V, 0.60 V over 1.95 V: X21 (g BOOT, d OUT, s phi0), pair gb, at 855.1 ns, gate -0.0003 V from its threshold (0.745 V)
-  - V_DS -2.3180 V, 0.37 V beyond 1.95 V: X9 (g phi2, d a_2257_222, s BOOTB), at 820 ns
-  - V_BS +0.5027 V, 0.20 V beyond +0.3 V: X6 (g phi2, d BOOT, s p), pair bs, at 539.9 ns
+  - Vgs on 2.1249 V, 0.17 V over 1.95 V: X13 (g phi2, d a_2257_74, s BOOT), pair gs, at 710 ns, gate +1.5783 V from its threshold (0.547 V)
+  - Vgd on 2.1249 V, 0.17 V over 1.95 V: X6 (g phi2, d BOOT, s p), pair gd, at 710 ns, gate +1.5780 V from its threshold (0.547 V)
+  - Vgb off 2.5314 V, 0.58 V over 1.95 V: X21 (g BOOT, d OUT, s phi0), pair gb, at 1011.7 ns, gate -0.0106 V from its threshold (0.744 V)
+  - V_DS -2.3088 V, 0.36 V beyond 1.95 V: X9 (g phi2, d a_2257_222, s BOOTB), at 980 ns
+  - V_BS +0.5063 V, 0.21 V beyond +0.3 V: X6 (g phi2, d BOOT, s p), pair bs, at 699.9 ns
 - ss_100C_1v80:
-  - Vgs on 2.0209 V, 0.07 V over 1.95 V: X22 (g phi2, d BOOTB, s db), pair gs, at 430 ns, gate +1.4444 V from its threshold (0.577 V)
-  - Vgd on 2.0208 V, 0.07 V over 1.95 V: X22 (g phi2, d BOOTB, s db), pair gd, at 430 ns, gate +1.4444 V from its threshold (0.577 V)
-  - Vgb off 2.4958 V, 0.55 V over 1.95 V: X21 (g BOOT, d OUT, s phi0), pair gb, at 852.1 ns, gate -0.0221 V from its threshold (0.712 V)
-  - V_DS -2.2254 V, 0.28 V beyond 1.95 V: X9 (g phi2, d a_2257_222, s BOOTB), at 820 ns
-  - V_BS +0.4642 V, 0.16 V beyond +0.3 V: X6 (g phi2, d BOOT, s p), pair bs, at 540 ns
+  - Vgs on 2.0585 V, 0.11 V over 1.95 V: X13 (g phi2, d a_2257_74, s BOOT), pair gs, at 710 ns, gate +1.4837 V from its threshold (0.575 V)
+  - Vgd on 2.0586 V, 0.11 V over 1.95 V: X6 (g phi2, d BOOT, s p), pair gd, at 710 ns, gate +1.4835 V from its threshold (0.575 V)
+  - Vgb off 2.5196 V, 0.57 V over 1.95 V: X3 (g BOOTB, d OUTB, s phi0), pair gb, at 893.1 ns, gate -0.0004 V from its threshold (0.712 V)
+  - V_DS -2.2011 V, 0.25 V beyond 1.95 V: X9 (g phi2, d a_2257_222, s BOOTB), at 980 ns
+  - V_BS +0.4683 V, 0.17 V beyond +0.3 V: X6 (g phi2, d BOOT, s p), pair bs, at 699.9 ns
 - ss_100C_1v60:
-  - Vgb off 2.2790 V, 0.33 V over 1.95 V: X21 (g BOOT, d OUT, s phi0), pair gb, at 652.1 ns, gate -0.0160 V from its threshold (0.690 V)
-  - V_BS +0.4562 V, 0.16 V beyond +0.3 V: X6 (g phi2, d BOOT, s p), pair bs, at 540 ns
+  - Vgb off 1.9715 V, 0.02 V over 1.95 V: X21 (g BOOT, d OUT, s phi0), pair gb, at 617.7 ns, gate -0.0715 V from its threshold (0.664 V)
+  - V_BS +0.3495 V, 0.05 V beyond +0.3 V: X6 (g phi2, d BOOT, s p), pair bs, at 940.06 ns
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7422 V, X13 (g phi2, d a_2257_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7489 V, X21 (g BOOT, d OUT, s phi0), its gate +0.1963 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7214 V, X13 (g phi2, d a_2257_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7287 V, X21 (g BOOT, d OUT, s phi0), its gate +0.2084 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7410 V, X13 (g phi2, d a_2257_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7476 V, X21 (g BOOT, d OUT, s phi0), its gate +0.1960 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7173 V, X13 (g phi2, d a_2257_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7244 V, X21 (g BOOT, d OUT, s phi0), its gate +0.2049 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

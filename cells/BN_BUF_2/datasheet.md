@@ -27,16 +27,68 @@ Upper (nwell) half: the two pass devices (M1A/B, M6A/B: 1.36/1.0 fingers, as BN_
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 70 MHz | 1.7985 V | 0.0632 V | 2.5492-2.666 V | 6.255+-2.407+9.057 = 12.905 fJ | 2.5442 V (X7, gb off) |
-| ss_100C_1v80 | pass | 50 MHz | 1.7957 V | 0.0501 V | 2.4754-2.6262 V | 6.636+-2.371+8.761 = 13.025 fJ | 2.4793 V (X3, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.2036 V | 0.0419 V | 1.7327-2.1968 V | 6.278+-1.834+5.342 = 9.786 fJ | 2.1978 V (X3, gb off) |
+| tt_025C_1v80 | FAIL | none | 1.7846 V | -0.1064 V | 2.5122-2.651 V | 11.013+-2.44+9.453 = 18.026 fJ | 2.515 V (X7, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6454 V | -0.1022 V | 2.3163-2.5899 V | 14.903+-2.35+8.501 = 21.054 fJ | 2.4923 V (X7, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0419 V | 0.3029 V | 0.0921-1.0897 V | 6.82+-0.975+-1.089 = 4.756 fJ | 1.615 V (X6, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 20 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell. The buffer also runs as a chain of 16 stages of itself (bench `chain`).
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | chain | fails from u3 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | chain | fails from u1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.163 V, 0.959 / 2.545 V, 7.7-2.4+9.0 = 14.3 fJ | 1.776 / -0.121 V, 0.902 / 2.465 V, 8.3-2.4+8.6 = 14.5 fJ |
+| d0_1 | driver | 1.787 / -0.161 V, 0.934 / 2.517 V, 7.7-2.5+8.8 = 14.0 fJ | 1.741 / -0.119 V, 0.855 / 2.392 V, 8.5-2.4+8.1 = 14.1 fJ |
+| u0 | cell | 1.785 / -0.106 V, 0.947 / 2.512 V, 11.0-2.4+9.5 = 18.0 fJ | 1.645 / -0.102 V, 0.850 / 2.316 V, 14.9-2.4+8.5 = 21.1 fJ |
+| l0 | load | 1.761 / -0.162 V, 0.885 / 2.446 V, 8.0-2.4+8.2 = 13.9 fJ | **FAIL** 1.294 / -0.112 V, 0.721 / 1.884 V, 9.5-2.3+6.5 = 13.8 fJ |
+| l1 | load | 1.793 / -0.195 V, 0.898 / 2.470 V, 6.5-2.4+8.3 = 12.4 fJ | **FAIL** 0.710 / -0.141 V, 0.547 / 1.156 V, 7.8-1.9+4.8 = 10.7 fJ |
+
+Stages of the `chain` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.163 V, 0.959 / 2.545 V, 7.7-2.4+9.0 = 14.3 fJ | 1.776 / -0.121 V, 0.902 / 2.465 V, 8.3-2.4+8.6 = 14.5 fJ |
+| d0_1 | driver | 1.787 / -0.161 V, 0.934 / 2.517 V, 7.7-2.5+8.8 = 14.0 fJ | 1.741 / -0.119 V, 0.855 / 2.392 V, 8.5-2.4+8.1 = 14.1 fJ |
+| u0 | cell | 1.785 / -0.105 V, 0.947 / 2.512 V, 11.0-2.4+9.5 = 18.0 fJ | 1.645 / -0.101 V, 0.850 / 2.316 V, 14.9-2.3+8.5 = 21.1 fJ |
+| u1 | cell | 1.749 / -0.103 V, 0.905 / 2.447 V, 12.1-2.3+9.0 = 18.8 fJ | **FAIL** 1.263 / -0.088 V, 0.746 / 1.878 V, 17.7-2.1+7.3 = 22.9 fJ |
+| u2 | cell | 1.648 / -0.100 V, 0.866 / 2.335 V, 13.3-2.3+8.5 = 19.6 fJ | **FAIL** 0.406 / -0.043 V, 0.504 / 0.883 V, 17.8-1.8+5.0 = 21.0 fJ |
+| u3 | cell | **FAIL** 1.369 / -0.091 V, 0.798 / 2.017 V, 14.8-2.2+7.7 = 20.4 fJ | **FAIL** -0.109 / 1.702 V, 0.028 / 0.021 V, 19.2-1.1-0.6 = 17.4 fJ |
+| u4 | cell | **FAIL** 0.641 / -0.060 V, 0.613 / 1.185 V, 16.7-2.0+6.1 = 20.8 fJ | **FAIL** 0.025 / 1.744 V, 0.000 / 0.018 V, 10.0-1.4-2.0 = 6.6 fJ |
+| u5 | cell | **FAIL** -0.054 / 0.567 V, 0.084 / 0.170 V, 10.7-1.5+3.5 = 12.6 fJ | **FAIL** -0.062 / 1.715 V, 0.000 / 0.004 V, 8.5-0.8-3.0 = 4.7 fJ |
+| u6 | cell | **FAIL** -0.120 / 1.791 V, 0.014 / -0.000 V, 17.1-1.0-0.4 = 15.8 fJ | **FAIL** 0.036 / 1.646 V, 0.000 / -0.004 V, 14.3-0.8-3.4 = 10.1 fJ |
+| u7 | cell | **FAIL** -0.109 / 1.797 V, 0.000 / 0.022 V, 10.0-1.7-0.9 = 7.3 fJ | **FAIL** 0.041 / 1.776 V, 0.000 / 0.021 V, 12.8-1.8-3.3 = 7.7 fJ |
+| u8 | cell | **FAIL** -0.120 / 1.797 V, 0.000 / -0.011 V, 11.1-1.1-2.3 = 7.7 fJ | **FAIL** 0.037 / 1.789 V, 0.000 / 0.021 V, 10.6-1.7-3.2 = 5.7 fJ |
+| u9 | cell | **FAIL** -0.123 / 1.798 V, 0.000 / 0.022 V, 11.0-1.4-2.1 = 7.5 fJ | **FAIL** 0.037 / 1.788 V, 0.000 / 0.020 V, 9.0-1.4-3.1 = 4.5 fJ |
+| u10 | cell | **FAIL** -0.130 / 1.798 V, 0.000 / 0.019 V, 12.9-1.3-2.1 = 9.5 fJ | **FAIL** 0.037 / 1.776 V, 0.000 / 0.021 V, 9.5-1.0-3.1 = 5.3 fJ |
+| u11 | cell | **FAIL** -0.115 / 1.798 V, 0.000 / 0.021 V, 11.7-1.3-1.9 = 8.5 fJ | **FAIL** 0.038 / 1.716 V, 0.000 / 0.021 V, 8.2-0.8-3.2 = 4.2 fJ |
+| u12 | cell | **FAIL** -0.113 / 1.798 V, 0.000 / 0.001 V, 9.3-1.4-1.9 = 6.0 fJ | **FAIL** 0.038 / 1.459 V, 0.000 / 0.020 V, 6.4-0.8-3.2 = 2.4 fJ |
+| u13 | cell | **FAIL** -0.122 / 1.798 V, 0.000 / -0.003 V, 9.6-1.6-2.0 = 6.0 fJ | **FAIL** 0.041 / 0.789 V, 0.000 / 0.021 V, 5.9-0.5-3.4 = 2.0 fJ |
+| u14 | cell | **FAIL** -0.117 / 1.799 V, 0.000 / 0.023 V, 10.7-1.8-2.0 = 6.9 fJ | **FAIL** 0.038 / 0.072 V, 0.009 / 0.020 V, 5.4-0.4-3.7 = 1.4 fJ |
+| u15 | cell | **FAIL** -0.122 / 1.799 V, 0.000 / 0.023 V, 10.2-1.9-2.1 = 6.3 fJ | **FAIL** 0.048 / 0.064 V, 0.206 / 0.214 V, 4.5-0.2-4.2 = 0.2 fJ |
+| l0 | load | **FAIL** -0.240 / 1.798 V, 0.000 / 0.026 V, 6.8-1.9-2.2 = 2.8 fJ | **FAIL** 0.106 / 0.177 V, 0.189 / 0.246 V, 4.4-0.3-4.2 = -0.1 fJ |
+| l1 | load | **FAIL** -0.243 / 1.800 V, 0.000 / 0.033 V, 5.4-1.9-2.5 = 1.0 fJ | **FAIL** 0.077 / 0.083 V, 0.181 / 0.220 V, 4.6-0.2-4.2 = 0.2 fJ |
+
+![chain](chain.png)
+
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -48,26 +100,24 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8230 V X6 (g phi2, d a_335_74, s BOOT) | 1.8230 V X0 (g phi2, d BOOT, s a_177_74) | 2.5442 V X7 (g BOOTB, d phi0, s OUTB) | 2.0593 V X2 (g phi2, d BOOTB, s a_1771_74) | -1.8017 V / 0.3166 V |
-| ss_100C_1v80 | 1.8277 V X6 (g phi2, d a_335_74, s BOOT) | 1.8277 V X0 (g phi2, d BOOT, s a_177_74) | 2.4793 V X3 (g BOOT, d phi0, s OUT) | 2.0195 V X1 (g BOOT, d OUT, s phi0) | -1.8014 V / 0.2984 V |
-| ss_100C_1v60 (reported only) | 1.6292 V X6 (g phi2, d a_335_74, s BOOT) | 1.6292 V X0 (g phi2, d BOOT, s a_177_74) | 2.1978 V X3 (g BOOT, d phi0, s OUT) | 1.8174 V X1 (g BOOT, d OUT, s phi0) | -1.5920 V / 0.2823 V |
+| tt_025C_1v80 | 1.8228 V X6 (g phi2, d a_335_74, s BOOT) | 1.8228 V X0 (g phi2, d BOOT, s a_177_74) | 2.5150 V X7 (g BOOTB, d phi0, s OUTB) | 2.0522 V X2 (g phi2, d BOOTB, s a_1771_74) | -1.8014 V / 0.1767 V |
+| ss_100C_1v80 | 1.8294 V X6 (g phi2, d a_335_74, s BOOT) | 1.8294 V X0 (g phi2, d BOOT, s a_177_74) | 2.4923 V X7 (g BOOTB, d phi0, s OUTB) | 1.9693 V X2 (g phi2, d BOOTB, s a_1771_74) | -1.8003 V / 0.1728 V |
+| ss_100C_1v60 (reported only) | 1.6150 V X6 (g phi2, d a_335_74, s BOOT) | 1.6150 V X0 (g phi2, d BOOT, s a_177_74) | 1.4284 V X6 (g phi2, d a_335_74, s BOOT) | 1.7357 V X10 (g IN, d phi3, s a_335_74) | -0.8267 V / 0.1532 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5442 V, 0.59 V over 1.95 V: X7 (g BOOTB, d phi0, s OUTB), pair gb, at 53.1 ns, gate -0.0002 V from its threshold (0.744 V)
-  - V_DS +2.0593 V, 0.11 V beyond 1.95 V: X2 (g phi2, d BOOTB, s a_1771_74), at 572.1 ns
-  - V_BS +0.3166 V, 0.02 V beyond +0.3 V: X3 (g BOOT, d phi0, s OUT), pair bs, at 355.7 ns
+  - Vgb off 2.5150 V, 0.57 V over 1.95 V: X7 (g BOOTB, d phi0, s OUTB), pair gb, at 852.7 ns, gate -0.0106 V from its threshold (0.742 V)
+  - V_DS +2.0522 V, 0.10 V beyond 1.95 V: X2 (g phi2, d BOOTB, s a_1771_74), at 732.1 ns
 - ss_100C_1v80:
-  - Vgb off 2.4793 V, 0.53 V over 1.95 V: X3 (g BOOT, d phi0, s OUT), pair gb, at 411.5 ns, gate -0.0234 V from its threshold (0.710 V)
-  - V_DS -2.0195 V, 0.07 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 380 ns
-- ss_100C_1v60:
-  - Vgb off 2.1978 V, 0.25 V over 1.95 V: X3 (g BOOT, d phi0, s OUT), pair gb, at 332.5 ns, gate -0.0651 V from its threshold (0.687 V)
+  - Vgb off 2.4923 V, 0.54 V over 1.95 V: X7 (g BOOTB, d phi0, s OUTB), pair gb, at 213.7 ns, gate -0.0003 V from its threshold (0.710 V)
+  - V_DS +1.9693 V, 0.02 V beyond 1.95 V: X2 (g phi2, d BOOTB, s a_1771_74), at 733.3 ns
+- ss_100C_1v60: none
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6660 V, X6 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6665 V, X3 (g BOOT, d phi0, s OUT), its gate +0.1214 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6262 V, X6 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6270 V, X3 (g BOOT, d phi0, s OUT), its gate +0.1154 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6510 V, X6 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6519 V, X3 (g BOOT, d phi0, s OUT), its gate +0.1109 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5899 V, X6 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.5908 V, X3 (g BOOT, d phi0, s OUT), its gate +0.0891 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

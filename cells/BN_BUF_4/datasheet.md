@@ -27,16 +27,68 @@ Upper (nwell) half: the three-finger pass devices (M1A-C, M6A-C: 1.36/1.0 finger
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7974 V | 0.1018 V | 2.5608-2.6748 V | 8.806+-3.065+12.669 = 18.409 fJ | 2.544 V (X6, gb off) |
-| ss_100C_1v80 | pass | 35 MHz | 1.7922 V | 0.0841 V | 2.4826-2.6317 V | 9.342+-3.02+12.124 = 18.447 fJ | 2.4877 V (X8, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.1656 V | 0.0722 V | 1.6978-2.2024 V | 8.656+-2.33+7.325 = 13.651 fJ | 2.2039 V (X8, gb off) |
+| tt_025C_1v80 | FAIL | none | 1.7875 V | -0.0949 V | 2.5267-2.6609 V | 17.763+-3.049+13.246 = 27.959 fJ | 2.5296 V (X6, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6416 V | -0.0919 V | 2.3345-2.5979 V | 26.228+-2.924+11.812 = 35.115 fJ | 2.5022 V (X6, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0367 V | 0.3248 V | 0.0904-1.0362 V | 10.284+-1.162+-1.12 = 8.002 fJ | 1.6412 V (X9, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 40 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell. The buffer also runs as a chain of 16 stages of itself (bench `chain`).
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | chain | fails from u3 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | chain | fails from u1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.163 V, 0.959 / 2.545 V, 7.7-2.4+9.0 = 14.3 fJ | 1.776 / -0.121 V, 0.902 / 2.465 V, 8.3-2.4+8.6 = 14.5 fJ |
+| d0_1 | driver | 1.784 / -0.152 V, 0.934 / 2.516 V, 8.1-2.5+8.8 = 14.4 fJ | 1.730 / -0.112 V, 0.855 / 2.389 V, 8.9-2.4+8.1 = 14.6 fJ |
+| u0 | cell | 1.788 / -0.095 V, 0.919 / 2.527 V, 17.8-3.0+13.2 = 28.0 fJ | 1.642 / -0.092 V, 0.818 / 2.334 V, 26.2-2.9+11.8 = 35.1 fJ |
+| l0 | load | 1.753 / -0.161 V, 0.878 / 2.434 V, 8.1-2.4+8.2 = 13.9 fJ | **FAIL** 1.221 / -0.110 V, 0.700 / 1.802 V, 9.6-2.2+6.4 = 13.8 fJ |
+| l1 | load | 1.792 / -0.195 V, 0.892 / 2.459 V, 6.5-2.4+8.2 = 12.4 fJ | **FAIL** 0.551 / -0.140 V, 0.500 / 0.970 V, 7.8-1.9+4.4 = 10.3 fJ |
+
+Stages of the `chain` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.163 V, 0.959 / 2.545 V, 7.7-2.4+9.0 = 14.3 fJ | 1.776 / -0.121 V, 0.902 / 2.465 V, 8.3-2.4+8.6 = 14.5 fJ |
+| d0_1 | driver | 1.784 / -0.152 V, 0.934 / 2.516 V, 8.1-2.5+8.8 = 14.4 fJ | 1.730 / -0.112 V, 0.855 / 2.389 V, 8.9-2.4+8.1 = 14.6 fJ |
+| u0 | cell | 1.786 / -0.092 V, 0.919 / 2.526 V, 18.3-3.0+13.3 = 28.5 fJ | 1.637 / -0.089 V, 0.818 / 2.331 V, 26.9-2.9+11.8 = 35.8 fJ |
+| u1 | cell | 1.747 / -0.089 V, 0.872 / 2.457 V, 20.8-2.8+12.6 = 30.5 fJ | **FAIL** 1.186 / -0.076 V, 0.700 / 1.813 V, 33.5-2.6+10.2 = 41.0 fJ |
+| u2 | cell | 1.622 / -0.086 V, 0.828 / 2.327 V, 23.7-2.8+11.8 = 32.8 fJ | **FAIL** 0.213 / 0.117 V, 0.418 / 0.639 V, 29.2-2.1+7.1 = 34.2 fJ |
+| u3 | cell | **FAIL** 1.261 / -0.077 V, 0.745 / 1.913 V, 27.4-2.7+10.6 = 35.4 fJ | **FAIL** -0.098 / 1.629 V, -0.010 / 0.007 V, 31.0-1.1-1.0 = 28.8 fJ |
+| u4 | cell | **FAIL** 0.336 / 0.044 V, 0.507 / 0.837 V, 27.8-2.4+8.4 = 33.8 fJ | **FAIL** -0.095 / 1.588 V, 0.000 / 0.025 V, 25.7-1.3-3.3 = 21.1 fJ |
+| u5 | cell | **FAIL** -0.092 / 1.786 V, -0.014 / 0.008 V, 28.3-1.6+0.7 = 27.4 fJ | **FAIL** 0.033 / 1.315 V, -0.000 / 0.029 V, 28.4-1.0-4.2 = 23.2 fJ |
+| u6 | cell | **FAIL** -0.099 / 1.797 V, 0.000 / 0.030 V, 30.6-2.4-0.1 = 28.1 fJ | **FAIL** 0.033 / 0.662 V, 0.000 / 0.030 V, 21.7-1.5-4.5 = 15.7 fJ |
+| u7 | cell | **FAIL** -0.098 / 1.797 V, 0.000 / 0.031 V, 17.9-1.8-1.7 = 14.4 fJ | **FAIL** 0.034 / 0.076 V, 0.011 / 0.028 V, 5.4-0.8-4.9 = -0.3 fJ |
+| u8 | cell | **FAIL** -0.101 / 1.797 V, -0.010 / 0.010 V, 18.5-1.4-2.9 = 14.2 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.201 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u9 | cell | **FAIL** -0.097 / 1.798 V, 0.000 / 0.029 V, 15.4-1.7-2.5 = 11.3 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.202 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u10 | cell | **FAIL** -0.110 / 1.799 V, -0.009 / 0.011 V, 19.9-1.6-2.4 = 15.9 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.202 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u11 | cell | **FAIL** 0.037 / 1.799 V, 0.000 / 0.031 V, 17.7-1.7-2.1 = 13.9 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.202 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u12 | cell | **FAIL** -0.094 / 1.799 V, 0.000 / 0.030 V, 15.6-1.6-2.3 = 11.8 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.202 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u13 | cell | **FAIL** 0.028 / 1.799 V, 0.000 / 0.033 V, 13.7-1.8-2.1 = 9.8 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.202 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u14 | cell | **FAIL** -0.104 / 1.799 V, -0.003 / 0.018 V, 17.8-1.7-2.2 = 13.9 fJ | **FAIL** 0.040 / 0.059 V, 0.160 / 0.201 V, 5.4-0.2-5.0 = 0.2 fJ |
+| u15 | cell | **FAIL** -0.105 / 1.799 V, 0.000 / 0.030 V, 16.1-1.7-2.3 = 12.1 fJ | **FAIL** 0.040 / 0.055 V, 0.160 / 0.201 V, 5.4-0.2-5.0 = 0.2 fJ |
+| l0 | load | **FAIL** -0.189 / 1.799 V, 0.000 / 0.036 V, 6.6-1.5-2.0 = 3.1 fJ | **FAIL** 0.106 / 0.177 V, 0.188 / 0.246 V, 4.4-0.2-4.3 = -0.1 fJ |
+| l1 | load | **FAIL** -0.222 / 1.800 V, 0.000 / 0.031 V, 5.4-1.4-1.9 = 2.0 fJ | **FAIL** 0.077 / 0.083 V, 0.181 / 0.220 V, 4.6-0.2-4.2 = 0.2 fJ |
+
+![chain](chain.png)
+
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -48,26 +100,24 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8778 V X9 (g phi2, d a_335_74, s BOOT) | 1.8778 V X1 (g phi2, d BOOT, s a_177_74) | 2.5440 V X6 (g BOOTB, d OUTB, s phi0) | 2.0935 V X5 (g phi2, d BOOTB, s a_2283_74) | -1.8022 V / 0.3167 V |
-| ss_100C_1v80 | 1.8768 V X9 (g phi2, d a_335_74, s BOOT) | 1.8768 V X1 (g phi2, d BOOT, s a_177_74) | 2.4877 V X8 (g BOOT, d phi0, s OUT) | 2.0513 V X2 (g BOOT, d phi0, s OUT) | -1.8015 V / 0.2981 V |
-| ss_100C_1v60 (reported only) | 1.6706 V X9 (g phi2, d a_335_74, s BOOT) | 1.6706 V X1 (g phi2, d BOOT, s a_177_74) | 2.2039 V X8 (g BOOT, d phi0, s OUT) | 1.8449 V X2 (g BOOT, d phi0, s OUT) | -1.5845 V / 0.2831 V |
+| tt_025C_1v80 | 1.8541 V X9 (g phi2, d a_335_74, s BOOT) | 1.8541 V X1 (g phi2, d BOOT, s a_177_74) | 2.5296 V X6 (g BOOTB, d OUTB, s phi0) | 2.0875 V X5 (g phi2, d BOOTB, s a_2283_74) | -1.8016 V / 0.1778 V |
+| ss_100C_1v80 | 1.8559 V X9 (g phi2, d a_335_74, s BOOT) | 1.8559 V X1 (g phi2, d BOOT, s a_177_74) | 2.5022 V X6 (g BOOTB, d OUTB, s phi0) | 2.0042 V X5 (g phi2, d BOOTB, s a_2283_74) | -1.8004 V / 0.1593 V |
+| ss_100C_1v60 (reported only) | 1.6412 V X9 (g phi2, d a_335_74, s BOOT) | 1.6412 V X1 (g phi2, d BOOT, s a_177_74) | 1.4299 V X9 (g phi2, d a_335_74, s BOOT) | 1.7334 V X13 (g IN, d phi3, s a_335_74) | -0.8097 V / 0.1524 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5440 V, 0.59 V over 1.95 V: X6 (g BOOTB, d OUTB, s phi0), pair gb, at 59.1 ns, gate -0.0000 V from its threshold (0.744 V)
-  - V_DS +2.0935 V, 0.14 V beyond 1.95 V: X5 (g phi2, d BOOTB, s a_2283_74), at 572.5 ns
-  - V_BS +0.3167 V, 0.02 V beyond +0.3 V: X8 (g BOOT, d phi0, s OUT), pair bs, at 356.5 ns
+  - Vgb off 2.5296 V, 0.58 V over 1.95 V: X6 (g BOOTB, d OUTB, s phi0), pair gb, at 853.3 ns, gate -0.0003 V from its threshold (0.743 V)
+  - V_DS +2.0875 V, 0.14 V beyond 1.95 V: X5 (g phi2, d BOOTB, s a_2283_74), at 740 ns
 - ss_100C_1v80:
-  - Vgb off 2.4877 V, 0.54 V over 1.95 V: X8 (g BOOT, d phi0, s OUT), pair gb, at 411.5 ns, gate -0.0150 V from its threshold (0.710 V)
-  - V_DS +2.0513 V, 0.10 V beyond 1.95 V: X2 (g BOOT, d phi0, s OUT), at 380 ns
-- ss_100C_1v60:
-  - Vgb off 2.2039 V, 0.25 V over 1.95 V: X8 (g BOOT, d phi0, s OUT), pair gb, at 332.5 ns, gate -0.0593 V from its threshold (0.687 V)
+  - Vgb off 2.5022 V, 0.55 V over 1.95 V: X6 (g BOOTB, d OUTB, s phi0), pair gb, at 976.7 ns, gate -0.0005 V from its threshold (0.710 V)
+  - V_DS +2.0042 V, 0.05 V beyond 1.95 V: X5 (g phi2, d BOOTB, s a_2283_74), at 735.5 ns
+- ss_100C_1v60: none
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6748 V, X9 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6756 V, X8 (g BOOT, d phi0, s OUT), its gate +0.1305 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6317 V, X9 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6330 V, X8 (g BOOT, d phi0, s OUT), its gate +0.1212 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6609 V, X9 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6620 V, X8 (g BOOT, d phi0, s OUT), its gate +0.1198 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5979 V, X9 (g phi2, d a_335_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.5991 V, X8 (g BOOT, d phi0, s OUT), its gate +0.0951 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

@@ -29,16 +29,40 @@ Upper (nwell) half: the four pass fingers (M1A/B, M6A/B: 1.36/1.0) in the p-subs
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7998 V | 0.0717 V | 2.5492-2.7069 V | 2.213+-0.619+13.734 = 15.328 fJ | 1.8618 V (X10, gd on) |
-| ss_100C_1v80 | pass | 35 MHz | 1.7995 V | 0.0623 V | 2.4712-2.6744 V | 2.562+-0.594+13.484 = 15.452 fJ | 2.4867 V (X2, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.2047 V | 0.054 V | 1.7662-2.2604 V | 3.128+-0.442+9.081 = 11.767 fJ | 2.2612 V (X2, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7922 V | -0.1332 V | 2.5283-2.6922 V | 3.799+-0.704+13.096 = 16.191 fJ | 2.5375 V (X2, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.7471 V | -0.0831 V | 2.3931-2.6335 V | 4.634+-0.655+12.328 = 16.307 fJ | 2.4863 V (X2, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0601 V | 0.5456 V | 0.1661-1.1122 V | 1.603+-0.322+1.813 = 3.095 fJ | 1.6894 V (X6, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell.
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from l1 | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from l1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.7-2.4+7.0 = 12.3 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.2-2.4+6.7 = 12.5 fJ |
+| d0_1 | driver | 1.797 / -0.049 V, 0.935 / 2.520 V, 6.3-2.4+6.8 = 10.6 fJ | 1.773 / -0.027 V, 0.856 / 2.402 V, 6.8-2.4+6.2 = 10.6 fJ |
+| d1_0 | driver | 1.791 / -0.154 V, 0.959 / 2.545 V, 7.9-2.6+8.9 = 14.2 fJ | 1.776 / -0.106 V, 0.902 / 2.465 V, 8.5-2.6+8.4 = 14.3 fJ |
+| d1_1 | driver | 1.795 / -0.077 V, 0.935 / 2.520 V, 6.3-2.6+8.5 = 12.3 fJ | 1.768 / -0.031 V, 0.856 / 2.401 V, 7.0-2.6+7.8 = 12.3 fJ |
+| u0 | cell | 1.792 / -0.133 V, 0.898 / 2.528 V, 3.8-0.7+13.1 = 16.2 fJ | 1.747 / -0.083 V, 0.804 / 2.393 V, 4.6-0.7+12.3 = 16.3 fJ |
+| l0 | load | 1.786 / -0.150 V, 0.929 / 2.512 V, 7.9-2.6+7.7 = 13.1 fJ | 1.659 / -0.100 V, 0.808 / 2.276 V, 8.9-2.5+6.6 = 13.0 fJ |
+| l1 | load | 1.797 / -0.177 V, 0.925 / 2.509 V, 6.4-2.5+7.6 = 11.5 fJ | **FAIL** 1.513 / -0.121 V, 0.758 / 2.082 V, 7.3-2.3+6.1 = 11.0 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -50,28 +74,27 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8616 V X10 (g phi2, d BOOTB, s a_1582_74) | 1.8618 V X10 (g phi2, d BOOTB, s a_1582_74) | 1.8084 V X10 (g phi2, d BOOTB, s a_1582_74) | 2.0199 V X1 (g BOOT, d OUT, s phi0) | -1.8037 V / 0.3709 V |
-| ss_100C_1v80 | 1.8626 V X10 (g phi2, d BOOTB, s a_1582_74) | 1.8629 V X10 (g phi2, d BOOTB, s a_1582_74) | 2.4867 V X2 (g BOOT, d phi0, s OUT) | 1.9888 V X1 (g BOOT, d OUT, s phi0) | -1.8039 V / 0.3476 V |
-| ss_100C_1v60 (reported only) | 1.6567 V X10 (g phi2, d BOOTB, s a_1582_74) | 1.6569 V X10 (g phi2, d BOOTB, s a_1582_74) | 2.2612 V X2 (g BOOT, d phi0, s OUT) | 1.7926 V X1 (g BOOT, d OUT, s phi0) | -1.6025 V / 0.3338 V |
+| tt_025C_1v80 | 1.9105 V X6 (g phi2, d a_897_74, s BOOT) | 1.9104 V X6 (g phi2, d a_897_74, s BOOT) | 2.5375 V X2 (g BOOT, d phi0, s OUT) | 2.0855 V X1 (g BOOT, d OUT, s phi0) | -1.8040 V / 0.3728 V |
+| ss_100C_1v80 | 1.9083 V X6 (g phi2, d a_897_74, s BOOT) | 1.9082 V X6 (g phi2, d a_897_74, s BOOT) | 2.4863 V X2 (g BOOT, d phi0, s OUT) | 2.0654 V X1 (g BOOT, d OUT, s phi0) | -1.8040 V / 0.3511 V |
+| ss_100C_1v60 (reported only) | 1.6894 V X6 (g phi2, d a_897_74, s BOOT) | 1.6893 V X6 (g phi2, d a_897_74, s BOOT) | 1.4943 V X5 (g A, d phi3, s x) | 1.8008 V X1 (g BOOT, d OUT, s phi0) | -0.9749 V / 0.3455 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - V_DS -2.0199 V, 0.07 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 890.14 ns
-  - V_BS +0.3709 V, 0.07 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 150.02 ns
-  - (not a rated figure) no device's Vgb off exceeds the rating, but a conducting device's gate stands 2.7075 V over the bulk (Vgb on): X2 (g BOOT, d phi0, s OUT), gate +0.1625 V above its threshold
+  - Vgb off 2.5375 V, 0.59 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 220.02 ns, gate -0.0006 V from its threshold (0.744 V)
+  - V_DS -2.0855 V, 0.14 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 1060 ns
+  - V_BS +0.3728 V, 0.07 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.02 ns
 - ss_100C_1v80:
-  - Vgb off 2.4867 V, 0.54 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 612.5 ns, gate -0.0238 V from its threshold (0.711 V)
-  - V_DS -1.9888 V, 0.04 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 890.14 ns
-  - V_BS +0.3476 V, 0.05 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 150.06 ns
+  - Vgb off 2.4863 V, 0.54 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 852.7 ns, gate -0.0084 V from its threshold (0.710 V)
+  - V_DS -2.0654 V, 0.12 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 1060 ns
+  - V_BS +0.3511 V, 0.05 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.02 ns
 - ss_100C_1v60:
-  - Vgb off 2.2612 V, 0.31 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 853.1 ns, gate -0.0280 V from its threshold (0.689 V)
-  - V_BS +0.3338 V, 0.03 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 150.06 ns
+  - V_BS +0.3455 V, 0.05 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 350.06 ns
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7069 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7075 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1625 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6744 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6751 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1629 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6922 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6929 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1494 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6335 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6344 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1251 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

@@ -29,16 +29,40 @@ Upper (nwell) half: the four pass fingers (M1A/B, M6A/B: 1.36/1.0, as BN_XOR2_1)
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 70 MHz | 1.7999 V | 0.0714 V | 2.5627-2.721 V | 2.262+-0.612+14.65 = 16.3 fJ | 1.8664 V (X8, gd on) |
-| ss_100C_1v80 | pass | 50 MHz | 1.7998 V | 0.062 V | 2.4918-2.6969 V | 2.564+-0.583+14.584 = 16.564 fJ | 2.5073 V (X4, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.2558 V | 0.0538 V | 1.826-2.2873 V | 2.991+-0.439+10.015 = 12.568 fJ | 2.2887 V (X4, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7919 V | -0.0819 V | 2.5416-2.7081 V | 9.15+-0.648+14.253 = 22.755 fJ | 2.5493 V (X0, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6828 V | -0.0773 V | 2.3988-2.6585 V | 14.394+-0.592+13.67 = 27.473 fJ | 2.5006 V (X4, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0285 V | 0.2879 V | 0.147-1.1065 V | 3.289+-0.283+2.511 = 5.517 fJ | 1.66 V (X6, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 30 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell.
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.7-2.4+7.0 = 12.3 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.2-2.4+6.7 = 12.5 fJ |
+| d0_1 | driver | 1.797 / -0.050 V, 0.935 / 2.520 V, 6.2-2.4+6.8 = 10.6 fJ | 1.771 / -0.031 V, 0.856 / 2.401 V, 6.8-2.4+6.2 = 10.7 fJ |
+| d1_0 | driver | 1.791 / -0.154 V, 0.959 / 2.545 V, 7.9-2.6+8.9 = 14.2 fJ | 1.776 / -0.106 V, 0.902 / 2.465 V, 8.5-2.6+8.4 = 14.3 fJ |
+| d1_1 | driver | 1.796 / -0.088 V, 0.935 / 2.520 V, 6.2-2.6+8.5 = 12.1 fJ | 1.770 / -0.042 V, 0.856 / 2.401 V, 6.9-2.5+7.8 = 12.2 fJ |
+| u0 | cell | 1.792 / -0.082 V, 0.909 / 2.542 V, 9.2-0.6+14.3 = 22.8 fJ | 1.683 / -0.077 V, 0.817 / 2.399 V, 14.4-0.6+13.7 = 27.5 fJ |
+| l0 | load | 1.757 / -0.148 V, 0.874 / 2.434 V, 8.1-2.5+7.2 = 12.9 fJ | **FAIL** 1.316 / -0.096 V, 0.710 / 1.880 V, 9.4-2.4+5.9 = 12.9 fJ |
+| l1 | load | 1.790 / -0.177 V, 0.889 / 2.455 V, 6.4-2.5+7.2 = 11.2 fJ | **FAIL** 0.673 / -0.120 V, 0.534 / 1.113 V, 7.8-2.2+4.4 = 10.0 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -50,26 +74,23 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8663 V X8 (g phi2, d BOOTB, s a_1582_74) | 1.8664 V X8 (g phi2, d BOOTB, s a_1582_74) | 1.8106 V X6 (g phi2, d a_897_74, s BOOT) | 2.0212 V X1 (g BOOT, d OUT, s phi0) | -1.8067 V / 0.3207 V |
-| ss_100C_1v80 | 1.8679 V X8 (g phi2, d BOOTB, s a_1582_74) | 1.8682 V X8 (g phi2, d BOOTB, s a_1582_74) | 2.5073 V X4 (g BOOT, d phi0, s OUT) | 1.9894 V X1 (g BOOT, d OUT, s phi0) | -1.8070 V / 0.2992 V |
-| ss_100C_1v60 (reported only) | 1.6620 V X8 (g phi2, d BOOTB, s a_1582_74) | 1.6623 V X8 (g phi2, d BOOTB, s a_1582_74) | 2.2887 V X4 (g BOOT, d phi0, s OUT) | 1.7934 V X1 (g BOOT, d OUT, s phi0) | -1.6050 V / 0.2840 V |
+| tt_025C_1v80 | 1.8654 V X6 (g phi2, d a_897_74, s BOOT) | 1.8653 V X6 (g phi2, d a_897_74, s BOOT) | 2.5493 V X0 (g BOOTB, d OUTB, s phi0) | 1.9166 V X1 (g BOOT, d OUT, s phi0) | -1.8065 V / 0.3165 V |
+| ss_100C_1v80 | 1.8686 V X6 (g phi2, d a_897_74, s BOOT) | 1.8684 V X6 (g phi2, d a_897_74, s BOOT) | 2.5006 V X4 (g BOOT, d phi0, s OUT) | 1.9216 V X1 (g BOOT, d OUT, s phi0) | -1.8059 V / 0.2917 V |
+| ss_100C_1v60 (reported only) | 1.6600 V X6 (g phi2, d a_897_74, s BOOT) | 1.6596 V X6 (g phi2, d a_897_74, s BOOT) | 1.4896 V X12 (g A, d phi3, s x) | 1.6082 V X12 (g A, d phi3, s x) | -0.9647 V / 0.2835 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - V_DS -2.0212 V, 0.07 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 290.3 ns
-  - V_BS +0.3207 V, 0.02 V beyond +0.3 V: X2 (g AN, d a_1167_74, s phi3), pair bd, at 630.06 ns
-  - (not a rated figure) no device's Vgb off exceeds the rating, but a conducting device's gate stands 2.7220 V over the bulk (Vgb on): X4 (g BOOT, d phi0, s OUT), gate +0.1766 V above its threshold
+  - Vgb off 2.5493 V, 0.60 V over 1.95 V: X0 (g BOOTB, d OUTB, s phi0), pair gb, at 740 ns, gate -0.0001 V from its threshold (0.745 V)
+  - V_BS +0.3165 V, 0.02 V beyond +0.3 V: X2 (g AN, d a_1167_74, s phi3), pair bd, at 790.02 ns
 - ss_100C_1v80:
-  - Vgb off 2.5073 V, 0.56 V over 1.95 V: X4 (g BOOT, d phi0, s OUT), pair gb, at 211.9 ns, gate -0.0045 V from its threshold (0.711 V)
-  - V_DS -1.9894 V, 0.04 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 290.14 ns
-- ss_100C_1v60:
-  - Vgb off 2.2887 V, 0.34 V over 1.95 V: X4 (g BOOT, d phi0, s OUT), pair gb, at 852.3 ns, gate -0.0017 V from its threshold (0.690 V)
+  - Vgb off 2.5006 V, 0.55 V over 1.95 V: X4 (g BOOT, d phi0, s OUT), pair gb, at 260.06 ns, gate -0.0006 V from its threshold (0.710 V)
+- ss_100C_1v60: none
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7210 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7220 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1766 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6969 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6981 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1854 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7081 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7094 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1655 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6585 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6600 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1503 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

@@ -31,16 +31,42 @@ Upper (nwell) half: the U strip of the control tree (y/q/s-side selectors and M7
 The phases are the cell's own: an instance in pipeline stage k connects phi0, phi2 and
 phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
-## Measured on the Magic-extracted netlist (R and C), 24 pseudo-random cycles
+## Measured on the Magic-extracted netlist (R and C) between extracted stages, 24 pseudo-random cycles
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 50 MHz | 1.7999 V | 0.0673 V | 2.5254-2.6209 V | 1.586+-0.135+15.893 = 17.344 fJ | 2.5346 V (X0, gb off) |
-| ss_100C_1v80 | pass | 35 MHz | 1.795 V | 0.0597 V | 2.4332-2.5677 V | 2.031+-0.126+15.878 = 17.783 fJ | 2.5138 V (X4, gb off) |
-| ss_100C_1v60 | FAIL | none | 1.0789 V | 0.0527 V | 1.6215-2.1175 V | 2.916+-0.077+11.071 = 13.91 fJ | 2.1202 V (X4, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7859 V | -0.1575 V | 2.4972-2.6104 V | 2.498+-0.18+15.077 = 17.395 fJ | 2.518 V (X4, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6331 V | -0.1126 V | 2.279-2.5287 V | 3.586+-0.165+14.519 = 17.94 fJ | 2.5021 V (X0, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.1083 V | 0.2152 V | 0.1304-0.5289 V | 0.483+-0.159+2.269 = 2.593 fJ | 1.7517 V (X10, gd on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
-<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus.
+<= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
+chain around the cell (next section); the cell's own figures are in this table.
+
+## In a chain of extracted stages
+
+Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
+(bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
+to stage fails the cell.
+
+| corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+
+Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
+
+| stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
+|---|---|---|---|
+| d0_0 | driver | 1.791 / -0.172 V, 0.959 / 2.545 V, 7.5-2.2+9.0 = 14.3 fJ | 1.776 / -0.128 V, 0.902 / 2.465 V, 8.0-2.2+8.5 = 14.4 fJ |
+| d0_1 | driver | 1.798 / -0.163 V, 0.935 / 2.521 V, 6.2-2.2+8.7 = 12.6 fJ | 1.779 / -0.113 V, 0.855 / 2.404 V, 6.7-2.2+8.0 = 12.5 fJ |
+| d1_0 | driver | 1.791 / -0.166 V, 0.959 / 2.545 V, 7.5-2.2+8.0 = 13.3 fJ | 1.776 / -0.123 V, 0.902 / 2.465 V, 8.0-2.2+7.6 = 13.5 fJ |
+| d1_1 | driver | 1.798 / -0.176 V, 0.935 / 2.521 V, 6.2-2.2+7.7 = 11.7 fJ | 1.780 / -0.128 V, 0.855 / 2.404 V, 6.7-2.2+7.1 = 11.7 fJ |
+| d2_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.7-2.4+5.1 = 10.4 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.2-2.4+4.9 = 10.7 fJ |
+| d2_1 | driver | 1.798 / -0.169 V, 0.935 / 2.521 V, 6.1-2.4+5.0 = 8.6 fJ | 1.781 / -0.118 V, 0.855 / 2.404 V, 6.5-2.4+4.6 = 8.8 fJ |
+| u0 | cell | 1.786 / -0.158 V, 0.854 / 2.497 V, 2.5-0.2+15.1 = 17.4 fJ | 1.633 / -0.113 V, 0.745 / 2.279 V, 3.6-0.2+14.5 = 17.9 fJ |
+| l0 | load | 1.781 / -0.171 V, 0.916 / 2.495 V, 7.2-1.9+5.8 = 11.1 fJ | **FAIL** 1.367 / -0.126 V, 0.738 / 1.967 V, 8.4-1.8+4.6 = 11.2 fJ |
+| l1 | load | 1.796 / -0.193 V, 0.919 / 2.501 V, 6.4-1.8+5.8 = 10.4 fJ | **FAIL** 0.857 / -0.139 V, 0.587 / 1.327 V, 7.5-1.6+4.0 = 9.8 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -52,30 +78,30 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.9640 V X10 (g phi2, d BOOT, s a_933_74) | 1.9641 V X10 (g phi2, d BOOT, s a_933_74) | 2.5346 V X0 (g BOOT, d phi0, s OUT) | 2.0157 V X11 (g BOOTB, d OUTB, s phi0) | -1.8030 V / 0.3027 V |
-| ss_100C_1v80 | 1.9610 V X10 (g phi2, d BOOT, s a_933_74) | 1.9610 V X10 (g phi2, d BOOT, s a_933_74) | 2.5138 V X4 (g BOOTB, d phi0, s OUTB) | 1.9852 V X11 (g BOOTB, d OUTB, s phi0) | -1.8031 V / 0.2808 V |
-| ss_100C_1v60 (reported only) | 1.7415 V X10 (g phi2, d BOOT, s a_933_74) | 1.7416 V X10 (g phi2, d BOOT, s a_933_74) | 2.1202 V X4 (g BOOTB, d phi0, s OUTB) | 1.7875 V X11 (g BOOTB, d OUTB, s phi0) | -1.5628 V / 0.2708 V |
+| tt_025C_1v80 | 1.9948 V X10 (g phi2, d BOOT, s a_933_74) | 1.9948 V X10 (g phi2, d BOOT, s a_933_74) | 2.5180 V X4 (g BOOTB, d phi0, s OUTB) | 2.0771 V X0 (g BOOT, d phi0, s OUT) | -1.8037 V / 0.3640 V |
+| ss_100C_1v80 | 1.9933 V X10 (g phi2, d BOOT, s a_933_74) | 1.9933 V X10 (g phi2, d BOOT, s a_933_74) | 2.5021 V X0 (g BOOT, d phi0, s OUT) | 2.0600 V X0 (g BOOT, d phi0, s OUT) | -1.8033 V / 0.3308 V |
+| ss_100C_1v60 (reported only) | 1.7516 V X10 (g phi2, d BOOT, s a_933_74) | 1.7517 V X10 (g phi2, d BOOT, s a_933_74) | 1.5061 V X5 (g AN, d phi3, s a_281_242) | 1.6001 V X5 (g AN, d phi3, s a_281_242) | -0.9433 V / 0.1936 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgs on 1.9640 V, 0.01 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gs, at 110 ns, gate +1.3667 V from its threshold (0.597 V)
-  - Vgd on 1.9641 V, 0.01 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gd, at 110 ns, gate +1.3667 V from its threshold (0.597 V)
-  - Vgb off 2.5346 V, 0.58 V over 1.95 V: X0 (g BOOT, d phi0, s OUT), pair gb, at 300 ns, gate -0.0127 V from its threshold (0.744 V)
-  - V_DS -2.0157 V, 0.07 V beyond 1.95 V: X11 (g BOOTB, d OUTB, s phi0), at 770.5 ns
-  - V_BS +0.3027 V, 0.00 V beyond +0.3 V: X0 (g BOOT, d phi0, s OUT), pair bs, at 800.7 ns
+  - Vgs on 1.9948 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gs, at 550 ns, gate +1.4033 V from its threshold (0.592 V)
+  - Vgd on 1.9948 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gd, at 550 ns, gate +1.4033 V from its threshold (0.592 V)
+  - Vgb off 2.5180 V, 0.57 V over 1.95 V: X4 (g BOOTB, d phi0, s OUTB), pair gb, at 177.9 ns, gate -0.0287 V from its threshold (0.744 V)
+  - V_DS +2.0771 V, 0.13 V beyond 1.95 V: X0 (g BOOT, d phi0, s OUT), at 980 ns
+  - V_BS +0.3640 V, 0.06 V beyond +0.3 V: X8 (g BOOT, d OUT, s phi0), pair bd, at 990.5 ns
 - ss_100C_1v80:
-  - Vgs on 1.9610 V, 0.01 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gs, at 110 ns, gate +1.3662 V from its threshold (0.595 V)
-  - Vgd on 1.9610 V, 0.01 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gd, at 110 ns, gate +1.3662 V from its threshold (0.595 V)
-  - Vgb off 2.5138 V, 0.56 V over 1.95 V: X4 (g BOOTB, d phi0, s OUTB), pair gb, at 937.9 ns, gate -0.0003 V from its threshold (0.712 V)
-  - V_DS -1.9852 V, 0.04 V beyond 1.95 V: X11 (g BOOTB, d OUTB, s phi0), at 770.3 ns
-- ss_100C_1v60:
-  - Vgb off 2.1202 V, 0.17 V over 1.95 V: X4 (g BOOTB, d phi0, s OUTB), pair gb, at 180 ns, gate -0.1255 V from its threshold (0.685 V)
+  - Vgs on 1.9933 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gs, at 270 ns, gate +1.4052 V from its threshold (0.588 V)
+  - Vgd on 1.9933 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gd, at 270 ns, gate +1.4052 V from its threshold (0.588 V)
+  - Vgb off 2.5021 V, 0.55 V over 1.95 V: X0 (g BOOT, d phi0, s OUT), pair gb, at 820.02 ns, gate -0.0005 V from its threshold (0.710 V)
+  - V_DS +2.0600 V, 0.11 V beyond 1.95 V: X0 (g BOOT, d phi0, s OUT), at 860 ns
+  - V_BS +0.3308 V, 0.03 V beyond +0.3 V: X8 (g BOOT, d OUT, s phi0), pair bd, at 870.5 ns
+- ss_100C_1v60: none
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6209 V, X2 (g phi2, d BOOTB, s a_933_242) pair gd; gate to bulk while conducting (the channel between them) up to 2.6226 V, X4 (g BOOTB, d phi0, s OUTB), its gate +0.0755 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5677 V, X2 (g phi2, d BOOTB, s a_933_242) pair gd; gate to bulk while conducting (the channel between them) up to 2.5696 V, X4 (g BOOTB, d phi0, s OUTB), its gate +0.0552 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6104 V, X2 (g phi2, d BOOTB, s a_933_242) pair gd; gate to bulk while conducting (the channel between them) up to 2.6132 V, X4 (g BOOTB, d phi0, s OUTB), its gate +0.0653 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5287 V, X2 (g phi2, d BOOTB, s a_933_242) pair gd; gate to bulk while conducting (the channel between them) up to 2.5318 V, X4 (g BOOTB, d phi0, s OUTB), its gate +0.0172 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

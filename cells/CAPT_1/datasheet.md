@@ -26,9 +26,9 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.175 = 17.175 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.248 = 17.248 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 12.45 = 12.45 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.253 = 17.253 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.253 = 17.253 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 12.486 = 12.486 fJ |
 
 ## Timing (Liberty)
 

@@ -26,9 +26,9 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 21.929 = 21.929 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 22.052 = 22.052 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 15.879 = 15.879 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 21.943 = 21.943 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 22.057 = 22.057 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 15.924 = 15.924 fJ |
 
 ## Timing (Liberty)
 

@@ -28,9 +28,9 @@ Outputs: transmission gates pass phi0 to the selected rail (adiabatic: the charg
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0003 V | phi0 0.854 + phi1 0.74 + VPWR 41.197 = 42.791 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0004 V | phi0 1.053 + phi1 0.764 + VPWR 40.722 = 42.539 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0003 V | phi0 1.269 + phi1 0.65 + VPWR 27.809 = 29.728 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.7982 V | 0.0006 V | phi0 2.749 + phi1 0.74 + VPWR 41.198 = 44.687 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.7977 V | 0.0008 V | phi0 3.093 + phi1 0.764 + VPWR 40.723 = 44.58 fJ |
+| ss_100C_1v60 | pass | 25 MHz | 1.5977 V | 0.0008 V | phi0 3.222 + phi1 0.65 + VPWR 27.81 = 31.682 fJ |
 
 ## Timing (Liberty)
 
