@@ -154,3 +154,10 @@ def test_bootstrap_load_passes_the_old_bench_and_fails_the_chain(tmp_path):
     assert rc == 1
     chain_bench = next(b for b in res["benches"] if b["kind"] == "chain")
     assert not chain_bench["pass"] and chain_bench["first_failing_stage"] is not None
+
+
+def test_bad_load_is_one_line_error(tmp_path, capsys):
+    rc = bench.main(["--netlist", str(EXTRACTED), "--cell", "BN_BUF_1", "--load", "-3",
+                     "--out", str(tmp_path / "r.json"), "--workdir", str(tmp_path / "w")])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert rc == 2 and len(err) == 1 and "--load -3" in err[0] and not (tmp_path / "r.json").exists()

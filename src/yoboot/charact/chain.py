@@ -251,6 +251,24 @@ def vectors_to_save(p: Pipeline) -> list[str]:
     return [x.lower() for x in v]
 
 
+def sample(t, out, outb, boot, bootb, t0: float, period: float, bit: int, peak_from: float = 0.25):
+    """One stage's figures for one vector whose phi0 starts rising at t0: OUT and OUTB mid phi0-plateau,
+    the expected '1' and '0' of them (by `bit`), the delivering side's bootstrap node at t0 (its precharge)
+    and its peak from t0 + peak_from periods to the plateau's end, and the other side's node at t0."""
+    tm = t0 + 3 * period / 8
+    v_out, v_outb = float(np.interp(tm, t, out)), float(np.interp(tm, t, outb))
+    hi, lo = (v_out, v_outb) if bit else (v_outb, v_out)
+    on, off = (boot, bootb) if bit else (bootb, boot)
+    win = (t >= t0 + peak_from * period) & (t <= t0 + period / 2)
+    return (v_out, v_outb, hi, lo, float(np.interp(t0, t, on)), float(on[win].max()),
+            float(np.interp(t0, t, off)))
+
+
+def levels_hold(high: float, low: float, off_side_boot: float, vdd: float) -> bool:
+    """A '1' at >= 90 % of VDD, a '0' at <= 10 %, the '0' side's bootstrap node discharged (<= 10 %)."""
+    return high >= HIGH_FRACTION * vdd and low <= LOW_FRACTION * vdd and off_side_boot <= LOW_FRACTION * vdd
+
+
 def analyse_stage(p: Pipeline, st: Stage, wave, t, period: float, vdd: float, vectors: int) -> dict:
     """Per-stage figures from waveforms wave(vector name) -> array over times t."""
     out, outb = wave(st.out), wave(st.outb)
@@ -259,22 +277,12 @@ def analyse_stage(p: Pipeline, st: Stage, wave, t, period: float, vdd: float, ve
     for n, e in enumerate(st.expected[:vectors]):
         if e is None:
             continue
-        t0 = p.phi0_start(st, n, period)
-        tm = t0 + 3 * period / 8
-        v_out, v_outb = float(np.interp(tm, t, out)), float(np.interp(tm, t, outb))
-        hi, lo = (v_out, v_outb) if e else (v_outb, v_out)
-        highs.append(hi)
-        lows.append(lo)
-        on, off = (boot, bootb) if e else (bootb, boot)
-        v_pre = float(np.interp(t0, t, on))
-        v_off = float(np.interp(t0, t, off))
-        win = (t >= t0 + period / 4) & (t <= t0 + period / 2)
-        peak = float(on[win].max())
-        pre.append(v_pre)
-        offs.append(v_off)
-        peaks.append(peak)
-        gains.append((peak - v_pre) / vdd)
-        if hi < HIGH_FRACTION * vdd or lo > LOW_FRACTION * vdd or v_off > LOW_FRACTION * vdd:
+        v_out, v_outb, hi, lo, v_pre, peak, v_off = sample(t, out, outb, boot, bootb,
+                                                             p.phi0_start(st, n, period), period, e)
+        for acc, v in ((highs, hi), (lows, lo), (pre, v_pre), (offs, v_off), (peaks, peak),
+                       (gains, (peak - v_pre) / vdd)):
+            acc.append(v)
+        if not levels_hold(hi, lo, v_off, vdd):
             bad.append({"stage": st.name, "vector": n, "expected": f"{e}{1 - e}",
                         "OUT_V": round(v_out, 4), "OUTB_V": round(v_outb, 4), "off_side_boot_V": round(v_off, 4)})
     if not highs:

@@ -26,10 +26,10 @@ import numpy as np
 from .. import spec
 from . import ngspice_env
 from .corners import model_lib
+from .chain import levels_hold, sample
 from .energy import per_cycle
 from .stimulus import input_vectors, phase_pulse_pwl
 
-HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
 # the first bit through each stage is pipeline filling (every node starts at 0 V; the library bench
 # likewise checks from the Verilog model's first defined sample): not checked
 FILL_CYCLES = 1
@@ -101,19 +101,11 @@ def analyse(d: dict, bits: list[int], vdd: float, freq: float, stages: int, ener
             ts = (n + 1) * T + k * T / 4          # this stage's phi0 starts rising with bit n
             if ts + T / 2 > t[-1]:
                 break
-            tm = ts + 3 * T / 8
-            v_out, v_outb = float(np.interp(tm, t, out)), float(np.interp(tm, t, outb))
-            hi, lo = (v_out, v_outb) if bit else (v_outb, v_out)
-            highs.append(hi)
-            lows.append(lo)
-            on, off = (boot, bootb) if bit else (bootb, boot)
-            v_off = float(np.interp(ts, t, off))
-            offs.append(v_off)
-            win = (t >= ts) & (t <= ts + T / 2)
-            peak = float(on[win].max())
-            peaks.append(peak)
-            gains.append((peak - float(np.interp(ts, t, on))) / vdd)
-            if hi < HIGH_FRACTION * vdd or lo > LOW_FRACTION * vdd or v_off > LOW_FRACTION * vdd:
+            # the peak over phi0's rise and plateau
+            _, _, hi, lo, v_pre, peak, v_off = sample(t, out, outb, boot, bootb, ts, T, bit, peak_from=0.0)
+            for acc, v in ((highs, hi), (lows, lo), (offs, v_off), (peaks, peak), (gains, (peak - v_pre) / vdd)):
+                acc.append(v)
+            if not levels_hold(hi, lo, v_off, vdd):
                 mismatches.append({"stage": k, "cycle": n, "bit": bit, "high_V": round(hi, 3),
                                    "low_V": round(lo, 3), "off_side_boot_V": round(v_off, 3)})
         # oxide stress on the bootstrapped gates: to substrate, to the pass devices' channel

@@ -4,7 +4,7 @@ Written by hand from the runs below (issue 6: the adder adds at 10 MHz, not at 2
 
 **Bench** (`src/yoboot/adder/chain.py`): 8 carry cells in a ripple chain (bit j on stage j+1). Each
 carry rail carries what the adder hangs on it: the next bit's BN_XOR3_1 C/CN and carry-cell C/CN
-inputs, plus a routing capacitance per rail. c_0 comes from a reference BN_BUF_1 stage; a_j, b_j
+inputs, plus a routing capacitance per rail. c_0 comes from a reference stage (the library's extracted BN_BUF_1); a_j, b_j
 are ideal phase-shaped pulses (ENTRY_1's transmission gates deliver full swing). Data: 2 unchecked
 warm-up cycles, 8 cycles in which every bit propagates and c_0 toggles (every carry rail flips every
 cycle, so each rail rises right after the other rail was high), 6 cycles of generate/kill at bit 1,
@@ -28,8 +28,11 @@ them, routed rail loads, tt (`python -m yoboot.adder.chain --freqs 25 35 50 --wi
 | 50 | FAIL 116 + 115 | 1.75 1.46 0.63 0.12 0.10 ... | 0.83 0.76 0.58 0.01 ... | 15.1 |
 
 At ss_100C_1v80 (7 fF per rail, `--corner ss_100C_1v80 --wire 7`) the chain fails already at 25 MHz:
-74 carry + 61 sum rails wrong, carry high 1.80 1.77 1.67 1.39 0.64 0.10 ... V along bits 1..6 (35 MHz:
-120 + 111). The adder's 25 MHz result holds at tt only.
+85 carry + 66 sum rails wrong, carry high 1.77 1.70 1.46 0.81 0.14 0.13 ... V along bits 1..6, carry-cell
+precharge 0.82 0.79 0.73 0.58 0.14 ... V (rerun when c_0's reference stage became the library's extracted
+BN_BUF_1, the chain bench's rule, instead of the schematic: 74 + 61 wrong and 1.80 1.77 1.67 1.39 0.64 V
+before; at 35 MHz 120 + 111 then). The adder's 25 MHz result holds at tt only. The tt table above ran with
+the schematic reference stage.
 
 The routed adder (`make adder`) now adds every pair of its stream at 10 and 25 MHz and gets 4, 23
 and 51 of 144 bits wrong at 50, 75 and 100 MHz (reports/adder/adder.md): its random operands seldom
