@@ -117,9 +117,15 @@ def _hand_deck_highs(work: Path) -> list[float]:
     return highs
 
 
-def test_hand_written_chain_agrees_with_the_bench(tmp_path):
+@pytest.fixture(scope="module")
+def good_run(tmp_path_factory):
+    """The chain bench on the library's extracted BN_BUF_1 at tt, 25 MHz: its function bench and its chain."""
+    return _run(EXTRACTED, tmp_path_factory.mktemp("good"), "--chain", str(chain.CHAIN_DEPTH))
+
+
+def test_hand_written_chain_agrees_with_the_bench(good_run, tmp_path):
     hand = _hand_deck_highs(tmp_path / "hand")
-    rc, res = _run(EXTRACTED, tmp_path, "--chain", str(chain.CHAIN_DEPTH))
+    rc, res = good_run
     stages = next(b for b in res["benches"] if b["kind"] == "chain")["stages"]
     # stages 0..6 of the hand deck are loaded by a next stage as the bench's first seven are
     # (d0_0, d0_1, u0 .. u4); its last one has only its wire
@@ -140,13 +146,14 @@ def _boot_loaded(work: Path, extra_fF: float) -> Path:
     return path
 
 
-def test_good_extracted_buffer_passes_the_chain_bench(tmp_path):
-    rc, res = _run(EXTRACTED, tmp_path, "--chain", str(chain.CHAIN_DEPTH))
+def test_good_extracted_buffer_passes_the_chain_bench(good_run):
+    rc, res = good_run
     assert rc == 0 and all(b["pass"] for b in res["benches"]), [b["first_failing_stage"] for b in res["benches"]]
 
 
 @pytest.mark.damaged_copy("BN_BUF_1 with 2 fF more on each bootstrap node", "chain bench at tt 25 MHz")
-def test_bootstrap_load_passes_the_old_bench_and_fails_the_chain(tmp_path):
+def test_bootstrap_load_passes_the_old_bench_and_fails_the_chain(good_run, tmp_path):
+    assert good_run[0] == 0, "the good cell passes the chain bench"
     damaged = _boot_loaded(tmp_path / "net", 2.0)
     rc_old, old = _run(damaged, tmp_path / "old", "--surroundings", "schematic")
     assert rc_old == 0 and old["benches"][0]["pass"], "the bench before the chain bench passes it"

@@ -265,7 +265,9 @@ def sample(t, out, outb, boot, bootb, t0: float, period: float, bit: int, peak_f
 
 
 def levels_hold(high: float, low: float, off_side_boot: float, vdd: float) -> bool:
-    """A '1' at >= 90 % of VDD, a '0' at <= 10 %, the '0' side's bootstrap node discharged (<= 10 %)."""
+    """A '1' at >= 90 % of VDD, a '0' at <= 10 %, the '0' side's bootstrap node discharged (<= 10 %) when
+    phi0 starts rising: a node left between the rails means its precharge and discharge networks conduct
+    together (a wrong literal in a network), even where the output happens to read right."""
     return high >= HIGH_FRACTION * vdd and low <= LOW_FRACTION * vdd and off_side_boot <= LOW_FRACTION * vdd
 
 
