@@ -7,6 +7,7 @@ each process runs one.
 """
 from __future__ import annotations
 
+import contextlib
 import os
 import subprocess
 import threading
@@ -18,6 +19,34 @@ MAX_PARALLEL = 4
 def jobs() -> int:
     """ngspice processes to run side by side: the CPUs this process may use, at most MAX_PARALLEL."""
     return max(1, min(len(os.sched_getaffinity(0)), MAX_PARALLEL))
+
+
+# One budget of ngspice processes for every thread of this Python process: `make charact` runs the BN
+# sessions, the timing jobs and the static benches in pools of their own, and a split budget left a
+# CPU idle once one pool ran dry (a 2-core CI run: the BN pool on one CPU for 20 minutes).
+_SLOTS = threading.BoundedSemaphore(jobs())
+_held = threading.local()
+
+
+def limit(n: int) -> None:
+    """Set the budget (before any ngspice runs): `make charact --jobs N`."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(max(1, n))
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the jobs() ngspice slots while a process runs (a thread already holding one keeps it)."""
+    depth = getattr(_held, "depth", 0)
+    if depth == 0:
+        _SLOTS.acquire()
+    _held.depth = depth + 1
+    try:
+        yield
+    finally:
+        _held.depth -= 1
+        if _held.depth == 0:
+            _SLOTS.release()
 
 
 # ngspice's own spinit sets OpenMP to 2 threads when it runs interactively (`ngspice -p`, the timing
@@ -59,7 +88,7 @@ def run_batch(deck: str, deck_file: Path, outputs: str) -> tuple[int, Path]:
     for old in deck_file.parent.glob(outputs):
         old.unlink()
     log = deck_file.parent / "ngspice.log"
-    with open(log, "w") as fh:
+    with open(log, "w") as fh, slot():
         p = subprocess.run(["ngspice", "-b", str(deck_file)], stdout=fh, stderr=subprocess.STDOUT, env=env())
     return p.returncode, log
 

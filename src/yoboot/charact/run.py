@@ -121,6 +121,7 @@ def main(argv=None) -> int:
                     help="function corners to run (default all); timing runs for the Liberty ones among them")
     ap.add_argument("--no-timing", action="store_true", help="function benches only")
     a = ap.parse_args(argv)
+    ngspice_env.limit(a.jobs)
     cells = a.cells or library.cells()
     for c in cells:
         library.cell_dir(c)
@@ -128,10 +129,10 @@ def main(argv=None) -> int:
     # static interface cells (facts kind = "static") have their own benches: charact.static_bench
     static = [c for c in cells if library.facts(c).get("kind") == "static"]
     cells = [c for c in cells if c not in static]
-    # the static benches run beside the BN ones, the ngspice budget (a.jobs) split between them
-    static_jobs = (a.jobs if not cells else max(1, a.jobs // 2)) if static else 0
+    # the static benches run beside the BN ones; both pools draw on one budget of a.jobs ngspice processes
+    # (ngspice_env.slot), so neither leaves a CPU idle when the other runs dry
     static_pool = ThreadPoolExecutor(1)
-    static_run = static_pool.submit(static_bench.run_cells, static, corners, a.out, static_jobs,
+    static_run = static_pool.submit(static_bench.run_cells, static, corners, a.out, a.jobs,
                                     not a.no_timing, log) if static else None
     if not cells:
         static_failed = static_run.result() if static_run else []
@@ -144,7 +145,7 @@ def main(argv=None) -> int:
     tm_work = a.workdir / "charact" if a.workdir else None
     t0 = time.time()
     fn_work = fn_work or char_dir / "work"
-    with ThreadPoolExecutor(max(1, a.jobs - static_jobs)) as pool:
+    with ThreadPoolExecutor(a.jobs) as pool:
         # the function chains first: each is several sessions in a row (25, 35, 50 MHz ...), longer
         # than any timing job, which fill the other workers
         # the buffers' chains of themselves at the sign-off corners (ss_100C_1v60 is reported only)

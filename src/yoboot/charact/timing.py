@@ -112,9 +112,16 @@ class Ngspice:
         workdir.mkdir(parents=True, exist_ok=True)
         self.deck_path = (workdir / "bench.spice").resolve()
         self.deck_path.write_text(deck)
-        self.p = subprocess.Popen(["ngspice", "-p", str(self.deck_path)], stdin=subprocess.PIPE,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                  bufsize=1, cwd=workdir, env=ngspice_env.env())
+        # the process holds one of this Python process's ngspice slots until close()
+        self._slot = ngspice_env.slot()
+        self._slot.__enter__()
+        try:
+            self.p = subprocess.Popen(["ngspice", "-p", str(self.deck_path)], stdin=subprocess.PIPE,
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                      bufsize=1, cwd=workdir, env=ngspice_env.env())
+        except BaseException:
+            self._slot.__exit__(None, None, None)
+            raise
         self.log: list[str] = []
         self.cmd("echo started")
 
@@ -138,6 +145,9 @@ class Ngspice:
         if self.p.poll() is None:
             out, _ = self.p.communicate("quit\n")
             self.log.append(out)
+        if self._slot:
+            self._slot.__exit__(None, None, None)
+            self._slot = None
 
 
 @dataclass(frozen=True)
