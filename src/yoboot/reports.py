@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import kit, library, reports_static, spec, template as T
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
+from .charact.bench import passes_at
 from .charact.run import REQUIRED_MHZ, SEARCH_MHZ
 
 KIT_LEF = kit.SC_HD / "lef" / "sky130_fd_sc_hd.lef"
@@ -114,8 +115,7 @@ def bench_at(char: dict, cell: str, mhz: float, kind: str = "function") -> dict 
 
 def verdict(char: dict, cell: str, mhz: float) -> bool:
     """The cell passes at `mhz` when every bench of it does (the function bench, a buffer's chain too)."""
-    at = [b for b in char["benches"] if b["cell"] == cell and b["freq_MHz"] == mhz]
-    return bool(at) and all(b["pass"] for b in at)
+    return bool(passes_at(char["benches"], cell, mhz))
 
 
 def _chain_cell(b: dict | None, below: bool) -> str:

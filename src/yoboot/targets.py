@@ -22,6 +22,7 @@ from typing import Callable
 
 from . import library, spec
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
+from .charact import bench
 from .charact.run import REQUIRED_MHZ
 
 BUILD = library.BUILD
@@ -141,15 +142,17 @@ def _lvs():
 
 
 # --- function -----------------------------------------------------------------------------------------------
+def _char(corner: str) -> dict:
+    return _json(BUILD / "char" / f"{corner}.json", "make charact")
+
+
 def passes_at(cell: str, corner: str, mhz: float = REQUIRED_MHZ) -> bool:
     """Whether a cell's extracted function bench (a BN stage's or a static cell's) passes at `corner`, `mhz`."""
     if library.facts(cell).get("kind") == STATIC_CELLS:
         benches = _json(BUILD / "char" / "static" / f"{cell}.{corner}.json", "make charact")["benches"]
     else:
-        benches = [b for b in _json(BUILD / "char" / f"{corner}.json", "make charact")["benches"]
-                   if b["cell"] == cell]
-    at = [b for b in benches if b["freq_MHz"] == mhz]
-    return bool(at) and all(b["pass"] for b in at)
+        benches = _char(corner)["benches"]
+    return bool(bench.passes_at(benches, cell, mhz))
 
 
 def failing_at(corner: str, mhz: float = REQUIRED_MHZ) -> list[str]:
@@ -166,7 +169,7 @@ def device_extreme(group: str, key: str, worst_key: str, pick=max) -> Measured:
     corners, REQUIRED_MHZ: bench[group][key], with the device bench[group]["worst"][worst_key] names."""
     found = []
     for corner in FUNCTION_CORNERS:
-        for b in _json(BUILD / "char" / f"{corner}.json", "make charact")["benches"]:
+        for b in _char(corner)["benches"]:
             v = b[group][key] if b["freq_MHz"] == REQUIRED_MHZ and b.get("kind", "function") == "function" else None
             if v is not None:
                 found.append((v, b["cell"], corner, b[group]["worst"][worst_key]["device"]))
@@ -197,10 +200,6 @@ def _device_vbs_forward():
 @measures("device_vbs_reverse")
 def _device_vbs_reverse():
     return device_extreme("device_terminals", "vbs_min_V", "vbs_min", pick=min)
-
-
-def _char(corner: str) -> dict:
-    return _json(BUILD / "char" / f"{corner}.json", "make charact")
 
 
 def chains_failing(char: dict, mhz: float = REQUIRED_MHZ) -> Measured:

@@ -52,8 +52,7 @@ def is_buffer(spec) -> bool:
 
 def _cell_nets(p, st, subckt):
     """Bench-level vector name of each net of stage st's subcircuit (ports by their connection)."""
-    ports = {"out": st.out, "outb": st.outb, "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0",
-             **st.inputs, **{pin: p.clock(st, pin) for pin in chain.PHASE_PINS}}
+    ports = p.port_nets(st)
     port_names = {q.lower() for q in subckt.ports}
     nets = {}
     for dev in subckt.devices:

@@ -15,7 +15,8 @@ with phi2/phi3 two and three phases on; the source is on phase SOURCE, chosen so
 is on phase 0.  Every stage's OUT/OUTB carries its design load (cell.toml `drive_load_fF` of wire per
 rail) besides the next stage's inputs.  A stage's own phase sources give its energy per cycle per phi pin.
 
-Checks, per stage and checked data vector n (vector 0 is pipeline filling: every node starts at 0 V):
+Checks, per stage and checked data vector n (after the warm-up vectors, warmup(); the last vector has no
+model sample):
 OUT/OUTB sampled mid phi0-plateau read the expected levels (>= 90 % / <= 10 % of VDD), and the bootstrap
 node of the side delivering '0' is discharged (<= 10 % of VDD) when phi0 starts rising.  Reported per
 stage: OUT high (min) and low (max), the delivering side's bootstrap precharge (its level when phi0
@@ -142,6 +143,11 @@ class Pipeline:
     def clock(self, st: Stage, pin: str) -> str:
         return f"{self.prefix}{st.name}_{pin}"
 
+    def port_nets(self, st: Stage) -> dict:
+        """Stage st's port (lower case) -> bench net: its inputs, outputs, own phase sources, supplies."""
+        return {"out": st.out, "outb": st.outb, "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0",
+                **st.inputs, **{pin: self.clock(st, pin) for pin in PHASE_PINS}}
+
     def cycle_shift(self, st: Stage) -> int:
         """Whole cycles between a vector's source pulse and stage st's phi0 pulse of it."""
         return (self.source_phase + 1 + st.position) // 4
@@ -230,10 +236,8 @@ def deck(p: Pipeline, period: float, vdd: float, shape: str = "trapezoid") -> st
         lines.append(f"V{netb} {netb} 0 PWL("
                      f"{phase_pulse_pwl(bits, period, p.source_phase, vdd, invert=True, shape=shape)})\n")
     for st in p.stages:
-        nets = {"out": st.out, "outb": st.outb, "vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0",
-                **st.inputs}
+        nets = p.port_nets(st)
         for pin in PHASE_PINS:
-            nets[pin] = p.clock(st, pin)
             ph = (p.phase(st) + PHASE_OFFSET[pin]) % 4
             lines.append(f"V{nets[pin]} {nets[pin]} 0 PWL({phase_pulse_pwl(clock_bits, period, ph, vdd, shape=shape)})\n")
         lines.append(instance(f"{pre}{st.name}", st.subckt, nets, st.ports))
