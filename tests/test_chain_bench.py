@@ -96,12 +96,14 @@ def test_one_failing_stage_fails_the_cell():
 
 
 # --- the independent hand-written deck -------------------------------------------------------------------
-def _hand_deck_highs(work: Path) -> list[float]:
+def _hand_deck_highs(work: Path, wire: str = "3f") -> list[float]:
     ports = re.search(r"^\.subckt BN_BUF_1 (.*)$", EXTRACTED.read_text(), re.M).group(1).split()
     assert ports == "phi3 phi0 phi2 VGND VPWR VPB VNB IN INB OUT OUTB".split(), \
         f"the hand deck connects BN_BUF_1 by port order; the extraction now has {ports}"
     work.mkdir(parents=True, exist_ok=True)
     deck = HAND_DECK.read_text().replace("{MODEL_LIB}", str(kit.MODEL_LIB)).replace("{BN_BUF_1}", str(EXTRACTED))
+    deck, n = re.subn(r"^(C\d+b? n\d+b? 0) 3f$", rf"\1 {wire}", deck, flags=re.M)
+    assert n == 16, "the hand deck has a 3 fF wire on each of its 16 rails"
     (work / "chain8.cir").write_text(deck)
     subprocess.run(["ngspice", "-b", "chain8.cir"], cwd=work, env=ngspice_env.env(), check=True,
                    capture_output=True)
@@ -133,6 +135,13 @@ def test_hand_written_chain_agrees_with_the_bench(good_run, tmp_path):
     assert [s["stage"] for s in stages[:7]] == ["d0_0", "d0_1", "u0", "u1", "u2", "u3", "u4"]
     diffs = [abs(a - b) for a, b in zip(hand[:7], bench_highs)]
     assert max(diffs) < 0.020, list(zip(hand, bench_highs))
+
+
+@pytest.mark.damaged_copy("hand-written chain deck with 10 fF of wire on every rail", "hand deck against the bench")
+def test_hand_deck_comparison_sees_a_wrong_load(good_run, tmp_path):
+    heavy = _hand_deck_highs(tmp_path / "heavy", wire="10f")
+    stages = next(b for b in good_run[1]["benches"] if b["kind"] == "chain")["stages"]
+    assert max(abs(a - s["out_high_min_V"]) for a, s in zip(heavy[:7], stages[:7])) >= 0.020
 
 
 # --- the damage only the chain bench sees ----------------------------------------------------------------
