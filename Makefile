@@ -8,16 +8,17 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
-# pytest workers (pytest-xdist, one test file per worker at a time): the CPUs this make may use, at
-# most 4 (the ngspice-heavy files slow each other down past that)
-TEST_WORKERS ?= $(shell $(PYTHON) -c 'import os; print(min(4, len(os.sched_getaffinity(0))))')
+# the CPUs this make may use; pytest workers (pytest-xdist, one test file per worker at a time): as many,
+# at most 4 (the ngspice-heavy files slow each other down past that)
+CPUS := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+TEST_WORKERS ?= $(shell echo $$(( $(CPUS) < 4 ? $(CPUS) : 4 )))
 
 # run a step's command and keep its wall time in build/steps/<target> (the test summary lists them)
 define timed
 @echo "$(1)"; mkdir -p build/steps; t0=$$(date +%s); $(1) && echo $$(( $$(date +%s) - t0 )) > build/steps/$@
 endef
 
-.PHONY: all venv signoff charact views reports block static-ref commit test unmet clean sweep compare adder
+.PHONY: all venv signoff search charact views reports block static-ref commit test unmet clean sweep compare adder
 all: reports
 
 # A machine without the kit, the ORFS platform or a tool stops here, in one line naming the fix
@@ -40,7 +41,14 @@ venv: $(STAMP)
 signoff: $(STAMP)
 	$(call timed,$(PY) -m yoboot.signoff.run)
 
-# function benches at every corner and timing tables, on the extracted netlists
+# the searches (fmax climbs, setup/hold bisections), apart from the build: their answers go beside the
+# Liberty (lib/yoboot__<corner>.search.json, with the run that made them), where charact checks each one
+# at its boundary; run it after a change to a cell or a bench, then commit lib/
+search: signoff
+	$(PY) -m yoboot.charact.search --commit
+
+# function benches at every corner and timing tables, on the extracted netlists; the committed search
+# answers checked at their boundary
 charact: signoff
 	$(call timed,$(PY) -m yoboot.charact.run)
 
@@ -88,8 +96,10 @@ commit: charact
 	$(PY) -m yoboot.reports --commit
 
 # the tests read what the build made, the routed block and the static reference included; the run ends with
-# the CI summary and the unmet list
-test: all block static-ref
+# the CI summary and the unmet list.  The build steps run side by side where they do not depend on each other
+# (static-ref, one process for most of its time, beside signoff and charact), so no CPU idles while one does.
+test:
+	$(MAKE) --no-print-directory --jobs=$(CPUS) --output-sync=line all block static-ref
 	$(PY) -m pytest -v --durations=15 -n $(TEST_WORKERS) --dist loadfile
 
 # the figures not met yet (spec/targets.toml), each with what it measures now and where

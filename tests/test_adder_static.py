@@ -3,14 +3,14 @@ outputs against a+b, LVS against the routed netlist, the transistor count, the s
 
 Damaged inputs shown failing: wrong expected sums (one bit flipped), the extracted netlist with its
 nets s0 and s1 exchanged behind the ports (simulated), the LVS schematic with s0 and s1 swapped, a netlist with one
-device removed (count).  Reads the block `make static-ref` builds (make test runs it first).
-Simulates 4 additions at 50 MHz (two ngspice runs side by side, ~3 min).
+device removed (count).  Reads the block `make static-ref` builds (make test runs it first), and its
+bench of the good adder (4 additions at 50 MHz) from the waves that run left.  Simulates one deck:
+the good and the swapped adder side by side on the shortest stream, 2 additions at 50 MHz.
 """
 from __future__ import annotations
 
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -24,8 +24,11 @@ from yoboot.signoff.lvs import lvs
 OUT = library.BUILD / "adder" / "static"
 PEX = OUT / "pex" / f"{TOP}.pex.spice"
 CASES = Path(__file__).parent / "cases"
-PAIRS = stream.operands(4)
+PAIRS = stream.operands(4)          # the bench make static-ref runs (--count 4 --freqs 50)
 FREQ_MHZ = 50
+WAVES = OUT / "bench" / f"{FREQ_MHZ}MHz"
+# the shortest stream (stream.operands needs 2): 255+255 = 510 has s0 = 0 and s1 = 1
+SHORT = stream.operands(2)
 
 
 @pytest.fixture(scope="module")
@@ -46,24 +49,31 @@ def _swap_nets(text: str, a: str, b: str, top: str = TOP) -> str:
 
 
 @pytest.fixture(scope="module")
-def sims(built, tmp_path_factory):
+def good(built) -> dict:
+    """The good adder's bench as make static-ref ran it (bench.read: the same deck, waves no older
+    than the netlist)."""
+    return bench.read(built, TOP, PAIRS, FREQ_MHZ, WAVES)
+
+
+@pytest.fixture(scope="module")
+def short(built, tmp_path_factory) -> dict[str, dict]:
+    """The good adder and the copy with s0 and s1 exchanged in one ngspice run on SHORT."""
     work = tmp_path_factory.mktemp("adder_static")
     swapped = work / "swapped.pex.spice"
-    swapped.write_text(_swap_nets(built.read_text(), "s0", "s1"))
-    with ThreadPoolExecutor(2) as pool:
-        good = pool.submit(bench.simulate, built, TOP, PAIRS, FREQ_MHZ, work / "good")
-        bad = pool.submit(bench.simulate, swapped, TOP, PAIRS, FREQ_MHZ, work / "swapped")
-        return good.result(), bad.result()
+    # its top renamed: one deck cannot hold two subckts of the same name
+    text = _swap_nets(built.read_text(), "s0", "s1")
+    swapped.write_text(re.sub(rf"(?im)^(\.subckt\s+){TOP}\b", rf"\g<1>{TOP}_swapped", text, count=1))
+    return bench.simulate_many({"good": (built, TOP), "swapped": (swapped, f"{TOP}_swapped")},
+                               SHORT, FREQ_MHZ, work / "short")
 
 
-def test_registered_outputs_equal_the_sums(sims):
-    good, _ = sims
+def test_registered_outputs_equal_the_sums(good):
     assert bench.check(good, stream.expected(PAIRS)) == []
 
 
 @pytest.mark.damaged_copy('static adder: a wrong expected sum', 'adder bench')
-def test_wrong_expected_sum_fails(sims):
-    good, _ = sims
+def test_wrong_expected_sum_fails(good):
+    assert bench.check(good, stream.expected(PAIRS)) == []
     wrong = stream.expected(PAIRS)
     wrong[2] ^= 1 << 3
     errors = bench.check(good, wrong)
@@ -71,16 +81,16 @@ def test_wrong_expected_sum_fails(sims):
 
 
 @pytest.mark.damaged_copy('static adder: two output bits swapped', 'adder bench')
-def test_swapped_output_bits_fail(sims):
-    _, bad = sims
-    errors = bench.check(bad, stream.expected(PAIRS))
-    # s0 and s1 differ for some pair of the stream, so at least one sum must read wrong
-    assert any(((s >> 0) ^ (s >> 1)) & 1 for s in stream.expected(PAIRS))
-    assert errors
+def test_swapped_output_bits_fail(short):
+    sums = stream.expected(SHORT)
+    # s0 and s1 differ in one sum of the stream only (510), so that addition alone must read wrong
+    assert [s for s in sums if ((s >> 0) ^ (s >> 1)) & 1] == [510]
+    assert bench.check(short["good"], sums) == []
+    errors = bench.check(short["swapped"], sums)
+    assert [e.split(":")[0] for e in errors] == ["255+255"], errors
 
 
-def test_energy_is_summed_over_every_source(sims):
-    good, _ = sims
+def test_energy_is_summed_over_every_source(good):
     e = bench.energy(good)
     assert set(e["by_source_fj"]) == {"VPWR", "CLK", "inputs"}
     assert e["energy_fj"] == pytest.approx(sum(e["by_source_fj"].values()), abs=0.01)

@@ -1,30 +1,19 @@
-"""BN_AND2_1: the good layout passes DRC (both decks) and LVS; a damaged copy made here from the
-good GDS, with the bootstrap node BOOT cut from the gates of its pass device M1A/M1B (the licon on
-the finger bridge removed), must fail LVS and, extracted with parasitics, the function bench.
+"""BN_AND2_1: the good layout passes DRC (both decks) and LVS (the build's sign-off); a damaged copy made
+here from the build's GDS, with the bootstrap node BOOT cut from the gates of its pass device M1A/M1B (the
+licon on the finger bridge removed), must fail LVS and, extracted with parasitics, the function bench, run
+in one deck beside the build's extracted good cell, which must pass it.
 """
 from __future__ import annotations
-
-from pathlib import Path
 
 import gdstk
 import pytest
 
 from yoboot import template as T
-from yoboot.layout.build import build, load_cell_module
-from yoboot.signoff import drc, harness
+from yoboot.layout.build import load_cell_module
 
-from damage import damaged, drc_counts, lvs_ok
+from damage import damaged_extracted, function_pair, good_pex, lvs_of, signed_off
 
 CELL = "BN_AND2_1"
-
-
-@pytest.fixture(scope="module")
-def good_gds(tmp_path_factory) -> Path:
-    return build(CELL, out_dir=tmp_path_factory.mktemp("good"))
-
-
-
-
 
 
 def cut_boot_from_pass_gate(cell: gdstk.Cell) -> None:
@@ -37,31 +26,26 @@ def cut_boot_from_pass_gate(cell: gdstk.Cell) -> None:
     cell.remove(min(hits, key=lambda p: p.bounding_box()[0][0]))
 
 
-def test_good_cell_drc_and_lvs(good_gds, tmp_path):
-    combined, _ = harness.signoff_layout([good_gds], tmp_path / "signoff.gds")
-    assert drc.magic_drc(combined, f"{CELL}_tapped", tmp_path / "magic.txt") == 0
-    assert drc.klayout_drc(combined, "yoboot_signoff", tmp_path / "kl.lyrdb") == 0
-    assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
+@pytest.fixture(scope="module")
+def cut(tmp_path_factory) -> dict:
+    """The damaged copy, extracted once for both of its checks."""
+    return damaged_extracted(CELL, cut_boot_from_pass_gate, tmp_path_factory.mktemp("cut"))
+
+
+def test_good_cell_drc_and_lvs():
+    s = signed_off(CELL)
+    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
 
 
 @pytest.mark.damaged_copy('BN_AND2_1: bootstrap node A cut from the M1 gate', 'LVS')
-def test_boot_cut_from_pass_gate_fails_lvs(good_gds, tmp_path):
-    bad = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_boot_from_pass_gate)
-    assert not lvs_ok(CELL, bad, tmp_path / "cut")
-
-
-def function_rc(netlist: Path, work: Path) -> int:
-    """Exit code of the function bench (tt, 25 MHz) on an extracted netlist: 0 pass, 1 fail."""
-    from yoboot.charact.bench import main
-    return main(["--netlist", str(netlist), "--cell", CELL, "--corner", "tt", "--freq", "25",
-                 "--out", str(work / "bench.json"), "--workdir", str(work / "bench")])
+def test_boot_cut_from_pass_gate_fails_lvs(cut, tmp_path):
+    assert signed_off(CELL)["lvs"] == "match"
+    assert not lvs_of(CELL, cut, tmp_path)
 
 
 @pytest.mark.damaged_copy('BN_AND2_1: bootstrap node A cut from the M1 gate', 'extracted function')
-def test_boot_cut_from_pass_gate_fails_function(good_gds, tmp_path):
-    from yoboot.extract.extract import extract
-    good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
-    assert function_rc(good["pex"], tmp_path / "good") == 0
-    bad_gds = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_boot_from_pass_gate)
-    bad = extract(CELL, gds=bad_gds, out_dir=tmp_path / "cut")
-    assert function_rc(bad["pex"], tmp_path / "cut") == 1
+def test_boot_cut_from_pass_gate_fails_function(cut, tmp_path):
+    """tt, 25 MHz, good and damaged in one deck."""
+    good, bad = function_pair(CELL, good_pex(CELL), cut["pex"], tmp_path)
+    assert good["pass"], good
+    assert not bad["pass"], bad

@@ -4,12 +4,17 @@
   (two extracted BN_BUF_1 stages before each input, two after the output, design loads) and each buffer's
   16-stage chain of itself, with per-stage levels, bootstrap precharge and peak, and energy per phi pin.
 - A second, independent check: a hand-written deck of eight extracted BN_BUF_1 stages (tests/cases), run by
-  plain ngspice on the kit's own model library, gives each stage's OUT high within 20 mV of the bench's.
+  plain ngspice on the kit's own model library, gives each stage's OUT high within 20 mV of the build's
+  chain bench (the same extracted netlist, corner, frequency and bits); the same deck with 10 fF of wire
+  on every rail does not.
 - The damage the chain bench exists for: BN_BUF_1 with 2 fF more on each bootstrap node passes the bench as
-  it was (schematic drivers and loads) and fails the chain bench at tt, 25 MHz, where the good cell passes.
+  it was (schematic drivers and loads) and fails between extracted stages at tt, 25 MHz: already at its own
+  stage of the function bench, on the shortest stimulus the bench accepts, where the good cell beside it in
+  the same deck passes.
 """
 from __future__ import annotations
 
+import functools
 import json
 import re
 import subprocess
@@ -21,7 +26,9 @@ import pytest
 from yoboot import kit, library
 from yoboot.charact import bench, chain, ngspice_env
 from yoboot.charact.corners import FUNCTION_CORNERS
-from yoboot.charact.run import REQUIRED_MHZ, SEARCH_MHZ
+from yoboot.charact.run import REQUIRED_MHZ, STEPS_MHZ
+
+from damage import built_bench, function_pair
 
 CASES = Path(__file__).with_name("cases")
 HAND_DECK = CASES / "bn_buf_1_chain8.cir"
@@ -73,15 +80,15 @@ def test_library_run_has_every_stage_of_every_chain(corner):
                 assert 0.3 < s["boot_precharge_min_V"] <= s["boot_peak_min_V"]
         # the cell's verdict is the whole chain's: any stage that loses its level fails it
         assert b["pass"] == (all(s["pass"] for s in b["stages"]) and b["bootstrap_pass"])
-    # fmax: the highest frequency at which every bench of the cell passes, and all below it
+    # fmax: the committed search answer, which the build ran at its boundary: every bench of the cell passes
+    # at 25 MHz and at fmax, a bench fails at the step above (test_search_answers shows damaged answers fail)
     for cell in BN_CELLS:
-        ok = [bench.passes_at(res["benches"], cell, f) for f in (REQUIRED_MHZ, *SEARCH_MHZ)]
-        want = None
-        for f, passed in zip((REQUIRED_MHZ, *SEARCH_MHZ), ok):
-            if not passed:
-                break
-            want = f
-        assert res["fmax_MHz"][cell] == want, cell
+        fmax = res["fmax_MHz"][cell]
+        above = next((f for f in STEPS_MHZ if fmax is None or f > fmax), None)
+        if fmax is not None:
+            assert bench.passes_at(res["benches"], cell, REQUIRED_MHZ) and bench.passes_at(res["benches"], cell, fmax)
+        if above is not None:
+            assert bench.passes_at(res["benches"], cell, above) is False, cell
 
 
 def test_one_failing_stage_fails_the_cell():
@@ -96,7 +103,24 @@ def test_one_failing_stage_fails_the_cell():
 
 
 # --- the independent hand-written deck -------------------------------------------------------------------
-def _hand_deck_highs(work: Path, wire: str = "3f") -> list[float]:
+@functools.lru_cache(maxsize=None)
+def _build_bench(kind: str) -> dict:
+    """BN_BUF_1's bench of `kind` ("function" or "chain") at tt, 25 MHz as `make charact` ran it into
+    build/char: the extracted netlist, the library's 24 LFSR cycles after the warm-up, the bench's deck."""
+    res = _char("tt_025C_1v80")
+    assert res["cycles"] == len(HAND_BITS) - 4 and "".join(res["stimulus"]["BN_BUF_1"]["vectors"]) == HAND_BITS
+    depth = chain.CHAIN_DEPTH if kind == "chain" else 1
+    decks = (Path(s["deck"]).read_text() for s in res["sessions"])
+    assert any(f".include {EXTRACTED.resolve()}\n" in d and re.search(rf"^\* bench b\d+: BN_BUF_1 x{depth} at 25 MHz", d, re.M)
+               for d in decks), f"the build ran no {kind} bench of {EXTRACTED} at 25 MHz"
+    assert EXTRACTED.stat().st_mtime <= (library.BUILD / "char" / "tt_025C_1v80.json").stat().st_mtime, \
+        f"{EXTRACTED} is newer than the build's bench: run `make charact`"
+    return built_bench("BN_BUF_1", kind=kind)
+
+
+def _hand_deck(work: Path, wire: str = "3f", stop_ns: float | None = None) -> dict:
+    """Run the hand deck (its wire on each of its 16 rails; the transient cut at stop_ns if given) with plain
+    ngspice: its waveforms."""
     ports = re.search(r"^\.subckt BN_BUF_1 (.*)$", EXTRACTED.read_text(), re.M).group(1).split()
     assert ports == "phi3 phi0 phi2 VGND VPWR VPB VNB IN INB OUT OUTB".split(), \
         f"the hand deck connects BN_BUF_1 by port order; the extraction now has {ports}"
@@ -104,44 +128,64 @@ def _hand_deck_highs(work: Path, wire: str = "3f") -> list[float]:
     deck = HAND_DECK.read_text().replace("{MODEL_LIB}", str(kit.MODEL_LIB)).replace("{BN_BUF_1}", str(EXTRACTED))
     deck, n = re.subn(r"^(C\d+b? n\d+b? 0) 3f$", rf"\1 {wire}", deck, flags=re.M)
     assert n == 16, "the hand deck has a 3 fF wire on each of its 16 rails"
+    if stop_ns is not None:
+        deck, n = re.subn(r"^tran 0\.1n 1200n$", f"tran 0.1n {stop_ns:g}n", deck, flags=re.M)
+        assert n == 1
     (work / "chain8.cir").write_text(deck)
     subprocess.run(["ngspice", "-b", "chain8.cir"], cwd=work, env=ngspice_env.env(), check=True,
                    capture_output=True)
-    d = ngspice_env.read_wrdata([work / "chain8.dat"])
+    return ngspice_env.read_wrdata([work / "chain8.dat"])
+
+
+def _stage_highs(d: dict, vectors=HAND_CHECKED) -> list[float]:
+    """Each of the eight stages' OUT high: the lowest '1' over `vectors`, mid plateau of the stage's phi0."""
     highs = []
     for j in range(8):
         out, outb = d[f"n{j + 1}"], d[f"n{j + 1}b"]
         v = []
-        for n in HAND_CHECKED:
+        for n in vectors:
             tm = n * PERIOD + (2 + j) * PERIOD / 4 + 3 * PERIOD / 8     # mid plateau of stage j's phi0
+            assert tm <= d["time"][-1]
             v.append(float(np.interp(tm, d["time"], out if HAND_BITS[n] == "1" else outb)))
         highs.append(min(v))
     return highs
 
 
 @pytest.fixture(scope="module")
-def good_run(tmp_path_factory):
-    """The chain bench on the library's extracted BN_BUF_1 at tt, 25 MHz: its function bench and its chain."""
-    return _run(EXTRACTED, tmp_path_factory.mktemp("good"), "--chain", str(chain.CHAIN_DEPTH))
+def hand(tmp_path_factory):
+    """The hand deck as written (3 fF of wire per rail, BN_BUF_1's design load), over all its bits."""
+    return _hand_deck(tmp_path_factory.mktemp("hand"))
 
 
-def test_hand_written_chain_agrees_with_the_bench(good_run, tmp_path):
-    hand = _hand_deck_highs(tmp_path / "hand")
-    rc, res = good_run
-    stages = next(b for b in res["benches"] if b["kind"] == "chain")["stages"]
+def _bench_highs() -> list[float]:
+    stages = _build_bench("chain")["stages"]
     # stages 0..6 of the hand deck are loaded by a next stage as the bench's first seven are
     # (d0_0, d0_1, u0 .. u4); its last one has only its wire
-    bench_highs = [s["out_high_min_V"] for s in stages[:7]]
     assert [s["stage"] for s in stages[:7]] == ["d0_0", "d0_1", "u0", "u1", "u2", "u3", "u4"]
-    diffs = [abs(a - b) for a, b in zip(hand[:7], bench_highs)]
-    assert max(diffs) < 0.020, list(zip(hand, bench_highs))
+    return [s["out_high_min_V"] for s in stages[:7]]
+
+
+def _max_diff(highs: list[float]) -> float:
+    return max(abs(a - b) for a, b in zip(highs[:7], _bench_highs()))
+
+
+def test_hand_written_chain_agrees_with_the_bench(hand):
+    highs = _stage_highs(hand)
+    assert _max_diff(highs) < 0.020, list(zip(highs, _bench_highs()))
+
+
+# The wrong deck loses its levels from its first checked vectors on (at 1200 ns as at 400 ns: 0.7 V low at
+# the seventh stage), so it runs only through the first four (its last stage samples vector n 2.6 periods
+# on: 400 ns, a third of the deck's transient); the good deck is judged on the same four vectors too.
+WRONG_VECTORS = HAND_CHECKED[:4]
+WRONG_STOP_NS = round((WRONG_VECTORS[-1] + 3) * PERIOD * 1e9)
 
 
 @pytest.mark.damaged_copy("hand-written chain deck with 10 fF of wire on every rail", "hand deck against the bench")
-def test_hand_deck_comparison_sees_a_wrong_load(good_run, tmp_path):
-    heavy = _hand_deck_highs(tmp_path / "heavy", wire="10f")
-    stages = next(b for b in good_run[1]["benches"] if b["kind"] == "chain")["stages"]
-    assert max(abs(a - s["out_high_min_V"]) for a, s in zip(heavy[:7], stages[:7])) >= 0.020
+def test_hand_deck_comparison_sees_a_wrong_load(hand, tmp_path):
+    assert _max_diff(_stage_highs(hand, WRONG_VECTORS)) < 0.020
+    heavy = _hand_deck(tmp_path / "heavy", wire="10f", stop_ns=WRONG_STOP_NS)
+    assert _max_diff(_stage_highs(heavy, WRONG_VECTORS)) >= 0.020
 
 
 # --- the damage only the chain bench sees ----------------------------------------------------------------
@@ -155,21 +199,23 @@ def _boot_loaded(work: Path, extra_fF: float) -> Path:
     return path
 
 
-def test_good_extracted_buffer_passes_the_chain_bench(good_run):
-    rc, res = good_run
-    assert rc == 0 and all(b["pass"] for b in res["benches"]), [b["first_failing_stage"] for b in res["benches"]]
+def test_good_extracted_buffer_passes_the_chain_bench():
+    for kind in ("function", "chain"):
+        b = _build_bench(kind)
+        assert b["pass"] and b["function_pass"], (kind, b["first_failing_stage"])
 
 
-@pytest.mark.damaged_copy("BN_BUF_1 with 2 fF more on each bootstrap node", "chain bench at tt 25 MHz")
-def test_bootstrap_load_passes_the_old_bench_and_fails_the_chain(good_run, tmp_path):
-    assert good_run[0] == 0, "the good cell passes the chain bench"
+@pytest.mark.damaged_copy("BN_BUF_1 with 2 fF more on each bootstrap node", "function bench between extracted stages")
+def test_bootstrap_load_passes_the_old_bench_and_fails_between_extracted_stages(tmp_path):
     damaged = _boot_loaded(tmp_path / "net", 2.0)
     rc_old, old = _run(damaged, tmp_path / "old", "--surroundings", "schematic")
     assert rc_old == 0 and old["benches"][0]["pass"], "the bench before the chain bench passes it"
-    rc, res = _run(damaged, tmp_path / "chain", "--chain", str(chain.CHAIN_DEPTH))
-    assert rc == 1
-    chain_bench = next(b for b in res["benches"] if b["kind"] == "chain")
-    assert not chain_bench["pass"] and chain_bench["first_failing_stage"] is not None
+    # the function bench (depth 1) on the shortest stimulus it accepts, the good cell beside the damaged one
+    # in the same deck: the damaged stage itself (u0) loses its '1' (1.55 V at tt, 25 MHz, where 1.62 V is
+    # needed), so the 16-stage chain is not needed to see it
+    good, bad = function_pair("BN_BUF_1", EXTRACTED, damaged, tmp_path / "pair", depth=1)
+    assert good["pass"], good["first_failing_stage"]
+    assert not bad["pass"] and bad["first_failing_stage"] is not None
 
 
 def test_bad_load_is_one_line_error(tmp_path, capsys):

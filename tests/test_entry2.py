@@ -1,8 +1,9 @@
 """ENTRY_2 (ENTRY_1 with two-finger transmission gates and pull-downs).
 
-- The good layout passes LVS against the hand-written schematic and the function bench on its
-  extracted (R+C) netlist; a damaged copy made here from the good GDS, with the OUT and OUTB pin
-  labels swapped (the two rails exchanged), must fail both.
+- The good layout (the build's: build/gds, extracted into build/ext by `make signoff`) passes LVS against
+  the hand-written schematic and the function bench on its extracted (R+C) netlist; a damaged copy made
+  here from the good GDS, with the OUT and OUTB pin labels swapped (the two rails exchanged), must fail
+  both.
 - Drive: on the selected rail under the load the cell is sized for (cell.toml drive_load_fF), ENTRY_2's
   delay from phi0 is at most 3/4 of ENTRY_1's at the same load (measured: 0.41 vs 0.71 ns at tt,
   20 fF); ENTRY_1 put in ENTRY_2's place (one finger, the damaged input) must fail that check.
@@ -18,10 +19,10 @@ import pytest
 from yoboot import library
 from yoboot.charact import ngspice_env, static_bench
 from yoboot.charact.corners import corner as corner_cfg, model_lib
-from yoboot.extract.extract import extract
-from yoboot.layout.build import build
+from yoboot.charact.static_run import CYCLES
+from yoboot.signoff.lvs import lvs
 
-from damage import damaged, lvs_ok
+from damage import built_static_bench, damaged_extracted, good_pex, lvs_of
 
 CELL = "ENTRY_2"
 
@@ -34,28 +35,25 @@ def swap_out_outb(cell: gdstk.Cell) -> None:
 
 
 @pytest.fixture(scope="module")
-def good_gds(tmp_path_factory):
-    return build(CELL, out_dir=tmp_path_factory.mktemp("entry2_good"))
-
-
-@pytest.fixture(scope="module")
-def swapped_gds(good_gds, tmp_path_factory):
-    return damaged(good_gds, tmp_path_factory.mktemp("entry2_swap") / f"{CELL}.gds", swap_out_outb)
+def swapped(tmp_path_factory):
+    """The build's ENTRY_2 GDS with OUT and OUTB swapped, extracted once for LVS and the function bench."""
+    return damaged_extracted(CELL, swap_out_outb, tmp_path_factory.mktemp("entry2_swap"))
 
 
 @pytest.mark.damaged_copy('ENTRY_2: OUT and OUTB swapped', 'LVS')
-def test_entry2_lvs_good_and_swapped(good_gds, swapped_gds, tmp_path):
-    assert lvs_ok(CELL, good_gds, tmp_path / "good")
-    assert not lvs_ok(CELL, swapped_gds, tmp_path / "swap")
+def test_entry2_lvs_good_and_swapped(swapped, tmp_path):
+    good = library.BUILD / "ext" / f"{CELL}.lvs.spice"
+    assert lvs(CELL, good, library.schematic(CELL), tmp_path / "good.report")
+    assert not lvs_of(CELL, swapped, tmp_path / "swap")
 
 
 @pytest.mark.damaged_copy('ENTRY_2: OUT and OUTB swapped', 'extracted function')
-def test_entry2_function_good_and_swapped(good_gds, swapped_gds, tmp_path):
-    good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
-    ok = static_bench.function(CELL, good["pex"], "tt_025C_1v80", 25.0, tmp_path / "good" / "bench")
+def test_entry2_function_good_and_swapped(swapped, tmp_path):
+    # the good cell's bench is the build's (`make charact`: its extracted netlist, tt, 25 MHz, CYCLES)
+    ok = built_static_bench(CELL)
     assert ok["pass"], ok["mismatches"]
-    bad = extract(CELL, gds=swapped_gds, out_dir=tmp_path / "swap")
-    res = static_bench.function(CELL, bad["pex"], "tt_025C_1v80", 25.0, tmp_path / "swap" / "bench")
+    res = static_bench.function(CELL, swapped["pex"], "tt_025C_1v80", 25.0, tmp_path / "swap", cycles=CYCLES)
+    assert res["samples_checked"] == ok["samples_checked"], "the same bench as the build's"
     assert not res["pass"]
     assert res["mismatches"]
 
@@ -86,18 +84,18 @@ def out_delay_ns(cell: str, netlist: Path, corner: str, load_fF: float, work: Pa
 DRIVE_GAIN = 0.75
 
 
-def drive_holds(cell: str, netlist: Path, ref_netlist: Path, load_fF: float, work: Path) -> bool:
-    """`cell`'s OUT delay at load_fF is at most DRIVE_GAIN times ENTRY_1's at the same load (tt)."""
-    d = out_delay_ns(cell, netlist, "tt_025C_1v80", load_fF, work / cell)
-    ref = out_delay_ns("ENTRY_1", ref_netlist, "tt_025C_1v80", load_fF, work / "ENTRY_1.ref")
-    return d <= DRIVE_GAIN * ref
+def drive_holds(delay_ns: float, ref_delay_ns: float) -> bool:
+    """A cell's OUT delay at its drive load is at most DRIVE_GAIN times ENTRY_1's at the same load (tt)."""
+    return delay_ns <= DRIVE_GAIN * ref_delay_ns
 
 
 @pytest.mark.damaged_copy("ENTRY_1 in ENTRY_2's place", 'drive at 20/50 fF')
-def test_entry2_drive_against_entry1(good_gds, tmp_path):
+def test_entry2_drive_against_entry1(tmp_path):
     load = library.facts(CELL)["drive_load_fF"]
-    e2 = extract(CELL, gds=good_gds, out_dir=tmp_path / "e2")["pex"]
-    e1 = extract("ENTRY_1", gds=build("ENTRY_1", out_dir=tmp_path / "e1gds"), out_dir=tmp_path / "e1")["pex"]
-    assert drive_holds(CELL, e2, e1, load, tmp_path / "good")
+    # the build's extracted netlists; ENTRY_1's delay is simulated once: it is both the reference and the
+    # damaged input (ENTRY_1 in ENTRY_2's place, the same deck)
+    e2 = out_delay_ns(CELL, good_pex(CELL), "tt_025C_1v80", load, tmp_path / CELL)
+    e1 = out_delay_ns("ENTRY_1", good_pex("ENTRY_1"), "tt_025C_1v80", load, tmp_path / "ENTRY_1")
+    assert drive_holds(e2, e1)
     # ENTRY_1 (one finger) at the same load is the damaged input: it must not hold
-    assert not drive_holds("ENTRY_1", e1, e1, load, tmp_path / "one_finger")
+    assert not drive_holds(e1, e1)

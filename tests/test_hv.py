@@ -34,9 +34,22 @@ SCHEMATIC = hv.cell_dir(CELL) / f"{CELL}.spice"
 
 
 @pytest.fixture(scope="module")
-def good(tmp_path_factory) -> dict:
-    out = tmp_path_factory.mktemp("hv_good")
-    return {"tap": hv.build(hv_signoff.TAP, out), "cell": hv.build(CELL, out)}
+def signoff(tmp_path_factory) -> tuple[dict, Path]:
+    """The HV sign-off (layouts, extraction and LVS against each schematic, Magic and KLayout DRC) of every
+    HV stage, without benches: (summary, its folder)."""
+    out = tmp_path_factory.mktemp("hv_signoff")
+    stages = [c for c in hv.cells() if c != hv_signoff.TAP]
+    assert {CELL, AND2, "BN_XOR2_1_HV"} <= set(stages)
+    return hv_signoff.run(stages, out, bench=False), out
+
+
+@pytest.fixture(scope="module")
+def good(signoff) -> dict:
+    """The good layouts (the tap and BN_BUF_1_HV) as the sign-off drew them, and the sign-off's LVS of the
+    cell (extracted against SCHEMATIC, as _lvs_matches does)."""
+    summary, _ = signoff
+    return {"tap": Path(summary["cells"][hv_signoff.TAP]["gds"]), "cell": Path(summary["cells"][CELL]["gds"]),
+            "lvs_matches": summary["cells"][CELL]["lvs"] == "match"}
 
 
 def _drc(tap: Path, gds: Path, work: Path) -> tuple[dict, int, dict]:
@@ -70,15 +83,14 @@ def test_hv_cells_stay_out_of_the_library():
     assert {"TAP_HV", CELL, AND2, "BN_XOR2_1_HV"} <= set(hv.cells())
 
 
-def test_hv_signoff_clean(tmp_path):
+def test_hv_signoff_clean(signoff):
+    s, out = signoff
     stages = [c for c in hv.cells() if c != hv_signoff.TAP]
-    assert {CELL, AND2, "BN_XOR2_1_HV"} <= set(stages)
-    s = hv_signoff.run(stages, tmp_path, bench=False)
     for cell in stages:
         r = s["cells"][cell]
         assert (r["magic_drc_tapped"], r["magic_drc_array"], r["klayout_drc"], r["lvs"]) == (0, 0, 0, "match")
         assert r["width_um"] > 0 and abs(r["width_um"] / H.SITE_WIDTH - r["sites"]) < 1e-6
-        assert cell in (tmp_path / "summary.md").read_text()
+        assert cell in (out / "summary.md").read_text()
 
 
 @pytest.mark.damaged_copy('BN_BUF_1_HV: diff spacing cut', 'Magic DRC and KLayout deck')
@@ -135,9 +147,8 @@ def test_pass_gate_cut_fails_lvs(good, tmp_path):
                 cell.remove(p)
                 removed.append(p)
 
-    ok_good = _lvs_matches(good["cell"], tmp_path / "g")
     bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
-    assert ok_good and len(removed) == 1
+    assert good["lvs_matches"] and len(removed) == 1
     assert not _lvs_matches(bad, tmp_path / "b")
 
 
@@ -152,9 +163,8 @@ def test_native_without_lvtn_fails_lvs(good, tmp_path):
             cell.remove(p)
             removed.append(p)
 
-    ok_good = _lvs_matches(good["cell"], tmp_path / "g")
     bad = _copy(good["cell"], tmp_path / "b" / f"{CELL}.gds", edit)
-    assert ok_good and removed
+    assert good["lvs_matches"] and removed
     assert not _lvs_matches(bad, tmp_path / "b")
 
 

@@ -1,60 +1,67 @@
 """BN_MAJ3_1: the hand-written schematic passes the function bench at
 tt_025C_1v80 and ss_100C_1v80, 25 MHz, against the Verilog model (every input combination and
 output transition covered); a copy with one wrong literal (the mdq -[CN]- p discharge device driven
-by C instead of CN: p's discharge then fights its precharge) must fail.
-The layout passes both DRC decks and LVS and its extracted netlist the function bench; a copy with
-p's row change cut (its precharge side severed from M2 and the discharge side) fails LVS and the
-function bench.
+by C instead of CN: p's discharge then fights its precharge) must fail, in the same tt deck as the
+schematic.
+The layout passes both DRC decks and LVS (the build's sign-off); a copy of the build's GDS with p's row
+change cut (its precharge side severed from M2 and the discharge side) fails LVS and, extracted, the
+function bench, run in one deck beside the build's extracted good cell, which must pass it.
 """
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 
+from yoboot import template as T
 from yoboot.charact.bench import main as bench
+
+from damage import damaged_extracted, function_pair, good_pex, lvs_of, signed_off
 
 CELL = "BN_MAJ3_1"
 CELL_DIR = Path(__file__).resolve().parents[1] / "cells" / CELL
 SCHEMATIC = CELL_DIR / f"{CELL}.spice"
+TT = "tt_025C_1v80"
+LIBRARY_CYCLES = 24     # the library's bench length (charact.run.MIN_CYCLES): the schematic's own tt bench
 
 
 def bench_rc(netlist: Path, corner: str, work: Path) -> int:
     return bench(["--netlist", str(netlist), "--cell", CELL, "--facts", str(CELL_DIR / "cell.toml"),
                   "--model", str(CELL_DIR / f"{CELL}.v"), "--corner", corner, "--freq", "25",
-                  "--out", str(work / "bench.json"), "--workdir", str(work / "w")])
-
-
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v80"])
-def test_schematic_passes(corner, tmp_path):
-    assert bench_rc(SCHEMATIC, corner, tmp_path) == 0
-
-
-@pytest.mark.damaged_copy('BN_MAJ3_1 schematic: a wrong input literal', 'function bench')
-def test_wrong_literal_fails(tmp_path):
-    text, n = re.subn(r"^(XMDCN mdq) CN (p\b)", r"\1 C \2", SCHEMATIC.read_text(), flags=re.M)
-    assert n == 1
-    bad = tmp_path / f"{CELL}.spice"
-    bad.write_text(text)
-    assert bench_rc(bad, "tt_025C_1v80", tmp_path) == 1
-
-
-# ---- layout: the good cell is clean and passes on its extracted netlist; a damaged copy fails ----------
-
-import gdstk
-
-from yoboot import template as T
-from yoboot.layout.build import build
-from yoboot.signoff import drc, harness
-
-from damage import damaged, lvs_ok
+                  "--cycles", str(LIBRARY_CYCLES), "--out", str(work / "bench.json"), "--workdir", str(work / "w")])
 
 
 @pytest.fixture(scope="module")
-def good_gds(tmp_path_factory) -> Path:
-    return build(CELL, out_dir=tmp_path_factory.mktemp("good"))
+def tt_pair(tmp_path_factory) -> tuple[dict, dict]:
+    """The schematic and its wrong-literal copy in one tt deck, on the library's bench length: the
+    schematic's tt bench and the damaged copy's in one ngspice run."""
+    work = tmp_path_factory.mktemp("tt")
+    text, n = re.subn(r"^(XMDCN mdq) CN (p\b)", r"\1 C \2", SCHEMATIC.read_text(), flags=re.M)
+    assert n == 1
+    bad = work / f"{CELL}.spice"
+    bad.write_text(text)
+    return function_pair(CELL, SCHEMATIC, bad, work, corner=TT, cycles=LIBRARY_CYCLES)
 
+
+def test_schematic_passes_at_tt(tt_pair):
+    good, _ = tt_pair
+    assert good["pass"], good
+
+
+def test_schematic_passes_at_ss(tmp_path):
+    assert bench_rc(SCHEMATIC, "ss_100C_1v80", tmp_path) == 0
+
+
+@pytest.mark.damaged_copy('BN_MAJ3_1 schematic: a wrong input literal', 'function bench')
+def test_wrong_literal_fails(tt_pair):
+    good, bad = tt_pair
+    assert good["pass"], good
+    assert not bad["pass"], bad
+
+
+# ---- layout: the good cell is clean and passes on its extracted netlist; a damaged copy fails ----------
 
 def cut_p_row_change(cell: gdstk.Cell) -> None:
     """Remove the li1 drop in the wide middle column that takes p from the notch row's track (T2:
@@ -68,19 +75,16 @@ def cut_p_row_change(cell: gdstk.Cell) -> None:
     cell.remove(hits[0])
 
 
-def test_good_layout_drc_lvs(good_gds, tmp_path):
-    combined, _ = harness.signoff_layout([good_gds], tmp_path / "signoff.gds")
-    assert drc.magic_drc(combined, f"{CELL}_tapped", tmp_path / "magic.txt") == 0
-    assert drc.klayout_drc(combined, "yoboot_signoff", tmp_path / "kl.lyrdb") == 0
-    assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
+def test_good_layout_drc_lvs():
+    s = signed_off(CELL)
+    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
 
 
 @pytest.mark.damaged_copy('BN_MAJ3_1: inner node p cut', 'LVS and extracted function')
-def test_p_cut_fails_lvs_and_function(good_gds, tmp_path):
-    from yoboot.extract.extract import extract
-    good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
-    assert bench_rc(Path(good["pex"]), "tt_025C_1v80", tmp_path / "good") == 0
-    bad_gds = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_p_row_change)
-    assert not lvs_ok(CELL, bad_gds, tmp_path / "cut")
-    bad = extract(CELL, gds=bad_gds, out_dir=tmp_path / "cut")
-    assert bench_rc(Path(bad["pex"]), "tt_025C_1v80", tmp_path / "cut") == 1
+def test_p_cut_fails_lvs_and_function(tmp_path):
+    cut = damaged_extracted(CELL, cut_p_row_change, tmp_path / "cut")
+    assert signed_off(CELL)["lvs"] == "match"
+    assert not lvs_of(CELL, cut, tmp_path / "cut")
+    good, bad = function_pair(CELL, good_pex(CELL), cut["pex"], tmp_path, corner=TT)
+    assert good["pass"], good
+    assert not bad["pass"], bad

@@ -1,6 +1,7 @@
 """Static interface cells: the PG2_1 damaged copy with GATE and phi2 (its CLK) exchanged inside the
-cell must fail LVS against the hand-written schematic and the function bench on its extracted
-netlist; the good cell passes both (so neither check is vacuous)."""
+cell (drawn and routed here from the layout source) must fail LVS against the hand-written schematic and
+the function bench on its extracted netlist; the good cell (the build's: build/gds, extracted into
+build/ext by `make signoff`) passes both (so neither check is vacuous)."""
 from __future__ import annotations
 
 import importlib.util
@@ -10,8 +11,11 @@ import pytest
 
 from yoboot import library
 from yoboot.charact import static_bench
+from yoboot.charact.static_run import CYCLES
 from yoboot.extract.extract import extract
 from yoboot.signoff.lvs import lvs
+
+from damage import built_static_bench, good_pex
 
 CELL = "PG2_1"
 
@@ -33,8 +37,13 @@ def _build(tmp: Path, swap: bool) -> dict:
 
 
 @pytest.fixture(scope="module")
-def good(tmp_path_factory):
-    return _build(tmp_path_factory.mktemp("pg2_good"), swap=False)
+def good():
+    """The build's PG2_1: build/gds/PG2_1.gds (the layout source's draw() as here, unswapped) as
+    `make signoff` extracted it."""
+    nets = {"lvs": library.BUILD / "ext" / f"{CELL}.lvs.spice", "pex": good_pex(CELL)}
+    for p in (library.gds(CELL), *nets.values()):
+        assert p.exists(), f"no {p}: run `make signoff` first"
+    return nets
 
 
 @pytest.fixture(scope="module")
@@ -49,10 +58,12 @@ def test_pg2_lvs_good_and_swapped(good, swapped, tmp_path):
 
 
 @pytest.mark.damaged_copy('PG2_1: GATE and its clock phi2 swapped', 'extracted function')
-def test_pg2_function_good_and_swapped(good, swapped, tmp_path):
-    ok = static_bench.function(CELL, good["pex"], "tt_025C_1v80", 25.0, tmp_path / "good")
+def test_pg2_function_good_and_swapped(swapped, tmp_path):
+    # the good cell's bench is the build's (`make charact`: its extracted netlist, tt, 25 MHz, CYCLES)
+    ok = built_static_bench(CELL)
     assert ok["pass"], ok["mismatches"]
-    bad = static_bench.function(CELL, swapped["pex"], "tt_025C_1v80", 25.0, tmp_path / "swapped")
+    bad = static_bench.function(CELL, swapped["pex"], "tt_025C_1v80", 25.0, tmp_path / "swapped", cycles=CYCLES)
+    assert bad["samples_checked"] == ok["samples_checked"], "the same bench as the build's"
     assert not bad["pass"]
     assert bad["mismatches"]
 

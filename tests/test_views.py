@@ -1,6 +1,7 @@
 """Views: LEF from GDS (and its pin check), Liberty from ngspice characterisation, OpenSTA read-back."""
 from __future__ import annotations
 
+import inspect
 import re
 import sys
 from pathlib import Path
@@ -101,6 +102,31 @@ def _cells():
     return library.cells()
 
 
+@pytest.fixture
+def one_simulation(monkeypatch):
+    """check_arc re-simulates the netlist at the point whichever Liberty it then reads: a good and a damaged
+    Liberty of the same cell are judged on one simulation (the first call's; its arguments but the scratch
+    directory make the key).  Yields the list of simulations run."""
+    from yoboot.charact import static_bench, timing
+    runs = []
+
+    def once(fn):
+        sig, cache = inspect.signature(fn), {}
+
+        def wrapped(*a, **k):
+            bound = sig.bind(*a, **k)
+            bound.apply_defaults()
+            key = repr({n: v for n, v in bound.arguments.items() if n != "workdir"})
+            if key not in cache:
+                runs.append(key)
+                cache[key] = fn(*a, **k)
+            return cache[key]
+        return wrapped
+    monkeypatch.setattr(timing, "measure_point", once(timing.measure_point))
+    monkeypatch.setattr(static_bench, "measure_point", once(static_bench.measure_point))
+    return runs
+
+
 @pytest.mark.parametrize("cell", _cells())
 def test_every_cell_off_grid_arc_within_10pct(cell, tt_lib, tmp_path):
     """One arc per cell, re-simulated on its extracted netlist between the tt grid points."""
@@ -110,7 +136,7 @@ def test_every_cell_off_grid_arc_within_10pct(cell, tt_lib, tmp_path):
 
 
 @pytest.mark.damaged_copy("CAPT_1 tt Liberty: Q fall_transition doubled", "off-grid re-simulation")
-def test_static_liberty_changed_transition_is_caught(tt_lib, tmp_path):
+def test_static_liberty_changed_transition_is_caught(tt_lib, tmp_path, one_simulation):
     text = tt_lib.read_text()
     cell = re.search(r"  cell \(CAPT_1\) \{.*?\n  \}\n", text, re.S).group(0)
     doubled = re.sub(r"(fall_transition\(yb_delay_CAPT_1\) \{\s*values\()(.*?\))",
@@ -123,10 +149,11 @@ def test_static_liberty_changed_transition_is_caught(tt_lib, tmp_path):
     assert liberty.check_arc(netlist, tt_lib, point, tmp_path / "good")["ok"]
     res = liberty.check_arc(netlist, tmp_path / "doubled.lib", point, tmp_path / "bad")
     assert not res["ok"] and res["fall_transition"]["error"] > liberty.TOLERANCE
+    assert len(one_simulation) == 1
 
 
 @pytest.mark.damaged_copy('BN_BUF_1 tt Liberty: cell_rise halved', 'off-grid re-simulation')
-def test_liberty_halved_delay_is_caught(tt_lib, tmp_path):
+def test_liberty_halved_delay_is_caught(tt_lib, tmp_path, one_simulation):
     text = tt_lib.read_text()
 
     def halve(m):
@@ -135,8 +162,10 @@ def test_liberty_halved_delay_is_caught(tt_lib, tmp_path):
     bad = re.sub(r"(cell_rise\(delay_template\) \{\s*values\()(.*?\))", halve, text, flags=re.S)
     assert bad != text
     (tmp_path / "halved.lib").write_text(bad)
-    res = liberty.check_arc(NETLIST, tmp_path / "halved.lib", OFF_GRID, tmp_path)
+    assert liberty.check_arc(NETLIST, tt_lib, OFF_GRID, tmp_path / "good")["ok"]
+    res = liberty.check_arc(NETLIST, tmp_path / "halved.lib", OFF_GRID, tmp_path / "bad")
     assert not res["ok"] and res["cell_rise"]["error"] > liberty.TOLERANCE
+    assert len(one_simulation) == 1
 
 
 # --- OpenSTA ------------------------------------------------------------------------------
@@ -259,7 +288,7 @@ def test_liberty_multi_input_cell(and2_lib):
 
 
 @pytest.mark.damaged_copy('AND2 case Liberty slowed', 'off-grid re-simulation')
-def test_liberty_multi_input_off_grid_and_damage(and2_lib, tmp_path):
+def test_liberty_multi_input_off_grid_and_damage(and2_lib, tmp_path, one_simulation):
     _, lib, facts = and2_lib
     res = liberty.check_arc(AND2_CASE / "BNT_AND2.spice", lib, AND2_OFF_GRID, tmp_path / "ok", facts=facts)
     assert res["ok"], res
@@ -272,3 +301,4 @@ def test_liberty_multi_input_off_grid_and_damage(and2_lib, tmp_path):
     res = liberty.check_arc(AND2_CASE / "BNT_AND2.spice", tmp_path / "slow.lib", AND2_OFF_GRID, tmp_path / "bad",
                             facts=facts)
     assert not res["ok"] and res["cell_rise"]["error"] > liberty.TOLERANCE
+    assert len(one_simulation) == 1

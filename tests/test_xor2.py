@@ -1,27 +1,22 @@
-"""BN_XOR2_1: the good layout passes DRC (both decks), LVS and, extracted with parasitics, the
-function bench; a damaged copy made here from the good GDS, with the node p cut from its inner
-contact (the mcon joining the MPN drain column to the p strap removed), must fail LVS and the
-function bench: with B high, p (and so BOOT) is no longer driven from y.
+"""BN_XOR2_1: the good layout passes DRC (both decks) and LVS (the build's sign-off); a damaged copy made
+here from the build's GDS, with the node p cut from its inner contact (the mcon joining the MPN drain column
+to the p strap removed), must fail LVS and the function bench, run in one deck beside the build's extracted
+good cell, which must pass it: with B high, p (and so BOOT) is no longer driven from y.
 """
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import gdstk
 import pytest
 
 from yoboot import library, template as T
-from yoboot.extract.extract import extract
-from yoboot.layout.build import build, load_cell_module
+from yoboot.layout.build import load_cell_module
 
-from damage import damaged, drc_counts, lvs_ok
+from damage import damaged_extracted, function_pair, good_pex, lvs_of, one_finger, signed_off
 
 CELL = "BN_XOR2_1"
-
-
-@pytest.fixture(scope="module")
-def good_gds(tmp_path_factory) -> Path:
-    return build(CELL, out_dir=tmp_path_factory.mktemp("good"))
 
 
 def cut_p_inner_contact(cell: gdstk.Cell) -> None:
@@ -36,83 +31,67 @@ def cut_p_inner_contact(cell: gdstk.Cell) -> None:
     cell.remove(hits[0])
 
 
-def function_rc(netlist: Path, work: Path) -> int:
-    """Exit code of the function bench (tt, 25 MHz) on an extracted netlist: 0 pass, 1 fail."""
-    from yoboot.charact.bench import main
-    return main(["--netlist", str(netlist), "--cell", CELL, "--corner", "tt", "--freq", "25",
-                 "--out", str(work / "bench.json"), "--workdir", str(work / "bench")])
+@pytest.fixture(scope="module")
+def cut(tmp_path_factory) -> dict:
+    """The damaged copy, extracted once for both of its checks."""
+    return damaged_extracted(CELL, cut_p_inner_contact, tmp_path_factory.mktemp("cut"))
 
 
-def test_good_cell_drc_and_lvs(good_gds, tmp_path):
-    assert drc_counts(CELL, good_gds, tmp_path) == (0, 0)
-    assert lvs_ok(CELL, good_gds, tmp_path / "lvs")
+def test_good_cell_drc_and_lvs():
+    s = signed_off(CELL)
+    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
 
 
 @pytest.mark.damaged_copy('BN_XOR2_1: inner node p cut', 'LVS')
-def test_p_cut_fails_lvs(good_gds, tmp_path):
-    bad = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_p_inner_contact)
-    assert not lvs_ok(CELL, bad, tmp_path / "cut")
+def test_p_cut_fails_lvs(cut, tmp_path):
+    assert signed_off(CELL)["lvs"] == "match"
+    assert not lvs_of(CELL, cut, tmp_path)
 
 
 @pytest.mark.damaged_copy('BN_XOR2_1: inner node p cut', 'extracted function')
-def test_p_cut_fails_function(good_gds, tmp_path):
-    good = extract(CELL, gds=good_gds, out_dir=tmp_path / "good")
-    assert function_rc(good["pex"], tmp_path / "good") == 0
-    bad_gds = damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut_p_inner_contact)
-    bad = extract(CELL, gds=bad_gds, out_dir=tmp_path / "cut")
-    assert function_rc(bad["pex"], tmp_path / "cut") == 1
+def test_p_cut_fails_function(cut, tmp_path):
+    """tt, 25 MHz, good and damaged in one deck."""
+    good, bad = function_pair(CELL, good_pex(CELL), cut["pex"], tmp_path)
+    assert good["pass"], good
+    assert not bad["pass"], bad
 
 
 # --- BN_XOR2_2: the drive variant at the load it is sized for (cell.toml drive_load_fF) ---------
 
 DRIVE = "BN_XOR2_2"
-
-
-def _loaded_run(cell: str, text: str, tag: str, corner: str, work: Path, mhz: float = 25) -> tuple[int, dict]:
-    """The function bench on an extracted netlist, every stage loaded with the drive's design load."""
-    import json
-
-    from yoboot.charact.bench import main
-    netlist = work / f"{cell}_{tag}.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(text)
-    out = work / f"{cell}_{tag}.json"
-    rc = main(["--netlist", str(netlist), "--cell", cell, "--corner", corner, "--freq", f"{mhz:g}",
-               "--load", str(library.facts(DRIVE)["drive_load_fF"]),    # DRIVE's design load, on either cell
-               "--out", str(out), "--workdir", str(work / f"w_{cell}_{tag}")])
-    return rc, json.loads(out.read_text())["benches"][0]
-
-
-@pytest.fixture(scope="module")
-def drive_netlists(tmp_path_factory) -> dict[str, str]:
-    work = tmp_path_factory.mktemp("drive")
-    out = {}
-    for cell in (DRIVE, CELL):
-        gds = build(cell, out_dir=work / "gds")
-        out[cell] = Path(extract(cell, gds=gds, out_dir=work / "ext" / cell)["pex"]).read_text()
-    return out
+LOAD_FF = library.facts(DRIVE)["drive_load_fF"]     # DRIVE's design load, on either cell
 
 
 @pytest.mark.damaged_copy('BN_XOR2_2 with one pass finger', 'function at design load')
-def test_xor2_2_passes_and_one_finger_fails_at_design_load(drive_netlists, tmp_path):
-    """At tt, between extracted stages: one finger still gives OUT a full level at 30 fF (see BN_XOR2_2.spice),
-    but the next extracted stage cannot restore what it delivers."""
-    from test_drives import _one_finger
-    rc, good = _loaded_run(DRIVE, drive_netlists[DRIVE], "loaded", "tt_025C_1v80", tmp_path)
-    assert rc == 0 and good["function_pass"] and good["bootstrap_pass"], good
-    one = _one_finger(drive_netlists[DRIVE], DRIVE)
-    rc, bad = _loaded_run(DRIVE, one, "one_finger", "tt_025C_1v80", tmp_path)
-    assert rc == 1 and not bad["function_pass"], bad
+def test_xor2_2_passes_and_one_finger_fails_at_design_load(tmp_path):
+    """At tt, between extracted stages, good and damaged in one deck: one finger still gives OUT a full level
+    at 30 fF (see BN_XOR2_2.spice), but the next extracted stage cannot restore what it delivers."""
+    one = tmp_path / f"{DRIVE}_one_finger.spice"
+    one.write_text(one_finger(good_pex(DRIVE).read_text(), DRIVE))
+    good, bad = function_pair(DRIVE, good_pex(DRIVE), one, tmp_path, corner="tt_025C_1v80", load_fF=LOAD_FF)
+    assert good["pass"] and good["function_pass"] and good["bootstrap_pass"], good
+    assert not bad["pass"] and not bad["function_pass"], bad
 
 
-def test_xor2_2_selectors_buy_swing_at_ss(drive_netlists, tmp_path):
+def _loaded_run(cell: str, corner: str, work: Path) -> dict:
+    """The function bench (25 MHz, the library's 24 cycles) on the build's extracted netlist, every stage
+    of the cell loaded with DRIVE's design load."""
+    from yoboot.charact.bench import main
+    out = work / f"{cell}.json"
+    rc = main(["--netlist", str(good_pex(cell)), "--cell", cell, "--corner", corner, "--freq", "25",
+               "--cycles", "24", "--load", str(LOAD_FF), "--out", str(out), "--workdir", str(work / f"w_{cell}")])
+    assert rc in (0, 1), f"{cell}: the bench did not run (exit {rc})"
+    return json.loads(out.read_text())["benches"][0]
+
+
+def test_xor2_2_selectors_buy_swing_at_ss(tmp_path):
     """At the design load and ss_100C_1v80, fed by the same extracted drivers, the wider selectors hold the
     cell's own OUT high at least 25 mV above BN_XOR2_1's (0.52 selectors, same layout otherwise): the sizing is
     what the cell is for.  Judged at 25 MHz, the highest frequency at which the extracted BN_BUF_1 drivers
     still deliver full levels at ss (at 35 MHz they do not, so no cell can be compared there).  Whether the
-    chain after the cell keeps the level is a figure of the unmet list (function_ss_100C_1v80)."""
-    rc2, drive = _loaded_run(DRIVE, drive_netlists[DRIVE], "loaded", "ss_100C_1v80", tmp_path)
-    rc1, base = _loaded_run(CELL, drive_netlists[CELL], "loaded", "ss_100C_1v80", tmp_path)
+    chain after the cell keeps the level is a figure of the unmet list (function_ss_100C_1v80).
+    Each cell in its own ngspice run: on one core the two in one deck took 25.8 s, apart 10.7 + 10.2 s."""
+    drive, base = (_loaded_run(c, "ss_100C_1v80", tmp_path) for c in (DRIVE, CELL))
     own = {b["cell"]: next(s for s in b["stages"] if s["role"] == "cell") for b in (drive, base)}
     drivers = [s for b in (drive, base) for s in b["stages"] if s["role"] == "driver"]
     assert all(s["pass"] for s in drivers), "the comparison needs both cells fed full levels"

@@ -18,7 +18,7 @@ from pathlib import Path
 from . import kit, library, reports_static, spec, template as T
 from .charact.corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS
 from .charact.bench import passes_at
-from .charact.run import REQUIRED_MHZ, SEARCH_MHZ
+from .charact.run import STEPS_MHZ
 
 KIT_LEF = kit.SC_HD / "lef" / "sky130_fd_sc_hd.lef"
 OUT_REPORTS = library.BUILD / "reports"
@@ -118,19 +118,38 @@ def verdict(char: dict, cell: str, mhz: float) -> bool:
     return bool(passes_at(char["benches"], cell, mhz))
 
 
-def _chain_cell(b: dict | None, below: bool) -> str:
-    """One frequency's result of one bench: pass, the stage it loses its level from, or not run."""
+def _chain_cell(b: dict | None, below: bool, searched: str | None = None, function_failed: bool = False) -> str:
+    """One frequency's result of one bench: pass, the stage it loses its level from, the search's verdict
+    where the build did not run it (the build runs 25 MHz and the committed fmax's boundary), or not run
+    (a lower frequency failed, or a buffer's function bench failed at this one)."""
     if b is None:
+        if searched:
+            return f"{searched} (search)"
+        if function_failed:
+            return "not run (function bench fails)"
         return "not run (fails below)" if below else "-"
     if b["pass"]:
         return "pass"
     return f"fails from {b['first_failing_stage']}" if b["first_failing_stage"] else "boot <= VDD"
 
 
+def _search_run(d: dict) -> str:
+    """The run that made the committed search answers (answers.py): command, commit, date."""
+    runs = sorted({(r["command"], r["commit"], r["date"]) for r in
+                   (d["function"][c].get("fmax_search_run") for c in FUNCTION_CORNERS) if r})
+    return "; ".join(f"`{c}` on {commit}, {date}" for c, commit, date in runs) or "no search run recorded"
+
+
+def searched_verdict(char: dict, cell: str, mhz: float, kind: str) -> str | None:
+    """The committed search's verdict of one bench at one frequency (answers.py), None where it ran none."""
+    tried = (char.get("fmax_searched", {}).get(cell) or {}).get("tried", {})
+    return tried.get(f"{mhz:g}", {}).get(kind)
+
+
 def chain_section(cell: str, d: dict) -> list[str]:
     """The datasheet's chain section: each sign-off corner and frequency, then every stage at 25 MHz."""
     ch0 = d["function"][FUNCTION_CORNERS[0]]
-    freqs = (REQUIRED_MHZ, *SEARCH_MHZ)
+    freqs = STEPS_MHZ
     kinds = [k for k in ("function", "chain") if bench_at(ch0, cell, 25.0, k)]
     depth = bench_at(ch0, cell, 25.0, "chain")["depth"] if "chain" in kinds else None
     lines = ["## In a chain of extracted stages", "",
@@ -138,7 +157,9 @@ def chain_section(cell: str, d: dict) -> list[str]:
              f"(bench `function`); every stage carries its design load (here {d['facts']['drive_load_fF']} fF of wire "
              "per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage",
              "to stage fails the cell." + (f" The buffer also runs as a chain of {depth} stages of itself "
-                                          "(bench `chain`)." if depth else ""), "",
+                                          "(bench `chain`)." if depth else ""),
+             "The build runs 25 MHz, the committed fmax and the step above it; \"(search)\" is the verdict of",
+             f"`make search` ({_search_run(d)}), where the build did not run that bench.", "",
              "| corner | bench | " + " | ".join(f"{f:g} MHz" for f in freqs) + " |",
              "|---|---|" + "---|" * len(freqs)]
     for c in FUNCTION_CORNERS:
@@ -147,8 +168,11 @@ def chain_section(cell: str, d: dict) -> list[str]:
             cols, below = [], False
             for f in freqs:
                 b = bench_at(ch, cell, f, k)
-                cols.append(_chain_cell(b, below))
-                below = below or (b is not None and not b["pass"])
+                fn = bench_at(ch, cell, f)
+                fn_failed = k == "chain" and ((fn is not None and not fn["pass"])
+                                              or (searched_verdict(ch, cell, f, "function") or "pass") != "pass")
+                cols.append(_chain_cell(b, below, searched_verdict(ch, cell, f, k), fn_failed))
+                below = below or fn_failed or (b is not None and not b["pass"])
             lines.append(f"| {c} | {k} | " + " | ".join(cols) + " |")
     for k in kinds:
         lines += ["", f"Stages of the `{k}` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node "

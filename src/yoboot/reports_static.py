@@ -49,7 +49,7 @@ def report(cell: str, d: dict, kit_area) -> str:
         tag = "" if c in FUNCTION_CORNERS else " (reported only)"
         rows.append(f"| function vs Verilog, extracted R+C, {c}, 25 MHz{tag} | "
                     f"{'PASS' if b['pass'] else 'FAIL'}; '1' min {b['out_high_min_V']} V, '0' max "
-                    f"{b['out_low_max_V']} V; fmax {_mhz(ch['fmax_MHz'])} (searched to 100 MHz) |")
+                    f"{b['out_low_max_V']} V; fmax {_mhz(ch['fmax_MHz'])} (`make search` to 100 MHz, checked at its boundary) |")
     rows += [f"| width | {so['width_um']} um ({so['sites']} sites) |", f"| area | {area:.2f} um2 |"]
     for k in f["kit_counterparts"]:
         rows.append(f"| area vs {k} | {area / kit_area(k):.2f}x ({kit_area(k):.2f} um2) |")
@@ -84,7 +84,8 @@ def datasheet(cell: str, d: dict) -> str:
         for pin, k in t["constraints"].items():
             lines.append(f"  - {pin} vs {k['related_pin']} rising: setup rise {k['setup']['rise']} / fall "
                          f"{k['setup']['fall']} ns, hold rise {k['hold']['rise']} / fall {k['hold']['fall']} ns "
-                         "(per clock ramp, bisection on the extracted netlist)")
+                         "(per clock ramp, bisected on the extracted netlist by `make search`, checked at its "
+                         "boundary by the build)")
         for out, a in t["arcs"].items():
             if "cell_rise" in a:
                 lines.append(f"  - {out} rise {min(map(min, a['cell_rise'])):.3f}-{max(map(max, a['cell_rise'])):.3f} ns")

@@ -18,6 +18,10 @@ rising edge (j+1)*T; its sum is captured by the output registers at (j+2)*T and 
 steady-state: v = [p(N-2), p(N-1), p0 .. p(N-1), p0, p1].  Energy window: the N whole cycles
 [3T, (N+3)T); in cycle k the input registers load p(k), the output registers load the sum of p(k-1)
 (cyclically) and the inputs move from p(k) to p(k+1).  Energy per addition = window energy / N.
+
+Several adders in one deck (deck_many, simulate_many; a damaged copy beside the good one): the same CLK
+and operand sources drive every instance; each has its own VPWR source and its own outputs (nets
+VPWR_<name>, s0_<name> ..), so each one's VPWR energy separates, while CLK and the inputs are the deck's.
 """
 from __future__ import annotations
 
@@ -109,22 +113,59 @@ def _pwl(bits: list[int], period: float, vdd: float) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")"
 
 
+def _net(name: str, net: str) -> str:
+    """An instance's own net or source: the plain name for the single instance "" (deck())."""
+    return f"{net}_{name}" if name else net
+
+
+def _subckts(netlist: Path) -> set[str]:
+    return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+
+
 def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], freq_mhz: float, dat: Path) -> str:
+    return deck_many({"": (netlist, top)}, pairs, freq_mhz, dat)
+
+
+def deck_many(duts: dict[str, tuple[Path, str]], pairs: list[tuple[int, int]], freq_mhz: float,
+              dat: Path) -> str:
+    """One deck holding an adder instance per entry {name: (netlist, top)} of `duts`, all on the same
+    CLK and operand sources, each with its own VPWR source and outputs.  The one instance named ""
+    keeps the plain names (VPWR, s0.., Xdut): the single-adder deck."""
     cfg = corner_cfg(CORNER)
     vdd = cfg["vdd"]
     period = 1e-6 / freq_mhz
     seq = values(pairs)
     bits = stream.BITS
-    pins = ports(netlist, top)
+    if not duts or ("" in duts and len(duts) > 1) \
+            or not all(n == "" or re.fullmatch(r"[a-z][a-z0-9]*", n) for n in duts):
+        raise BenchError(f"instance names {list(duts)}: one named \"\", or several matching [a-z][a-z0-9]*")
     need = {"CLK", "VPWR", "VGND"} | {f"a{i}" for i in range(bits)} | {f"b{i}" for i in range(bits)} \
         | {f"s{i}" for i in range(bits + 1)}
-    if set(pins) != need:
-        raise BenchError(f"{netlist}: ports {pins} are not {sorted(need)}")
+    own = {"VPWR"} | {f"s{i}" for i in range(bits + 1)}
+    files: list[Path] = []
+    defined: dict[str, Path] = {}
+    xlines = []
+    for name, (netlist, top) in duts.items():
+        pins = ports(netlist, top)
+        if set(pins) != need:
+            raise BenchError(f"{netlist}: ports {pins} are not {sorted(need)}")
+        path = Path(netlist).resolve()
+        if path not in files:
+            # ngspice would keep one of two same-named subcircuits: each file's must be its own
+            for sub in _subckts(path):
+                if sub in defined:
+                    raise BenchError(f"subckt {sub} is defined in {defined[sub]} and {path}")
+                defined[sub] = path
+            files.append(path)
+        xlines.append(f"X{name or 'dut'} {' '.join(_net(name, p) if p in own else p for p in pins)} {top}")
     tstop = (len(seq)) * period
-    lines = [f"* static reference adder, {freq_mhz:g} MHz, {CORNER}, {len(pairs)} additions",
+    title = f"* static reference adder, {freq_mhz:g} MHz, {CORNER}, {len(pairs)} additions"
+    if "" not in duts:
+        title += f", instances {' '.join(duts)}"
+    lines = [title,
              f".lib {model_lib()} {cfg['section']}", *special_nfet_includes(cfg["section"]), f".temp {cfg['temp']}",
-             f".include {Path(netlist).resolve()}",
-             f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0",
+             *(f".include {f}" for f in files),
+             *(f"{_net(name, 'Vvpwr')} {_net(name, 'VPWR')} 0 {vdd}" for name in duts), "Vvgnd VGND 0 0",
              # rising edge centred on (j+1)*T
              f"Vclk CLK 0 PULSE(0 {vdd} {period - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
              f"{period / 2 - EDGE:.6e} {period:.6e})"]
@@ -133,9 +174,10 @@ def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], freq_mhz: float,
         for i in range(bits):
             lines.append(f"Vin_{name}{i} {name}{i} 0 {_pwl([(v[which] >> i) & 1 for v in seq], period, vdd)}")
             drivers.append(f"{name}{i}")
-    lines += [".options klu", f"Xdut {' '.join(pins)} {top}"]
-    vecs = ["i(vvpwr)", "v(clk)", "i(vclk)"] + [f"v({d})" for d in drivers] + [f"i(vin_{d})" for d in drivers] \
-        + [f"v(s{i})" for i in range(bits + 1)]
+    lines += [".options klu", *xlines]
+    vecs = [f"i({_net(name, 'vvpwr')})" for name in duts] + ["v(clk)", "i(vclk)"] \
+        + [f"v({d})" for d in drivers] + [f"i(vin_{d})" for d in drivers] \
+        + [f"v({_net(name, f's{i}')})" for name in duts for i in range(bits + 1)]
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"tran {period / 400:.4e} {tstop:.4e}"]
     # ngspice cuts long control lines: write in chunks of 16 vectors
@@ -145,17 +187,60 @@ def deck(netlist: Path, top: str, pairs: list[tuple[int, int]], freq_mhz: float,
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
+def _read_waves(workdir: Path, pairs: list[tuple[int, int]], freq_mhz: float) -> dict:
+    """The vectors a finished run left in `workdir` (wave_*.dat); they must reach the bench's end."""
+    files = sorted(Path(workdir).glob("wave_*.dat"), key=lambda p: int(p.stem.split("_")[1]))
+    if not files:
+        raise BenchError(f"no waves in {workdir}")
+    wave = ngspice_env.read_wrdata(files)
+    tstop = len(values(pairs)) * 1e-6 / freq_mhz
+    if wave["time"][-1] < tstop * (1 - 1e-9):
+        raise BenchError(f"{workdir}: the waves end at {wave['time'][-1]:.4e} s, the bench at {tstop:.4e} s")
+    return wave
+
+
+def _sim(wave: dict, pairs: list[tuple[int, int]], freq_mhz: float, shared_with=()) -> dict:
+    return {"wave": wave, "freq_mhz": freq_mhz, "pairs": list(pairs), "vdd": corner_cfg(CORNER)["vdd"],
+            "shared_with": list(shared_with)}
+
+
+def read(netlist: Path, top: str, pairs: list[tuple[int, int]], freq_mhz: float, workdir: Path) -> dict:
+    """The run simulate(netlist, top, pairs, freq_mhz, workdir) made earlier (run_many: the build's),
+    as simulate returns it; BenchError unless its deck is the one this bench writes for those
+    arguments and its waves are no older than the netlist."""
+    workdir = Path(workdir).resolve()
+    cir = workdir / "bench.cir"
+    if not cir.is_file() or cir.read_text() != deck(netlist, top, pairs, freq_mhz, workdir / "wave.dat"):
+        raise BenchError(f"{cir} is not the bench of {netlist}, {len(pairs)} additions at {freq_mhz:g} MHz")
+    waves = list(workdir.glob("wave_*.dat"))
+    if not waves or min(f.stat().st_mtime for f in waves) < Path(netlist).stat().st_mtime:
+        raise BenchError(f"the waves in {workdir} are older than {netlist}")
+    return _sim(_read_waves(workdir, pairs, freq_mhz), pairs, freq_mhz)
+
+
 def simulate(netlist: Path, top: str, pairs: list[tuple[int, int]], freq_mhz: float, workdir: Path) -> dict:
     """Run one bench; returns the waveforms {vector name: array} and the run's facts."""
+    return simulate_many({"": (netlist, top)}, pairs, freq_mhz, workdir)[""]
+
+
+def simulate_many(duts: dict[str, tuple[Path, str]], pairs: list[tuple[int, int]], freq_mhz: float,
+                  workdir: Path) -> dict[str, dict]:
+    """Run one deck of several adders (deck_many); returns each instance's run as simulate() does,
+    its own VPWR current and outputs under the plain names (i(vvpwr), v(s0) ..)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     dat = workdir / "wave.dat"
-    rc, log = ngspice_env.run_batch(deck(netlist, top, pairs, freq_mhz, dat), workdir / "bench.cir", "wave_*.dat")
-    files = sorted(workdir.glob("wave_*.dat"), key=lambda p: int(p.stem.split("_")[1]))
-    if rc or not files:
+    rc, log = ngspice_env.run_batch(deck_many(duts, pairs, freq_mhz, dat), workdir / "bench.cir", "wave_*.dat")
+    if rc or not any(workdir.glob("wave_*.dat")):
         raise BenchError(f"ngspice failed (exit {rc}); see {log}")
-    wave = ngspice_env.read_wrdata(files)
-    return {"wave": wave, "freq_mhz": freq_mhz, "pairs": list(pairs), "vdd": corner_cfg(CORNER)["vdd"]}
+    wave = _read_waves(workdir, pairs, freq_mhz)
+    mine = lambda name: {f"i({_net(name, 'vvpwr')})": "i(vvpwr)"} \
+        | {f"v({_net(name, f's{i}')})": f"v(s{i})" for i in range(stream.BITS + 1)}
+    per_instance = {k for name in duts for k in mine(name)}
+    shared = {k: v for k, v in wave.items() if k not in per_instance}
+    return {name: _sim(shared | {plain: wave[k] for k, plain in mine(name).items()}, pairs, freq_mhz,
+                       [n for n in duts if n != name])
+            for name in duts}
 
 
 def _integral(t: np.ndarray, p: np.ndarray, t0: float, t1: float) -> float:
@@ -167,7 +252,9 @@ def _integral(t: np.ndarray, p: np.ndarray, t0: float, t1: float) -> float:
 
 
 def energy(sim: dict) -> dict:
-    """Energy per addition (fJ) over the N whole steady-state cycles, in total and per source."""
+    """Energy per addition (fJ) over the N whole steady-state cycles, in total and per source.
+    An instance of a several-adder deck (simulate_many) gets its own VPWR energy only, and the CLK and
+    input sources' energy, which every instance of the deck shares, apart (shared_fj)."""
     w, n = sim["wave"], len(sim["pairs"])
     period = 1e-6 / sim["freq_mhz"]
     t = w["time"]
@@ -178,6 +265,9 @@ def energy(sim: dict) -> dict:
           "CLK": _integral(t, -w["v(clk)"] * w["i(vclk)"], t0, t1),
           "inputs": sum(_integral(t, -w[f"v({d[4:]})"] * w[f"i({d})"], t0, t1) for d in drivers)}
     by_fj = {k: round(v / n * 1e15, 3) for k, v in by.items()}
+    if sim.get("shared_with"):
+        return {"by_source_fj": {"VPWR": by_fj["VPWR"]},
+                "shared_fj": {"CLK": by_fj["CLK"], "inputs": by_fj["inputs"]}, "shared_with": sim["shared_with"]}
     delivered = _integral(t, np.maximum(-w["i(vclk)"], 0), t0, t1) \
         + sum(_integral(t, np.maximum(-w[f"i({d})"], 0), t0, t1) for d in drivers)
     return {"energy_fj": round(sum(by.values()) / n * 1e15, 3), "by_source_fj": by_fj,

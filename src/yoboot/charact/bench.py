@@ -219,7 +219,7 @@ def run_corner(cells, corner, freqs, cycles, workdir, vdd=None, shapes=("trapezo
     deck = (f"* yoboot function bench, corner {cfg['name']}\n"
             f".lib {model_lib()} {cfg['section']}\n.temp {cfg['temp']}\n"
             + "".join(f".include {inc}\n" for inc in includes) + ref_text
-            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body) + save_lines
+            + f"Vvpwr vpwr 0 {vdd}\n" + "".join(body) + save_lines + ngspice_env.SOLVER
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     deck_file = workdir / "bench.cir"
     rc, log = ngspice_env.run_batch(deck, deck_file, "bench*_*.dat")

@@ -17,6 +17,10 @@ CORNERS = {
 ALIASES = {"tt": "tt_025C_1v80", "ss18": "ss_100C_1v80", "ss": "ss_100C_1v60"}
 LIBERTY_CORNERS = ("tt_025C_1v80", "ss_100C_1v80")
 FUNCTION_CORNERS = ("tt_025C_1v80", "ss_100C_1v80")   # must pass; ss_100C_1v60 is reported
+# every cell's function is measured at REQUIRED_MHZ at every corner; fmax is searched over STEPS_MHZ at the
+# sign-off corners (yoboot.charact.search) and checked at its boundary by the build
+REQUIRED_MHZ = 25.0
+STEPS_MHZ = (REQUIRED_MHZ, 35.0, 50.0, 70.0, 100.0)
 
 
 def corner(name: str) -> dict:

@@ -1,4 +1,5 @@
-"""How ngspice processes are started: one place for their environment and how many run at once.
+"""How ngspice processes are started: one place for their environment, how many run at once and in
+which order (run_jobs).
 
 Measured on the 8-vCPU chip machine with a BN_AND2_1 timing transient (0.6-1.6 s alone): 4 at once
 took ~1 s each, 6 at once ~6 s, 8 at once ~16 s (and user time grew alike), so past 4 processes the
@@ -11,7 +12,10 @@ import contextlib
 import os
 import subprocess
 import threading
+import time
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 MAX_PARALLEL = 4
 
@@ -47,6 +51,12 @@ def slot():
         _held.depth -= 1
         if _held.depth == 0:
             _SLOTS.release()
+
+
+# The sparse solver of every characterisation deck: KLU gave the same waveforms to the last printed digit
+# as ngspice's default (the same time points: a BN_BUF_1 chain of 16, PG2_4's function bench, BN_AND2_1's
+# arcs) in 9-27 % less time.
+SOLVER = ".options klu\n"
 
 
 # ngspice's own spinit sets OpenMP to 2 threads when it runs interactively (`ngspice -p`, the timing
@@ -103,4 +113,39 @@ def read_wrdata(paths) -> dict:
             header = fh.readline().split()
         raw = np.loadtxt(path, skiprows=1, ndmin=2)
         out.update({h.lower(): raw[:, i] for i, h in enumerate(header)})
+    return out
+
+
+@dataclass(frozen=True)
+class Job:
+    """One piece of a characterisation run: `fn()` runs its ngspice processes one after another.
+    cost: expected seconds on one CPU, only to start the longest first; group: what its result belongs
+    to, for the code that gathers the results."""
+    cost: float
+    label: str
+    fn: Callable
+    group: tuple = ()
+
+
+def run_jobs(jobs: list[Job], workers: int, errors: tuple, log=print) -> dict[Job, tuple]:
+    """Run `jobs` on `workers` threads, the longest first, so the CPUs stay busy to the end (each
+    ngspice process still takes a slot()).  Returns {job: (result, None)} or {job: (None, error)} for
+    an error of the types `errors`; any other exception propagates.  Logs each job as it ends."""
+    from concurrent.futures import ThreadPoolExecutor
+    out, lock = {}, threading.Lock()
+
+    def run(job):
+        t0 = time.time()
+        try:
+            res = (job.fn(), None)
+        except errors as e:
+            res = (None, e)
+        with lock:
+            out[job] = res
+            log(f"{job.label}: {'FAILED: ' + str(res[1]) if res[1] else 'done'} in {time.time() - t0:.0f} s "
+                f"({len(out)}/{len(jobs)}, {len(jobs) - len(out)} left)")
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        futures = [pool.submit(run, j) for j in sorted(jobs, key=lambda j: -j.cost)]
+    for f in futures:
+        f.result()          # an unexpected exception ends the run here
     return out

@@ -15,17 +15,14 @@ mid-low of the cell's clock, or after the capture) and must read the model's lev
 clock's plateau through its fall in every third cycle), so a latch that is transparent at the
 wrong time fails (a latch gated by its clock phase alone reopens half-way down the fall).
 
-    python -m yoboot.charact.static_bench CELL [...] [--netlist N ...] [--corner C ...] --out DIR
+The build runs these benches through yoboot.charact.static_run (the static cells' jobs of `make charact`),
+the searches through yoboot.charact.search.
 """
 from __future__ import annotations
 
-import argparse
-import json
 import re
 import subprocess
-import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,7 +31,7 @@ import numpy as np
 from .. import library
 from . import ngspice_env
 from .chain import HIGH_FRACTION, LOW_FRACTION, REF_PORTS, instance, reference_stage
-from .corners import LIBERTY_CORNERS, corner as corner_cfg, model_lib
+from .corners import corner as corner_cfg, model_lib
 from .stimulus import lfsr_bits, phase_pulse_pwl
 from .timing import Ngspice, SLEW_PER_RAMP
 
@@ -292,7 +289,7 @@ def function(cell: str, netlist: Path, corner: str, mhz: float, workdir: Path, f
     cur = [f"i(v{n})" for n in dut_clock_nodes] + ["i(vdvpwr)"]
     dat = workdir / "static.dat"
     tstop = (cycles + 0.5) * period
-    deck.append(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
+    deck.append(ngspice_env.SOLVER + ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=6\n"
                 f"tran {period / 400:.4e} {tstop:.4e}\nwrdata {dat} {' '.join(vecs + cur)}\nquit\n.endc\n.end\n")
     rc, _ = ngspice_env.run_batch("".join(deck), workdir / "bench.cir", dat.name)
     if rc or not dat.exists():
@@ -342,27 +339,18 @@ def function(cell: str, netlist: Path, corner: str, mhz: float, workdir: Path, f
             "energy_per_cycle_fJ": {k: round(v, 3) for k, v in energy.items()}}
 
 
-def max_frequency(cell, netlist, corner, workdir, facts=None, steps=(35.0, 50.0, 70.0, 100.0)):
-    best = None
-    for mhz in steps:
-        r = function(cell, netlist, corner, mhz, workdir / f"{mhz:g}MHz", facts)
-        if not r["pass"]:
-            break
-        best = mhz
-    return best
-
-
 # --- timing ------------------------------------------------------------------------------------
 # The clock ramps are those of the BN timing (charact.timing.RAMPS_NS), so one Liberty clock-slew
 # range covers the library; static inputs switch with EDGE.  Setup and hold are found by bisection
 # of the data edge against the clock's 50 % rising point: a run passes when the selected output
 # reaches 90 % of VDD and the other stays below 10 % (a clock gate: GCLK pulses or stays low).
 
+from .answers import AnswerError, check_boundary  # noqa: E402
 from .timing import RAMPS_NS, CharactError  # noqa: E402
 
 LOADS_PF = {"entry": (0.002, 0.005, 0.010), "capture": (0.002, 0.005, 0.010)}
 CYCLE = 2            # measured cycle: the first one sets the latch
-BISECT_STEPS = 6     # constraint resolution 2 ramps / 64 (0.25..0.6 ns)
+BISECT_STEPS = 8     # constraint resolution 2 ramps / 256 (0.0625..0.16 ns), searched apart
 # A capture cell's Q switches in ~0.1 ns inside benches of 8-16 ns input ramps: with ngspice's
 # default tolerances only two or three time points fell on a CAPT_1 Q edge and its 20-80 %
 # transition came out 2-3x too long (0.17-0.23 instead of 0.08 ns).  CAPTURE_ARC_OPTIONS give the
@@ -402,7 +390,7 @@ def _timing_deck(cell, netlist, corner, kind, ports):
             f".param vdd={cfg['vdd']} tr=10n cl=0.005p va=0 vb=0 td=1n\n"
             f".lib {model_lib()} {cfg['section']}\n.include {Path(netlist).resolve()}\n.temp {cfg['temp']}\n"
             f"Vvdd vpwr 0 {{vdd}}\n" + "\n".join(src) + "\n" + "\n".join(loads) + "\n"
-            f"XDUT {' '.join(nodes)} {cell}\n.end\n")
+            f"XDUT {' '.join(nodes)} {cell}\n{ngspice_env.SOLVER}.end\n")
 
 
 def _meas(text):
@@ -467,7 +455,11 @@ def measure_point(cell: str, netlist: Path, corner: str, workdir: Path, ramp_ns:
         ng.close()
 
 
-def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: dict | None = None) -> dict:
+def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: dict | None = None,
+                 answer: dict | None = None, bisect_steps: int = BISECT_STEPS) -> dict:
+    """Arcs, setup/hold and input capacitance of a static cell.  answer: the committed search answer of its
+    setup/hold tables (yoboot.charact.answers, kind "static_constraints"), checked at its boundary and used;
+    None: searched here by bisection (the search, yoboot.charact.search)."""
     t_start = time.time()
     facts = _facts(cell, facts)
     kind = facts["bench"]
@@ -490,6 +482,7 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
                 res["arcs"][o] = {"related_pin": clk, **_arc_tables(ng, cell, corner, kind, o, ramps, loads)}
             # setup and hold of the data pin against the clock's 50 % rising point, per clock ramp
             cons = {"setup": {"rise": [], "fall": []}, "hold": {"rise": [], "fall": []}}
+            bounds = {"setup": {"rise": [], "fall": []}, "hold": {"rise": [], "fall": []}}
             load = loads[len(loads) // 2]
             for tr in ramps:
                 t0 = (CYCLE - 1) * 4 * tr + k * tr
@@ -502,13 +495,24 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
                         m = _run(ng, vdd, tr, load, t0 + 3 * tr, meas, va=a * vdd, vb=b * vdd, td=f"{td}n")
                         ok = all(m.get(f"pk_{o.lower()}", 0) >= HIGH_FRACTION * vdd for o in o_hi)
                         return ok and all(m.get(f"pk_{o.lower()}", vdd) <= LOW_FRACTION * vdd for o in o_lo)
-                    # setup: the new value b arrives s before the clock; passes for large s
-                    s = _bisect_min(lambda s: shows(b, t50 - s), -tr, tr)
-                    # hold: the sampled value a leaves h after the clock; passes for large h
-                    h = _bisect_min(lambda h: shows(a, t50 + h), -tr, tr)
-                    cons["setup"][edge].append(round(s, 5))
-                    cons["hold"][edge].append(round(h, 5))
-            res["constraints"][data] = {"related_pin": clk, **cons}
+                    # setup: the new value b arrives s before the clock; hold: the sampled value a leaves h
+                    # after it; each passes for large values
+                    holds = {"setup": lambda s: shows(b, t50 - s), "hold": lambda h: shows(a, t50 + h)}
+                    for kind in ("setup", "hold"):
+                        what = f"{cell} {data} {kind} ({edge}, clock ramp {tr:g} ns) at {res['corner']}"
+                        if answer is None:
+                            x, past = bisect_min(holds[kind], -tr, tr, bisect_steps)
+                            found = {"holds": x, "fails": past}
+                        else:
+                            found = _committed(answer, data, kind, edge, ramps.index(tr), what)
+                            if found["fails"] is not None and abs(found["holds"] - found["fails"] - step(tr, bisect_steps)) > 1e-6:
+                                raise AnswerError(f"{what}: committed {found['holds']:g} ns and its failing point "
+                                                  f"{found['fails']:g} ns are not one search step apart: run `make search`")
+                            check_boundary(f"{what} (ns)", holds[kind], found["holds"], found["fails"])
+                        cons[kind][edge].append(found["holds"])
+                        bounds[kind][edge].append(found)
+            res["constraints"][data] = {"related_pin": clk, **cons, "boundary": bounds,
+                                        "step_ns": [step(tr, bisect_steps) for tr in ramps]}
             # input capacitance of the data pin: charge over its rising edge, clock held low
             tr = ramps[0]
             m = _run(ng, vdd, tr, loads[0], 2 * tr, [f"meas tran q integ i(VDATA) from=0.5n to=1.5n"],
@@ -542,127 +546,29 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
     return res
 
 
-def _bisect_min(passes, lo, hi, steps=BISECT_STEPS):
-    """Smallest x in [lo, hi] with passes(x), given passes(hi) (monotone); lo if passes(lo)."""
+def step(tr: float, bisect_steps: int = BISECT_STEPS) -> float:
+    """The resolution of a setup/hold search over [-tr, tr] (ns)."""
+    return 2 * tr / 2 ** bisect_steps
+
+
+def bisect_min(passes, lo, hi, steps=BISECT_STEPS) -> tuple[float, float | None]:
+    """The search: the smallest x in [lo, hi] with passes(x), given passes(hi) (monotone), to (hi - lo) /
+    2**steps; returns (x, the failing point one step below it), or (lo, None) when all of the range passes."""
     if not passes(hi):
         raise CharactError(f"no passing point up to {hi} ns")
     if passes(lo):
-        return lo
+        return lo, None
     for _ in range(steps):
         mid = (lo + hi) / 2
         lo, hi = (lo, mid) if passes(mid) else (mid, hi)
-    return hi
+    return hi, lo
 
 
-# --- the flow's entry point (yoboot.charact.run hands the static cells over) ---------------------
-
-REQUIRED_MHZ = 25.0
-GROUP_CYCLES = 8     # group-energy bench: 6 steady cycles
-GROUP_STAGES_MAX = 8
-SEARCH_MHZ = (35.0, 50.0, 70.0, 100.0)
-
-
-def run_cells(cells, corners, out: Path, jobs: int = 2, timing: bool = True, log=print) -> list[str]:
-    """Function (25 MHz, then the fmax search at the sign-off corners) and timing (Liberty corners)
-    of static cells on their extracted netlists. Writes out/char/static/<cell>.<corner>.json and
-    out/charact/<cell>.<corner>.json; returns the failures."""
-    from concurrent.futures import ThreadPoolExecutor
-    from .corners import FUNCTION_CORNERS
-    out = Path(out)
-    (out / "char" / "static").mkdir(parents=True, exist_ok=True)
-    (out / "charact").mkdir(parents=True, exist_ok=True)
-    work = out / "char" / "work" / "static"
-    failed = []
-
-    def netlist(cell):
-        p = library.BUILD / "ext" / f"{cell}.pex.spice"
-        if not p.exists():
-            raise StaticBenchError(f"no extracted netlist {p}: run the sign-off first")
-        return p
-
-    def fn_job(cell, corner):
-        name = corner_cfg(corner)["name"]
-        res = {"cell": cell, "corner": name, "required_MHz": REQUIRED_MHZ, "benches": []}
-        freqs = [REQUIRED_MHZ] + (list(SEARCH_MHZ) if name in FUNCTION_CORNERS else [])
-        for mhz in freqs:
-            b = function(cell, netlist(cell), name, mhz, work / f"{cell}.{name}.{mhz:g}")
-            res["benches"].append(b)
-            if not b["pass"]:
-                break
-        passing = [b["freq_MHz"] for b in res["benches"] if b["pass"]]
-        res["fmax_MHz"] = max(passing) if passing and res["benches"][0]["pass"] else None
-        res["signoff"] = name in FUNCTION_CORNERS
-        (out / "char" / "static" / f"{cell}.{name}.json").write_text(json.dumps(res, indent=1) + "\n")
-        return res
-
-    def tm_job(cell, corner):
-        r = characterise(cell, netlist(cell), corner, work / f"timing.{cell}.{corner}")
-        (out / "charact" / f"{cell}.{corner}.json").write_text(json.dumps(r, indent=1) + "\n")
-        return r
-
-    def group_job(cell):
-        # the clock gate driving its design group of BN stages (facts group_stages), GATE 1 / 0 / no gate
-        # a 64-stage group is ~200 BN stages in one deck (about an hour): the energy bench stops at
-        # GROUP_STAGES_MAX real stages (energy scales per stage); the lumped function bench and the
-        # Liberty loads carry the full group_stages
-        stages = min(library.facts(cell)["group_stages"], GROUP_STAGES_MAX)
-        r = group_energy(cell, netlist(cell), "tt_025C_1v80", REQUIRED_MHZ, stages, work / f"group.{cell}",
-                         cycles=GROUP_CYCLES)
-        (out / "char" / "static" / f"{cell}.group.json").write_text(json.dumps(r, indent=1) + "\n")
-        return r
-
-    with ThreadPoolExecutor(jobs) as pool:
-        grp = {c: pool.submit(group_job, c) for c in cells
-               if library.facts(c).get("bench") == "gate" and "tt_025C_1v80" in corners}
-        tm = {} if not timing else {(c, k): pool.submit(tm_job, c, k) for c in cells for k in LIBERTY_CORNERS
-                                     if k in [corner_cfg(x)["name"] for x in corners]}
-        fn = {(c, k): pool.submit(fn_job, c, k) for c in cells for k in corners}
-        for (c, k), f in fn.items():
-            try:
-                r = f.result()
-            except (StaticBenchError, RuntimeError) as e:
-                failed.append(f"{c} function {k}: {e}")
-                continue
-            b = r["benches"][0]
-            if r["signoff"] and not b["pass"]:
-                failed.append(f"{c}@{r['corner']}")
-            log(f"static {c} {r['corner']}: {'PASS' if b['pass'] else 'FAIL'} at 25 MHz, fmax {r['fmax_MHz']} MHz, "
-                f"high {b['out_high_min_V']} V, low {b['out_low_max_V']} V, {b['energy_per_cycle_fJ']['total']} fJ/cycle")
-        for c, f in grp.items():
-            try:
-                r = f.result()
-                bad = r["configs"]["gate1"]["stage_outputs_wrong"]
-                if bad:
-                    failed.append(f"{c} group: {bad} stage outputs wrong with GATE = 1")
-                log(f"static {c} group of {r['stages']} stages: saves {r['saved_fJ_per_cycle']} fJ/cycle with GATE "
-                    f"low, costs {r['gate_overhead_fJ_per_cycle']} fJ/cycle passing; stage outputs wrong: {bad}")
-            except (StaticBenchError, RuntimeError) as e:
-                failed.append(f"{c} group: {e}")
-        for (c, k), f in tm.items():
-            try:
-                r = f.result()
-                log(f"static timing {c} {k} in {r['runtime_s']} s")
-            except (CharactError, StaticBenchError, RuntimeError) as e:
-                failed.append(f"{c} timing {k}: {e}")
-    return failed
-
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cells", nargs="+")
-    ap.add_argument("--out", type=Path, default=library.BUILD)
-    ap.add_argument("--corner", action="append")
-    ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--no-timing", action="store_true")
-    a = ap.parse_args(argv)
-    corners = [corner_cfg(c)["name"] for c in (a.corner or ["tt_025C_1v80", "ss_100C_1v80", "ss_100C_1v60"])]
-    failed = run_cells(a.cells, corners, a.out, a.jobs, not a.no_timing)
-    print("FAILED: " + "; ".join(failed) if failed else "all static cells pass")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def _committed(answer: dict, pin: str, kind: str, edge: str, i: int, what: str) -> dict:
+    try:
+        return answer["pins"][pin][kind][edge][i]
+    except (KeyError, IndexError, TypeError):
+        raise AnswerError(f"{what}: no committed value: run `make search`") from None
 
 
 # --- clock-gate group energy ----------------------------------------------------------------------
@@ -721,7 +627,7 @@ def group_energy(cell: str, netlist: Path, corner: str, mhz: float, stages: int,
     allv = vecs + curs
     for j in range(0, len(allv), 16):
         ctl.append(f"wrdata {workdir / ('group_%d.dat' % (j // 16))} " + " ".join(allv[j:j + 16]))
-    deck.append(".control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n")
+    deck.append(ngspice_env.SOLVER + ".control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n")
     rc, _ = ngspice_env.run_batch("".join(deck), workdir / "group.cir", "group_*.dat")
     files = sorted(workdir.glob("group_*.dat"))
     if rc or not files:

@@ -27,6 +27,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cellspec, ngspice_env
+from .answers import AnswerError, check_boundary
 from .corners import CORNERS as ALL_CORNERS, LIBERTY_CORNERS, model_lib
 
 # name: (model section, temperature C, VDD), from the one corner table
@@ -41,6 +42,8 @@ CYCLE = 3                         # measured cycle (1-based): the first ones cha
 SLEW_PER_RAMP = 0.6
 # A late/short input "fails" when the output's peak drops >10 % or its delay grows >10 %.
 PASS_PEAK, PASS_DELAY = 0.9, 1.1
+# setup/hold resolution: a search (yoboot.charact.search) halves its range this many times
+BISECT_STEPS = 8
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
 
@@ -99,7 +102,7 @@ Vvdd vpwr 0 {{vdd}}
 XDUT {' '.join(nodes)} {name}
 CL1 out 0 {{cl}}
 CL2 outb 0 {{cl}}
-.end
+{ngspice_env.SOLVER}.end
 """
 
 
@@ -231,25 +234,38 @@ def _passes(r, nominal) -> bool:
             and r["dr"] is not None and r["dr"] <= PASS_DELAY * nominal["dr"])
 
 
-def _bisect(fn, lo: float, hi: float, steps: int) -> float:
-    """Largest x in [lo, hi] with fn(x) true, given fn(lo) true (monotone)."""
+def bisect(fn, lo: float, hi: float, steps: int) -> tuple[float, float | None]:
+    """The search: the largest x in [lo, hi] with fn(x) true, given fn(lo) true (monotone), to (hi - lo) /
+    2**steps; returns (x, the failing point one step past it), or (hi, None) when all of the range passes."""
     if fn(hi):
-        return hi
+        return hi, None
     for _ in range(steps):
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if fn(mid) else (lo, mid)
-    return lo
+    return lo, hi
+
+
+def constraint_step(ramp: float, bisect_steps: int = BISECT_STEPS) -> dict:
+    """The resolution of the setup and hold searches at clock ramp `ramp` (ns): the late-data search spans
+    two ramps, the early-leaving one a ramp."""
+    return {"setup": 2 * ramp / 2 ** bisect_steps, "hold": ramp / 2 ** bisect_steps}
 
 
 def characterise(netlist: Path, corner: str, workdir: Path, ramps=None, loads=LOADS_PF,
-                 bisect_steps: int = 6, facts: dict | None = None) -> dict:
+                 bisect_steps: int = BISECT_STEPS, facts: dict | None = None, answer: dict | None = None) -> dict:
     """Arc tables, setup/hold and input capacitance of the cell in `netlist`; its pins and logic
-    come from `facts` (default: the library's cells/<cell>/cell.toml)."""
+    come from `facts` (default: the library's cells/<cell>/cell.toml).  answer: the committed search
+    answer of the setup/hold values (yoboot.charact.answers, kind "constraints"), checked at its boundary
+    and used; None: they are searched here by bisection (the search, yoboot.charact.search)."""
     t_start = time.time()
     ramps = ramps or RAMPS_NS[corner]
     name, _ = subckt_ports(netlist)
     spec = _spec(name, facts)
     vdd = CORNERS[corner][2]
+    ramp, load = ramps[len(ramps) // 2], loads[len(loads) // 2]
+    step = constraint_step(ramp, bisect_steps)
+    if answer is not None:      # a malformed answer is refused before anything is simulated
+        _well_formed(answer, spec.input_pins, f"{name} at {corner}", step)
     ng = Ngspice(bench_deck(netlist, corner, spec), workdir)
     cache: dict[Point, dict] = {}
 
@@ -276,18 +292,31 @@ def characterise(netlist: Path, corner: str, workdir: Path, ramps=None, loads=LO
                         tables[k][i][j] = round(r[k], 5)
             arcs[out] = {"cell_rise": tables["dr"], "rise_transition": tables["tr"],
                          "cell_fall": tables["df"], "fall_transition": tables["tf"]}
-        # setup/hold at the middle grid point: data arrives (50 %) before / leaves after phi0 50 % rising
-        ramp, load = ramps[len(ramps) // 2], loads[len(loads) // 2]
+        # setup/hold at the middle grid point (ramp, load): data arrives (50 %) before / leaves after phi0 50 %
+        # rising
         constraints, input_cap = {}, {}
         for pin in spec.input_pins:
             base = constraint_point(spec, pin, ramp, load)
             nominal = sim(base)
             if not _passes(nominal, nominal):
                 raise CharactError(f"{name} {corner}: nominal {pin} -> {base.out} run fails ({nominal})")
-            late = _bisect(lambda s: _passes(sim(replace(base, tdin_ns=s)), nominal), 0.0, 2 * ramp, bisect_steps)
-            cut = _bisect(lambda c: _passes(sim(replace(base, hold_cut_ns=c)), nominal), 0.0, ramp, bisect_steps)
-            # nominal: input 50 % rise at ramp/2, phi0 50 % rise at 1.5 ramp, input 50 % fall at 2.5 ramp
-            constraints[pin] = {"setup": round(ramp - late, 5), "hold": round(ramp - cut, 5),
+            # nominal: input 50 % rise at ramp/2, phi0 50 % rise at 1.5 ramp, input 50 % fall at 2.5 ramp;
+            # a setup s has the data arrive ramp - s late, a hold h has it leave ramp - h early
+            holds = {"setup": lambda s: _passes(sim(replace(base, tdin_ns=ramp - s)), nominal),
+                     "hold": lambda h: _passes(sim(replace(base, hold_cut_ns=ramp - h)), nominal)}
+            if answer is None:
+                found = {}
+                for kind, span in (("setup", 2 * ramp), ("hold", ramp)):
+                    x, past = bisect(lambda v: holds[kind](ramp - v), 0.0, span, bisect_steps)
+                    # unrounded: the grid points are binary fractions of the ramp, so the build checks the same points
+                    found[kind] = {"holds": ramp - x, "fails": None if past is None else ramp - past}
+            else:
+                found = answer["pins"][pin]
+                for kind in ("setup", "hold"):
+                    check_boundary(f"{name} {pin} at {corner}: {kind} (ns)", holds[kind], found[kind]["holds"],
+                                   found[kind]["fails"])
+            constraints[pin] = {"setup": found["setup"]["holds"], "hold": found["hold"]["holds"],
+                                "boundary": found, "step_ns": step,
                                 "at_ramp_ns": ramp, "at_load_pf": load, "output": base.out,
                                 "vector": dict(base.vector)}
             # input capacitance: charge into the rail over its rise and plateau, at the fastest,
@@ -301,9 +330,23 @@ def characterise(netlist: Path, corner: str, workdir: Path, ramps=None, loads=LO
         "netlist": str(netlist), "cycle": CYCLE, "logic": spec.logic, "input_pins": spec.input_pins,
         "ramps_ns": list(ramps), "slews_ns": [round(SLEW_PER_RAMP * r, 5) for r in ramps],
         "loads_pf": list(loads), "arcs": arcs, "arc_vectors": arc_vectors, "constraints": constraints,
-        "input_cap_pf": input_cap,
+        "input_cap_pf": input_cap, "constraints_from": "search" if answer is None else "committed answer",
         "runtime_s": round(time.time() - t_start, 1),
     }
+
+
+def _well_formed(answer: dict, pins, what: str, step: dict) -> None:
+    """A committed setup/hold answer (answers.py) has every input pin, and each value's failing point one
+    search step tighter (or none, where the search range ended without one)."""
+    for pin in pins:
+        found = answer.get("pins", {}).get(pin)
+        if found is None:
+            raise AnswerError(f"{what}: no committed setup/hold of {pin}: run `make search`")
+        for kind in ("setup", "hold"):
+            b = found[kind]
+            if b["fails"] is not None and abs(b["holds"] - b["fails"] - step[kind]) > 1e-6:
+                raise AnswerError(f"{what}: committed {pin} {kind} {b['holds']:g} ns and its failing point "
+                                  f"{b['fails']:g} ns are not one search step ({step[kind]:g} ns) apart: run `make search`")
 
 
 def _spec(name: str, facts: dict | None) -> cellspec.CellSpec:
