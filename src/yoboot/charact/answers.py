@@ -107,14 +107,18 @@ def path(corner: str, root: Path = LIB) -> Path:
     return Path(root) / f"yoboot__{corner}.search.json"
 
 
+# what an answer can depend on: the code and the cells' sources (not their generated datasheets and pictures)
+SOURCES = ("src", "cells", ":!cells/*/datasheet.md", ":!cells/*/*.png")
+
+
 def run_record(command: str) -> dict:
-    """The run that made a set of answers: the command, the commit (marked when the tree had changes
-    that were not committed) and the date."""
+    """The run that made a set of answers: the command, the commit (marked when the code or a cell's
+    source had changes that were not committed) and the date."""
     def git(*args):
         p = subprocess.run(["git", "-C", str(library.ROOT), *args], capture_output=True, text=True)
         return p.stdout.strip() if p.returncode == 0 else ""
     head = git("rev-parse", "--short", "HEAD") or "no commit"
-    dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES))
     return {"command": command, "commit": head + (" with uncommitted changes" if dirty else ""),
             "date": time.strftime("%Y-%m-%d")}
 
