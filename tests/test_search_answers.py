@@ -71,6 +71,8 @@ def test_build_timing_used_the_committed_setup_hold():
         a = _committed()["cells"][cell]["constraints"]["pins"]
         assert t["constraints_from"] == "committed answer"
         for pin, c in t["constraints"].items():
+            # at the middle grid point, where the search put them
+            assert (c["at_ramp_ns"], c["at_load_pf"]) == (timing.RAMPS_NS[TT][1], timing.LOADS_PF[1]), (cell, pin)
             assert (c["setup"], c["hold"]) == (a[pin]["setup"]["holds"], a[pin]["hold"]["holds"]), (cell, pin)
 
 

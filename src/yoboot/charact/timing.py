@@ -282,12 +282,12 @@ def characterise(netlist: Path, corner: str, workdir: Path, ramps=None, loads=LO
         for out in ("OUT", "OUTB"):
             tables = {k: [[0.0] * len(loads) for _ in ramps] for k in ("dr", "tr", "df", "tf")}
             arc_vectors[out] = dict(arc_point(spec, 0, 0, out).vector)
-            for i, ramp in enumerate(ramps):
-                for j, load in enumerate(loads):
-                    r = sim(arc_point(spec, ramp, load, out))
+            for i, ramp_i in enumerate(ramps):
+                for j, load_j in enumerate(loads):
+                    r = sim(arc_point(spec, ramp_i, load_j, out))
                     for k in tables:
                         if r[k] is None:
-                            raise CharactError(f"{name} {corner} {out} ramp={ramp}n load={load}p: "
+                            raise CharactError(f"{name} {corner} {out} ramp={ramp_i}n load={load_j}p: "
                                                f"measurement {k} failed (peak {r['peak']} V)")
                         tables[k][i][j] = round(r[k], 5)
             arcs[out] = {"cell_rise": tables["dr"], "rise_transition": tables["tr"],
