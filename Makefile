@@ -100,7 +100,7 @@ commit: charact
 # (static-ref, one process for most of its time, beside signoff and charact), so no CPU idles while one does.
 test:
 	$(MAKE) --no-print-directory --jobs=$(CPUS) --output-sync=line all block static-ref
-	$(PY) -m pytest -v --durations=15 -n $(TEST_WORKERS) --dist loadfile
+	$(PY) -m pytest -v --durations=15 -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder
 
 # the figures not met yet (spec/targets.toml), each with what it measures now and where
 unmet: $(STAMP)

@@ -18,11 +18,23 @@ from yoboot import kit, library, targets
 from yoboot.charact.corners import FUNCTION_CORNERS
 
 def pytest_configure(config):
-    problem = kit.check()      # the set-up `make` checks first, for a pytest run by hand too
+    problem = kit.check()      # the set-up `make` checks first, for a pytest run on its own too
     if problem:
         pytest.exit(problem, returncode=2)
     config.addinivalue_line("markers", "damaged_copy(fault, check): the test makes a damaged copy "
                             "(fault) and asserts that `check` catches it")
+
+
+# The files with the longest simulations, longest first: pytest-xdist hands out whole files in collection
+# order (--dist loadfile --no-loadscope-reorder), so these start at once and no worker is left alone with
+# one of them at the end while the others idle.  Every other file follows in its usual order.
+LONG_FILES = ("test_adder_static.py", "test_search_answers.py", "test_reproducible.py", "test_maj3.py",
+              "test_chain_bench.py", "test_hv.py", "test_views.py", "test_static.py", "test_stacked.py")
+
+
+def pytest_collection_modifyitems(items):
+    rank = {name: i for i, name in enumerate(LONG_FILES)}
+    items.sort(key=lambda item: rank.get(item.path.name, len(rank)))
 
 
 @pytest.fixture

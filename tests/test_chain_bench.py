@@ -3,7 +3,7 @@
 - The library's run (build/char) holds, per sign-off corner and frequency, each BN cell's function bench
   (two extracted BN_BUF_1 stages before each input, two after the output, design loads) and each buffer's
   16-stage chain of itself, with per-stage levels, bootstrap precharge and peak, and energy per phi pin.
-- A second, independent check: a hand-written deck of eight extracted BN_BUF_1 stages (tests/cases), run by
+- A second, independent check: an independently written deck of eight extracted BN_BUF_1 stages (tests/cases), run by
   plain ngspice on the kit's own model library, gives each stage's OUT high within 20 mV of the build's
   chain bench (the same extracted netlist, corner, frequency and bits); the same deck with 10 fF of wire
   on every rail does not.
@@ -102,7 +102,7 @@ def test_one_failing_stage_fails_the_cell():
     assert bench.max_frequency(results, "X") == 25
 
 
-# --- the independent hand-written deck -------------------------------------------------------------------
+# --- the independent deck (written apart from the bench) -------------------------------------------------------------------
 @functools.lru_cache(maxsize=None)
 def _build_bench(kind: str) -> dict:
     """BN_BUF_1's bench of `kind` ("function" or "chain") at tt, 25 MHz as `make charact` ran it into
@@ -181,7 +181,7 @@ WRONG_VECTORS = HAND_CHECKED[:4]
 WRONG_STOP_NS = round((WRONG_VECTORS[-1] + 3) * PERIOD * 1e9)
 
 
-@pytest.mark.damaged_copy("hand-written chain deck with 10 fF of wire on every rail", "hand deck against the bench")
+@pytest.mark.damaged_copy("independent chain deck with 10 fF of wire on every rail", "independent deck against the bench")
 def test_hand_deck_comparison_sees_a_wrong_load(hand, tmp_path):
     assert _max_diff(_stage_highs(hand, WRONG_VECTORS)) < 0.020
     heavy = _hand_deck(tmp_path / "heavy", wire="10f", stop_ns=WRONG_STOP_NS)

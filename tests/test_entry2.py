@@ -1,7 +1,7 @@
 """ENTRY_2 (ENTRY_1 with two-finger transmission gates and pull-downs).
 
 - The good layout (the build's: build/gds, extracted into build/ext by `make signoff`) passes LVS against
-  the hand-written schematic and the function bench on its extracted (R+C) netlist; a damaged copy made
+  the schematic written from the circuit and the function bench on its extracted (R+C) netlist; a damaged copy made
   here from the good GDS, with the OUT and OUTB pin labels swapped (the two rails exchanged), must fail
   both.
 - Drive: on the selected rail under the load the cell is sized for (cell.toml drive_load_fF), ENTRY_2's

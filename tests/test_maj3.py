@@ -1,4 +1,4 @@
-"""BN_MAJ3_1: the hand-written schematic passes the function bench at
+"""BN_MAJ3_1: the schematic written from the circuit passes the function bench at
 tt_025C_1v80 and ss_100C_1v80, 25 MHz, against the Verilog model (every input combination and
 output transition covered); a copy with one wrong literal (the mdq -[CN]- p discharge device driven
 by C instead of CN: p's discharge then fights its precharge) must fail, in the same tt deck as the

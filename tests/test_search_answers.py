@@ -226,13 +226,19 @@ def test_static_setup_ten_percent_too_small_fails(tmp_path):
 
 
 @pytest.mark.damaged_copy("search answers: PG2_1's fmax one step too high / too low at tt", "answer check")
-def test_static_fmax_one_step_off_fails(tmp_path, capsys):
+def test_static_fmax_one_step_off_fails(tmp_path):
+    """The build's static function jobs and their gathering (static_run.jobs, finish) on a damaged answer;
+    PG2_1's other jobs (timing, group energy) are left out."""
+    from yoboot.charact import ngspice_env
     a = _committed()["cells"]["PG2_1"]["static_fmax"]
     assert (a["MHz"], a["fails_MHz"]) == (70.0, 100.0), "the case assumes PG2_1's fmax 70 MHz at tt"
     for new, msg in (({"MHz": 100.0, "fails_MHz": None}, "fails at its committed value 100"),
                      ({"MHz": 50.0, "fails_MHz": 70.0}, "still holds one step past its committed value, at 70")):
-        def edit(data):
-            data["cells"]["PG2_1"]["static_fmax"].update(new)
-        rc, out = _run(tmp_path / msg[:4], _answers_dir(tmp_path / msg[:4], edit), "PG2_1", "--corner", TT,
-                       "--no-timing", capsys=capsys)
-        assert rc == 1 and "PG2_1 fmax at tt_025C_1v80" in out and msg in out, out[-2000:]
+        out = tmp_path / msg[:4]
+        damaged = {("static_fmax", "PG2_1", TT): {**a, **new}}
+        jobs = [j for j in static_run.jobs(["PG2_1"], [TT], out, damaged, timing_too=False)
+                if j.group[0] == "static_function"]
+        assert sorted(j.group[1:] for j in jobs) == [("PG2_1", TT)] * len({25.0} | {f for f in new.values() if f})
+        results = ngspice_env.run_jobs(jobs, 2, run.ERRORS, log=lambda *_: None)
+        failed = static_run.finish(["PG2_1"], [TT], out, results, damaged, log=lambda *_: None)
+        assert len(failed) == 1 and "PG2_1 fmax at tt_025C_1v80" in failed[0] and msg in failed[0], failed

@@ -1,5 +1,5 @@
 """Static interface cells: the PG2_1 damaged copy with GATE and phi2 (its CLK) exchanged inside the
-cell (drawn and routed here from the layout source) must fail LVS against the hand-written schematic and
+cell (drawn and routed here from the layout source) must fail LVS against the schematic written from the circuit and
 the function bench on its extracted netlist; the good cell (the build's: build/gds, extracted into
 build/ext by `make signoff`) passes both (so neither check is vacuous)."""
 from __future__ import annotations

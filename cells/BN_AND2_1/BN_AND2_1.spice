@@ -1,4 +1,4 @@
-* BN_AND2_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 2-input AND, hand-written schematic.
+* BN_AND2_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 2-input AND, schematic written from the circuit.
 * After Yoo & Kang, Fig. 8: OUT = A&B, OUTB = ~(A&B), evaluated on phi0; precharge/isolation on
 * phi2/phi3. BOOT is precharged from phi3 through A series B and discharged through AN || BN;
 * BOOTB is precharged through AN || BN and discharged through A series B.

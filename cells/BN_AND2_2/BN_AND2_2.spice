@@ -1,5 +1,5 @@
 * BN_AND2_2 -- BNCRL 2-input AND stage with BN_AND2_1's circuit, sized for 10 fF of wire plus one
-* BN_BUF_1 input on each output (BN_AND2_1: 3 fF), hand-written schematic.
+* BN_BUF_1 input on each output (BN_AND2_1: 3 fF), schematic written from the circuit.
 * After Yoo & Kang, Fig. 8: OUT = A&B, OUTB = ~(A&B), evaluated on phi0; precharge/isolation on
 * phi2/phi3. BOOT is precharged from phi3 through A series B and discharged through AN || BN;
 * BOOTB is precharged through AN || BN and discharged through A series B.

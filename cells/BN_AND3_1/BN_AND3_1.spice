@@ -1,4 +1,4 @@
-* BN_AND3_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 3-input AND, hand-written schematic.
+* BN_AND3_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 3-input AND, schematic written from the circuit.
 * After Yoo & Kang, Fig. 8: OUT = A&B&C, OUTB = ~(A&B&C), evaluated on phi0; precharge/isolation
 * on phi2/phi3. BOOT is precharged from phi3 through A series B series C and discharged through
 * AN || BN || CN; BOOTB is precharged through AN || BN || CN and discharged through A series B series C.

@@ -1,4 +1,4 @@
-* BN_AO21_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) AND-OR (A&B)|C, hand-written schematic.
+* BN_AO21_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) AND-OR (A&B)|C, schematic written from the circuit.
 * After Yoo & Kang, Fig. 8: OUT = (A&B)|C, OUTB = ~((A&B)|C), evaluated on phi0; precharge/isolation
 * on phi2/phi3. BOOT is precharged from phi3 through (A series B) || C and discharged through
 * (AN || BN) series CN; BOOTB is precharged through (AN || BN) series CN and discharged through

@@ -1,4 +1,4 @@
-* BN_BUF_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) buffer, hand-written schematic.
+* BN_BUF_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) buffer, schematic written from the circuit.
 * After Yoo & Kang, Fig. 2: OUT = IN, OUTB = INB, evaluated on phi0; precharge/isolation on phi2/phi3.
 * Pass devices M1/M6 are two parallel fingers each (XM1A/B, XM6A/B), W=1.36 L=1.0, standing in the
 * p-substrate notch of the upper half. The bootstrap needs gate area *and* drive: with ~2 fF of

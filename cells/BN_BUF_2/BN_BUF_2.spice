@@ -1,4 +1,4 @@
-* BN_BUF_2 -- BNCRL buffer stage with twice BN_BUF_1's drive (sized for 10 fF of wire plus one BN_BUF_1 input per output), hand-written schematic.
+* BN_BUF_2 -- BNCRL buffer stage with twice BN_BUF_1's drive (sized for 10 fF of wire plus one BN_BUF_1 input per output), schematic written from the circuit.
 * Same circuit as BN_BUF_1 (Yoo & Kang, Fig. 2: OUT = IN, OUTB = INB on phi0, precharge/isolation on phi2/phi3).
 * Pass devices as BN_BUF_1 (2 fingers 1.36/1.0 each, the notch's full height); the control devices grow
 * to 0.52/0.15 (the full lower-half lvt strip) so BOOT precharges higher and faster: at 10 fF the

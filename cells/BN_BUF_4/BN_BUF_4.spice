@@ -1,4 +1,4 @@
-* BN_BUF_4 -- BNCRL buffer stage with four times BN_BUF_1's drive (sized for 20 fF of wire plus one BN_BUF_1 input per output), hand-written schematic.
+* BN_BUF_4 -- BNCRL buffer stage with four times BN_BUF_1's drive (sized for 20 fF of wire plus one BN_BUF_1 input per output), schematic written from the circuit.
 * Same circuit as BN_BUF_1 (Yoo & Kang, Fig. 2: OUT = IN, OUTB = INB on phi0, precharge/isolation on phi2/phi3).
 * Pass devices 3 fingers 1.36/1.0 each (W is capped by the notch; more fingers, not longer or shorter L:
 * L=0.6/0.7 lost the bootstrap) and 0.52/0.15 controls. A 4th finger bought 20 mV at 50 MHz for 22 %

@@ -1,5 +1,5 @@
 * BN_MAJ3_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 3-input majority (the adder's carry),
-* hand-written schematic. OUT = MAJ(A,B,C) = AB+BC+CA, OUTB = ~MAJ, evaluated on phi0; precharge on
+* schematic written from the circuit. OUT = MAJ(A,B,C) = AB+BC+CA, OUTB = ~MAJ, evaluated on phi0; precharge on
 * phi3, isolation on phi2 (Yoo & Kang, Sec. 3.2 / Fig. 8: complementary networks, NMOS on the
 * complementary inputs where CMOS has PMOS, a bootstrapping driver with phi2 isolation per output).
 * As in BN_XOR2_1, each bootstrap node hangs on one node (p, q) through one phi2 isolation device:

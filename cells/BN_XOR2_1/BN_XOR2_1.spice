@@ -1,4 +1,4 @@
-* BN_XOR2_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 2-input XOR, hand-written schematic.
+* BN_XOR2_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 2-input XOR, schematic written from the circuit.
 * After Yoo & Kang, Fig. 8 / Sec. 3.2: OUT = A^B, OUTB = ~(A^B), evaluated on phi0; precharge on phi3,
 * isolation on phi2.
 * Restructured to 10 control devices (was 20): two rail selectors x = A ? phi3 : VGND and

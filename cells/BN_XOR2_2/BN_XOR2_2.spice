@@ -1,5 +1,5 @@
 * BN_XOR2_2 -- BNCRL 2-input XOR stage with BN_XOR2_1's circuit, sized for 10 fF of wire plus one
-* BN_BUF_1 input on each output (BN_XOR2_1: 3 fF), hand-written schematic.
+* BN_BUF_1 input on each output (BN_XOR2_1: 3 fF), schematic written from the circuit.
 * After Yoo & Kang, Fig. 8 / Sec. 3.2: OUT = A^B, OUTB = ~(A^B), evaluated on phi0; precharge on phi3,
 * isolation on phi2; rail selectors x = A ? phi3 : VGND, y = A ? VGND : phi3, 2:1 selectors
 * p = B ? y : x, q = B ? x : y, one phi2 isolation device per bootstrap node (see BN_XOR2_1).

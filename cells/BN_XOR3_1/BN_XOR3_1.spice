@@ -1,5 +1,5 @@
 * BN_XOR3_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) 3-input XOR (the adder's sum stage),
-* hand-written schematic. After Yoo & Kang, Fig. 8 / Sec. 3.2: OUT = A^B^C, OUTB = ~(A^B^C),
+* schematic written from the circuit. After Yoo & Kang, Fig. 8 / Sec. 3.2: OUT = A^B^C, OUTB = ~(A^B^C),
 * evaluated on phi0; precharge on phi3, isolation on phi2.
 * BN_XOR2_1's selector tree with one more level: rail selectors x = A ? phi3 : VGND and
 * y = A ? VGND : phi3, B selectors p = B ? y : x (= A^B ? phi3 : VGND) and q = B ? x : y, C selectors

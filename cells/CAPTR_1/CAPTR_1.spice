@@ -1,4 +1,4 @@
-* CAPTR_1 -- dual-rail capture latch with asynchronous active-low reset, hand-written schematic.
+* CAPTR_1 -- dual-rail capture latch with asynchronous active-low reset, schematic written from the circuit.
 * CAPT_1's set/reset latch (IN sets Q, INB clears it, both low hold) with RESET_B: while RESET_B is
 * low, X = !(INB | QN | RST) is 0 and QN = !((IN & RESET_B) | X) is 1, so Q = 0 whatever IN/INB do
 * (the reset dominates, asynchronously, like sky130_fd_sc_hd__dlrtp's RESET_B).

@@ -1,4 +1,4 @@
-* CAPT_1 -- dual-rail capture latch, hand-written schematic.
+* CAPT_1 -- dual-rail capture latch, schematic written from the circuit.
 * A BN stage's OUT/OUTB (here IN/INB) are return-to-zero rails: during the stage's phi0 pulse exactly
 * one of them follows the trapezoid to VDD, both are at 0 V otherwise. A NOR set/reset latch is set
 * by IN and reset by INB, so Q takes the rail's value while that rail crosses the NOR threshold and

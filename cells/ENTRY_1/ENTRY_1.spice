@@ -1,4 +1,4 @@
-* ENTRY_1 -- static single-rail D into a BNCRL pipeline as dual-rail OUT/OUTB, hand-written schematic.
+* ENTRY_1 -- static single-rail D into a BNCRL pipeline as dual-rail OUT/OUTB, schematic written from the circuit.
 * ENTRY sits on the phase before the first BN stage: its phi0 is that stage's phi3, so OUT/OUTB look
 * exactly like a phi3-phased stage output (return to zero) and the first stage precharges from them.
 * Latch: NOR-gated SR latch, transparent while phi0 and phi1 are both low: R = !(D | phi1 | phi0),

@@ -1,4 +1,4 @@
-* ENTRY_2 -- ENTRY_1 with twice the output drive, hand-written schematic.
+* ENTRY_2 -- ENTRY_1 with twice the output drive, schematic written from the circuit.
 * Same circuit as ENTRY_1 (see ENTRY_1.spice for the latch and its timing): a NOR-gated SR latch,
 * transparent while phi0 and phi1 are both low, R = !(D | phi1 | phi0), S = !(R | phi1 | phi0),
 * Q = !(R | M), M = !(S | Q) (M = !Q); transmission gates pass the phi0 trapezoid to OUT when Q and to

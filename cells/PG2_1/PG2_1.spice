@@ -1,4 +1,4 @@
-* PG2_1 -- integrated clock gate for a BN stage group's phi2 (power clock), hand-written schematic.
+* PG2_1 -- integrated clock gate for a BN stage group's phi2 (power clock), schematic written from the circuit.
 * As sky130_fd_sc_hd__dlclkp_1 does for CLK: GATE goes through a latch transparent while phi2 is low
 * (R = !(GATE | phi3 | phi2), S = !(R | phi3 | phi2), SR latch Q = !(R | M), M = !(S | Q)), so GATE
 * is sampled as phi2 rises through the NOR threshold; phi3 (high from phi2's plateau until phi2 is at

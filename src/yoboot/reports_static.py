@@ -42,7 +42,7 @@ def report(cell: str, d: dict, kit_area) -> str:
             f"| Magic drc(full), cell between two kit taps | {so['magic_drc_tapped']} errors |",
             f"| Magic drc(full), 3-row abutment array | {so['magic_drc_array']} errors |",
             f"| kit KLayout deck (feol, beol, offgrid) | {so['klayout_drc']} errors |",
-            f"| netgen LVS vs hand-written schematic | {so['lvs']} |"]
+            f"| netgen LVS vs schematic written from the circuit | {so['lvs']} |"]
     for c in CORNERS:
         ch = d["function"][c]
         b = ch["benches"][0]

@@ -1,4 +1,4 @@
-* Eight extracted BN_BUF_1 stages in a row, written by hand: the independent check of the chain bench
+* Eight extracted BN_BUF_1 stages in a row, written apart from the bench's generator: the independent check of the chain bench
 * (yoboot.charact.chain).  tests/test_chain_bench.py fills in the two paths, runs `ngspice -b` on it and
 * compares each stage's OUT high (min over vectors 4..26, mid phi0-plateau) with the bench's.
 *

@@ -34,7 +34,7 @@ def directions(cell: str) -> dict[str, str]:
 def cell_views(cells: list[str], out: Path) -> tuple[list[str], dict[str, str], Path, Path]:
     """(cells built, {cell: why not built}, GDS folder, LEF file) for `cells`, written under out/.
 
-    A cell whose layout source or LEF view fails (another helper's work in progress) is left out and
+    A cell whose layout source or LEF view fails (a cell still being drawn) is left out and
     named in the report; every other cell is in the block."""
     gds_dir = out / "gds"
     if gds_dir.exists():

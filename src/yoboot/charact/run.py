@@ -24,7 +24,7 @@ Writes <out>/char/<corner>.json and <out>/charact/<CELL>.<corner>.json (default 
 build/char and build/charact), scratch under <workdir> (default <out>/char/work and
 <out>/charact); exits non-zero when a bench cannot run or a committed answer is refused or no longer
 holds (a cell that fails its function check is a figure of the unmet list, yoboot.targets, and is logged).
-Give a helper's own --out (e.g. build/char-BN_AND2_1) so parallel runs do not clobber the shared results.
+Give a parallel run its own --out (e.g. build/char-BN_AND2_1) so parallel runs do not clobber the shared results.
 """
 from __future__ import annotations
 

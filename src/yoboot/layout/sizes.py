@@ -1,4 +1,4 @@
-"""Device sizes for a layout, read from the cell's hand-written schematic (the circuit is the source)."""
+"""Device sizes for a layout, read from the cell's schematic written from the circuit (the circuit is the source)."""
 from __future__ import annotations
 
 import re

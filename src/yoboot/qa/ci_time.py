@@ -6,7 +6,7 @@ empty HOME.  It reports the whole run, each build step's own wall time (build/st
 runs side by side overlap, so their sum exceeds the whole), the tests' time and the ten slowest tests
 (pytest's --durations table in the log), and writes them to build/reports/ci_time.md with the run that made
 them (command, commit, date); --commit copies that to reports/ci_time.md, which spec/targets.toml's
-`ci_minutes_2cores` row reads.  Slow (the whole flow): run it by hand, not from the tests.
+`ci_minutes_2cores` row reads.  Slow (the whole flow): run it on its own, not from the tests.
 
     python -m yoboot.qa.ci_time [--cores 0,1] [--workdir /tmp/yoboot-ci-time] [--keep] [--commit]
 """

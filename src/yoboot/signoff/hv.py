@@ -8,7 +8,7 @@ Checks as the sc_hd library's sign-off (yoboot.signoff.run), with the HV row's o
   TAP_HV | A | A mirrored in X | TAP_HV | B | B mirrored | TAP_HV ... | A B C ... abutting | TAP_HV
   (the last run rotated by one cell per row, every other cell mirrored);
 - the kit KLayout deck (feol, beol, offgrid on) once over one GDS holding all of them;
-- Magic extraction and netgen LVS against the hand-written schematic ("Circuits match uniquely",
+- Magic extraction and netgen LVS against the schematic written from the circuit ("Circuits match uniquely",
   no property errors).
 Then the BN stages run the chain bench (yoboot.charact.hv_bench) at 25 MHz with the power clocks at
 3.3 V and at 5 V: the schematic at tt (the sizing criterion), the extracted netlist at tt and ss

@@ -1,4 +1,4 @@
-"""netgen LVS of a Magic-extracted netlist against the hand-written schematic.
+"""netgen LVS of a Magic-extracted netlist against the schematic written from the circuit.
 
 netgen exits 0 even on a mismatch, so the verdict is the report's own words:
 the cell passes only on "Circuits match uniquely." for the top cell.

@@ -80,7 +80,7 @@ catch it and whether it did (tests marked `damaged_copy(fault, check)` in `tests
 the unmet list.
 
 - per cell and on the abutment array: Magic drc(full) and the kit KLayout deck 0, LVS "match
-  uniquely" against the hand-written schematic (`make signoff`, `test_signoff`); the extracted netlist's
+  uniquely" against the schematic written from the circuit (`make signoff`, `test_signoff`); the extracted netlist's
   function against the Verilog model at tt and ss_100C_1v80 in chains of extracted stages, its failures
   rows of the unmet list (`make charact`, `test_chain_bench`, `test_targets`);
 - OpenSTA reads both Liberty files; the routed block with every cell passes DRC, LVS and the
@@ -111,15 +111,22 @@ the unmet list.
   (re-simulation), IN/INB swapped on BN_BUF_1, BN_AND2_1's bootstrap node A cut from the M1 gate,
   GATE and phi2 swapped in PG2_1, and more (the summary lists them all).
 
-`python -m yoboot.qa.ci_time --cores 0,1` times the same on two cores from a clean clone, step by
-step (each step with the ones before it marked done, so nothing runs twice).
-Measured 2026-12-17 on commit 3b015b1, `.ci/run` in a clean clone with an empty `HOME` under
-`taskset -c 0,1`: **1141 s (19 min)** against the 60 min limit -- venv ~23 s, signoff 70 s, charact
-785 s, views 1 s, reports 0 s, pytest 262 s (213 passed); 80 of 80 damaged copies caught; kit XOR 18
-cells, 525 comparisons, none equal (smallest 22.50 um2, CAPT_1 against `dlclkp_2`).
-On commit 2254b51 (with the routed block, the static reference adder and the unmet list in `make test`),
-the same way: **1439 s (24 min)** -- signoff 76 s, charact 793 s, views 0 s, reports 1 s, block 42 s,
-static-ref 98 s, pytest 408 s (288 passed, 0 skipped); 101 of 101 damaged copies caught.
+`python -m yoboot.qa.ci_time --cores 0,1` times CI as it runs: `bash .ci/run` in a clean clone with an
+empty `HOME` under `taskset -c 0,1`; it reports the whole run, each build step, pytest and the ten slowest
+tests, and `--commit` keeps the report in [reports/ci_time.md](reports/ci_time.md).
+@@CI_FIGURE@@
+
+What the issues after this one add to CI, estimated from the per-job times of the run above (2 cores):
+- cells passing 100 MHz (issues 18-20): the build runs each committed fmax and the step above it, so an fmax
+  of 100 MHz costs what 25 MHz costs today at tt (two frequencies, no step above), but at ss_100C_1v80 every
+  cell then runs a second frequency and each buffer its chain there: about +420 CPU-s, **+3.5 min**;
+- the fast and hot corners (issue 28): per corner about 11 BN function benches, 3 chains, the fmax boundary
+  runs, 11 timing sessions and the static cells' runs, about 690 CPU-s: **+6 min a corner, +12 min for two**;
+- the all-with-all abutment array (issue 17): every cell beside every cell and the kit cells, flipped and
+  mirrored, in one GDS through Magic drc(full) and the kit deck: **+3-6 min** (a guess from today's 3-row
+  array, not a measurement).
+Together about 20 minutes more, inside CI's 60 and 120 but past 30: the corners are where the next saving
+must come from (their searches already run apart).
 
 `make commit` copies regenerated views, reports, datasheets and layout pictures into the tree
 after a deliberate change (review the diff); `python -m yoboot.sweep.run --commit`,
@@ -182,7 +189,7 @@ their reports. Generated files otherwise stay in `build/`.
   25 MHz); at ss_100C_1v80 only BN_AND3_1 passes at 25 MHz (the BN_BUF_1 after the cell drops to ~1.5 V).
   The datasheets' stage tables and `chain.png` show it; the unmet list carries every promised cell,
   corner and frequency (`function_*`, `bn_chain_*`, `fmax_*`). `tests/cases/bn_buf_1_chain8.cir`, a
-  hand-written deck run by plain ngspice, checks the bench's per-stage levels.
+  deck written apart from the bench and run by plain ngspice, checks the bench's per-stage levels.
 - ss_100C_1v60 does not work for BN stages: the bootstrap node precharges to ~0.8 V at 1.6 V. The
   library ships tt_025C_1v80 and ss_100C_1v80 Liberty; the 1.6 V corner is simulated and reported.
   The sweep puts the lowest working supply at 1.65 V (tt) and 1.65-1.70 V (ss) on the corrected extraction

@@ -1,6 +1,6 @@
 # The adder's carry chain alone (`python -m yoboot.adder.chain`)
 
-Written by hand from the runs below (issue 6: the adder adds at 10 MHz, not at 25 MHz and above).
+Written from the runs below, read off their output (issue 6: the adder adds at 10 MHz, not at 25 MHz and above).
 
 **Bench** (`src/yoboot/adder/chain.py`): 8 carry cells in a ripple chain (bit j on stage j+1). Each
 carry rail carries what the adder hangs on it: the next bit's BN_XOR3_1 C/CN and carry-cell C/CN
