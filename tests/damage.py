@@ -50,6 +50,12 @@ def signed_off(cell: str) -> dict:
     return json.loads((library.BUILD / "signoff" / "summary.json").read_text())["cells"][cell]
 
 
+def clean_in_signoff(cell: str) -> tuple:
+    """(Magic DRC between taps, kit deck, LVS) of the build's sign-off of `cell`; (0, 0, "match") when clean."""
+    s = signed_off(cell)
+    return s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]
+
+
 def built_bench(cell: str, corner: str = "tt_025C_1v80", mhz: float = 25.0, kind: str = "function") -> dict:
     """The build's bench of `cell` (build/char/<corner>.json: its extracted netlist at its design load)."""
     char = json.loads((library.BUILD / "char" / f"{corner}.json").read_text())

@@ -11,7 +11,7 @@ import pytest
 from yoboot import template as T
 from yoboot.layout.build import load_cell_module
 
-from damage import damaged_extracted, function_pair, good_pex, lvs_of, signed_off
+from damage import clean_in_signoff, damaged_extracted, function_pair, good_pex, lvs_of, signed_off
 
 CELL = "BN_AND2_1"
 
@@ -33,8 +33,7 @@ def cut(tmp_path_factory) -> dict:
 
 
 def test_good_cell_drc_and_lvs():
-    s = signed_off(CELL)
-    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
+    assert clean_in_signoff(CELL) == (0, 0, "match")
 
 
 @pytest.mark.damaged_copy('BN_AND2_1: bootstrap node A cut from the M1 gate', 'LVS')

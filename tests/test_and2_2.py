@@ -13,7 +13,7 @@ import pytest
 from yoboot import template as T
 from yoboot.layout.build import load_cell_module
 
-from damage import built_bench, damaged_extracted, function_pair, good_pex, lvs_of, signed_off
+from damage import clean_in_signoff, built_bench, damaged_extracted, function_pair, good_pex, lvs_of, signed_off
 
 CELL = "BN_AND2_2"
 
@@ -31,8 +31,7 @@ def cut_bootb_from_second_finger(cell: gdstk.Cell) -> None:
 
 
 def test_good_cell_drc_lvs_and_function_at_design_load():
-    s = signed_off(CELL)
-    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
+    assert clean_in_signoff(CELL) == (0, 0, "match")
     b = built_bench(CELL)        # tt, 25 MHz, at its design load between extracted stages
     assert b["pass"] and b["function_pass"] and b["bootstrap_pass"], b
 

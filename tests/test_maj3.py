@@ -18,7 +18,7 @@ import pytest
 from yoboot import template as T
 from yoboot.charact.bench import main as bench
 
-from damage import damaged_extracted, function_pair, good_pex, lvs_of, signed_off
+from damage import clean_in_signoff, damaged_extracted, function_pair, good_pex, lvs_of, signed_off
 
 CELL = "BN_MAJ3_1"
 CELL_DIR = Path(__file__).resolve().parents[1] / "cells" / CELL
@@ -76,8 +76,7 @@ def cut_p_row_change(cell: gdstk.Cell) -> None:
 
 
 def test_good_layout_drc_lvs():
-    s = signed_off(CELL)
-    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
+    assert clean_in_signoff(CELL) == (0, 0, "match")
 
 
 @pytest.mark.damaged_copy('BN_MAJ3_1: inner node p cut', 'LVS and extracted function')

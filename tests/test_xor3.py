@@ -12,7 +12,7 @@ import pytest
 from yoboot import template as T
 from yoboot.layout.build import load_cell_module
 
-from damage import damaged_extracted, function_pair, good_pex, lvs_of, signed_off
+from damage import clean_in_signoff, damaged_extracted, function_pair, good_pex, lvs_of, signed_off
 
 CELL = "BN_XOR3_1"
 
@@ -37,8 +37,7 @@ def cut(tmp_path_factory) -> dict:
 
 
 def test_good_cell_drc_and_lvs():
-    s = signed_off(CELL)
-    assert (s["magic_drc_tapped"], s["klayout_drc"], s["lvs"]) == (0, 0, "match"), s
+    assert clean_in_signoff(CELL) == (0, 0, "match")
 
 
 @pytest.mark.damaged_copy('BN_XOR3_1: inner node p cut from msc', 'LVS')

@@ -5,7 +5,7 @@
 | Magic drc(full), cell between two kit taps | 0 errors |
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
-| netgen LVS vs hand-written schematic | match |
+| netgen LVS vs schematic written from the circuit | match |
 | function vs Verilog between extracted stages (R+C), tt_025C_1v80, 25 MHz | FAIL; chain of itself fails from u2; swing 1.7874 V; bootstrap peak 2.5263 V; fmax none |
 | function vs Verilog between extracted stages (R+C), ss_100C_1v80, 25 MHz | FAIL (levels lost from l0); chain of itself fails from u1; swing 1.6401 V; bootstrap peak 2.3328 V; fmax none |
 | function vs Verilog between extracted stages (R+C), ss_100C_1v60, 25 MHz (reported only) | FAIL (levels lost from d0_0); swing 0.0367 V; bootstrap peak 0.0898 V; fmax none |

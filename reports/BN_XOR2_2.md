@@ -5,7 +5,7 @@
 | Magic drc(full), cell between two kit taps | 0 errors |
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
-| netgen LVS vs hand-written schematic | match |
+| netgen LVS vs schematic written from the circuit | match |
 | function vs Verilog between extracted stages (R+C), tt_025C_1v80, 25 MHz | PASS; swing 1.7919 V; bootstrap peak 2.5415 V; fmax 25 MHz |
 | function vs Verilog between extracted stages (R+C), ss_100C_1v80, 25 MHz | FAIL (levels lost from l0); swing 1.6819 V; bootstrap peak 2.398 V; fmax none |
 | function vs Verilog between extracted stages (R+C), ss_100C_1v60, 25 MHz (reported only) | FAIL (levels lost from d0_0); swing 0.0284 V; bootstrap peak 0.1463 V; fmax none |

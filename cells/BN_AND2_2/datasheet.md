@@ -33,9 +33,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7738 V | -0.1016 V | 2.5025-2.7042 V | 15.463+-2.544+5.997 = 18.916 fJ | 2.5252 V (X0, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.6104 V | -0.0997 V | 2.3096-2.6462 V | 20.983+-2.427+5.431 = 23.986 fJ | 2.5127 V (X5, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0376 V | 0.491 V | 0.0996-1.1348 V | 7.896+-1.184+-2.338 = 4.373 fJ | 1.6691 V (X4, gs on) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7738 V | -0.1016 V | 2.5025-2.7042 V | 15.463+-2.545+5.997 = 18.916 fJ | 2.5252 V (X0, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6104 V | -0.0997 V | 2.3096-2.6462 V | 20.983+-2.428+5.431 = 23.986 fJ | 2.5127 V (X5, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0376 V | 0.4912 V | 0.0996-1.135 V | 7.899+-1.184+-2.339 = 4.376 fJ | 1.6691 V (X4, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -46,6 +46,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 30 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -75,7 +77,7 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 1.9234 V X4 (g phi2, d a_1211_74, s BOOT) | 1.9234 V X10 (g phi2, d BOOT, s a_1030_74) | 2.5252 V X0 (g BOOTB, d OUTB, s phi0) | 2.3569 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8057 V / 0.4750 V |
-| ss_100C_1v80 | 1.8879 V X4 (g phi2, d a_1211_74, s BOOT) | 1.8879 V X10 (g phi2, d BOOT, s a_1030_74) | 2.5127 V X5 (g BOOTB, d phi0, s OUTB) | 2.2866 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8064 V / 0.4426 V |
+| ss_100C_1v80 | 1.8879 V X4 (g phi2, d a_1211_74, s BOOT) | 1.8879 V X10 (g phi2, d BOOT, s a_1030_74) | 2.5127 V X5 (g BOOTB, d phi0, s OUTB) | 2.2867 V X12 (g phi2, d a_1949_74, s BOOTB) | -1.8064 V / 0.4426 V |
 | ss_100C_1v60 (reported only) | 1.6691 V X4 (g phi2, d a_1211_74, s BOOT) | 1.6691 V X10 (g phi2, d BOOT, s a_1030_74) | 1.4403 V X12 (g phi2, d a_1949_74, s BOOTB) | 1.8812 V X9 (g A, d a_958_74, s phi3) | -1.0066 V / 0.4272 V |
 
 Beyond the rating:
@@ -86,7 +88,7 @@ Beyond the rating:
   - V_BS +0.4750 V, 0.17 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 220 ns
 - ss_100C_1v80:
   - Vgb off 2.5127 V, 0.56 V over 1.95 V: X5 (g BOOTB, d phi0, s OUTB), pair gb, at 220.02 ns, gate -0.0006 V from its threshold (0.710 V)
-  - V_DS -2.2866 V, 0.34 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 1020 ns
+  - V_DS -2.2867 V, 0.34 V beyond 1.95 V: X12 (g phi2, d a_1949_74, s BOOTB), at 1020 ns
   - V_BS +0.4426 V, 0.14 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 820 ns
 - ss_100C_1v60:
   - V_BS +0.4272 V, 0.13 V beyond +0.3 V: X9 (g A, d a_958_74, s phi3), pair bd, at 1020.02 ns
@@ -94,7 +96,7 @@ Beyond the rating:
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
 - tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7042 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.7087 V, X0 (g BOOTB, d OUTB, s phi0), its gate +0.1646 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6462 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6514 V, X0 (g BOOTB, d OUTB, s phi0), its gate +0.1420 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6462 V, X12 (g phi2, d a_1949_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6513 V, X0 (g BOOTB, d OUTB, s phi0), its gate +0.1419 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off
@@ -109,8 +111,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.082 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.119 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.029-0.082 ns | 11.719 ns | 0.047 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.042-0.119 ns | 13.672 ns | 0.055 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

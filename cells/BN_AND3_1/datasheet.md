@@ -35,9 +35,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7849 V | -0.1435 V | 2.5021-2.7296 V | 4.669+-0.942+2.156 = 5.883 fJ | 2.5445 V (X15, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.7338 V | -0.0794 V | 2.3813-2.7023 V | 4.765+-0.827+2.234 = 6.173 fJ | 2.5121 V (X15, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0364 V | 0.4705 V | 0.1952-1.8479 V | 5.562+-0.511+0.578 = 5.629 fJ | 1.8635 V (X15, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7849 V | -0.1436 V | 2.5021-2.7296 V | 4.669+-0.942+2.156 = 5.883 fJ | 2.5445 V (X15, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.7338 V | -0.0794 V | 2.3813-2.7023 V | 4.765+-0.827+2.235 = 6.173 fJ | 2.5121 V (X15, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.0359 V | 0.471 V | 0.1952-1.8482 V | 5.563+-0.511+0.578 = 5.63 fJ | 1.8639 V (X15, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -48,6 +48,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -64,7 +66,7 @@ Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-platea
 | d1_1 | driver | 1.798 / -0.086 V, 0.935 / 2.519 V, 6.4-2.2+7.9 = 12.0 fJ | 1.773 / -0.072 V, 0.855 / 2.400 V, 7.0-2.2+7.2 = 12.0 fJ |
 | d2_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.6-2.4+5.2 = 10.4 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.1-2.4+5.0 = 10.7 fJ |
 | d2_1 | driver | 1.798 / -0.084 V, 0.934 / 2.519 V, 6.6-2.4+5.1 = 9.3 fJ | 1.774 / -0.045 V, 0.855 / 2.400 V, 7.1-2.4+4.7 = 9.4 fJ |
-| u0 | cell | 1.785 / -0.143 V, 0.925 / 2.502 V, 4.7-0.9+2.2 = 5.9 fJ | 1.734 / -0.079 V, 0.854 / 2.381 V, 4.8-0.8+2.2 = 6.2 fJ |
+| u0 | cell | 1.785 / -0.144 V, 0.925 / 2.502 V, 4.7-0.9+2.2 = 5.9 fJ | 1.734 / -0.079 V, 0.854 / 2.381 V, 4.8-0.8+2.2 = 6.2 fJ |
 | l0 | load | 1.782 / -0.134 V, 0.922 / 2.499 V, 6.5-1.5-1.8 = 3.2 fJ | 1.644 / -0.079 V, 0.815 / 2.276 V, 6.9-1.5-1.8 = 3.6 fJ |
 | l1 | load | 1.797 / -0.159 V, 0.921 / 2.504 V, 6.1-1.4-1.8 = 2.9 fJ | **FAIL** 1.543 / -0.097 V, 0.766 / 2.115 V, 6.4-1.4-1.8 = 3.3 fJ |
 
@@ -80,7 +82,7 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 2.2080 V X17 (g phi2, d p, s BOOT) | 2.2080 V X17 (g phi2, d p, s BOOT) | 2.5445 V X15 (g BOOTB, d phi0, s OUTB) | 2.2316 V X11 (g phi2, d BOOTB, s a_281_222) | -1.8127 V / 0.5363 V |
 | ss_100C_1v80 | 2.0824 V X17 (g phi2, d p, s BOOT) | 2.0824 V X5 (g phi2, d BOOT, s a_281_74) | 2.5121 V X15 (g BOOTB, d phi0, s OUTB) | 2.1439 V X11 (g phi2, d BOOTB, s a_281_222) | -1.8173 V / 0.4839 V |
-| ss_100C_1v60 (reported only) | 1.7999 V X17 (g phi2, d p, s BOOT) | 1.7999 V X5 (g phi2, d BOOT, s a_281_74) | 1.8635 V X15 (g BOOTB, d phi0, s OUTB) | 1.8695 V X0 (g A, d phi3, s a_2165_74) | -1.3147 V / 0.4505 V |
+| ss_100C_1v60 (reported only) | 1.7999 V X17 (g phi2, d p, s BOOT) | 1.7999 V X5 (g phi2, d BOOT, s a_281_74) | 1.8639 V X15 (g BOOTB, d phi0, s OUTB) | 1.8695 V X0 (g A, d phi3, s a_2165_74) | -1.3150 V / 0.4505 V |
 
 Beyond the rating:
 
@@ -117,8 +119,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.073 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.037-0.106 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.073 ns | 11.719 ns | 0.047 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.037-0.106 ns | 13.672 ns | 0.055 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -35,9 +35,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7886 V | -0.1385 V | 2.4832-2.7404 V | 6.932+-0.962+8.883 = 14.853 fJ | 2.5305 V (X4, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.7308 V | -0.0864 V | 2.3538-2.7167 V | 7.157+-0.881+8.709 = 14.985 fJ | 2.5183 V (X11, gb off) |
-| ss_100C_1v60 | FAIL | none | -0.1166 V | 0.936 V | 0.1548-1.9585 V | 6.863+-0.548+0.822 = 7.136 fJ | 1.9663 V (X4, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7886 V | -0.1385 V | 2.4832-2.7404 V | 6.932+-0.963+8.883 = 14.853 fJ | 2.5305 V (X4, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.7308 V | -0.0864 V | 2.3537-2.7167 V | 7.157+-0.881+8.709 = 14.985 fJ | 2.5183 V (X11, gb off) |
+| ss_100C_1v60 | FAIL | none | -0.1166 V | 0.9363 V | 0.1548-1.959 V | 6.863+-0.548+0.822 = 7.137 fJ | 1.9667 V (X4, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -48,6 +48,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -78,15 +80,15 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.1248 V X21 (g phi2, d a_2349_74, s BOOT) | 2.1249 V X14 (g phi2, d BOOT, s p) | 2.5305 V X4 (g BOOT, d OUT, s phi0) | 2.3074 V X9 (g phi2, d a_2349_222, s BOOTB) | -1.8150 V / 0.5064 V |
+| tt_025C_1v80 | 2.1249 V X21 (g phi2, d a_2349_74, s BOOT) | 2.1249 V X14 (g phi2, d BOOT, s p) | 2.5305 V X4 (g BOOT, d OUT, s phi0) | 2.3074 V X9 (g phi2, d a_2349_222, s BOOTB) | -1.8150 V / 0.5064 V |
 | ss_100C_1v80 | 2.0585 V X21 (g phi2, d a_2349_74, s BOOT) | 2.0585 V X14 (g phi2, d BOOT, s p) | 2.5183 V X11 (g BOOTB, d OUTB, s phi0) | 2.1995 V X9 (g phi2, d a_2349_222, s BOOTB) | -1.8158 V / 0.4683 V |
-| ss_100C_1v60 (reported only) | 1.7571 V X21 (g phi2, d a_2349_74, s BOOT) | 1.7572 V X14 (g phi2, d BOOT, s p) | 1.9663 V X4 (g BOOT, d OUT, s phi0) | 1.8651 V X0 (g BOOT, d phi0, s OUT) | -1.3779 V / 0.3496 V |
+| ss_100C_1v60 (reported only) | 1.7572 V X21 (g phi2, d a_2349_74, s BOOT) | 1.7572 V X14 (g phi2, d BOOT, s p) | 1.9667 V X4 (g BOOT, d OUT, s phi0) | 1.8651 V X0 (g BOOT, d phi0, s OUT) | -1.3783 V / 0.3496 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgs on 2.1248 V, 0.17 V over 1.95 V: X21 (g phi2, d a_2349_74, s BOOT), pair gs, at 710 ns, gate +1.5782 V from its threshold (0.547 V)
-  - Vgd on 2.1249 V, 0.17 V over 1.95 V: X14 (g phi2, d BOOT, s p), pair gd, at 710 ns, gate +1.5780 V from its threshold (0.547 V)
+  - Vgs on 2.1249 V, 0.17 V over 1.95 V: X21 (g phi2, d a_2349_74, s BOOT), pair gs, at 710 ns, gate +1.5783 V from its threshold (0.547 V)
+  - Vgd on 2.1249 V, 0.17 V over 1.95 V: X14 (g phi2, d BOOT, s p), pair gd, at 710 ns, gate +1.5781 V from its threshold (0.547 V)
   - Vgb off 2.5305 V, 0.58 V over 1.95 V: X4 (g BOOT, d OUT, s phi0), pair gb, at 1011.7 ns, gate -0.0113 V from its threshold (0.744 V)
   - V_DS -2.3074 V, 0.36 V beyond 1.95 V: X9 (g phi2, d a_2349_222, s BOOTB), at 980 ns
   - V_BS +0.5064 V, 0.21 V beyond +0.3 V: X14 (g phi2, d BOOT, s p), pair bs, at 699.9 ns
@@ -97,12 +99,12 @@ Beyond the rating:
   - V_DS -2.1995 V, 0.25 V beyond 1.95 V: X9 (g phi2, d a_2349_222, s BOOTB), at 980 ns
   - V_BS +0.4683 V, 0.17 V beyond +0.3 V: X14 (g phi2, d BOOT, s p), pair bs, at 699.9 ns
 - ss_100C_1v60:
-  - Vgb off 1.9663 V, 0.02 V over 1.95 V: X4 (g BOOT, d OUT, s phi0), pair gb, at 617.7 ns, gate -0.0717 V from its threshold (0.663 V)
+  - Vgb off 1.9667 V, 0.02 V over 1.95 V: X4 (g BOOT, d OUT, s phi0), pair gb, at 617.7 ns, gate -0.0717 V from its threshold (0.663 V)
   - V_BS +0.3496 V, 0.05 V beyond +0.3 V: X14 (g phi2, d BOOT, s p), pair bs, at 940.06 ns
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7404 V, X21 (g phi2, d a_2349_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7470 V, X4 (g BOOT, d OUT, s phi0), its gate +0.1955 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7404 V, X21 (g phi2, d a_2349_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7470 V, X4 (g BOOT, d OUT, s phi0), its gate +0.1954 V from its threshold
 - ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7167 V, X21 (g phi2, d a_2349_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7237 V, X4 (g BOOT, d OUT, s phi0), its gate +0.2045 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
@@ -118,8 +120,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.022-0.062 ns | 11.625 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.033-0.091 ns | 13.562 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.022-0.062 ns | 11.625 ns | 0.047 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.033-0.091 ns | 13.453 ns | 0.055 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -31,9 +31,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7842 V | -0.1634 V | 2.507-2.6411 V | 7.787+-2.536+8.765 = 14.016 fJ | 2.5109 V (X1, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.6713 V | -0.1196 V | 2.3074-2.5737 V | 8.771+-2.452+7.771 = 14.089 fJ | 2.4809 V (X1, gb off) |
-| ss_100C_1v60 | FAIL | none | -0.0269 V | 0.3994 V | 0.1009-1.0961 V | 5.094+-1.041+-1.334 = 2.719 fJ | 1.6651 V (X0, gs on) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7842 V | -0.1634 V | 2.507-2.6411 V | 7.787+-2.537+8.765 = 14.016 fJ | 2.5109 V (X1, gb off) |
+| ss_100C_1v80 | FAIL | none | 1.6713 V | -0.1196 V | 2.3073-2.5737 V | 8.771+-2.452+7.771 = 14.089 fJ | 2.4809 V (X1, gb off) |
+| ss_100C_1v60 | FAIL | none | -0.0271 V | 0.3997 V | 0.1009-1.0964 V | 5.095+-1.041+-1.334 = 2.72 fJ | 1.6652 V (X0, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -44,11 +44,13 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell. The buffer also runs as a chain of 16 stages of itself (bench `chain`).
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
-| tt_025C_1v80 | chain | pass | fails from u1 | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | chain | pass | not run (function bench fails) | not run (fails below) | not run (fails below) | not run (fails below) |
 | ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
 | ss_100C_1v80 | chain | fails from u1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
 
@@ -81,10 +83,10 @@ Stages of the `chain` bench at 25 MHz (OUT high min / low max mid phi0-plateau; 
 | u10 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.8-2.5+8.7 = 14.0 fJ | **FAIL** -0.176 / 1.799 V, 0.001 / 0.035 V, 7.8-1.6-1.8 = 4.4 fJ |
 | u11 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.7-2.5+8.7 = 13.9 fJ | **FAIL** -0.230 / 1.799 V, 0.001 / 0.033 V, 7.4-1.6-1.9 = 3.9 fJ |
 | u12 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.8-2.5+8.7 = 14.0 fJ | **FAIL** -0.242 / 1.799 V, 0.001 / 0.030 V, 6.9-1.6-1.9 = 3.4 fJ |
-| u13 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.8-2.4+8.7 = 14.1 fJ | **FAIL** 0.048 / 1.799 V, 0.001 / 0.034 V, 6.8-1.6-1.8 = 3.4 fJ |
+| u13 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.8-2.4+8.7 = 14.1 fJ | **FAIL** 0.045 / 1.799 V, 0.001 / 0.034 V, 6.8-1.6-1.8 = 3.4 fJ |
 | u14 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.8-2.5+8.7 = 14.0 fJ | **FAIL** -0.229 / 1.799 V, 0.001 / 0.034 V, 7.4-1.5-1.9 = 4.0 fJ |
 | u15 | cell | 1.782 / -0.163 V, 0.921 / 2.498 V, 7.7-2.5+8.7 = 13.9 fJ | **FAIL** -0.250 / 1.799 V, 0.001 / 0.029 V, 7.5-1.5-1.9 = 4.0 fJ |
-| l0 | load | 1.782 / -0.164 V, 0.921 / 2.498 V, 7.8-2.5+8.7 = 14.0 fJ | **FAIL** -0.155 / 1.799 V, 0.000 / 0.030 V, 6.5-1.6-1.8 = 3.1 fJ |
+| l0 | load | 1.782 / -0.164 V, 0.921 / 2.498 V, 7.8-2.5+8.7 = 14.0 fJ | **FAIL** -0.157 / 1.799 V, 0.000 / 0.030 V, 6.5-1.6-1.8 = 3.1 fJ |
 | l1 | load | 1.796 / -0.195 V, 0.921 / 2.503 V, 6.4-2.4+8.6 = 12.7 fJ | **FAIL** -0.176 / 1.799 V, 0.001 / 0.029 V, 5.6-1.3-2.0 = 2.3 fJ |
 
 ![chain](chain.png)
@@ -102,16 +104,16 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 1.9041 V X0 (g phi2, d a_352_74, s BOOT) | 1.9041 V X4 (g phi2, d BOOT, s a_194_74) | 2.5109 V X1 (g BOOTB, d phi0, s OUTB) | 2.1074 V X11 (g BOOT, d OUT, s phi0) | -1.8014 V / 0.3460 V |
 | ss_100C_1v80 | 1.9043 V X0 (g phi2, d a_352_74, s BOOT) | 1.9043 V X4 (g phi2, d BOOT, s a_194_74) | 2.4809 V X1 (g BOOTB, d phi0, s OUTB) | 2.0951 V X11 (g BOOT, d OUT, s phi0) | -1.7998 V / 0.3160 V |
-| ss_100C_1v60 (reported only) | 1.6651 V X0 (g phi2, d a_352_74, s BOOT) | 1.6651 V X4 (g phi2, d BOOT, s a_194_74) | 1.4293 V X0 (g phi2, d a_352_74, s BOOT) | 1.7326 V X3 (g IN, d phi3, s a_352_74) | -0.8161 V / 0.1512 V |
+| ss_100C_1v60 (reported only) | 1.6652 V X0 (g phi2, d a_352_74, s BOOT) | 1.6652 V X4 (g phi2, d BOOT, s a_194_74) | 1.4293 V X0 (g phi2, d a_352_74, s BOOT) | 1.7326 V X3 (g IN, d phi3, s a_352_74) | -0.8162 V / 0.1512 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5109 V, 0.56 V over 1.95 V: X1 (g BOOTB, d phi0, s OUTB), pair gb, at 331.3 ns, gate -0.0238 V from its threshold (0.743 V)
+  - Vgb off 2.5109 V, 0.56 V over 1.95 V: X1 (g BOOTB, d phi0, s OUTB), pair gb, at 851.3 ns, gate -0.0238 V from its threshold (0.743 V)
   - V_DS -2.1074 V, 0.16 V beyond 1.95 V: X11 (g BOOT, d OUT, s phi0), at 540 ns
   - V_BS +0.3460 V, 0.05 V beyond +0.3 V: X11 (g BOOT, d OUT, s phi0), pair bd, at 550.3 ns
 - ss_100C_1v80:
-  - Vgb off 2.4809 V, 0.53 V over 1.95 V: X1 (g BOOTB, d phi0, s OUTB), pair gb, at 211.7 ns, gate -0.0168 V from its threshold (0.710 V)
+  - Vgb off 2.4809 V, 0.53 V over 1.95 V: X1 (g BOOTB, d phi0, s OUTB), pair gb, at 971.7 ns, gate -0.0168 V from its threshold (0.710 V)
   - V_DS -2.0951 V, 0.15 V beyond 1.95 V: X11 (g BOOT, d OUT, s phi0), at 540 ns
   - V_BS +0.3160 V, 0.02 V beyond +0.3 V: X11 (g BOOT, d OUT, s phi0), pair bd, at 550.14 ns
 - ss_100C_1v60: none
@@ -119,7 +121,7 @@ Beyond the rating:
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
 - tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6411 V, X0 (g phi2, d a_352_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6418 V, X6 (g BOOT, d phi0, s OUT), its gate +0.0996 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5737 V, X0 (g phi2, d a_352_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.5745 V, X6 (g BOOT, d phi0, s OUT), its gate +0.0693 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5737 V, X0 (g phi2, d a_352_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.5745 V, X6 (g BOOT, d phi0, s OUT), its gate +0.0692 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off
@@ -134,8 +136,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.072 ns | 12.000 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.038-0.111 ns | 14.000 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.072 ns | 11.719 ns | 0.047 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.038-0.111 ns | 13.672 ns | 0.055 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -36,8 +36,8 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 25 MHz | 1.7887 V | -0.1529 V | 2.5123-2.6865 V | 3.393+-0.227+15.137 = 18.303 fJ | 2.5332 V (X12, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.6651 V | -0.1117 V | 2.3098-2.6357 V | 4.257+-0.207+14.504 = 18.555 fJ | 2.5052 V (X17, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.06 V | 0.5945 V | 0.1232-1.1143 V | 1.472+-0.191+2.443 = 3.724 fJ | 1.7445 V (X25, gs on) |
+| ss_100C_1v80 | FAIL | none | 1.6651 V | -0.1117 V | 2.3098-2.6357 V | 4.257+-0.207+14.504 = 18.554 fJ | 2.5052 V (X17, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.06 V | 0.5947 V | 0.1232-1.1146 V | 1.473+-0.191+2.443 = 3.725 fJ | 1.7445 V (X25, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -48,6 +48,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -93,7 +95,7 @@ Beyond the rating:
 - ss_100C_1v80:
   - Vgs on 1.9845 V, 0.03 V over 1.95 V: X25 (g phi2, d p, s BOOT), pair gs, at 710 ns, gate +1.3933 V from its threshold (0.591 V)
   - Vgd on 1.9845 V, 0.03 V over 1.95 V: X25 (g phi2, d p, s BOOT), pair gd, at 710 ns, gate +1.3933 V from its threshold (0.591 V)
-  - Vgb off 2.5052 V, 0.56 V over 1.95 V: X17 (g BOOT, d phi0, s OUT), pair gb, at 260.02 ns, gate -0.0006 V from its threshold (0.711 V)
+  - Vgb off 2.5052 V, 0.56 V over 1.95 V: X17 (g BOOT, d phi0, s OUT), pair gb, at 260.02 ns, gate -0.0005 V from its threshold (0.711 V)
   - V_DS -2.0680 V, 0.12 V beyond 1.95 V: X11 (g BOOT, d OUT, s phi0), at 860 ns
   - V_BS +0.3364 V, 0.04 V beyond +0.3 V: X11 (g BOOT, d OUT, s phi0), pair bd, at 870.5 ns
 - ss_100C_1v60:
@@ -101,7 +103,7 @@ Beyond the rating:
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6866 V, X14 (g phi2, d BOOTB, s q) pair gd; gate to bulk while conducting (the channel between them) up to 2.6947 V, X12 (g BOOTB, d OUTB, s phi0), its gate +0.1409 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6865 V, X14 (g phi2, d BOOTB, s q) pair gd; gate to bulk while conducting (the channel between them) up to 2.6946 V, X12 (g BOOTB, d OUTB, s phi0), its gate +0.1409 V from its threshold
 - ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6357 V, X14 (g phi2, d BOOTB, s q) pair gd; gate to bulk while conducting (the channel between them) up to 2.6444 V, X12 (g BOOTB, d OUTB, s phi0), its gate +0.1230 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both

@@ -33,9 +33,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7922 V | -0.1335 V | 2.5282-2.6921 V | 3.788+-0.707+13.101 = 16.182 fJ | 2.5374 V (X2, gb off) |
+| tt_025C_1v80 | pass | 25 MHz | 1.7922 V | -0.1335 V | 2.5282-2.6921 V | 3.788+-0.708+13.101 = 16.182 fJ | 2.5374 V (X2, gb off) |
 | ss_100C_1v80 | FAIL | none | 1.7467 V | -0.0833 V | 2.3923-2.6332 V | 4.627+-0.658+12.329 = 16.298 fJ | 2.4856 V (X2, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0613 V | 0.5448 V | 0.1658-1.1079 V | 1.593+-0.324+1.802 = 3.071 fJ | 1.6893 V (X6, gs on) |
+| ss_100C_1v60 | FAIL | none | 0.0611 V | 0.5452 V | 0.1658-1.1083 V | 1.593+-0.324+1.803 = 3.072 fJ | 1.6893 V (X6, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -46,6 +46,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -62,7 +64,7 @@ Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-platea
 | d1_1 | driver | 1.795 / -0.078 V, 0.934 / 2.519 V, 6.3-2.6+8.6 = 12.3 fJ | 1.768 / -0.031 V, 0.855 / 2.401 V, 7.0-2.5+7.9 = 12.3 fJ |
 | u0 | cell | 1.792 / -0.134 V, 0.898 / 2.528 V, 3.8-0.7+13.1 = 16.2 fJ | 1.747 / -0.083 V, 0.804 / 2.392 V, 4.6-0.7+12.3 = 16.3 fJ |
 | l0 | load | 1.786 / -0.151 V, 0.929 / 2.511 V, 7.9-2.5+7.8 = 13.1 fJ | 1.657 / -0.100 V, 0.808 / 2.273 V, 8.9-2.5+6.6 = 13.0 fJ |
-| l1 | load | 1.797 / -0.177 V, 0.925 / 2.508 V, 6.3-2.5+7.7 = 11.5 fJ | **FAIL** 1.506 / -0.121 V, 0.757 / 2.075 V, 7.2-2.3+6.1 = 11.0 fJ |
+| l1 | load | 1.797 / -0.177 V, 0.925 / 2.508 V, 6.3-2.5+7.7 = 11.5 fJ | **FAIL** 1.506 / -0.121 V, 0.757 / 2.074 V, 7.2-2.3+6.1 = 11.0 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -76,7 +78,7 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 1.9104 V X6 (g phi2, d a_897_74, s BOOT) | 1.9103 V X6 (g phi2, d a_897_74, s BOOT) | 2.5374 V X2 (g BOOT, d phi0, s OUT) | 2.0854 V X1 (g BOOT, d OUT, s phi0) | -1.8040 V / 0.3722 V |
 | ss_100C_1v80 | 1.9082 V X6 (g phi2, d a_897_74, s BOOT) | 1.9081 V X6 (g phi2, d a_897_74, s BOOT) | 2.4856 V X2 (g BOOT, d phi0, s OUT) | 2.0653 V X1 (g BOOT, d OUT, s phi0) | -1.8040 V / 0.3505 V |
-| ss_100C_1v60 (reported only) | 1.6893 V X6 (g phi2, d a_897_74, s BOOT) | 1.6892 V X6 (g phi2, d a_897_74, s BOOT) | 1.4930 V X5 (g A, d phi3, s x) | 1.8005 V X1 (g BOOT, d OUT, s phi0) | -0.9745 V / 0.3450 V |
+| ss_100C_1v60 (reported only) | 1.6893 V X6 (g phi2, d a_897_74, s BOOT) | 1.6892 V X6 (g phi2, d a_897_74, s BOOT) | 1.4930 V X5 (g A, d phi3, s x) | 1.8007 V X1 (g BOOT, d OUT, s phi0) | -0.9745 V / 0.3450 V |
 
 Beyond the rating:
 
@@ -94,7 +96,7 @@ Beyond the rating:
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
 - tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6921 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6928 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1493 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6333 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6341 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1249 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6332 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6341 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1249 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off
@@ -110,7 +112,7 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.023-0.071 ns | 11.625 ns | 0.000 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.035-0.107 ns | 13.562 ns | 0.219 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.035-0.107 ns | 13.562 ns | 0.109 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

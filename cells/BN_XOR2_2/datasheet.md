@@ -35,7 +35,7 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 25 MHz | 1.7919 V | -0.082 V | 2.5415-2.708 V | 9.143+-0.651+14.258 = 22.749 fJ | 2.5491 V (X0, gb off) |
 | ss_100C_1v80 | FAIL | none | 1.6819 V | -0.0774 V | 2.398-2.6582 V | 14.405+-0.595+13.672 = 27.482 fJ | 2.4999 V (X4, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0284 V | 0.293 V | 0.1463-1.1023 V | 3.282+-0.285+2.504 = 5.5 fJ | 1.6598 V (X6, gs on) |
+| ss_100C_1v60 | FAIL | none | 0.0284 V | 0.293 V | 0.1463-1.1027 V | 3.283+-0.285+2.504 = 5.502 fJ | 1.6598 V (X6, gs on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -46,6 +46,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 30 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -105,8 +107,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.023-0.068 ns | 11.625 ns | 0.188 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.034-0.102 ns | 13.562 ns | 0.219 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.023-0.068 ns | 11.625 ns | 0.047 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.034-0.102 ns | 13.562 ns | 0.055 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

@@ -37,7 +37,7 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 25 MHz | 1.7858 V | -0.1576 V | 2.4971-2.6104 V | 2.498+-0.18+15.077 = 17.394 fJ | 2.5179 V (X4, gb off) |
 | ss_100C_1v80 | FAIL | none | 1.6309 V | -0.1127 V | 2.2765-2.5284 V | 3.59+-0.165+14.514 = 17.939 fJ | 2.5016 V (X0, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.1083 V | 0.215 V | 0.1298-0.5274 V | 0.483+-0.159+2.255 = 2.579 fJ | 1.7515 V (X10, gd on) |
+| ss_100C_1v60 | FAIL | none | 0.1082 V | 0.215 V | 0.1298-0.5274 V | 0.483+-0.159+2.255 = 2.579 fJ | 1.7515 V (X10, gd on) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -48,6 +48,8 @@ chain around the cell (next section); the cell's own figures are in this table.
 Every input reaches the cell through two extracted BN_BUF_1 stages and its outputs drive two more
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
+The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
+`make search` (`make search` on 286a1bd, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -78,14 +80,14 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.9945 V X10 (g phi2, d BOOT, s a_933_74) | 1.9945 V X10 (g phi2, d BOOT, s a_933_74) | 2.5179 V X4 (g BOOTB, d phi0, s OUTB) | 2.0771 V X0 (g BOOT, d phi0, s OUT) | -1.8037 V / 0.3639 V |
+| tt_025C_1v80 | 1.9946 V X10 (g phi2, d BOOT, s a_933_74) | 1.9945 V X10 (g phi2, d BOOT, s a_933_74) | 2.5179 V X4 (g BOOTB, d phi0, s OUTB) | 2.0771 V X0 (g BOOT, d phi0, s OUT) | -1.8037 V / 0.3639 V |
 | ss_100C_1v80 | 1.9931 V X10 (g phi2, d BOOT, s a_933_74) | 1.9931 V X10 (g phi2, d BOOT, s a_933_74) | 2.5016 V X0 (g BOOT, d phi0, s OUT) | 2.0600 V X0 (g BOOT, d phi0, s OUT) | -1.8033 V / 0.3306 V |
-| ss_100C_1v60 (reported only) | 1.7514 V X10 (g phi2, d BOOT, s a_933_74) | 1.7515 V X10 (g phi2, d BOOT, s a_933_74) | 1.5043 V X5 (g AN, d phi3, s a_281_242) | 1.6001 V X5 (g AN, d phi3, s a_281_242) | -0.9418 V / 0.1935 V |
+| ss_100C_1v60 (reported only) | 1.7514 V X10 (g phi2, d BOOT, s a_933_74) | 1.7515 V X10 (g phi2, d BOOT, s a_933_74) | 1.5044 V X5 (g AN, d phi3, s a_281_242) | 1.6001 V X5 (g AN, d phi3, s a_281_242) | -0.9419 V / 0.1935 V |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgs on 1.9945 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gs, at 550 ns, gate +1.4030 V from its threshold (0.592 V)
+  - Vgs on 1.9946 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gs, at 550 ns, gate +1.4030 V from its threshold (0.592 V)
   - Vgd on 1.9945 V, 0.04 V over 1.95 V: X10 (g phi2, d BOOT, s a_933_74), pair gd, at 550 ns, gate +1.4030 V from its threshold (0.592 V)
   - Vgb off 2.5179 V, 0.57 V over 1.95 V: X4 (g BOOTB, d phi0, s OUTB), pair gb, at 177.9 ns, gate -0.0288 V from its threshold (0.744 V)
   - V_DS +2.0771 V, 0.13 V beyond 1.95 V: X0 (g BOOT, d phi0, s OUT), at 980 ns
@@ -116,8 +118,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.077 ns | 11.625 ns | 0.000 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.037-0.118 ns | 13.562 ns | 0.000 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.025-0.077 ns | 11.531 ns | 0.000 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.037-0.118 ns | 13.453 ns | 0.000 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

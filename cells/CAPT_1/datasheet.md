@@ -28,7 +28,7 @@ Reset: none.
 |---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.253 = 17.253 fJ |
 | ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.253 = 17.253 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 12.486 = 12.486 fJ |
+| ss_100C_1v60 | pass | none | 1.6 V | 0.0 V | VPWR 12.486 = 12.486 fJ |
 
 ## Timing (Liberty)
 

@@ -28,7 +28,7 @@ Reset: none.
 |---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 21.943 = 21.943 fJ |
 | ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 22.057 = 22.057 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.6 V | 0.0 V | VPWR 15.924 = 15.924 fJ |
+| ss_100C_1v60 | pass | none | 1.6 V | 0.0 V | VPWR 15.924 = 15.924 fJ |
 
 ## Timing (Liberty)
 

@@ -30,15 +30,15 @@ Outputs: transmission gates pass phi0 to the selected rail (adiabatic: the charg
 |---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 100 MHz | 1.7982 V | 0.0006 V | phi0 2.757 + phi1 0.727 + VPWR 41.199 = 44.682 fJ |
 | ss_100C_1v80 | pass | 100 MHz | 1.7977 V | 0.0008 V | phi0 3.101 + phi1 0.75 + VPWR 40.724 = 44.575 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.5977 V | 0.0008 V | phi0 3.229 + phi1 0.639 + VPWR 27.809 = 31.677 fJ |
+| ss_100C_1v60 | pass | none | 1.5977 V | 0.0008 V | phi0 3.229 + phi1 0.639 + VPWR 27.809 = 31.677 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [4.0, 5.25, 7.0] / fall [4.0, 5.625, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - D vs phi0 rising: setup rise [3.875, 5.25, 6.875] / fall [3.875, 5.34375, 7.0] ns, hold rise [-1.9375, -2.4375, -2.875] / fall [-2.125, -2.625, -3.125] ns (per clock ramp, bisected on the extracted netlist by `make search`, checked at its boundary by the build)
   - OUT rise 0.152-0.429 ns
   - OUTB rise 0.125-0.412 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [4.6875, 6.5625, 8.75] / fall [5.0, 6.5625, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - D vs phi0 rising: setup rise [4.6875, 6.34375, 8.75] / fall [4.765625, 6.34375, 8.59375] ns, hold rise [-2.421875, -2.953125, -3.59375] / fall [-2.65625, -3.171875, -3.90625] ns (per clock ramp, bisected on the extracted netlist by `make search`, checked at its boundary by the build)
   - OUT rise 0.248-0.702 ns
   - OUTB rise 0.208-0.668 ns

@@ -30,15 +30,15 @@ Outputs: two-finger transmission gates pass phi0 to the selected rail (adiabatic
 |---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 100 MHz | 1.799 V | 0.0004 V | phi0 1.885 + phi1 1.511 + VPWR 44.146 = 47.542 fJ |
 | ss_100C_1v80 | pass | 100 MHz | 1.7988 V | 0.0005 V | phi0 2.188 + phi1 1.523 + VPWR 43.593 = 47.304 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.5988 V | 0.0007 V | phi0 2.425 + phi1 1.209 + VPWR 29.985 = 33.618 fJ |
+| ss_100C_1v60 | pass | none | 1.5988 V | 0.0007 V | phi0 2.425 + phi1 1.209 + VPWR 29.985 = 33.618 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [3.75, 5.25, 7.0] / fall [4.0, 5.625, 7.0] ns, hold rise [-2.0, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - D vs phi0 rising: setup rise [3.75, 5.25, 6.875] / fall [3.9375, 5.4375, 7.0] ns, hold rise [-2.0, -2.4375, -2.875] / fall [-2.1875, -2.71875, -3.25] ns (per clock ramp, bisected on the extracted netlist by `make search`, checked at its boundary by the build)
   - OUT rise 0.112-0.260 ns
   - OUTB rise 0.090-0.245 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 2, 5, 10 fF
-  - D vs phi0 rising: setup rise [4.6875, 6.5625, 8.75] / fall [5.0, 6.5625, 9.375] ns, hold rise [-2.5, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - D vs phi0 rising: setup rise [4.6875, 6.34375, 8.75] / fall [4.921875, 6.453125, 9.375] ns, hold rise [-2.5, -2.953125, -3.59375] / fall [-2.734375, -3.28125, -4.0625] ns (per clock ramp, bisected on the extracted netlist by `make search`, checked at its boundary by the build)
   - OUT rise 0.186-0.431 ns
   - OUTB rise 0.154-0.402 ns

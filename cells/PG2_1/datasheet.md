@@ -27,15 +27,15 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 |---|---|---|---|---|---|
 | tt_025C_1v80 | pass | 70 MHz | 1.7973 V | 0.0001 V | phi2 47.171 + phi3 0.22 + VPWR 36.407 = 83.799 fJ |
 | ss_100C_1v80 | pass | 50 MHz | 1.7904 V | 0.0001 V | phi2 57.486 + phi3 0.243 + VPWR 36.08 = 93.808 fJ |
-| ss_100C_1v60 | pass | 25 MHz | 1.5764 V | 0.0002 V | phi2 57.31 + phi3 0.235 + VPWR 24.374 = 81.919 fJ |
+| ss_100C_1v60 | pass | none | 1.5764 V | 0.0002 V | phi2 57.31 + phi3 0.235 + VPWR 24.374 = 81.919 fJ |
 
 ## Timing (Liberty)
 
 - tt_025C_1v80: clock ramps 8, 12, 16 ns, loads 20, 80, 160 fF
-  - GATE vs phi2 rising: setup rise [2.0, 2.625, 3.0] / fall [3.75, 5.25, 7.0] ns, hold rise [-1.75, -2.25, -2.5] / fall [-2.0, -2.625, -3.0] ns (per clock ramp, bisection on the extracted netlist)
+  - GATE vs phi2 rising: setup rise [2.0, 2.53125, 3.0] / fall [3.625, 5.15625, 6.875] ns, hold rise [-1.9375, -2.4375, -2.875] / fall [-2.0625, -2.625, -3.125] ns (per clock ramp, bisected on the extracted netlist by `make search`, checked at its boundary by the build)
   - GCLK rise 0.738-3.345 ns
 - ss_100C_1v80: clock ramps 10, 14, 20 ns, loads 20, 80, 160 fF
-  - GATE vs phi2 rising: setup rise [2.5, 3.0625, 3.75] / fall [4.6875, 6.125, 8.75] ns, hold rise [-2.1875, -2.625, -3.125] / fall [-2.5, -3.0625, -3.75] ns (per clock ramp, bisection on the extracted netlist)
+  - GATE vs phi2 rising: setup rise [2.5, 2.953125, 3.59375] / fall [4.453125, 6.125, 8.4375] ns, hold rise [-2.421875, -2.84375, -3.4375] / fall [-2.578125, -3.171875, -3.90625] ns (per clock ramp, bisected on the extracted netlist by `make search`, checked at its boundary by the build)
   - GCLK rise 1.092-4.655 ns
 
 ## Gating a group of 8 BN stages (tt_025C_1v80, 25 MHz)
