@@ -19,6 +19,28 @@ def schematic_pins(schematic: Path, cell: str) -> list[str]:
     return m.group(1).split()
 
 
+def sorted_capacitors(text: str) -> str:
+    """The netlist with each run of capacitor lines in one order: Magic writes the same couplings in an
+    order that changes from run to run (a hash table's), and ngspice's results, and a fingerprint of the
+    netlist, follow the order of its lines.  Each run is sorted by its nodes and value and keeps its names
+    (C0, C1, ...) in their numeric order."""
+    lines, out, run = text.split("\n"), [], []
+
+    def flush():
+        names = sorted((ln.split(None, 1)[0] for ln in run), key=lambda n: (len(n), n))
+        body = sorted(ln.split(None, 1)[1] for ln in run)
+        out.extend(f"{n} {b}" for n, b in zip(names, body))
+        run.clear()
+    for ln in lines:
+        if re.match(r"C\d+\s", ln):
+            run.append(ln)
+        else:
+            flush()
+            out.append(ln)
+    flush()
+    return "\n".join(out)
+
+
 def extract(cell: str, gds: Path | None = None, out_dir: Path | None = None,
             schematic: Path | None = None) -> dict[str, Path]:
     pins = schematic_pins(schematic or ROOT / "cells" / cell / f"{cell}.spice", cell)
@@ -31,6 +53,8 @@ def extract(cell: str, gds: Path | None = None, out_dir: Path | None = None,
     if "YOBOOT_EXTRACT_DONE" not in p.stdout:
         raise RuntimeError(f"Magic extraction of {cell} failed:\n{p.stdout[-3000:]}\n{p.stderr[-2000:]}")
     out = {"lvs": out_dir / f"{cell}.lvs.spice", "pex": out_dir / f"{cell}.pex.spice"}
+    if out["pex"].exists():
+        out["pex"].write_text(sorted_capacitors(out["pex"].read_text()))
     for k, f in out.items():
         ports = schematic_pins(f, cell) if f.exists() else None
         if ports is None or sorted(ports) != sorted(pins):
