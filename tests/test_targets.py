@@ -178,3 +178,19 @@ def test_yosys_reader(tmp_path):
     without = tmp_path / "without_capture.lib"
     without.write_text(_drop_cells(lib.read_text(), targets.CAPTURE_CELLS))
     assert targets.yosys_error(without) == ""
+
+
+@pytest.mark.damaged_copy("a CI-time report one second past 30 minutes, a failed run, a garbled report",
+                          "ci_minutes_2cores reader")
+def test_ci_minutes_reader_changes_on_a_damaged_report():
+    """The CI-time row reads reports/ci_time.md (yoboot.qa.ci_time): 1800 s holds the 30-minute limit,
+    1801 s misses it, a failed run has no figure, a report without its run line is not measured."""
+    row = spec.target("ci_minutes_2cores")
+    text = (library.ROOT / "reports" / "ci_time.md").read_text()
+    line = re.search(r"\*\*\d+ s \([\d.]+ min\)\*\*, exit \d+", text).group(0)
+    at = lambda s, rc=0: text.replace(line, f"**{s} s ({s / 60:.1f} min)**, exit {rc}")
+    assert row.holds(targets.ci_minutes(at(1800)).value)
+    assert not row.holds(targets.ci_minutes(at(1801)).value)
+    assert targets.ci_minutes(at(1000, rc=1)).value is None
+    with pytest.raises(targets.NotMeasured):
+        targets.ci_minutes(text.replace("on commit", "at commit"))

@@ -338,6 +338,24 @@ def _gates_just_past():
     return not_built(path=library.ROOT / "spec" / "sta.toml")
 
 
+# --- CI ------------------------------------------------------------------------------------------------------
+def ci_minutes(text: str) -> Measured:
+    """The whole `.ci/run` of reports/ci_time.md (yoboot.qa.ci_time), in minutes, with its run."""
+    m = re.search(r"\*\*(\d+) s \([\d.]+ min\)\*\*, exit (\d+)", text)
+    run = re.search(r"on commit (\S+), (\S+):", text)
+    if not m or not run:
+        raise NotMeasured("reports/ci_time.md has no run line (python -m yoboot.qa.ci_time --commit)")
+    if int(m.group(2)):
+        return Measured(None, f"the run of {run.group(1)} failed (exit {m.group(2)})")
+    # unrounded: a run one second past the limit misses it
+    return Measured(int(m.group(1)) / 60, f"{int(m.group(1))} s on commit {run.group(1)}, {run.group(2).rstrip(':')}")
+
+
+@measures("ci_minutes_2cores")
+def _ci_minutes():
+    return ci_minutes(_report(REPORTS / "ci_time.md", "python -m yoboot.qa.ci_time --commit"))
+
+
 # --- the routed block ---------------------------------------------------------------------------------------
 def _block() -> dict:
     return _json(BUILD / "block" / "summary.json", "make block")

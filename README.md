@@ -114,19 +114,25 @@ the unmet list.
 `python -m yoboot.qa.ci_time --cores 0,1` times CI as it runs: `bash .ci/run` in a clean clone with an
 empty `HOME` under `taskset -c 0,1`; it reports the whole run, each build step, pytest and the ten slowest
 tests, and `--commit` keeps the report in [reports/ci_time.md](reports/ci_time.md).
-@@CI_FIGURE@@
+Measured 2026-12-17 on commit 7f49495 (`python -m yoboot.qa.ci_time --cores 0,1`): **1513 s (25.2 min)**
+against the 30-minute target -- venv ~50 s, signoff 161 s with static-ref (266 s) beside it, charact 694 s,
+views 5 s, reports 3 s, block 48 s, pytest 574 s (331 passed, 0 skipped); 120 of 120 damaged copies caught.
+Before this (commit 4874741, measured the same way): 3317 s -- signoff 109 s, charact 2103 s, views 6 s,
+reports 4 s, block 48 s, static-ref 189 s, pytest 821 s (316 passed). The unmet list's `ci_minutes_2cores`
+row reads the committed report. `make search` took 317 s on 7 workers (commit b1b0605; 66 searches).
 
-What the issues after this one add to CI, estimated from the per-job times of the run above (2 cores):
+What the issues after this one add to CI, estimated from the per-job times of the run above (2 cores;
+function bench 9.7 s, chain 47.5 s, timing session 13.1 s, static function 5.7 s, static timing 8.5 s):
 - cells passing 100 MHz (issues 18-20): the build runs each committed fmax and the step above it, so an fmax
   of 100 MHz costs what 25 MHz costs today at tt (two frequencies, no step above), but at ss_100C_1v80 every
-  cell then runs a second frequency and each buffer its chain there: about +420 CPU-s, **+3.5 min**;
+  cell then runs a second frequency and each buffer its chain at fmax at both corners: about +390 CPU-s,
+  **+3.3 min**;
 - the fast and hot corners (issue 28): per corner about 11 BN function benches, 3 chains, the fmax boundary
-  runs, 11 timing sessions and the static cells' runs, about 690 CPU-s: **+6 min a corner, +12 min for two**;
+  runs, 11 timing sessions and the static cells' runs, about 640 CPU-s: **+5.5 min a corner, +11 min for two**;
 - the all-with-all abutment array (issue 17): every cell beside every cell and the kit cells, flipped and
   mirrored, in one GDS through Magic drc(full) and the kit deck: **+3-6 min** (a guess from today's 3-row
   array, not a measurement).
-Together about 20 minutes more, inside CI's 60 and 120 but past 30: the corners are where the next saving
-must come from (their searches already run apart).
+Together about 18-20 minutes more: inside CI's 60 and 120, past 30; the new corners are the largest part.
 
 `make commit` copies regenerated views, reports, datasheets and layout pictures into the tree
 after a deliberate change (review the diff); `python -m yoboot.sweep.run --commit`,
