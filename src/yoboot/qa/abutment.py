@@ -40,7 +40,7 @@ from yoboot import template as T
 
 REPO = Path(__file__).resolve().parents[3]
 GDS_DIR = REPO / "build" / "gds"
-# How deep into the cell the edge profile is taken (um).  Not in yoboot.template: the brief's
+# How deep into the cell the edge profile is taken (um).  Not in yoboot.template: the abutment issue's
 # "within 0.2 um of the edge" (wider than every half-space rule below, so it sees them all).
 PROFILE_DEPTH = 0.2
 FAR = 10.0   # um; "everything beyond the edge"

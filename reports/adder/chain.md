@@ -79,7 +79,7 @@ q 2112.8 = 2112.8, BOOT 1032.2 = 1032.2, phi0 2142.2 = 2142.2; BN_BUF_1: phi0 34
 much smaller (BN_MAJ3_1: p 60 aF, BOOT 433 aF). The `.pex.spice` then carries the coupling
 capacitors *and* the same amount again as rnode capacitors to VNB: BOOT has 2.5 fF instead of
 1.46 fF, p 4.7 fF instead of 2.6 fF. This is the "3.5-4.4x more substrate capacitance on BOOT"
-seen before; src/yoboot/extract/ was not changed here (another helper owns that question).
+seen before; src/yoboot/extract/ was not changed here (that question belongs to the extraction work).
 
 With the rnode capacitors dropped from BN_MAJ3_1's and BN_XOR3_1's extracted netlists (each node
 keeps its coupling capacitors and its plain substrate capacitance; scratch copies only):
@@ -154,4 +154,4 @@ four devices deep, becomes the limit); precharge 1.04 + pass W 2.04 fails 1 carr
 (bit 8 at 1.46 V, 35.1 fJ).
 
 Not done: no cell was changed, so no sign-off, no new adder run with a new cell; the adder runs
-above use scratch netlists (build/exp in the helper's clone), not a committed flow.
+above use scratch netlists (build/exp in a scratch clone), not a committed flow.
