@@ -6,7 +6,7 @@ from pathlib import Path
 
 
 def device_sizes(schematic: Path, cell: str) -> dict[str, tuple[str, float, float]]:
-    """{instance name without the leading X: (model, W, L)} for the subckt `cell`."""
+    """{instance name without its X prefix: (model, W, L)} for the subckt `cell`."""
     text = Path(schematic).read_text()
     body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
     if not body:
