@@ -107,5 +107,5 @@ design loads (10 fF; 20 fF for BN_BUF_4), so the sizing claims were re-measured 
 BN_BUF_1 itself holds 1.797 V at 20 fF and 1.794 V at 30 fF (tt), so on swing alone the _1 cells
 cover these loads at 25 MHz; the drive cells keep margin at ss and at higher frequency (BN_XOR2_2
 at 30 fF, ss, 35 MHz: 1.694 V against BN_XOR2_1's 1.650 V). `test_drives`, `test_and2_2` (damaged
-copy judged at ss) and `test_xor2` (one finger at ss; selector margin >= 25 mV at ss, 35 MHz) check
-the new loads. Re-characterising the drive cells by fmax against load is still to do.
+copy judged at tt, 25 MHz, between extracted stages) and `test_xor2` (one finger at tt, 25 MHz; selector
+margin >= 25 mV at ss, 25 MHz) check the new loads. Re-characterising the drive cells by fmax against load is still to do.
