@@ -24,7 +24,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library
-from .corners import CORNERS
+from .corners import CORNERS, REQUIRED_MHZ
 
 LIB = library.ROOT / "lib"
 BUILD = library.BUILD / "search"
@@ -195,3 +195,12 @@ def check_boundary(what: str, holds, passes_at, fails_at) -> None:
     if fails_at is not None and holds(fails_at):
         raise AnswerError(f"{what}: still holds one step past its committed value, at {fails_at:g}: "
                           f"run `{REFRESH}`")
+
+
+def check_fmax(cell: str, corner: str, passes_at, fmax: dict) -> None:
+    """A committed fmax holds: the cell passes at 25 MHz and at fmax and fails at the step above;
+    passes_at(mhz) is whether every bench of the cell passed there (None where none ran)."""
+    what = f"{cell} fmax at {corner} (committed {fmax['MHz'] or 'none'}, MHz)"
+    if fmax["MHz"] is not None and not passes_at(REQUIRED_MHZ):
+        raise AnswerError(f"{what}: fails at {REQUIRED_MHZ:g} MHz: run `{REFRESH}`")
+    check_boundary(what, passes_at, fmax["MHz"], fmax["fails_MHz"])

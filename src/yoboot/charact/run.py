@@ -37,7 +37,7 @@ from pathlib import Path
 
 from .. import library
 from . import bench, cellspec, chain, ngspice_env, static_bench, static_run, timing
-from .answers import LIB, AnswerError, Answers, check_boundary
+from .answers import LIB, AnswerError, Answers, check_fmax
 from .corners import CORNERS, FUNCTION_CORNERS, LIBERTY_CORNERS, REQUIRED_MHZ, STEPS_MHZ
 from .ngspice_env import Job
 
@@ -122,14 +122,6 @@ def function_jobs(corner: str, cell: str, fmax: dict | None, workdir: Path) -> l
                         functools.partial(boundary_session, corner, fmax["fails_MHz"], cell, workdir),
                         ("function", corner)))
     return jobs
-
-
-def check_fmax(corner: str, cell: str, benches: list[dict], fmax: dict) -> None:
-    """A committed fmax holds: every bench passes at it and at 25 MHz, a bench fails at the step above."""
-    what = f"{cell} fmax at {corner} (committed {fmax['MHz'] or 'none'}, MHz)"
-    if fmax["MHz"] is not None and not bench.passes_at(benches, cell, REQUIRED_MHZ):
-        raise AnswerError(f"{what}: fails at {REQUIRED_MHZ:g} MHz: run `make search`")
-    check_boundary(what, lambda f: bench.passes_at(benches, cell, f), fmax["MHz"], fmax["fails_MHz"])
 
 
 def merge_corner(corner: str, cells: list[str], sessions: list[dict], fmax: dict, char_dir: Path,
@@ -257,7 +249,7 @@ def main(argv=None) -> int:
         for cell in cells:
             if cell in fmax:
                 try:
-                    check_fmax(corner, cell, res["benches"], fmax[cell])
+                    check_fmax(cell, corner, lambda f: bench.passes_at(res["benches"], cell, f), fmax[cell])
                 except AnswerError as e:
                     failed.append(str(e))
             ok = bench.passes_at(res["benches"], cell, REQUIRED_MHZ)

@@ -17,7 +17,7 @@ from pathlib import Path
 
 from .. import library
 from . import static_bench
-from .answers import AnswerError, check_boundary
+from .answers import AnswerError, check_fmax
 from .corners import FUNCTION_CORNERS, LIBERTY_CORNERS, REQUIRED_MHZ, STEPS_MHZ
 from .ngspice_env import Job
 
@@ -100,15 +100,6 @@ def group_job(cell: str, out: Path) -> dict:
     return r
 
 
-def check_fmax(cell: str, corner: str, benches: list[dict], fmax: dict) -> None:
-    """A committed fmax holds: the bench passes at it and at 25 MHz and fails at the step above."""
-    at = {b["freq_MHz"]: b["pass"] for b in benches}
-    what = f"{cell} fmax at {corner} (committed {fmax['MHz'] or 'none'}, MHz)"
-    if fmax["MHz"] is not None and not at.get(REQUIRED_MHZ):
-        raise AnswerError(f"{what}: fails at {REQUIRED_MHZ:g} MHz: run `make search`")
-    check_boundary(what, lambda f: at[f], fmax["MHz"], fmax["fails_MHz"])
-
-
 def finish(cells, corners, out: Path, results: dict, answers: dict, log=print) -> list[str]:
     """Gather the static jobs' results (among run_jobs' {job: (result, error)}): write each cell's function JSON
     with its checked fmax, log every cell; returns the failures (a static cell failing at 25 MHz at a
@@ -129,7 +120,7 @@ def finish(cells, corners, out: Path, results: dict, answers: dict, log=print) -
                    "signoff": corner in FUNCTION_CORNERS}
             if fmax:
                 try:
-                    check_fmax(cell, corner, benches, fmax)
+                    check_fmax(cell, corner, {b["freq_MHz"]: b["pass"] for b in benches}.get, fmax)
                 except AnswerError as e:
                     failed.append(str(e))
             (Path(out) / "char" / "static" / f"{cell}.{corner}.json").write_text(json.dumps(res, indent=1) + "\n")
