@@ -18,7 +18,7 @@ define timed
 @echo "$(1)"; mkdir -p build/steps; t0=$$(date +%s); $(1) && echo $$(( $$(date +%s) - t0 )) > build/steps/$@
 endef
 
-.PHONY: all venv signoff search charact views reports block static-ref commit test unmet clean sweep compare adder
+.PHONY: all venv signoff search charact views reports block static-ref commit test unmet clean sweep compare adder buf-variants
 all: reports
 
 # A machine without the kit, the ORFS platform or a tool stops here, in one line naming the fix
@@ -84,6 +84,12 @@ adder: views
 # the table and plots into reports/sweep
 sweep: signoff
 	$(PY) -m yoboot.sweep.run
+
+# BN_BUF_1's circuit variants (the library's, the one before issue 18, the eight-device form, ...) each in a
+# 16-stage chain of itself with the extracted cell's parasitics added: build/buf_variants;
+# `$(PY) -m yoboot.sweep.buf_variants --commit` copies the table into reports/bn_buf_variants.md
+buf-variants: signoff
+	$(PY) -m yoboot.sweep.buf_variants
 
 # the paper's comparison on SKY130 (ECRL-type, diode-type, ADCL, BN_BUF_1, kit buf_1): energy per cycle
 # against load and supply, build/compare; `$(PY) -m yoboot.compare.run --commit` copies into reports/compare

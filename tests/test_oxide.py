@@ -59,6 +59,21 @@ def test_synthetic_known_figures():
     assert term["vgb_on_max_V"] == pytest.approx(2.5) and term["worst"]["vgb_on"]["overdrive_V"] == pytest.approx(1.8)
 
 
+def test_synthetic_per_device_figures_in_both_orders():
+    """Each device's own figures (the datasheet's stress table): A's and B's apart, whichever comes first,
+    and the cell's figure the largest of them."""
+    for devices in ([DEV_A, DEV_B], [DEV_B, DEV_A]):
+        ox, _ = _synthetic(devices)
+        a, b = ox["per_device"]["XA"], ox["per_device"]["XB"]
+        assert (a["vgs_on_max_V"], a["vgd_on_max_V"], a["vgb_off_max_V"], a["vds_max_V"]) == \
+            pytest.approx((2.3, 1.5, 0.0, 0.8))
+        # B never conducts: no on-state figure; its off-state gate-bulk 2.2 V, its Vds 0
+        assert (b["vgs_on_max_V"], b["vgd_on_max_V"]) == (None, None)
+        assert (b["vgb_off_max_V"], b["vds_max_V"]) == pytest.approx((2.2, 0.0))
+        for k in ("vgs_on", "vgd_on", "vgb_off"):
+            assert ox[f"{k}_max_V"] == max(d[f"{k}_max_V"] or 0.0 for d in ox["per_device"].values())
+
+
 def _triple(ox):
     return tuple(ox[f"{k}_max_V"] for k in ("vgs_on", "vgd_on", "vgb_off"))
 

@@ -1,24 +1,29 @@
 * BN_BUF_1 -- bootstrapped NMOS charge-recovery logic (BNCRL) buffer, schematic written from the circuit.
 * After Yoo & Kang, Fig. 2: OUT = IN, OUTB = INB, evaluated on phi0; precharge/isolation on phi2/phi3.
 * Pass devices M1/M6 are two parallel fingers each (XM1A/B, XM6A/B), W=1.36 L=1.0, standing in the
-* p-substrate notch of the upper half. The bootstrap needs gate area *and* drive: with ~2 fF of
-* wiring on BOOT (measured after extraction) two 0.52x1.25 fingers reached only 1.35 V on OUT; longer L
-* does not help (OUT lags phi0), wider fingers do. 2x 1.36/1.0 passes tt and ss(1.8 V) with 2.5 fF
-* on BOOT in the schematic bench.
-* Control devices M2-M5, M7-M10 minimum size (0.42/0.15) to keep the parasitic load on BOOT/BOOTB small.
+* p-substrate notch of the upper half: their gate area is the bootstrap capacitance.
+* The precharge device M3 (M8) has its gate on phi3 and its drain on the data (issue 18): the bootstrap
+* node precharges to about phi3 - Vt (1.0-1.1 V) whatever level IN arrives with, so a level that
+* arrives a little low is restored instead of passed on (with the data on the gate and phi3 on the
+* drain, the node reached about IN - Vt and an extracted chain lost its level stage by stage).  M3 is
+* the widest control device (1.36/0.15, the notch strip's height): of the precharge path it is the
+* width that sets how fast BOOT reaches its level (reports/bn_buf_variants.md: the circuit variants,
+* each in a 16-stage chain of itself, python -m yoboot.sweep.buf_variants).
+* The isolation M2/M7 (phi2) and the discharge M4/M5, M9/M10 stay in the lower half's lvt strip.
+* Control devices M2, M4, M5 (M7, M9, M10) 0.42/0.15.
 .subckt BN_BUF_1 IN INB OUT OUTB phi0 phi2 phi3 VPWR VGND VPB VNB
 * pass (bootstrapped) devices
 XM1A phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
 XM1B phi0 BOOT OUT VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
 XM6A phi0 BOOTB OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
 XM6B phi0 BOOTB OUTB VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=1.0
-* A side: precharge from phi3 when IN, isolation by phi2, discharge when INB
-XM3 phi3 IN n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+* A side: precharge from IN through M3 (gate phi3) and the isolation M2 (gate phi2); discharge when INB
+XM3 IN phi3 n1 VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=0.15
 XM2 n1 phi2 BOOT VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XM4 BOOT phi2 n2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XM5 n2 INB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 * B side: mirror with IN/INB exchanged
-XM8 phi3 INB n3 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XM8 INB phi3 n3 VNB sky130_fd_pr__nfet_01v8_lvt W=1.36 L=0.15
 XM7 n3 phi2 BOOTB VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XM9 BOOTB phi2 n4 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XM10 n4 IN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15

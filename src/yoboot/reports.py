@@ -349,6 +349,7 @@ def oxide_section(cell: str, d: dict) -> list[str]:
         cols.append(f"{_fig(term['vbs_min_V'])} / {_fig(term['vbs_max_V'])}")
         lines.append(f"| {c}{'' if c in FUNCTION_CORNERS else ' (reported only)'} | " + " | ".join(cols) + " |")
         per[c] = (over_rating(b), term, edge_note(b))
+    lines += device_stress(cell, d)
     lines += ["", "Beyond the rating:", ""]
     for c, (over, _, edge) in per.items():
         lines.append(f"- {c}:" + ("" if over else " none"))
@@ -371,6 +372,26 @@ def oxide_section(cell: str, d: dict) -> list[str]:
               "threshold in the list above.",
               "These are the documented operating limits (SkyWater's page gives them as the range where the",
               "SPICE models are valid): exceeding them is a reliability risk to be qualified, not hidden.", ""]
+    return lines
+
+
+def device_stress(cell: str, d: dict) -> list[str]:
+    """Every device's own figures at the sign-off corners (25 MHz function bench): Vgs on, Vgd on, Vgb off
+    and V_DS, each its largest over the bench."""
+    benches = {c: bench_at(d["function"][c], cell, d["function"][c]["required_MHz"]) for c in FUNCTION_CORNERS}
+    per = {c: b["gate_oxide"]["per_device"] for c, b in benches.items()}
+    names = sorted(per[FUNCTION_CORNERS[0]], key=lambda n: (len(n), n))
+    lines = ["", f"Every device ({OXIDE_LIMIT_V} V rating; Vgs on / Vgd on / Vgb off / V_DS max, '-' where the "
+             "device never conducts):", "",
+             "| device | " + " | ".join(FUNCTION_CORNERS) + " |", "|---|" + "---|" * len(FUNCTION_CORNERS)]
+    for n in names:
+        nets = per[FUNCTION_CORNERS[0]][n]["nets"]
+        cols = []
+        for c in FUNCTION_CORNERS:
+            v = per[c][n]
+            cols.append(" / ".join("-" if v[f"{k}_max_V"] is None else f"{v[f'{k}_max_V']:.2f}"
+                                   for k in ("vgs_on", "vgd_on", "vgb_off", "vds")))
+        lines.append(f"| {n} (g {_net(nets['g'])}, d {_net(nets['d'])}, s {_net(nets['s'])}) | " + " | ".join(cols) + " |")
     return lines
 
 

@@ -128,6 +128,7 @@ def rules() -> dict[str, float]:
         "hvtp.width": P["hvtp"].min_width,
         "nfet.min_w": nlvt.computed.min_w,
         "nfet.min_l": nlvt.computed.min_l,
+        "gate.sd.ext": nlvt.computed.min_sd_width,     # poly.7: diffusion past a gate, 0.25
     }
     # Kit rules PDKMaster does not carry as attributes (values from the sky130 periphery rules).
     r.update({

@@ -187,6 +187,14 @@ def next_step(steps, value):
     return above[0] if above else None
 
 
+def check_step(what: str, found: dict, step: float) -> None:
+    """A committed bisection answer {holds, fails}: its failing point one search step tighter than the value
+    (or none, where the search range ended without one)."""
+    if found["fails"] is not None and abs(found["holds"] - found["fails"] - step) > 1e-6:
+        raise AnswerError(f"{what}: committed {found['holds']:g} ns and its failing point {found['fails']:g} ns "
+                          f"are not one search step ({step:g} ns) apart: run `{REFRESH}`")
+
+
 def check_boundary(what: str, holds, passes_at, fails_at) -> None:
     """The committed boundary of a search: `holds(x)` is true at passes_at and false at fails_at (None: the
     search range ended without a failing point, or without a passing one)."""

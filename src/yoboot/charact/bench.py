@@ -323,10 +323,13 @@ def oxide_stress(devices, wave, vth, t):
     device_terminals = {vds_max_V, vbs_min_V, vbs_max_V, vgsd_off_max_V, vgb_on_max_V, worst: {...}}
     (not rated oxide figures: the rating's other ranges and the two pairs the on/off split leaves out); an entry
     names the device, the pair, its state (on/off/any), the signed voltage, the time, the threshold
-    there and the device's nets.  A figure no device reaches (no device ever on) is None."""
+    there and the device's nets; gate_oxide["per_device"] gives every device's own three figures and its
+    largest |Vds| (a figure the device never reaches is None).  A figure no device reaches (no device ever on)
+    is None."""
     t = np.asarray(t, dtype=float)
     keys = (*OXIDE_FIGURES, "vds", "vbs_min", "vbs_max", "vgsd_off", "vgb_on")
     best = {k: (-np.inf, None) for k in keys}
+    per_device = {}
     for dev in devices:
         pol = -1.0 if "pfet" in dev.model.lower() else 1.0
         g, s, dr, b = (pol * np.asarray(wave(n), dtype=float) for n in (dev.gate, dev.source, dev.drain, dev.bulk))
@@ -349,12 +352,16 @@ def oxide_stress(devices, wave, vth, t):
                          np.where(s_gate, "gs", "gd"), "off", ~on),
             "vgb_on": (np.abs(g - b), g - b, "gb", "on", on),
         }
+        mine = per_device.setdefault(dev.name, {f"{k}_max_V": None for k in (*OXIDE_FIGURES, "vds")})
+        mine["nets"] = {"g": dev.gate, "d": dev.drain, "s": dev.source}
         for key, (score, signed, pair, state, mask) in cands.items():
             if mask is not None:
                 if not mask.any():
                     continue
                 score = np.where(mask, score, -np.inf)
             i = int(np.argmax(score))
+            if f"{key}_max_V" in mine:
+                mine[f"{key}_max_V"] = round(float(score[i]), 4)
             if score[i] > best[key][0]:
                 pr = pair if isinstance(pair, str) else str(pair[i])
                 best[key] = (float(score[i]), _worst_entry(dev, pr, state, float(signed[i]), float(t[i]),
@@ -364,6 +371,7 @@ def oxide_stress(devices, wave, vth, t):
         return None if best[k][1] is None else round(sign * best[k][0], 4)
     oxide = {f"{k}_max_V": value(k) for k in OXIDE_FIGURES}
     oxide["worst"] = {k: best[k][1] or {} for k in OXIDE_FIGURES}
+    oxide["per_device"] = per_device
     oxide["threshold"] = ("ngspice BSIM4 vth of each instance at each time point "
                           "(corner model and temperature, body effect of the lower terminal)")
     terms = {"vds_max_V": value("vds"), "vbs_min_V": value("vbs_min", -1.0), "vbs_max_V": value("vbs_max"),

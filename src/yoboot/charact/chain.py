@@ -55,8 +55,9 @@ class ChainError(RuntimeError):
 @dataclass(frozen=True)
 class Surroundings:
     """What surrounds the cell under test.  reference: "extracted" (the library's Magic netlist of
-    BN_BUF_1, the bench) or "schematic" (cells/BN_BUF_1/BN_BUF_1.spice: the bench before the chain
-    bench, kept to show what it missed); wire_F: the wire per rail on the surrounding stages' outputs,
+    BN_BUF_1, the bench), "schematic" (cells/BN_BUF_1/BN_BUF_1.spice: the bench before the chain
+    bench, kept to show what it missed) or the path of a netlist with a .subckt BN_BUF_1 (a circuit
+    variant judged among stages of itself, yoboot.sweep.buf_variants); wire_F: the wire per rail on the surrounding stages' outputs,
     None for BN_BUF_1's design load.  The cell under test carries its own design load (or the load
     asked for)."""
     reference: str = "extracted"
@@ -89,7 +90,9 @@ def reference_stage(kind: str = "extracted") -> tuple[str, Subckt]:
     elif kind == "schematic":
         path = library.schematic(REFERENCE_CELL)
     else:
-        raise ChainError(f"reference stage {kind!r}: extracted or schematic")
+        path = Path(kind)
+        if not path.is_file():
+            raise ChainError(f"reference stage {kind!r}: extracted, schematic or a netlist file")
     text = path.read_text()
     text = re.sub(rf"^(\.subckt\s+){REFERENCE_CELL}\b", rf"\g<1>{REF_NAME}", text, flags=re.M | re.I)
     text = re.sub(rf"^(\.ends)\s+{REFERENCE_CELL}\b", rf"\1 {REF_NAME}", text, flags=re.M | re.I)

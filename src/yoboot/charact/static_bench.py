@@ -345,7 +345,7 @@ def function(cell: str, netlist: Path, corner: str, mhz: float, workdir: Path, f
 # of the data edge against the clock's 50 % rising point: a run passes when the selected output
 # reaches 90 % of VDD and the other stays below 10 % (a clock gate: GCLK pulses or stays low).
 
-from .answers import AnswerError, check_boundary  # noqa: E402
+from .answers import AnswerError, check_boundary, check_step  # noqa: E402
 from .timing import RAMPS_NS, CharactError  # noqa: E402
 
 LOADS_PF = {"entry": (0.002, 0.005, 0.010), "capture": (0.002, 0.005, 0.010)}
@@ -505,9 +505,7 @@ def characterise(cell: str, netlist: Path, corner: str, workdir: Path, facts: di
                             found = {"holds": x, "fails": past}
                         else:
                             found = _committed(answer, data, kind, edge, ramps.index(tr), what)
-                            if found["fails"] is not None and abs(found["holds"] - found["fails"] - step(tr, bisect_steps)) > 1e-6:
-                                raise AnswerError(f"{what}: committed {found['holds']:g} ns and its failing point "
-                                                  f"{found['fails']:g} ns are not one search step apart: run `make search`")
+                            check_step(what, found, step(tr, bisect_steps))
                             check_boundary(f"{what} (ns)", holds[kind], found["holds"], found["fails"])
                         cons[kind][edge].append(found["holds"])
                         bounds[kind][edge].append(found)

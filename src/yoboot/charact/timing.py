@@ -27,7 +27,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cellspec, ngspice_env
-from .answers import AnswerError, check_boundary
+from .answers import AnswerError, check_boundary, check_step
 from .corners import CORNERS as ALL_CORNERS, LIBERTY_CORNERS, model_lib
 
 # name: (model section, temperature C, VDD), from the one corner table
@@ -343,10 +343,7 @@ def _well_formed(answer: dict, pins, what: str, step: dict) -> None:
         if found is None:
             raise AnswerError(f"{what}: no committed setup/hold of {pin}: run `make search`")
         for kind in ("setup", "hold"):
-            b = found[kind]
-            if b["fails"] is not None and abs(b["holds"] - b["fails"] - step[kind]) > 1e-6:
-                raise AnswerError(f"{what}: committed {pin} {kind} {b['holds']:g} ns and its failing point "
-                                  f"{b['fails']:g} ns are not one search step ({step[kind]:g} ns) apart: run `make search`")
+            check_step(f"{what}: {pin} {kind}", found[kind], step[kind])
 
 
 def _spec(name: str, facts: dict | None) -> cellspec.CellSpec:

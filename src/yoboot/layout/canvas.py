@@ -94,15 +94,19 @@ class Canvas:
     def strip(self, x0: float, y0: float, width: float, items: list[tuple]) -> Strip:
         """Lay a diffusion strip from x0. items: ("c", net) contacted S/D, ("n", net) uncontacted
         S/D, ("g", name, L) gate, ("x", dx) dx more diffusion after a contact (before the next
-        gate's contact-to-gate space). Returns the strip (right edge in .x1)."""
+        gate's contact-to-gate space), ("j", net, width, span) an uncontacted S/D `span` long
+        between two gates where the strip changes to `width`: the step stands poly.diff.space off
+        the narrower side's gate (whose poly rises beside the wider diffusion), and the wider side
+        keeps gate.sd.ext (poly.7) past its gate. Returns the strip (right edge in .x1)."""
         r = self.rule
         lic = r["licon.width"]
-        y1 = _r(y0 + width)
         s = Strip(x0=x0)
         x = x0
         prev = None
+        pieces = [(x0, width)]          # (x where the strip takes this width, width)
         for it in items:
             kind = it[0]
+            y1 = _r(y0 + pieces[-1][1])
             if kind == "x":
                 x += it[1]
                 continue
@@ -116,6 +120,22 @@ class Canvas:
             elif kind == "n":
                 x += r["poly.space"]
                 s.columns.append(Column(None, _r(x - r["poly.space"] / 2), y0, y1))
+            elif kind == "j":
+                _, net, new_w, span = it
+                old_w = pieces[-1][1]
+                if prev != "g" or span < r["poly.space"]:
+                    raise SystemExit(f"{self.name}: a width step ({net}) stands between two gates, "
+                                     f">= {r['poly.space']} long")
+                # the step: poly.diff.space before the next gate if the strip narrows, after this one if
+                # it widens; the wider side then extends gate.sd.ext past its own gate
+                step = x + span - r["poly.diff.space"] if new_w < old_w else x + r["poly.diff.space"]
+                wide_ext = step - x if new_w < old_w else x + span - step
+                if wide_ext < r["gate.sd.ext"] - 1e-9:
+                    raise SystemExit(f"{self.name}: width step in {net} leaves {wide_ext:.3f} of diffusion "
+                                     f"past the wider gate (gate.sd.ext {r['gate.sd.ext']})")
+                s.columns.append(Column(None, _r(x + span / 2), y0, _r(y0 + max(old_w, new_w))))
+                pieces.append((_r(step), new_w))
+                x += span
             elif kind == "g":
                 if prev == "c":
                     x += r["licon.gate.space"]
@@ -126,9 +146,11 @@ class Canvas:
             prev = kind
         x += r["licon.diff.enc"]
         s.x1 = _r(x)
-        self.rect("diff", x0, y0, s.x1, y1)
+        ends = [p[0] for p in pieces[1:]] + [s.x1]
+        for (px, pw), pend in zip(pieces, ends):
+            self.rect("diff", px, y0, pend, y0 + pw)
         for g in s.gates:
-            self.rect("poly", g.x0, y0 - r["poly.endcap"], g.x1, y1)
+            self.rect("poly", g.x0, y0 - r["poly.endcap"], g.x1, g.y1)
         for c in s.columns:
             if c.net is not None:
                 self.diff_contacts(c)

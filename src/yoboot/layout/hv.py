@@ -21,7 +21,8 @@ paths: the generator draws LVTN over each native gate (lvtn.4b enclosure) and, w
 column is all that separates a native gate from an enhancement one, widens that column so the LVTN
 edge keeps the same distance off the other gate.
 
-The buffer stage is BN_BUF_1's arrangement (yoboot.layout.bn_buf) on the HV row: control chains
+The buffer stage is the arrangement BN_BUF_1 had before issue 18 (data on the precharge device's gate) on
+the HV row: control chains
 left and right, the pass strip between them, BOOT/BOOTB risers beside the pass strip, phi2 bridges
 over the chains, IN on met1 on the fourth bar track, INB on an li1 trunk along the top.  The
 4.07 um row leaves room for the tall pass strip without a well notch.
