@@ -82,13 +82,13 @@ def test_no_pin_but_the_rails_within_the_edge_margin_of_the_committed_lef():
 @pytest.mark.damaged_copy("a LEF pin 0.005 um nearer the edge than the edge margin", "LEF edge check")
 def test_lef_edge_check_catches_a_pin_past_the_margin():
     text = (REPO / "lib" / "yoboot.lef").read_text()
-    pin = re.search(r"MACRO BN_BUF_1\n.*?(  PIN phi0\n.*?  END phi0)", text, re.S).group(1)
+    pin = re.search(r"MACRO BN_BUF_1\n.*?(  PIN phi3\n.*?  END phi3)", text, re.S).group(1)
     m = f"{T.edge_margin():.3f}"
     rect = re.search(rf"RECT {m} [\d.]+ [\d.]+ [\d.]+ ;", pin).group(0)     # the bar's left end
     assert lef.edge_pins(text) == []
     past = rect.replace(f"RECT {m} ", f"RECT {T.edge_margin() - 0.005:.3f} ", 1)
     hits = lef.edge_pins(text.replace(pin, pin.replace(rect, past, 1), 1))
-    assert len(hits) == 1 and hits[0].startswith("BN_BUF_1/phi0 met1"), hits
+    assert len(hits) == 1 and hits[0].startswith("BN_BUF_1/phi3 met1"), hits
 
 
 def _hvtp_hits(gds: Path, report: Path) -> dict[str, int]:

@@ -5,9 +5,9 @@
   16-stage chain of itself, with per-stage levels, bootstrap precharge and peak, and energy per phi pin.
 - A second, independent check: an independently written deck of eight extracted BN_BUF_1 stages (tests/cases), run by
   plain ngspice on the kit's own model library, gives each stage's OUT high within 20 mV of the build's
-  chain bench (the same extracted netlist, corner, frequency and bits); the same deck with 10 fF of wire
+  chain bench (the same extracted netlist, corner, frequency and bits); the same deck with 100 fF of wire
   on every rail does not.
-- The damage the chain bench exists for: BN_BUF_1 with 2 fF more on each bootstrap node passes the bench as
+- The damage the chain bench exists for: BN_BUF_1 with 1.8 fF more on each bootstrap node passes the bench as
   it was (schematic drivers and loads) and fails between extracted stages at tt, 25 MHz: already at its own
   stage of the function bench, on the shortest stimulus the bench accepts, where the good cell beside it in
   the same deck passes.
@@ -118,7 +118,7 @@ def _build_bench(kind: str) -> dict:
     return built_bench("BN_BUF_1", kind=kind)
 
 
-def _hand_deck(work: Path, wire: str = "3f", stop_ns: float | None = None) -> dict:
+def _hand_deck(work: Path, wire: str = "10f", stop_ns: float | None = None) -> dict:
     """Run the hand deck (its wire on each of its 16 rails; the transient cut at stop_ns if given) with plain
     ngspice: its waveforms."""
     ports = re.search(r"^\.subckt BN_BUF_1 (.*)$", EXTRACTED.read_text(), re.M).group(1).split()
@@ -126,8 +126,8 @@ def _hand_deck(work: Path, wire: str = "3f", stop_ns: float | None = None) -> di
         f"the hand deck connects BN_BUF_1 by port order; the extraction now has {ports}"
     work.mkdir(parents=True, exist_ok=True)
     deck = HAND_DECK.read_text().replace("{MODEL_LIB}", str(kit.MODEL_LIB)).replace("{BN_BUF_1}", str(EXTRACTED))
-    deck, n = re.subn(r"^(C\d+b? n\d+b? 0) 3f$", rf"\1 {wire}", deck, flags=re.M)
-    assert n == 16, "the hand deck has a 3 fF wire on each of its 16 rails"
+    deck, n = re.subn(r"^(C\d+b? n\d+b? 0) 10f$", rf"\1 {wire}", deck, flags=re.M)
+    assert n == 16, "the hand deck has a 10 fF wire on each of its 16 rails"
     if stop_ns is not None:
         deck, n = re.subn(r"^tran 0\.1n 1200n$", f"tran 0.1n {stop_ns:g}n", deck, flags=re.M)
         assert n == 1
@@ -153,7 +153,7 @@ def _stage_highs(d: dict, vectors=HAND_CHECKED) -> list[float]:
 
 @pytest.fixture(scope="module")
 def hand(tmp_path_factory):
-    """The hand deck as written (3 fF of wire per rail, BN_BUF_1's design load), over all its bits."""
+    """The hand deck as written (10 fF of wire per rail, BN_BUF_1's design load), over all its bits."""
     return _hand_deck(tmp_path_factory.mktemp("hand"))
 
 
@@ -174,17 +174,18 @@ def test_hand_written_chain_agrees_with_the_bench(hand):
     assert _max_diff(highs) < 0.020, list(zip(highs, _bench_highs()))
 
 
-# The wrong deck loses its levels from its first checked vectors on (at 1200 ns as at 400 ns: 0.7 V low at
-# the seventh stage), so it runs only through the first four (its last stage samples vector n 2.6 periods
-# on: 400 ns, a third of the deck's transient); the good deck is judged on the same four vectors too.
+# The wrong deck's stages read about 60 mV lower than the bench's from its first checked vectors on (1.726 V
+# against 1.786 V at tt over the whole transient), so it runs only through the first four (its last stage
+# samples vector n 2.6 periods on: 400 ns, a third of the deck's transient); the good deck is judged on the
+# same four vectors too.
 WRONG_VECTORS = HAND_CHECKED[:4]
 WRONG_STOP_NS = round((WRONG_VECTORS[-1] + 3) * PERIOD * 1e9)
 
 
-@pytest.mark.damaged_copy("independent chain deck with 10 fF of wire on every rail", "independent deck against the bench")
+@pytest.mark.damaged_copy("independent chain deck with 100 fF of wire on every rail", "independent deck against the bench")
 def test_hand_deck_comparison_sees_a_wrong_load(hand, tmp_path):
     assert _max_diff(_stage_highs(hand, WRONG_VECTORS)) < 0.020
-    heavy = _hand_deck(tmp_path / "heavy", wire="10f", stop_ns=WRONG_STOP_NS)
+    heavy = _hand_deck(tmp_path / "heavy", wire="100f", stop_ns=WRONG_STOP_NS)
     assert _max_diff(_stage_highs(heavy, WRONG_VECTORS)) >= 0.020
 
 
@@ -205,14 +206,14 @@ def test_good_extracted_buffer_passes_the_chain_bench():
         assert b["pass"] and b["function_pass"], (kind, b["first_failing_stage"])
 
 
-@pytest.mark.damaged_copy("BN_BUF_1 with 2 fF more on each bootstrap node", "function bench between extracted stages")
+@pytest.mark.damaged_copy("BN_BUF_1 with 1.8 fF more on each bootstrap node", "function bench between extracted stages")
 def test_bootstrap_load_passes_the_old_bench_and_fails_between_extracted_stages(tmp_path):
-    damaged = _boot_loaded(tmp_path / "net", 2.0)
+    damaged = _boot_loaded(tmp_path / "net", 1.8)
     rc_old, old = _run(damaged, tmp_path / "old", "--surroundings", "schematic")
     assert rc_old == 0 and old["benches"][0]["pass"], "the bench before the chain bench passes it"
     # the function bench (depth 1) on the shortest stimulus it accepts, the good cell beside the damaged one
-    # in the same deck: the damaged stage itself (u0) loses its '1' (1.55 V at tt, 25 MHz, where 1.62 V is
-    # needed), so the 16-stage chain is not needed to see it
+    # in the same deck: the damaged stage itself (u0) loses its '1' (1.60 V at tt, 25 MHz, where 1.62 V is
+    # needed; 1.64 V between schematic stages), so the 16-stage chain is not needed to see it
     good, bad = function_pair("BN_BUF_1", EXTRACTED, damaged, tmp_path / "pair", depth=1)
     assert good["pass"], good["first_failing_stage"]
     assert not bad["pass"] and bad["first_failing_stage"] is not None

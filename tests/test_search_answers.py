@@ -144,15 +144,15 @@ def test_fingerprint_follows_the_inputs(tmp_path, monkeypatch):
 
 
 # --- answers that no longer hold at their boundary --------------------------------------------------
-@pytest.mark.damaged_copy("search answers: BN_AND2_1's fmax one step too high (35 MHz at tt)", "answer check")
+@pytest.mark.damaged_copy("search answers: BN_AND2_1's fmax one step too high (50 MHz at tt)", "answer check")
 def test_fmax_one_step_too_high_fails(tmp_path, capsys):
-    assert _committed()["cells"]["BN_AND2_1"]["fmax"]["MHz"] == 25.0, "the case assumes fmax 25 MHz at tt"
+    assert _committed()["cells"]["BN_AND2_1"]["fmax"]["MHz"] == 35.0, "the case assumes fmax 35 MHz at tt"
 
     def edit(data):
-        data["cells"]["BN_AND2_1"]["fmax"].update({"MHz": 35.0, "fails_MHz": 50.0})
+        data["cells"]["BN_AND2_1"]["fmax"].update({"MHz": 50.0, "fails_MHz": 70.0})
     rc, out = _run(tmp_path, _answers_dir(tmp_path, edit), "BN_AND2_1", "--corner", TT, "--no-timing",
                    capsys=capsys)
-    assert rc == 1 and "BN_AND2_1 fmax at tt_025C_1v80" in out and "fails at its committed value 35" in out
+    assert rc == 1 and "BN_AND2_1 fmax at tt_025C_1v80" in out and "fails at its committed value 50" in out
 
 
 @pytest.mark.damaged_copy("search answers: BN_AND2_1's fmax one step too low (none at tt)", "answer check")
@@ -164,13 +164,13 @@ def test_fmax_one_step_too_low_fails(tmp_path, capsys):
     assert rc == 1 and "still holds one step past its committed value, at 25" in out
 
 
-def _bn_timing(tmp_path, answer):
-    return run.timing_corner("BN_BUF_1", TT, tmp_path, tmp_path / "work", answer)
+def _bn_timing(tmp_path, answer, cell="BN_BUF_1"):
+    return run.timing_corner(cell, TT, tmp_path, tmp_path / "work", answer)
 
 
-def _bn_answer(edit):
-    a = copy.deepcopy(_committed()["cells"]["BN_BUF_1"]["constraints"])
-    edit(a["pins"]["IN"])
+def _bn_answer(edit, cell="BN_BUF_1", pin="IN"):
+    a = copy.deepcopy(_committed()["cells"][cell]["constraints"])
+    edit(a["pins"][pin])
     return a
 
 
@@ -194,15 +194,16 @@ def test_bn_setup_one_step_too_large_fails(tmp_path):
         _bn_timing(tmp_path, _bn_answer(edit))
 
 
-@pytest.mark.damaged_copy("search answers: BN_BUF_1's IN hold one step too small / too large", "answer check")
+# the buffers' holds end at the search range's low end (no failing point) since issue 18: BN_AND2_1's AN has one
+@pytest.mark.damaged_copy("search answers: BN_AND2_1's AN hold one step too small / too large", "answer check")
 def test_bn_hold_one_step_off_fails(tmp_path):
     step = timing.constraint_step(timing.RAMPS_NS[TT][1])["hold"]
-    h = _committed()["cells"]["BN_BUF_1"]["constraints"]["pins"]["IN"]["hold"]
+    h = _committed()["cells"]["BN_AND2_1"]["constraints"]["pins"]["AN"]["hold"]
     assert h["fails"] is not None, "the case assumes a hold with a failing point in the search range"
     for new, msg in (({"holds": h["fails"], "fails": h["fails"] - step}, "fails at its committed value"),
                      ({"holds": h["holds"] + step, "fails": h["holds"]}, "still holds one step past")):
         with pytest.raises(AnswerError, match=f"hold .* {msg}"):
-            _bn_timing(tmp_path, _bn_answer(lambda pin: pin.update(hold=new)))
+            _bn_timing(tmp_path, _bn_answer(lambda pin: pin.update(hold=new), "BN_AND2_1", "AN"), "BN_AND2_1")
 
 
 def test_answer_points_not_one_step_apart_refused(tmp_path):

@@ -89,13 +89,17 @@ def test_swapped_in_inb_fails_lvs(good_gds, tmp_path):
 def test_removed_only_contact_fails_lvs(good_gds, tmp_path):
     """The licon on the pass-gate bridge is A's only connection to M1A/M1B."""
     licon = T.LAYERS["licon1"]
-    y_ab = load_cell_module(CELL).LEVEL_BRIDGE
+    mod = load_cell_module(CELL)
+    y_ab = mod.LEVEL_BRIDGE
+    x_a = mod.draw(library.schematic(CELL)).gates["M1A"].xc      # A's pad stands on the first pass finger
 
     def cut(c):
         hits = [p for p in c.polygons if (p.layer, p.datatype) == licon
                 and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y_ab) < 1e-3]
-        assert len(hits) == 2  # the A and B bridge pads; A's is the left one
-        c.remove(min(hits, key=lambda p: p.bounding_box()[0][0]))
+        assert len(hits) == 4  # the A and B bridge pads and the phi3 pads of M3 and M8
+        pad = min(hits, key=lambda p: abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - x_a))
+        assert abs((pad.bounding_box()[0][0] + pad.bounding_box()[1][0]) / 2 - x_a) < 1e-3
+        c.remove(pad)
     assert not lvs_ok(CELL, damaged(good_gds, tmp_path / "cut" / f"{CELL}.gds", cut), tmp_path)
 
 

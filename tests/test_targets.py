@@ -194,3 +194,14 @@ def test_ci_minutes_reader_changes_on_a_damaged_report():
     assert targets.ci_minutes(at(1000, rc=1)).value is None
     with pytest.raises(targets.NotMeasured):
         targets.ci_minutes(text.replace("on commit", "at commit"))
+
+
+def test_buffer_width_rows_just_past_their_limits(monkeypatch):
+    """The width rows read the sign-off summary's sites; each holds at its limit and fails one site past it,
+    whichever buffer is the wider (the rows are per cell)."""
+    for sizes in ({"BN_BUF_1": 24, "BN_BUF_2": 26, "BN_BUF_4": 30}, {"BN_BUF_1": 25, "BN_BUF_2": 25, "BN_BUF_4": 31}):
+        monkeypatch.setattr(targets, "_signoff", lambda s=sizes: {c: {"sites": n} for c, n in s.items()})
+        for cell, limit in (("BN_BUF_1", 24), ("BN_BUF_2", 25), ("BN_BUF_4", 30)):
+            row = spec.target(f"bn_buf_{cell[-1]}_sites")
+            m, holds, _ = targets.state(row)
+            assert row.limit == limit and m.value == sizes[cell] and holds == (sizes[cell] <= limit)

@@ -141,6 +141,15 @@ def _lvs():
     return _count([c for c, r in _signoff().items() if r["lvs"] != "match"], "cells do not match")
 
 
+def sites(cell: str) -> Measured:
+    n = _signoff()[cell]["sites"]
+    return Measured(n, f"{cell} {n} sites")
+
+
+for _id in ("bn_buf_1_sites", "bn_buf_2_sites", "bn_buf_4_sites"):
+    measures(_id)(lambda i=_id: sites(spec.target(i).cells[0]))
+
+
 # --- function -----------------------------------------------------------------------------------------------
 def _char(corner: str) -> dict:
     return _json(BUILD / "char" / f"{corner}.json", "make charact")

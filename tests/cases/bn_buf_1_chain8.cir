@@ -6,7 +6,7 @@
 * period each for rise, plateau, fall and rest.  Data: the 28 bits 1010 011011110110001101001011 (a warm-up
 * that drives every rail once, then the library's LFSR, x^7 + x^6 + 1 from 0x5A), bit n a phase-1 pulse in
 * cycle n on IN (on INB when 0).  Stage j runs on
-* phase (2 + j) mod 4 as its phi0, phi2 and phi3 two and three phases on; every output carries 3 fF of wire
+* phase (2 + j) mod 4 as its phi0, phi2 and phi3 two and three phases on; every output carries 10 fF of wire
 * (BN_BUF_1's design load) besides the next stage's inputs.
 .lib {MODEL_LIB} tt
 .temp 25
@@ -36,22 +36,22 @@ X4 p1 p2 p0 0 vpwr vpwr 0 n4 n4b n5 n5b BN_BUF_1
 X5 p2 p3 p1 0 vpwr vpwr 0 n5 n5b n6 n6b BN_BUF_1
 X6 p3 p0 p2 0 vpwr vpwr 0 n6 n6b n7 n7b BN_BUF_1
 X7 p0 p1 p3 0 vpwr vpwr 0 n7 n7b n8 n8b BN_BUF_1
-C1 n1 0 3f
-C1b n1b 0 3f
-C2 n2 0 3f
-C2b n2b 0 3f
-C3 n3 0 3f
-C3b n3b 0 3f
-C4 n4 0 3f
-C4b n4b 0 3f
-C5 n5 0 3f
-C5b n5b 0 3f
-C6 n6 0 3f
-C6b n6b 0 3f
-C7 n7 0 3f
-C7b n7b 0 3f
-C8 n8 0 3f
-C8b n8b 0 3f
+C1 n1 0 10f
+C1b n1b 0 10f
+C2 n2 0 10f
+C2b n2b 0 10f
+C3 n3 0 10f
+C3b n3b 0 10f
+C4 n4 0 10f
+C4b n4b 0 10f
+C5 n5 0 10f
+C5b n5b 0 10f
+C6 n6 0 10f
+C6b n6b 0 10f
+C7 n7 0 10f
+C7b n7b 0 10f
+C8 n8 0 10f
+C8b n8b 0 10f
 
 .control
 set wr_singlescale

@@ -130,8 +130,10 @@ check_placement -verbose
 
 # --- routing -------------------------------------------------------------------------------
 # met1 up, as for sc_hd: every pin of our cells offers a via1 on a met2 track (yoboot.qa.pin_access),
-# a clock bar at its via window
-set_routing_layers -signal met1-met4
+# a clock bar at its via window.  met1-met5, as ORFS routes sky130hd (MIN/MAX_ROUTING_LAYER): on met1-met4
+# the detailed router left two met3 islands under met3.6's minimum area (a met2-met4-met2 detour of a phase
+# net, 0.19 um2 each, which it reported clean) once BN_BUF_1 grew to 26 sites (issue 18)
+set_routing_layers -signal met1-met5
 global_route -allow_congestion -verbose
 write_db $out/$block.grt.odb
 detailed_route -output_drc $out/drt_violations.rpt -verbose 1 -droute_end_iter $env(YB_DRT_ITERS) \

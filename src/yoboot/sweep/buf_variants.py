@@ -62,6 +62,18 @@ VARIANTS = {
 }
 
 
+# The library's buffers before issue 18 (data on M3's gate, phi3 on its drain), as `make charact` measured their
+# extracted netlists at fe443b7 (their datasheets at that commit), for the report's before/after line.
+PREVIOUS = {
+    "BN_BUF_1": "24 sites; between extracted stages at 3 fF of wire: tt 25 MHz pass at 14.0 fJ per cycle, ss_100C_1v80 "
+                "fails; 16-stage chain: 1.782 V at the last stage at tt (13.9 fJ per stage), loses its level from u1 at ss",
+    "BN_BUF_2": "25 sites; at 20 fF between extracted stages: fails at tt and ss (18.0 / 21.1 fJ per cycle); 16-stage "
+                "chain loses its level from u3 at tt, from u1 at ss",
+    "BN_BUF_4": "30 sites; at 40 fF between extracted stages: fails at tt and ss (28.0 / 35.2 fJ per cycle); 16-stage "
+                "chain loses its level from u2 at tt, from u1 at ss",
+}
+
+
 class VariantError(RuntimeError):
     pass
 
@@ -196,6 +208,11 @@ def _gate_area(netlist_text: str, names) -> float:
                if dev in names)
 
 
+def _steps(climb: dict) -> dict:
+    """A climb's steps by frequency in MHz (int keys, as run() makes them and results.json's text keys)."""
+    return {int(float(f)): s for f, s in climb["steps"].items()}
+
+
 def report(result: dict) -> str:
     r = result["run"]
     lines = [
@@ -215,7 +232,7 @@ def report(result: dict) -> str:
         for corner in CORNERS:
             c = v[corner]
             cells.append(f"{c['fmax_MHz']:g} MHz" if c["fmax_MHz"] else "fails 25 MHz")
-        at25 = [f"{v[c]['steps'][25]['out_high_min_V']:.3f} V, {v[c]['steps'][25]['energy_fJ']:.1f} fJ"
+        at25 = [f"{_steps(v[c])[25]['out_high_min_V']:.3f} V, {_steps(v[c])[25]['energy_fJ']:.1f} fJ"
                 for c in CORNERS]
         tol = v["tolerance"]
         t = ("fails with none" if tol["tolerated_fF"] is None else
@@ -228,13 +245,16 @@ def report(result: dict) -> str:
               "|---|---|" + "---|" * len(FREQS_MHZ)]
     for name, v in result["variants"].items():
         for corner in CORNERS:
-            steps = v[corner]["steps"]
+            steps = _steps(v[corner])
             row = []
             for f in FREQS_MHZ:
-                s = steps.get(str(f), steps.get(f))
+                s = steps.get(f)
                 row.append("not run" if s is None else
                            f"{'pass' if s['pass'] else 'FAIL'} {s['out_high_min_V']:.3f} V / {s['energy_fJ']:.1f} fJ")
             lines.append(f"| {name} | {corner} | " + " | ".join(row) + " |")
+    lines += ["", "The library's buffers before issue 18, as `make charact` measured their extracted netlists at "
+              "fe443b7 (their datasheets there); what they measure now is in cells/<cell>/datasheet.md:", ""]
+    lines += [f"- {cell}: {text}." for cell, text in PREVIOUS.items()]
     return "\n".join(lines) + "\n"
 
 

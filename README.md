@@ -66,6 +66,7 @@ tables are in [reports/](reports/). The committed LEF, Liberty and search answer
 | proof block (`make adder`, ~40 min) | `src/yoboot/adder/` | the pipelined 8-bit BNCRL adder (`bncrl.py`: ENTRY_1 in, bit 0 BN_XOR2_1 + BN_AND2_1, bits 1-7 BN_XOR3_1 + BN_MAJ3_1, CAPT_1 out, PG2_1 per phase group) through the block flow, a simulation netlist (`pex.py`: Magic's block extraction with every routing capacitance, each cell by its own R+C extraction), ngspice (`bench.py`: every sum against a+b, energy per addition at 10-100 MHz, and with PG2 holding every group idle; it adds correctly at 10 and 25 MHz, not yet at 50 MHz and above: the MAJ3 carry chain, see the report); the static reference (`static_ref*.py`: Yosys to sc_hd with input/output registers, same routing, flat R+C extraction); Equation 4 (`eq4.py`); `report.py` writes the table and plot ([reports/adder/](reports/adder/)); `chain.py` benches the carry chain alone (8 extracted carry cells loaded as in the routed adder, ~1 min: [reports/adder/chain.md](reports/adder/chain.md)) |
 | thick-oxide variant (`make hv`) | `src/yoboot/template_hv.py`, `layout/hv.py`, `signoff/hv.py`, `cells_hv/` | 4.07 um rows, nfet_g5v0d10v5 (precharge paths: native nfet_05v0_nvt under LVTN, [reports/hv/bootstrap_3v3.md](reports/hv/bootstrap_3v3.md)), our own tap; sign-off and an extracted chain bench at 3.3 V and 5 V (build/hv) |
 | sweep (`make sweep`, ~1 h) | `src/yoboot/sweep/` | supply 1.2-1.95 V and trapezoid vs sine power clocks over the BN stage set at tt/ss: swing, bootstrap peak, energy, lowest working supply ([reports/sweep/](reports/sweep/)) |
+| buffer variants (`make buf-variants`, ~10 min on 2 workers) | `src/yoboot/sweep/buf_variants.py` | BN_BUF_1's circuit variants (the library's, the one before issue 18, all control devices in the lower half, a wide isolation device, the eight-device form), each in a 16-stage chain of itself with the extracted cell's parasitics added: chain fmax at tt and ss, OUT high, energy per stage, the extra bootstrap-node capacitance each tolerates ([reports/bn_buf_variants.md](reports/bn_buf_variants.md)) |
 | compare (`make compare`) | `src/yoboot/compare/` | the paper's comparison on SKY130: ECRL-type (PMOS latch) buffer, diode-type stage, ADCL inverter, BN_BUF_1, kit `buf_1`; energy vs load and vs supply ([reports/compare/](reports/compare/)) |
 
 ## What `make test` checks (CI)
@@ -188,14 +189,22 @@ their reports. Generated files otherwise stay in `build/`.
   now abut in it (BN_BUF_1 on PHI1 beside BN_MAJ3_1 on PHI0).
 - Magic extraction: the parasitic netlist is written before the LVS one; `ext2spice lvs` (and
   `extract no all` + `do`) left capacitances ~100x too large (checked on the kit's `inv_1`).
-- In a chain of extracted stages the BN stages lose their level stage by stage (the bootstrap node's
-  thin margin: each stage delivers a little less, the next precharges lower): at tt, 25 MHz every cell passes
-  between extracted stages and BN_BUF_1 holds 1.78 V through 16 stages of itself, but BN_BUF_2/BN_BUF_4
-  chains of themselves fail from their fourth stage; nothing passes 50 MHz at tt (BN_AND3_1 35 MHz, the rest
-  25 MHz); at ss_100C_1v80 only BN_AND3_1 passes at 25 MHz (the BN_BUF_1 after the cell drops to ~1.5 V).
-  The datasheets' stage tables and `chain.png` show it; the unmet list carries every promised cell,
-  corner and frequency (`function_*`, `bn_chain_*`, `fmax_*`). `tests/cases/bn_buf_1_chain8.cir`, a
-  deck written apart from the bench and run by plain ngspice, checks the bench's per-stage levels.
+- Before issue 18 the BN stages lost their level stage by stage in chains of extracted stages: the
+  precharge device had the data on its gate and phi3 on its drain, so the bootstrap node reached about
+  IN - Vt and each stage passed on a little less than it got (BN_BUF_2/BN_BUF_4 chains failed from their
+  fourth stage at tt, every chain from its second at ss_100C_1v80). BN_BUF_1/2/4 now have phi3 on that
+  device's gate and the data on its drain: the node precharges to about phi3 - Vt whatever level IN
+  brings, and a 16-stage chain of each extracted buffer at its design load (10/20/40 fF) holds its level
+  at tt and ss_100C_1v80 to 50 and 35 MHz. The width of that device sets how fast the node precharges
+  (M3 at 0.52 um: 35 / 25 MHz; at 1.36 um: 50 / 35 MHz), so it stands 1.36 um tall in the notch at the
+  inner end of its chain, and BOOT crosses the data column on met1 along the phi0 track (phi0 a segment over
+  the pass strip). BN_BUF_1 grew from 24 to 26 sites, BN_BUF_2 from 25 to 26, BN_BUF_4 from 30 to 32:
+  rows of the unmet list (`bn_buf_*_sites`).
+  The eight-device form without the isolation devices reaches 100 MHz at both corners with less energy
+  ([reports/bn_buf_variants.md](reports/bn_buf_variants.md), `make buf-variants`). With these buffers
+  around them every BN logic stage passes 25 MHz between extracted stages at tt and ss; their chains of
+  themselves are issues 19 and 20. `tests/cases/bn_buf_1_chain8.cir`, a deck written apart from the bench
+  and run by plain ngspice, checks the bench's per-stage levels.
 - ss_100C_1v60 does not work for BN stages: the bootstrap node precharges to ~0.8 V at 1.6 V. The
   library ships tt_025C_1v80 and ss_100C_1v80 Liberty; the 1.6 V corner is simulated and reported.
   The sweep puts the lowest working supply at 1.65 V (tt) and 1.65-1.70 V (ss) on the corrected extraction
@@ -216,7 +225,7 @@ their reports. Generated files otherwise stay in `build/`.
   y = 0.78 except where an mcon needs the full bar (`template.PIN_VIA_CLEAR_Y`,
   `Canvas.clear_pin_vias`), the static track router keeps a via track per pin free, and BN_XOR2's
   middle input drops stand on their own met2 tracks. Clock bars are reached at their via windows. With
-  this the block routes on met1-met4 like sc_hd (no li1 routing), our cells abutting their neighbours.
+  this the block routes on met1-met5 as ORFS routes sky130hd (no li1 routing), our cells abutting their neighbours.
 - ngspice runs with one OpenMP thread (`ngspice_env.env()`: OMP_NUM_THREADS=1 and a `.spiceinit`
   with `set num_threads=1`, since ngspice's spinit gives interactive `-p` sessions two threads
   regardless; two-thread sessions on too few CPUs spin at each other's barriers, 30x slower) and at

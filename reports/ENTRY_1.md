@@ -6,9 +6,9 @@
 | Magic drc(full), 3-row abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs schematic written from the circuit | match |
-| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; '1' min 1.7982 V, '0' max 0.0006 V; fmax 100 MHz (`make search` to 100 MHz, checked at its boundary) |
-| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; '1' min 1.7977 V, '0' max 0.0008 V; fmax 100 MHz (`make search` to 100 MHz, checked at its boundary) |
-| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | PASS; '1' min 1.5977 V, '0' max 0.0008 V; fmax none (`make search` to 100 MHz, checked at its boundary) |
+| function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; '1' min 1.7977 V, '0' max 0.0501 V; fmax 100 MHz (`make search` to 100 MHz, checked at its boundary) |
+| function vs Verilog, extracted R+C, ss_100C_1v80, 25 MHz | PASS; '1' min 1.7971 V, '0' max 0.0657 V; fmax 100 MHz (`make search` to 100 MHz, checked at its boundary) |
+| function vs Verilog, extracted R+C, ss_100C_1v60, 25 MHz (reported only) | PASS; '1' min 1.597 V, '0' max 0.0598 V; fmax none (`make search` to 100 MHz, checked at its boundary) |
 | width | 12.88 um (28 sites) |
 | area | 35.03 um2 |
 | area vs sky130_fd_sc_hd__dlxtp_1 | 2.33x (15.01 um2) |

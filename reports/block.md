@@ -1,8 +1,8 @@
 # Block `yoboot_block`: the library routed with sc_hd cells (written by `python -m yoboot.block.run`)
 
-A BNCRL pipeline of 13 stages (stage k on phase k mod 4, dual-rail nets between stages) beside sc_hd cells and kit taps; four power clocks PHI0..PHI3 on met2 stripes; 7 rows, die 100.66 x 29.92 um.
+A BNCRL pipeline of 13 stages (stage k on phase k mod 4, dual-rail nets between stages) beside sc_hd cells and kit taps; four power clocks PHI0..PHI3 on met2 stripes; 7 rows, die 101.58 x 29.92 um.
 
-Placement density 42.6%: 700.7 um2 of cells (taps included, fill not) in a 1646.6 um2 core; our cells abut their neighbours directly (no padding sites).
+Placement density 42.5%: 706.9 um2 of cells (taps included, fill not) in a 1664.1 um2 core; our cells abut their neighbours directly (no padding sites).
 
 | stage | cell | phi0 |
 |---|---|---|
@@ -42,10 +42,10 @@ Placement density 42.6%: 700.7 um2 of cells (taps included, fill not) in a 1646.
 | PG2_4 | 1 |
 | sky130_fd_sc_hd__buf_2 | 1 |
 | sky130_fd_sc_hd__dfxtp_1 | 1 |
-| sky130_fd_sc_hd__fill_1 | 18 |
-| sky130_fd_sc_hd__fill_2 | 9 |
-| sky130_fd_sc_hd__fill_4 | 16 |
-| sky130_fd_sc_hd__fill_8 | 82 |
+| sky130_fd_sc_hd__fill_1 | 23 |
+| sky130_fd_sc_hd__fill_2 | 19 |
+| sky130_fd_sc_hd__fill_4 | 20 |
+| sky130_fd_sc_hd__fill_8 | 78 |
 | sky130_fd_sc_hd__nand2_1 | 1 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 35 |
 
@@ -56,9 +56,9 @@ Placement density 42.6%: 700.7 um2 of cells (taps included, fill not) in a 1646.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 |
 | netgen LVS, Magic extraction vs routed netlist | match |
 | phase check on the extracted netlist | pass |
-| OpenSTA tt_025C_1v80 | setup WNS -2.161 ns, hold WHS 1.067 ns |
-| OpenSTA ss_100C_1v80 | setup WNS -4.257 ns, hold WHS 1.067 ns |
+| OpenSTA tt_025C_1v80 | setup WNS -1.879 ns, hold WHS 1.067 ns |
+| OpenSTA ss_100C_1v80 | setup WNS -3.928 ns, hold WHS 1.067 ns |
 
 Timing is not met where a slack above is negative: each stage's Liberty setup time (against its phi0 rise) is longer than the one ramp between the launching and the capturing phase at the required frequency; the library's own two-stage check (views/sta_check) reports the same slack.
 
-Run time: 165 s (views+netlist 120 s, openroad 36 s, merge 0 s, signoff 8 s, sta 1 s).
+Run time: 120 s (views+netlist 110 s, openroad 0 s, merge 0 s, signoff 9 s, sta 1 s).

@@ -1,5 +1,9 @@
 # R+C extraction: the capacitance on the bootstrap nodes
 
+The BN_BUF_1, BN_BUF_2 and BN_BUF_4 figures below are of their layouts before issue 18 (the precharge
+device then had the data on its gate); the regenerated BN_BUF_1 carries 1.99 fF between BOOT and the named
+nets (reports/bn_buf_variants.md, its overlay).
+
 Question: the R+C netlist (`magic_extract.tcl`: `extract do resistance`, `extresist all`,
 `ext2spice extresist on`, `cthresh 0`) put 1.64 fF from BOOT to substrate in BN_BUF_1 where the
 plain extraction puts 0.38 fF. Which one is right?

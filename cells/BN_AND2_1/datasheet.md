@@ -33,9 +33,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7829 V | -0.1612 V | 2.5004-2.7 V | 8.71+-2.637+4.895 = 10.968 fJ | 2.5463 V (X12, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.6898 V | -0.1109 V | 2.3284-2.6422 V | 9.342+-2.535+4.45 = 11.256 fJ | 2.5136 V (X12, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0198 V | 0.5908 V | 0.1124-1.2147 V | 5.832+-1.253+-2.432 = 2.147 fJ | 1.695 V (X3, gs on) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7746 V | -0.0005 V | 2.4824-2.6926 V | 19.282+-2.621+4.876 = 21.537 fJ | 2.5467 V (X15, gb off) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7034 V | 0.0005 V | 2.3599-2.6498 V | 19.776+-2.563+4.681 = 21.894 fJ | 2.5145 V (X12, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.4122 V | 0.6644 V | 0.8883-1.9649 V | 13.86+-1.748+1.323 = 13.435 fJ | 1.97 V (X15, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -47,24 +47,24 @@ Every input reaches the cell through two extracted BN_BUF_1 stages and its outpu
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
 The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
-`make search` (`make search` on b1b0605, 2026-12-17), where the build did not run that bench.
+`make search` (`make search` on fb652b0, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
-| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | function | pass | pass | fails from u0 | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | pass | fails from u0 | not run (fails below) | not run (fails below) | not run (fails below) |
 
 Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
 
 | stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
 |---|---|---|---|
-| d0_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.7-2.4+7.1 = 12.4 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.2-2.4+6.8 = 12.6 fJ |
-| d0_1 | driver | 1.789 / -0.115 V, 0.934 / 2.517 V, 7.4-2.5+6.9 = 11.9 fJ | 1.748 / -0.071 V, 0.855 / 2.394 V, 8.0-2.4+6.4 = 12.0 fJ |
-| d1_0 | driver | 1.791 / -0.154 V, 0.959 / 2.545 V, 7.9-2.6+9.0 = 14.2 fJ | 1.776 / -0.107 V, 0.902 / 2.465 V, 8.4-2.6+8.5 = 14.3 fJ |
-| d1_1 | driver | 1.796 / -0.123 V, 0.934 / 2.519 V, 6.8-2.6+8.7 = 12.9 fJ | 1.766 / -0.085 V, 0.855 / 2.398 V, 7.5-2.6+8.0 = 12.9 fJ |
-| u0 | cell | 1.783 / -0.161 V, 0.932 / 2.500 V, 8.7-2.6+4.9 = 11.0 fJ | 1.690 / -0.111 V, 0.842 / 2.328 V, 9.3-2.5+4.5 = 11.3 fJ |
-| l0 | load | 1.782 / -0.160 V, 0.922 / 2.499 V, 7.1-1.9+5.0 = 10.2 fJ | **FAIL** 1.558 / -0.112 V, 0.792 / 2.180 V, 8.0-1.8+4.3 = 10.5 fJ |
-| l1 | load | 1.797 / -0.182 V, 0.921 / 2.503 V, 6.3-1.8+5.0 = 9.5 fJ | **FAIL** 1.349 / -0.126 V, 0.719 / 1.893 V, 7.0-1.7+3.9 = 9.3 fJ |
+| d0_0 | driver | 1.787 / -0.001 V, 1.007 / 2.535 V, 20.4-3.5-2.4 = 14.5 fJ | 1.768 / -0.001 V, 0.964 / 2.467 V, 21.1-3.5-2.4 = 15.2 fJ |
+| d0_1 | driver | 1.790 / -0.106 V, 1.004 / 2.538 V, 7.2-3.7-2.1 = 1.4 fJ | 1.778 / -0.106 V, 0.961 / 2.473 V, 8.0-3.6-2.1 = 2.2 fJ |
+| d1_0 | driver | 1.787 / -0.001 V, 1.007 / 2.535 V, 22.7-3.7-2.4 = 16.6 fJ | 1.768 / -0.001 V, 0.964 / 2.467 V, 23.5-3.7-2.5 = 17.3 fJ |
+| d1_1 | driver | 1.795 / -0.105 V, 1.004 / 2.538 V, 6.6-3.9-2.1 = 0.5 fJ | 1.787 / -0.106 V, 0.961 / 2.474 V, 7.4-3.9-2.2 = 1.4 fJ |
+| u0 | cell | 1.775 / -0.001 V, 0.923 / 2.482 V, 19.3-2.6+4.9 = 21.5 fJ | 1.703 / 0.001 V, 0.858 / 2.360 V, 19.8-2.6+4.7 = 21.9 fJ |
+| l0 | load | 1.785 / -0.001 V, 1.002 / 2.531 V, 17.5-3.2-1.8 = 12.5 fJ | 1.765 / -0.001 V, 0.958 / 2.461 V, 18.3-3.1-1.8 = 13.3 fJ |
+| l1 | load | 1.796 / -0.194 V, 1.004 / 2.540 V, 5.7-3.0-2.0 = 0.8 fJ | 1.790 / -0.156 V, 0.961 / 2.477 V, 6.4-2.9-2.0 = 1.4 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -76,29 +76,53 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.9710 V X3 (g phi2, d a_1151_74, s BOOT) | 1.9710 V X8 (g phi2, d BOOT, s a_970_74) | 2.5463 V X12 (g BOOTB, d phi0, s OUTB) | 2.3379 V X11 (g phi2, d a_1889_74, s BOOTB) | -1.8058 V / 0.4766 V |
-| ss_100C_1v80 | 1.9335 V X3 (g phi2, d a_1151_74, s BOOT) | 1.9335 V X8 (g phi2, d BOOT, s a_970_74) | 2.5136 V X12 (g BOOTB, d phi0, s OUTB) | 2.2640 V X11 (g phi2, d a_1889_74, s BOOTB) | -1.8065 V / 0.4433 V |
-| ss_100C_1v60 (reported only) | 1.6950 V X3 (g phi2, d a_1151_74, s BOOT) | 1.6950 V X8 (g phi2, d BOOT, s a_970_74) | 1.4421 V X11 (g phi2, d a_1889_74, s BOOTB) | 1.8810 V X9 (g A, d a_898_74, s phi3) | -1.0069 V / 0.4276 V |
+| tt_025C_1v80 | 1.9912 V X3 (g phi2, d a_1151_74, s BOOT) | 1.9912 V X8 (g phi2, d BOOT, s a_970_74) | 2.5467 V X15 (g BOOTB, d OUTB, s phi0) | 2.3244 V X11 (g phi2, d a_1889_74, s BOOTB) | -1.8058 V / 0.4743 V |
+| ss_100C_1v80 | 1.9736 V X3 (g phi2, d a_1151_74, s BOOT) | 1.9736 V X8 (g phi2, d BOOT, s a_970_74) | 2.5145 V X12 (g BOOTB, d phi0, s OUTB) | 2.2553 V X11 (g phi2, d a_1889_74, s BOOTB) | -1.8066 V / 0.4414 V |
+| ss_100C_1v60 (reported only) | 1.7454 V X3 (g phi2, d a_1151_74, s BOOT) | 1.7454 V X8 (g phi2, d BOOT, s a_970_74) | 1.9700 V X15 (g BOOTB, d OUTB, s phi0) | 1.8698 V X9 (g A, d a_898_74, s phi3) | -1.4123 V / 0.4328 V |
+
+Every device (1.95 V rating; Vgs on / Vgd on / Vgb off / V_DS max, '-' where the device never conducts):
+
+| device | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|
+| X0 (g BOOT, d OUT, s phi0) | 1.04 / 1.04 / 2.51 / 1.88 | 1.01 / 1.01 / 2.49 / 1.88 |
+| X1 (g BN, d a_1151_74, s VGND) | 1.80 / 1.80 / 0.61 / 1.07 | 1.80 / 1.80 / 0.58 / 1.04 |
+| X2 (g B, d a_970_74, s a_898_74) | 1.83 / 1.83 / 1.80 / 1.42 | 1.84 / 1.84 / 1.80 / 1.44 |
+| X3 (g phi2, d a_1151_74, s BOOT) | 1.99 / 1.99 / 1.77 / 1.75 | 1.97 / 1.97 / 1.76 / 1.71 |
+| X4 (g BOOT, d phi0, s OUT) | 1.04 / 1.04 / 2.51 / 1.88 | 1.01 / 1.01 / 2.50 / 1.88 |
+| X5 (g B, d a_1961_74, s a_1889_74) | 1.80 / 1.80 / 1.78 / 1.34 | 1.80 / 1.80 / 1.78 / 1.27 |
+| X6 (g AN, d VGND, s a_1151_74) | 1.80 / 1.80 / 0.62 / 1.07 | 1.80 / 1.80 / 0.62 / 1.04 |
+| X7 (g phi2, d BOOTB, s a_1548_74) | 1.92 / 1.92 / 1.81 / 2.04 | 1.93 / 1.93 / 1.81 / 1.93 |
+| X8 (g phi2, d BOOT, s a_970_74) | 1.99 / 1.99 / 1.77 / 1.96 | 1.97 / 1.97 / 1.76 / 1.86 |
+| X9 (g A, d a_898_74, s phi3) | 0.07 / 0.72 / 1.79 / 2.13 | 0.11 / 0.74 / 1.79 / 2.07 |
+| X10 (g BN, d phi3, s a_1548_74) | 0.76 / 0.07 / 1.79 / 1.86 | 0.79 / 0.11 / 1.79 / 1.87 |
+| X11 (g phi2, d a_1889_74, s BOOTB) | 1.92 / 1.92 / 1.81 / 2.32 | 1.93 / 1.93 / 1.81 / 2.26 |
+| X12 (g BOOTB, d phi0, s OUTB) | 1.11 / 1.11 / 2.55 / 1.82 | 1.08 / 1.07 / 2.51 / 1.82 |
+| X13 (g A, d VGND, s a_1961_74) | 1.80 / 1.80 / 0.62 / 1.13 | 1.80 / 1.80 / 0.62 / 1.10 |
+| X14 (g AN, d a_1548_74, s phi3) | 0.07 / 0.76 / 1.79 / 1.86 | 0.11 / 0.79 / 1.79 / 1.87 |
+| X15 (g BOOTB, d OUTB, s phi0) | 1.11 / 1.11 / 2.55 / 1.82 | 1.07 / 1.08 / 2.51 / 1.82 |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgs on 1.9710 V, 0.02 V over 1.95 V: X3 (g phi2, d a_1151_74, s BOOT), pair gs, at 230 ns, gate +1.3767 V from its threshold (0.594 V)
-  - Vgd on 1.9710 V, 0.02 V over 1.95 V: X8 (g phi2, d BOOT, s a_970_74), pair gd, at 230 ns, gate +1.3769 V from its threshold (0.594 V)
-  - Vgb off 2.5463 V, 0.60 V over 1.95 V: X12 (g BOOTB, d phi0, s OUTB), pair gb, at 175.7 ns, gate -0.0001 V from its threshold (0.744 V)
-  - V_DS -2.3379 V, 0.39 V beyond 1.95 V: X11 (g phi2, d a_1889_74, s BOOTB), at 1020 ns
-  - V_BS +0.4766 V, 0.18 V beyond +0.3 V: X9 (g A, d a_898_74, s phi3), pair bd, at 220 ns
+  - Vgs on 1.9912 V, 0.04 V over 1.95 V: X3 (g phi2, d a_1151_74, s BOOT), pair gs, at 390 ns, gate +1.4006 V from its threshold (0.591 V)
+  - Vgd on 1.9912 V, 0.04 V over 1.95 V: X8 (g phi2, d BOOT, s a_970_74), pair gd, at 390 ns, gate +1.4008 V from its threshold (0.590 V)
+  - Vgb off 2.5467 V, 0.60 V over 1.95 V: X15 (g BOOTB, d OUTB, s phi0), pair gb, at 416.7 ns, gate -0.0002 V from its threshold (0.744 V)
+  - V_DS -2.3244 V, 0.37 V beyond 1.95 V: X11 (g phi2, d a_1889_74, s BOOTB), at 1020 ns
+  - V_BS +0.4743 V, 0.17 V beyond +0.3 V: X9 (g A, d a_898_74, s phi3), pair bd, at 820 ns
 - ss_100C_1v80:
-  - Vgb off 2.5136 V, 0.56 V over 1.95 V: X12 (g BOOTB, d phi0, s OUTB), pair gb, at 215.1 ns, gate -0.0003 V from its threshold (0.712 V)
-  - V_DS -2.2640 V, 0.31 V beyond 1.95 V: X11 (g phi2, d a_1889_74, s BOOTB), at 1020 ns
-  - V_BS +0.4433 V, 0.14 V beyond +0.3 V: X9 (g A, d a_898_74, s phi3), pair bd, at 820 ns
+  - Vgs on 1.9736 V, 0.02 V over 1.95 V: X3 (g phi2, d a_1151_74, s BOOT), pair gs, at 390 ns, gate +1.3832 V from its threshold (0.590 V)
+  - Vgd on 1.9736 V, 0.02 V over 1.95 V: X8 (g phi2, d BOOT, s a_970_74), pair gd, at 390 ns, gate +1.3835 V from its threshold (0.590 V)
+  - Vgb off 2.5145 V, 0.56 V over 1.95 V: X12 (g BOOTB, d phi0, s OUTB), pair gb, at 216.7 ns, gate -0.0001 V from its threshold (0.712 V)
+  - V_DS -2.2553 V, 0.31 V beyond 1.95 V: X11 (g phi2, d a_1889_74, s BOOTB), at 1020 ns
+  - V_BS +0.4414 V, 0.14 V beyond +0.3 V: X9 (g A, d a_898_74, s phi3), pair bd, at 380 ns
 - ss_100C_1v60:
-  - V_BS +0.4276 V, 0.13 V beyond +0.3 V: X9 (g A, d a_898_74, s phi3), pair bd, at 1020.02 ns
+  - Vgb off 1.9700 V, 0.02 V over 1.95 V: X15 (g BOOTB, d OUTB, s phi0), pair gb, at 1016.3 ns, gate -0.0924 V from its threshold (0.666 V)
+  - V_BS +0.4328 V, 0.13 V beyond +0.3 V: X9 (g A, d a_898_74, s phi3), pair bd, at 1020 ns
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7000 V, X11 (g phi2, d a_1889_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.7036 V, X12 (g BOOTB, d phi0, s OUTB), its gate +0.1548 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6422 V, X11 (g phi2, d a_1889_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6464 V, X15 (g BOOTB, d OUTB, s phi0), its gate +0.1305 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6927 V, X11 (g phi2, d a_1889_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6958 V, X15 (g BOOTB, d OUTB, s phi0), its gate +0.1481 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6498 V, X11 (g phi2, d a_1889_74, s BOOTB) pair gs; gate to bulk while conducting (the channel between them) up to 2.6536 V, X15 (g BOOTB, d OUTB, s phi0), its gate +0.1390 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

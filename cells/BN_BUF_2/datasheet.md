@@ -4,9 +4,9 @@ BNCRL buffer/inverter stage with 2x drive: OUT = IN, OUTB = INB, latched on the 
 
 ![layout](layout.png)
 
-Size 11.5 x 2.72 um (25 unithd sites), area 31.28 um2.
+Size 11.96 x 2.72 um (26 unithd sites), area 32.53 um2.
 
-Upper (nwell) half: the two pass devices (M1A/B, M6A/B: 1.36/1.0 fingers, as BN_BUF_1) in a p-substrate notch; the nwell stays as 0.84 um stubs at both cell edges (the sc_hd profile a neighbour sees) and a 0.84 um strip under VPWR (continuous along the row, tied to VPB by the row's taps); above the devices run the poly/li1 routing of BOOT, BOOTB, IN, INB and phi2 and the met1 power-clock bars.
+Upper (nwell) half: the two pass devices (M1A/B, M6A/B: 1.36/1.0 fingers, as BN_BUF_1) in a p-substrate notch; the precharge devices M3/M8 (1.36/0.15, gate phi3, drain on IN/INB) stand in the notch too, at the inner ends of the control chains; the nwell stays as 0.84 um stubs at both cell edges (the sc_hd profile a neighbour sees) and a 0.84 um strip under VPWR (continuous along the row, tied to VPB by the row's taps); above the devices run the poly/li1 routing of phi3, BOOT, BOOTB, IN, INB and phi2, the met1 crossings of BOOT/BOOTB and the met1 power-clock bars (phi0 a segment over the pass strip).
 
 ## Pins
 
@@ -31,9 +31,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | FAIL | none | 1.7845 V | -0.1066 V | 2.5119-2.6508 V | 11.134+-2.437+9.346 = 18.043 fJ | 2.5142 V (X11, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.644 V | -0.1024 V | 2.3147-2.5895 V | 15.037+-2.346+8.391 = 21.081 fJ | 2.4912 V (X11, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0473 V | 0.3084 V | 0.0917-1.0868 V | 6.915+-0.972+-1.184 = 4.759 fJ | 1.6158 V (X2, gs on) |
+| tt_025C_1v80 | pass | 50 MHz | 1.7842 V | -0.0003 V | 2.5276-2.6583 V | 25.01+-3.792+-2.081 = 19.136 fJ | 2.5317 V (X1, gb off) |
+| ss_100C_1v80 | pass | 35 MHz | 1.7619 V | 0.0008 V | 2.4656-2.6343 V | 26.803+-3.73+-2.132 = 20.94 fJ | 2.4732 V (X1, gb off) |
+| ss_100C_1v60 | FAIL | none | 1.1958 V | 0.0021 V | 1.8219-2.2224 V | 24.537+-2.611+-1.612 = 20.314 fJ | 2.2244 V (X4, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -45,49 +45,49 @@ Every input reaches the cell through two extracted BN_BUF_1 stages and its outpu
 (bench `function`); every stage carries its design load (here 20 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell. The buffer also runs as a chain of 16 stages of itself (bench `chain`).
 The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
-`make search` (`make search` on b1b0605, 2026-12-17), where the build did not run that bench.
+`make search` (`make search` on fb652b0, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | function | pass | - | - | - | - |
-| tt_025C_1v80 | chain | fails from u3 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
-| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
-| ss_100C_1v80 | chain | fails from u1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | function | pass | pass (search) | pass | fails from d0_0 | not run (fails below) |
+| tt_025C_1v80 | chain | pass | pass (search) | pass | not run (function bench fails) | not run (fails below) |
+| ss_100C_1v80 | function | pass | pass | fails from d0_0 | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | chain | pass | pass | not run (function bench fails) | not run (fails below) | not run (fails below) |
 
 Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
 
 | stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
 |---|---|---|---|
-| d0_0 | driver | 1.791 / -0.164 V, 0.959 / 2.545 V, 7.7-2.4+9.1 = 14.4 fJ | 1.776 / -0.121 V, 0.902 / 2.465 V, 8.2-2.4+8.6 = 14.5 fJ |
-| d0_1 | driver | 1.787 / -0.161 V, 0.934 / 2.517 V, 7.6-2.5+8.9 = 14.0 fJ | 1.740 / -0.119 V, 0.855 / 2.392 V, 8.4-2.4+8.2 = 14.2 fJ |
-| u0 | cell | 1.784 / -0.107 V, 0.947 / 2.512 V, 11.1-2.4+9.3 = 18.0 fJ | 1.644 / -0.102 V, 0.849 / 2.315 V, 15.0-2.3+8.4 = 21.1 fJ |
-| l0 | load | 1.760 / -0.162 V, 0.885 / 2.445 V, 8.0-2.4+8.3 = 13.9 fJ | **FAIL** 1.290 / -0.112 V, 0.720 / 1.880 V, 9.5-2.3+6.6 = 13.8 fJ |
-| l1 | load | 1.793 / -0.195 V, 0.898 / 2.469 V, 6.4-2.4+8.3 = 12.4 fJ | **FAIL** 0.702 / -0.141 V, 0.545 / 1.145 V, 7.7-1.9+4.9 = 10.7 fJ |
+| d0_0 | driver | 1.786 / -0.001 V, 1.007 / 2.535 V, 22.7-3.5-2.4 = 16.7 fJ | 1.768 / 0.001 V, 0.964 / 2.467 V, 23.5-3.5-2.5 = 17.5 fJ |
+| d0_1 | driver | 1.786 / -0.001 V, 1.004 / 2.532 V, 23.3-3.7-2.1 = 17.4 fJ | 1.766 / -0.000 V, 0.961 / 2.464 V, 24.2-3.7-2.2 = 18.4 fJ |
+| u0 | cell | 1.784 / -0.000 V, 1.013 / 2.528 V, 25.0-3.8-2.1 = 19.1 fJ | 1.762 / 0.001 V, 0.975 / 2.466 V, 26.8-3.7-2.1 = 20.9 fJ |
+| l0 | load | 1.786 / -0.001 V, 1.003 / 2.533 V, 22.6-3.6-2.2 = 16.7 fJ | 1.767 / -0.001 V, 0.960 / 2.465 V, 23.3-3.6-2.3 = 17.5 fJ |
+| l1 | load | 1.796 / -0.193 V, 1.004 / 2.540 V, 5.7-3.7-2.1 = -0.1 fJ | 1.790 / -0.164 V, 0.961 / 2.477 V, 6.4-3.6-2.1 = 0.7 fJ |
 
 Stages of the `chain` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
 
 | stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
 |---|---|---|---|
-| d0_0 | driver | 1.791 / -0.164 V, 0.959 / 2.545 V, 7.7-2.4+9.1 = 14.4 fJ | 1.776 / -0.121 V, 0.902 / 2.465 V, 8.2-2.4+8.6 = 14.5 fJ |
-| d0_1 | driver | 1.787 / -0.161 V, 0.934 / 2.517 V, 7.6-2.5+8.9 = 14.0 fJ | 1.740 / -0.119 V, 0.855 / 2.392 V, 8.4-2.4+8.2 = 14.2 fJ |
-| u0 | cell | 1.785 / -0.106 V, 0.947 / 2.512 V, 11.1-2.4+9.3 = 18.0 fJ | 1.644 / -0.101 V, 0.849 / 2.315 V, 15.1-2.3+8.4 = 21.1 fJ |
-| u1 | cell | 1.749 / -0.103 V, 0.905 / 2.447 V, 12.2-2.3+8.9 = 18.8 fJ | **FAIL** 1.260 / -0.088 V, 0.745 / 1.874 V, 17.8-2.1+7.2 = 22.9 fJ |
-| u2 | cell | 1.647 / -0.100 V, 0.866 / 2.333 V, 13.5-2.3+8.4 = 19.6 fJ | **FAIL** 0.400 / -0.041 V, 0.502 / 0.876 V, 17.9-1.8+4.9 = 21.0 fJ |
-| u3 | cell | **FAIL** 1.365 / -0.090 V, 0.797 / 2.012 V, 15.0-2.2+7.6 = 20.4 fJ | **FAIL** -0.110 / 1.703 V, 0.028 / 0.019 V, 19.2-1.1-0.8 = 17.3 fJ |
-| u4 | cell | **FAIL** 0.631 / -0.059 V, 0.610 / 1.173 V, 16.8-2.0+6.0 = 20.7 fJ | **FAIL** 0.010 / 1.745 V, 0.000 / 0.017 V, 10.2-1.4-2.1 = 6.7 fJ |
-| u5 | cell | **FAIL** -0.062 / 0.714 V, 0.078 / 0.166 V, 11.5-1.6+3.3 = 13.3 fJ | **FAIL** 0.006 / 1.715 V, 0.000 / 0.006 V, 8.5-0.9-3.1 = 4.6 fJ |
-| u6 | cell | **FAIL** -0.120 / 1.791 V, 0.001 / 0.002 V, 17.3-1.0-0.5 = 15.7 fJ | **FAIL** 0.036 / 1.649 V, 0.000 / -0.002 V, 14.4-0.8-3.5 = 10.1 fJ |
-| u7 | cell | **FAIL** -0.108 / 1.797 V, 0.000 / 0.022 V, 9.6-1.7-1.1 = 6.8 fJ | **FAIL** 0.041 / 1.778 V, 0.000 / 0.021 V, 12.8-1.8-3.4 = 7.6 fJ |
-| u8 | cell | **FAIL** -0.121 / 1.797 V, 0.000 / -0.011 V, 11.4-1.1-2.4 = 7.9 fJ | **FAIL** 0.037 / 1.790 V, 0.000 / 0.021 V, 10.7-1.7-3.3 = 5.6 fJ |
-| u9 | cell | **FAIL** -0.123 / 1.798 V, 0.000 / 0.022 V, 11.3-1.4-2.2 = 7.7 fJ | **FAIL** 0.037 / 1.789 V, 0.000 / 0.020 V, 9.1-1.4-3.2 = 4.5 fJ |
-| u10 | cell | **FAIL** -0.127 / 1.798 V, 0.000 / 0.011 V, 13.3-1.3-2.2 = 9.8 fJ | **FAIL** 0.037 / 1.779 V, 0.000 / 0.021 V, 9.6-1.1-3.2 = 5.3 fJ |
-| u11 | cell | **FAIL** 0.045 / 1.798 V, 0.000 / 0.024 V, 11.7-1.4-2.0 = 8.3 fJ | **FAIL** 0.038 / 1.733 V, 0.000 / 0.021 V, 8.4-0.8-3.3 = 4.3 fJ |
-| u12 | cell | **FAIL** -0.113 / 1.798 V, 0.000 / 0.011 V, 9.4-1.3-2.1 = 5.9 fJ | **FAIL** 0.038 / 1.518 V, 0.000 / 0.021 V, 6.5-0.8-3.3 = 2.4 fJ |
-| u13 | cell | **FAIL** -0.122 / 1.799 V, 0.000 / -0.003 V, 9.5-1.7-2.3 = 5.5 fJ | **FAIL** 0.043 / 0.938 V, 0.000 / 0.021 V, 6.0-0.5-3.4 = 2.1 fJ |
-| u14 | cell | **FAIL** -0.137 / 1.799 V, 0.000 / 0.006 V, 9.2-1.9-2.6 = 4.8 fJ | **FAIL** 0.038 / 0.091 V, 0.001 / 0.021 V, 5.7-0.4-3.7 = 1.6 fJ |
-| u15 | cell | **FAIL** -0.123 / 1.799 V, 0.000 / 0.021 V, 8.6-1.9-2.9 = 3.8 fJ | **FAIL** 0.048 / 0.064 V, 0.206 / 0.215 V, 4.7-0.2-4.2 = 0.2 fJ |
-| l0 | load | **FAIL** 0.128 / 1.798 V, 0.000 / 0.037 V, 6.8-1.9-2.5 = 2.4 fJ | **FAIL** 0.106 / 0.177 V, 0.189 / 0.247 V, 4.4-0.3-4.1 = -0.1 fJ |
-| l1 | load | **FAIL** 0.024 / 1.800 V, 0.000 / 0.033 V, 5.2-2.0-3.1 = 0.2 fJ | **FAIL** 0.077 / 0.083 V, 0.182 / 0.221 V, 4.5-0.2-4.1 = 0.2 fJ |
+| d0_0 | driver | 1.786 / -0.001 V, 1.007 / 2.535 V, 22.7-3.5-2.4 = 16.7 fJ | 1.768 / 0.001 V, 0.964 / 2.467 V, 23.5-3.5-2.5 = 17.5 fJ |
+| d0_1 | driver | 1.786 / -0.001 V, 1.004 / 2.532 V, 23.3-3.7-2.1 = 17.4 fJ | 1.766 / -0.000 V, 0.961 / 2.464 V, 24.2-3.7-2.2 = 18.4 fJ |
+| u0 | cell | 1.784 / -0.001 V, 1.013 / 2.527 V, 25.6-3.8-2.1 = 19.7 fJ | 1.761 / 0.000 V, 0.975 / 2.465 V, 27.5-3.7-2.1 = 21.7 fJ |
+| u1 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.7 fJ |
+| u2 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.6 fJ |
+| u3 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.4-3.6-2.2 = 19.6 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.4-3.5-2.3 = 21.5 fJ |
+| u4 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.7-2.2 = 19.6 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.6-2.3 = 21.5 fJ |
+| u5 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.7 fJ |
+| u6 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.6 fJ |
+| u7 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.4-3.6-2.2 = 19.6 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.4-3.5-2.3 = 21.5 fJ |
+| u8 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.7-2.2 = 19.6 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.6-2.3 = 21.5 fJ |
+| u9 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.7 fJ |
+| u10 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.6 fJ |
+| u11 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.4-3.6-2.2 = 19.6 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.4-3.5-2.3 = 21.5 fJ |
+| u12 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.7-2.2 = 19.6 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.6-2.3 = 21.5 fJ |
+| u13 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.7 fJ |
+| u14 | cell | 1.784 / -0.001 V, 1.012 / 2.528 V, 25.6-3.6-2.2 = 19.7 fJ | 1.762 / 0.000 V, 0.975 / 2.466 V, 27.5-3.5-2.3 = 21.7 fJ |
+| u15 | cell | 1.784 / -0.000 V, 1.012 / 2.528 V, 24.9-3.6-2.2 = 19.0 fJ | 1.762 / 0.001 V, 0.975 / 2.466 V, 26.7-3.5-2.3 = 20.8 fJ |
+| l0 | load | 1.786 / -0.001 V, 1.003 / 2.533 V, 22.6-3.7-2.2 = 16.6 fJ | 1.767 / -0.001 V, 0.960 / 2.465 V, 23.3-3.7-2.3 = 17.3 fJ |
+| l1 | load | 1.796 / -0.193 V, 1.004 / 2.540 V, 5.7-3.7-2.1 = -0.1 fJ | 1.790 / -0.164 V, 0.961 / 2.477 V, 6.4-3.6-2.1 = 0.7 fJ |
 
 ![chain](chain.png)
 
@@ -102,24 +102,42 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8228 V X2 (g phi2, d a_367_74, s BOOT) | 1.8228 V X0 (g phi2, d BOOT, s a_209_74) | 2.5142 V X11 (g BOOTB, d phi0, s OUTB) | 2.0517 V X8 (g phi2, d BOOTB, s a_1803_74) | -1.8015 V / 0.1767 V |
-| ss_100C_1v80 | 1.8295 V X2 (g phi2, d a_367_74, s BOOT) | 1.8295 V X0 (g phi2, d BOOT, s a_209_74) | 2.4912 V X11 (g BOOTB, d phi0, s OUTB) | 1.9686 V X8 (g phi2, d BOOTB, s a_1803_74) | -1.8003 V / 0.1727 V |
-| ss_100C_1v60 (reported only) | 1.6158 V X2 (g phi2, d a_367_74, s BOOT) | 1.6158 V X0 (g phi2, d BOOT, s a_209_74) | 1.4287 V X2 (g phi2, d a_367_74, s BOOT) | 1.7355 V X4 (g IN, d phi3, s a_367_74) | -0.8257 V / 0.1532 V |
+| tt_025C_1v80 | 1.8890 V X10 (g phi2, d BOOTB, s a_1916_74) | 1.8885 V X10 (g phi2, d BOOTB, s a_1916_74) | 2.5317 V X1 (g BOOTB, d phi0, s OUTB) | 2.0397 V X0 (g phi2, d BOOT, s a_209_74) | -1.8043 V / 0.2939 V |
+| ss_100C_1v80 | 1.8977 V X3 (g phi2, d a_367_74, s BOOT) | 1.8977 V X0 (g phi2, d BOOT, s a_209_74) | 2.4732 V X1 (g BOOTB, d phi0, s OUTB) | 1.9868 V X0 (g phi2, d BOOT, s a_209_74) | -1.8040 V / 0.2758 V |
+| ss_100C_1v60 (reported only) | 1.6996 V X3 (g phi2, d a_367_74, s BOOT) | 1.6996 V X0 (g phi2, d BOOT, s a_209_74) | 2.2244 V X4 (g BOOT, d phi0, s OUT) | 1.7052 V X0 (g phi2, d BOOT, s a_209_74) | -1.5612 V / 0.2533 V |
+
+Every device (1.95 V rating; Vgs on / Vgd on / Vgb off / V_DS max, '-' where the device never conducts):
+
+| device | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|
+| X0 (g phi2, d BOOT, s a_209_74) | 1.88 / 1.88 / 1.81 / 2.04 | 1.90 / 1.90 / 1.81 / 1.99 |
+| X1 (g BOOTB, d phi0, s OUTB) | 1.10 / 1.10 / 2.53 / 1.81 | 1.08 / 1.08 / 2.47 / 1.81 |
+| X2 (g phi3, d a_1916_74, s INB) | 1.81 / 1.81 / 1.80 / 1.25 | 1.82 / 1.82 / 1.79 / 1.23 |
+| X3 (g phi2, d a_367_74, s BOOT) | 1.88 / 1.88 / 1.81 / 1.88 | 1.90 / 1.90 / 1.81 / 1.78 |
+| X4 (g BOOT, d phi0, s OUT) | 1.12 / 1.12 / 2.53 / 1.84 | 1.11 / 1.10 / 2.47 / 1.84 |
+| X5 (g INB, d a_209_74, s VGND) | 1.80 / 1.80 / 0.61 / 1.15 | 1.80 / 1.80 / 0.58 / 1.14 |
+| X6 (g phi2, d a_2133_74, s BOOTB) | 1.89 / 1.89 / 1.80 / 2.03 | 1.88 / 1.88 / 1.80 / 1.98 |
+| X7 (g phi3, d IN, s a_367_74) | 1.85 / 1.85 / 1.80 / 1.22 | 1.86 / 1.86 / 1.80 / 1.21 |
+| X8 (g IN, d VGND, s a_2133_74) | 1.80 / 1.80 / 0.61 / 1.13 | 1.79 / 1.79 / 0.62 / 1.12 |
+| X9 (g BOOT, d OUT, s phi0) | 1.12 / 1.12 / 2.53 / 1.84 | 1.10 / 1.11 / 2.47 / 1.84 |
+| X10 (g phi2, d BOOTB, s a_1916_74) | 1.89 / 1.89 / 1.80 / 1.85 | 1.88 / 1.88 / 1.80 / 1.75 |
+| X11 (g BOOTB, d OUTB, s phi0) | 1.10 / 1.10 / 2.53 / 1.81 | 1.08 / 1.08 / 2.47 / 1.81 |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5142 V, 0.56 V over 1.95 V: X11 (g BOOTB, d phi0, s OUTB), pair gb, at 852.9 ns, gate -0.0130 V from its threshold (0.743 V)
-  - V_DS +2.0517 V, 0.10 V beyond 1.95 V: X8 (g phi2, d BOOTB, s a_1803_74), at 732.1 ns
+  - Vgb off 2.5317 V, 0.58 V over 1.95 V: X1 (g BOOTB, d phi0, s OUTB), pair gb, at 1052.9 ns, gate -0.0012 V from its threshold (0.743 V)
+  - V_DS +2.0397 V, 0.09 V beyond 1.95 V: X0 (g phi2, d BOOT, s a_209_74), at 498.3 ns
 - ss_100C_1v80:
-  - Vgb off 2.4912 V, 0.54 V over 1.95 V: X11 (g BOOTB, d phi0, s OUTB), pair gb, at 973.7 ns, gate -0.0009 V from its threshold (0.709 V)
-  - V_DS +1.9686 V, 0.02 V beyond 1.95 V: X8 (g phi2, d BOOTB, s a_1803_74), at 733.3 ns
-- ss_100C_1v60: none
+  - Vgb off 2.4732 V, 0.52 V over 1.95 V: X1 (g BOOTB, d phi0, s OUTB), pair gb, at 1053.3 ns, gate -0.0001 V from its threshold (0.708 V)
+  - V_DS +1.9868 V, 0.04 V beyond 1.95 V: X0 (g phi2, d BOOT, s a_209_74), at 497.3 ns
+- ss_100C_1v60:
+  - Vgb off 2.2244 V, 0.27 V over 1.95 V: X4 (g BOOT, d phi0, s OUT), pair gb, at 493.1 ns, gate -0.0010 V from its threshold (0.683 V)
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6508 V, X2 (g phi2, d a_367_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6517 V, X9 (g BOOT, d phi0, s OUT), its gate +0.1106 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.5895 V, X2 (g phi2, d a_367_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.5905 V, X9 (g BOOT, d phi0, s OUT), its gate +0.0888 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6583 V, X3 (g phi2, d a_367_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6603 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1210 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6343 V, X3 (g phi2, d a_367_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6365 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1354 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off
@@ -134,8 +152,8 @@ SPICE models are valid): exceeding them is a reliability risk to be qualified, n
 
 | corner | phi0 ramps (ns) | loads (fF) | phi0->OUT rise delay | setup (worst input) | hold (worst input) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.024-0.069 ns | 11.719 ns | 0.047 ns |
-| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.036-0.104 ns | 13.672 ns | 0.055 ns |
+| tt_025C_1v80 | 8, 12, 16 | 2, 5, 10 | 0.024-0.067 ns | 8.719 ns | 0.000 ns |
+| ss_100C_1v80 | 10, 14, 20 | 2, 5, 10 | 0.035-0.097 ns | 10.281 ns | 0.000 ns |
 
 ss_100C_1v60 has no Liberty: at 1.6 V the bootstrap node precharges to about 0.8 V
 and would need ~98 % bootstrap gain to pass a full level; the cell does not operate there.

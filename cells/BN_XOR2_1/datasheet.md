@@ -33,9 +33,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7922 V | -0.1335 V | 2.5282-2.6921 V | 3.788+-0.708+13.101 = 16.182 fJ | 2.5374 V (X2, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.7467 V | -0.0833 V | 2.3923-2.6332 V | 4.627+-0.658+12.329 = 16.298 fJ | 2.4856 V (X2, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0611 V | 0.5452 V | 0.1658-1.1083 V | 1.593+-0.324+1.803 = 3.072 fJ | 1.6893 V (X6, gs on) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7882 V | -0.0004 V | 2.516-2.683 V | 17.752+-0.719+13.139 = 30.172 fJ | 2.5284 V (X2, gb off) |
+| ss_100C_1v80 | pass | 25 MHz | 1.7425 V | 0.0009 V | 2.4094-2.636 V | 18.344+-0.694+12.743 = 30.393 fJ | 2.4855 V (X2, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.4328 V | 0.6133 V | 0.8969-1.9539 V | 9.174+-0.396+6.494 = 15.272 fJ | 1.9558 V (X2, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -47,24 +47,24 @@ Every input reaches the cell through two extracted BN_BUF_1 stages and its outpu
 (bench `function`); every stage carries its design load (here 3 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
 The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
-`make search` (`make search` on b1b0605, 2026-12-17), where the build did not run that bench.
+`make search` (`make search` on fb652b0, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | function | pass | fails from l1 | not run (fails below) | not run (fails below) | not run (fails below) |
-| ss_100C_1v80 | function | fails from l1 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | function | pass | pass | fails from u0 | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | pass | fails from u0 | not run (fails below) | not run (fails below) | not run (fails below) |
 
 Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
 
 | stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
 |---|---|---|---|
-| d0_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.6-2.4+7.1 = 12.3 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.1-2.4+6.7 = 12.5 fJ |
-| d0_1 | driver | 1.797 / -0.049 V, 0.935 / 2.520 V, 6.2-2.4+6.9 = 10.6 fJ | 1.772 / -0.027 V, 0.856 / 2.401 V, 6.7-2.4+6.3 = 10.6 fJ |
-| d1_0 | driver | 1.791 / -0.154 V, 0.959 / 2.545 V, 7.9-2.6+9.0 = 14.2 fJ | 1.776 / -0.107 V, 0.902 / 2.465 V, 8.4-2.6+8.5 = 14.3 fJ |
-| d1_1 | driver | 1.795 / -0.078 V, 0.934 / 2.519 V, 6.3-2.6+8.6 = 12.3 fJ | 1.768 / -0.031 V, 0.855 / 2.401 V, 7.0-2.5+7.9 = 12.3 fJ |
-| u0 | cell | 1.792 / -0.134 V, 0.898 / 2.528 V, 3.8-0.7+13.1 = 16.2 fJ | 1.747 / -0.083 V, 0.804 / 2.392 V, 4.6-0.7+12.3 = 16.3 fJ |
-| l0 | load | 1.786 / -0.151 V, 0.929 / 2.511 V, 7.9-2.5+7.8 = 13.1 fJ | 1.657 / -0.100 V, 0.808 / 2.273 V, 8.9-2.5+6.6 = 13.0 fJ |
-| l1 | load | 1.797 / -0.177 V, 0.925 / 2.508 V, 6.3-2.5+7.7 = 11.5 fJ | **FAIL** 1.506 / -0.121 V, 0.757 / 2.074 V, 7.2-2.3+6.1 = 11.0 fJ |
+| d0_0 | driver | 1.787 / -0.001 V, 1.007 / 2.535 V, 20.3-3.5-2.4 = 14.4 fJ | 1.768 / -0.001 V, 0.964 / 2.467 V, 21.0-3.5-2.4 = 15.1 fJ |
+| d0_1 | driver | 1.796 / -0.069 V, 1.004 / 2.539 V, 5.9-3.7-2.1 = 0.1 fJ | 1.788 / -0.067 V, 0.961 / 2.475 V, 6.6-3.6-2.1 = 0.9 fJ |
+| d1_0 | driver | 1.787 / -0.001 V, 1.007 / 2.535 V, 22.7-3.7-2.4 = 16.5 fJ | 1.768 / -0.001 V, 0.964 / 2.467 V, 23.4-3.7-2.5 = 17.2 fJ |
+| d1_1 | driver | 1.794 / -0.106 V, 1.004 / 2.540 V, 5.9-3.9-2.1 = -0.2 fJ | 1.786 / -0.087 V, 0.961 / 2.477 V, 6.7-3.9-2.2 = 0.7 fJ |
+| u0 | cell | 1.788 / -0.000 V, 0.888 / 2.516 V, 17.8-0.7+13.1 = 30.2 fJ | 1.742 / 0.001 V, 0.811 / 2.409 V, 18.3-0.7+12.7 = 30.4 fJ |
+| l0 | load | 1.785 / -0.001 V, 1.003 / 2.531 V, 21.6-4.0-1.9 = 15.8 fJ | 1.765 / -0.001 V, 0.959 / 2.462 V, 22.3-3.9-2.0 = 16.5 fJ |
+| l1 | load | 1.796 / -0.187 V, 1.004 / 2.540 V, 5.6-3.8-2.1 = -0.2 fJ | 1.790 / -0.150 V, 0.961 / 2.477 V, 6.3-3.7-2.1 = 0.5 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -76,27 +76,47 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.9104 V X6 (g phi2, d a_897_74, s BOOT) | 1.9103 V X6 (g phi2, d a_897_74, s BOOT) | 2.5374 V X2 (g BOOT, d phi0, s OUT) | 2.0854 V X1 (g BOOT, d OUT, s phi0) | -1.8040 V / 0.3722 V |
-| ss_100C_1v80 | 1.9082 V X6 (g phi2, d a_897_74, s BOOT) | 1.9081 V X6 (g phi2, d a_897_74, s BOOT) | 2.4856 V X2 (g BOOT, d phi0, s OUT) | 2.0653 V X1 (g BOOT, d OUT, s phi0) | -1.8040 V / 0.3505 V |
-| ss_100C_1v60 (reported only) | 1.6893 V X6 (g phi2, d a_897_74, s BOOT) | 1.6892 V X6 (g phi2, d a_897_74, s BOOT) | 1.4930 V X5 (g A, d phi3, s x) | 1.8007 V X1 (g BOOT, d OUT, s phi0) | -0.9745 V / 0.3450 V |
+| tt_025C_1v80 | 1.9457 V X6 (g phi2, d a_897_74, s BOOT) | 1.9456 V X6 (g phi2, d a_897_74, s BOOT) | 2.5284 V X2 (g BOOT, d phi0, s OUT) | 1.8693 V X1 (g BOOT, d OUT, s phi0) | -1.8039 V / 0.3730 V |
+| ss_100C_1v80 | 1.9644 V X6 (g phi2, d a_897_74, s BOOT) | 1.9643 V X6 (g phi2, d a_897_74, s BOOT) | 2.4855 V X2 (g BOOT, d phi0, s OUT) | 1.8736 V X1 (g BOOT, d OUT, s phi0) | -1.8041 V / 0.3513 V |
+| ss_100C_1v60 (reported only) | 1.7757 V X6 (g phi2, d a_897_74, s BOOT) | 1.7756 V X6 (g phi2, d a_897_74, s BOOT) | 1.9558 V X2 (g BOOT, d phi0, s OUT) | 1.7196 V X0 (g AN, d a_1155_74, s phi3) | -1.3670 V / 0.3361 V |
+
+Every device (1.95 V rating; Vgs on / Vgd on / Vgb off / V_DS max, '-' where the device never conducts):
+
+| device | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|
+| X0 (g AN, d a_1155_74, s phi3) | 0.07 / 0.77 / 1.80 / 1.85 | 0.11 / 0.80 / 1.80 / 1.85 |
+| X1 (g BOOT, d OUT, s phi0) | 1.05 / 1.05 / 2.53 / 1.87 | 1.02 / 1.01 / 2.49 / 1.87 |
+| X2 (g BOOT, d phi0, s OUT) | 1.05 / 1.05 / 2.53 / 1.87 | 1.01 / 1.02 / 2.49 / 1.87 |
+| X3 (g BN, d x, s a_897_74) | 1.80 / 1.80 / 1.79 / 1.48 | 1.80 / 1.80 / 1.79 / 1.46 |
+| X4 (g BOOTB, d OUTB, s phi0) | 1.04 / 1.04 / 2.52 / 1.81 | 1.00 / 1.00 / 2.48 / 1.82 |
+| X5 (g A, d phi3, s x) | 0.77 / 0.07 / 1.80 / 1.80 | 0.80 / 0.11 / 1.80 / 1.80 |
+| X6 (g phi2, d a_897_74, s BOOT) | 1.95 / 1.95 / 1.79 / 1.86 | 1.96 / 1.96 / 1.76 / 1.79 |
+| X7 (g BN, d a_1582_74, s a_1155_74) | 1.80 / 1.80 / 1.79 / 1.45 | 1.80 / 1.80 / 1.78 / 1.41 |
+| X8 (g AN, d VGND, s x) | 1.80 / 1.80 / 0.61 / 1.48 | 1.80 / 1.80 / 0.61 / 1.46 |
+| X9 (g B, d a_897_74, s a_1155_74) | 1.80 / 1.80 / 1.80 / 1.44 | 1.80 / 1.80 / 1.80 / 1.41 |
+| X10 (g phi2, d BOOTB, s a_1582_74) | 1.93 / 1.93 / 1.77 / 1.70 | 1.94 / 1.94 / 1.77 / 1.64 |
+| X11 (g A, d a_1155_74, s VGND) | 1.80 / 1.80 / 0.62 / 1.44 | 1.80 / 1.80 / 0.61 / 1.41 |
+| X12 (g B, d x, s a_1582_74) | 1.80 / 1.80 / 1.79 / 1.34 | 1.80 / 1.80 / 1.79 / 1.34 |
+| X13 (g BOOTB, d phi0, s OUTB) | 1.04 / 1.04 / 2.52 / 1.81 | 1.00 / 1.00 / 2.48 / 1.82 |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5374 V, 0.59 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 777.7 ns, gate -0.0000 V from its threshold (0.744 V)
-  - V_DS -2.0854 V, 0.14 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 1060 ns
-  - V_BS +0.3722 V, 0.07 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.02 ns
+  - Vgb off 2.5284 V, 0.58 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 373.1 ns, gate -0.0038 V from its threshold (0.743 V)
+  - V_BS +0.3730 V, 0.07 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.06 ns
 - ss_100C_1v80:
-  - Vgb off 2.4856 V, 0.54 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 852.7 ns, gate -0.0089 V from its threshold (0.710 V)
-  - V_DS -2.0653 V, 0.12 V beyond 1.95 V: X1 (g BOOT, d OUT, s phi0), at 1060 ns
-  - V_BS +0.3505 V, 0.05 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.02 ns
+  - Vgs on 1.9644 V, 0.01 V over 1.95 V: X6 (g phi2, d a_897_74, s BOOT), pair gs, at 1070 ns, gate +1.3728 V from its threshold (0.592 V)
+  - Vgd on 1.9643 V, 0.01 V over 1.95 V: X6 (g phi2, d a_897_74, s BOOT), pair gd, at 1070 ns, gate +1.3728 V from its threshold (0.592 V)
+  - Vgb off 2.4855 V, 0.54 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 253.5 ns, gate -0.0040 V from its threshold (0.709 V)
+  - V_BS +0.3513 V, 0.05 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.06 ns
 - ss_100C_1v60:
-  - V_BS +0.3450 V, 0.04 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 350.06 ns
+  - Vgb off 1.9558 V, 0.01 V over 1.95 V: X2 (g BOOT, d phi0, s OUT), pair gb, at 1020 ns, gate -0.0628 V from its threshold (0.661 V)
+  - V_BS +0.3361 V, 0.04 V beyond +0.3 V: X0 (g AN, d a_1155_74, s phi3), pair bd, at 310.06 ns
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6921 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6928 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1493 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6332 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6341 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1249 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6830 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6838 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1414 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6360 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6370 V, X2 (g BOOT, d phi0, s OUT), its gate +0.1293 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

@@ -33,9 +33,9 @@ phi3 to the global power clocks phi(k), phi(k+2) and phi(k+3) (mod 4).
 
 | corner | 25 MHz | max frequency | OUT high (min) | OUT low (max) | bootstrap peak | energy/cycle phi0+phi2+phi3 | gate-oxide max (Vgs on, Vgd on, Vgb off) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 25 MHz | 1.7919 V | -0.082 V | 2.5415-2.708 V | 9.143+-0.651+14.258 = 22.749 fJ | 2.5491 V (X0, gb off) |
-| ss_100C_1v80 | FAIL | none | 1.6819 V | -0.0774 V | 2.398-2.6582 V | 14.405+-0.595+13.672 = 27.482 fJ | 2.4999 V (X4, gb off) |
-| ss_100C_1v60 | FAIL | none | 0.0284 V | 0.293 V | 0.1463-1.1027 V | 3.283+-0.285+2.504 = 5.502 fJ | 1.6598 V (X6, gs on) |
+| tt_025C_1v80 | pass | 35 MHz | 1.7858 V | 0.0 V | 2.5294-2.7 V | 23.806+-0.642+14.285 = 37.449 fJ | 2.5481 V (X0, gb off) |
+| ss_100C_1v80 | pass | 25 MHz | 1.6917 V | 0.0014 V | 2.4203-2.6632 V | 28.356+-0.605+14.094 = 41.845 fJ | 2.5135 V (X3, gb off) |
+| ss_100C_1v60 | FAIL | none | 0.3872 V | 0.2976 V | 0.9144-1.9732 V | 23.949+-0.338+7.481 = 31.092 fJ | 1.9806 V (X3, gb off) |
 
 Swing: OUT/OUTB reach the levels above; the bench passes a '1' at >= 0.9 VDD and a '0' at
 <= 0.1 VDD, sampled mid phi0-high, against the Verilog model run in Icarus, at every stage of the
@@ -47,24 +47,24 @@ Every input reaches the cell through two extracted BN_BUF_1 stages and its outpu
 (bench `function`); every stage carries its design load (here 30 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
 The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
-`make search` (`make search` on b1b0605, 2026-12-17), where the build did not run that bench.
+`make search` (`make search` on fb652b0, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | function | pass | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) |
-| ss_100C_1v80 | function | fails from l0 | not run (fails below) | not run (fails below) | not run (fails below) | not run (fails below) |
+| tt_025C_1v80 | function | pass | pass | fails from u0 | not run (fails below) | not run (fails below) |
+| ss_100C_1v80 | function | pass | fails from u0 | not run (fails below) | not run (fails below) | not run (fails below) |
 
 Stages of the `function` bench at 25 MHz (OUT high min / low max mid phi0-plateau; bootstrap node of the side delivering '1': precharge when phi0 starts rising, peak on the plateau; energy per cycle phi0+phi2+phi3):
 
 | stage | role | tt_025C_1v80: high / low, precharge / peak, energy | ss_100C_1v80: high / low, precharge / peak, energy |
 |---|---|---|---|
-| d0_0 | driver | 1.791 / -0.160 V, 0.959 / 2.545 V, 7.6-2.4+7.1 = 12.3 fJ | 1.776 / -0.114 V, 0.902 / 2.465 V, 8.1-2.4+6.7 = 12.5 fJ |
-| d0_1 | driver | 1.797 / -0.050 V, 0.935 / 2.519 V, 6.2-2.4+6.9 = 10.6 fJ | 1.771 / -0.031 V, 0.856 / 2.401 V, 6.7-2.4+6.3 = 10.7 fJ |
-| d1_0 | driver | 1.791 / -0.155 V, 0.959 / 2.545 V, 7.9-2.6+9.0 = 14.2 fJ | 1.776 / -0.107 V, 0.902 / 2.465 V, 8.4-2.6+8.5 = 14.3 fJ |
-| d1_1 | driver | 1.796 / -0.088 V, 0.934 / 2.519 V, 6.1-2.6+8.6 = 12.1 fJ | 1.770 / -0.043 V, 0.855 / 2.401 V, 6.9-2.5+7.9 = 12.2 fJ |
-| u0 | cell | 1.792 / -0.082 V, 0.909 / 2.542 V, 9.1-0.7+14.3 = 22.7 fJ | 1.682 / -0.077 V, 0.817 / 2.398 V, 14.4-0.6+13.7 = 27.5 fJ |
-| l0 | load | 1.757 / -0.149 V, 0.874 / 2.433 V, 8.1-2.5+7.3 = 12.9 fJ | **FAIL** 1.313 / -0.096 V, 0.710 / 1.876 V, 9.4-2.4+5.9 = 12.9 fJ |
-| l1 | load | 1.789 / -0.177 V, 0.889 / 2.454 V, 6.4-2.5+7.3 = 11.2 fJ | **FAIL** 0.665 / -0.120 V, 0.532 / 1.104 V, 7.7-2.2+4.5 = 10.0 fJ |
+| d0_0 | driver | 1.787 / -0.001 V, 1.007 / 2.535 V, 20.3-3.5-2.4 = 14.4 fJ | 1.768 / -0.001 V, 0.964 / 2.467 V, 21.0-3.5-2.4 = 15.1 fJ |
+| d0_1 | driver | 1.796 / -0.064 V, 1.004 / 2.539 V, 5.9-3.7-2.1 = 0.2 fJ | 1.788 / -0.064 V, 0.961 / 2.475 V, 6.7-3.6-2.1 = 1.0 fJ |
+| d1_0 | driver | 1.787 / -0.001 V, 1.007 / 2.535 V, 22.7-3.7-2.4 = 16.5 fJ | 1.768 / -0.001 V, 0.964 / 2.467 V, 23.4-3.7-2.5 = 17.2 fJ |
+| d1_1 | driver | 1.795 / -0.102 V, 1.004 / 2.540 V, 5.8-3.9-2.1 = -0.3 fJ | 1.787 / -0.087 V, 0.961 / 2.477 V, 6.6-3.8-2.2 = 0.6 fJ |
+| u0 | cell | 1.786 / 0.000 V, 0.898 / 2.529 V, 23.8-0.6+14.3 = 37.4 fJ | 1.692 / 0.001 V, 0.826 / 2.420 V, 28.4-0.6+14.1 = 41.8 fJ |
+| l0 | load | 1.786 / -0.001 V, 1.002 / 2.532 V, 21.5-3.7-2.3 = 15.4 fJ | 1.766 / -0.001 V, 0.957 / 2.463 V, 22.2-3.7-2.4 = 16.2 fJ |
+| l1 | load | 1.796 / -0.188 V, 1.004 / 2.540 V, 5.6-3.8-2.1 = -0.2 fJ | 1.790 / -0.150 V, 0.961 / 2.477 V, 6.3-3.7-2.1 = 0.5 fJ |
 
 ## Gate oxide and device voltages (25 MHz bench, extracted netlist)
 
@@ -76,23 +76,43 @@ Magnitudes |Vg - Vx|; devices are the extracted netlist's, with their gate, drai
 
 | corner | Vgs on max | Vgd on max | Vgb off max | V_DS max | V_BS min / max |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 1.8655 V X6 (g phi2, d a_897_74, s BOOT) | 1.8654 V X6 (g phi2, d a_897_74, s BOOT) | 2.5491 V X0 (g BOOTB, d OUTB, s phi0) | 1.9166 V X1 (g BOOT, d OUT, s phi0) | -1.8065 V / 0.3161 V |
-| ss_100C_1v80 | 1.8686 V X6 (g phi2, d a_897_74, s BOOT) | 1.8684 V X6 (g phi2, d a_897_74, s BOOT) | 2.4999 V X4 (g BOOT, d phi0, s OUT) | 1.9216 V X1 (g BOOT, d OUT, s phi0) | -1.8059 V / 0.2913 V |
-| ss_100C_1v60 (reported only) | 1.6598 V X6 (g phi2, d a_897_74, s BOOT) | 1.6595 V X6 (g phi2, d a_897_74, s BOOT) | 1.4884 V X12 (g A, d phi3, s x) | 1.6081 V X12 (g A, d phi3, s x) | -0.9637 V / 0.2830 V |
+| tt_025C_1v80 | 1.8770 V X6 (g phi2, d a_897_74, s BOOT) | 1.8769 V X6 (g phi2, d a_897_74, s BOOT) | 2.5481 V X0 (g BOOTB, d OUTB, s phi0) | 1.8401 V X6 (g phi2, d a_897_74, s BOOT) | -1.8067 V / 0.3141 V |
+| ss_100C_1v80 | 1.8941 V X6 (g phi2, d a_897_74, s BOOT) | 1.8940 V X6 (g phi2, d a_897_74, s BOOT) | 2.5135 V X3 (g BOOTB, d phi0, s OUTB) | 1.8291 V X1 (g BOOT, d OUT, s phi0) | -1.8060 V / 0.2886 V |
+| ss_100C_1v60 (reported only) | 1.6933 V X6 (g phi2, d a_897_74, s BOOT) | 1.6931 V X6 (g phi2, d a_897_74, s BOOT) | 1.9806 V X3 (g BOOTB, d phi0, s OUTB) | 1.7169 V X2 (g AN, d a_1167_74, s phi3) | -1.3599 V / 0.2817 V |
+
+Every device (1.95 V rating; Vgs on / Vgd on / Vgb off / V_DS max, '-' where the device never conducts):
+
+| device | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|
+| X0 (g BOOTB, d OUTB, s phi0) | 1.05 / 1.05 / 2.55 / 1.81 | 1.01 / 1.02 / 2.51 / 1.81 |
+| X1 (g BOOT, d OUT, s phi0) | 1.07 / 1.07 / 2.53 / 1.83 | 1.04 / 1.04 / 2.49 / 1.83 |
+| X2 (g AN, d a_1167_74, s phi3) | 0.07 / 0.73 / 1.79 / 1.83 | 0.11 / 0.75 / 1.79 / 1.82 |
+| X3 (g BOOTB, d phi0, s OUTB) | 1.05 / 1.05 / 2.55 / 1.81 | 1.02 / 1.01 / 2.51 / 1.81 |
+| X4 (g BOOT, d phi0, s OUT) | 1.07 / 1.07 / 2.54 / 1.83 | 1.04 / 1.04 / 2.49 / 1.83 |
+| X5 (g BN, d x, s a_897_74) | 1.80 / 1.80 / 1.79 / 1.44 | 1.80 / 1.80 / 1.79 / 1.43 |
+| X6 (g phi2, d a_897_74, s BOOT) | 1.88 / 1.88 / 1.79 / 1.84 | 1.89 / 1.89 / 1.79 / 1.76 |
+| X7 (g BN, d a_1582_74, s a_1167_74) | 1.80 / 1.80 / 1.79 / 1.41 | 1.80 / 1.80 / 1.78 / 1.40 |
+| X8 (g phi2, d BOOTB, s a_1582_74) | 1.87 / 1.87 / 1.81 / 1.67 | 1.89 / 1.89 / 1.77 / 1.59 |
+| X9 (g AN, d VGND, s x) | 1.80 / 1.80 / 0.62 / 1.44 | 1.80 / 1.80 / 0.59 / 1.43 |
+| X10 (g B, d x, s a_1582_74) | 1.80 / 1.80 / 1.79 / 1.26 | 1.80 / 1.80 / 1.79 / 1.26 |
+| X11 (g A, d a_1167_74, s VGND) | 1.80 / 1.80 / 0.62 / 1.41 | 1.80 / 1.80 / 0.59 / 1.40 |
+| X12 (g A, d phi3, s x) | 0.73 / 0.07 / 1.79 / 1.80 | 0.75 / 0.11 / 1.79 / 1.80 |
+| X13 (g B, d a_897_74, s a_1167_74) | 1.80 / 1.80 / 1.79 / 1.40 | 1.80 / 1.80 / 1.79 / 1.39 |
 
 Beyond the rating:
 
 - tt_025C_1v80:
-  - Vgb off 2.5491 V, 0.60 V over 1.95 V: X0 (g BOOTB, d OUTB, s phi0), pair gb, at 740 ns, gate -0.0002 V from its threshold (0.745 V)
-  - V_BS +0.3161 V, 0.02 V beyond +0.3 V: X2 (g AN, d a_1167_74, s phi3), pair bd, at 790.02 ns
+  - Vgb off 2.5481 V, 0.60 V over 1.95 V: X0 (g BOOTB, d OUTB, s phi0), pair gb, at 1060 ns, gate -0.0015 V from its threshold (0.745 V)
+  - V_BS +0.3141 V, 0.01 V beyond +0.3 V: X2 (g AN, d a_1167_74, s phi3), pair bd, at 710.06 ns
 - ss_100C_1v80:
-  - Vgb off 2.4999 V, 0.55 V over 1.95 V: X4 (g BOOT, d phi0, s OUT), pair gb, at 260.06 ns, gate -0.0011 V from its threshold (0.710 V)
-- ss_100C_1v60: none
+  - Vgb off 2.5135 V, 0.56 V over 1.95 V: X3 (g BOOTB, d phi0, s OUTB), pair gb, at 500.02 ns, gate -0.0019 V from its threshold (0.712 V)
+- ss_100C_1v60:
+  - Vgb off 1.9806 V, 0.03 V over 1.95 V: X3 (g BOOTB, d phi0, s OUTB), pair gb, at 1140.06 ns, gate -0.0325 V from its threshold (0.661 V)
 
 Not rated as oxide figures, stated so that no stress is left out (sign-off corners):
 
-- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7080 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7093 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1654 V from its threshold
-- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6582 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6597 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1500 V from its threshold
+- tt_025C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.7000 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.7013 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1580 V from its threshold
+- ss_100C_1v80: gate to source/drain of a device while off (its gate-overlap oxide) up to 2.6632 V, X6 (g phi2, d a_897_74, s BOOT) pair gs; gate to bulk while conducting (the channel between them) up to 2.6647 V, X4 (g BOOT, d phi0, s OUT), its gate +0.1558 V from its threshold
 
 A bootstrapped pass device ends phi0's rise with its gate about one threshold above both
 channel terminals: when the bootstrap stops a millivolt short of that the device counts as off

@@ -27,9 +27,9 @@ Reset: asynchronous, active low (RESET_B): forces Q = 0 and dominates IN/INB; Li
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.7999 V | 0.0012 V | VPWR 32.284 = 32.284 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0024 V | VPWR 32.164 = 32.164 fJ |
-| ss_100C_1v60 | pass | none | 1.6 V | 0.0028 V | VPWR 24.116 = 24.116 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.7999 V | 0.0012 V | VPWR 32.293 = 32.293 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0024 V | VPWR 32.172 = 32.172 fJ |
+| ss_100C_1v60 | pass | none | 1.6 V | 0.0028 V | VPWR 24.147 = 24.147 fJ |
 
 ## Timing (Liberty)
 

@@ -26,9 +26,9 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.253 = 17.253 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.253 = 17.253 fJ |
-| ss_100C_1v60 | pass | none | 1.6 V | 0.0 V | VPWR 12.486 = 12.486 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.241 = 17.241 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 17.251 = 17.251 fJ |
+| ss_100C_1v60 | pass | none | 1.6 V | 0.0 V | VPWR 12.467 = 12.467 fJ |
 
 ## Timing (Liberty)
 

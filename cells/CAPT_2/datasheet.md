@@ -26,9 +26,9 @@ Reset: none.
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 21.943 = 21.943 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 22.057 = 22.057 fJ |
-| ss_100C_1v60 | pass | none | 1.6 V | 0.0 V | VPWR 15.924 = 15.924 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 21.937 = 21.937 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.8 V | 0.0 V | VPWR 22.055 = 22.055 fJ |
+| ss_100C_1v60 | pass | none | 1.6 V | 0.0 V | VPWR 15.902 = 15.902 fJ |
 
 ## Timing (Liberty)
 

@@ -28,9 +28,9 @@ Outputs: transmission gates pass phi0 to the selected rail (adiabatic: the charg
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.7982 V | 0.0006 V | phi0 2.757 + phi1 0.727 + VPWR 41.199 = 44.682 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.7977 V | 0.0008 V | phi0 3.101 + phi1 0.75 + VPWR 40.724 = 44.575 fJ |
-| ss_100C_1v60 | pass | none | 1.5977 V | 0.0008 V | phi0 3.229 + phi1 0.639 + VPWR 27.809 = 31.677 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.7977 V | 0.0501 V | phi0 17.229 + phi1 0.727 + VPWR 41.199 = 59.155 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.7971 V | 0.0657 V | phi0 17.548 + phi1 0.75 + VPWR 40.724 = 59.022 fJ |
+| ss_100C_1v60 | pass | none | 1.597 V | 0.0598 V | phi0 13.732 + phi1 0.639 + VPWR 27.809 = 42.181 fJ |
 
 ## Timing (Liberty)
 

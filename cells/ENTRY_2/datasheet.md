@@ -28,9 +28,9 @@ Outputs: two-finger transmission gates pass phi0 to the selected rail (adiabatic
 
 | corner | 25 MHz | max frequency | '1' (min) | '0' (max) | energy/cycle |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 100 MHz | 1.799 V | 0.0004 V | phi0 1.885 + phi1 1.511 + VPWR 44.146 = 47.542 fJ |
-| ss_100C_1v80 | pass | 100 MHz | 1.7988 V | 0.0005 V | phi0 2.188 + phi1 1.523 + VPWR 43.593 = 47.304 fJ |
-| ss_100C_1v60 | pass | none | 1.5988 V | 0.0007 V | phi0 2.425 + phi1 1.209 + VPWR 29.985 = 33.618 fJ |
+| tt_025C_1v80 | pass | 100 MHz | 1.7988 V | 0.0288 V | phi0 16.185 + phi1 1.511 + VPWR 44.146 = 61.842 fJ |
+| ss_100C_1v80 | pass | 100 MHz | 1.7985 V | 0.0378 V | phi0 16.412 + phi1 1.523 + VPWR 43.594 = 61.529 fJ |
+| ss_100C_1v60 | pass | none | 1.5984 V | 0.033 V | phi0 12.733 + phi1 1.209 + VPWR 29.985 = 43.926 fJ |
 
 ## Timing (Liberty)
 

@@ -42,8 +42,8 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 
 | phi2 of the group from | energy/cycle (group + gate) | stage outputs wrong |
 |---|---|---|
-| PG2_1, GATE = 1 | 158.03 fJ | 0 |
-| PG2_1, GATE = 0 | 45.24 fJ | (stalled) |
-| phi2 directly (no gate) | 103.1 fJ | 0 |
+| PG2_1, GATE = 1 | 160.41 fJ | 0 |
+| PG2_1, GATE = 0 | 52.53 fJ | (stalled) |
+| phi2 directly (no gate) | 108.16 fJ | 0 |
 
-Saved while GATE is low: 112.79 fJ/cycle; the gate's own cost while passing: 54.93 fJ/cycle.
+Saved while GATE is low: 107.88 fJ/cycle; the gate's own cost while passing: 52.25 fJ/cycle.

@@ -42,8 +42,8 @@ Sampling: GATE goes through a latch transparent while phi2 and phi3 are both low
 
 | phi2 of the group from | energy/cycle (group + gate) | stage outputs wrong |
 |---|---|---|
-| PG2_4, GATE = 1 | 136.93 fJ | 0 |
-| PG2_4, GATE = 0 | 44.34 fJ | (stalled) |
-| phi2 directly (no gate) | 103.1 fJ | 0 |
+| PG2_4, GATE = 1 | 140.89 fJ | 0 |
+| PG2_4, GATE = 0 | 51.63 fJ | (stalled) |
+| phi2 directly (no gate) | 108.16 fJ | 0 |
 
-Saved while GATE is low: 92.59 fJ/cycle; the gate's own cost while passing: 33.83 fJ/cycle.
+Saved while GATE is low: 89.26 fJ/cycle; the gate's own cost while passing: 32.73 fJ/cycle.
