@@ -149,3 +149,13 @@ def test_capcheck_catches_a_missing_coupling(nets, tmp_path):
     damaged.write_text(text.replace(line + "\n", ""))
     bad = balance(n["ext"], damaged, BUF).mismatches()
     assert len(bad) == 1 and "BOOT" in bad[0] and "phi0" in bad[0]
+
+
+def test_capacitor_lines_are_written_one_way():
+    """Magic writes a coupling's two nodes either way round and its lines in a run-dependent order; the
+    extraction writes one text for both (the fingerprints of the search answers read it)."""
+    from yoboot.extract.extract import sorted_capacitors
+    a = "X0 d g s b m\nC0 IN VGND 0.04565f\nC1 VGND Q 0.15243f\nC2 IN a_1 0\n.ends"
+    b = "X0 d g s b m\nC0 a_1 IN 0\nC1 Q VGND 0.15243f\nC2 VGND IN 0.04565f\n.ends"
+    assert sorted_capacitors(a) == sorted_capacitors(b)
+    assert "C1 IN a_1 0" in sorted_capacitors(a) and "C2 Q VGND 0.15243f" in sorted_capacitors(b)

@@ -21,14 +21,19 @@ def schematic_pins(schematic: Path, cell: str) -> list[str]:
 
 def sorted_capacitors(text: str) -> str:
     """The netlist with each run of capacitor lines in one order: Magic writes the same couplings in an
-    order that changes from run to run (a hash table's), and ngspice's results, and a fingerprint of the
-    netlist, follow the order of its lines.  Each run is sorted by its nodes and value and keeps its names
-    (C0, C1, ...) in their numeric order."""
+    order that changes from run to run (a hash table's), the two nodes of a coupling either way round too,
+    and ngspice's results, and a fingerprint of the netlist, follow the order of its lines.  Each line's two
+    nodes are put in order (a capacitor has no direction), each run is sorted by its nodes and value and
+    keeps its names (C0, C1, ...) in their numeric order."""
     lines, out, run = text.split("\n"), [], []
+
+    def canonical(body: str) -> str:
+        a, b, rest = body.split(None, 2)
+        return " ".join((*sorted((a, b)), rest))
 
     def flush():
         names = sorted((ln.split(None, 1)[0] for ln in run), key=lambda n: (len(n), n))
-        body = sorted(ln.split(None, 1)[1] for ln in run)
+        body = sorted(canonical(ln.split(None, 1)[1]) for ln in run)
         out.extend(f"{n} {b}" for n, b in zip(names, body))
         run.clear()
     for ln in lines:
