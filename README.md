@@ -195,7 +195,7 @@ their reports. Generated files otherwise stay in `build/`.
   fourth stage at tt, every chain from its second at ss_100C_1v80). BN_BUF_1/2/4 now have phi3 on that
   device's gate and the data on its drain: the node precharges to about phi3 - Vt whatever level IN
   brings, and a 16-stage chain of each extracted buffer at its design load (10/20/40 fF) holds its level
-  at tt and ss_100C_1v80 to 50 and 35 MHz (`make search` on fb652b0, 2026-12-17; the datasheets). The width
+  at tt and ss_100C_1v80 to 50 and 35 MHz (`make search` on 4494018, 2026-12-17; the datasheets). The width
   of that device sets how fast the node precharges (M3 at 0.52 um: 35 / 25 MHz; at 1.36 um: 50 / 35 MHz, the
   variant study, `make buf-variants` on fb652b0, 2026-12-17), so it stands 1.36 um tall in the notch at the
   inner end of its chain, and BOOT crosses the data column on met1 along the phi0 track (phi0 a segment over

@@ -47,7 +47,7 @@ Every input reaches the cell through two extracted BN_BUF_1 stages and its outpu
 (bench `function`); every stage carries its design load (here 30 fF of wire per rail, besides the next stage's inputs) and is judged alike, so a level that sinks from stage
 to stage fails the cell.
 The build runs 25 MHz, the committed fmax and the step above it; "(search)" is the verdict of
-`make search` (`make search` on fb652b0, 2026-12-17), where the build did not run that bench.
+`make search` (`make search` on 4494018, 2026-12-17), where the build did not run that bench.
 
 | corner | bench | 25 MHz | 35 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
