@@ -74,3 +74,26 @@ def test_committed_report_names_its_run():
     assert m and "uncommitted" not in text.splitlines()[2], "the report names its command, a clean commit and a date"
     for name in bv.VARIANTS:
         assert re.search(rf"^\| {name} \|", text, re.M), name
+
+
+def test_run_files_each_result_under_its_variant(tmp_path, monkeypatch):
+    """run() gathers every climb and tolerance under its own variant and corner (the simulations replaced by
+    figures that name them, so a result filed under another variant or corner shows)."""
+    names = list(bv.VARIANTS)
+
+    def climb(name, caps, corner, work):
+        e = float(names.index(name)) + (0.5 if corner.startswith("ss") else 0.0)
+        return {"steps": {25: {"pass": True, "out_high_min_V": 1.7, "out_low_max_V": 0.0, "energy_fJ": e,
+                               "first_failing_stage": None}}, "fmax_MHz": 25}
+
+    def tolerance(name, caps, work):
+        return {"tolerated_fF": float(names.index(name)), "range": [float(names.index(name)), 8.0]}
+    monkeypatch.setattr(bv, "climb", climb)
+    monkeypatch.setattr(bv, "tolerance", tolerance)
+    r = bv.run(tmp_path, 2)
+    for k, name in enumerate(names):
+        v = r["variants"][name]
+        assert v["tt_025C_1v80"]["steps"][25]["energy_fJ"] == k and v["ss_100C_1v80"]["steps"][25]["energy_fJ"] == k + 0.5
+        assert v["tolerance"]["tolerated_fF"] == k
+    text = (tmp_path / "bn_buf_variants.md").read_text()
+    assert re.search(rf"^\| {names[1]} \|.* 1\.700 V, 1\.0 fJ \| 1\.700 V, 1\.5 fJ \| 1\.00-8\.00 \|$", text, re.M)

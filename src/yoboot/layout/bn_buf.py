@@ -113,28 +113,24 @@ def draw(schematic, cell: str) -> Canvas:
     col = c.contacts
     g = c.gates
 
-    # the riser between the data column and the pass strip: li.space from both columns' li1; where the
-    # pass strip's end column is phi0 its mcon on the phi0 bar keeps met1.space from the crossing's end
-    def riser_and_gap(data_col_x, end_net):
-        riser = data_col_x + 2 * h + li_s              # riser centre, li.space right of the column
-        crossing_end = riser + h + m1_end
-        end_col = riser + 2 * h + li_s
+    # BOOT's riser stands li.space beside the data column and the pass strip's end column li.space beyond
+    # it; where that column is phi0, its mcon on the phi0 bar keeps met1.space from the crossing's end
+    riser_dx = 2 * h + li_s
+
+    def gap_to(end_net):
+        end_col = riser_dx + 2 * h + li_s
         if end_net == "phi0":
-            end_col = max(end_col, crossing_end + r["m1.space"] + h + m1_end)
-        gap = end_col - h - r["licon.diff.enc"] - (data_col_x + h + r["licon.diff.enc"])
-        return riser - data_col_x, max(r["diff.space"], gap)
+            end_col = max(end_col, riser_dx + 2 * (h + m1_end) + r["m1.space"])
+        return max(r["diff.space"], end_col - 2 * (h + r["licon.diff.enc"]))
 
     items = pass_strip_items(fingers_a, fingers_b, L)
-    riser_dx, gap = riser_and_gap(0.0, items[0][1])
-    sp = c.strip(sa.x1 + gap, T.NOTCH_DIFF_Y[0], width(*fingers_a), items)
-    riser_a = col["IN"][0].xc + riser_dx
-    riser_dx_b, gap_b = riser_and_gap(0.0, items[-1][1])
+    sp = c.strip(sa.x1 + gap_to(items[0][1]), T.NOTCH_DIFF_Y[0], width(*fingers_a), items)
     # B chain, the mirror: starts tall with the data column INB, steps down in n3
-    sb = c.strip(sp.x1 + gap_b, y0, tall,
+    sb = c.strip(sp.x1 + gap_to(items[-1][1]), y0, tall,
                  [("c", "INB"), ("g", "M8", L("M8")), ("j", "n3", low, span_n), ("g", "M7", L("M7")),
                   ("c", "BOOTB"), ("g", "M9", L("M9")), ("n", "n4"), ("g", "M10", L("M10")),
                   ("c", "VGND")])
-    riser_b = col["INB"][0].xc - riser_dx_b
+    riser_a, riser_b = col["IN"][0].xc + riser_dx, col["INB"][0].xc - riser_dx
     assert abs((g["M5"].x0 - sa.x0) - (sb.x1 - g["M10"].x1)) < 1e-6, "chains must mirror"
 
     # VGND: li1 down to the rail

@@ -176,8 +176,9 @@ def run(out: Path, workers: int) -> dict:
     for name in VARIANTS:
         for corner in CORNERS:
             jobs.append(ngspice_env.Job(6, f"{name} {corner} climb",
-                                        lambda n=name, c=corner: climb(n, caps, c, out / "work" / n)))
-        jobs.append(ngspice_env.Job(7, f"{name} tolerance", lambda n=name: tolerance(n, caps, out / "work" / n)))
+                                        lambda n=name, c=corner: climb(n, caps, c, out / "work" / n), (name, corner)))
+        jobs.append(ngspice_env.Job(7, f"{name} tolerance", lambda n=name: tolerance(n, caps, out / "work" / n),
+                                    (name, "tolerance")))
     ngspice_env.limit(workers)
     done = ngspice_env.run_jobs(jobs, workers, (bench.BenchError, chain.ChainError, VariantError),
                                 log=lambda m: print(f"[buf_variants {time.strftime('%H:%M:%S')}] {m}", flush=True))
@@ -185,16 +186,12 @@ def run(out: Path, workers: int) -> dict:
     if failed:
         raise VariantError(f"runs failed: {', '.join(failed)}")
     result = {"run": run_record("python -m yoboot.sweep.buf_variants"), "load_fF": LOAD_FF, "cycles": CYCLES,
-              "overlay_fF": {f"{a}-{b}": round(v, 4) for a, b, v in caps}, "variants": {}}
-    for name, (what, *_) in VARIANTS.items():
-        v = {"what": what, "netlist": netlist(name, caps)}
-        for j, (res, _) in done.items():
-            if j.label.startswith(name + " "):
-                if j.label.endswith("tolerance"):
-                    v["tolerance"] = res
-                else:
-                    v[j.label.split()[1]] = res
-        result["variants"][name] = v
+              "overlay_fF": {f"{a}-{b}": round(v, 4) for a, b, v in caps},
+              "variants": {name: {"what": what, "netlist": netlist(name, caps)}
+                           for name, (what, *_) in VARIANTS.items()}}
+    for j, (res, _) in done.items():
+        name, key = j.group
+        result["variants"][name][key] = res
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").write_text(json.dumps(result, indent=1))
     (out / "bn_buf_variants.md").write_text(report(result))

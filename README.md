@@ -208,8 +208,11 @@ their reports. Generated files otherwise stay in `build/`.
   and run by plain ngspice, checks the bench's per-stage levels.
 - ss_100C_1v60 does not work for BN stages: the bootstrap node precharges to ~0.8 V at 1.6 V. The
   library ships tt_025C_1v80 and ss_100C_1v80 Liberty; the 1.6 V corner is simulated and reported.
-  The sweep puts the lowest working supply at 1.65 V (tt) and 1.65-1.70 V (ss) on the corrected extraction
-  (1.70-1.75 V and 1.75-1.80 V on the netlists that counted couplings twice).
+  The sweep (`make sweep` on fb652b0, 2026-12-17) puts the lowest working supply at 1.70 V (tt) and
+  1.70-1.75 V (ss) for the buffers and at 1.75-1.80 V (tt) and 1.80 V (ss) for the logic stages, which now
+  drive the data-on-drain precharge of the BN_BUF_1 stages after them: at ss_100C_1v80 the logic stages have
+  no supply margin left. Before issue 18 it was 1.65 V (tt) and 1.65-1.70 V (ss) on the corrected
+  extraction (1.70-1.75 V and 1.75-1.80 V on the netlists that counted couplings twice).
 - Sinusoidal power clocks 90 degrees apart do not work: phi2 still conducts while phi0 rises, so
   the bootstrap node is never isolated. Trapezoids (equal time per phase) are required.
 - Gate oxide is measured as the rating means it (`charact.bench.oxide_stress`): Vgs and Vgd while a
