@@ -71,6 +71,7 @@ def draw(schematic, cell: str) -> Canvas:
     pe_end = r["licon.poly.enc_end"]
     li_s = r["li.space"]
     m1_end = r["mcon.m1.enc_end"]
+    pad_h = h + r["licon.poly.enc"]                # a poly pad's half height over its licon
     bh = T.CLOCK_BAR_HEIGHT / 2
 
     def width(*names):
@@ -147,7 +148,6 @@ def draw(schematic, cell: str) -> Canvas:
     for gate, data, side in (("M3", "IN", -1), ("M8", "INB", +1)):
         px = col[data][0].xc + side * pad_to_col
         c.poly_pad(px, LEVEL_BRIDGE)
-        pad_h = h + r["licon.poly.enc"]
         c.rect("poly", min(g[gate].x0, px - h - pe_end), LEVEL_BRIDGE - pad_h,
                max(g[gate].x1, px + h + pe_end), LEVEL_BRIDGE + pad_h)
         c.poly_up(g[gate], LEVEL_BRIDGE)
@@ -159,9 +159,9 @@ def draw(schematic, cell: str) -> Canvas:
     for node, fingers, riser, side in (("BOOT", fingers_a, riser_a, +1), ("BOOTB", fingers_b, riser_b, -1)):
         cl = col[node][0]
         for f in fingers:
-            c.poly_up(g[f], LEVEL_BRIDGE + h + r["licon.poly.enc"])
-        c.rect("poly", g[fingers[0]].x0, LEVEL_BRIDGE - h - r["licon.poly.enc"],
-               g[fingers[-1]].x1, LEVEL_BRIDGE + h + r["licon.poly.enc"])
+            c.poly_up(g[f], LEVEL_BRIDGE + pad_h)
+        c.rect("poly", g[fingers[0]].x0, LEVEL_BRIDGE - pad_h,
+               g[fingers[-1]].x1, LEVEL_BRIDGE + pad_h)
         c.rect("li1", cl.xc - h, cl.li_y0, cl.xc + h, max(cl.li_y1, LEVEL_AB + h))
         c.mcon(cl.xc, LEVEL_AB)
         c.mcon(riser, LEVEL_AB)
@@ -185,7 +185,7 @@ def draw(schematic, cell: str) -> Canvas:
     c.rect("li1", in_col.xc - h, in_col.li_y0, in_col.xc + h, max(in_col.li_y1, LEVEL_IN + h))
     c.mcon(in_col.xc, LEVEL_IN)
     m10_pad = g["M10"].xc + PAD_OFFSET
-    c.poly_up(g["M10"], LEVEL_IN + h + r["licon.poly.enc"])
+    c.poly_up(g["M10"], LEVEL_IN + pad_h)
     c.poly_pad(m10_pad, LEVEL_IN)
     c.mcon(m10_pad, LEVEL_IN)
     in_line = (in_col.xc - h - m1_end, LEVEL_IN - bh, m10_pad + h + m1_end, LEVEL_IN + bh)
@@ -195,7 +195,7 @@ def draw(schematic, cell: str) -> Canvas:
     # INB: M5's pad and the data column INB on an li1 trunk along the top, stub down the left edge
     inb_col = col["INB"][0]
     m5_pad = g["M5"].xc - PAD_OFFSET
-    c.poly_up(g["M5"], LEVEL_INB + h + r["licon.poly.enc"])
+    c.poly_up(g["M5"], LEVEL_INB + pad_h)
     c.poly_pad(m5_pad, LEVEL_INB)
     c.rect("li1", inb_col.xc - h, inb_col.li_y0, inb_col.xc + h, LEVEL_INB + h)
     c.rect("li1", STUB_X[0], LEVEL_INB - h, inb_col.xc + h, LEVEL_INB + h)

@@ -32,11 +32,10 @@ from pathlib import Path
 from .. import library
 from ..charact import bench, chain, ngspice_env
 from ..charact.answers import run_record
+from ..charact.corners import FUNCTION_CORNERS as CORNERS, REQUIRED_MHZ, STEPS_MHZ
 
 OUT = library.BUILD / "buf_variants"
 REPORT = library.ROOT / "reports" / "bn_buf_variants.md"
-CORNERS = ("tt_025C_1v80", "ss_100C_1v80")
-FREQS_MHZ = (25, 35, 50, 70, 100)
 LOAD_FF = 10
 CYCLES = 16
 TOLERANCE_CORNER, TOLERANCE_MAX_FF, BISECT_STEPS = "ss_100C_1v80", 8.0, 5
@@ -147,7 +146,7 @@ def chain_run(name: str, caps, corner: str, mhz: float, work: Path, extra_boot_f
 
 def climb(name, caps, corner, work) -> dict:
     steps = {}
-    for mhz in FREQS_MHZ:
+    for mhz in STEPS_MHZ:
         steps[mhz] = chain_run(name, caps, corner, mhz, work / f"{corner}_{mhz}")
         if not steps[mhz]["pass"]:
             break
@@ -158,7 +157,7 @@ def climb(name, caps, corner, work) -> dict:
 def tolerance(name, caps, work) -> dict:
     """Extra fF on each bootstrap node the ss 25 MHz chain still passes with: bisection, BISECT_STEPS runs."""
     def ok(c):
-        return chain_run(name, caps, TOLERANCE_CORNER, 25, work / f"tol_{c:.3f}", c)["pass"]
+        return chain_run(name, caps, TOLERANCE_CORNER, REQUIRED_MHZ, work / f"tol_{c:.3f}", c)["pass"]
     lo, hi = 0.0, TOLERANCE_MAX_FF
     if not ok(lo):
         return {"tolerated_fF": None, "range": [None, 0.0]}
@@ -206,8 +205,8 @@ def _gate_area(netlist_text: str, names) -> float:
 
 
 def _steps(climb: dict) -> dict:
-    """A climb's steps by frequency in MHz (int keys, as run() makes them and results.json's text keys)."""
-    return {int(float(f)): s for f, s in climb["steps"].items()}
+    """A climb's steps by frequency in MHz (as run() keys them, and from results.json's text keys)."""
+    return {float(f): s for f, s in climb["steps"].items()}
 
 
 def report(result: dict) -> str:
@@ -229,7 +228,7 @@ def report(result: dict) -> str:
         for corner in CORNERS:
             c = v[corner]
             cells.append(f"{c['fmax_MHz']:g} MHz" if c["fmax_MHz"] else "fails 25 MHz")
-        at25 = [f"{_steps(v[c])[25]['out_high_min_V']:.3f} V, {_steps(v[c])[25]['energy_fJ']:.1f} fJ"
+        at25 = [f"{_steps(v[c])[REQUIRED_MHZ]['out_high_min_V']:.3f} V, {_steps(v[c])[REQUIRED_MHZ]['energy_fJ']:.1f} fJ"
                 for c in CORNERS]
         tol = v["tolerance"]
         t = ("fails with none" if tol["tolerated_fF"] is None else
@@ -238,13 +237,13 @@ def report(result: dict) -> str:
         lines.append(f"| {name} | {v['what']} | {area:.3f} | {cells[0]} | {cells[1]} | {at25[0]} | {at25[1]} | {t} |")
     lines += ["", "Per frequency (OUT high of the weakest stage / energy per stage per cycle; the climb stops at "
               "the first failure):", "",
-              "| variant | corner | " + " | ".join(f"{f} MHz" for f in FREQS_MHZ) + " |",
-              "|---|---|" + "---|" * len(FREQS_MHZ)]
+              "| variant | corner | " + " | ".join(f"{f:g} MHz" for f in STEPS_MHZ) + " |",
+              "|---|---|" + "---|" * len(STEPS_MHZ)]
     for name, v in result["variants"].items():
         for corner in CORNERS:
             steps = _steps(v[corner])
             row = []
-            for f in FREQS_MHZ:
+            for f in STEPS_MHZ:
                 s = steps.get(f)
                 row.append("not run" if s is None else
                            f"{'pass' if s['pass'] else 'FAIL'} {s['out_high_min_V']:.3f} V / {s['energy_fJ']:.1f} fJ")
