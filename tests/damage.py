@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 
 from yoboot import library
+from yoboot import template as T
 from yoboot.extract.extract import extract
 from yoboot.layout.sizes import device_sizes
 from yoboot.signoff import drc, harness
@@ -23,10 +24,32 @@ def damaged(good: Path, out: Path, edit) -> Path:
     return out
 
 
+def _width(cell) -> float:
+    return [p for p in cell.polygons if (p.layer, p.datatype) == T.LAYERS["boundary"]][0].bounding_box()[1][0]
+
+
+def phi0_bar_to(edge: str, gap: float):
+    """An edit: carry a cell's phi0 bar on to `gap` um from its left or right edge (0: to the edge, as
+    the library drew every bar before)."""
+    def edit(cell):
+        y, h, m, w = T.CLOCK_BAR_Y["phi0"], T.CLOCK_BAR_HEIGHT / 2, T.edge_margin(), _width(cell)
+        box = ((gap, y - h), (m + 0.01, y + h)) if edge == "left" else ((w - m - 0.01, y - h), (w - gap, y + h))
+        for layer in ("met1", "met1.pin"):
+            lay, dt = T.LAYERS[layer]
+            cell.add(gdstk.rectangle(*box, layer=lay, datatype=dt))
+    return edit
+
+
+def strip_hvtp(cell) -> None:
+    """An edit: remove every hvtp shape (the kit's band along VPWR and any other)."""
+    for p in [p for p in cell.polygons if (p.layer, p.datatype) == T.LAYERS["hvtp"]]:
+        cell.remove(p)
+
+
 def drc_counts(cell: str, gds: Path, work: Path) -> tuple[int, int]:
     """(Magic drc(full) errors between two kit taps, kit KLayout deck errors)."""
-    combined, _ = harness.signoff_layout([gds], work / "signoff.gds")
-    magic = drc.magic_drc(combined, f"{cell}_tapped", work / "magic.txt")
+    combined, tops, _ = harness.signoff_layout([gds], work / "signoff.gds")
+    magic = drc.magic_drc(tops[f"{cell}_tapped"], f"{cell}_tapped", work / "magic.txt")
     kl = drc.klayout_drc(combined, "yoboot_signoff", work / "kl.lyrdb")
     return magic, kl
 

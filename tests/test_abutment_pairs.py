@@ -8,7 +8,6 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-import gdstk
 import pytest
 
 from yoboot import library
@@ -17,35 +16,15 @@ from yoboot.qa import abutment, abutment_pairs
 from yoboot.signoff import drc
 from yoboot.views import lef
 
+from damage import damaged, phi0_bar_to, strip_hvtp
+
 REPO = Path(__file__).resolve().parents[1]
 LEFT, RIGHT = "BN_XOR2_1", "BN_AND2_1"        # phi0 on PHI1 beside phi0 on PHI2 in a pipeline
 
 
-def _copy(cell: str, out_dir: Path, edit=None) -> Path:
-    """The cell's GDS under its own name in out_dir, optionally edited (gdstk cell -> None)."""
-    lib = gdstk.read_gds(str(library.gds(cell)))
-    if edit:
-        edit(lib.top_level()[0])
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{cell}.gds"
-    lib.write_gds(str(path))
-    return path
-
-
-def _width(cell) -> float:
-    return [p for p in cell.polygons if (p.layer, p.datatype) == T.LAYERS["boundary"]][0].bounding_box()[1][0]
-
-
-def _bar_end(edge: str, gap: float):
-    """Carry a cell's phi0 bar on to `gap` um from its left or right edge (0: to the edge, as the
-    library drew every bar before)."""
-    def edit(cell):
-        y, h, m, w = T.CLOCK_BAR_Y["phi0"], T.CLOCK_BAR_HEIGHT / 2, T.edge_margin(), _width(cell)
-        box = ((gap, y - h), (m + 0.01, y + h)) if edge == "left" else ((w - m - 0.01, y - h), (w - gap, y + h))
-        for layer in ("met1", "met1.pin"):
-            lay, dt = T.LAYERS[layer]
-            cell.add(gdstk.rectangle(*box, layer=lay, datatype=dt))
-    return edit
+def _copy(cell: str, out_dir: Path, edit=lambda c: None) -> Path:
+    """The cell's GDS under its own name in out_dir, edited (gdstk cell -> None)."""
+    return damaged(library.gds(cell), out_dir / f"{cell}.gds", edit)
 
 
 def test_bn_cells_on_different_phases_abut_without_a_short(tmp_path):
@@ -55,8 +34,8 @@ def test_bn_cells_on_different_phases_abut_without_a_short(tmp_path):
 
 @pytest.mark.damaged_copy("phi0 bars of two abutted BN cells drawn to their shared edge", "pair LVS")
 def test_bars_to_the_edge_short_two_phases(tmp_path):
-    left = _copy(LEFT, tmp_path / "gds", _bar_end("right", 0.0))
-    right = _copy(RIGHT, tmp_path / "gds", _bar_end("left", 0.0))
+    left = _copy(LEFT, tmp_path / "gds", phi0_bar_to("right", 0.0))
+    right = _copy(RIGHT, tmp_path / "gds", phi0_bar_to("left", 0.0))
     ok, report = abutment_pairs.pair_lvs(left, right, tmp_path / "bad")
     assert not ok
     # the joined net: one fewer than the good pair's
@@ -69,9 +48,9 @@ def test_a_bar_just_inside_the_margin_passes_and_just_past_it_fails(tmp_path):
     m = T.edge_margin()
     assert m == pytest.approx(0.07)
     for edge in ("left", "right"):
-        at = _copy(RIGHT, tmp_path / f"at_{edge}", _bar_end(edge, m))
+        at = _copy(RIGHT, tmp_path / f"at_{edge}", phi0_bar_to(edge, m))
         assert not abutment.check_cell(at, RIGHT)["met1"]
-        past = _copy(RIGHT, tmp_path / f"past_{edge}", _bar_end(edge, T.snap(m - 0.005)))
+        past = _copy(RIGHT, tmp_path / f"past_{edge}", phi0_bar_to(edge, T.snap(m - 0.005)))
         assert abutment.check_cell(past, RIGHT)["met1"], edge
 
 
@@ -101,9 +80,6 @@ def test_the_kit_deck_sees_a_missing_hvtp_band_on_a_diagonal(tmp_path):
     good = abutment_pairs.diagonal_layout(library.gds(LEFT), tmp_path / "good" / "diag.gds")
     assert _hvtp_hits(good, tmp_path / "good.lyrdb") == {}
 
-    def strip_hvtp(cell):
-        for p in [p for p in cell.polygons if (p.layer, p.datatype) == T.LAYERS["hvtp"]]:
-            cell.remove(p)
     bare = _copy(LEFT, tmp_path / "bare", strip_hvtp)
     assert abutment.check_cell(bare, LEFT)["hvtp"]
     bad = abutment_pairs.diagonal_layout(bare, tmp_path / "bad" / "diag.gds")

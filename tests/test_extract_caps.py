@@ -14,7 +14,6 @@ import re
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from yoboot import library
@@ -22,13 +21,14 @@ from yoboot.extract import capcheck
 from yoboot.extract.extract import HERE, extract
 from yoboot.extract.nodecap import node_capacitance
 from yoboot.signoff.drc import MAGICRC
-from yoboot.signoff.harness import signoff_layout
+from yoboot.qa import abutment_pairs
 
 BUF = "BN_BUF_1"       # BOOT: the bootstrap node
 XOR = "BN_XOR2_1"      # has nodes extresist kills that carry substrate capacitance
 CELL_TCL = HERE / "magic_extract.tcl"
 FLAT_TCL = HERE.parent / "adder" / "static_ref_pex.tcl"
 FIX_LINE = re.compile(r"^yoboot_res_ext_caps \$\w+\n", re.M)
+ARRAY = abutment_pairs.DIAGONAL
 SCRIPT_DIR = "[file dirname [file normalize [info script]]]"
 
 
@@ -49,16 +49,9 @@ def run_magic(tcl: Path, gds: Path, top: str, out_dir: Path, fixed: bool = True)
 
 
 def abutment_array_gds(out: Path) -> Path:
-    """The sign-off abutment array of BN_BUF_1 (kit taps, inv_1, dlxtp_1 beside it) as sole top."""
-    full, _ = signoff_layout([library.gds(BUF)], out.with_name("harness.gds"))
-    ly = db.Layout()
-    ly.read(str(full))
-    ly.delete_cell(ly.cell("yoboot_signoff").cell_index())
-    for c in list(ly.top_cells()):
-        if c.name != "abut_array":
-            ly.prune_cell(c.cell_index(), -1)
-    ly.write(str(out))
-    return out
+    """BN_BUF_1 between a kit tap and inv_1 and a kit tap, a kit and2_1 diagonally across a flipped
+    row (qa.abutment_pairs' diagonal placement)."""
+    return abutment_pairs.diagonal_layout(library.gds(BUF), out)
 
 
 @pytest.fixture(scope="module")
@@ -77,8 +70,8 @@ def nets(tmp_path_factory):
 @pytest.fixture(scope="module")
 def flat(tmp_path_factory):
     root = tmp_path_factory.mktemp("extract_caps_flat")
-    gds = abutment_array_gds(root / "abut_array.gds")
-    return {k: run_magic(FLAT_TCL, gds, "abut_array", root / k, fixed=(k == "fixed")) for k in ("fixed", "unfixed")}
+    gds = abutment_array_gds(root / f"{ARRAY}.gds")
+    return {k: run_magic(FLAT_TCL, gds, ARRAY, root / k, fixed=(k == "fixed")) for k in ("fixed", "unfixed")}
 
 
 def balance(ext: Path, netlist: Path, cell: str) -> capcheck.Balance:
@@ -95,7 +88,7 @@ def test_flattened_extraction_capacitance_equals_ext(flat):
     """Static-reference flow: flattened, `equiv` aliases, the substrate node itself split."""
     for k, must_match in (("fixed", True), ("unfixed", False)):
         pex = flat[k]
-        bad = balance(pex.parent / "abut_array.ext", pex, "abut_array").mismatches()
+        bad = balance(pex.parent / f"{ARRAY}.ext", pex, ARRAY).mismatches()
         assert (bad == []) == must_match, (k, bad[:5])
 
 

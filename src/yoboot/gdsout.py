@@ -16,9 +16,12 @@ def write_gdstk(lib, path) -> None:
     lib.write_gds(str(path), timestamp=TIMESTAMP)
 
 
-def write_klayout(layout, path: Path) -> None:
+def write_klayout(layout, path: Path, cell=None) -> None:
+    """The layout, or only `cell` and what it holds."""
     import klayout.db as db
     opts = db.SaveLayoutOptions()
     opts.set_format_from_filename(str(path))
     opts.gds2_write_timestamps = False
+    if cell is not None:
+        opts.select_cell(cell.cell_index())
     layout.write(str(path), opts)

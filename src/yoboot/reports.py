@@ -242,11 +242,7 @@ def report(cell: str, d: dict) -> str:
     area = so["area_um2"]
     kits = [*f["kit_counterparts"]]
     latch = f["kit_latch"]
-    rows = ["| check | result |", "|---|---|",
-            f"| Magic drc(full), cell between two kit taps | {so['magic_drc_tapped']} errors |",
-            f"| Magic drc(full), 3-row abutment array | {so['magic_drc_array']} errors |",
-            f"| kit KLayout deck (feol, beol, offgrid) | {so['klayout_drc']} errors |",
-            f"| netgen LVS vs schematic written from the circuit | {so['lvs']} |"]
+    rows = reports_static.signoff_rows(so)
     for c in CORNERS:
         ch = d["function"][c]
         b = bench_at(ch, cell, ch["required_MHz"])

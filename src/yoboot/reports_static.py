@@ -35,14 +35,19 @@ def _mhz(f) -> str:
     return f"{f:g} MHz" if f else "none"
 
 
+def signoff_rows(so: dict) -> list[str]:
+    """The sign-off table of a cell's report (the cell's entry of build/signoff/summary.json)."""
+    return ["| check | result |", "|---|---|",
+            f"| Magic drc(full), cell between two kit taps | {so['magic_drc_tapped']} errors |",
+            f"| Magic drc(full), all-with-all abutment array | {so['magic_drc_array']} errors |",
+            f"| kit KLayout deck (feol, beol, offgrid) | {so['klayout_drc']} errors |",
+            f"| netgen LVS vs schematic written from the circuit | {so['lvs']} |"]
+
+
 def report(cell: str, d: dict, kit_area) -> str:
     so, f = d["signoff"], d["facts"]
     area = so["area_um2"]
-    rows = ["| check | result |", "|---|---|",
-            f"| Magic drc(full), cell between two kit taps | {so['magic_drc_tapped']} errors |",
-            f"| Magic drc(full), 3-row abutment array | {so['magic_drc_array']} errors |",
-            f"| kit KLayout deck (feol, beol, offgrid) | {so['klayout_drc']} errors |",
-            f"| netgen LVS vs schematic written from the circuit | {so['lvs']} |"]
+    rows = signoff_rows(so)
     for c in CORNERS:
         ch = d["function"][c]
         b = ch["benches"][0]

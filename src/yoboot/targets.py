@@ -269,7 +269,12 @@ def _hvtp_upper_half():
 
 @measures("abutment_all_with_all")
 def _abutment_all_with_all():
-    return not_built(module="yoboot.qa.abutment_array")
+    a = _json(BUILD / "signoff" / "summary.json", "make signoff")["abutment_array"]
+    bad = a["hits"]["magic"] + a["hits"]["klayout"] + len(a["abutments_missing"])
+    ok = bad == 0 and a["cells"] == library.cells()
+    return Measured(int(ok), f"{'clean' if ok else 'NOT clean'}: {a['abutments']} abutments of {len(a['cells'])} "
+                    f"cells and {len(a['kit'])} kit cells ({len(a['abutments_missing'])} missing), {a['rows']} rows; "
+                    f"Magic {a['hits']['magic']}, KLayout {a['hits']['klayout']} hits")
 
 
 @measures("carry_cell_maj3_2")

@@ -1,8 +1,6 @@
-"""Sign-off layouts: a cell between two kit taps, and an abutment array.
-
-The array has three rows alternately flipped in Y; in each row our cells sit side by side, one
-mirrored in X, between kit taps and next to real sky130_fd_sc_hd cells (instantiated from the
-kit's GDS, never copied into the repository). All cells of a run go into one GDS so KLayout starts once.
+"""Sign-off layouts: a cell between two kit taps, and the all-with-all abutment array
+(qa.abutment_array), with real sky130_fd_sc_hd cells instantiated from the kit's GDS (never copied
+into the repository). All cells of a run go into one GDS so KLayout starts once.
 """
 from __future__ import annotations
 
@@ -16,7 +14,6 @@ from ..gdsout import write_klayout
 
 KIT_GDS = kit.SC_HD_GDS
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dlxtp_1")
 DBU = 0.001
 
 
@@ -25,6 +22,7 @@ class Builder:
         self.ly = db.Layout()
         self.ly.dbu = DBU
         self._kit = None
+        self._widths: dict[int, float] = {}
 
     def kit_cell(self, name: str) -> db.Cell:
         existing = self.ly.cell(name)
@@ -54,13 +52,16 @@ class Builder:
         dst.copy_tree(src)
         return dst
 
-    @staticmethod
-    def width(cell: db.Cell) -> float:
-        lay = cell.layout()
-        li = lay.find_layer(*T.LAYERS["boundary"])
-        if li is None or cell.bbox_per_layer(li).empty():
-            li = lay.find_layer(*T.LAYERS["areaid.standardc"])
-        return cell.dbbox_per_layer(li).width()
+    def width(self, cell: db.Cell) -> float:
+        """The cell's boundary width (kept: KLayout recomputes bounding boxes after each insert)."""
+        widths = self._widths
+        if cell.cell_index() not in widths:
+            lay = cell.layout()
+            li = lay.find_layer(*T.LAYERS["boundary"])
+            if li is None or cell.bbox_per_layer(li).empty():
+                li = lay.find_layer(*T.LAYERS["areaid.standardc"])
+            widths[cell.cell_index()] = cell.dbbox_per_layer(li).width()
+        return widths[cell.cell_index()]
 
     def place_row(self, top: db.Cell, cells: list[tuple[db.Cell, bool]], y: float, flip_y: bool,
                   x0: float = 0.0) -> float:
@@ -77,9 +78,10 @@ class Builder:
             x += w
         return x
 
-    def write(self, path: Path) -> Path:
+    def write(self, path: Path, cell: db.Cell | None = None) -> Path:
+        """The layout (or only `cell` and what it holds) as GDS at `path`."""
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_klayout(self.ly, path)
+        write_klayout(self.ly, path, cell)
         return path
 
 
@@ -93,47 +95,20 @@ def _tapped(b: Builder, cell: db.Cell) -> db.Cell:
 LATCHUP_REACH = 15.0   # LU.2: every n-diffusion within 15 um of a p-tap
 
 
-def _pair_reaches(b: Builder, cell: db.Cell, tap: db.Cell) -> bool:
-    """tap | cell | cell mirrored | tap keeps the diffusion beside the middle within LU.2 of a tap.
-    The array's taps stand in its rows only, so a pair that does not gets a tap between its copies
-    (a placement abutting them so needs a tap within reach of the middle, in another row)."""
-    lay = cell.layout()
-    diff = cell.dbbox_per_layer(lay.layer(*T.LAYERS["diff"]))
-    return diff.right + b.width(tap) / 2 < LATCHUP_REACH
-
-
-def _array(b: Builder, ours: list[db.Cell], rows: int = 3) -> db.Cell:
-    """abut_array: `rows` rows flipped alternately in Y, each
-    tap | A | A mirrored | tap | B | B mirrored | tap | ... | kit inv | one of ours | kit dlxtp | tap."""
-    tap = b.kit_cell(TAP)
-    kits = [b.kit_cell(n) for n in KIT_NEIGHBOURS]
-    top = b.ly.create_cell("abut_array")
-    for r in range(rows):
-        # a tap after every pair (after each copy of a cell too wide to pair) keeps all diffusion
-        # within the 15 um latch-up reach (LU.2/LU.3) while our cells abut their mirror images
-        # directly; one of ours sits
-        # between two kit cells
-        row = [(tap, False)]
-        for c in ours:
-            if _pair_reaches(b, c, tap):
-                row += [(c, False), (c, True), (tap, False)]
-            else:
-                row += [(c, False), (tap, False), (c, True), (tap, False)]
-        row += [(kits[0], False), (ours[r % len(ours)], r % 2 == 1), (kits[1], False), (tap, False)]
-        b.place_row(top, row, r * T.ROW_HEIGHT, r % 2 == 1)
-    return top
-
-
-def signoff_layout(gds_files: list[Path], out: Path) -> tuple[Path, list[str]]:
+def signoff_layout(gds_files: list[Path], out: Path) -> tuple[Path, dict[str, Path], list]:
     """One GDS for the whole sign-off (KLayout's start-up dominates, so it runs once): a top cell
-    per `<CELL>_tapped`, `abut_array`, and `yoboot_signoff` holding them all apart.
-    Returns the path and the names of the tops to check one by one."""
+    per `<CELL>_tapped`, the all-with-all abutment array (qa.abutment_array.TOP), and
+    `yoboot_signoff` holding them all apart; and beside it a GDS of each of those tops alone, for
+    Magic (which reads all of a GDS, the array's ten thousand instances too, before it checks one
+    top).  Returns the path, the GDS of each top to check one by one, and the array's placed slots."""
+    from ..qa import abutment_array
     b = Builder()
     ours = [b.our_cell(g) for g in gds_files]
-    tops = [_tapped(b, c) for c in ours] + [_array(b, ours)]
+    array, placed = abutment_array.array(b, {Path(g).stem: Path(g) for g in gds_files})
+    tops = [_tapped(b, c) for c in ours] + [array]
     everything = b.ly.create_cell("yoboot_signoff")
     y = 0.0
     for t in tops:
         everything.insert(db.DCellInstArray(t.cell_index(), db.DTrans(0, y)))
         y += t.dbbox().height() + 10 * T.ROW_HEIGHT
-    return b.write(out), [t.name for t in tops]
+    return b.write(out), {t.name: b.write(out.with_name(f"{t.name}.gds"), t) for t in tops}, placed

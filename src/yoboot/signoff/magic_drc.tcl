@@ -14,12 +14,16 @@ drc style drc(full)
 drc euclidean on
 drc check
 drc catchup
+# every error box, in microns (drc listall gives internal units)
+set scale [expr {[cif scale out] * 1.0}]
 set fh [open $report w]
 set total 0
 foreach {why boxes} [drc listall why] {
     set n [llength $boxes]
     incr total $n
-    puts $fh "$n\t$why\t[lrange $boxes 0 2]"
+    set um {}
+    foreach b $boxes { lappend um [lmap v $b {expr {$v * $scale}}] }
+    puts $fh "$n\t$why\t$um"
 }
 close $fh
 puts "YOBOOT_DRC_COUNT $total"

@@ -1,7 +1,7 @@
 """Per-cell sign-off for the library: GDS, picture, extraction, LVS, Magic DRC between taps, and
-once for all cells the abutment array (Magic) and the kit KLayout deck over one combined GDS; the
-edge profile every neighbour relies on (qa.abutment: wells, implants, the kit's hvtp band, no
-metal within the edge margin) and lvtn.9.
+once for all cells the all-with-all abutment array (Magic; qa.abutment_array) and the kit KLayout
+deck over one combined GDS; the edge profile every neighbour relies on (qa.abutment: wells,
+implants, the kit's hvtp band, no metal within the edge margin) and lvtn.9.
 
     python -m yoboot.signoff.run [CELL ...] [--jobs N] [--out DIR]
 
@@ -21,7 +21,7 @@ from .. import library, template as T
 from ..extract.extract import extract
 from ..layout.build import build
 from ..layout.png import render
-from ..qa import abutment
+from ..qa import abutment, abutment_array
 from . import drc, harness
 from .lvs import lvs
 
@@ -51,6 +51,18 @@ def per_cell(cell: str, out: Path = OUT) -> dict:
             "area_um2": round(w * T.ROW_HEIGHT, 3), "sites": round(w / T.SITE_WIDTH)}
 
 
+ARRAY = abutment_array.TOP
+
+
+def timed(seconds: dict, key: str | None, fn, *args):
+    """fn(*args), its wall time kept in seconds[key] (key None: not kept)."""
+    t = time.time()
+    out = fn(*args)
+    if key:
+        seconds[key] = round(time.time() - t, 1)
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cells to sign off (default: all)")
@@ -70,23 +82,36 @@ def main(argv: list[str] | None = None) -> int:
             results[c] = f.result()
             log(f"{c}: layout, extraction, LVS {results[c]['lvs']} ({i}/{len(cells)})")
         gds_files = [Path(results[c]["gds"]) for c in cells]
-        combined, tops = harness.signoff_layout(gds_files, out / "yoboot_signoff.gds")
+        t_layout = time.time()
+        combined, tops, placed = harness.signoff_layout(gds_files, out / "yoboot_signoff.gds")
+        seconds = {"layout": round(time.time() - t_layout, 1)}
         log(f"Magic drc(full) on {len(tops)} layouts, KLayout deck once on all of them")
-        kl = pool.submit(drc.klayout_drc, combined, "yoboot_signoff", out / "yoboot_signoff.lyrdb")
-        magic = {t: pool.submit(drc.magic_drc, combined, t, out / f"{t}.magic.txt") for t in tops}
+        kl = pool.submit(timed, seconds, "klayout", drc.klayout_drc, combined, "yoboot_signoff",
+                         out / "yoboot_signoff.lyrdb")
+        magic = {t: pool.submit(timed, seconds, "magic" if t == ARRAY else None, drc.magic_drc, g, t,
+                                out / f"{t}.magic.txt") for t, g in tops.items()}
         magic_counts = {t: f.result() for t, f in magic.items()}
         kl_count = kl.result()
     kl_cats = drc.lyrdb_summary(out / "yoboot_signoff.lyrdb")
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(combined))
+    array = abutment_array.summary(
+        ly.cell(ARRAY), placed, cells, abutment_array.KIT,
+        {"magic": abutment_array.magic_hits(out / f"{ARRAY}.magic.txt", magic_counts[ARRAY]),
+         "klayout": [h for h in abutment_array.klayout_hits(out / "yoboot_signoff.lyrdb")
+                     if not h[0].startswith("inside ")]}, seconds)
     # what neither deck checks: lvtn.9 as drawn, and each cell's edge profile
     lvtn9 = drc.lvtn_hvtp_hits(combined, tops)
     for c in cells:
         results[c]["magic_drc_tapped"] = magic_counts[f"{c}_tapped"]
-        results[c]["magic_drc_array"] = magic_counts["abut_array"]
+        results[c]["magic_drc_array"] = magic_counts[ARRAY]
         results[c]["klayout_drc"] = kl_count
-        results[c]["lvtn9_tapped_array"] = [lvtn9[f"{c}_tapped"], lvtn9["abut_array"]]
+        results[c]["lvtn9_tapped_array"] = [lvtn9[f"{c}_tapped"], lvtn9[ARRAY]]
         results[c]["edge_profile"] = [f"{rule}: {p}" for rule, ps in
                                       abutment.check_cell(Path(results[c]["gds"]), c).items() for p in ps]
-    summary = {"cells": results, "klayout_categories": kl_cats, "seconds": round(time.time() - t0, 1)}
+    summary = {"cells": results, "klayout_categories": kl_cats, "abutment_array": array,
+               "seconds": round(time.time() - t0, 1)}
     (out / "summary.json").write_text(json.dumps(summary, indent=1))
     bad = [c for c, r in results.items()
            if r["lvs"] != "match" or r["magic_drc_tapped"] or r["magic_drc_array"] or r["klayout_drc"]
@@ -100,6 +125,12 @@ def main(argv: list[str] | None = None) -> int:
             log(f"  {c}: {problem}")
     if kl_cats:
         log(f"KLayout rule hits: {kl_cats}")
+    log(f"abutment array: {array['abutments']} abutments, {array['rows']} rows, {array['size_um'][0]} x "
+        f"{array['size_um'][1]} um; Magic {array['hits']['magic']} and KLayout {array['hits']['klayout']} hits "
+        f"in {array['seconds']['magic']} s / {array['seconds']['klayout']} s")
+    for deck, where in array["per_abutment"].items():
+        for at, rules in where.items():
+            log(f"  {deck} at {at}: {rules}")
     log(f"{'FAILED: ' + ', '.join(bad) if bad else 'all clean'} in {summary['seconds']} s")
     return 1 if bad else 0
 

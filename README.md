@@ -55,7 +55,7 @@ tables are in [reports/](reports/). The committed LEF, Liberty and search answer
 | template (rows, tracks, rails, layers, clock-bar tracks, rule values) | `src/yoboot/template.py` | read by every generator, view writer and script (`python -m yoboot.template --tcl` for Tcl) |
 | cell sources | `cells/<CELL>/` | |
 | layout | `src/yoboot/layout/`: `canvas.py` (gdstk canvas on the kit layers), one module per cell family (`bn_buf`, `bn_and2`, `bn_stacked` for AND3/AO21, `bn_xor2`, `bn_maj3`), `static.py` (static gate-matrix cells, met1 tracks chosen by a small integer program solved to optimality) | `build/gds/<CELL>.gds`, `build/png/<CELL>.png` |
-| sign-off (`make signoff`) | `src/yoboot/signoff/` | Magic `drc(full)` of each cell between two kit taps and of a 3-row abutment array (rows flipped in Y, copies mirrored in X, two copies between taps, next to kit `inv_1`/`dlxtp_1`); the kit KLayout deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on (all cells in one GDS, one run); netgen LVS requiring "Circuits match uniquely" and no property (W/L) errors |
+| sign-off (`make signoff`) | `src/yoboot/signoff/` | Magic `drc(full)` of each cell between two kit taps and of the all-with-all abutment array (`yoboot.qa.abutment_array`: every facing pair of side edges of our cells with each other and with kit `tapvpwrvgnd_1`, `inv_1`, `and2_1`, `dlxtp_1`, `dfxtp_1`, `fill_1`, each pair `tap \| A \| B \| tap`, in rows flipped in Y so that each cell has every kind diagonally across both rails; [reports/abutment_array.md](reports/abutment_array.md)); the kit KLayout deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` on (all cells in one GDS, one run); netgen LVS requiring "Circuits match uniquely" and no property (W/L) errors |
 | extraction | `src/yoboot/extract/` (Magic Tcl) | `build/ext/<CELL>.pex.spice` (extresist R + all C; `res_ext_caps.tcl` rewrites extresist's capacitances, which add every coupling again to substrate, to the .ext's, `capcheck.py` checks node by node: [reports/extraction.md](reports/extraction.md)), `build/ext/<CELL>.lvs.spice` |
 | searches (`make search`, apart from the build) | `src/yoboot/charact/search.py`, `answers.py` | every figure found by trying values: fmax of every cell at tt and ss_100C_1v80 (the steps 25, 35, 50, 70, 100 MHz climbed until a bench fails; a buffer's chain runs where its function bench passed), setup and hold of every BN input rail and of ENTRY/PG2 per clock ramp and edge (bisection to 1/256 of the range). Each answer is written with the step past it that fails and a fingerprint of its inputs (the extracted netlist, the bench modules' code without comments, the reference stage, the cell's facts and Verilog model, the corner, the solver) to `lib/yoboot__<corner>.search.json` with the run that made it (command, commit, date); run it after changing a cell or a bench, then commit `lib/`. ~10 min on 4 workers |
 | characterisation (`make charact`) | `src/yoboot/charact/` | BN stages, judged only between extracted stages (`chain.py`): every input through two Magic-extracted (R+C) BN_BUF_1 stages, the cell, its outputs through two more, every stage at its design load (`drive_load_fF` in cell.toml) and checked alike; BN_BUF_1/2/4 also as a 16-stage chain of themselves; per stage OUT high/low, bootstrap precharge and peak, energy per phi pin. Each bench: a warm-up that drives every rail once, then pseudo-random dual-rail input, outputs compared with the Verilog model in Icarus; swing, bootstrap peak, gate-oxide stress (Vgs/Vgd while a device conducts, Vgb while it is off, judged by each instance's own BSIM4 vth), V_DS and V_BS against the rating, energy per cycle from the phase sources. **Measurements are made, searches are checked:** every cell at 25 MHz at every corner; fmax, setup and hold come from the committed search answers, each refused when its fingerprint differs from its inputs now and checked at its boundary (fmax F: every bench passes at F and a bench fails at the next step; a setup or hold value: the data passes at it and fails one search step tighter); an answer that no longer holds fails `make charact` with one line naming the figure and `make search` (`run.py`, `timing.py`, `static_run.py`). fmax gives the Liberty's `min_period` on the power-clock pins, `dont_use` where none passes; a cell that fails is a figure of the unmet list, not a failed build. **Processes:** one ngspice process per cell, corner, frequency and kind of bench (a corner takes 11 BN cells x (function + a buffer's chain) at 25 MHz, the fmax boundary runs, one timing session per cell, and the static cells' runs): benches of several cells in one transient share its time steps, so apart they take less in all (BN_AND2_1 and BN_MAJ3_1: 14 s and 23 s apart, 52 s in one transient, the same figures), and each process loads the trimmed models in 0.2 s, so one session per corner would save nothing; the jobs run longest first on as many workers as CPUs (at most 4), so both CPUs of a 2-core machine stay busy to the end. Solver KLU (`ngspice_env.SOLVER`: the same waveforms to the last printed digit, 9-27 % faster). Static cells: `static_bench.py` (function vs Verilog, setup/hold, PG2 group energy). Models: the kit's combined library (`libs.tech/combined`) minus its legacy discrete models, generated into `build/models/` with kit files read in place (`corners.model_lib`: 0.2 s per ngspice start instead of 12 s, same results). At most 4 ngspice processes at once, one OpenMP thread each (`ngspice_env.py`) |

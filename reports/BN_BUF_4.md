@@ -3,7 +3,7 @@
 | check | result |
 |---|---|
 | Magic drc(full), cell between two kit taps | 0 errors |
-| Magic drc(full), 3-row abutment array | 0 errors |
+| Magic drc(full), all-with-all abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs schematic written from the circuit | match |
 | function vs Verilog between extracted stages (R+C), tt_025C_1v80, 25 MHz | PASS; chain of itself pass; swing 1.7924 V; bootstrap peak 2.5657 V; fmax 50 MHz |

@@ -3,7 +3,7 @@
 | check | result |
 |---|---|
 | Magic drc(full), cell between two kit taps | 0 errors |
-| Magic drc(full), 3-row abutment array | 0 errors |
+| Magic drc(full), all-with-all abutment array | 0 errors |
 | kit KLayout deck (feol, beol, offgrid) | 0 errors |
 | netgen LVS vs schematic written from the circuit | match |
 | function vs Verilog, extracted R+C, tt_025C_1v80, 25 MHz | PASS; '1' min 1.7999 V, '0' max 0.0012 V; fmax 100 MHz (`make search` to 100 MHz, checked at its boundary) |
