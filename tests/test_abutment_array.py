@@ -9,7 +9,6 @@ from __future__ import annotations
 import itertools
 import json
 from math import comb
-from pathlib import Path
 
 import pytest
 
@@ -23,18 +22,14 @@ SIGNOFF = library.BUILD / "signoff" / "summary.json"
 X, Y = "BN_AND2_1", "BN_BUF_1"
 
 
-def _classes(slots) -> list[frozenset]:
-    return [frozenset(((s.a, s.ea), (s.b, s.eb))) | {("self", s.a == s.b and s.ea == s.eb)} for s in slots]
-
-
 def test_every_facing_pair_of_edges_once():
     ours = library.cells()
     slots = A.abutments(ours)
     n, k = len(ours), len(A.KIT)
     assert len(slots) == 3 * n + 4 * comb(n, 2) + 4 * n * k
-    assert len(set(_classes(slots))) == len(slots)
-    # every (our cell, edge) faces every (cell, edge), kit cells included
     faces = {frozenset(((s.a, s.ea), (s.b, s.eb))) for s in slots}
+    assert len(faces) == len(slots)                 # each once
+    # every (our cell, edge) faces every (cell, edge), kit cells included
     for (a, ea), (b, eb) in itertools.product(itertools.product(ours, "LR"), itertools.product(ours + list(A.KIT), "LR")):
         assert frozenset(((a, ea), (b, eb))) in faces, (a, ea, b, eb)
 

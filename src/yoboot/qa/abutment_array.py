@@ -37,7 +37,6 @@ import itertools
 import json
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -120,12 +119,12 @@ def _diagonals(below: Slot, above: Slot, row: int) -> set[tuple[frozenset, str]]
 
 
 def stack(slots: list[Slot], rows: int, want: set, wide) -> list[list[Slot]]:
-    """Columns of at most `rows` entries, stacked greedily: each next slot the one whose diagonals
-    with the entry below add most of `want` not yet had.  A slot for which `wide(slot)` holds gets a
-    tap in the row across its VGND rail (Magic's LU.2 counts a p-tap in the same p-well only): a
-    HELPER above it in a flipped row; in an unflipped row, the entry below when that is a HELPER or
-    ends in a kit tap, else a HELPER below and the slot one row up, in a flipped row.  Then, for each kind still missing, `X | kit` under `kit | Y`, in a
-    column of their own."""
+    """Columns of `rows` entries (a HELPER may make one longer), stacked greedily: each next slot the
+    one whose diagonals with the entry below add most of `want` not yet had.  A slot for which
+    `wide(slot)` holds gets a tap in the row across its VGND rail (Magic's LU.2 counts a p-tap in the
+    same p-well only): a HELPER above it in a flipped row; in an unflipped row, the entry below when
+    that is a HELPER or ends in a kit tap, else a HELPER below and the slot one row up, in a flipped
+    row.  Then, for each kind still missing, `X | kit` under `kit | Y`, in a column of their own."""
     left = list(slots)
     had: set = set()
     columns: list[list[Slot]] = []
