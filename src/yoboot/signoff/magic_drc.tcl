@@ -18,7 +18,10 @@ drc catchup
 set scale [expr {[cif scale out] * 1.0}]
 set fh [open $report w]
 set total 0
-foreach {why boxes} [drc listall why] {
+# drc listall re-derives each error's reason over the whole hierarchy (half a minute on the abutment
+# array); the stored error tiles, which count every cell's, say at once whether there is any
+set listed [expr {[drc list count total] > 0 ? [drc listall why] : {}}]
+foreach {why boxes} $listed {
     set n [llength $boxes]
     incr total $n
     set um {}
