@@ -115,13 +115,13 @@ the unmet list.
 `python -m yoboot.qa.ci_time --cores 0,1` times CI as it runs: `bash .ci/run` in a clean clone with an
 empty `HOME` under `taskset -c 0,1`; it reports the whole run, each build step, pytest and the ten slowest
 tests, and `--commit` keeps the report in [reports/ci_time.md](reports/ci_time.md).
-Measured 2026-12-18 on commit 10676ec (`python -m yoboot.qa.ci_time --cores 0,1`, the commit that added
-the all-with-all abutment array): **2078 s (34.6 min)**, green, against the 30-minute target, so
-`ci_minutes_2cores` is on the unmet list -- signoff 274 s with static-ref (226 s) beside it, charact 1035 s,
-views 5 s, reports 3 s, block 50 s, pytest 669 s (357 passed); 123 of 123 damaged copies caught. Before it,
-on 0fd6282 (issue 18's last commit), the same way: 1833 s (30.6 min) -- signoff 161 s, charact 915 s, block
-58 s, pytest 660 s; on 5bdb969: 1744 s (29.1 min). The unmet list's `ci_minutes_2cores` row reads the
-committed report. `make search` took 317 s on 7 workers (commit b1b0605; 66 searches).
+Measured 2026-12-18 on commit 226685a (`python -m yoboot.qa.ci_time --cores 0,1`, with the all-with-all
+abutment array): **1806 s (30.1 min)**, green, 6 s past the 30-minute target, so `ci_minutes_2cores` is on
+the unmet list -- signoff 168 s with static-ref (292 s) beside it, charact 915 s, views 5 s, reports 4 s,
+block 50 s, pytest 635 s (357 passed); 123 of 123 damaged copies caught. On 10676ec, the array's first
+commit, before Magic's `drc listall` was skipped on clean layouts: 2078 s (34.6 min), signoff 274 s, charact
+1035 s, pytest 669 s. On 0fd6282 (issue 18's last commit): 1833 s (30.6 min) -- signoff 161 s, charact 915 s,
+block 58 s, pytest 660 s. The unmet list's `ci_minutes_2cores` row reads the committed report. `make search` took 317 s on 7 workers (commit b1b0605; 66 searches).
 
 What the issues after issue 33 add to CI, estimated from the per-job times of its run on 7f49495 (2 cores;
 function bench 9.7 s, chain 47.5 s, timing session 13.1 s, static function 5.7 s, static timing 8.5 s):
@@ -131,10 +131,9 @@ function bench 9.7 s, chain 47.5 s, timing session 13.1 s, static function 5.7 s
   **+3.3 min**;
 - the fast and hot corners (issue 28): per corner about 11 BN function benches, 3 chains, the fmax boundary
   runs, 11 timing sessions and the static cells' runs, about 640 CPU-s: **+5.5 min a corner, +11 min for two**;
-- the all-with-all abutment array (issue 17), measured on 10676ec above: sign-off 161 -> 274 s on 2 cores
-  (in that run Magic drc(full) on the array took 83 s, the kit deck's one run over everything 80 s, each
-  beside other jobs), its damaged two-cell arrays about 40 s of pytest. After that run, Magic's `drc listall`
-  (about half of its time on the array) runs only where `drc list count total` finds an error.
+- the all-with-all abutment array (issue 17), measured above: sign-off 161 s (0fd6282) -> 274 s (10676ec) ->
+  168 s (226685a, Magic's `drc listall` only where `drc list count total` finds an error; Magic 32 s on the
+  array, the kit deck's one run over everything 41 s), its damaged two-cell arrays 27 s of pytest (the fixture, in that run).
 The two still to come, about 14 minutes more: inside CI's 60 and 120, further past 30.
 
 `make commit` copies regenerated views, reports, datasheets and layout pictures into the tree

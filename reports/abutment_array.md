@@ -1,11 +1,11 @@
 # The all-with-all abutment array
 
-Run: `python -m yoboot.qa.abutment_array` on 10676ec, 2026-12-18.
+Run: `python -m yoboot.qa.abutment_array` on 226685a, 2026-12-18.
 
 - 18 of our cells and 6 kit cells (tapvpwrvgnd_1, inv_1, and2_1, dlxtp_1, dfxtp_1, fill_1): 1098 abutments (each facing pair of side edges with one of ours, once; 0 missing) in 1100 slots `tap | A | B | tap`, and 82 taps over slots no tap in their own row reaches; 115 rows, alternately flipped in Y, of up to 12 columns.
 - Each of ours has each kind of cell, itself included, diagonally across a VPWR and a VGND rail with neither kind at the other two corners (558 diagonal kinds).
 - Size 376.66 x 312.8 um, 11565 instances.
-- Run time: layout 2.0 s; Magic drc(full) 78.5 s and the kit KLayout deck (feol, beol, offgrid) 38.3 s, side by side, one run each.
+- Run time: layout 1.1 s; Magic drc(full) 31.0 s and the kit KLayout deck (feol, beol, offgrid) 30.0 s, side by side, one run each.
 - Rule hits: Magic 0, KLayout 0 (0 expected).
 
 Rule hits (both decks) by the cells meeting where each lies; a hit where four cells meet counts for each pair of them:
