@@ -186,6 +186,14 @@ class Placed:
     x1: float
 
 
+@dataclass
+class Array:
+    """The array as built: its slots as placed, its width and its number of instances."""
+    placed: list[Placed]
+    width: float
+    instances: int
+
+
 # a column entry holding only a kit tap, left of the junction (see stack); its diagonals are
 # the tap's and a filler's
 HELPER = Slot(TAP, "R", "fill", "L")
@@ -244,15 +252,15 @@ def _fill(cells: Cells, width: float) -> list[tuple[db.Cell, bool]]:
     return out
 
 
-def layout(gds: dict[str, Path], out: Path, kit: tuple[str, ...] = KIT) -> tuple[Path, list[Placed]]:
+def layout(gds: dict[str, Path], out: Path, kit: tuple[str, ...] = KIT) -> tuple[Path, Array]:
     """The array of the cells `gds` (name -> GDS file) alone, as top TOP in the GDS `out`."""
     b = Builder()
-    _, placed = array(b, gds, kit)
-    return b.write(out), placed
+    _, built = array(b, gds, kit)
+    return b.write(out), built
 
 
 def array(b: Builder, gds: dict[str, Path], kit: tuple[str, ...] = KIT,
-          rows: int | None = None) -> tuple[db.Cell, list[Placed]]:
+          rows: int | None = None) -> tuple[db.Cell, Array]:
     """The array of the cells `gds` (name -> GDS file) as cell TOP of `b`'s layout; raises when a
     diagonal kind is missing."""
     ours = list(gds)
@@ -290,7 +298,7 @@ def array(b: Builder, gds: dict[str, Path], kit: tuple[str, ...] = KIT,
                 placed.append(Placed(s, r, x_j, x_j - cells.w[s.a], x_j + cells.w[s.b]))
             x = x_j + wb + tw
         b.place_row(top, row, r * T.ROW_HEIGHT, r % 2 == 1)
-    return top, placed
+    return top, Array(placed, top.dbbox().width(), top.child_instances())
 
 
 # --- the decks, and each hit put to the abutment it lies at ---------------------------------------------
@@ -365,9 +373,10 @@ def per_abutment(hits: list[tuple[str, db.DBox]], placed: list[Placed]) -> dict[
     return out
 
 
-def summary(top: db.Cell, placed: list[Placed], ours: list[str], kit: tuple[str, ...],
-            hits: dict[str, list], seconds: dict[str, float]) -> dict:
+def summary(built: Array, ours: list[str], kit: tuple[str, ...], hits: dict[str, list],
+            seconds: dict[str, float]) -> dict:
     """What the array holds, what each deck found in it and where, and how long it took."""
+    placed = built.placed
     slots = {p.slot for p in placed}
     missing = [s.name() for s in abutments(ours, kit) if s not in slots]
     rows = max(p.row for p in placed) + 1
@@ -376,8 +385,8 @@ def summary(top: db.Cell, placed: list[Placed], ours: list[str], kit: tuple[str,
         "abutments": len(abutments(ours, kit)), "abutments_missing": missing,
         "slots": sum(p.slot != HELPER for p in placed), "helpers": sum(p.slot == HELPER for p in placed),
         "rows": rows, "columns": max(sum(p.row == r for p in placed) for r in range(rows)),
-        "size_um": [round(top.dbbox().width(), 2), round(rows * T.ROW_HEIGHT, 2)],
-        "instances": top.child_instances(),
+        "size_um": [round(built.width, 2), round(rows * T.ROW_HEIGHT, 2)],
+        "instances": built.instances,
         "diagonal_kinds": len(diagonal_kinds(ours, kit)),
         "seconds": seconds,
         "hits": {deck: len(h) for deck, h in hits.items()},
@@ -389,26 +398,17 @@ def check(gds: dict[str, Path], out: Path, kit: tuple[str, ...] = KIT) -> dict:
     """Build the array of `gds` alone and run both decks on it side by side, one run each."""
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    b = Builder()
-    top, placed = array(b, gds, kit)
-    path = b.write(out / f"{TOP}.gds")
+    path, built = layout(gds, out / f"{TOP}.gds", kit)
     seconds = {"layout": round(time.time() - t0, 1)}
     reports = {"magic": out / f"{TOP}.magic.txt", "klayout": out / f"{TOP}.lyrdb"}
-
-    def run(deck, fn):
-        t = time.time()
-        n = fn(path, TOP, reports[deck])
-        seconds[deck] = round(time.time() - t, 1)
-        return n
-
     with ThreadPoolExecutor(2) as pool:
-        m = pool.submit(run, "magic", drc.magic_drc)
-        k = pool.submit(run, "klayout", drc.klayout_drc)
+        m = pool.submit(drc.timed, seconds, "magic", drc.magic_drc, path, TOP, reports["magic"])
+        k = pool.submit(drc.timed, seconds, "klayout", drc.klayout_drc, path, TOP, reports["klayout"])
         counts = {"magic": m.result(), "klayout": k.result()}
     hits = {"magic": magic_hits(reports["magic"], counts["magic"]), "klayout": klayout_hits(reports["klayout"])}
     if len(hits["klayout"]) != counts["klayout"]:
         raise RuntimeError(f"{reports['klayout']}: {len(hits['klayout'])} items read, {counts['klayout']} counted")
-    return summary(top, placed, list(gds), kit, hits, seconds)
+    return summary(built, list(gds), kit, hits, seconds)
 
 
 def report(s: dict, run: str) -> str:

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 import subprocess
+import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -13,6 +14,15 @@ PDK = kit.PDK
 MAGICRC = PDK / "libs.tech/magic/sky130A.magicrc"
 KLAYOUT_DECK = PDK / "libs.tech/klayout/drc/sky130A_mr.drc"
 HERE = Path(__file__).parent
+
+
+def timed(seconds: dict, key: str | None, fn, *args):
+    """fn(*args), its wall time kept in seconds[key] (key None: not kept)."""
+    t = time.time()
+    out = fn(*args)
+    if key:
+        seconds[key] = round(time.time() - t, 1)
+    return out
 
 
 def magic_drc(gds: Path, top: str, report: Path) -> int:

@@ -5,12 +5,16 @@ into the repository). All cells of a run go into one GDS so KLayout starts once.
 from __future__ import annotations
 
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import klayout.db as db
 
 from .. import kit
 from .. import template as T
 from ..gdsout import write_klayout
+
+if TYPE_CHECKING:
+    from ..qa.abutment_array import Array
 
 KIT_GDS = kit.SC_HD_GDS
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -95,20 +99,20 @@ def _tapped(b: Builder, cell: db.Cell) -> db.Cell:
 LATCHUP_REACH = 15.0   # LU.2: every n-diffusion within 15 um of a p-tap
 
 
-def signoff_layout(gds_files: list[Path], out: Path) -> tuple[Path, dict[str, Path], list]:
+def signoff_layout(gds_files: list[Path], out: Path) -> tuple[Path, dict[str, Path], Array]:
     """One GDS for the whole sign-off (KLayout's start-up dominates, so it runs once): a top cell
     per `<CELL>_tapped`, the all-with-all abutment array (qa.abutment_array.TOP), and
     `yoboot_signoff` holding them all apart; and beside it a GDS of each of those tops alone, for
     Magic (which reads all of a GDS, the array's ten thousand instances too, before it checks one
-    top).  Returns the path, the GDS of each top to check one by one, and the array's placed slots."""
+    top).  Returns the path, the GDS of each top to check one by one, and the array as built."""
     from ..qa import abutment_array
     b = Builder()
     ours = [b.our_cell(g) for g in gds_files]
-    array, placed = abutment_array.array(b, {Path(g).stem: Path(g) for g in gds_files})
+    array, built = abutment_array.array(b, {Path(g).stem: Path(g) for g in gds_files})
     tops = [_tapped(b, c) for c in ours] + [array]
     everything = b.ly.create_cell("yoboot_signoff")
     y = 0.0
     for t in tops:
         everything.insert(db.DCellInstArray(t.cell_index(), db.DTrans(0, y)))
         y += t.dbbox().height() + 10 * T.ROW_HEIGHT
-    return b.write(out), {t.name: b.write(out.with_name(f"{t.name}.gds"), t) for t in tops}, placed
+    return b.write(out), {t.name: b.write(out.with_name(f"{t.name}.gds"), t) for t in tops}, built

@@ -54,15 +54,6 @@ def per_cell(cell: str, out: Path = OUT) -> dict:
 ARRAY = abutment_array.TOP
 
 
-def timed(seconds: dict, key: str | None, fn, *args):
-    """fn(*args), its wall time kept in seconds[key] (key None: not kept)."""
-    t = time.time()
-    out = fn(*args)
-    if key:
-        seconds[key] = round(time.time() - t, 1)
-    return out
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cells to sign off (default: all)")
@@ -83,21 +74,18 @@ def main(argv: list[str] | None = None) -> int:
             log(f"{c}: layout, extraction, LVS {results[c]['lvs']} ({i}/{len(cells)})")
         gds_files = [Path(results[c]["gds"]) for c in cells]
         t_layout = time.time()
-        combined, tops, placed = harness.signoff_layout(gds_files, out / "yoboot_signoff.gds")
+        combined, tops, built = harness.signoff_layout(gds_files, out / "yoboot_signoff.gds")
         seconds = {"layout": round(time.time() - t_layout, 1)}
         log(f"Magic drc(full) on {len(tops)} layouts, KLayout deck once on all of them")
-        kl = pool.submit(timed, seconds, "klayout", drc.klayout_drc, combined, "yoboot_signoff",
+        kl = pool.submit(drc.timed, seconds, "klayout", drc.klayout_drc, combined, "yoboot_signoff",
                          out / "yoboot_signoff.lyrdb")
-        magic = {t: pool.submit(timed, seconds, "magic" if t == ARRAY else None, drc.magic_drc, g, t,
+        magic = {t: pool.submit(drc.timed, seconds, "magic" if t == ARRAY else None, drc.magic_drc, g, t,
                                 out / f"{t}.magic.txt") for t, g in tops.items()}
         magic_counts = {t: f.result() for t, f in magic.items()}
         kl_count = kl.result()
     kl_cats = drc.lyrdb_summary(out / "yoboot_signoff.lyrdb")
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(combined))
     array = abutment_array.summary(
-        ly.cell(ARRAY), placed, cells, abutment_array.KIT,
+        built, cells, abutment_array.KIT,
         {"magic": abutment_array.magic_hits(out / f"{ARRAY}.magic.txt", magic_counts[ARRAY]),
          "klayout": [h for h in abutment_array.klayout_hits(out / "yoboot_signoff.lyrdb")
                      if not h[0].startswith("inside ")]}, seconds)
