@@ -236,8 +236,9 @@ class Cells:
         return far
 
 
-# A slot whose diffusion lies farther than this (in x) from both its taps gets a tap in the row above:
-# LU.2/LU.3's 15 um less a margin for what lies between them in y (a margin, not a kit figure).
+# A slot whose diffusion lies farther than this (in x) from both its taps gets a tap in the row across
+# its VGND rail (stack): LU.2/LU.3's 15 um less a margin for what lies between them in y (a margin,
+# not a kit figure).
 IN_ROW_REACH = LATCHUP_REACH - 0.5
 
 

@@ -115,13 +115,15 @@ the unmet list.
 `python -m yoboot.qa.ci_time --cores 0,1` times CI as it runs: `bash .ci/run` in a clean clone with an
 empty `HOME` under `taskset -c 0,1`; it reports the whole run, each build step, pytest and the ten slowest
 tests, and `--commit` keeps the report in [reports/ci_time.md](reports/ci_time.md).
-Measured 2026-12-18 on commit 226685a (`python -m yoboot.qa.ci_time --cores 0,1`, with the all-with-all
-abutment array): **1806 s (30.1 min)**, green, 6 s past the 30-minute target, so `ci_minutes_2cores` is on
-the unmet list -- signoff 168 s with static-ref (292 s) beside it, charact 915 s, views 5 s, reports 4 s,
-block 50 s, pytest 635 s (357 passed); 123 of 123 damaged copies caught. On 10676ec, the array's first
-commit, before Magic's `drc listall` was skipped on clean layouts: 2078 s (34.6 min), signoff 274 s, charact
-1035 s, pytest 669 s. On 0fd6282 (issue 18's last commit): 1833 s (30.6 min) -- signoff 161 s, charact 915 s,
-block 58 s, pytest 660 s. The unmet list's `ci_minutes_2cores` row reads the committed report. `make search` took 317 s on 7 workers (commit b1b0605; 66 searches).
+Measured 2026-12-18 on commit e79f8dc (`python -m yoboot.qa.ci_time --cores 0,1`, with the all-with-all
+abutment array): **1913 s (31.9 min)**, green, past the 30-minute target, so `ci_minutes_2cores` is on the
+unmet list -- signoff 192 s with static-ref (215 s) beside it, charact 910 s, views 6 s, reports 3 s, block
+50 s, pytest 722 s (357 passed); 123 of 123 damaged copies caught. On 226685a (the same checks, before a
+re-read of the code): 1806 s (30.1 min) -- signoff 168 s, static-ref 292 s, charact 915 s, pytest 635 s.
+On 10676ec, the array's first commit, before Magic's `drc listall` was skipped on clean layouts: 2078 s
+(34.6 min), signoff 274 s, charact 1035 s, pytest 669 s. On 0fd6282 (issue 18's last commit): 1833 s
+(30.6 min) -- signoff 161 s, charact 915 s, block 58 s, pytest 660 s. The unmet list's `ci_minutes_2cores`
+row reads the committed report. `make search` took 317 s on 7 workers (commit b1b0605; 66 searches).
 
 What the issues after issue 33 add to CI, estimated from the per-job times of its run on 7f49495 (2 cores;
 function bench 9.7 s, chain 47.5 s, timing session 13.1 s, static function 5.7 s, static timing 8.5 s):
